@@ -131,3 +131,131 @@ test stands in ``signoff/pending`` until it exists.
        every 2.5 ns.
      - ``benches/tb_div16.sp`` measures the sequence and the Q4-to-FB delay.
        The logic bench with the retimed decode is *open*.
+
+Review of the first loop
+------------------------
+
+The plan was read again once the whole loop had locked on transistors at tt, ss
+and ff. The netlists, benches, open items and the sign-off run were read, and
+the cases below were simulated on the landed circuits with the kit's models, one
+block or a few blocks at a time. A last reading of the changed plan added W1 to
+W5. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - V1
+     - The vco bench fed the ring and the buffers from ideal 50 µA and 100 µA at
+       every temperature. The bias block gives 39 to 73 µA at tt from -40 to
+       125 °C and 88 µA at ff and 125 °C, and with it the slowest band at VLO at
+       ff, 125 °C and 1.26 V runs at 780 MHz, so vco_cover_low fails at a point
+       the sign-off printed as met.
+     - serious
+     - Every VCO figure is taken with IB_VCO and IB_BUF from the bias block. The
+       ring's reference and its temperature compensation are designed together,
+       and the bank is set again.
+     - The vco bench with the bias block at every corner and temperature, and
+       the model's tuning fit with the same bias. *Open*.
+   * - V2
+     - The pump steered its current at the drains of always-on sources without
+       the diode-connected weak pull-ups, and the divider had no merged NAND.
+     - serious
+     - The pump of the thesis §4-4 with the PFD's overlap covering the mirrors'
+       turn-on, and the synchronous divide-by-4 as three flip-flops of which two
+       are logic flip-flops and one does not invert.
+     - The pfdcp bench (static_phase_error, reference_spur) with 12 mismatch
+       samples at every corner, ``benches/tb_div16.sp`` and the vco bench's
+       divider count. *Open*.
+   * - V3
+     - The ff transistor loop ended at -0.477 ns and 800.68 MHz, still moving by
+       about 17 ps a cycle. Within ±0.5 ns can't tell a settled loop from a
+       slewing one.
+     - serious
+     - locked also needs the mean phase error over the last 20 cycles within
+       150 ps, a drift under 5 ps a cycle, and LOCK high and LOL clear from the
+       logic in the same run.
+     - The loop bench at every corner. *Open*.
+   * - V4
+     - The VMID preset from 0 V took 5.8 µs at tt and 6.4 µs at ss through the
+       ladder's 15 kΩ into 29.7 pF, and the model knew nothing of it.
+     - serious
+     - HOLD is asserted from reset, and the preset source is stiff enough that
+       VC and VINT are within 10 mV of VMID 1 µs after the bias starts.
+     - A start-up bench at every corner with a row of the project's own
+       (preset_settling), whose curve the model takes for lock_time. *Open*.
+   * - V5
+     - The vco bench counted FB over about two of its periods in each band, so a
+       divider that skips now and then passed.
+     - moderate
+     - FB is counted over at least four of its periods in the fastest band at
+       VHI and the slowest at VLO.
+     - divider_counts. *Open*.
+   * - V6
+     - The sign-off took 2342 s with two of its six benches, and a vco point took
+       15 to 20 minutes.
+     - moderate
+     - About 8 minutes a vco point and 25 a loop point, 45 minutes in all.
+     - The whole sign-off run, each bench's wall time from its log in the
+       README.
+   * - V7
+     - At ff the divider started with FB high, the PFD took it as an early FB
+       edge, and the precharged PFD held DN on for about 80 ns, so the ff run
+       was no phase-step response.
+     - serious
+     - The transistor run starts with FB low and the first REF edge leading the
+       first FB edge by the phase error, and checks that no PFD output is held
+       past the first cycle. The model takes the PFD's transfer over the whole
+       period, and the logic bench and the model enable the pump at every phase
+       between REF and FB.
+     - The loop bench at every corner, the model's lock_time and a logic bench
+       case. *Open*.
+   * - W1
+     - The logic beside the transistors started from reset, so the preset and
+       the phase step were lost and LOCK could not rise before the end of the
+       run.
+     - serious
+     - A warm start takes band_init, keeps the bias and the pump on with HOLD low
+       and arms the lock detector.
+     - A logic bench case, the Icarus reset test with the warm start, and the
+       loop bench at every corner. *Open*.
+   * - W2
+     - With γ = 6 a third of a phase step decays with 0.763/f_c, 587 ns at
+       1.3 MHz, so a 1.2 µs run still moves by about 2 ps a cycle at its end.
+     - serious
+     - The drift bound is 5 ps a cycle, and the run lasts at least three slow
+       time constants at the corner's measured crossover.
+     - The loop bench at every corner. *Open*.
+   * - W3
+     - The 45-minute budget rested on 8 minutes a vco point, half of the
+       measured time, and counting FB over four periods in every band would add
+       more.
+     - serious
+     - Each band level is read from ring crossings over about five cycles after
+       two of settling, with no operating point a band, and FB is counted in the
+       fastest and slowest bands only.
+     - The whole sign-off run, each bench's wall time from its log in the
+       README.
+   * - W4
+     - The thesis pump's mirror gate charges with a time constant of 100 to
+       120 ps, so a 150 ps overlap leaves the mirror 75 to 78 % on and the
+       charge near zero phase follows gate dynamics.
+     - serious
+     - The PFD's overlap at zero phase is at least four time constants of the
+       slower mirror at every corner.
+     - The pfdcp bench, which prints the time constants beside its rows.
+       *Open*.
+   * - W5
+     - A 1 ns step undershoots by about 114 ps, so a static offset of a few tens
+       of picoseconds or an unsettled tail could decide agree_pct.
+     - serious
+     - The zero crossing and the undershoot are taken relative to each run's own
+       final value, fitted over the tail as a constant plus the slow
+       exponential.
+     - model_agreement at every corner, and the model against itself with K_VCO
+       ×1.0, ×1.05 and ×1.25. *Open*.
