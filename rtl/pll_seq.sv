@@ -1,0 +1,197 @@
+`timescale 1ns / 1ps
+
+module pll_seq (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       warm,
+    input  logic [5:0] band_init,
+    input  logic       enable,
+    input  logic       restart,
+    input  logic       manual,
+    input  logic [5:0] manual_band,
+    input  logic [7:0] nref,
+    input  logic       counting,
+    input  logic [7:0] count_fb,
+    input  logic       step_faster,
+    input  logic       step_slower,
+    output logic [1:0] state,
+    output logic [5:0] band,
+    output logic       gate,
+    output logic [7:0] count,
+    output logic       cal_fail,
+    output logic       hold,
+    output logic       cp_en,
+    output logic       bias_en
+);
+
+    localparam logic [1:0] OFF = 2'd0;
+    localparam logic [1:0] BIAS = 2'd1;
+    localparam logic [1:0] SEARCH = 2'd2;
+    localparam logic [1:0] RUN = 2'd3;
+
+    localparam logic [1:0] SETTLE = 2'd0;
+    localparam logic [1:0] WINDOW = 2'd1;
+    localparam logic [1:0] DRAIN = 2'd2;
+
+    localparam logic [7:0] BIAS_CYCLES = 8'd64;
+    localparam logic [7:0] SETTLE_CYCLES = 8'd8;
+    localparam logic [7:0] DRAIN_CYCLES = 8'd8;
+
+    logic       booted;
+    logic       enable_last;
+    logic [1:0] phase;
+    logic [2:0] bit_index;
+    logic [7:0] timer;
+    logic       seen;
+    logic [1:0] state_next;
+
+    logic       start;
+    logic       warm_start;
+    logic [7:0] result;
+    logic       keep;
+    logic [8:0] error;
+
+    assign start      = enable && (!enable_last || restart);
+    assign warm_start = start && !booted && warm;
+
+    // a window in which the counter never started reads as no edges at all
+    assign result = seen ? count_fb : 8'd0;
+    assign keep   = result > nref;
+    assign error  = (result > nref) ? {1'b0, result} - {1'b0, nref} : {1'b0, nref} - {1'b0, result};
+
+    always_comb begin
+        state_next = state;
+        if (!enable) begin
+            state_next = OFF;
+        end else if (warm_start) begin
+            state_next = RUN;
+        end else if (start) begin
+            state_next = BIAS;
+        end else if (state == BIAS && timer == BIAS_CYCLES - 8'd1) begin
+            state_next = manual ? RUN : SEARCH;
+        end else if (state == SEARCH && phase == DRAIN && timer == DRAIN_CYCLES - 8'd1 && bit_index == 3'd0) begin
+            state_next = RUN;
+        end
+    end
+
+    // outputs are flops so the analog side sees no decode glitches
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state   <= OFF;
+            hold    <= 1'b1;
+            cp_en   <= 1'b0;
+            bias_en <= 1'b0;
+        end else begin
+            state   <= state_next;
+            hold    <= state_next != RUN;
+            cp_en   <= state_next == RUN;
+            bias_en <= state_next != OFF;
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            booted      <= 1'b0;
+            enable_last <= 1'b0;
+        end else begin
+            booted      <= 1'b1;
+            enable_last <= enable;
+        end
+    end
+
+    // timer and search
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            band      <= '0;
+            phase     <= SETTLE;
+            bit_index <= 3'd5;
+            timer     <= '0;
+            gate      <= 1'b0;
+            seen      <= 1'b0;
+            count     <= '0;
+            cal_fail  <= 1'b0;
+        end else if (!enable) begin
+            phase <= SETTLE;
+            timer <= '0;
+            gate  <= 1'b0;
+        end else if (warm_start) begin
+            band <= band_init;
+            gate <= 1'b0;
+        end else if (start) begin
+            phase <= SETTLE;
+            timer <= '0;
+            gate  <= 1'b0;
+        end else begin
+            case (state)
+                BIAS: begin
+                    timer <= timer + 8'd1;
+                    if (timer == BIAS_CYCLES - 8'd1) begin
+                        timer <= '0;
+                        if (manual) begin
+                            band <= manual_band;
+                        end else begin
+                            band      <= 6'b100000;
+                            bit_index <= 3'd5;
+                            phase     <= SETTLE;
+                            cal_fail  <= 1'b0;
+                        end
+                    end
+                end
+
+                SEARCH: begin
+                    timer <= timer + 8'd1;
+                    case (phase)
+                        SETTLE: begin
+                            seen <= 1'b0;
+                            if (timer == SETTLE_CYCLES - 8'd1) begin
+                                timer <= '0;
+                                gate  <= 1'b1;
+                                phase <= WINDOW;
+                            end
+                        end
+
+                        WINDOW: begin
+                            seen <= seen || counting;
+                            if (timer == nref - 8'd1) begin
+                                timer <= '0;
+                                gate  <= 1'b0;
+                                phase <= DRAIN;
+                            end
+                        end
+
+                        default: begin
+                            seen <= seen || counting;
+                            if (timer == DRAIN_CYCLES - 8'd1) begin
+                                timer <= '0;
+                                phase <= SETTLE;
+                                count <= result;
+                                if (!keep) begin
+                                    band[bit_index] <= 1'b0;
+                                end
+                                if (bit_index == 3'd0) begin
+                                    cal_fail <= error > 9'd3;
+                                end else begin
+                                    band[bit_index-3'd1] <= 1'b1;
+                                    bit_index <= bit_index - 3'd1;
+                                end
+                            end
+                        end
+                    endcase
+                end
+
+                RUN: begin
+                    if (manual) begin
+                        band <= manual_band;
+                    end else if (step_faster && band != 6'd0) begin
+                        band <= band - 6'd1;
+                    end else if (step_slower && band != 6'd63) begin
+                        band <= band + 6'd1;
+                    end
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+endmodule
