@@ -38,6 +38,12 @@ module pll_seq (
     localparam logic [7:0] DRAIN_CYCLES = 8'd8;
 
     logic       booted;
+    logic       settled;
+    logic       warm_pending;
+    logic [5:0] band_q;
+    logic       hold_q;
+    logic       cp_en_q;
+    logic       bias_en_q;
     logic       enable_last;
     logic [1:0] phase;
     logic [2:0] bit_index;
@@ -77,32 +83,42 @@ module pll_seq (
     // outputs are flops so the analog side sees no decode glitches
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state   <= OFF;
-            hold    <= 1'b1;
-            cp_en   <= 1'b0;
-            bias_en <= 1'b0;
+            state     <= OFF;
+            hold_q    <= 1'b1;
+            cp_en_q   <= 1'b0;
+            bias_en_q <= 1'b0;
         end else begin
-            state   <= state_next;
-            hold    <= state_next != RUN;
-            cp_en   <= state_next == RUN;
-            bias_en <= state_next != OFF;
+            state     <= state_next;
+            hold_q    <= state_next != RUN;
+            cp_en_q   <= state_next == RUN;
+            bias_en_q <= state_next != OFF;
         end
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             booted      <= 1'b0;
+            settled     <= 1'b0;
             enable_last <= 1'b0;
         end else begin
             booted      <= 1'b1;
+            settled     <= booted;
             enable_last <= enable;
         end
     end
 
+    // A warm start must not disturb a running loop, so the warm strap drives the
+    // outputs through reset until the flops carry the same values one cycle later.
+    assign warm_pending = warm && !settled;
+    assign band         = warm_pending ? band_init : band_q;
+    assign hold         = warm_pending ? 1'b0 : hold_q;
+    assign cp_en        = warm_pending ? 1'b1 : cp_en_q;
+    assign bias_en      = warm_pending ? 1'b1 : bias_en_q;
+
     // timer and search
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            band      <= '0;
+            band_q      <= '0;
             phase     <= SETTLE;
             bit_index <= 3'd5;
             timer     <= '0;
@@ -115,7 +131,7 @@ module pll_seq (
             timer <= '0;
             gate  <= 1'b0;
         end else if (warm_start) begin
-            band <= band_init;
+            band_q <= band_init;
             gate <= 1'b0;
         end else if (start) begin
             phase <= SETTLE;
@@ -128,9 +144,9 @@ module pll_seq (
                     if (timer == BIAS_CYCLES - 8'd1) begin
                         timer <= '0;
                         if (manual) begin
-                            band <= manual_band;
+                            band_q <= manual_band;
                         end else begin
-                            band      <= 6'b100000;
+                            band_q      <= 6'b100000;
                             bit_index <= 3'd5;
                             phase     <= SETTLE;
                             cal_fail  <= 1'b0;
@@ -166,12 +182,12 @@ module pll_seq (
                                 phase <= SETTLE;
                                 count <= result;
                                 if (!keep) begin
-                                    band[bit_index] <= 1'b0;
+                                    band_q[bit_index] <= 1'b0;
                                 end
                                 if (bit_index == 3'd0) begin
                                     cal_fail <= error > 9'd3;
                                 end else begin
-                                    band[bit_index-3'd1] <= 1'b1;
+                                    band_q[bit_index-3'd1] <= 1'b1;
                                     bit_index <= bit_index - 3'd1;
                                 end
                             end
@@ -181,11 +197,11 @@ module pll_seq (
 
                 RUN: begin
                     if (manual) begin
-                        band <= manual_band;
-                    end else if (step_faster && band != 6'd0) begin
-                        band <= band - 6'd1;
-                    end else if (step_slower && band != 6'd63) begin
-                        band <= band + 6'd1;
+                        band_q <= manual_band;
+                    end else if (step_faster && band_q != 6'd0) begin
+                        band_q <= band_q - 6'd1;
+                    end else if (step_slower && band_q != 6'd63) begin
+                        band_q <= band_q + 6'd1;
                     end
                 end
 

@@ -3,7 +3,7 @@
 module reset_test;
 
     logic        clk = 1'b0;
-    logic        rst_n = 1'b0;
+    logic        rst_n = 1'b1;
     logic        fb = 1'b0;
     logic        fbq = 1'b0;
     logic        q4 = 1'b0;
@@ -62,7 +62,7 @@ module reset_test;
         int first;
         int later;
         warm = warm_start;
-        rst_n = 1'b0;
+        #1 rst_n = 1'b0;
         repeat (4) @(posedge clk);
         #1 rst_n = 1'b1;
         count_unknown(first);
