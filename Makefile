@@ -4,7 +4,7 @@ CXXFLAGS = -O2 -std=c++17 -Wall -Wextra
 meas_headers = meas/waveform.h meas/measure.h
 meas_objects = build/obj/waveform.o build/obj/measure.o
 
-.PHONY: loop check meas unit signoff plots clean
+.PHONY: loop check meas model unit signoff plots clean
 
 loop: meas
 	signoff sim signoff/pll.toml loop --corner tt
@@ -16,9 +16,22 @@ signoff: meas
 
 meas: build/bin/meas
 
-unit: build/bin/test_meas build/bin/meas
+model_headers = $(wildcard model/*.h) $(meas_headers)
+model_objects = $(patsubst model/%.cpp,build/obj/model/%.o,$(filter-out model/main.cpp,$(wildcard model/*.cpp)))
+
+model: build/bin/pll_model
+
+build/bin/pll_model: build/obj/model/main.o $(model_objects) $(meas_objects) | build/bin
+	$(CXX) $(CXXFLAGS) -o $@ $^
+
+build/obj/model/%.o: model/%.cpp $(model_headers) | build/obj/model
+	$(CXX) $(CXXFLAGS) -Imeas -Imodel -c -o $@ $<
+
+unit: build/bin/test_meas build/bin/meas build/bin/test_model build/bin/pll_model
 	build/bin/test_meas
 	bash tests/unit/test_cli.sh build/bin/meas
+	build/bin/test_model tests/cases/design_tt.txt
+	bash tests/unit/test_model_cli.sh build/bin/pll_model
 
 build/bin/meas: build/obj/main.o $(meas_objects) | build/bin
 	$(CXX) $(CXXFLAGS) -o $@ $^
@@ -29,10 +42,16 @@ build/bin/test_meas: build/obj/test_meas.o $(meas_objects) | build/bin
 build/obj/%.o: meas/%.cpp $(meas_headers) | build/obj
 	$(CXX) $(CXXFLAGS) -c -o $@ $<
 
+build/bin/test_model: build/obj/test_model.o $(model_objects) $(meas_objects) | build/bin
+	$(CXX) $(CXXFLAGS) -o $@ $^
+
+build/obj/test_model.o: tests/unit/test_model.cpp $(model_headers) | build/obj
+	$(CXX) $(CXXFLAGS) -Imeas -Imodel -c -o $@ $<
+
 build/obj/test_meas.o: tests/unit/test_meas.cpp $(meas_headers) | build/obj
 	$(CXX) $(CXXFLAGS) -Imeas -c -o $@ $<
 
-build/bin build/obj:
+build/bin build/obj build/obj/model:
 	mkdir -p $@
 
 plots:

@@ -1,0 +1,231 @@
+#include "analysis.h"
+#include "oscillator.h"
+#include "params.h"
+#include "runs.h"
+#include "waveform.h"
+
+#include <cmath>
+#include <cstdio>
+#include <exception>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+using namespace model;
+
+namespace {
+
+const char* usage =
+    "usage: pll_model PARAMS bw|lock|ramp|bringup\n"
+    "       pll_model PARAMS step --band B --vc V --phase-ns P --ns T [--kvco-scale K] [--out FILE]\n"
+    "       pll_model PARAMS agree --transistor FILE --band B --vc V --phase-ns P --ns T [--kvco-scale K]\n";
+
+struct UsageError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+void print(const std::string& name, double value)
+{
+    std::printf("%s = %.9g\n", name.c_str(), value);
+}
+
+class Options {
+public:
+    Options(const std::vector<std::string>& words, const std::vector<std::string>& allowed)
+    {
+        for (size_t i = 0; i < words.size(); i += 2) {
+            const std::string& name = words[i];
+            bool known = false;
+            for (const std::string& option : allowed)
+                known = known || option == name;
+            if (!known)
+                throw UsageError("unknown option '" + name + "'");
+            if (i + 1 >= words.size())
+                throw UsageError("option " + name + " needs a value");
+            if (!values_.emplace(name, words[i + 1]).second)
+                throw UsageError("option " + name + " is given twice");
+        }
+    }
+
+    bool has(const std::string& name) const { return values_.count(name) > 0; }
+
+    std::string text(const std::string& name) const
+    {
+        auto found = values_.find(name);
+        if (found == values_.end())
+            throw UsageError("option " + name + " is required");
+        return found->second;
+    }
+
+    double number(const std::string& name) const
+    {
+        double value;
+        if (!meas::parse_number(text(name), value))
+            throw UsageError("option " + name + " takes a number, got '" + text(name) + "'");
+        return value;
+    }
+
+    double number(const std::string& name, double fallback) const { return has(name) ? number(name) : fallback; }
+
+private:
+    std::map<std::string, std::string> values_;
+};
+
+void bandwidth(const Params& params, const Oscillator& oscillator)
+{
+    Bandwidth result = bandwidth_sweep(params, oscillator, 5);
+    print("bw_min_mhz", result.crossover_min / 1e6);
+    print("bw_max_mhz", result.crossover_max / 1e6);
+    print("pm_min_deg", result.phase_margin_min);
+    print("bw_points", result.points);
+    print("lowbw_band", result.lowest.band);
+    print("lowbw_temp_c", result.lowest.temp);
+    print("lowbw_vc_v", result.lowest.vc);
+    print("lowbw_kvco_hz_per_v", result.lowest.kvco);
+    print("lowbw_icp_a", result.lowest.pump_current);
+    print("lowbw_fc_hz", result.lowest.crossover);
+    print("lowbw_pm_deg", result.lowest.phase_margin);
+    print("vco_fit_rms_pct", 100 * oscillator.rms_error());
+}
+
+StepRequest step_request(const Options& options)
+{
+    StepRequest request;
+    double band = options.number("--band");
+    if (band != std::floor(band) || band < 0 || band > 63)
+        throw UsageError("--band takes a band code 0..63");
+    request.band = static_cast<int>(band);
+    request.vc = options.number("--vc");
+    request.phase = options.number("--phase-ns") * 1e-9;
+    request.duration = options.number("--ns") * 1e-9;
+    request.kvco_scale = options.number("--kvco-scale", 1);
+    if (!(request.duration > 0) || !(request.kvco_scale > 0))
+        throw UsageError("--ns and --kvco-scale must be positive");
+    return request;
+}
+
+std::string cycle_lines(const std::vector<meas::PhaseCycle>& cycles)
+{
+    std::string text;
+    for (const meas::PhaseCycle& cycle : cycles) {
+        char line[80];
+        std::snprintf(line, sizeof line, "cycle %.9g %.9g\n", cycle.reference_time * 1e9, cycle.phase_error * 1e9);
+        text += line;
+    }
+    return text;
+}
+
+// cycle lines as the phase measurement writes them; its summary lines are skipped
+std::vector<meas::PhaseCycle> read_record(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error(path + ": cannot open the phase record");
+
+    std::vector<meas::PhaseCycle> cycles;
+    std::string line;
+    int number = 0;
+    while (std::getline(file, line)) {
+        ++number;
+        std::istringstream stream(line);
+        std::vector<std::string> words;
+        for (std::string word; stream >> word;)
+            words.push_back(word);
+        if (words.empty() || (words.size() == 3 && words[1] == "="))
+            continue;
+
+        double time;
+        double error;
+        if (words.size() != 3 || words[0] != "cycle" || !meas::parse_number(words[1], time)
+            || !meas::parse_number(words[2], error))
+            throw std::runtime_error(path + ":" + std::to_string(number) + ": expected 'cycle TIME_NS ERROR_NS'");
+        if (!cycles.empty() && time * 1e-9 <= cycles.back().reference_time)
+            throw std::runtime_error(path + ":" + std::to_string(number) + ": cycle times must rise");
+        cycles.push_back({time * 1e-9, error * 1e-9});
+    }
+    if (cycles.empty())
+        throw std::runtime_error(path + ": no cycle lines");
+    return cycles;
+}
+
+void step(const Params& params, const Oscillator& oscillator, const Options& options)
+{
+    std::vector<meas::PhaseCycle> cycles = run_step(params, oscillator, step_request(options));
+    StepFigures figures = step_figures(cycles);
+
+    if (options.has("--out")) {
+        std::ofstream out(options.text("--out"));
+        out << cycle_lines(cycles);
+        if (!out.good())
+            throw std::runtime_error(options.text("--out") + ": cannot write the phase record");
+    } else {
+        std::fputs(cycle_lines(cycles).c_str(), stdout);
+    }
+    print("zero_cross_ns", figures.zero_cross * 1e9);
+    print("undershoot_ps", figures.undershoot * 1e12);
+    print("final_ps", figures.final_value * 1e12);
+    print("tail_tau_ns", figures.tail_time_constant * 1e9);
+}
+
+void agree(const Params& params, const Oscillator& oscillator, const Options& options)
+{
+    StepFigures transistor = step_figures(read_record(options.text("--transistor")));
+    StepFigures model = step_figures(run_step(params, oscillator, step_request(options)));
+
+    double crossing = std::fabs(model.zero_cross - transistor.zero_cross) / std::fabs(transistor.zero_cross);
+    double undershoot = std::fabs(model.undershoot - transistor.undershoot) / std::fabs(transistor.undershoot);
+    print("model_zero_cross_ns", model.zero_cross * 1e9);
+    print("model_undershoot_ps", model.undershoot * 1e12);
+    print("transistor_zero_cross_ns", transistor.zero_cross * 1e9);
+    print("transistor_undershoot_ps", transistor.undershoot * 1e12);
+    print("agree_pct", 100 * std::max(crossing, undershoot));
+}
+
+void run(const std::vector<std::string>& arguments)
+{
+    if (arguments.size() < 2)
+        throw UsageError("needs a parameter file and a command");
+    const std::string& command = arguments[1];
+    std::vector<std::string> rest(arguments.begin() + 2, arguments.end());
+
+    const std::vector<std::string> step_options = {"--band", "--vc", "--phase-ns", "--ns", "--kvco-scale", "--out"};
+    const std::vector<std::string> agree_options = {"--transistor", "--band", "--vc", "--phase-ns", "--ns",
+                                                    "--kvco-scale"};
+    bool known = command == "bw" || command == "step" || command == "agree";
+    if (!known)
+        throw UsageError("unknown command '" + command + "'");
+    Options options(rest, command == "step" ? step_options : command == "agree" ? agree_options
+                                                                                : std::vector<std::string>{});
+
+    Params params = read_params(arguments[0]);
+    Oscillator oscillator(params.vco);
+
+    if (command == "bw")
+        bandwidth(params, oscillator);
+    else if (command == "step")
+        step(params, oscillator, options);
+    else
+        agree(params, oscillator, options);
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    try {
+        run(std::vector<std::string>(argv + 1, argv + argc));
+        if (std::fflush(stdout) != 0) {
+            std::perror("pll_model: writing the result");
+            return 1;
+        }
+        return 0;
+    } catch (const UsageError& error) {
+        std::fprintf(stderr, "pll_model: %s\n%s", error.what(), usage);
+        return 2;
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "pll_model: %s\n", error.what());
+        return 1;
+    }
+}

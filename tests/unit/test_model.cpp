@@ -1,0 +1,331 @@
+#include "analysis.h"
+#include "blocks.h"
+#include "loop.h"
+#include "oscillator.h"
+#include "params.h"
+#include "runs.h"
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <sstream>
+#include <string>
+#include <vector>
+
+using namespace model;
+
+namespace {
+
+int passed = 0;
+int failed = 0;
+
+const double pi = 3.14159265358979323846;
+const double ns = 1e-9;
+
+void check(bool condition, const std::string& what)
+{
+    if (condition) {
+        ++passed;
+        return;
+    }
+    ++failed;
+    std::printf("FAIL %s\n", what.c_str());
+}
+
+void check_near(double actual, double expected, double tolerance, const std::string& what)
+{
+    char values[96];
+    std::snprintf(values, sizeof values, " (got %.12g, expected %.12g)", actual, expected);
+    check(std::fabs(actual - expected) <= tolerance, what + values);
+}
+
+template <typename Action>
+void check_param_error(Action action, const std::string& what)
+{
+    try {
+        action();
+    } catch (const ParamError&) {
+        ++passed;
+        return;
+    } catch (...) {
+    }
+    ++failed;
+    std::printf("FAIL %s is not refused as a parameter error\n", what.c_str());
+}
+
+std::string base_text;
+
+void test_filter()
+{
+    Filter filter(16.5e3, 28.9e-12, 0.83e-12);
+    double tau = 16.5e3 * 28.9e-12 * 0.83e-12 / (28.9e-12 + 0.83e-12);
+    double current = 50e-6;
+
+    // charge is conserved and the difference settles with tau
+    FilterState start{0.6, 0.6};
+    FilterState after = filter.advance(start, current, tau);
+    double charge = 0.83e-12 * (after.vc - 0.6) + 28.9e-12 * (after.vint - 0.6);
+    check_near(charge, current * tau, 1e-22, "filter charge after one time constant");
+    double settled = current * 16.5e3 * 28.9e-12 / (28.9e-12 + 0.83e-12);
+    check_near(after.vc - after.vint, settled * (1 - std::exp(-1.0)), 1e-9, "filter difference after tau");
+
+    // a pulse charges VC first, and it then shares with VINT
+    FilterState pulse = filter.advance(start, current, 1 * ns);
+    check(pulse.vc > pulse.vint && pulse.vint > 0.6, "pump current raises VC ahead of VINT");
+    FilterState shared = filter.advance(pulse, 0, 1e-6);
+    check_near(shared.vc, shared.vint, 1e-9, "VC and VINT meet once the pump is off");
+    check_near(shared.vc - 0.6, current * 1 * ns / (28.9e-12 + 0.83e-12), 1e-9, "shared charge of a 1 ns pulse");
+
+    FilterState sinking = filter.advance(start, -current, 1 * ns);
+    check(sinking.vc < 0.6 && sinking.vint < 0.6, "a sunk current lowers VC and VINT");
+
+    // impedance: R + 1/sCs in parallel with 1/sCp
+    double omega = 2 * pi * 2e6;
+    std::complex<double> s(0, omega);
+    std::complex<double> series = 16.5e3 + 1.0 / (s * 28.9e-12);
+    std::complex<double> expected = series / (1.0 + s * 0.83e-12 * series);
+    check_near(std::abs(filter.impedance(omega)), std::abs(expected), 1e-6, "filter impedance at 2 MHz");
+}
+
+// loop of the design table built for a crossover fc and a ratio gamma
+OpenLoop design_loop(double crossover, double gamma, double pump, double kvco, int divide)
+{
+    double r = 2 * pi * crossover * divide / (pump * kvco * (1 - 1 / (gamma * gamma)));
+    double cs = gamma / (2 * pi * crossover * r);
+    double cp = cs / (gamma * gamma - 1);
+    return {pump, kvco, divide, Filter(r, cs, cp)};
+}
+
+void test_open_loop()
+{
+    OpenLoop loop = design_loop(2e6, 6, 50e-6, 250e6, 16);
+    check_near(loop.crossover(), 2e6, 2e6 * 1e-6, "crossover of the gamma 6 design");
+    double margin = (std::atan(6.0) - std::atan(1.0 / 6)) * 180 / pi;
+    check_near(loop.phase_margin(), margin, 1e-6, "phase margin of the gamma 6 design");
+    check_near(margin, 71.08, 0.01, "atan 6 - atan(1/6)");
+
+    OpenLoop narrow = design_loop(1.3e6, 4, 50e-6, 170e6, 16);
+    check_near(narrow.crossover(), 1.3e6, 1.3e6 * 1e-6, "crossover of a gamma 4 design");
+    check_near(narrow.phase_margin(), (std::atan(4.0) - std::atan(0.25)) * 180 / pi, 1e-6,
+               "phase margin of a gamma 4 design");
+
+    // twice the pump current moves the crossover up and the margin down
+    OpenLoop doubled = loop;
+    doubled.pump_current *= 2;
+    check(doubled.crossover() > 1.6 * loop.crossover() && doubled.crossover() < 2.2 * loop.crossover(),
+          "crossover follows the pump current");
+    check(doubled.phase_margin() < loop.phase_margin() - 2, "margin falls past the geometric mean");
+
+    // half the divide ratio is the same as twice the gain
+    OpenLoop halved = loop;
+    halved.divide = 8;
+    check_near(halved.crossover(), doubled.crossover(), 1, "divide ratio enters as 1/N");
+}
+
+// e(t) = c + a exp(-t / slow) + b exp(-t / fast): zero of the last two terms at
+// ln(-b/a) / (1/fast - 1/slow), peak at ln(b slow / (-a fast)) / (1/fast - 1/slow)
+std::vector<meas::PhaseCycle> two_pole_record(double c, double a, double b, double sign, int cycles)
+{
+    const double slow = 400 * ns;
+    const double fast = 80 * ns;
+    std::vector<meas::PhaseCycle> record;
+    for (int k = 0; k < cycles; ++k) {
+        double t = 20 * ns * k;
+        double error = c + sign * (a * std::exp(-t / slow) + b * std::exp(-t / fast));
+        record.push_back({7 * ns + t, error});
+    }
+    return record;
+}
+
+void test_step_figures()
+{
+    double rate = 1 / (80 * ns) - 1 / (400 * ns);
+    double zero = std::log(6.0) / rate;
+    double peak = std::log(30.0) / rate;
+    double undershoot = 0.2 * ns * std::exp(-peak / (400 * ns)) - 1.2 * ns * std::exp(-peak / (80 * ns));
+
+    StepFigures figures = step_figures(two_pole_record(0.05 * ns, 0.2 * ns, -1.2 * ns, 1, 100));
+    check_near(figures.final_value, 0.05 * ns, 0.5e-12, "final value of a known step");
+    check_near(figures.zero_cross, zero, 1 * ns, "zero crossing of a known step");
+    check_near(figures.undershoot, undershoot, 1e-12, "undershoot of a known step");
+    check_near(undershoot, 68.4e-12, 0.1e-12, "undershoot of the known step itself");
+
+    // REF lagging gives the same figures, and an offset does not move them
+    StepFigures lagging = step_figures(two_pole_record(-0.08 * ns, 0.2 * ns, -1.2 * ns, -1, 100));
+    check_near(lagging.final_value, -0.08 * ns, 0.5e-12, "final value with REF lagging");
+    check_near(lagging.zero_cross, zero, 1 * ns, "zero crossing with REF lagging");
+    check_near(lagging.undershoot, undershoot, 1e-12, "undershoot with REF lagging");
+
+    // a record cut before the tail has settled still finds the constant of the tail
+    StepFigures short_record = step_figures(two_pole_record(0.03 * ns, 0.2 * ns, -1.2 * ns, 1, 60));
+    check_near(short_record.final_value, 0.03 * ns, 1e-12, "final value from an unsettled tail");
+    check_near(short_record.zero_cross, zero, 1 * ns, "zero crossing from an unsettled tail");
+
+    bool refused = false;
+    try {
+        step_figures(two_pole_record(0, 0.2 * ns, -1.2 * ns, 1, 10));
+    } catch (const AnalysisError&) {
+        refused = true;
+    }
+    check(refused, "a record of 10 cycles is refused");
+}
+
+void test_oscillator()
+{
+    // rows of exactly g / (1 + code dC) with dC = 0.02 and a quadratic g
+    std::vector<VcoRow> rows;
+    auto g = [](double vc, double temp) { return 1.2e9 * (1 - 0.001 * temp) * (1 + 0.4 * (vc - 0.6) - 0.2 * (vc - 0.6) * (vc - 0.6)); };
+    for (double temp : {-40.0, 27.0, 125.0})
+        for (int code : {0, 1, 2, 4, 8, 16, 32, 63})
+            for (int i = 0; i <= 12; ++i) {
+                double vc = 0.26 + 0.05 * i;
+                rows.push_back({temp, code, vc, g(vc, temp) / (1 + 0.02 * code)});
+            }
+
+    Oscillator oscillator(rows);
+    check_near(oscillator.capacitance_step(27), 0.02, 1e-6, "bank step of the fit");
+    check_near(oscillator.rms_error(), 0, 1e-6, "fit error on exact rows");
+    check_near(oscillator.frequency(40, 0.6, 27), g(0.6, 27) / 1.8, 1e3, "frequency of an unmeasured code");
+    check_near(oscillator.frequency(20, 0.61, 27), g(0.61, 27) / 1.4, 2e5, "frequency between VC levels");
+    check_near(oscillator.gain(0, 0.6, 27), 0.4 * 1.2e9 * (1 - 0.027), 5e6, "gain at code 0");
+    check_near(oscillator.gain(40, 0.6, 27), 0.4 * 1.2e9 * (1 - 0.027) / 1.8, 3e6, "gain at code 40");
+    check_near(oscillator.frequency(10, 0.6, 76), (g(0.6, 27) + g(0.6, 125)) / 2 / 1.2, 1e3,
+               "frequency between temperatures");
+    check(oscillator.frequency(63, 0.6, 27) < oscillator.frequency(0, 0.6, 27), "code 63 is the slowest band");
+}
+
+void test_params()
+{
+    std::istringstream good(base_text);
+    Params params = parse_params(good, "design");
+    check(params.corner == "tt" && params.divide == 16, "corner and divide ratio of the design file");
+    check_near(params.delay_fbq, 140e-12, 1e-18, "FBQ delay of the design file");
+    check(params.pfd.front().offset < params.pfd.back().offset, "pfd rows sorted");
+
+    auto parse = [](const std::string& text) {
+        std::istringstream stream(text);
+        return parse_params(stream, "case");
+    };
+    auto without = [](const std::string& prefix) {
+        std::istringstream stream(base_text);
+        std::string result;
+        for (std::string line; std::getline(stream, line);)
+            if (line.rfind(prefix, 0) != 0)
+                result += line + "\n";
+        return result;
+    };
+    auto replace = [](const std::string& from, const std::string& to) {
+        std::string text = base_text;
+        text.replace(text.find(from), from.size(), to);
+        return text;
+    };
+
+    check_param_error([&] { parse(""); }, "an empty file");
+    check_param_error([&] { parse(without("vhi ")); }, "a file without vhi");
+    check_param_error([&] { parse(without("div_delay fbq")); }, "a file without the FBQ delay");
+    check_param_error([&] { parse(without("pump ")); }, "a file without the pump table");
+    check_param_error([&] { parse(without("startup ")); }, "a file without the start-up table");
+    check_param_error([&] { parse(without("vco -40 63 ")); }, "a file without code 63 at -40 C");
+    check_param_error([&] { parse(replace("filter_r 16500", "filter_r 16.5k")); }, "a number with a suffix");
+    check_param_error([&] { parse(replace("filter_r 16500", "filter_r 16500 ohm")); }, "a row with an extra field");
+    check_param_error([&] { parse(replace("divide 16", "divide 16.5")); }, "a fractional divide ratio");
+    check_param_error([&] { parse(replace("vdd 1.2", "vdd 1.2\nvdd 1.3")); }, "a key given twice");
+    check_param_error([&] { parse(replace("vdd 1.2", "vdd 1.2\nbandgap 1.1")); }, "an unknown key");
+    check_param_error([&] { parse(replace("vdd 1.2", "vdd nan")); }, "a value that is not finite");
+    check_param_error([&] { parse(replace("wlo_set 0.355", "wlo_set 0.395")); }, "WLO thresholds in the wrong order");
+
+    Params extra = parse(replace("vdd 1.2", "vdd 1.2\nx_pump_tau_ps 110 120"));
+    check_near(extra.vdd, 1.2, 0, "extra x_ keys are ignored");
+}
+
+void test_loop_open()
+{
+    std::istringstream stream(base_text);
+    Params params = parse_params(stream, "design");
+    Oscillator oscillator(params.vco);
+
+    // pump off: FB runs at f / 16, so the phase error walks by a fixed step a cycle
+    FixedControl control(running_at(30, false));
+    LoopSettings settings;
+    settings.ref_hz = params.ref_hz;
+    Loop loop(params, oscillator, control, settings);
+    loop.set_filter({0.6, 0.6});
+    loop.set_first_feedback(6 * ns);
+    loop.run_until(400 * ns);
+
+    double f = oscillator.frequency(30, 0.6, params.temp);
+    const std::vector<double>& edges = loop.feedback_edges();
+    check(edges.size() >= 20, "FB edges of a free-running loop");
+    check_near(edges.front(), 6 * ns, 1e-15, "first FB edge where it was placed");
+    check_near((edges.back() - edges.front()) / (edges.size() - 1), 16 / f, 1e-15, "FB period is 16 VCO periods");
+    check_near(loop.filter().vc, 0.6, 1e-12, "VC stays put with the pump off");
+}
+
+void test_step_response()
+{
+    std::istringstream stream(base_text);
+    Params params = parse_params(stream, "design");
+    Oscillator oscillator(params.vco);
+
+    // VC for 800 MHz in band 30, so the step is a pure phase step
+    double low = params.vlo;
+    double high = params.vhi;
+    for (int i = 0; i < 60; ++i) {
+        double middle = (low + high) / 2;
+        (oscillator.frequency(30, middle, params.temp) < 800e6 ? low : high) = middle;
+    }
+
+    StepRequest request;
+    request.band = 30;
+    request.vc = low;
+    request.phase = 1 * ns;
+    request.duration = 1500 * ns;
+    std::vector<meas::PhaseCycle> cycles = run_step(params, oscillator, request);
+    check_near(cycles.front().phase_error, -1 * ns, 0.02 * ns, "first cycle shows REF 1 ns ahead");
+    check_near(cycles.back().phase_error, 0, 0.05 * ns, "phase error settles");
+
+    // time scale of the loop: the zero crossing lies near 0.3 / fc
+    Bandwidth bandwidth = bandwidth_sweep(params, oscillator, 5);
+    check(bandwidth.points > 0, "operating points of the design file");
+    StepFigures figures = step_figures(cycles);
+    check(figures.zero_cross > 50 * ns && figures.zero_cross < 300 * ns, "zero crossing of the 1 ns step");
+    check(figures.undershoot > 0.05 * ns && figures.undershoot < 0.2 * ns, "undershoot of the 1 ns step");
+    check(figures.tail_time_constant > 200 * ns && figures.tail_time_constant < 800 * ns,
+          "slow time constant near 0.763 / fc");
+}
+
+void run(const std::string& name, const std::function<void()>& test)
+{
+    try {
+        test();
+    } catch (const std::exception& error) {
+        ++failed;
+        std::printf("FAIL %s stopped on: %s\n", name.c_str(), error.what());
+    }
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    if (argc != 2) {
+        std::fprintf(stderr, "usage: test_model PARAMS\n");
+        return 2;
+    }
+    std::ifstream file(argv[1]);
+    std::stringstream text;
+    text << file.rdbuf();
+    base_text = text.str();
+
+    run("filter", test_filter);
+    run("open loop", test_open_loop);
+    run("step figures", test_step_figures);
+    run("oscillator", test_oscillator);
+    run("params", test_params);
+    run("open loop run", test_loop_open);
+    run("step response", test_step_response);
+
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}

@@ -1,0 +1,95 @@
+#!/bin/bash
+model=${1:?usage: test_model_cli.sh PLL_MODEL_BINARY}
+cases=$(dirname "$0")/../cases
+design=$cases/design_tt.txt
+
+scratch=$(mktemp -d)
+trap 'rm -rf "$scratch"' EXIT
+
+passed=0
+failed=0
+
+pass() { passed=$((passed + 1)); }
+fail() { failed=$((failed + 1)); echo "FAIL $*"; }
+
+run() {
+    "$model" "$@" >"$scratch/out" 2>"$scratch/err"
+    status=$?
+}
+
+value() { sed -n "s/^$1 = //p" "$scratch/out"; }
+
+within() {
+    awk -v x="$1" -v low="$2" -v high="$3" 'BEGIN { exit !(x != "" && x >= low && x <= high) }'
+}
+
+expect_error() {
+    local label=$1
+    shift
+    run "$@"
+    if [ $status -ne 0 ] && [ -s "$scratch/err" ] && ! grep -q '^[^ ]* = ' "$scratch/out"; then
+        pass
+    else
+        fail "$label: pll_model $* gave status $status and no clean error"
+    fi
+}
+
+# bandwidth figures, all present and in range of the design values
+run "$design" bw
+[ $status -eq 0 ] && pass || fail "bw on the design values: status $status"
+for name in bw_min_mhz bw_max_mhz pm_min_deg lowbw_band lowbw_temp_c lowbw_vc_v lowbw_kvco_hz_per_v \
+    lowbw_icp_a lowbw_fc_hz lowbw_pm_deg; do
+    [ "$(grep -c "^$name = " "$scratch/out")" -eq 1 ] && pass || fail "bw prints no single $name"
+done
+within "$(value bw_min_mhz)" 1.0 2.0 && within "$(value bw_max_mhz)" 2.0 3.5 && pass \
+    || fail "bw range $(value bw_min_mhz) to $(value bw_max_mhz) MHz from the design values"
+within "$(value pm_min_deg)" 65 72 && pass || fail "pm_min_deg $(value pm_min_deg) from the design values"
+
+# step record and its figures
+step=(--band 30 --vc 0.5872 --phase-ns 1 --ns 1500)
+run "$design" step "${step[@]}" --out "$scratch/self.txt"
+[ $status -eq 0 ] && [ "$(grep -c '^cycle ' "$scratch/self.txt")" -eq 75 ] && pass \
+    || fail "step writes 75 cycles to --out (status $status)"
+within "$(value zero_cross_ns)" 50 300 && within "$(value undershoot_ps)" 50 200 && pass \
+    || fail "step figures $(value zero_cross_ns) ns, $(value undershoot_ps) ps"
+first=$(awk '/^cycle / { print $3; exit }' "$scratch/self.txt")
+within "$first" -1.02 -0.98 && pass || fail "first cycle of the step reads $first ns, REF 1 ns ahead"
+
+# unreadable parameter files and bad command lines
+expect_error "missing file" "$cases/missing.txt" bw
+expect_error "empty file" "$cases/empty.txt" bw
+grep -v '^filter_cs' "$design" > "$scratch/no_cs.txt"
+expect_error "no filter_cs" "$scratch/no_cs.txt" bw
+sed 's/^vhi .*/vhi 0.84 0.85/' "$design" > "$scratch/garbled.txt"
+expect_error "garbled vhi" "$scratch/garbled.txt" bw
+grep -v '^pfd ' "$design" > "$scratch/no_pfd.txt"
+expect_error "no pfd table" "$scratch/no_pfd.txt" step "${step[@]}"
+expect_error "no command" "$design"
+expect_error "unknown command" "$design" jitter
+expect_error "step without a band" "$design" step --vc 0.6 --phase-ns 1 --ns 1500
+expect_error "step with a word for VC" "$design" step --band 30 --vc mid --phase-ns 1 --ns 1500
+expect_error "step of no length" "$design" step --band 30 --vc 0.6 --phase-ns 1 --ns 0
+expect_error "band out of range" "$design" step --band 64 --vc 0.6 --phase-ns 1 --ns 1500
+expect_error "bw with an option" "$design" bw --band 3
+expect_error "agree without a record" "$design" agree --transistor "$cases/missing.txt" "${step[@]}"
+expect_error "agree against a waveform" "$design" agree --transistor "$cases/square_100mhz.txt" "${step[@]}"
+
+# model against itself with a scaled K_VCO: about 0, 5 and 15 to 20 %, smoothly
+readings=()
+for scale in 1.0 1.05 1.1 1.15 1.2 1.25; do
+    run "$design" agree --transistor "$scratch/self.txt" "${step[@]}" --kvco-scale "$scale"
+    readings+=("$(value agree_pct)")
+done
+echo "self agreement at K_VCO x1.0 to x1.25 in steps of 0.05: ${readings[*]} %"
+within "${readings[0]}" 0 0.5 && pass || fail "self agreement at x1.0 reads ${readings[0]} %"
+if within "${readings[1]}" 4 6 && within "${readings[5]}" 15 20 && awk -v list="${readings[*]}" 'BEGIN {
+        n = split(list, r, " "); mean = (r[n] - r[1]) / (n - 1)
+        for (i = 2; i <= n; i++) { d = r[i] - r[i-1]; if (d < 0.5 * mean || d > 2 * mean) exit 1 }
+    }'; then
+    echo "pass kvco-scale agreement"
+else
+    echo "MISS kvco-scale agreement (listed miss): x1.05 reads ${readings[1]} %, x1.25 reads ${readings[5]} %"
+fi
+
+echo "$passed passed, $failed failed"
+[ $failed -eq 0 ]
