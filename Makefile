@@ -16,16 +16,32 @@ signoff: meas
 
 meas: build/bin/meas
 
-model_headers = $(wildcard model/*.h) $(meas_headers)
-model_objects = $(patsubst model/%.cpp,build/obj/model/%.o,$(filter-out model/main.cpp,$(wildcard model/*.cpp)))
+# pll_ctrl as a C++ library
+verilator_root := $(shell verilator --getenv VERILATOR_ROOT 2>/dev/null)
+verilated = build/verilated
+verilated_libraries = $(verilated)/libVpll_ctrl.a $(verilated)/libverilated.a
+verilated_includes = -I$(verilated) -isystem $(verilator_root)/include -isystem $(verilator_root)/include/vltstd
+
+$(verilated_libraries) &: $(wildcard rtl/*.sv)
+	rm -rf $(verilated)
+	verilator --cc --build -j 1 -Wno-fatal --top-module pll_ctrl -Mdir $(verilated) $(wildcard rtl/*.sv) > /dev/null
+
+model_headers = $(wildcard model/*.h) $(wildcard fw/*.h) $(meas_headers)
+model_objects = $(patsubst model/%.cpp,build/obj/model/%.o,$(filter-out model/main.cpp,$(wildcard model/*.cpp))) \
+	build/obj/fw/bringup.o
+model_includes = -Imeas -Imodel -Ifw $(verilated_includes)
+model_link = $(model_objects) $(meas_objects) $(verilated_libraries) -pthread
 
 model: build/bin/pll_model
 
-build/bin/pll_model: build/obj/model/main.o $(model_objects) $(meas_objects) | build/bin
-	$(CXX) $(CXXFLAGS) -o $@ $^
+build/bin/pll_model: build/obj/model/main.o $(model_objects) $(meas_objects) $(verilated_libraries) | build/bin
+	$(CXX) $(CXXFLAGS) -o $@ build/obj/model/main.o $(model_link)
 
-build/obj/model/%.o: model/%.cpp $(model_headers) | build/obj/model
-	$(CXX) $(CXXFLAGS) -Imeas -Imodel -c -o $@ $<
+build/obj/model/%.o: model/%.cpp $(model_headers) $(verilated_libraries) | build/obj/model
+	$(CXX) $(CXXFLAGS) $(model_includes) -c -o $@ $<
+
+build/obj/fw/%.o: fw/%.c $(wildcard fw/*.h) | build/obj/fw
+	$(CC) -O2 -std=c99 -Wall -Wextra -c -o $@ $<
 
 unit: build/bin/test_meas build/bin/meas build/bin/test_model build/bin/pll_model
 	build/bin/test_meas
@@ -42,16 +58,16 @@ build/bin/test_meas: build/obj/test_meas.o $(meas_objects) | build/bin
 build/obj/%.o: meas/%.cpp $(meas_headers) | build/obj
 	$(CXX) $(CXXFLAGS) -c -o $@ $<
 
-build/bin/test_model: build/obj/test_model.o $(model_objects) $(meas_objects) | build/bin
-	$(CXX) $(CXXFLAGS) -o $@ $^
+build/bin/test_model: build/obj/test_model.o $(model_objects) $(meas_objects) $(verilated_libraries) | build/bin
+	$(CXX) $(CXXFLAGS) -o $@ build/obj/test_model.o $(model_link)
 
-build/obj/test_model.o: tests/unit/test_model.cpp $(model_headers) | build/obj
-	$(CXX) $(CXXFLAGS) -Imeas -Imodel -c -o $@ $<
+build/obj/test_model.o: tests/unit/test_model.cpp $(model_headers) $(verilated_libraries) | build/obj
+	$(CXX) $(CXXFLAGS) $(model_includes) -c -o $@ $<
 
 build/obj/test_meas.o: tests/unit/test_meas.cpp $(meas_headers) | build/obj
 	$(CXX) $(CXXFLAGS) -Imeas -c -o $@ $<
 
-build/bin build/obj build/obj/model:
+build/bin build/obj build/obj/model build/obj/fw:
 	mkdir -p $@
 
 plots:

@@ -143,15 +143,21 @@ double Loop::pump_current(double vc) const
     return current;
 }
 
+double Loop::reference_rising_at(long k) const
+{
+    return settings_.first_reference + k * period_ + (settings_.reference_shift ? settings_.reference_shift(k) : 0);
+}
+
+double Loop::next_reference_rising() const
+{
+    return reference_rising_at(reference_index_);
+}
+
 double Loop::next_reference_time() const
 {
-    auto rising = [&](long k) {
-        return settings_.first_reference + k * period_
-            + (settings_.reference_shift ? settings_.reference_shift(k) : 0);
-    };
     if (reference_high_)
-        return rising(reference_index_ - 1) + period_ / 2;
-    return rising(reference_index_);
+        return reference_rising_at(reference_index_ - 1) + period_ / 2;
+    return reference_rising_at(reference_index_);
 }
 
 void Loop::run_until(double stop)

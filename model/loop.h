@@ -70,6 +70,9 @@ public:
     void set_first_feedback(double time);
 
     void run_until(double time);
+    // the controller's outputs moved outside an event, for instance through its bus
+    void controls_changed() { apply_outputs(time_); }
+    double next_reference_rising() const;
 
     double time() const { return time_; }
     FilterState filter() const;
@@ -95,6 +98,7 @@ private:
     double cycles_between(const FilterState& start, double current, double start_time, double dt) const;
     double pump_current(double vc) const;
     double next_reference_time() const;
+    double reference_rising_at(long k) const;
 
     void divider_count(double time);
     void pfd_edge(Lead input, double time);

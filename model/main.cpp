@@ -4,6 +4,7 @@
 #include "runs.h"
 #include "waveform.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <exception>
@@ -183,6 +184,66 @@ void agree(const Params& params, const Oscillator& oscillator, const Options& op
     print("agree_pct", 100 * std::max(crossing, undershoot));
 }
 
+void lock(const Params& params, const Oscillator& oscillator)
+{
+    LockRun run = run_lock(params, oscillator);
+    if (run.lock_time < 0)
+        throw std::runtime_error("lock: LOCK did not rise within 100 us of reset release");
+    print("lock_us", run.lock_time * 1e6);
+    print("search_band", run.band);
+    print("search_count", run.count);
+    print("search_cal_fail", run.cal_fail);
+    print("lock_lol", run.lol);
+}
+
+void ramp(const Params& params, const Oscillator& oscillator)
+{
+    RampRun run = run_ramp(params, oscillator);
+    print("ramp_lol_flags", run.report.lol_events);
+    print("ramp_peak_ns", std::fabs(run.peak_error) * 1e9);
+    print("ramp_band_steps", run.band_steps);
+    print("ramp_steps_register", run.report.drift_steps);
+    print("ramp_end_status", run.report.status);
+}
+
+// status names keep the decimal point out of the figure name
+std::string status_name(double ref_hz)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "status_%gmhz", ref_hz / 1e6);
+    std::string name = text;
+    for (char& c : name)
+        if (c == '.')
+            c = 'p';
+    return name;
+}
+
+void bringup(const Params& params, const Oscillator& oscillator)
+{
+    const std::vector<double> good = {47.5e6, 50e6, 52.5e6};
+    std::vector<double> all = {20e6, 47.5e6, 50e6, 52.5e6, 56e6, 60e6};
+
+    int errors = 0;
+    int wrong_accept = 0;
+    int oor = 0;
+    for (double ref_hz : all) {
+        BringupRun run = run_bringup(params, oscillator, ref_hz);
+        print(status_name(ref_hz), run.report.status);
+        bool is_good = std::find(good.begin(), good.end(), ref_hz) != good.end();
+        if (is_good) {
+            errors += run.report.status != BRINGUP_LOCKED;
+            print(status_name(ref_hz) + "_count", run.report.search_count);
+        } else {
+            wrong_accept += run.report.status != BRINGUP_REF_OUT_OF_RANGE;
+        }
+        if (ref_hz == 60e6)
+            oor = run.report.status == BRINGUP_REF_OUT_OF_RANGE;
+    }
+    print("bringup_errors", errors);
+    print("bringup_bad_ref_accepted", wrong_accept);
+    print("oor_error_status", oor);
+}
+
 void run(const std::vector<std::string>& arguments)
 {
     if (arguments.size() < 2)
@@ -193,7 +254,8 @@ void run(const std::vector<std::string>& arguments)
     const std::vector<std::string> step_options = {"--band", "--vc", "--phase-ns", "--ns", "--kvco-scale", "--out"};
     const std::vector<std::string> agree_options = {"--transistor", "--band", "--vc", "--phase-ns", "--ns",
                                                     "--kvco-scale"};
-    bool known = command == "bw" || command == "step" || command == "agree";
+    bool known = command == "bw" || command == "step" || command == "agree" || command == "lock"
+        || command == "ramp" || command == "bringup";
     if (!known)
         throw UsageError("unknown command '" + command + "'");
     Options options(rest, command == "step" ? step_options : command == "agree" ? agree_options
@@ -206,8 +268,14 @@ void run(const std::vector<std::string>& arguments)
         bandwidth(params, oscillator);
     else if (command == "step")
         step(params, oscillator, options);
-    else
+    else if (command == "agree")
         agree(params, oscillator, options);
+    else if (command == "lock")
+        lock(params, oscillator);
+    else if (command == "ramp")
+        ramp(params, oscillator);
+    else
+        bringup(params, oscillator);
 }
 
 }

@@ -1,9 +1,14 @@
 #pragma once
 
 #include "analysis.h"
+#include "board.h"
+#include "bringup.h"
+#include "logic.h"
+#include "loop.h"
 #include "oscillator.h"
 #include "params.h"
 
+#include <functional>
 #include <vector>
 
 namespace model {
@@ -18,5 +23,50 @@ struct StepRequest {
 
 // warm start with the pump on and REF leading FB by the phase error
 std::vector<meas::PhaseCycle> run_step(const Params& params, const Oscillator& oscillator, const StepRequest& request);
+
+// the loop around the Verilated logic, with the processor's bus, held in reset from time 0
+class Rig {
+public:
+    Rig(const Params& params, const Oscillator& oscillator, double ref_hz,
+        std::function<double(double)> temperature = {});
+
+    // reset released in the low half of a REF cycle, a few cycles in
+    void release_reset();
+    void run_until_lock(double limit);
+
+    Logic logic;
+    ForcedWindow window;
+    Loop loop;
+    Board board;
+    double release_time = 0;
+    double lock_time = -1;
+};
+
+struct LockRun {
+    double lock_time;
+    int band;
+    int count;
+    bool cal_fail;
+    bool lol;
+};
+
+// from reset release with the VCO's divider at a given fraction of its count
+LockRun run_lock(const Params& params, const Oscillator& oscillator, double divider_phase = 0.5);
+
+struct RampRun {
+    bringup_report report;
+    double peak_error;
+    int band_steps;
+};
+
+// -40 to 125 to -40 C in 2 ms after lock at -40 C, the bring-up code polling the status
+RampRun run_ramp(const Params& params, const Oscillator& oscillator);
+
+struct BringupRun {
+    double ref_hz;
+    bringup_report report;
+};
+
+BringupRun run_bringup(const Params& params, const Oscillator& oscillator, double ref_hz);
 
 }

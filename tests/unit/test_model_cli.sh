@@ -55,6 +55,18 @@ within "$(value zero_cross_ns)" 50 300 && within "$(value undershoot_ps)" 50 200
 first=$(awk '/^cycle / { print $3; exit }' "$scratch/self.txt")
 within "$first" -1.02 -0.98 && pass || fail "first cycle of the step reads $first ns, REF 1 ns ahead"
 
+# start-up, bring-up and ramp with the logic
+run "$design" lock
+[ $status -eq 0 ] && within "$(value lock_us)" 5 20 && within "$(value search_count)" 62 66 && pass \
+    || fail "lock from reset: status $status, $(value lock_us) us, count $(value search_count)"
+run "$design" bringup
+[ $status -eq 0 ] && [ "$(value bringup_errors)" = 0 ] && [ "$(value oor_error_status)" = 1 ] \
+    && [ "$(value status_20mhz)" = 1 ] && [ "$(value status_56mhz)" = 1 ] && [ "$(value status_50mhz)" = 0 ] && pass \
+    || fail "bring-up: status $status, errors '$(value bringup_errors)', 60 MHz error status '$(value oor_error_status)'"
+run "$design" ramp
+[ $status -eq 0 ] && [ "$(value ramp_lol_flags)" = 0 ] && within "$(value ramp_band_steps)" 4 60 && pass \
+    || fail "ramp: status $status, $(value ramp_lol_flags) LOL flags, $(value ramp_band_steps) band steps"
+
 # unreadable parameter files and bad command lines
 expect_error "missing file" "$cases/missing.txt" bw
 expect_error "empty file" "$cases/empty.txt" bw
