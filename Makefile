@@ -4,7 +4,7 @@ CXXFLAGS = -O2 -std=c++17 -Wall -Wextra
 meas_headers = meas/waveform.h meas/measure.h
 meas_objects = build/obj/waveform.o build/obj/measure.o
 
-.PHONY: loop check meas model unit signoff plots clean
+.PHONY: loop check meas model logic-tb unit signoff plots clean
 
 loop: meas
 	signoff sim signoff/pll.toml loop --corner tt
@@ -42,6 +42,14 @@ build/obj/model/%.o: model/%.cpp $(model_headers) $(verilated_libraries) | build
 
 build/obj/fw/%.o: fw/%.c $(wildcard fw/*.h) | build/obj/fw
 	$(CC) -O2 -std=c99 -Wall -Wextra -c -o $@ $<
+
+logic-tb: build/bin/logic_bench
+
+build/bin/logic_bench: build/obj/logic_bench.o $(model_objects) $(meas_objects) $(verilated_libraries) | build/bin
+	$(CXX) $(CXXFLAGS) -o $@ build/obj/logic_bench.o $(model_link)
+
+build/obj/logic_bench.o: tb/logic_bench.cpp $(model_headers) $(verilated_libraries) | build/obj
+	$(CXX) $(CXXFLAGS) $(model_includes) -c -o $@ $<
 
 unit: build/bin/test_meas build/bin/meas build/bin/test_model build/bin/pll_model
 	build/bin/test_meas

@@ -61,9 +61,10 @@ void Loop::set_divider(long count, double cycles_to_next)
 
 void Loop::set_first_feedback(double time)
 {
-    // the count just before FB rises is one less than a multiple of 8
+    // the count just before FB rises is one less than a multiple of 8; an edge
+    // more than 16 VCO cycles away has others before it
     double cycles = frequency() * (time - params_.delay_fb - time_);
-    if (!(cycles > 0) || cycles > 16)
+    if (!(cycles > 0) || cycles > 1e4)
         throw std::invalid_argument("first FB edge cannot be placed at the requested time");
     long whole = static_cast<long>(std::ceil(cycles / 2)) - 1;
     set_divider(8 * 10000 - 1 - whole, cycles - 2 * whole);

@@ -66,7 +66,8 @@ public:
     void set_filter(FilterState state) { filter_ = state; }
     // divider count (VCO double cycles) and the VCO cycles left to the next count
     void set_divider(long count, double cycles_to_next);
-    // divider state such that FB next rises at the PFD at the given time, at today's frequency
+    // divider state such that FB rises at the PFD at the given time, at today's frequency,
+    // and starts low when that time is less than 16 VCO cycles away
     void set_first_feedback(double time);
 
     void run_until(double time);
@@ -75,6 +76,7 @@ public:
     double next_reference_rising() const;
 
     double time() const { return time_; }
+    double reference_hz() const { return settings_.ref_hz; }
     FilterState filter() const;
     double frequency() const;
     double temperature() const;

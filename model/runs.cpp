@@ -46,8 +46,12 @@ LoopSettings settings_at(double ref_hz, std::function<double(double)> temperatur
 }
 
 Rig::Rig(const Params& params, const Oscillator& oscillator, double ref_hz, std::function<double(double)> temperature)
-    : window(logic), loop(params, oscillator, window, settings_at(ref_hz, std::move(temperature))),
-      board(loop, logic)
+    : Rig(params, oscillator, settings_at(ref_hz, std::move(temperature)))
+{
+}
+
+Rig::Rig(const Params& params, const Oscillator& oscillator, LoopSettings settings)
+    : window(logic), loop(params, oscillator, window, std::move(settings)), board(loop, logic)
 {
     loop.on_outputs = [this](const ControlOutputs& outputs, double time) {
         if (outputs.lock && lock_time < 0)
@@ -73,10 +77,10 @@ void Rig::run_until_lock(double limit)
         loop.run_until(loop.time() + 100e-9);
 }
 
-LockRun run_lock(const Params& params, const Oscillator& oscillator, double divider_phase)
+LockRun run_lock(const Params& params, const Oscillator& oscillator, double ref_hz, int phase_cycles)
 {
-    Rig rig(params, oscillator, params.ref_hz);
-    rig.loop.set_divider(7, 2 * divider_phase);
+    Rig rig(params, oscillator, ref_hz);
+    rig.loop.set_divider(8 + phase_cycles / 2, 1.5 - phase_cycles % 2);
     attach(&rig.board);
     rig.release_reset();
     rig.run_until_lock(rig.release_time + 100e-6);

@@ -27,6 +27,7 @@ std::vector<meas::PhaseCycle> run_step(const Params& params, const Oscillator& o
 // the loop around the Verilated logic, with the processor's bus, held in reset from time 0
 class Rig {
 public:
+    Rig(const Params& params, const Oscillator& oscillator, LoopSettings settings);
     Rig(const Params& params, const Oscillator& oscillator, double ref_hz,
         std::function<double(double)> temperature = {});
 
@@ -50,8 +51,8 @@ struct LockRun {
     bool lol;
 };
 
-// from reset release with the VCO's divider at a given fraction of its count
-LockRun run_lock(const Params& params, const Oscillator& oscillator, double divider_phase = 0.5);
+// from reset release, the VCO's phase at rest set back by a number of its cycles
+LockRun run_lock(const Params& params, const Oscillator& oscillator, double ref_hz, int phase_cycles = 0);
 
 struct RampRun {
     bringup_report report;
