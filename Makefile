@@ -24,6 +24,7 @@ verilated_includes = -I$(verilated) -isystem $(verilator_root)/include -isystem 
 
 $(verilated_libraries) &: $(wildcard rtl/*.sv)
 	rm -rf $(verilated)
+	mkdir -p $(verilated)
 	verilator --cc --build -j 1 -Wno-fatal --top-module pll_ctrl -Mdir $(verilated) $(wildcard rtl/*.sv) > /dev/null
 
 model_headers = $(wildcard model/*.h) $(wildcard fw/*.h) $(meas_headers)

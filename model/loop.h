@@ -51,9 +51,11 @@ struct LoopSettings {
     std::function<double(long)> reference_shift;
     std::function<double(double)> temperature;
 
-    // K_VCO scaled about the frequency at the pivot, band and temperature kept
+    // K_VCO scaled about the frequency at the pivot, band and temperature kept,
+    // and the whole curve moved by a fixed frequency
     double kvco_scale = 1;
     double kvco_pivot = 0;
+    double frequency_shift = 0;
 
     // an ideal oscillator in place of the fit, for logic cases
     std::function<double(int band, double time)> fixed_oscillator;

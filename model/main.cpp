@@ -20,8 +20,9 @@ namespace {
 
 const char* usage =
     "usage: pll_model PARAMS bw|lock|ramp|bringup\n"
-    "       pll_model PARAMS step --band B --vc V --phase-ns P --ns T [--kvco-scale K] [--out FILE]\n"
-    "       pll_model PARAMS agree --transistor FILE --band B --vc V --phase-ns P --ns T [--kvco-scale K]\n";
+    "       pll_model PARAMS step --band B --vc V --phase-ns P --ns T [--kvco-scale K] [--start-hz F] [--out FILE]\n"
+    "       pll_model PARAMS agree --transistor FILE --band B --vc V --phase-ns P --ns T [--kvco-scale K]\n"
+    "                              [--start-hz F]\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -102,8 +103,9 @@ StepRequest step_request(const Options& options)
     request.phase = options.number("--phase-ns") * 1e-9;
     request.duration = options.number("--ns") * 1e-9;
     request.kvco_scale = options.number("--kvco-scale", 1);
-    if (!(request.duration > 0) || !(request.kvco_scale > 0))
-        throw UsageError("--ns and --kvco-scale must be positive");
+    request.start_hz = options.number("--start-hz", 0);
+    if (!(request.duration > 0) || !(request.kvco_scale > 0) || request.start_hz < 0)
+        throw UsageError("--ns and --kvco-scale must be positive, and --start-hz too where given");
     return request;
 }
 
@@ -251,9 +253,10 @@ void run(const std::vector<std::string>& arguments)
     const std::string& command = arguments[1];
     std::vector<std::string> rest(arguments.begin() + 2, arguments.end());
 
-    const std::vector<std::string> step_options = {"--band", "--vc", "--phase-ns", "--ns", "--kvco-scale", "--out"};
+    const std::vector<std::string> step_options = {"--band", "--vc", "--phase-ns", "--ns", "--kvco-scale",
+                                                   "--start-hz", "--out"};
     const std::vector<std::string> agree_options = {"--transistor", "--band", "--vc", "--phase-ns", "--ns",
-                                                    "--kvco-scale"};
+                                                    "--kvco-scale", "--start-hz"};
     bool known = command == "bw" || command == "step" || command == "agree" || command == "lock"
         || command == "ramp" || command == "bringup";
     if (!known)

@@ -22,6 +22,8 @@ std::vector<meas::PhaseCycle> run_step(const Params& params, const Oscillator& o
     settings.first_reference = 5e-9;
     settings.kvco_scale = request.kvco_scale;
     settings.kvco_pivot = request.vc;
+    if (request.start_hz > 0)
+        settings.frequency_shift = request.start_hz - oscillator.frequency(request.band, request.vc, params.temp);
 
     Loop loop(params, oscillator, control, settings);
     loop.set_filter({request.vc, request.vc});

@@ -19,6 +19,8 @@ struct StepRequest {
     double phase = 0;
     double duration = 0;
     double kvco_scale = 1;
+    // frequency at the start, where it is known from elsewhere; 0 keeps the fit's own
+    double start_hz = 0;
 };
 
 // warm start with the pump on and REF leading FB by the phase error

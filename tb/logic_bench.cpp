@@ -2,6 +2,7 @@
 #include "pll_regs.h"
 #include "runs.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <exception>
@@ -105,7 +106,7 @@ void lock_cases()
         LockRun run = run_lock(at.params, *at.oscillator, at.params.ref_hz);
         bool pass = run.lock_time > 0 && run.lock_time < 20 * us && !run.cal_fail && !run.lol;
         report(std::string("lock_") + name, pass,
-               format("lock_us=%.3f band=%g count=%g", run.lock_time / us, run.band, run.count));
+               format("lock_us=%.3f band=%g count=%g", run.lock_time > 0 ? run.lock_time / us : -1, run.band, run.count));
     }
 }
 
@@ -375,10 +376,21 @@ void pump_phase_case()
     const Corner& at = corner("tt");
     int good = 0;
     double worst = 0;
+    std::vector<double> offsets;
     std::string misses;
-    for (int phase = 0; phase < 16; ++phase) {
+    const int phases = 32;
+    for (int phase = 0; phase < phases; ++phase) {
         Rig rig(at.params, *at.oscillator, at.params.ref_hz);
-        rig.loop.set_divider(8 + phase / 2, 1.5 - phase % 2);
+        double enabled = -1;
+        auto watch = rig.loop.on_outputs;
+        rig.loop.on_outputs = [&](const ControlOutputs& outputs, double time) {
+            watch(outputs, time);
+            if (outputs.pump_enable && enabled < 0)
+                enabled = time;
+        };
+        // half a VCO cycle apart over one FB period
+        double shift = 0.5 * phase;
+        rig.loop.set_divider(8 + static_cast<long>(shift / 2), 2 - std::fmod(shift, 2.0));
         rig.release_reset();
         rig.run_until_lock(rig.release_time + 40 * us);
         rig.loop.run_until(rig.loop.time() + 5 * us);
@@ -389,9 +401,23 @@ void pump_phase_case()
             misses += format(" %g", phase);
         if (rig.lock_time > 0)
             worst = std::max(worst, rig.lock_time - rig.release_time);
+
+        // REF against the last FB edge at the first REF edge with the pump on
+        const std::vector<double>& references = rig.loop.reference_edges();
+        const std::vector<double>& feedbacks = rig.loop.feedback_edges();
+        auto reference = std::lower_bound(references.begin(), references.end(), enabled);
+        auto feedback = std::upper_bound(feedbacks.begin(), feedbacks.end(), *reference);
+        if (enabled > 0 && reference != references.end() && feedback != feedbacks.begin())
+            offsets.push_back(*reference - *(feedback - 1));
     }
-    report("pump_enable_every_phase", good == 16,
-           format("%g of 16 VCO phases lock without LOL, slowest %.3f us", good, worst / us) + misses);
+    std::sort(offsets.begin(), offsets.end());
+    double widest_gap = offsets.empty() ? 20 * ns : offsets.front() + 20 * ns - offsets.back();
+    for (size_t i = 1; i < offsets.size(); ++i)
+        widest_gap = std::max(widest_gap, offsets[i] - offsets[i - 1]);
+    report("pump_enable_every_phase", good == phases,
+           format("%g of 32 lock without LOL, slowest %.3f us, widest gap between phases %.2f ns", good, worst / us,
+                  widest_gap / ns)
+               + misses);
 }
 
 void run(const std::string& name, const std::function<void()>& test)

@@ -67,6 +67,14 @@ run "$design" ramp
 [ $status -eq 0 ] && [ "$(value ramp_lol_flags)" = 0 ] && within "$(value ramp_band_steps)" 4 60 && pass \
     || fail "ramp: status $status, $(value ramp_lol_flags) LOL flags, $(value ramp_band_steps) band steps"
 
+# a start frequency given from elsewhere replaces the fit's own at the preset
+run "$design" step --band 30 --vc 0.6 --phase-ns 1 --ns 1500 --start-hz 800e6 --out "$scratch/moved.txt"
+moved=$(value undershoot_ps)
+run "$design" step --band 30 --vc 0.6 --phase-ns 1 --ns 1500 --out "$scratch/own.txt"
+own=$(value undershoot_ps)
+within "$moved" 100 130 && within "$own" 250 450 && pass \
+    || fail "undershoot from 800 MHz reads $moved ps, from the fit's own 803 MHz $own ps"
+
 # unreadable parameter files and bad command lines
 expect_error "missing file" "$cases/missing.txt" bw
 expect_error "empty file" "$cases/empty.txt" bw
