@@ -12,6 +12,9 @@ Logic::Logic() : context_(std::make_unique<VerilatedContext>()), top_(std::make_
     window(false, false);
     set_bus(0, 0, false, false);
     set_warm(false, 0);
+
+    // an asynchronous reset acts on its falling edge, which the first value never makes
+    set_reset(false);
     set_reset(true);
 }
 

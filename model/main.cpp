@@ -155,7 +155,8 @@ std::vector<meas::PhaseCycle> read_record(const std::string& path)
 
 void step(const Params& params, const Oscillator& oscillator, const Options& options)
 {
-    std::vector<meas::PhaseCycle> cycles = run_step(params, oscillator, step_request(options));
+    StepRun run = run_step(params, oscillator, step_request(options));
+    const std::vector<meas::PhaseCycle>& cycles = run.cycles;
     StepFigures figures = step_figures(cycles);
 
     if (options.has("--out")) {
@@ -170,12 +171,14 @@ void step(const Params& params, const Oscillator& oscillator, const Options& opt
     print("undershoot_ps", figures.undershoot * 1e12);
     print("final_ps", figures.final_value * 1e12);
     print("tail_tau_ns", figures.tail_time_constant * 1e9);
+    print("step_lock_ns", run.lock_time * 1e9);
+    print("step_band_steps", run.band_steps);
 }
 
 void agree(const Params& params, const Oscillator& oscillator, const Options& options)
 {
     StepFigures transistor = step_figures(read_record(options.text("--transistor")));
-    StepFigures model = step_figures(run_step(params, oscillator, step_request(options)));
+    StepFigures model = step_figures(run_step(params, oscillator, step_request(options)).cycles);
 
     double crossing = std::fabs(model.zero_cross - transistor.zero_cross) / std::fabs(transistor.zero_cross);
     double undershoot = std::fabs(model.undershoot - transistor.undershoot) / std::fabs(transistor.undershoot);

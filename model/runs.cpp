@@ -8,14 +8,12 @@
 
 namespace model {
 
-std::vector<meas::PhaseCycle> run_step(const Params& params, const Oscillator& oscillator, const StepRequest& request)
+StepRun run_step(const Params& params, const Oscillator& oscillator, const StepRequest& request)
 {
     if (request.band < 0 || request.band > 63)
         throw std::invalid_argument("band must lie in 0..63");
     if (!(request.duration > 0) || !(request.kvco_scale > 0))
         throw std::invalid_argument("run length and K_VCO scale must be positive");
-
-    FixedControl control(running_at(request.band, true));
 
     LoopSettings settings;
     settings.ref_hz = params.ref_hz;
@@ -25,14 +23,22 @@ std::vector<meas::PhaseCycle> run_step(const Params& params, const Oscillator& o
     if (request.start_hz > 0)
         settings.frequency_shift = request.start_hz - oscillator.frequency(request.band, request.vc, params.temp);
 
-    Loop loop(params, oscillator, control, settings);
-    loop.set_filter({request.vc, request.vc});
-    loop.set_first_feedback(settings.first_reference + request.phase);
+    // warm start, out of reset before the first REF edge
+    Rig rig(params, oscillator, settings);
+    rig.logic.set_warm(true, request.band);
+    rig.logic.set_reset(false);
+    rig.loop.controls_changed();
+    rig.loop.set_filter({request.vc, request.vc});
+    rig.loop.set_first_feedback(settings.first_reference + request.phase);
 
     // one period more, so that the last reference edge has its nearest FB edge
     double period = 1 / params.ref_hz;
-    loop.run_until(request.duration + period);
-    return meas::phase_errors(loop.reference_edges(), loop.feedback_edges(), 0, request.duration);
+    rig.loop.run_until(request.duration + period);
+    int band_steps = 0;
+    for (double change : rig.loop.band_changes())
+        band_steps += change > 0;
+    return {meas::phase_errors(rig.loop.reference_edges(), rig.loop.feedback_edges(), 0, request.duration),
+            band_steps, rig.lock_time};
 }
 
 namespace {

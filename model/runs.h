@@ -23,8 +23,11 @@ struct StepRequest {
     double start_hz = 0;
 };
 
-// warm start with the pump on and REF leading FB by the phase error
-std::vector<meas::PhaseCycle> run_step(const Params& params, const Oscillator& oscillator, const StepRequest& request);
+struct StepRun {
+    std::vector<meas::PhaseCycle> cycles;
+    int band_steps;
+    double lock_time;
+};
 
 // the loop around the Verilated logic, with the processor's bus, held in reset from time 0
 class Rig {
@@ -71,5 +74,8 @@ struct BringupRun {
 };
 
 BringupRun run_bringup(const Params& params, const Oscillator& oscillator, double ref_hz);
+
+// warm start of the logic with REF leading FB by the phase error
+StepRun run_step(const Params& params, const Oscillator& oscillator, const StepRequest& request);
 
 }

@@ -281,7 +281,7 @@ void test_step_response()
     request.vc = low;
     request.phase = 1 * ns;
     request.duration = 1500 * ns;
-    std::vector<meas::PhaseCycle> cycles = run_step(params, oscillator, request);
+    std::vector<meas::PhaseCycle> cycles = run_step(params, oscillator, request).cycles;
     check_near(cycles.front().phase_error, -1 * ns, 0.02 * ns, "first cycle shows REF 1 ns ahead");
     check_near(cycles.back().phase_error, 0, 0.05 * ns, "phase error settles");
 
