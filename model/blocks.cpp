@@ -57,21 +57,19 @@ Startup::Startup(const std::vector<StartupRow>& rows)
 {
 }
 
+bool Comparator::would_change(double vint) const
+{
+    bool beyond_set = rising_ ? vint > set_ : vint < set_;
+    bool beyond_clear = rising_ ? vint < clear_ : vint > clear_;
+    return output_ ? beyond_clear : beyond_set;
+}
+
 bool Comparator::update(double vint)
 {
-    bool before = output_;
-    if (rising_) {
-        if (vint > set_)
-            output_ = true;
-        else if (vint < clear_)
-            output_ = false;
-    } else {
-        if (vint < set_)
-            output_ = true;
-        else if (vint > clear_)
-            output_ = false;
-    }
-    return output_ != before;
+    bool changed = would_change(vint);
+    if (changed)
+        output_ = !output_;
+    return changed;
 }
 
 void Comparator::reset(double vint)

@@ -75,6 +75,7 @@ public:
     Comparator(double set, double clear, bool rising) : set_(set), clear_(clear), rising_(rising) {}
     // true when the output changed
     bool update(double vint);
+    bool would_change(double vint) const;
     bool output() const { return output_; }
     void reset(double vint);
 

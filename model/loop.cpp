@@ -104,11 +104,34 @@ double Loop::oscillator_frequency(double vc, double time) const
 // With HOLD high the preset switches hold VC and VINT on the measured start-up
 // curve. With the bias off as well the preset source is gone and the model puts
 // both nodes at 0 V, where the start-up curve begins.
-double Loop::vc_at(const FilterState& start, double current, double dt, double start_time) const
+FilterState Loop::state_after(const FilterState& start, double current, double dt, double start_time) const
 {
     if (outputs_.hold)
-        return outputs_.bias_enable ? startup_.at(start_time + dt - bias_start_).vc : 0;
-    return filter_model_.advance(start, current, dt).vc;
+        return outputs_.bias_enable ? startup_.at(start_time + dt - bias_start_) : FilterState{0, 0};
+    return filter_model_.advance(start, current, dt);
+}
+
+double Loop::vc_at(const FilterState& start, double current, double dt, double start_time) const
+{
+    return state_after(start, current, dt, start_time).vc;
+}
+
+// earliest time into the step at which a window comparator turns over, or the whole step
+double Loop::window_crossing(const FilterState& start, double current, double dt) const
+{
+    auto turns = [&](double x) {
+        double vint = state_after(start, current, x, time_).vint;
+        return wlo_.would_change(vint) || whi_.would_change(vint);
+    };
+    if (!turns(dt))
+        return dt;
+    double low = 0;
+    double high = dt;
+    while (high - low > 1e-15) {
+        double middle = (low + high) / 2;
+        (turns(middle) ? high : low) = middle;
+    }
+    return high;
 }
 
 double Loop::cycles_between(const FilterState& start, double current, double start_time, double dt) const
@@ -181,7 +204,9 @@ void Loop::run_until(double stop)
         if (current != 0)
             current = pump_current(filter_model_.advance(filter_, current, dt / 2).vc);
 
-        // a divider count inside the step ends it there
+        // a comparator turning over or a divider count inside the step ends it there
+        dt = window_crossing(filter_, current, dt);
+        next = time_ + dt;
         double cycles = cycles_between(filter_, current, time_, dt);
         bool counted = cycles >= cycles_to_next_;
         if (counted) {
@@ -206,9 +231,7 @@ void Loop::run_until(double stop)
             cycles = cycles_to_next_;
         }
 
-        filter_ = outputs_.hold ? FilterState{vc_at(filter_, current, dt, time_),
-                                              outputs_.bias_enable ? startup_.at(next - bias_start_).vint : 0}
-                                : filter_model_.advance(filter_, current, dt);
+        filter_ = state_after(filter_, current, dt, time_);
         time_ = next;
         cycles_to_next_ -= cycles;
         if (counted) {

@@ -98,7 +98,9 @@ private:
     enum class Lead { none, reference, feedback };
 
     double oscillator_frequency(double vc, double time) const;
+    FilterState state_after(const FilterState& start, double current, double dt, double start_time) const;
     double vc_at(const FilterState& start, double current, double dt, double start_time) const;
+    double window_crossing(const FilterState& start, double current, double dt) const;
     double cycles_between(const FilterState& start, double current, double start_time, double dt) const;
     double pump_current(double vc) const;
     double next_reference_time() const;
