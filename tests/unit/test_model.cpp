@@ -262,6 +262,50 @@ void test_loop_open()
     check_near(loop.filter().vc, 0.6, 1e-12, "VC stays put with the pump off");
 }
 
+void test_comparators()
+{
+    Comparator low(0.355, 0.385, false);
+    low.reset(0.6);
+    check(!low.output(), "WLO clear at VMID");
+    check(!low.update(0.36) && !low.output(), "WLO holds inside the hysteresis");
+    check(low.update(0.35) && low.output(), "WLO rises below its set level");
+    check(!low.update(0.38) && low.output(), "WLO stays up below its clear level");
+    check(low.update(0.39) && !low.output(), "WLO clears above its clear level");
+
+    Comparator high(0.845, 0.815, true);
+    high.reset(0.6);
+    check(!high.update(0.84) && !high.output(), "WHI holds inside the hysteresis");
+    check(high.update(0.85) && high.output(), "WHI rises above its set level");
+    check(!high.update(0.82) && high.output(), "WHI stays up above its clear level");
+    check(high.update(0.81) && !high.output(), "WHI clears below its clear level");
+}
+
+// FB on frequency whatever VC does, so every cycle sees the same offset
+void test_pump_charge()
+{
+    std::istringstream stream(base_text);
+    Params params = parse_params(stream, "design");
+    Oscillator oscillator(params.vco);
+    double charge_per_cycle = 50e-6 * 1 * ns / (params.filter_cs + params.filter_cp);
+
+    for (double lead : {1 * ns, -1 * ns}) {
+        FixedControl control(running_at(30, true));
+        LoopSettings settings;
+        settings.ref_hz = params.ref_hz;
+        settings.fixed_oscillator = [&](int, double) { return params.divide * params.ref_hz; };
+        Loop loop(params, oscillator, control, settings);
+        loop.set_filter({0.6, 0.6});
+        loop.set_first_feedback(settings.first_reference + lead);
+        loop.run_until(settings.first_reference + 9.5 / params.ref_hz);
+
+        // ten pulses, shared onto both capacitors after the last one
+        loop.run_until(loop.time() + 5 * ns);
+        double expected = 0.6 + (lead > 0 ? 10 : -10) * charge_per_cycle;
+        check_near(loop.filter().vint, expected, 0.05 * 10 * charge_per_cycle,
+                   lead > 0 ? "ten cycles of REF 1 ns ahead raise VINT" : "ten cycles of FB 1 ns ahead lower VINT");
+    }
+}
+
 void test_step_response()
 {
     std::istringstream stream(base_text);
@@ -324,6 +368,8 @@ int main(int argc, char** argv)
     run("oscillator", test_oscillator);
     run("params", test_params);
     run("open loop run", test_loop_open);
+    run("comparators", test_comparators);
+    run("pump charge", test_pump_charge);
     run("step response", test_step_response);
 
     std::printf("%d passed, %d failed\n", passed, failed);
