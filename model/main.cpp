@@ -192,13 +192,13 @@ void agree(const Params& params, const Oscillator& oscillator, const Options& op
 void lock(const Params& params, const Oscillator& oscillator)
 {
     LockRun run = run_lock(params, oscillator, params.ref_hz);
-    if (run.lock_time < 0)
-        throw std::runtime_error("lock: LOCK did not rise within 100 us of reset release");
-    print("lock_us", run.lock_time * 1e6);
     print("search_band", run.band);
     print("search_count", run.count);
     print("search_cal_fail", run.cal_fail);
     print("lock_lol", run.lol);
+    if (run.lock_time < 0)
+        throw std::runtime_error("lock: LOCK did not rise within 100 us of reset release");
+    print("lock_us", run.lock_time * 1e6);
 }
 
 void ramp(const Params& params, const Oscillator& oscillator)
