@@ -34,6 +34,8 @@ Loop::Loop(const Params& params, const Oscillator& oscillator, Controller& contr
 {
     if (!(settings_.ref_hz > 0))
         throw std::invalid_argument("loop needs a reference frequency");
+    if (params.divide != 16)
+        throw std::invalid_argument("the divider is a synchronous /4 and a Johnson /4, so divide must be 16");
     period_ = 1 / settings_.ref_hz;
     outputs_ = controller_.outputs();
     if (outputs_.bias_enable)
