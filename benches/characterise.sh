@@ -1,0 +1,575 @@
+#!/usr/bin/env bash
+# block characterisation at one corner for the loop model, written to OUTDIR/params.txt
+set -euo pipefail
+shopt -s inherit_errexit
+
+root=$(pwd)
+out=$(realpath -m "${1:?usage: benches/characterise.sh OUTDIR}")
+header=$(realpath "${SIGNOFF_HEADER:?}")
+netlist=$(realpath "${SIGNOFF_NETLIST:?}")
+vdd=${SIGNOFF_VDD:?}
+temp=${SIGNOFF_TEMP:?}
+corner=${SIGNOFF_CORNER:?}
+meas=$root/build/bin/meas
+
+[ -x "$meas" ] || { echo "characterise: $meas is missing, run make meas" >&2; exit 1; }
+mkdir -p "$out/blocks"
+cd "$out/blocks"
+
+half=$(awk -v v="$vdd" 'BEGIN { print 0.5 * v }')
+params=$out/params.txt
+partial=$params.partial
+rm -f "$params"
+: > "$partial"
+
+fail() {
+    echo "characterise: $*" >&2
+    exit 1
+}
+
+simulate() {
+    local deck=$1 log=${1%.sp}.log
+    if ! ngspice -b "$deck" > "$log" 2>&1 \
+        || grep -Eq '^(Error|ERROR)|simulation\(s\) aborted|Timestep too small|non-existent node|doAnalyses' "$log"; then
+        grep -E 'rror|aborted|too small' "$log" | head -5 >&2
+        fail "ngspice failed on $deck"
+    fi
+}
+
+# a control block echoes "result NAME VALUE"; a missing or non-numeric one is an error
+result() {
+    local value
+    value=$(awk -v name="$2" '$1 == "result" && $2 == name { print $3 }' "$1" | tail -1)
+    awk -v x="$value" 'BEGIN { exit !(x ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/) }' \
+        || fail "no result $2 in $1"
+    echo "$value"
+}
+
+elapsed() {
+    local seconds=$(( $(date +%s) - $1 ))
+    echo "characterise: $2 took $seconds s"
+    echo "x_wall_$3_s $seconds" >> "$partial"
+}
+
+# deck head: title, corner, cells and options
+deck() {
+    cat <<EOF
+$1
+.include $header
+.include $netlist
+.option method=trap rshunt=1e12
+EOF
+}
+
+# kit diodes take the bias currents a deck has no block for, two for the buffers
+bias_loads() {
+    local port
+    for port in "$@"; do
+        if [ "$port" = ib_buf ]; then
+            echo "xload_$port $port $port 0 0 sg13_lv_nmos w=4u l=0.5u ng=2"
+        else
+            echo "xload_$port $port $port 0 0 sg13_lv_nmos w=2u l=0.5u ng=1"
+        fi
+    done
+}
+
+band_sources() {
+    local code=$1 bit
+    for bit in 5 4 3 2 1 0; do
+        if (( (code >> bit) & 1 )); then echo "vb$bit b$bit 0 {vdd}"; else echo "vb$bit b$bit 0 0"; fi
+    done
+}
+
+# filter from its impedance
+# R, C_S and C_P are fitted to the admittance of the filter alone at 100 Hz, 300 kHz
+# and 100 MHz, each pass correcting the others, so kit parasitics end up in the values.
+started=$(date +%s)
+{
+    deck "filter impedance"
+    cat <<EOF
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+xbias en ib_cp ib_vco ib_buf ib_cmp vlo vmid vhi vdd 0 bias
+$(bias_loads ib_cp ib_vco ib_buf ib_cmp)
+vhold hold 0 0
+iac 0 vc dc 0 ac 1
+xlf vc vint hold vmid 0 lf
+
+.control
+set num_threads=1
+op
+let vmid_dc = v(vmid)
+ac lin 1 100 100
+let y_low = 1 / v(vc)
+ac lin 1 300k 300k
+let y_mid = 1 / v(vc)
+ac lin 1 100meg 100meg
+let y_high = 1 / v(vc)
+let w_low = 2 * pi * 100
+let w_mid = 2 * pi * 300e3
+let w_high = 2 * pi * 100e6
+let c_total = imag(ac1.y_low) / w_low
+let c_p = 0
+let r = 1
+let c_s = c_total
+repeat 30
+  let z_high = 1 / (ac3.y_high - j(w_high * c_p))
+  let r = real(z_high)
+  let z_mid = 1 / (ac2.y_mid - j(w_mid * c_p))
+  let c_s = -1 / (w_mid * imag(z_mid))
+  let c_p = c_total - c_s
+end
+echo result filter_r $&r
+echo result filter_cs $&c_s
+echo result filter_cp $&c_p
+.endc
+.end
+EOF
+} > filter.sp
+simulate filter.sp
+filter_r=$(result filter.log filter_r)
+filter_cs=$(result filter.log filter_cs)
+filter_cp=$(result filter.log filter_cp)
+awk -v r="$filter_r" -v s="$filter_cs" -v p="$filter_cp" 'BEGIN { exit !(r > 0 && s > 0 && p > 0) }' \
+    || fail "filter fit gave R $filter_r, C_S $filter_cs, C_P $filter_cp"
+{
+    echo "filter_r $filter_r"
+    echo "filter_cs $filter_cs"
+    echo "filter_cp $filter_cp"
+} >> "$partial"
+elapsed "$started" "filter impedance" filter
+
+# window levels and comparator thresholds
+# VINT ramps at 5 mV/us from below VLO to above VHI and back, with the bias block
+# feeding the window and the comparator current.
+started=$(date +%s)
+IFS='|' read -r ramp stop_us <<< "$(awk -v v="$vdd" 'BEGIN {
+    low = 0.3 * v - 0.15; high = 0.7 * v + 0.15; span = (high - low) / 5e-3
+    printf "pwl(0 %g 10u %g %gu %g %gu %g %gu %g)|%g\n", low, low, 10 + span, high, 20 + span, high, 20 + 2 * span, low, 22 + 2 * span
+}')"
+{
+    deck "window comparator thresholds"
+    cat <<EOF
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+xbias en ib_cp ib_vco ib_buf ib_cmp vlo vmid vhi vdd 0 bias
+$(bias_loads ib_cp ib_vco ib_buf)
+vramp vint 0 $ramp
+xcmp vint vlo vhi ib_cmp wlo whi vdd 0 wcomp
+cwlo wlo 0 5f
+cwhi whi 0 5f
+
+.control
+set num_threads=1
+tran 20n ${stop_us}u 0 50n
+meas tran vlo find v(vlo) at=5u
+meas tran vmid find v(vmid) at=5u
+meas tran vhi find v(vhi) at=5u
+echo result vlo $&vlo
+echo result vmid $&vmid
+echo result vhi $&vhi
+$(for crossing in "wlo_clear wlo fall" "whi_set whi rise" "whi_clear whi fall" "wlo_set wlo rise"; do
+    set -- $crossing
+    printf 'let t_cross = -1\nmeas tran t_cross when v(%s)=%s %s=1\nif t_cross > 0\n' "$2" "$half" "$3"
+    printf '  meas tran level find v(vint) at=$&t_cross\n  echo result %s $&level\nend\n' "$1"
+done)
+meas tran wlo_start find v(wlo) at=9u
+echo result wlo_start $&wlo_start
+.endc
+.end
+EOF
+} > window.sp
+simulate window.sp
+vlo=$(result window.log vlo)
+vmid=$(result window.log vmid)
+vhi=$(result window.log vhi)
+awk -v w="$(result window.log wlo_start)" -v h="$half" 'BEGIN { exit !(w > h) }' \
+    || fail "WLO is not high with VINT below the window"
+{
+    echo "vlo $vlo"
+    echo "vmid $vmid"
+    echo "vhi $vhi"
+    for key in wlo_set wlo_clear whi_set whi_clear; do
+        echo "$key $(result window.log $key)"
+    done
+} >> "$partial"
+elapsed "$started" "window comparator" window
+
+# pump currents over VC, UP held and then DN held
+started=$(date +%s)
+read -r vc_low vc_step <<< "$(awk -v a="$vlo" -v b="$vhi" 'BEGIN { print a - 0.1, (b - a + 0.2) / 12 }')"
+vc_high=$(awk -v a="$vc_low" -v s="$vc_step" 'BEGIN { print a + 12 * s + s / 2 }')
+{
+    deck "pump currents"
+    cat <<EOF
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+xbias en ib_cp ib_vco ib_buf ib_cmp vlo vmid vhi vdd 0 bias
+$(bias_loads ib_vco ib_buf ib_cmp)
+vup up 0 {vdd}
+vdn dn 0 0
+vcpen cpen 0 {vdd}
+vvc vc 0 $vlo
+xcp up dn cpen ib_cp vc vdd 0 cp
+
+.control
+set num_threads=1
+set wr_singlescale
+dc vvc $vc_low $vc_high $vc_step
+wrdata pump_up.txt i(vvc)
+alter vup dc = 0
+alter vdn dc = $vdd
+dc vvc $vc_low $vc_high $vc_step
+wrdata pump_dn.txt i(vvc)
+.endc
+.end
+EOF
+} > pump.sp
+simulate pump.sp
+# the source takes what the pump sources, so UP reads positive and DN negative
+paste pump_up.txt pump_dn.txt | awk '
+    NF != 4 || $1 != $3 { bad = 1 }
+    { if ($2 <= 0 || $4 >= 0) bad = 1; printf "pump %.6g %.6g %.6g\n", $1, $2, -$4; rows++ }
+    END { if (bad || rows < 7) exit 1 }' > pump_rows.txt \
+    || fail "pump currents are missing or have the wrong sign (pump_up.txt, pump_dn.txt)"
+cat pump_rows.txt >> "$partial"
+elapsed "$started" "pump currents" pump
+
+# pfd transfer
+# Each offset gets a slot from an idle PFD: the leading input rises at the slot's
+# start, the other input the offset later, each for half a reference period. Both
+# rise together late in the slot, which resets any output still held, and the slot
+# ends idle. Offsets alternate in sign so the pump's charge cancels.
+started=$(date +%s)
+period_ns=20
+slot_ns=48
+offsets="0 0.1 -0.1 0.25 -0.25 0.5 -0.5 1 -1 2 -2 4 -4 7 -7 8.5 -8.5 9 -9 9.25 -9.25 9.5 -9.5 10.5 -10.5 13 -13 16 -16 18 -18 19.5 -19.5 20 -20"
+pfd_waves=$(awk -v offsets="$offsets" -v per="$period_ns" -v slot="$slot_ns" -v v="$vdd" '
+    function pulse(edge, width) {
+        return sprintf(" %.4fn 0 %.4fn %g %.4fn %g %.4fn 0", edge - 0.05, edge + 0.05, v, edge + width - 0.05, v, edge + width + 0.05)
+    }
+    BEGIN {
+        n = split(offsets, list, " ")
+        ref = "pwl(0 0" pulse(2, 4); fb = "pwl(0 0" pulse(2, 4)
+        for (i = 1; i <= n; i++) {
+            start = 10 + (i - 1) * slot; offset = list[i]
+            ref_edge = offset >= 0 ? start : start - offset
+            fb_edge = offset >= 0 ? start + offset : start
+            ref = ref pulse(ref_edge, per / 2) pulse(start + 33, 4)
+            fb = fb pulse(fb_edge, per / 2) pulse(start + 33, 4)
+            printf "slot %s %.4f\n", offset, start > "pfd_slots.txt"
+        }
+        printf "%s)\n%s)\n%.1f\n", ref, fb, 10 + n * slot
+    }')
+pfd_ref=$(sed -n 1p <<< "$pfd_waves")
+pfd_fb=$(sed -n 2p <<< "$pfd_waves")
+pfd_stop=$(sed -n 3p <<< "$pfd_waves")
+{
+    deck "pfd transfer"
+    cat <<EOF
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+xbias en ib_cp ib_vco ib_buf ib_cmp vlo vmid vhi vdd 0 bias
+$(bias_loads ib_vco ib_buf ib_cmp)
+
+* reference and feedback through a source impedance, with real edges
+vref ref_source 0 $pfd_ref
+rref ref_source ref 200
+cref ref 0 10f
+vfb fb_source 0 $pfd_fb
+rfb fb_source fb 200
+cfb fb 0 10f
+
+* pump and filter held at VMID, as in the preset
+xpfd ref fb up dn vdd 0 pfd
+vcpen cpen 0 {vdd}
+xcp up dn cpen ib_cp vc vdd 0 cp
+vhold hold 0 {vdd}
+xlf vc vint hold vmid 0 lf
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10p ${pfd_stop}n 0 0.2n
+wrdata pfd.txt v(ref) v(fb) v(up) v(dn)
+.endc
+.end
+EOF
+} > pfd.sp
+simulate pfd.sp
+# high time of UP and DN over one reference period from the leading edge
+awk -v h="$half" -v per="$period_ns" '
+    FNR == NR { offset[NR] = $2; start[NR] = $3 * 1e-9; slots = NR; next }
+    FNR == 1 { next }
+    {
+        t = $1; u = $4; d = $5
+        if (started) {
+            for (i = 1; i <= slots; i++) {
+                a = start[i]; b = a + per * 1e-9
+                lo = (prev_t > a ? prev_t : a); hi = (t < b ? t : b)
+                if (hi <= lo) continue
+                on_up[i] += high(prev_u, u, prev_t, t, lo, hi)
+                on_dn[i] += high(prev_d, d, prev_t, t, lo, hi)
+            }
+        }
+        prev_t = t; prev_u = u; prev_d = d; started = 1
+    }
+    # time above the threshold within [lo, hi] of a linear segment
+    function high(y0, y1, t0, t1, lo, hi,    ya, yb, tc) {
+        ya = y0 + (y1 - y0) * (lo - t0) / (t1 - t0)
+        yb = y0 + (y1 - y0) * (hi - t0) / (t1 - t0)
+        if (ya >= h && yb >= h) return hi - lo
+        if (ya < h && yb < h) return 0
+        tc = lo + (hi - lo) * (h - ya) / (yb - ya)
+        return ya >= h ? tc - lo : hi - tc
+    }
+    END {
+        for (i = 1; i <= slots; i++)
+            printf "pfd %.6g %.6g %.6g\n", offset[i] * 1e-9, on_up[i], on_dn[i]
+    }' pfd_slots.txt pfd.txt | sort -g -k2 > pfd_rows.txt
+[ "$(wc -l < pfd_rows.txt)" -ge 24 ] || fail "pfd transfer has fewer than 24 offsets"
+cat pfd_rows.txt >> "$partial"
+elapsed "$started" "pfd transfer" pfd
+
+# start-up: supply ramp, bias enabled at 11 us with HOLD high, filter from 0 V
+# The ring's own bias input is grounded here so the run takes no oscillator steps,
+# and VC still sees the ring's control gate and the disabled pump.
+started=$(date +%s)
+enable_us=11
+{
+    deck "start-up of the bias and the preset"
+    cat <<EOF
+vdd vdd 0 pwl(0 0 10u {vdd})
+ven en 0 pwl(0 0 ${enable_us}u 0 $(awk -v t="$enable_us" 'BEGIN { print t * 1000 + 0.1 }')n {vdd})
+xbias en ib_cp ib_vco ib_buf ib_cmp vlo vmid vhi vdd 0 bias
+$(bias_loads ib_vco ib_buf)
+
+* HOLD is high from reset, so it follows the supply
+vcpen cpen 0 0
+vup up 0 0
+vdn dn 0 0
+xcp up dn cpen ib_cp vc vdd 0 cp
+xlf vc vint vdd vmid 0 lf
+xcmp vint vlo vhi ib_cmp wlo whi vdd 0 wcomp
+$(band_sources 0)
+xvco vc b5 b4 b3 b2 b1 b0 0 p1 n1 p2 n2 vdd 0 vco
+.ic v(vc)=0 v(vint)=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1n $((enable_us + 4))u 0 50n
+wrdata startup.txt v(vc) v(vint) v(vmid) v(vdd)
+.endc
+.end
+EOF
+} > startup.sp
+simulate startup.sp
+awk -v t_en="$enable_us" '
+    FNR == 1 { next }
+    {
+        t = ($1 - t_en * 1e-6)
+        while (next_row <= rows_wanted && t >= sample[next_row]) {
+            s = sample[next_row]
+            f = (t > prev_t) ? (s - prev_t) / (t - prev_t) : 1
+            printf "startup %.4g %.6g %.6g\n", s, prev_vc + f * ($2 - prev_vc), prev_vint + f * ($3 - prev_vint)
+            next_row++
+        }
+        prev_t = t; prev_vc = $2; prev_vint = $3
+    }
+    BEGIN {
+        rows_wanted = 0
+        for (s = 0; s < 1e-6 - 1e-12; s += 50e-9) sample[++rows_wanted] = s
+        for (s = 1e-6; s <= 3.5e-6 + 1e-12; s += 100e-9) sample[++rows_wanted] = s
+        next_row = 1
+    }
+    END { if (next_row <= rows_wanted) exit 1 }' startup.txt > startup_rows.txt \
+    || fail "start-up run ends before 3.5 us after the enable"
+cat startup_rows.txt >> "$partial"
+settle=$(awk -v t_en="$enable_us" -v vmid="$vmid" '
+    FNR == 1 { next }
+    { t = $1 - t_en * 1e-6; if (t < 0) next
+      e1 = $2 - vmid; e2 = $3 - vmid; if (e1 < 0) e1 = -e1; if (e2 < 0) e2 = -e2
+      if (e1 > 0.01 || e2 > 0.01) last = t; seen = 1 }
+    END { if (!seen) exit 1; printf "%.4g\n", last }' startup.txt) \
+    || fail "no start-up samples after the enable"
+echo "x_preset_settle_s $settle" >> "$partial"
+elapsed "$started" "start-up" startup
+
+# vco tuning and divider delays
+# One transient per code and temperature, VC stepped through seven levels. Each
+# level lasts seven cycles at a guess of its frequency less its spread, and is read
+# from ring crossings after two; the time step is a fiftieth of the fastest guess
+# plus its spread. The first guess comes from a short probe of code 0, later ones
+# from the previous code and temperature. A run whose levels came out short, or
+# faster than its time step allows, is run again with its own readings.
+started=$(date +%s)
+codes="0 1 2 4 8 16 32 63"
+levels=$(awk -v a="$vlo" -v b="$vhi" 'BEGIN { for (j = 0; j < 7; j++) printf "%.4f ", a - 0.1 + j * (b - a + 0.2) / 6 }')
+: > vco_rows.txt
+
+write_vco_deck() {
+    local name=$1 run_temp=$2 code=$3 stair=$4 stop=$5 step=$6
+    {
+        deck "vco tuning at $run_temp C, code $code"
+        cat <<EOF
+vdd vdd 0 {vdd}
+$(band_sources "$code")
+ven en 0 {vdd}
+xbias en ib_cp ib_vco ib_buf ib_cmp vlo vmid vhi vdd 0 bias
+$(bias_loads ib_cp ib_cmp)
+
+* control staircase through about 2 kohm, like the pump into the filter
+vstair stair 0 $stair
+xrstair stair vc 0 rppd w=1u l=7.7u b=0
+
+xvco vc b5 b4 b3 b2 b1 b0 ib_vco p1 n1 p2 n2 vdd 0 vco
+xbufout p2 n2 ck800 ib_buf vdd 0 buf
+xbufdiv p1 n1 ckdiv ib_buf vdd 0 buf
+xdiv ckdiv fb fbq q4 vdd 0 div16
+
+* converter clock input, pfd and logic inputs
+cconverter ck800 0 100f
+cfb fb 0 10f
+cfbq fbq 0 5f
+cq4 q4 0 5f
+
+* unbalanced start so the ring never waits on numerical noise
+.ic v(p1)={vdd} v(n1)=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option temp=$run_temp
+tran 10p $stop 0 $step
+let ring = v(p2) - v(n2)
+wrdata $name.txt ring v(ckdiv) v(fb) v(fbq) v(q4)
+.endc
+.end
+EOF
+    } > "$name.sp"
+}
+
+# writes the staircase and windows from the guesses, runs the deck and reads each
+# level as "VC FREQ CYCLES"
+run_vco() {
+    local name=$1 run_temp=$2 code=$3 stair_levels=$4 guesses=$5 spread=$6 plan vc t0 t1
+    plan=$(awk -v levels="$stair_levels" -v g="$guesses" -v u="$spread" '
+        BEGIN {
+            n = split(levels, vc, " "); split(g, f, " ")
+            fmax = 0; for (j = 1; j <= n; j++) if (f[j] > fmax) fmax = f[j]
+            t = 0.2e-9 + 1.5 / (f[1] * (1 - u))
+            stair = sprintf("pwl(0 %s", vc[1])
+            for (j = 1; j <= n; j++) {
+                if (j > 1) { stair = stair sprintf(" %.5gn %s", (t + 0.1e-9) * 1e9, vc[j]); t += 0.1e-9 }
+                read_from = t + 2 / (f[j] * (1 - u)); t += 7 / (f[j] * (1 - u))
+                windows = windows sprintf("%s %.6g %.6g ", vc[j], read_from, t)
+                stair = stair sprintf(" %.5gn %s", t * 1e9, vc[j])
+            }
+            printf "%s)|%.6g|%.4g|%.6g|%s\n", stair, t, 1 / (50 * fmax * (1 + u)), fmax * (1 + u), windows
+        }')
+    IFS='|' read -r stair stop step fstep windows <<< "$plan"
+    write_vco_deck "$name" "$run_temp" "$code" "$stair" "$stop" "$step"
+    simulate "$name.sp"
+    echo "$windows" > "$name.windows"
+    echo "$fstep" > "$name.fstep"
+
+    set -- $windows
+    while [ $# -ge 3 ]; do
+        vc=$1 t0=$2 t1=$3
+        shift 3
+        "$meas" freq "$name.txt" ring "$t0" "$t1" 0 \
+            | awk -v vc="$vc" '$1 == "freq_hz" { f = $3 } $1 == "cycles" { n = $3 } END { if (f == "" || n == "") exit 1; print vc, f, n }' \
+            || fail "no ring frequency in $name.txt at VC $vc"
+    done > "$name.read"
+}
+
+previous_temp=
+for run_temp in $(printf '%s\n' -40 27 125 | awk -v t="$temp" '{ print ($1 == t ? 0 : 1), $1 }' | sort -n | awk '{ print $2 }'); do
+    previous_code=
+    for code in $codes; do
+        name=vco_t${run_temp}_c$code
+
+        if [ -n "$previous_code" ] && [ -n "$previous_temp" ]; then
+            guesses=$(paste "vco_t${previous_temp}_c$code.read" "vco_t${previous_temp}_c$previous_code.read" \
+                "vco_t${run_temp}_c$previous_code.read" | awk '{ printf "%.6g ", $2 * $8 / $5 }')
+            spread=0.03
+        elif [ -n "$previous_code" ]; then
+            # f = g / (1 + a code), a from code 0 and the previous code, 3 % per code before that
+            law=$(paste "vco_t${run_temp}_c0.read" "vco_t${run_temp}_c$previous_code.read" | awk -v p="$previous_code" '
+                { a = (p > 0) ? ($2 / $5 - 1) / p : 0.03; sum += a; n++ }
+                END { print sum / n }')
+            guesses=$(awk -v a="$law" -v p="$previous_code" -v c="$code" \
+                '{ printf "%.6g ", $2 * (1 + a * p) / (1 + a * c) }' "vco_t${run_temp}_c$previous_code.read")
+            spread=0.05
+        elif [ -n "$previous_temp" ]; then
+            guesses=$(awk '{ printf "%.6g ", $2 }' "vco_t${previous_temp}_c0.read")
+            spread=0.12
+        else
+            run_vco vco_probe "$run_temp" 0 "$(awk '{ print $1, $NF }' <<< "$levels")" "0.7e9 0.7e9" 0
+            guesses=$(awk -v levels="$levels" 'NR == 1 { v0 = $1; f0 = $2 } NR == 2 { v1 = $1; f1 = $2 }
+                END { n = split(levels, vc, " "); for (j = 1; j <= n; j++) printf "%.6g ", f0 + (f1 - f0) * (vc[j] - v0) / (v1 - v0) }' vco_probe.read)
+            spread=0.05
+        fi
+
+        for attempt in 1 2 3; do
+            run_vco "$name" "$run_temp" "$code" "$levels" "$guesses" "$spread"
+            verdict=$(awk -v fstep="$(cat "$name.fstep")" '
+                { if ($3 < 4) short = 1; if ($2 > fmax) fmax = $2 }
+                END { print (short || fmax > 1.1 * fstep) ? "again" : "ok" }' "$name.read")
+            [ "$verdict" = ok ] && break
+            [ "$attempt" -lt 3 ] || fail "vco levels of $name stay short after three runs"
+            guesses=$(awk '{ printf "%.6g ", $2 }' "$name.read")
+            spread=0.03
+            echo "characterise: $name run again with its own readings"
+        done
+        awk -v t="$run_temp" -v c="$code" '{ printf "vco %s %s %s %.6g\n", t, c, $1, $2 }' "$name.read" >> vco_rows.txt
+        previous_code=$code
+    done
+    previous_temp=$run_temp
+done
+cat vco_rows.txt >> "$partial"
+elapsed "$started" "vco tuning" vco
+
+# divider delays at the corner's own temperature, in the code nearest 800 MHz
+# Each output edge is timed from the last rising buffer edge before it.
+started=$(date +%s)
+nearest=$(awk -v t="$temp" '$2 == t { d = $5 - 8e8; if (d < 0) d = -d; if (best == "" || d < best) { best = d; c = $3 } } END { print c }' vco_rows.txt)
+[ -n "$nearest" ] || fail "no vco rows at $temp C"
+name=vco_t${temp}_c$nearest
+read -r _ settled _ <<< "$(cat "$name.windows")"
+stop=$(awk '{ print $NF }' "$name.windows")
+edges() {
+    "$meas" edges "$name.txt" "$1" "$settled" "$stop" "$half" | awk '$1 == "edge" { print $2 }'
+}
+edges "v(ckdiv)" > clock_edges.txt
+for output in fb fbq q4; do
+    edges "v($output)" > "${output}_edges.txt"
+    delay=$(awk '
+        FNR == NR { clock[++n] = $1; next }
+        { last = ""; for (i = 1; i <= n && clock[i] < $1; i++) last = clock[i]
+          if (last != "") { sum += $1 - last; count++ } }
+        END { if (!count) exit 1; printf "%.6g %d\n", sum / count * 1e-9, count }' clock_edges.txt "${output}_edges.txt") \
+        || fail "no $output edge after a buffer edge in $name"
+    echo "div_delay $output ${delay% *}" >> "$partial"
+    echo "x_div_edges_$output ${delay#* }" >> "$partial"
+done
+elapsed "$started" "divider delays" divider
+
+# header and the whole file at once, so a failed run leaves no params.txt
+{
+    echo "# written by benches/characterise.sh at corner $corner; rerun it under signoff's model bench to regenerate"
+    echo "corner $corner"
+    echo "vdd $vdd"
+    echo "temp $temp"
+    echo "ref_hz 50e6"
+    echo "divide 16"
+    echo "x_filter_from ac_impedance"
+    cat "$partial"
+} > "$params.new"
+mv "$params.new" "$params"
+rm -f "$partial"
+echo "characterise: wrote $params"
