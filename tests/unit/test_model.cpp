@@ -262,6 +262,47 @@ void test_loop_open()
     check_near(loop.filter().vc, 0.6, 1e-12, "VC stays put with the pump off");
 }
 
+// design file with its VCO rows replaced: relative tuning slope picked by temperature
+Params with_tuning(double slope_cold, double slope_hot)
+{
+    std::istringstream stream(base_text);
+    std::string text;
+    for (std::string line; std::getline(stream, line);)
+        if (line.rfind("vco ", 0) != 0)
+            text += line + "\n";
+
+    std::ostringstream rows;
+    for (double temp : {-40.0, 27.0, 125.0}) {
+        double slope = temp < 0 ? slope_cold : temp > 100 ? slope_hot : (slope_cold + slope_hot) / 2;
+        for (int code : {0, 1, 2, 4, 8, 16, 32, 63})
+            for (int i = 0; i <= 8; ++i) {
+                double vc = 0.26 + 0.085 * i;
+                rows << "vco " << temp << " " << code << " " << vc << " "
+                     << 1.33e9 * (1 + slope * (vc - 0.6)) / (1 + 0.022 * code) << "\n";
+            }
+    }
+    std::istringstream input(text + rows.str());
+    return parse_params(input, "tuning");
+}
+
+void test_lowest_bandwidth()
+{
+    // the lowest crossover sits where the ring tunes least, whichever end of the range that is
+    Params cold_flat = with_tuning(0.2, 0.4);
+    Bandwidth cold = bandwidth_sweep(cold_flat, Oscillator(cold_flat.vco), 5);
+    check_near(cold.lowest.temp, -40, 0, "lowest bandwidth at -40 C when the cold ring tunes least");
+    Params hot_flat = with_tuning(0.4, 0.2);
+    Bandwidth hot = bandwidth_sweep(hot_flat, Oscillator(hot_flat.vco), 5);
+    check_near(hot.lowest.temp, 125, 0, "lowest bandwidth at 125 C when the hot ring tunes least");
+
+    for (const Bandwidth* result : {&cold, &hot}) {
+        check(result->crossover_min < result->crossover_max, "bandwidth range has two ends");
+        check_near(result->lowest.crossover, result->crossover_min, 0, "lowest point carries the lowest crossover");
+        check(result->phase_margin_min <= result->lowest.phase_margin, "margin is the worst over every point");
+    }
+    check_near(cold.crossover_min, hot.crossover_min, 1e-6 * cold.crossover_min, "mirrored tuning, same lowest crossover");
+}
+
 void test_comparators()
 {
     Comparator low(0.355, 0.385, false);
@@ -368,6 +409,7 @@ int main(int argc, char** argv)
     run("oscillator", test_oscillator);
     run("params", test_params);
     run("open loop run", test_loop_open);
+    run("lowest bandwidth", test_lowest_bandwidth);
     run("comparators", test_comparators);
     run("pump charge", test_pump_charge);
     run("step response", test_step_response);
