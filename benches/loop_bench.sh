@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# closed loop at one corner: band preset from short runs, then lock from a 2 ns phase error
+# closed loop at one corner with the logic beside it: band preset from short runs, then lock from a 1 ns phase error
 set -euo pipefail
 
 root=$(pwd)
@@ -8,9 +8,27 @@ netlist=${SIGNOFF_NETLIST:?}
 work=${SIGNOFF_DIR:?}
 vdd=${SIGNOFF_VDD:?}
 meas=$root/build/bin/meas
-loop_ns=1200
 
 [ -x "$meas" ] || { echo "loop bench: $meas is missing, run make meas" >&2; exit 1; }
+
+# the model of this corner is characterised beside the transistor runs
+characterise_pid=
+stop_characterise() {
+    if [ -n "$characterise_pid" ]; then
+        pkill -P "$characterise_pid" 2> /dev/null || true
+        kill "$characterise_pid" 2> /dev/null || true
+    fi
+}
+if [ -x benches/characterise.sh ]; then
+    # corners started together share one build
+    mkdir -p build
+    flock build/model.lock make -s model || { echo "loop bench: make model failed" >&2; exit 1; }
+    benches/characterise.sh "$work/model" > "$work/characterise.log" 2>&1 &
+    characterise_pid=$!
+    trap stop_characterise EXIT
+else
+    echo "loop bench: benches/characterise.sh is missing, so agree_pct is not measured" >&2
+fi
 cd "$work"
 
 # pll.sp pulls the blocks from circuits/; here they come from the netlist under test
@@ -18,12 +36,13 @@ sed '/^\.include/Id' "$root/circuits/pll.sp" > top.sp
 
 target_hz=800e6
 ref_period_ns=20
-phase_error_ns=2
+phase_error_ns=1
+held_ns=24
 vmid=$(awk -v v="$vdd" 'BEGIN { print 0.5 * v }')
 
 simulate() {
     local deck=$1 log=${1%.sp}.log
-    if ! ngspice -b "$deck" > "$log" 2>&1 || grep -Eq '^(Error|ERROR)|simulation\(s\) aborted|Timestep too small|non-existent node' "$log"; then
+    if ! ngspice -b "$deck" < /dev/null > "$log" 2>&1 || grep -Eq '^(Error|ERROR)|simulation\(s\) aborted|Timestep too small|non-existent node' "$log"; then
         echo "loop bench: ngspice failed on $deck" >&2
         grep -E 'rror|aborted|too small' "$log" | head -5 >&2
         exit 1
@@ -37,9 +56,17 @@ band_sources() {
     done
 }
 
-# shared body: supply, band, controls, the loop and its loads
+held_controls() {
+    local code=$1 hold=$2 cpen=$3
+    band_sources "$code"
+    echo "vhold hold 0 $hold"
+    echo "vcpen cpen 0 $cpen"
+    echo "vbiasen biasen 0 {vdd}"
+}
+
+# shared body: supply, controls, the loop and its loads
 write_deck() {
-    local name=$1 code=$2 hold=$3 cpen=$4 ref=$5 stop_ns=$6 initial=$7 saved=$8
+    local name=$1 controls=$2 ref=$3 stop_ns=$4 initial=$5 saved=$6
     cat > "$name.sp" <<EOF
 * $name
 .include $header
@@ -47,10 +74,7 @@ write_deck() {
 .include top.sp
 
 vdd vdd 0 {vdd}
-$(band_sources "$code")
-vhold hold 0 $hold
-vcpen cpen 0 $cpen
-vbiasen biasen 0 {vdd}
+$controls
 
 * reference through a source impedance, with real edges
 vref ref_source 0 $ref
@@ -90,9 +114,9 @@ frequency() {
 # band search at VMID, as the logic does it: hold on, pump off
 held_frequency() {
     local code=$1
-    write_deck "band$code" "$code" "{vdd}" 0 0 30 "" "v(ck800)"
+    write_deck "band$code" "$(held_controls "$code" "{vdd}" 0)" 0 "$held_ns" "" "v(ck800)"
     simulate "band$code.sp"
-    frequency "band$code" 10n 30n
+    frequency "band$code" 10n "${held_ns}n"
 }
 
 code=0
@@ -111,9 +135,9 @@ done
 
 # control voltage for 800 MHz in that band, from VMID and a point 0.1 V below
 vlow=$(awk -v v="$vmid" 'BEGIN { print v - 0.1 }')
-write_deck slope "$code" 0 0 0 30 ".ic v(xpll.vc)=$vlow v(xpll.vint)=$vlow" "v(ck800)"
+write_deck slope "$(held_controls "$code" 0 0)" 0 "$held_ns" ".ic v(xpll.vc)=$vlow v(xpll.vint)=$vlow" "v(ck800)"
 simulate slope.sp
-f_low=$(frequency slope 10n 30n)
+f_low=$(frequency slope 10n "${held_ns}n")
 [ -n "$f_low" ] || { echo "loop bench: no frequency below VMID" >&2; exit 1; }
 slope=$(awk -v fm="$f_code" -v fl="$f_low" -v vm="$vmid" -v t="$target_hz" \
     'BEGIN { k = (fm - fl) / 0.1; if (k <= 0) exit 1; print vm + (t - fm) / k, k }') \
@@ -121,51 +145,211 @@ slope=$(awk -v fm="$f_code" -v fl="$f_low" -v vm="$vmid" -v t="$target_hz" \
 read -r vc_first kvco <<< "$slope"
 
 # one more step of the secant, so the loop starts within a few MHz
-write_deck secant "$code" 0 0 0 30 ".ic v(xpll.vc)=$vc_first v(xpll.vint)=$vc_first" "v(ck800)"
+write_deck secant "$(held_controls "$code" 0 0)" 0 "$held_ns" ".ic v(xpll.vc)=$vc_first v(xpll.vint)=$vc_first" "v(ck800)"
 simulate secant.sp
-f_first=$(frequency secant 10n 30n)
+f_first=$(frequency secant 10n "${held_ns}n")
 [ -n "$f_first" ] || { echo "loop bench: no frequency at $vc_first V" >&2; exit 1; }
 vc_preset=$(awk -v v="$vc_first" -v f="$f_first" -v k="$kvco" -v t="$target_hz" 'BEGIN { print v + (t - f) / k }')
 echo "preset band $code, vc $vc_preset V, kvco $kvco Hz/V"
 
-# start of the closed loop without REF, for the time of the first FB edge
-# The precharged PFD's dynamic nodes have no defined operating point, so the loop
-# starts them precharged with both outputs low, and the pump is on from the start.
-# This run has the closed loop's operating point, because the divider's state there
-# depends on the whole circuit.
+# frequency at the preset itself, where the model starts
+write_deck preset "$(held_controls "$code" 0 0)" 0 "$held_ns" ".ic v(xpll.vc)=$vc_preset v(xpll.vint)=$vc_preset" "v(ck800)"
+simulate preset.sp
+f_preset=$(frequency preset 10n "${held_ns}n")
+[ -n "$f_preset" ] || { echo "loop bench: no frequency at the preset" >&2; exit 1; }
+
+
+# pump current at the preset, from the PFD driven 5 ns early and late
+# against an aligned cycle, with the pump fed by the bias block
+half=$(awk -v v="$vdd" 'BEGIN { print 0.5 * v }')
+clock_pwl() {
+    awk -v v="$vdd" "$@" 'BEGIN {
+        printf "pwl(0 0"
+        for (k = 0; k < 9; k++) {
+            edge = 10 + 20 * k + (k >= 3 && k < 6 ? -shift : 0) + (k >= 6 ? shift : 0)
+            printf " %.4fn 0 %.4fn %g %.4fn %g %.4fn 0", edge - 0.05, edge + 0.05, v, edge + 9.95, v, edge + 10.05
+        }
+        printf ")"
+    }'
+}
+cat > pump.sp <<EOF
+* pump
+.include $header
+.include $netlist
+
+vdd vdd 0 {vdd}
+vbiasen biasen 0 {vdd}
+xbias biasen ib_cp ib_vco ib_buf ib_cmp vlo vmid vhi vdd 0 bias
+* the other bias currents end in fixed levels; they draw on their own mirrors only
+vib_vco ib_vco 0 $half
+vib_buf ib_buf 0 $half
+vib_cmp ib_cmp 0 $half
+
+vref ref_source 0 $(clock_pwl -v shift=5)
+rref ref_source ref 200
+cref ref 0 20f
+vfb fb_source 0 $(clock_pwl -v shift=0)
+rfb fb_source fb 200
+cfb fb 0 20f
+
+xpfd ref fb up dn vdd 0 pfd
+vcpen cpen 0 {vdd}
+xcp up dn cpen ib_cp vc vdd 0 cp
+vvc vc 0 $vc_preset
+
+* filter resistor at the corner, 50 mV across it
+xlf rtop rbottom rhold rmid 0 lf
+vrtop rtop 0 $(awk -v v="$vmid" 'BEGIN { print v + 0.05 }')
+vrbottom rbottom 0 $vmid
+vrhold rhold 0 0
+vrmid rmid 0 $vmid
+
+.ic v(xpfd.u1)={vdd} v(xpfd.d1)={vdd} v(xpfd.u2)={vdd} v(xpfd.d2)={vdd}
+.option method=trap
+.tran 10p 190n 0 25p
+
+.control
+run
+meas tran q_aligned integ i(vvc) from=42.5n to=62.5n
+meas tran q_early integ i(vvc) from=102.5n to=122.5n
+meas tran q_late integ i(vvc) from=162.5n to=182.5n
+meas tran i_filter avg i(vrtop) from=100n to=190n
+echo "result q_aligned $&q_aligned"
+echo "result q_early $&q_early"
+echo "result q_late $&q_late"
+echo "result i_filter $&i_filter"
+.endc
+.end
+EOF
+simulate pump.sp
+pump_result() {
+    awk -v name="$1" '$1 == "result" && $2 == name && $3 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ { print $3 }' pump.log | tail -1
+}
+q_aligned=$(pump_result q_aligned)
+q_early=$(pump_result q_early)
+q_late=$(pump_result q_late)
+i_filter=$(pump_result i_filter)
+[ -n "$q_aligned" ] && [ -n "$q_early" ] && [ -n "$q_late" ] && [ -n "$i_filter" ] \
+    || { echo "loop bench: pump or filter measurement failed" >&2; exit 1; }
+
+# crossover and run length: a third of the step decays with 0.763/f_c
+# The source above the filter resistor delivers its current, so i(vrtop) is negative.
+crossover=$(awk -v qa="$q_aligned" -v qe="$q_early" -v ql="$q_late" \
+    -v i="$i_filter" -v k="$kvco" -v per="$ref_period_ns" 'BEGIN {
+        up = (qe - qa) / 5e-9; down = (qa - ql) / 5e-9
+        if (up <= 0 || down <= 0 || i >= 0) exit 1
+        icp = (up + down) / 2; r = 0.05 / -i
+        fc = icp * k * r * (1 - 1 / 36) / (2 * 3.14159265 * 16)
+        n = int(3 * 0.763 / fc / (per * 1e-9)) + 1
+        if (n < 40) n = 40
+        print icp, r, fc, n }') \
+    || { echo "loop bench: the pump or the filter measured no current" >&2; exit 1; }
+read -r icp filter_r fc cycles <<< "$crossover"
+echo "pump charge a cycle aligned, 5 ns early and 5 ns late: $q_aligned, $q_early, $q_late C"
+
+# the logic, compiled for d_cosim
+iverilog -g2012 -o pll_ctrl_cosim -s pll_ctrl_cosim "$root/circuits/pll_ctrl_cosim.sv" "$root"/rtl/*.sv > iverilog.log 2>&1 \
+    || { echo "loop bench: the logic does not compile" >&2; cat iverilog.log >&2; exit 1; }
+
+# The logic starts warm at the preset band and drives the blocks through 1 kohm,
+# about a small standard cell. Outputs whose warm value is one leave the logic
+# inverted (see pll_ctrl_cosim) and are inverted back here.
+logic_controls() {
+    local bit sources="" inputs="" outputs=""
+    for bit in 5 4 3 2 1 0; do
+        if (( (code >> bit) & 1 )); then
+            sources+="vinit$bit init$bit 0 {vdd}"$'\n'
+            outputs+=" ~out_b$bit"
+        else
+            sources+="vinit$bit init$bit 0 0"$'\n'
+            outputs+=" out_b$bit"
+        fi
+        inputs+=" init$bit"
+    done
+    cat <<EOF
+.model logic_model d_cosim simulation="ivlng" sim_args=["$work/pll_ctrl_cosim"] delay=200p
+.model to_logic adc_bridge in_low=$half in_high=$half rise_delay=1p fall_delay=1p
+.model to_blocks dac_bridge out_low=0 out_high=$vdd out_undef=$half input_load=1e-15 t_rise=100p t_fall=100p
+vrst rst 0 pwl(0 0 0.3n 0 0.4n {vdd})
+vwarm warm 0 {vdd}
+$sources
+asample [ref rst fb fbq q4 wlo whi warm$inputs] [d_ref d_rst d_fb d_fbq d_q4 d_wlo d_whi d_warm d_init5 d_init4 d_init3 d_init2 d_init1 d_init0] to_logic
+alogic [d_ref d_rst d_fb d_fbq d_q4 d_wlo d_whi d_warm d_init5 d_init4 d_init3 d_init2 d_init1 d_init0] [$outputs out_hold ~out_cpen ~out_biasen out_lock out_lol] logic_model
+adrive [out_b5 out_b4 out_b3 out_b2 out_b1 out_b0 out_hold out_cpen out_biasen out_lock out_lol] [drive_b5 drive_b4 drive_b3 drive_b2 drive_b1 drive_b0 drive_hold drive_cpen drive_biasen lock lol] to_blocks
+rb5 drive_b5 b5 1k
+rb4 drive_b4 b4 1k
+rb3 drive_b3 b3 1k
+rb2 drive_b2 b2 1k
+rb1 drive_b1 b1 1k
+rb0 drive_b0 b0 1k
+rhold drive_hold hold 1k
+rcpen drive_cpen cpen 1k
+rbiasen drive_biasen biasen 1k
+EOF
+}
+
+# FB starts low with the Johnson pair cleared, so its first edge is a rising one.
+# The precharged PFD's dynamic nodes have no defined operating point, so they start
+# precharged with both outputs low. A run without REF finds the first FB edge.
 preset=".ic v(xpll.vc)=$vc_preset v(xpll.vint)=$vc_preset"
 idle=".ic v(xpll.xpfd.u1)={vdd} v(xpll.xpfd.d1)={vdd} v(xpll.xpfd.u2)={vdd} v(xpll.xpfd.d2)={vdd}"
-write_deck prerun "$code" 0 "{vdd}" 0 30 "$preset
-$idle" "v(fb) v(ck800)"
+cleared=".ic v(xpll.xdiv.lead)=0 v(xpll.xdiv.leadb)={vdd} v(xpll.xdiv.follow)=0 v(xpll.xdiv.followb)={vdd}
+.ic v(xpll.xdiv.xlead.master)=0 v(xpll.xdiv.xlead.masterb)={vdd} v(xpll.xdiv.xfollow.master)=0 v(xpll.xdiv.xfollow.masterb)={vdd}"
+write_deck prerun "$(logic_controls)" 0 15 "$preset
+$idle
+$cleared" "v(fb) v(ck800)"
 simulate prerun.sp
-fb1=$("$meas" edges prerun.txt "v(fb)" 0 30n "$vmid" | awk '/^edge / { print $2; exit }')
-[ -n "$fb1" ] || { echo "loop bench: no FB edge in the first 30 ns" >&2; exit 1; }
+fb_start=$(awk 'NR == 2 { print $2 }' prerun.txt)
+awk -v v="$fb_start" -v h="$half" 'BEGIN { exit !(v < h) }' \
+    || { echo "loop bench: FB starts high ($fb_start V)" >&2; exit 1; }
+fb1=$("$meas" edges prerun.txt "v(fb)" 0 15n "$vmid" | awk '/^edge / { print $2; exit }')
+[ -n "$fb1" ] || { echo "loop bench: no FB edge in the first 15 ns" >&2; exit 1; }
 echo "first FB edge at $fb1 ns"
 
-# reference leading the first FB edge by the phase error
-awk -v a="$fb1" -v pe="$phase_error_ns" 'BEGIN { exit !(a - pe > 0.5) }' \
+# reference leading the first FB edge by the phase error, after the reset release
+ref1=$(awk -v a="$fb1" -v pe="$phase_error_ns" 'BEGIN { printf "%.4f", a - pe }')
+awk -v r="$ref1" 'BEGIN { exit !(r > 0.5) }' \
     || { echo "loop bench: the first FB edge at $fb1 ns leaves no room for REF to lead it" >&2; exit 1; }
-ref=$(awk -v fb="$fb1" -v pe="$phase_error_ns" -v per="$ref_period_ns" -v stop="$loop_ns" -v v="$vdd" 'BEGIN {
+loop_ns=$(awk -v r="$ref1" -v n="$cycles" -v per="$ref_period_ns" 'BEGIN { printf "%.4f", r + n * per + 10 }')
+ref=$(awk -v first="$ref1" -v per="$ref_period_ns" -v stop="$loop_ns" -v v="$vdd" 'BEGIN {
     printf "pwl(0 0"
-    for (edge = fb - pe; edge < stop; edge += per)
+    for (edge = first; edge < stop; edge += per)
         printf " %.4fn 0 %.4fn %g %.4fn %g %.4fn 0", edge - 0.05, edge + 0.05, v, edge + per / 2 - 0.05, v, edge + per / 2 + 0.05
     printf ")"
 }')
-write_deck loop "$code" 0 "{vdd}" "$ref" "$loop_ns" "$preset
-$idle" "v(ref) v(fb) v(ck800) v(xpll.vc) i(vdd)"
+write_deck loop "$(logic_controls)" "$ref" "$loop_ns" "$preset
+$idle
+$cleared" "v(ref) v(fb) v(ck800) v(xpll.vc) v(xpll.up) v(xpll.dn) v(lock) v(lol) i(vdd)"
 started=$(date +%s)
 simulate loop.sp
 echo "closed loop took $(( $(date +%s) - started )) s"
+
+# no PFD output may still be high late in the first reference cycle
+held=$(awk -v t0="$(awk -v r="$ref1" 'BEGIN { print (r + 10) * 1e-9 }')" \
+    -v t1="$(awk -v r="$ref1" 'BEGIN { print (r + 19.5) * 1e-9 }')" -v h="$half" \
+    'NR > 1 && $1 >= t0 && $1 <= t1 { n++; if ($6 > h || $7 > h) held = 1 }
+     END { if (n) print held + 0 }' loop.txt)
+[ -n "$held" ] || { echo "loop bench: no samples late in the first cycle" >&2; exit 1; }
 
 # lock over the last 20 reference cycles
 window_start=$(awk -v s="$loop_ns" -v per="$ref_period_ns" 'BEGIN { print s - 20 * per - 1 }')
 phase=$("$meas" phase loop.txt "v(ref)" "v(fb)" "${window_start}n" "${loop_ns}n" "$vmid")
 f_locked=$(frequency loop "${window_start}n" "${loop_ns}n")
 phase_max=$(awk '/^phase_max_ns =/ { print $3 }' <<< "$phase")
-cycles=$(awk '/^phase_cycles =/ { print $3 }' <<< "$phase")
-[ -n "$phase_max" ] && [ -n "$f_locked" ] || { echo "loop bench: lock measurement failed" >&2; exit 1; }
-locked=$(awk -v p="$phase_max" -v n="$cycles" -v f="$f_locked" -v t="$target_hz" \
-    'BEGIN { d = f / t - 1; print (p <= 0.5 && p >= -0.5 && n >= 20 && d <= 0.001 && d >= -0.001) ? 1 : 0 }')
+phase_mean=$(awk '/^phase_mean_ns =/ { print $3 }' <<< "$phase")
+window_cycles=$(awk '/^phase_cycles =/ { print $3 }' <<< "$phase")
+drift=$(awk '/^cycle / { n++; x = n; y = $3; sx += x; sy += y; sxx += x * x; sxy += x * y }
+    END { if (n >= 2) printf "%.4f", 1e3 * (n * sxy - sx * sy) / (n * sxx - sx * sx) }' <<< "$phase")
+read -r logic_lock logic_lol <<< "$(awk -v h="$half" 'NR > 1 { lock = $8; if ($9 > h) lol = 1 }
+    END { if (NR > 1) print (lock > h) ? 1 : 0, lol + 0 }' loop.txt)"
+[ -n "$phase_max" ] && [ -n "$phase_mean" ] && [ -n "$f_locked" ] && [ -n "$drift" ] && [ -n "$logic_lol" ] \
+    || { echo "loop bench: lock measurement failed" >&2; exit 1; }
+locked=$(awk -v p="$phase_max" -v m="$phase_mean" -v s="$drift" -v n="$window_cycles" -v f="$f_locked" \
+    -v t="$target_hz" -v lock="$logic_lock" -v lol="$logic_lol" -v held="$held" 'BEGIN {
+        d = f / t - 1
+        ok = p <= 0.5 && p >= -0.5 && m <= 0.15 && m >= -0.15 && s < 5 && s > -5 && n >= 20
+        ok = ok && d <= 0.001 && d >= -0.001 && lock == 1 && lol == 0 && held == 0
+        print ok ? 1 : 0 }')
 
 # power of the analog blocks over the same window
 power=$(awk -v t0="${window_start}e-9" -v v="$vdd" 'NR > 1 && $1 >= t0 {
@@ -174,12 +358,48 @@ power=$(awk -v t0="${window_start}e-9" -v v="$vdd" 'NR > 1 && $1 >= t0 {
     END { if (span > 0) printf "%.6g", 1e3 * v * sum / span }' loop.txt)
 [ -n "$power" ] || { echo "loop bench: no supply current" >&2; exit 1; }
 
+# phase-step record for the model
 "$meas" phase loop.txt "v(ref)" "v(fb)" 0 "${loop_ns}n" "$vmid" | awk '/^cycle/' > phase_error.txt
+[ -s phase_error.txt ] || { echo "loop bench: no phase-step record" >&2; exit 1; }
+
+# model from the transistors' own preset frequency, against the same record
+# A failure here leaves agree_pct unprinted, so its row fails as not measured,
+# while the transistor figures above stand.
+agree=
+if [ -n "$characterise_pid" ]; then
+    status=0
+    wait "$characterise_pid" || status=$?
+    characterise_pid=
+    if (( status != 0 )); then
+        echo "loop bench: characterisation failed, agree_pct not measured" >&2
+        tail -5 characterise.log >&2
+    elif ! "$root/build/bin/pll_model" model/params.txt agree --transistor phase_error.txt --band "$code" \
+        --vc "$vc_preset" --phase-ns "$phase_error_ns" --ns "$loop_ns" --start-hz "$f_preset" > agree.txt 2>&1; then
+        echo "loop bench: the model comparison failed, agree_pct not measured" >&2
+        tail -5 agree.txt >&2
+    else
+        agree=$(awk '$1 == "agree_pct" && $2 == "=" { print $3 }' agree.txt)
+        [ -n "$agree" ] || echo "loop bench: the model printed no agree_pct" >&2
+        grep -E '^(model|transistor)_' agree.txt || true
+    fi
+fi
+
 echo "band = $code"
 echo "vc_preset_v = $vc_preset"
 echo "kvco_mhz_per_v = $(awk -v k="$kvco" 'BEGIN { print k / 1e6 }')"
+echo "preset_mhz = $(awk -v f="$f_preset" 'BEGIN { printf "%.4f", f / 1e6 }')"
+echo "icp_ua = $(awk -v i="$icp" 'BEGIN { printf "%.3f", i * 1e6 }')"
+echo "filter_r_kohm = $(awk -v r="$filter_r" 'BEGIN { printf "%.3f", r / 1e3 }')"
+echo "fc_mhz = $(awk -v f="$fc" 'BEGIN { printf "%.4f", f / 1e6 }')"
+echo "run_ns = $loop_ns"
+echo "pfd_held = $held"
 echo "freq_locked_mhz = $(awk -v f="$f_locked" 'BEGIN { printf "%.6f", f / 1e6 }')"
 echo "phase_max_ns = $phase_max"
+echo "phase_mean_ps = $(awk -v m="$phase_mean" 'BEGIN { printf "%.2f", m * 1e3 }')"
+echo "phase_drift_ps_per_cycle = $drift"
+echo "logic_lock = $logic_lock"
+echo "logic_lol = $logic_lol"
 echo "locked = $locked"
 echo "power_mw = $power"
+[ -z "$agree" ] || echo "agree_pct = $agree"
 echo "wall time of this point: $SECONDS s"
