@@ -54,6 +54,7 @@ module pll_lock (
     logic [5:0]  far_total_next;
     logic [2:0]  far_run;
     logic [5:0]  near_run;
+    logic [1:0]  armed;
 
     assign far_total_next = far_total + {5'd0, far} - {5'd0, history[31]};
 
@@ -87,12 +88,21 @@ module pll_lock (
         end
     end
 
+    // the synchronisers hold two samples from before arming
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            armed <= '0;
+        end else begin
+            armed <= {armed[0], arm};
+        end
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             far_run  <= '0;
             near_run <= '0;
             lock     <= 1'b0;
-        end else if (!arm) begin
+        end else if (!arm || !armed[1]) begin
             far_run  <= '0;
             near_run <= '0;
             lock     <= 1'b0;
