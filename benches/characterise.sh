@@ -332,10 +332,36 @@ awk -v h="$half" -v per="$period_ns" '
 cat pfd_rows.txt >> "$partial"
 elapsed "$started" "pfd transfer" pfd
 
-# start-up: supply ramp, bias enabled at 11 us with HOLD high, filter from 0 V
-# The ring's own bias input is grounded here so the run takes no oscillator steps,
-# and VC still sees the ring's control gate and the disabled pump.
+# control input of the ring at VMID, the start-up run's load on VC
 started=$(date +%s)
+{
+    deck "vco control input"
+    cat <<EOF
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+xbias en ib_cp ib_vco ib_buf ib_cmp vlo vmid vhi vdd 0 bias
+$(bias_loads ib_cp ib_buf ib_cmp)
+$(band_sources 0)
+vvc vc 0 dc $vmid ac 1
+xvco vc b5 b4 b3 b2 b1 b0 ib_vco p1 n1 p2 n2 vdd 0 vco
+
+.control
+set num_threads=1
+ac lin 1 1meg 1meg
+let c_in = imag(-i(vvc)) / (2 * pi * 1e6)
+echo result vco_input_c $&c_in
+.endc
+.end
+EOF
+} > vco_input.sp
+simulate vco_input.sp
+vco_input_c=$(result vco_input.log vco_input_c)
+awk -v c="$vco_input_c" 'BEGIN { exit !(c > 0 && c < 1e-11) }' || fail "ring control input of $vco_input_c F"
+echo "x_vco_input_c $vco_input_c" >> "$partial"
+
+# start-up: supply ramp, bias enabled at 11 us with HOLD high, filter from 0 V
+# The ring's control input is a capacitor of the value just measured, because the
+# running ring would take a million time steps here.
 enable_us=11
 {
     deck "start-up of the bias and the preset"
@@ -352,8 +378,7 @@ vdn dn 0 0
 xcp up dn cpen ib_cp vc vdd 0 cp
 xlf vc vint vdd vmid 0 lf
 xcmp vint vlo vhi ib_cmp wlo whi vdd 0 wcomp
-$(band_sources 0)
-xvco vc b5 b4 b3 b2 b1 b0 0 p1 n1 p2 n2 vdd 0 vco
+cvco vc 0 $vco_input_c
 .ic v(vc)=0 v(vint)=0
 
 .control
@@ -496,7 +521,7 @@ for run_temp in $(printf '%s\n' -40 27 125 | awk -v t="$temp" '{ print ($1 == t 
         if [ -n "$previous_code" ] && [ -n "$previous_temp" ]; then
             guesses=$(paste "vco_t${previous_temp}_c$code.read" "vco_t${previous_temp}_c$previous_code.read" \
                 "vco_t${run_temp}_c$previous_code.read" | awk '{ printf "%.6g ", $2 * $8 / $5 }')
-            spread=0.03
+            spread=0.02
         elif [ -n "$previous_code" ]; then
             # f = g / (1 + a code), a from code 0 and the previous code, 3 % per code before that
             law=$(paste "vco_t${run_temp}_c0.read" "vco_t${run_temp}_c$previous_code.read" | awk -v p="$previous_code" '
@@ -504,7 +529,7 @@ for run_temp in $(printf '%s\n' -40 27 125 | awk -v t="$temp" '{ print ($1 == t 
                 END { print sum / n }')
             guesses=$(awk -v a="$law" -v p="$previous_code" -v c="$code" \
                 '{ printf "%.6g ", $2 * (1 + a * p) / (1 + a * c) }' "vco_t${run_temp}_c$previous_code.read")
-            spread=0.05
+            spread=0.03
         elif [ -n "$previous_temp" ]; then
             guesses=$(awk '{ printf "%.6g ", $2 }' "vco_t${previous_temp}_c0.read")
             spread=0.12
@@ -561,7 +586,7 @@ elapsed "$started" "divider delays" divider
 
 # header and the whole file at once, so a failed run leaves no params.txt
 {
-    echo "# written by benches/characterise.sh at corner $corner; rerun it under signoff's model bench to regenerate"
+    echo "# written by benches/characterise.sh at corner $corner; signoff sim signoff/pll.toml model --corner $corner writes it again in the bench's run folder"
     echo "corner $corner"
     echo "vdd $vdd"
     echo "temp $temp"
