@@ -81,8 +81,9 @@ band_sources() {
 }
 
 # filter from its impedance
-# R, C_S and C_P are fitted to the admittance of the filter alone at 100 Hz, 300 kHz
-# and 100 MHz, each pass correcting the others, so kit parasitics end up in the values.
+# C_S + C_P comes from the admittance at 100 Hz. At 30 MHz the real part of the
+# admittance is the series branch's alone, which gives R whatever C_P is, and the
+# imaginary part then gives C_P; a few passes settle C_S in the branch's reactance.
 started=$(date +%s)
 {
     deck "filter impedance"
@@ -97,27 +98,20 @@ xlf vc vint hold vmid 0 lf
 
 .control
 set num_threads=1
-op
-let vmid_dc = v(vmid)
 ac lin 1 100 100
 let y_low = 1 / v(vc)
-ac lin 1 300k 300k
-let y_mid = 1 / v(vc)
-ac lin 1 100meg 100meg
+ac lin 1 30meg 30meg
 let y_high = 1 / v(vc)
-let w_low = 2 * pi * 100
-let w_mid = 2 * pi * 300e3
-let w_high = 2 * pi * 100e6
-let c_total = imag(ac1.y_low) / w_low
-let c_p = 0
-let r = 1
+let w_high = 2 * pi * 30e6
+let c_total = imag(ac1.y_low) / (2 * pi * 100)
+let g = real(y_high)
+let b = imag(y_high)
 let c_s = c_total
-repeat 30
-  let z_high = 1 / (ac3.y_high - j(w_high * c_p))
-  let r = real(z_high)
-  let z_mid = 1 / (ac2.y_mid - j(w_mid * c_p))
-  let c_s = -1 / (w_mid * imag(z_mid))
-  let c_p = c_total - c_s
+repeat 20
+  let x = 1 / (w_high * c_s)
+  let r = (1 + sqrt(1 - 4 * g * g * x * x)) / (2 * g)
+  let c_p = (b - x / (r * r + x * x)) / w_high
+  let c_s = c_total - c_p
 end
 echo result filter_r $&r
 echo result filter_cs $&c_s
