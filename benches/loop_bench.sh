@@ -180,7 +180,7 @@ cat > pump.sp <<EOF
 vdd vdd 0 {vdd}
 vbiasen biasen 0 {vdd}
 xbias biasen ib_cp ib_vco ib_buf ib_cmp vlo vmid vhi vdd 0 bias
-* the other bias currents end in fixed levels; they draw on their own mirrors only
+* the bias currents the pump does not use end at mid-supply
 vib_vco ib_vco 0 $half
 vib_buf ib_buf 0 $half
 vib_cmp ib_cmp 0 $half
