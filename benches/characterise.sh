@@ -301,6 +301,8 @@ awk -v h="$half" -v per="$period_ns" '
         if (started) {
             for (i = 1; i <= slots; i++) {
                 a = start[i]; b = a + per * 1e-9
+                idle = a - 1e-9
+                if (prev_t < idle && t >= idle && (u > h || d > h)) busy = busy " " offset[i]
                 lo = (prev_t > a ? prev_t : a); hi = (t < b ? t : b)
                 if (hi <= lo) continue
                 on_up[i] += high(prev_u, u, prev_t, t, lo, hi)
@@ -319,9 +321,11 @@ awk -v h="$half" -v per="$period_ns" '
         return ya >= h ? tc - lo : hi - tc
     }
     END {
+        if (busy != "") { print "pfd not idle before the offsets" busy > "/dev/stderr"; exit 1 }
         for (i = 1; i <= slots; i++)
             printf "pfd %.6g %.6g %.6g\n", offset[i] * 1e-9, on_up[i], on_dn[i]
-    }' pfd_slots.txt pfd.txt | sort -g -k2 > pfd_rows.txt
+    }' pfd_slots.txt pfd.txt > pfd_unsorted.txt || fail "pfd slots do not start idle"
+sort -g -k2 pfd_unsorted.txt > pfd_rows.txt
 [ "$(wc -l < pfd_rows.txt)" -ge 24 ] || fail "pfd transfer has fewer than 24 offsets"
 cat pfd_rows.txt >> "$partial"
 elapsed "$started" "pfd transfer" pfd
