@@ -411,12 +411,14 @@ awk -v t_en="$enable_us" '
     END { if (next_row <= rows_wanted) exit 1 }' startup.txt > startup_rows.txt \
     || fail "start-up run ends before 3.5 us after the enable"
 cat startup_rows.txt >> "$partial"
-settle=$(awk -v t_en="$enable_us" -v vmid="$vmid" '
+# settled against the run's own final VMID
+settle=$(awk -v t_en="$enable_us" '
     FNR == 1 { next }
+    FNR == NR { vmid = $4; next }
     { t = $1 - t_en * 1e-6; if (t < 0) next
       e1 = $2 - vmid; e2 = $3 - vmid; if (e1 < 0) e1 = -e1; if (e2 < 0) e2 = -e2
       if (e1 > 0.01 || e2 > 0.01) last = t; seen = 1 }
-    END { if (!seen) exit 1; printf "%.4g\n", last }' startup.txt) \
+    END { if (!seen) exit 1; printf "%.4g\n", last }' startup.txt startup.txt) \
     || fail "no start-up samples after the enable"
 echo "x_preset_settle_s $settle" >> "$partial"
 elapsed "$started" "start-up" startup
