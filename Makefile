@@ -1,10 +1,10 @@
 CXX ?= g++
 CXXFLAGS = -O2 -std=c++17 -Wall -Wextra
 
-meas_headers = meas/waveform.h meas/measure.h
-meas_objects = build/obj/waveform.o build/obj/measure.o
+meas_headers = meas/waveform.h meas/measure.h meas/spectrum.h
+meas_objects = build/obj/waveform.o build/obj/measure.o build/obj/spectrum.o
 
-.PHONY: loop check meas unit signoff plots clean
+.PHONY: loop check meas model logic-tb unit signoff plots phase-noise-plot clean
 
 loop: meas
 	signoff sim signoff/pll.toml loop --corner tt
@@ -16,9 +16,47 @@ signoff: meas
 
 meas: build/bin/meas
 
-unit: build/bin/test_meas build/bin/meas
+# pll_ctrl as a C++ library
+verilator_root := $(shell verilator --getenv VERILATOR_ROOT 2>/dev/null)
+verilated = build/verilated
+verilated_libraries = $(verilated)/libVpll_ctrl.a $(verilated)/libverilated.a
+verilated_includes = -I$(verilated) -isystem $(verilator_root)/include -isystem $(verilator_root)/include/vltstd
+
+$(verilated_libraries) &: $(wildcard rtl/*.sv)
+	rm -rf $(verilated)
+	mkdir -p $(verilated)
+	verilator --cc --build -j 1 -Wno-fatal --top-module pll_ctrl -Mdir $(verilated) $(wildcard rtl/*.sv) > /dev/null
+
+model_headers = $(wildcard model/*.h) $(wildcard fw/*.h) $(meas_headers)
+model_objects = $(patsubst model/%.cpp,build/obj/model/%.o,$(filter-out model/main.cpp,$(wildcard model/*.cpp))) \
+	build/obj/fw/bringup.o
+model_includes = -Imeas -Imodel -Ifw $(verilated_includes)
+model_link = $(model_objects) $(meas_objects) $(verilated_libraries) -pthread
+
+model: build/bin/pll_model
+
+build/bin/pll_model: build/obj/model/main.o $(model_objects) $(meas_objects) $(verilated_libraries) | build/bin
+	$(CXX) $(CXXFLAGS) -o $@ build/obj/model/main.o $(model_link)
+
+build/obj/model/%.o: model/%.cpp $(model_headers) $(verilated_libraries) | build/obj/model
+	$(CXX) $(CXXFLAGS) $(model_includes) -c -o $@ $<
+
+build/obj/fw/%.o: fw/%.c $(wildcard fw/*.h) | build/obj/fw
+	$(CC) -O2 -std=c99 -Wall -Wextra -c -o $@ $<
+
+logic-tb: build/bin/logic_bench
+
+build/bin/logic_bench: build/obj/logic_bench.o $(model_objects) $(meas_objects) $(verilated_libraries) | build/bin
+	$(CXX) $(CXXFLAGS) -o $@ build/obj/logic_bench.o $(model_link)
+
+build/obj/logic_bench.o: tb/logic_bench.cpp $(model_headers) $(verilated_libraries) | build/obj
+	$(CXX) $(CXXFLAGS) $(model_includes) -c -o $@ $<
+
+unit: build/bin/test_meas build/bin/meas build/bin/test_model build/bin/pll_model
 	build/bin/test_meas
 	bash tests/unit/test_cli.sh build/bin/meas
+	build/bin/test_model tests/cases/design_tt.txt
+	bash tests/unit/test_model_cli.sh build/bin/pll_model
 
 build/bin/meas: build/obj/main.o $(meas_objects) | build/bin
 	$(CXX) $(CXXFLAGS) -o $@ $^
@@ -29,14 +67,24 @@ build/bin/test_meas: build/obj/test_meas.o $(meas_objects) | build/bin
 build/obj/%.o: meas/%.cpp $(meas_headers) | build/obj
 	$(CXX) $(CXXFLAGS) -c -o $@ $<
 
+build/bin/test_model: build/obj/test_model.o $(model_objects) $(meas_objects) $(verilated_libraries) | build/bin
+	$(CXX) $(CXXFLAGS) -o $@ build/obj/test_model.o $(model_link)
+
+build/obj/test_model.o: tests/unit/test_model.cpp $(model_headers) $(verilated_libraries) | build/obj
+	$(CXX) $(CXXFLAGS) $(model_includes) -c -o $@ $<
+
 build/obj/test_meas.o: tests/unit/test_meas.cpp $(meas_headers) | build/obj
 	$(CXX) $(CXXFLAGS) -Imeas -c -o $@ $<
 
-build/bin build/obj:
+build/bin build/obj build/obj/model build/obj/fw:
 	mkdir -p $@
 
 plots:
 	gnuplot doc/plots.gp
+
+# the jitter bench's table from the model bench at tt, or from the folder given as folder=
+phase-noise-plot:
+	gnuplot $(if $(folder),-e "folder='$(folder)'") $(if $(run),-e "run='$(run)'") doc/phase_noise.gp
 
 clean:
 	rm -rf build
