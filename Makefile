@@ -1,8 +1,8 @@
 CXX ?= g++
 CXXFLAGS = -O2 -std=c++17 -Wall -Wextra
 
-meas_headers = meas/waveform.h meas/measure.h
-meas_objects = build/obj/waveform.o build/obj/measure.o
+meas_headers = meas/waveform.h meas/measure.h meas/spectrum.h
+meas_objects = build/obj/waveform.o build/obj/measure.o build/obj/spectrum.o
 
 .PHONY: loop check meas unit signoff plots clean
 

@@ -1,4 +1,5 @@
 #include "measure.h"
+#include "spectrum.h"
 #include "waveform.h"
 
 #include <algorithm>
@@ -15,7 +16,9 @@ namespace {
 
 const char* usage =
     "usage: meas freq|duty|edges FILE SIGNAL T0 T1 LEVEL\n"
-    "       meas phase FILE REF FB T0 T1 LEVEL\n";
+    "       meas phase FILE REF FB T0 T1 LEVEL\n"
+    "       meas spur FILE SIGNAL T0 T1 FREF KVCO\n"
+    "       meas jitter FILE F1 F2 F0\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -63,20 +66,61 @@ void add_line(std::string& report, const std::string& name, double value)
     report += name + text;
 }
 
+void check_count(const std::vector<std::string>& arguments, size_t count)
+{
+    if (arguments.size() != count + 1)
+        throw UsageError(arguments[0] + " takes " + std::to_string(count) + " arguments, got "
+                         + std::to_string(arguments.size() - 1));
+}
+
+std::string run_spur(const std::vector<std::string>& arguments)
+{
+    check_count(arguments, 6);
+    double start = parse_argument(arguments[3], "T0");
+    double stop = parse_argument(arguments[4], "T1");
+    double reference = parse_argument(arguments[5], "FREF");
+    double kvco = parse_argument(arguments[6], "KVCO");
+
+    Waveform waveform = read_waveform(arguments[1]);
+    Tone ripple = tone(waveform.time(), waveform.signal(arguments[2]), reference, start, stop);
+
+    std::string report;
+    add_line(report, "ripple_v", ripple.amplitude);
+    add_line(report, "ripple_cycles", ripple.cycles);
+    add_line(report, "spur_dbc", spur_dbc(ripple.amplitude, reference, kvco));
+    return report;
+}
+
+std::string run_jitter(const std::vector<std::string>& arguments)
+{
+    check_count(arguments, 4);
+    double low = parse_argument(arguments[2], "F1");
+    double high = parse_argument(arguments[3], "F2");
+    double carrier = parse_argument(arguments[4], "F0");
+
+    PhaseNoise record = read_phase_noise(arguments[1]);
+    std::string report;
+    add_line(report, "jitter_ps", rms_jitter(record, low, high, carrier) * 1e12);
+    return report;
+}
+
 std::string run(const std::vector<std::string>& arguments)
 {
     if (arguments.empty())
         throw UsageError("no command");
 
     const std::string& command = arguments[0];
+    if (command == "spur")
+        return run_spur(arguments);
+    if (command == "jitter")
+        return run_jitter(arguments);
+
     bool is_phase = command == "phase";
     if (command != "freq" && command != "duty" && command != "edges" && !is_phase)
         throw UsageError("unknown command '" + command + "'");
 
     size_t signal_count = is_phase ? 2 : 1;
-    if (arguments.size() != 5 + signal_count)
-        throw UsageError(command + " takes " + std::to_string(4 + signal_count) + " arguments, got "
-                         + std::to_string(arguments.size() - 1));
+    check_count(arguments, 4 + signal_count);
 
     size_t window_index = 2 + signal_count;
     double start = parse_argument(arguments[window_index], "T0");

@@ -2,12 +2,18 @@
 
 #include <charconv>
 #include <cmath>
-#include <fstream>
 #include <sstream>
 
 namespace meas {
 
 namespace {
+
+std::string where(const std::string& source, int line_number)
+{
+    return source + ":" + std::to_string(line_number) + ": ";
+}
+
+}
 
 std::vector<std::string> split_words(const std::string& line)
 {
@@ -17,13 +23,6 @@ std::vector<std::string> split_words(const std::string& line)
     while (stream >> word)
         words.push_back(word);
     return words;
-}
-
-std::string where(const std::string& source, int line_number)
-{
-    return source + ":" + std::to_string(line_number) + ": ";
-}
-
 }
 
 bool parse_number(const std::string& text, double& value)
@@ -113,13 +112,7 @@ Waveform parse_waveform(std::istream& input, const std::string& source)
 
 Waveform read_waveform(const std::string& path)
 {
-    std::ifstream file(path);
-    if (!file)
-        throw WaveformError(path + ": cannot open");
-    Waveform waveform = parse_waveform(file, path);
-    if (file.bad())
-        throw WaveformError(path + ": read error");
-    return waveform;
+    return read_file(path, parse_waveform);
 }
 
 }

@@ -1,5 +1,6 @@
 #pragma once
 
+#include <fstream>
 #include <istream>
 #include <stdexcept>
 #include <string>
@@ -25,5 +26,20 @@ Waveform read_waveform(const std::string& path);
 
 // a whole token as a finite number, or false
 bool parse_number(const std::string& text, double& value);
+
+std::vector<std::string> split_words(const std::string& line);
+
+// parse(stream, path) on the file at path
+template <typename Parse>
+auto read_file(const std::string& path, Parse parse)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw WaveformError(path + ": cannot open");
+    auto result = parse(file, path);
+    if (file.bad())
+        throw WaveformError(path + ": read error");
+    return result;
+}
 
 }

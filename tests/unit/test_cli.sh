@@ -3,6 +3,9 @@ meas=${1:?usage: test_cli.sh MEAS_BINARY}
 cases=$(dirname "$0")/../cases
 square=$cases/square_100mhz.txt
 steps=$cases/phase_steps.txt
+ripple=$cases/ripple_50mhz.txt
+slope=$cases/phase_noise_slope.txt
+kinked=$cases/phase_noise_kinked.txt
 
 scratch=$(mktemp -d)
 trap 'rm -rf "$scratch"' EXIT
@@ -94,6 +97,23 @@ expect_value phase_mean_ns -0.1666667 1e-6 phase "$steps" 'v(ref)' 'v(fb)' 0 30n
 expect_value phase_max_ns -2 1e-6 phase "$steps" 'v(ref)' 'v(fb)' 0 30n 0.6
 expect_value phase_last_ns 1 1e-6 phase "$steps" 'v(ref)' 'v(fb)' 0 30n 0.6
 
+# ripple of 2 mV at 50 MHz among a harmonic and 800 MHz, and 4 mV with a phase
+expect_value ripple_v 2e-3 2e-6 spur "$ripple" 'v(vc)' 0 100n 50meg 284meg
+expect_value ripple_cycles 5 0 spur "$ripple" 'v(vc)' 13.3n 129n 50meg 284meg
+expect_value ripple_v 2e-3 2e-6 spur "$ripple" 'v(vc)' 13.3n 129n 50meg 284meg
+expect_value spur_dbc -44.913 0.01 spur "$ripple" 'v(vc)' 13.3n 129n 50meg 284meg
+expect_value spur_dbc -44.913 0.01 spur "$ripple" 2 0 100n 50e6 2.84e8
+expect_value ripple_v 1e-3 2e-6 spur "$ripple" 'v(vc)' 0 100n 100meg 284meg
+expect_value ripple_v 4e-3 4e-6 spur "$ripple" 'v(wide)' 3n 123n 50meg 284meg
+expect_value spur_dbc -38.892 0.01 spur "$ripple" 'v(wide)' 3n 123n 50meg 284meg
+expect_value ripple_v 0 1e-9 spur "$ripple" 'v(flat)' 0 100n 50meg 284meg
+
+# integrated jitter of -20 dB a decade through -100 dBc/Hz at 1 MHz, and of a kinked record
+expect_value jitter_ps 28.1208 1e-3 jitter "$slope" 10k 10meg 800meg
+expect_value jitter_ps 28.1208 1e-3 jitter "$slope" 1e4 1e7 8e8
+expect_value jitter_ps 14.0604 1e-3 jitter "$slope" 10k 10meg 1.6g
+expect_value jitter_ps 29.2386 1e-3 jitter "$kinked" 10k 10meg 800meg
+
 # unreadable files
 expect_error "missing file" freq "$cases/missing.txt" 'v(ck)' 0 3n 0.6
 for name in garbled_row short_row time_backwards repeated_time nan_value empty no_header; do
@@ -115,6 +135,25 @@ expect_error "freq of one edge" freq "$square" 'v(ref)' 0 5n 0.6
 expect_error "duty of one edge" duty "$square" 'v(ref)' 0 5n 0.6
 expect_error "phase against a stuck signal" phase "$square" 'v(ref)' 'v(stuck)' 0 45n 0.6
 expect_error "phase with no reference edge" phase "$square" 'v(ref)' 'v(fb)' 2n 9n 0.6
+
+# spur and jitter inputs
+expect_error "spur of an unknown signal" spur "$ripple" 'v(nothing)' 0 100n 50meg 284meg
+expect_error "spur under a cycle" spur "$ripple" 'v(vc)' 0 15n 50meg 284meg
+expect_error "spur window reversed" spur "$ripple" 'v(vc)' 100n 0 50meg 284meg
+expect_error "spur beyond the record" spur "$ripple" 'v(vc)' 100n 200n 50meg 284meg
+expect_error "spur at negative gain" spur "$ripple" 'v(vc)' 0 100n 50meg -284meg
+expect_error "spur of a garbled file" spur "$cases/garbled_row.txt" 'v(ck)' 0 2n 1g 284meg
+expect_error "spur missing argument" spur "$ripple" 'v(vc)' 0 100n 50meg
+expect_error "jitter of a missing file" jitter "$cases/missing.txt" 10k 10meg 800meg
+for name in garbled decreasing one_row three_columns short_row; do
+    expect_error "jitter of $name" jitter "$cases/phase_noise_$name.txt" 10k 10meg 800meg
+done
+expect_error "jitter of an empty file" jitter "$cases/empty.txt" 10k 10meg 800meg
+expect_error "jitter band reversed" jitter "$slope" 10meg 10k 800meg
+expect_error "jitter band beyond the record" jitter "$kinked" 1k 10meg 800meg
+expect_error "jitter at no carrier" jitter "$slope" 10k 10meg 0
+expect_error "jitter bad offset" jitter "$slope" 10k 10mex 800meg
+expect_error "jitter extra argument" jitter "$slope" 10k 10meg 800meg 1
 
 # arguments
 expect_error "bad level" freq "$square" 'v(ref)' 0 45n 0.6x

@@ -1,4 +1,5 @@
 #include "measure.h"
+#include "spectrum.h"
 #include "waveform.h"
 
 #include <algorithm>
@@ -230,6 +231,108 @@ void test_largest_magnitude()
     check_throws<MeasureError>([] { duty_percent({1 * ns}, {2 * ns}); }, "duty of one edge");
 }
 
+// 0.6 V with a tone of that amplitude and phase at 50 MHz, a 1 mV harmonic and 5 mV at 800 MHz
+Trace rippled(double amplitude, double phase, const std::vector<double>& steps, double stop)
+{
+    Trace trace;
+    double t = 0;
+    for (size_t k = 0; t <= stop; ++k) {
+        trace.time.push_back(t);
+        trace.values.push_back(0.6 + amplitude * std::sin(2 * pi * 50e6 * t + phase)
+                               + 1e-3 * std::sin(2 * pi * 100e6 * t) + 5e-3 * std::cos(2 * pi * 800e6 * t));
+        t += steps[k % steps.size()];
+    }
+    return trace;
+}
+
+void test_tone()
+{
+    Trace even = rippled(2e-3, 0, {25e-12}, 200 * ns);
+    Tone whole = tone(even.time, even.values, 50e6, 20 * ns, 120 * ns);
+    check_near(whole.amplitude, 2e-3, 1e-7, "tone over 5 cycles");
+    check(whole.cycles == 5, "tone cycles = 5");
+
+    // the partial cycle after the last whole one is left out, or the 0.6 V offset would leak in
+    Tone trimmed = tone(even.time, even.values, 50e6, 23.3 * ns, 139.9 * ns);
+    check_near(trimmed.amplitude, 2e-3, 1e-7, "tone over 5 whole cycles of a longer window");
+    check(trimmed.cycles == 5, "tone cycles of a longer window = 5");
+
+    Trace uneven = rippled(4e-3, 1.0, {20e-12, 33e-12, 7e-12}, 200 * ns);
+    check_near(tone(uneven.time, uneven.values, 50e6, 10 * ns, 190 * ns).amplitude, 4e-3, 2e-7,
+               "tone with phase on uneven steps");
+
+    check_near(tone(even.time, even.values, 100e6, 20 * ns, 120 * ns).amplitude, 1e-3, 1e-7, "harmonic alone");
+
+    check_throws<MeasureError>([&] { tone(even.time, even.values, 50e6, 20 * ns, 39 * ns); }, "tone under a cycle");
+    check_throws<MeasureError>([&] { tone(even.time, even.values, 50e6, 120 * ns, 20 * ns); }, "tone window reversed");
+    check_throws<MeasureError>([&] { tone(even.time, even.values, 50e6, 150 * ns, 260 * ns); },
+                               "tone beyond the record");
+    check_throws<MeasureError>([&] { tone(even.time, even.values, 0, 20 * ns, 120 * ns); }, "tone at 0 Hz");
+}
+
+void test_spur()
+{
+    check_near(spur_dbc(2e-3, 50e6, 284e6), -44.9130333, 1e-6, "spur of 2 mV at 284 MHz/V");
+    check_near(spur_dbc(4e-3, 50e6, 284e6), -38.8924334, 1e-6, "spur of 4 mV at 284 MHz/V");
+    check_near(spur_dbc(2e-3, 100e6, 568e6), -44.9130333, 1e-6, "spur scales with K over f_ref");
+
+    check_throws<MeasureError>([] { spur_dbc(0, 50e6, 284e6); }, "spur of no ripple");
+    check_throws<MeasureError>([] { spur_dbc(2e-3, 50e6, -284e6); }, "spur at negative gain");
+    check_throws<MeasureError>([] { spur_dbc(2e-3, 0, 284e6); }, "spur at 0 Hz");
+}
+
+PhaseNoise parse_record(const std::string& text)
+{
+    std::istringstream input(text);
+    return parse_phase_noise(input, "text");
+}
+
+void test_phase_noise()
+{
+    // -20 dB a decade through -100 dBc/Hz at 1 MHz: integral 1e2 (1/F1 - 1/F2)
+    PhaseNoise slope = parse_record("# offset L\n1e3 -40\n1e4 -60\n\n1e5 -80 # comment\n1e6 -100\n1e7 -120\n1e8 -140\n");
+    check(slope.offset_hz.size() == 6, "slope rows = 6");
+    check_near(integrated_phase_noise(slope, 1e4, 1e7) / 9.99e-3, 1, 1e-9, "slope integral over whole segments");
+    check_near(integrated_phase_noise(slope, 2e4, 5e6) / 4.98e-3, 1, 1e-9, "slope integral inside segments");
+    check_near(rms_jitter(slope, 1e4, 1e7, 800e6) / 2.81208139e-11, 1, 1e-8, "slope jitter at 800 MHz");
+
+    PhaseNoise flat = parse_record("1e3 -120\n1e8 -120\n");
+    check_near(integrated_phase_noise(flat, 1e4, 1e7) / 9.99e-6, 1, 1e-9, "flat integral");
+
+    // -10 dB a decade, where the power law integrates to a logarithm
+    PhaseNoise flicker = parse_record("1e3 -60\n1e6 -90\n1e8 -110\n");
+    check_near(integrated_phase_noise(flicker, 1e4, 1e7) / 6.90775528e-3, 1, 1e-8, "-10 dB a decade integral");
+
+    // steep then flat, so both slopes count
+    PhaseNoise kinked = parse_record("1e4 -60\n1e6 -100\n1e7 -100\n");
+    check_near(integrated_phase_noise(kinked, 1e4, 1e7) / 1.08e-2, 1, 1e-9, "kinked integral");
+    check_near(rms_jitter(kinked, 1e4, 1e7, 800e6) / 2.923863e-11, 1, 1e-6, "kinked jitter");
+
+    check_throws<MeasureError>([&] { integrated_phase_noise(slope, 1e7, 1e4); }, "integral reversed");
+    check_throws<MeasureError>([&] { integrated_phase_noise(slope, 1e4, 1e4); }, "integral empty");
+    check_throws<MeasureError>([&] { integrated_phase_noise(kinked, 1e3, 1e7); }, "integral below the record");
+    check_throws<MeasureError>([&] { integrated_phase_noise(kinked, 1e4, 2e7); }, "integral above the record");
+    check_throws<MeasureError>([&] { rms_jitter(slope, 1e4, 1e7, 0); }, "jitter at 0 Hz");
+
+    const std::vector<std::pair<std::string, std::string>> garbled = {
+        {"one row", "1e6 -100\n"},
+        {"empty", ""},
+        {"comments only", "# nothing\n"},
+        {"three columns", "1e4 -60 0\n1e6 -100 0\n"},
+        {"one column", "1e4\n1e6\n"},
+        {"word", "1e4 -60\n1e6 low\n"},
+        {"nan", "1e4 -60\n1e6 nan\n"},
+        {"zero offset", "0 -60\n1e6 -100\n"},
+        {"negative offset", "-1e4 -60\n1e6 -100\n"},
+        {"decreasing offsets", "1e6 -100\n1e4 -60\n"},
+        {"repeated offset", "1e4 -60\n1e4 -70\n1e6 -100\n"},
+    };
+    for (const auto& [label, text] : garbled)
+        check_throws<WaveformError>([&] { parse_record(text); }, "phase noise " + label);
+
+    check_throws<WaveformError>([] { read_phase_noise("tests/cases/missing.txt"); }, "phase noise missing file");
+}
+
 Waveform parse_text(const std::string& text)
 {
     std::istringstream input(text);
@@ -297,6 +400,9 @@ int main()
     run("phase window", test_phase_window);
     run("largest magnitude", test_largest_magnitude);
     run("reader", test_reader);
+    run("tone", test_tone);
+    run("spur", test_spur);
+    run("phase noise", test_phase_noise);
 
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed == 0 ? 0 : 1;
