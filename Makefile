@@ -4,7 +4,7 @@ CXXFLAGS = -O2 -std=c++17 -Wall -Wextra
 meas_headers = meas/waveform.h meas/measure.h meas/spectrum.h
 meas_objects = build/obj/waveform.o build/obj/measure.o build/obj/spectrum.o
 
-.PHONY: loop check meas unit signoff plots clean
+.PHONY: loop check meas unit signoff plots phase-noise-plot clean
 
 loop: meas
 	signoff sim signoff/pll.toml loop --corner tt
@@ -37,6 +37,10 @@ build/bin build/obj:
 
 plots:
 	gnuplot doc/plots.gp
+
+# the jitter bench's table from the model bench at tt, or from the folder given as folder=
+phase-noise-plot:
+	gnuplot $(if $(folder),-e "folder='$(folder)'") $(if $(run),-e "run='$(run)'") doc/phase_noise.gp
 
 clean:
 	rm -rf build
