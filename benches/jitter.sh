@@ -61,12 +61,13 @@ read -r up_on dn_on <<< "$(awk '{ sub(/#.*/, "") } $1 == "pfd" && NF == 4 { prin
 mkdir -p jitter
 cd jitter
 
+# ngspice's notes go to the second log, so that they never split the lines that decks echo
 simulate() {
-    local deck=$1 log=${1%.sp}.log
-    if ! ngspice -b "$deck" > "$log" 2>&1 \
-        || grep -Eq '^(Error|ERROR)|simulation\(s\) aborted|Timestep too small|non-existent|no such vector|doAnalyses' "$log"; then
+    local deck=$1 log=${1%.sp}.log notes=${1%.sp}.notes
+    if ! ngspice -b "$deck" > "$log" 2> "$notes" \
+        || grep -Eq '^(Error|ERROR)|simulation\(s\) aborted|Timestep too small|non-existent|no such vector|doAnalyses' "$log" "$notes"; then
         echo "jitter: ngspice failed on $deck" >&2
-        grep -E 'rror|aborted|too small|non-existent|no such' "$log" | head -5 >&2
+        grep -hE 'rror|aborted|too small|non-existent|no such' "$log" "$notes" | head -5 >&2
         exit 1
     fi
 }
@@ -184,7 +185,7 @@ period=$(cat period.txt)
 # operating points along one late cycle of copy a, phase 0 at a rising crossing of P1 - N1,
 # with the sensitivity of each ring node from the kicks on P1, shifted by that node's delay
 # behind P1 (N1 half a period, P2 and N2 by the stage delay)
-points=12
+points=24
 awk -v points="$points" -v period="$period" '
     function last_edge(file,    t, v) { while ((getline v < file) > 0) t = v; close(file); return t }
     function isf(x,    i) {
