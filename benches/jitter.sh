@@ -181,6 +181,7 @@ awk -v q="$kick_charge" -v w="$kick_width" -v stop="$stop" '
         printf "%.9e\n", period * 1e-9 > "period.txt"
     }' kick_times.txt ring_a.txt ring_b.txt | sort -g > isf_p1.txt
 period=$(cat period.txt)
+ring_hz=$(awk -v p="$period" 'BEGIN { printf "%.6e", 1 / p }')
 
 # operating points along one late cycle of copy a, phase 0 at a rising crossing of P1 - N1,
 # with the sensitivity of each ring node from the kicks on P1, shifted by that node's delay
@@ -289,6 +290,9 @@ EOF
         echo "noise v(out) vvc dec 10 1e3 1e8 1"
         echo "setplot previous"
         echo "wrdata noise_$m.txt $(awk '{ printf "%s ", $1 }' devices.txt)"
+        echo "noise v(out) vvc lin 2 $ring_hz $(awk -v f="$ring_hz" 'BEGIN { printf "%.6e", 1.001 * f }') 1"
+        echo "setplot previous"
+        echo "wrdata harmonic_$m.txt $(awk '{ printf "%s ", $1 }' devices.txt)"
     done < bias_points.txt
     echo ".endc"
     echo ".end"
@@ -344,43 +348,54 @@ EOF
 simulate pump_noise.sp
 
 # free-running phase noise of the ring
-# Each device's noise at each operating point is its share of the ISF-weighted node current.
-# Its white part adds as the mean square over the cycle. Its flicker part is one slow source
-# modulated along the cycle, so it adds coherently: the cycle mean of the signed root, with the
-# sign of the device's transfer to the weighted current. Bias block devices take the sign of
-# IB_VCO, and the bank switches, which couple through capacitors, add as mean squares.
-noise_files=$(for ((m = 0; m < points; m++)); do printf 'noise_%d.txt ' "$m"; done)
+# Each device's noise at each operating point is its share of the ISF-weighted node currents.
+# Near the carrier it counts as one slow source modulated along the cycle: the cycle mean of its
+# signed root, with the sign of its transfer to the weighted currents, squared. Its noise at
+# the harmonics adds the rest of its mean square over the cycle, taken at the ring frequency.
+# Bias block devices take the sign of IB_VCO. The bank switches couple through capacitors and
+# have no sign, so they add as mean squares.
+noise_files=$(for ((m = 0; m < points; m++)); do printf 'noise_%d.txt harmonic_%d.txt ' "$m" "$m"; done)
 grep '^transfer ' ring_noise.log > transfers.txt
 [ "$(wc -l < transfers.txt)" -eq $((points * $(wc -l < injections.txt))) ] || fail "ring_noise.log lacks transfers"
 awk -v points="$points" '
     BEGIN { pi = 3.14159265358979; devices = 0 }
     FILENAME == "transfers.txt" { transfer[$2, $3] = $4; known[$3] = 1; next }
     FILENAME == "devices.txt" { name[devices] = $1; drain[devices] = $2; source[devices] = $3; devices++; next }
-    FNR == 1 { m = FILENAME; sub(/^noise_/, "", m); sub(/\.txt$/, "", m); rows = 0; next }
+    FNR == 1 { m = FILENAME; sub(/^[a-z]*_/, "", m); sub(/\.txt$/, "", m); harmonic = FILENAME ~ /^harmonic/; if (!harmonic) rows = 0; next }
     {
-        frequency[rows] = $1
         if (NF != devices + 1) { print "jitter: " FILENAME " has " NF " columns for " devices " devices" > "/dev/stderr"; failed = 1; exit }
+        if (harmonic) {
+            if (FNR == 2) for (j = 0; j < devices; j++) high[m, j] = $(j + 2) ^ 2
+            seen[m]++
+            next
+        }
+        frequency[rows] = $1
         for (j = 0; j < devices; j++) power[m, j, rows] = $(j + 2) ^ 2
         rows++
     }
     END {
         if (failed) exit 1
+        for (m = 0; m < points; m++) if (seen[m] != 2) { print "jitter: no ring noise at the harmonics for point " m > "/dev/stderr"; exit 1 }
         known["0"] = 1
         for (m = 0; m < points; m++) transfer[m, "0"] = 0
-        last = rows - 1
         for (j = 0; j < devices; j++) {
             coherent[j] = (drain[j] in known) && (source[j] in known)
-            for (m = 0; m < points; m++) sign[j, m] = transfer[m, drain[j]] - transfer[m, source[j]] < 0 ? -1 : 1
+            root = 0; square = 0
+            for (m = 0; m < points; m++) {
+                sign[j, m] = transfer[m, drain[j]] - transfer[m, source[j]] < 0 ? -1 : 1
+                root += sign[j, m] * sqrt(high[m, j]) / points; square += high[m, j] / points
+            }
+            folded[j] = coherent[j] ? square - root ^ 2 : square
+            if (folded[j] < 0) folded[j] = 0
         }
-        for (i = 0; i < last; i++) {
+        for (i = 0; i < rows; i++) {
             total = 0
             for (j = 0; j < devices; j++) {
-                white = 0; root = 0; square = 0
+                root = 0; square = 0
                 for (m = 0; m < points; m++) {
-                    w = power[m, j, last]; flicker = power[m, j, i] - w; if (flicker < 0) flicker = 0
-                    white += w / points; root += sign[j, m] * sqrt(flicker) / points; square += flicker / points
+                    root += sign[j, m] * sqrt(power[m, j, i]) / points; square += power[m, j, i] / points
                 }
-                share = white + (coherent[j] ? root ^ 2 : square)
+                share = folded[j] + (coherent[j] ? root ^ 2 : square)
                 total += share
                 if (frequency[i] > 0.99e6 && frequency[i] < 1.01e6) printf "%s %.4e\n", name[j], share > "vco_devices.txt"
             }
