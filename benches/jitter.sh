@@ -3,13 +3,14 @@
 set -euo pipefail
 shopt -s inherit_errexit
 
-usage="usage: jitter.sh PARAMS_FILE BAND VC KVCO ICP"
+usage="usage: jitter.sh PARAMS_FILE BAND VC KVCO ICP [TEMP]"
 root=$(cd "$(dirname "$0")/.." && pwd)
 params=$(realpath "${1:?$usage}")
 band=${2:?$usage}
 vc=${3:?$usage}
 kvco=${4:?$usage}
 icp=${5:?$usage}
+temp=${6:-}
 header=$(realpath "${SIGNOFF_HEADER:?}")
 netlist=$(realpath "${SIGNOFF_NETLIST:?}")
 vdd=${SIGNOFF_VDD:?}
@@ -30,6 +31,7 @@ positive() {
 positive "$vc" VC
 positive "$kvco" KVCO
 positive "$icp" ICP
+[ -z "$temp" ] || awk -v x="$temp" 'BEGIN { exit !(x ~ /^[+-]?[0-9]+([.][0-9]*)?$/) }' || fail "TEMP '$temp' is not a temperature"
 
 # one key of the parameter file
 parameter() {
@@ -58,8 +60,14 @@ read -r up_on dn_on <<< "$(awk '{ sub(/#.*/, "") } $1 == "pfd" && NF == 4 { prin
     }')"
 [ -n "${dn_on:-}" ] || fail "$params has no pfd table around zero offset"
 
-mkdir -p jitter
-cd jitter
+# under signoff the run's own folder, since the model bench calls this from the project root
+mkdir -p "${SIGNOFF_DIR:-.}/jitter"
+cd "${SIGNOFF_DIR:-.}/jitter"
+
+# the operating point's temperature, when given, overrides the corner's, since the last .temp wins
+models=".include $header"
+[ -z "$temp" ] || models="$models
+.temp $temp"
 
 # ngspice's notes go to the second log, so that they never split the lines that decks echo
 simulate() {
@@ -119,7 +127,7 @@ kick_source=$(awk -v q="$kick_charge" -v w="$kick_width" '
 
 cat > isf.sp <<EOF
 * ring kicked against its unkicked copy
-.include $header
+$models
 .include $netlist
 
 vdd vdd 0 {vdd}
@@ -251,7 +259,7 @@ awk '{ print $2; print $3 }' devices.txt | sort -u | grep -v -e '^0$' -e 'xvco\.
 {
     cat <<EOF
 * ring noise at operating points along the cycle
-.include $header
+$models
 .include $netlist
 
 vdd vdd 0 {vdd}
@@ -303,7 +311,7 @@ simulate ring_noise.sp
 # with the pump's high impedance, so the divider of R, C_S and C_P is in it
 cat > pump_noise.sp <<EOF
 * pump and filter noise at VC
-.include $header
+$models
 .include $netlist
 
 vdd vdd 0 {vdd}
