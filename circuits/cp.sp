@@ -43,11 +43,11 @@ XMN42 DNB DNX VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMN43 DNB DNA VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * reference and tails
-XMN50 IB IB VSS VSS sg13_lv_nmos w=32u l=4u ng=4 $ long and wide for matching and flicker
-XMN51 TU IB VSS VSS sg13_lv_nmos w=32u l=4u ng=4 $ up tail, 50 ua
-XMN52 PB IB VSS VSS sg13_lv_nmos w=31.2u l=4u ng=4 $ 2.5 % narrower offsets its higher drain voltage
-XMP50 PB PB VDD VDD sg13_lv_pmos w=64u l=4u ng=8 $ long and wide for matching and flicker
-XMP51 TD PB VDD VDD sg13_lv_pmos w=64u l=4u ng=8 $ dn tail, 50 ua
+XMN50 IB IB VSS VSS sg13_lv_nmos w=16u l=2u ng=2 $ long for matching and flicker
+XMN51 TU IB VSS VSS sg13_lv_nmos w=16u l=2u ng=2 $ up tail, 50 ua
+XMN52 PB IB VSS VSS sg13_lv_nmos w=15.6u l=2u ng=2 $ 2.5 % narrower offsets its higher drain voltage
+XMP50 PB PB VDD VDD sg13_lv_pmos w=32u l=2u ng=4 $ long for matching and flicker
+XMP51 TD PB VDD VDD sg13_lv_pmos w=32u l=2u ng=4 $ dn tail, 50 ua
 
 * up steering pair and mirror
 XMN60 GU UPA TU VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ steers the tail into the mirror diode
@@ -62,7 +62,7 @@ XMP65 GU UPA WU VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ cut off through the pulse
 * dn steering pair and mirror
 XMP70 GD DNA TD VDD sg13_lv_pmos w=4u l=0.13u ng=1 $ steers the tail into the mirror diode
 XMP71 VSS DNB TD VDD sg13_lv_pmos w=4u l=0.13u ng=1 $ dumps the tail into ground
-XMN70 YD GD VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 $ short, so the gate charges in about 100 ps
+XMN70 YD GD VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 $ short, so the gate charges in about 130 ps
 XMN71 GD VCN YD VSS sg13_lv_nmos w=8u l=0.3u ng=1 $ cascode copy keeps the diode at the output's vds
 XMN72 XD GD VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 $ output, same size as the diode
 XMN73 VC VCN XD VSS sg13_lv_nmos w=8u l=0.3u ng=1 $ wide cascode, low vdsat at vlo
@@ -70,10 +70,10 @@ XMN74 WD WD VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 $ weak diode pull-down
 XMN75 GD DNA WD VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ cut off through the pulse
 
 * cascode bias
-XMP80 VCN PB VDD VDD sg13_lv_pmos w=12.8u l=4u ng=2 $ one fifth of the reference, 10 ua
+XMP80 VCN PB VDD VDD sg13_lv_pmos w=6.4u l=2u ng=1 $ one fifth of the reference, 10 ua
 XMN80 BN VCN VSS VSS sg13_lv_nmos w=0.45u l=0.5u ng=1 $ triode device sets the main vds
 XMN81 VCN VCN BN VSS sg13_lv_nmos w=1u l=0.3u ng=1 $ cascode replica at one fifth
-XMN82 VCP IB VSS VSS sg13_lv_nmos w=6.4u l=4u ng=1 $ one fifth of ib, 10 ua
+XMN82 VCP IB VSS VSS sg13_lv_nmos w=3.2u l=2u ng=1 $ one fifth of ib, 10 ua
 XMP82 BP VCP VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 $ triode device sets the main vsd
 XMP83 VCP VCP BP VDD sg13_lv_pmos w=1.6u l=0.3u ng=1 $ cascode replica at one fifth
 
