@@ -314,21 +314,23 @@ frequency_between() {
     echo "$value"
 }
 
+# the slowest band runs near 400 MHz at ss, so its window holds two cycles only from 7 ns
+band_ns=7
 window_ns=4.5
 settle_ns=1.5
 vmid=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", 0.5 * v }')
 control=
 for code in 0 32 63; do
     control+="$(band_alter "$code")
-tran 5p ${window_ns}n 0 12p
+tran 5p ${band_ns}n 0 12p
 wrdata band_$code.txt v(ck800)
 "
 done
 vco_deck bands "dc $vmid" "$control" > bands.sp
 simulate bands.sp
-f0=$(frequency_between band_0.txt "${settle_ns}n" "${window_ns}n")
-f32=$(frequency_between band_32.txt "${settle_ns}n" "${window_ns}n")
-f63=$(frequency_between band_63.txt "${settle_ns}n" "${window_ns}n")
+f0=$(frequency_between band_0.txt "${settle_ns}n" "${band_ns}n")
+f32=$(frequency_between band_32.txt "${settle_ns}n" "${band_ns}n")
+f63=$(frequency_between band_63.txt "${settle_ns}n" "${band_ns}n")
 band=$(awk -v a="$f0" -v b="$f32" -v c="$f63" 'BEGIN {
     x = 1 / 800e6
     if (x <= 1 / b) code = 32 * (x - 1 / a) / (1 / b - 1 / a)
