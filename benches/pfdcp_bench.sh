@@ -31,6 +31,25 @@ simulate() {
     fi
 }
 
+# The 1 Tohm shunts bring the divider's floating nodes to an operating point at ss, yet
+# with them one ff mismatch sample found none. A ring deck that finds no operating point
+# runs once more without them.
+simulate_ring() {
+    local deck=$1
+    if ngspice -b "$deck" > "${deck%.sp}.log" 2>&1 \
+        && ! grep -Eq '^(Error|ERROR)|simulation\(s\) aborted|Timestep too small|doAnalyses|non-existent' "${deck%.sp}.log"; then
+        return 0
+    fi
+    if ! grep -q 'operating point could not be simulated' "${deck%.sp}.log"; then
+        echo "pfdcp bench: ngspice failed on $deck" >&2
+        grep -E 'rror|aborted|too small' "${deck%.sp}.log" | head -5 >&2
+        exit 1
+    fi
+    echo "$deck: no operating point with the shunts, run again without them"
+    sed 's/^\.option method=trap rshunt=1e12$/.option method=trap/' "$deck" > "${deck%.sp}_noshunt.sp"
+    simulate "${deck%.sp}_noshunt.sp"
+}
+
 # value of "name = number" in a log; a missing or failed measure is an error
 logged() {
     local log=$1 name=$2 value
@@ -327,7 +346,7 @@ wrdata band_$code.txt v(ck800)
 "
 done
 vco_deck bands "dc $vmid" "$control" > bands.sp
-simulate bands.sp
+simulate_ring bands.sp
 f0=$(frequency_between band_0.txt "${settle_ns}n" "${band_ns}n")
 f32=$(frequency_between band_32.txt "${settle_ns}n" "${band_ns}n")
 f63=$(frequency_between band_63.txt "${settle_ns}n" "${band_ns}n")
@@ -352,7 +371,7 @@ stop=$(awk -v w="$window_ns" 'BEGIN { print 5 * w }')
 vco_deck tuning "$stair" "$(band_alter "$band")
 tran 5p ${stop}n 0 20p
 wrdata tuning.txt v(ck800)" > tuning.sp
-simulate tuning.sp
+simulate_ring tuning.sp
 : > tuning.csv
 window=0
 for fraction in $levels; do
