@@ -94,10 +94,10 @@ turn_on() {
 }
 
 # the pump at one level of the window
-# The first transient sweeps the phase over four cycles, at VMID also two long leads for
-# the mirrors' turn-on. The second runs at the offset where the charge per cycle crossed
-# zero and records the control ripple there. Both run in one ngspice process, so the
-# sample's mismatch stays the same.
+# The first transient runs two cycles with FB early and one with FB late, and at VMID two
+# long leads for the mirrors' turn-on. The second runs at the offset where the charge per
+# cycle crossed zero and records the control ripple there. Both run in one ngspice
+# process, so the sample's mismatch stays the same.
 pump_deck() {
     local name=$1 level=$2 long=$3 phases stop1 cycles2 ref_edges
     phases="-$probe_ps -$probe_ps $probe_ps"
@@ -231,7 +231,7 @@ for name in vlo vmid vhi; do
     pbias2=$(logged "$log" pbias2)
     ipump=$(logged "$log" ipump)
 
-    # a pump that delivers far from 50 uA per second of phase measures nothing useful
+    # a charge slope far from the pump current means the sweep did not see both outputs work
     awk -v g="$gain" 'BEGIN { exit !(g > 20e-6 && g < 100e-6) }' \
         || { echo "pfdcp bench: charge per cycle rises by $gain C/s with phase at $name, not about 50 uA" >&2; exit 1; }
     # both transients must see the same mismatch draw
