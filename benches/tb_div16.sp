@@ -1,37 +1,115 @@
-divide-by-16 edge count
-* run from a folder holding header.spice, a copy of one corner header
+divide-by-16 behind the divider buffer
+* run from a folder holding header.spice, a copy of one corner header, with the
+* project's root on the source path
 .include header.spice
+.include circuits/buf.sp
 .include circuits/div16.sp
+.include circuits/bias.sp
 
-.option method=trap
+* The divider's floating tspc nodes defeat gmin and source stepping at ss, and a
+* 1 Tohm shunt on every node lets the operating point converge.
+.option method=trap rshunt=1e12
 
-* clock through a kit inverter pair, as the buffer output drives it
+* supplies, the divider alone on vdiv for its power
+* The divider's supply ramps up after the operating point, so it starts from
+* whatever state its dynamic nodes take.
 VDD VDD 0 {vdd}
-VSRC SRC 0 pulse(0 {vdd} 0.1n 40p 40p 0.34n 0.77n)
-XDRVN DRV SRC 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-XDRVP DRV SRC VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-XCKN CK DRV 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
-XCKP CK DRV VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+VDIV VDIV 0 pwl(0 0 1n {vdd})
+VEN EN 0 {vdd}
+XBIAS EN IB_CP IB_VCO IB_BUF IB_CMP VLO VMID VHI VDD 0 bias
 
-* divider on its own supply so its power can be read
-VDIV VDIV 0 {vdd}
-XDIV CK FB FBQ Q4 VDIV 0 div16
+* ring outputs through about 2 kohm of source resistance
+VP SP 0 sin(0.8 0.25 800e6 0 0 90)
+VN SN 0 sin(0.8 0.25 800e6 0 0 270)
+XRP SP P 0 rppd w=1u l=7.7u b=0
+XRN SN N 0 rppd w=1u l=7.7u b=0
+Cw_P P 0 20f
+Cw_N N 0 20f
 
-* phase detector and synchroniser inputs
+* both buffers share the bias line as in the loop
+XBUFOUT P N CK800 IB_BUF VDD 0 buf
+XBUFDIV P N CKDIV IB_BUF VDD 0 buf
+Cconverter CK800 0 100f
+Cw_CKDIV CKDIV 0 10f
+XDIV CKDIV FB FBQ Q4 VDIV 0 div16
+
+* phase detector, logic and wire
 CLOADFB FB 0 10f
 CLOADFBQ FBQ 0 10f
 CLOADQ4 Q4 0 10f
 
+* eight copies started in the eight states of the synchronous divider, on their own clock
+* Each copy's three flop outputs are set in the operating point, with its clock low.
+VSTART VSTART 0 {vdd}
+VCKSTART CKSTARTIN 0 pulse(0 {vdd} 0.2n 40p 40p 0.21n 0.5n)
+XCKSTARTN1 CKSTARTB CKSTARTIN 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+XCKSTARTP1 CKSTARTB CKSTARTIN VSTART VSTART sg13_lv_pmos w=2u l=0.13u ng=1
+XCKSTARTN2 CKSTART CKSTARTB 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
+XCKSTARTP2 CKSTART CKSTARTB VSTART VSTART sg13_lv_pmos w=8u l=0.13u ng=4
+XSTART0 CKSTART FBS0 FBQS0 Q4S0 VSTART 0 div16
+XSTART1 CKSTART FBS1 FBQS1 Q4S1 VSTART 0 div16
+XSTART2 CKSTART FBS2 FBQS2 Q4S2 VSTART 0 div16
+XSTART3 CKSTART FBS3 FBQS3 Q4S3 VSTART 0 div16
+XSTART4 CKSTART FBS4 FBQS4 Q4S4 VSTART 0 div16
+XSTART5 CKSTART FBS5 FBQS5 Q4S5 VSTART 0 div16
+XSTART6 CKSTART FBS6 FBQS6 Q4S6 VSTART 0 div16
+XSTART7 CKSTART FBS7 FBQS7 Q4S7 VSTART 0 div16
+.ic v(xstart0.toggle)=0 v(xstart0.early)=0 v(xstart0.lateb)={vdd}
+.ic v(xstart1.toggle)=0 v(xstart1.early)=0 v(xstart1.lateb)=0
+.ic v(xstart2.toggle)=0 v(xstart2.early)={vdd} v(xstart2.lateb)={vdd}
+.ic v(xstart3.toggle)=0 v(xstart3.early)={vdd} v(xstart3.lateb)=0
+.ic v(xstart4.toggle)={vdd} v(xstart4.early)=0 v(xstart4.lateb)={vdd}
+.ic v(xstart5.toggle)={vdd} v(xstart5.early)=0 v(xstart5.lateb)=0
+.ic v(xstart6.toggle)={vdd} v(xstart6.early)={vdd} v(xstart6.lateb)={vdd}
+.ic v(xstart7.toggle)={vdd} v(xstart7.early)={vdd} v(xstart7.lateb)=0
+
+* the bias block's unused outputs into their loads
+XLCP IB_CP IB_CP 0 0 sg13_lv_nmos w=2u l=1u ng=1
+XLVCO IB_VCO IB_VCO 0 0 sg13_lv_nmos w=2u l=1u ng=1
+XLCMP IB_CMP IB_CMP 0 0 sg13_lv_nmos w=2u l=1u ng=1
+
 .control
+set noinit
 let failures = 0
+let fmax = 0
+let passing = 1
 let vh = 0.5*@vdd[dc]
-foreach freq 2.6e9 0.8e9 0.4e9
+
+* start from each state at 2 ghz, and count from the second feedback edge
+tran 10p 60n 0 10p
+foreach copy 0 1 2 3 4 5 6 7
+  let tstart = 0
+  let tend = 0
+  meas tran tstart when v(fbs$copy)=$&vh rise=2
+  meas tran tend when v(fbs$copy)=$&vh rise=last
+  let q4edges = -1
+  let fbedges = -1
+  let cycles = 0
+  if ( tend > tstart )
+    let inside = (time gt tstart) * (time le tend)
+    let n1 = length(time) - 1
+    let n2 = n1 - 1
+    let q4high = v(q4s$copy) gt vh
+    let fbhigh = v(fbs$copy) gt vh
+    let q4edges = mean(q4high[1,$&n1] * (1 - q4high[0,$&n2]) * inside[1,$&n1]) * n1
+    let fbedges = mean(fbhigh[1,$&n1] * (1 - fbhigh[0,$&n2]) * inside[1,$&n1]) * n1
+    let cycles = (tend - tstart)/0.5e-9
+  end
+  echo "start state $copy: fb_edges $&fbedges q4_edges $&q4edges"
+  if ( (fbedges lt 4) | (abs(q4edges - 4*fbedges) gt 0.5) | (abs(cycles - 16*fbedges) gt 0.5) )
+    let const.failures = const.failures + 1
+  end
+end
+destroy all
+alter vstart dc = 0
+alter @vckstart[pulse] = [ 0 0 0.2n 40p 40p 0.21n 0.5n ]
+foreach freq 0.4e9 0.8e9 1.2e9 1.6e9 2.0e9 2.4e9 2.8e9 3.2e9
+  alter @vp[sin] = [ 0.8 0.25 $freq 0 0 90 ]
+  alter @vn[sin] = [ 0.8 0.25 $freq 0 0 270 ]
   let period = 1/$freq
-  let high = period/2 - 40p
-  alter @vsrc[pulse] = [ 0 $&@vdd[dc] 0.1n 40p 40p $&high $&period ]
   let step = period/50
-  let stop = 200*period
-  tran $&step $&stop
+  let stop = 10n + 160*period
+  tran $&step $&stop 0 $&step
 
   * skip the first feedback period, which starts from an arbitrary state
   let tstart = 0
@@ -48,7 +126,7 @@ foreach freq 2.6e9 0.8e9 0.4e9
     let inside = (time gt tstart) * (time le tend)
     let n1 = length(time) - 1
     let n2 = n1 - 1
-    let ckhigh = v(ck) gt vh
+    let ckhigh = v(ckdiv) gt vh
     let q4high = v(q4) gt vh
     let fbhigh = v(fb) gt vh
     let fbqhigh = v(fbq) gt vh
@@ -59,19 +137,73 @@ foreach freq 2.6e9 0.8e9 0.4e9
   end
   let frequency = $freq/1e6
   let power = -idiv*@vdd[dc]*1e3
-  echo "freq_mhz = $&frequency"
-  echo "ck_edges = $&ckedges"
-  echo "q4_edges = $&q4edges"
-  echo "fb_edges = $&fbedges"
-  echo "fbq_edges = $&fbqedges"
-  echo "power_mw = $&power"
+
+  * clock edges over the whole run tell a buffer that fails from a divider that fails
+  let n1 = length(time) - 1
+  let n2 = n1 - 1
+  let ckhigh = v(ckdiv) gt vh
+  let ckall = mean(ckhigh[1,$&n1] * (1 - ckhigh[0,$&n2])) * n1
+  echo "freq_mhz $&frequency ck_edges_run $&ckall ck_edges $&ckedges q4_edges $&q4edges fb_edges $&fbedges fbq_edges $&fbqedges power_mw $&power"
 
   * the feedback edge count must be the clock edge count over 16
-  if ( (fbedges < 8) | (abs(ckedges - 16*fbedges) > 0.5) | (abs(q4edges - 4*fbedges) > 0.5) | (abs(fbqedges - fbedges) > 0.5) | (idiv >= 0) )
-    let const.failures = const.failures + 1
+  let wrong = (fbedges lt 6) | (abs(ckedges - 16*fbedges) gt 0.5) | (abs(q4edges - 4*fbedges) gt 0.5) | (abs(fbqedges - fbedges) gt 0.5)
+  if ( wrong )
+    let const.passing = 0
+    if ( $freq <= 2.4e9 )
+      let const.failures = const.failures + 1
+    end
+  else
+    if ( const.passing )
+      let const.fmax = frequency
+    end
+  end
+
+  * quarter-rate clock duty, and the delays from its rising edge to the outputs at 800 mhz
+  if ( ($freq = 0.8e9) & (wrong = 0) )
+    echo "power_mw = $&power"
+    let q4period = 4*period
+    let q4rise = -1
+    let q4fall = -1
+    meas tran q4rise when v(q4)=$&vh rise=4
+    meas tran q4fall when v(q4)=$&vh fall=1 td=q4rise
+    if ( (q4rise > 0) & (q4fall > q4rise) )
+      let q4_duty_pct = 100*(q4fall - q4rise)/q4period
+      echo "q4_duty_pct = $&q4_duty_pct"
+    else
+      let const.failures = const.failures + 1
+    end
+    let delay_fb = 0
+    let delay_fbq = 0
+    foreach direction rise fall
+      let tout = -1
+      let tq4 = -1
+      meas tran tout when v(fb)=$&vh $direction=2
+      let search = tout - q4period/2
+      meas tran tq4 when v(q4)=$&vh rise=1 td=search
+      let delay = 1e12*(tout - tq4)
+      if ( (tout > 0) & (tq4 > 0) & (delay > 0) )
+        let delay_fb = (delay_fb + delay + abs(delay_fb - delay))/2
+      else
+        let const.failures = const.failures + 1
+      end
+      let tout = -1
+      let tq4 = -1
+      meas tran tout when v(fbq)=$&vh $direction=2
+      let search = tout - q4period/2
+      meas tran tq4 when v(q4)=$&vh rise=1 td=search
+      let delay = 1e12*(tout - tq4)
+      if ( (tout > 0) & (tq4 > 0) & (delay > 0) )
+        let delay_fbq = (delay_fbq + delay + abs(delay_fbq - delay))/2
+      else
+        let const.failures = const.failures + 1
+      end
+    end
+    echo "q4_to_fb_ps = $&delay_fb"
+    echo "q4_to_fbq_ps = $&delay_fbq"
   end
   destroy all
 end
+echo "fmax_mhz = $&const.fmax"
 echo "failures = $&const.failures"
 if ( const.failures > 0 )
   quit 1

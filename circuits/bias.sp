@@ -5,28 +5,30 @@
 XMENP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMENN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* window ladder, twenty equal units of 2.96 kohm
-XMLADDER LTOP ENB VDD VDD sg13_lv_pmos w=40u l=0.13u ng=4 ; about 1 mv drop
-XRL20 LTOP L19 VSS rppd w=2u l=22.5u b=0
-XRL19 L19 L18 VSS rppd w=2u l=22.5u b=0
-XRL18 L18 L17 VSS rppd w=2u l=22.5u b=0
-XRL17 L17 L16 VSS rppd w=2u l=22.5u b=0
-XRL16 L16 L15 VSS rppd w=2u l=22.5u b=0
-XRL15 L15 VHI VSS rppd w=2u l=22.5u b=0
-XRL14 VHI L13 VSS rppd w=2u l=22.5u b=0
-XRL13 L13 L12 VSS rppd w=2u l=22.5u b=0
-XRL12 L12 L11 VSS rppd w=2u l=22.5u b=0
-XRL11 L11 VMID VSS rppd w=2u l=22.5u b=0
-XRL10 VMID L9 VSS rppd w=2u l=22.5u b=0
-XRL9 L9 L8 VSS rppd w=2u l=22.5u b=0
-XRL8 L8 L7 VSS rppd w=2u l=22.5u b=0
-XRL7 L7 VLO VSS rppd w=2u l=22.5u b=0
-XRL6 VLO VQUARTER VSS rppd w=2u l=22.5u b=0
-XRL5 VQUARTER L4 VSS rppd w=2u l=22.5u b=0
-XRL4 L4 L3 VSS rppd w=2u l=22.5u b=0
-XRL3 L3 L2 VSS rppd w=2u l=22.5u b=0
-XRL2 L2 L1 VSS rppd w=2u l=22.5u b=0
-XRL1 L1 VSS VSS rppd w=2u l=22.5u b=0
+* window ladder, twenty equal units of about 650 ohm
+* The ladder is also the preset source. Its 3.2 kohm at VMID charges the 29 pF
+* series capacitor to within 10 mV in well under a microsecond.
+XMLADDER LTOP ENB VDD VDD sg13_lv_pmos w=80u l=0.13u ng=8 ; about 3 mv drop at 90 ua
+XRL20 LTOP L19 VSS rppd w=2u l=4.5u b=0
+XRL19 L19 L18 VSS rppd w=2u l=4.5u b=0
+XRL18 L18 L17 VSS rppd w=2u l=4.5u b=0
+XRL17 L17 L16 VSS rppd w=2u l=4.5u b=0
+XRL16 L16 L15 VSS rppd w=2u l=4.5u b=0
+XRL15 L15 VHI VSS rppd w=2u l=4.5u b=0
+XRL14 VHI L13 VSS rppd w=2u l=4.5u b=0
+XRL13 L13 L12 VSS rppd w=2u l=4.5u b=0
+XRL12 L12 L11 VSS rppd w=2u l=4.5u b=0
+XRL11 L11 VMID VSS rppd w=2u l=4.5u b=0
+XRL10 VMID L9 VSS rppd w=2u l=4.5u b=0
+XRL9 L9 L8 VSS rppd w=2u l=4.5u b=0
+XRL8 L8 L7 VSS rppd w=2u l=4.5u b=0
+XRL7 L7 VLO VSS rppd w=2u l=4.5u b=0
+XRL6 VLO VQUARTER VSS rppd w=2u l=4.5u b=0
+XRL5 VQUARTER L4 VSS rppd w=2u l=4.5u b=0
+XRL4 L4 L3 VSS rppd w=2u l=4.5u b=0
+XRL3 L3 L2 VSS rppd w=2u l=4.5u b=0
+XRL2 L2 L1 VSS rppd w=2u l=4.5u b=0
+XRL1 L1 VSS VSS rppd w=2u l=4.5u b=0
 
 * beta multiplier, 5 ua a branch
 XMB1 VN VN VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ; long for square law

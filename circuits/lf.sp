@@ -14,8 +14,8 @@ XCS4 VINT VSS cap_cmim w=69.35u l=69.35u
 XCP VC VSS cap_cmim w=23.47u l=23.47u
 
 * preset to mid-supply, nmos only since the cell has no supply
-XMINT VINT HOLD VMID VSS sg13_lv_nmos w=8u l=0.13u ng=2 ; well below the 30 kohm source, 0.2 mv injection
-XMVC VC HOLD VMID VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; small, c_p takes its charge
+XMINT VINT HOLD VMID VSS sg13_lv_nmos w=24u l=0.13u ng=6 ; wide for ss at -40 c, where vgs nears threshold, 0.1 mv injection
+XMVC VC HOLD VMID VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; small, c_p takes its charge
 
 Cw_VC VC VSS 5f
 Cw_VINT VINT VSS 10f
