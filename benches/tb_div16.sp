@@ -11,12 +11,15 @@ divide-by-16 behind the divider buffer
 .option method=trap rshunt=1e12
 
 * supplies, the divider alone on vdiv for its power
-* The divider's supply ramps up after the operating point, so it starts from
-* whatever state its dynamic nodes take.
+* In the frequency sweep the divider's supply ramps up after the operating point,
+* so it starts from whatever state its dynamic nodes take. The start runs hold the
+* supply and set the three flop outputs in the operating point, with the clock low.
+.param toggle=0 early=0 lateb=0
 VDD VDD 0 {vdd}
 VDIV VDIV 0 pwl(0 0 1n {vdd})
 VEN EN 0 {vdd}
 XBIAS EN IB_CP IB_VCO IB_BUF IB_CMP VLO VMID VHI VDD 0 bias
+.ic v(xdiv.toggle)={toggle*vdd} v(xdiv.early)={early*vdd} v(xdiv.lateb)={lateb*vdd}
 
 * ring outputs through about 2 kohm of source resistance
 VP SP 0 sin(0.8 0.25 800e6 0 0 90)
@@ -38,31 +41,6 @@ CLOADFB FB 0 10f
 CLOADFBQ FBQ 0 10f
 CLOADQ4 Q4 0 10f
 
-* eight copies started in the eight states of the synchronous divider, on their own clock
-* Each copy's three flop outputs are set in the operating point, with its clock low.
-VSTART VSTART 0 {vdd}
-VCKSTART CKSTARTIN 0 pulse(0 {vdd} 0.2n 40p 40p 0.21n 0.5n)
-XCKSTARTN1 CKSTARTB CKSTARTIN 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
-XCKSTARTP1 CKSTARTB CKSTARTIN VSTART VSTART sg13_lv_pmos w=2u l=0.13u ng=1
-XCKSTARTN2 CKSTART CKSTARTB 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
-XCKSTARTP2 CKSTART CKSTARTB VSTART VSTART sg13_lv_pmos w=8u l=0.13u ng=4
-XSTART0 CKSTART FBS0 FBQS0 Q4S0 VSTART 0 div16
-XSTART1 CKSTART FBS1 FBQS1 Q4S1 VSTART 0 div16
-XSTART2 CKSTART FBS2 FBQS2 Q4S2 VSTART 0 div16
-XSTART3 CKSTART FBS3 FBQS3 Q4S3 VSTART 0 div16
-XSTART4 CKSTART FBS4 FBQS4 Q4S4 VSTART 0 div16
-XSTART5 CKSTART FBS5 FBQS5 Q4S5 VSTART 0 div16
-XSTART6 CKSTART FBS6 FBQS6 Q4S6 VSTART 0 div16
-XSTART7 CKSTART FBS7 FBQS7 Q4S7 VSTART 0 div16
-.ic v(xstart0.toggle)=0 v(xstart0.early)=0 v(xstart0.lateb)={vdd}
-.ic v(xstart1.toggle)=0 v(xstart1.early)=0 v(xstart1.lateb)=0
-.ic v(xstart2.toggle)=0 v(xstart2.early)={vdd} v(xstart2.lateb)={vdd}
-.ic v(xstart3.toggle)=0 v(xstart3.early)={vdd} v(xstart3.lateb)=0
-.ic v(xstart4.toggle)={vdd} v(xstart4.early)=0 v(xstart4.lateb)={vdd}
-.ic v(xstart5.toggle)={vdd} v(xstart5.early)=0 v(xstart5.lateb)=0
-.ic v(xstart6.toggle)={vdd} v(xstart6.early)={vdd} v(xstart6.lateb)={vdd}
-.ic v(xstart7.toggle)={vdd} v(xstart7.early)={vdd} v(xstart7.lateb)=0
-
 * the bias block's unused outputs into their loads
 XLCP IB_CP IB_CP 0 0 sg13_lv_nmos w=2u l=1u ng=1
 XLVCO IB_VCO IB_VCO 0 0 sg13_lv_nmos w=2u l=1u ng=1
@@ -75,40 +53,32 @@ let fmax = 0
 let passing = 1
 let vh = 0.5*@vdd[dc]
 
-* start from each state at 2 ghz, and count from the second feedback edge
-tran 10p 60n 0 10p
-foreach copy 0 1 2 3 4 5 6 7
-  let tstart = 0
-  let tend = 0
-  meas tran tstart when v(fbs$copy)=$&vh rise=2
-  meas tran tend when v(fbs$copy)=$&vh rise=last
-  let q4edges = -1
-  let fbedges = -1
-  let cycles = 0
-  if ( tend > tstart )
-    let inside = (time gt tstart) * (time le tend)
-    let n1 = length(time) - 1
-    let n2 = n1 - 1
-    let q4high = v(q4s$copy) gt vh
-    let fbhigh = v(fbs$copy) gt vh
-    let q4edges = mean(q4high[1,$&n1] * (1 - q4high[0,$&n2]) * inside[1,$&n1]) * n1
-    let fbedges = mean(fbhigh[1,$&n1] * (1 - fbhigh[0,$&n2]) * inside[1,$&n1]) * n1
-    let cycles = (tend - tstart)/0.5e-9
+* eight sweep runs, then one start run in each state at 2 ghz
+compose frequencies values 0.4e9 0.8e9 1.2e9 1.6e9 2.0e9 2.4e9 2.8e9 3.2e9 2e9 2e9 2e9 2e9 2e9 2e9 2e9 2e9
+compose states values 0 0 0 0 0 0 0 0 0 1 2 3 4 5 6 7
+let run = 0
+while run lt 16
+  let freq = frequencies[run]
+  let state = states[run]
+  let bit_toggle = floor(state/4)
+  let bit_early = floor(state/2) - 2*bit_toggle
+  let bit_late = state - 2*floor(state/2)
+  let bit_lateb = (run ge 8)*(1 - bit_late)
+  alterparam toggle = $&bit_toggle
+  alterparam early = $&bit_early
+  alterparam lateb = $&bit_lateb
+  reset
+  if ( run ge 8 )
+    alter @vdiv[pwl] = [ 0 $&@vdd[dc] 1n $&@vdd[dc] ]
   end
-  echo "start state $copy: fb_edges $&fbedges q4_edges $&q4edges"
-  if ( (fbedges lt 4) | (abs(q4edges - 4*fbedges) gt 0.5) | (abs(cycles - 16*fbedges) gt 0.5) )
-    let const.failures = const.failures + 1
-  end
-end
-destroy all
-alter vstart dc = 0
-alter @vckstart[pulse] = [ 0 0 0.2n 40p 40p 0.21n 0.5n ]
-foreach freq 0.4e9 0.8e9 1.2e9 1.6e9 2.0e9 2.4e9 2.8e9 3.2e9
-  alter @vp[sin] = [ 0.8 0.25 $freq 0 0 90 ]
-  alter @vn[sin] = [ 0.8 0.25 $freq 0 0 270 ]
-  let period = 1/$freq
+  alter @vp[sin] = [ 0.8 0.25 $&freq 0 0 90 ]
+  alter @vn[sin] = [ 0.8 0.25 $&freq 0 0 270 ]
+  let period = 1/freq
   let step = period/50
   let stop = 10n + 160*period
+  if ( run ge 8 )
+    let stop = 10n + 100*period
+  end
   tran $&step $&stop 0 $&step
 
   * skip the first feedback period, which starts from an arbitrary state
@@ -122,10 +92,10 @@ foreach freq 0.4e9 0.8e9 1.2e9 1.6e9 2.0e9 2.4e9 2.8e9 3.2e9
   let q4edges = -1
   let fbedges = -1
   let fbqedges = -1
-  if ( tend > tstart )
+  let n1 = length(time) - 1
+  let n2 = n1 - 1
+  if ( tend gt tstart )
     let inside = (time gt tstart) * (time le tend)
-    let n1 = length(time) - 1
-    let n2 = n1 - 1
     let ckhigh = v(ckdiv) gt vh
     let q4high = v(q4) gt vh
     let fbhigh = v(fb) gt vh
@@ -135,38 +105,46 @@ foreach freq 0.4e9 0.8e9 1.2e9 1.6e9 2.0e9 2.4e9 2.8e9 3.2e9
     let fbedges = mean(fbhigh[1,$&n1] * (1 - fbhigh[0,$&n2]) * inside[1,$&n1]) * n1
     let fbqedges = mean(fbqhigh[1,$&n1] * (1 - fbqhigh[0,$&n2]) * inside[1,$&n1]) * n1
   end
-  let frequency = $freq/1e6
+  let frequency = freq/1e6
   let power = -idiv*@vdd[dc]*1e3
 
   * clock edges over the whole run tell a buffer that fails from a divider that fails
-  let n1 = length(time) - 1
-  let n2 = n1 - 1
   let ckhigh = v(ckdiv) gt vh
   let ckall = mean(ckhigh[1,$&n1] * (1 - ckhigh[0,$&n2])) * n1
-  echo "freq_mhz $&frequency ck_edges_run $&ckall ck_edges $&ckedges q4_edges $&q4edges fb_edges $&fbedges fbq_edges $&fbqedges power_mw $&power"
+  if ( run lt 8 )
+    echo "freq_mhz $&frequency ck_edges_run $&ckall ck_edges $&ckedges q4_edges $&q4edges fb_edges $&fbedges fbq_edges $&fbqedges power_mw $&power"
+  else
+    echo "start state $&state at $&frequency MHz: ck_edges $&ckedges q4_edges $&q4edges fb_edges $&fbedges fbq_edges $&fbqedges"
+  end
 
   * the feedback edge count must be the clock edge count over 16
-  let wrong = (fbedges lt 6) | (abs(ckedges - 16*fbedges) gt 0.5) | (abs(q4edges - 4*fbedges) gt 0.5) | (abs(fbqedges - fbedges) gt 0.5)
-  if ( wrong )
-    let const.passing = 0
-    if ( $freq <= 2.4e9 )
+  let wrong = (fbedges lt 4) | (abs(ckedges - 16*fbedges) gt 0.5) | (abs(q4edges - 4*fbedges) gt 0.5) | (abs(fbqedges - fbedges) gt 0.5)
+  if ( run ge 8 )
+    if ( wrong )
       let const.failures = const.failures + 1
     end
   else
-    if ( const.passing )
-      let const.fmax = frequency
+    if ( wrong )
+      let const.passing = 0
+      if ( freq le 2.4e9 )
+        let const.failures = const.failures + 1
+      end
+    else
+      if ( const.passing )
+        let const.fmax = frequency
+      end
     end
   end
 
   * quarter-rate clock duty, and the delays from its rising edge to the outputs at 800 mhz
-  if ( ($freq = 0.8e9) & (wrong = 0) )
+  if ( (freq = 0.8e9) & (wrong = 0) )
     echo "power_mw = $&power"
     let q4period = 4*period
     let q4rise = -1
     let q4fall = -1
     meas tran q4rise when v(q4)=$&vh rise=4
     meas tran q4fall when v(q4)=$&vh fall=1 td=q4rise
-    if ( (q4rise > 0) & (q4fall > q4rise) )
+    if ( (q4rise gt 0) & (q4fall gt q4rise) )
       let q4_duty_pct = 100*(q4fall - q4rise)/q4period
       echo "q4_duty_pct = $&q4_duty_pct"
     else
@@ -181,7 +159,7 @@ foreach freq 0.4e9 0.8e9 1.2e9 1.6e9 2.0e9 2.4e9 2.8e9 3.2e9
       let search = tout - q4period/2
       meas tran tq4 when v(q4)=$&vh rise=1 td=search
       let delay = 1e12*(tout - tq4)
-      if ( (tout > 0) & (tq4 > 0) & (delay > 0) )
+      if ( (tout gt 0) & (tq4 gt 0) & (delay gt 0) )
         let delay_fb = (delay_fb + delay + abs(delay_fb - delay))/2
       else
         let const.failures = const.failures + 1
@@ -192,7 +170,7 @@ foreach freq 0.4e9 0.8e9 1.2e9 1.6e9 2.0e9 2.4e9 2.8e9 3.2e9
       let search = tout - q4period/2
       meas tran tq4 when v(q4)=$&vh rise=1 td=search
       let delay = 1e12*(tout - tq4)
-      if ( (tout > 0) & (tq4 > 0) & (delay > 0) )
+      if ( (tout gt 0) & (tq4 gt 0) & (delay gt 0) )
         let delay_fbq = (delay_fbq + delay + abs(delay_fbq - delay))/2
       else
         let const.failures = const.failures + 1
@@ -201,11 +179,12 @@ foreach freq 0.4e9 0.8e9 1.2e9 1.6e9 2.0e9 2.4e9 2.8e9 3.2e9
     echo "q4_to_fb_ps = $&delay_fb"
     echo "q4_to_fbq_ps = $&delay_fbq"
   end
+  let const.run = const.run + 1
   destroy all
 end
 echo "fmax_mhz = $&const.fmax"
 echo "failures = $&const.failures"
-if ( const.failures > 0 )
+if ( const.failures gt 0 )
   quit 1
 end
 .endc

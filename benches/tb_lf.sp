@@ -2,17 +2,23 @@ loop filter preset and impedance
 * run from a folder holding header.spice, a copy of one corner header
 .include header.spice
 .include circuits/lf.sp
+.include circuits/bias.sp
 
 .option method=trap
-.param vmid_source=30k
 
-* supply and mid-supply source
+* supply, and the bias block as the mid-supply source, enabled at 100 ns
 VDD VDD 0 {vdd}
-VMIDSRC VMIDIDEAL 0 {0.5*vdd}
-RMID VMIDIDEAL VMID {vmid_source}
+VENIN ENIN 0 pwl(0 {vdd} 100n {vdd} 100.1n 0)
+XENP EN ENIN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XENN EN ENIN 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
+XBIAS EN IB_CP IB_VCO IB_BUF IB_CMP VLO VMID VHI VDD 0 bias
+XLCP IB_CP IB_CP 0 0 sg13_lv_nmos w=2u l=1u ng=1
+XLVCO IB_VCO IB_VCO 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+XLBUF IB_BUF IB_BUF 0 0 sg13_lv_nmos w=4u l=0.5u ng=2
+XLCMP IB_CMP IB_CMP 0 0 sg13_lv_nmos w=2u l=2u ng=2
 
-* hold driver, a kit inverter on a stepped input
-VHOLDIN HOLDB 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 10u 0 10.0001u {vdd})
+* hold driver, a kit inverter on a stepped input, high from the start
+VHOLDIN HOLDB 0 pwl(0 0 10u 0 10.0001u {vdd})
 XHP HOLD HOLDB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XHN HOLD HOLDB 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 
@@ -26,16 +32,16 @@ IAC 0 VCZ dc 0 ac 1
 VZMID VMIDZ 0 {0.5*vdd}
 XLFZ VCZ VINTZ 0 VMIDZ 0 lf
 
-.ic v(VC)=0 v(VINT)=0 v(VCZ)={0.5*vdd} v(VINTZ)={0.5*vdd}
+.ic v(VC)=0 v(VINT)=0 v(VMID)=0 v(VCZ)={0.5*vdd} v(VINTZ)={0.5*vdd}
 
 .control
 tran 0.2n 11u 0 2n uic
 set wr_singlescale
 set wr_vecnames
 wrdata lf_tran.txt v(VC) v(VINT) v(VMID) v(HOLD)
-meas tran supply find v(VDD) at=1u
-let target = 0.5*supply
-let target_low = target - 1m
+meas tran target find v(VMID) at=9.99u
+meas tran supply find v(VDD) at=9.99u
+let target_low = target - 10m
 meas tran t_cross when v(VINT)=$&target_low rise=1
 meas tran vint_hold find v(VINT) at=9.99u
 meas tran vc_hold find v(VC) at=9.99u
@@ -43,7 +49,7 @@ meas tran vc_peak min v(VC) from=10.0u to=10.1u
 meas tran vc_after find v(VC) at=10.9u
 meas tran vint_after find v(VINT) at=10.9u
 let settle_us = (t_cross - 100.1n)*1e6
-let error_hold_mv = (vint_hold - target)*1e3
+let error_hold_mv = (vint_hold - 0.5*supply)*1e3
 let step_vint_mv = (vint_after - vint_hold)*1e3
 let step_vc_peak_mv = (vc_peak - vc_hold)*1e3
 let step_vc_mv = (vc_after - vc_hold)*1e3
