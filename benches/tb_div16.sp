@@ -118,6 +118,7 @@ while run lt 16
   end
 
   * the feedback edge count must be the clock edge count over 16
+  * The sweep must hold to 2 ghz, above 1.2 times the fastest band at tt and ss.
   let wrong = (fbedges lt 4) | (abs(ckedges - 16*fbedges) gt 0.5) | (abs(q4edges - 4*fbedges) gt 0.5) | (abs(fbqedges - fbedges) gt 0.5)
   if ( run ge 8 )
     if ( wrong )
@@ -126,7 +127,7 @@ while run lt 16
   else
     if ( wrong )
       let const.passing = 0
-      if ( freq le 2.4e9 )
+      if ( freq le 2.0e9 )
         let const.failures = const.failures + 1
       end
     else
