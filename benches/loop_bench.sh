@@ -289,12 +289,15 @@ EOF
 }
 
 # FB starts low with the Johnson pair cleared, so its first edge is a rising one.
+# The synchronous divide-by-4 starts in state 011, where the quarter-rate clock is already
+# high, so the first FB edge comes four clocks later, far enough for REF to lead it.
 # The precharged PFD's dynamic nodes have no defined operating point, so they start
 # precharged with both outputs low. A run without REF finds the first FB edge.
 preset=".ic v(xpll.vc)=$vc_preset v(xpll.vint)=$vc_preset"
 idle=".ic v(xpll.xpfd.u1)={vdd} v(xpll.xpfd.d1)={vdd} v(xpll.xpfd.u2)={vdd} v(xpll.xpfd.d2)={vdd}"
 cleared=".ic v(xpll.xdiv.lead)=0 v(xpll.xdiv.leadb)={vdd} v(xpll.xdiv.follow)=0 v(xpll.xdiv.followb)={vdd}
-.ic v(xpll.xdiv.xlead.master)=0 v(xpll.xdiv.xlead.masterb)={vdd} v(xpll.xdiv.xfollow.master)=0 v(xpll.xdiv.xfollow.masterb)={vdd}"
+.ic v(xpll.xdiv.xlead.master)=0 v(xpll.xdiv.xlead.masterb)={vdd} v(xpll.xdiv.xfollow.master)=0 v(xpll.xdiv.xfollow.masterb)={vdd}
+.ic v(xpll.xdiv.toggle)=0 v(xpll.xdiv.early)={vdd} v(xpll.xdiv.lateb)=0"
 write_deck prerun "$(logic_controls)" 0 15 "$preset
 $idle
 $cleared" "v(fb) v(ck800)"
