@@ -1,8 +1,7 @@
 Design notes
 ============
 
-Each entry is a design failure met on the way to the first closed loop, with its
-cause and the fix. Figures are from the schematic with wire loads unless an
+Each entry is a design failure met on the way, with its cause and the fix. Figures are from the schematic with wire loads unless an
 entry says otherwise.
 
 Oscillator
@@ -85,13 +84,26 @@ Operating point of the divider
    oscillator outputs apart in the operating point, which lets the divider
    converge.
 
-No merged NAND
-   The thesis's synchronous counter has three flip-flops and two NAND gates. A
-   twisted ring of two inverting ratioed flip-flops needs one more inversion,
-   and a search over two- and three-flip-flop arrangements with a merged NAND
-   found none that divides by 4 without a static inverter. The ring is two
-   ratioed flip-flops and one light inverter, and the merged NAND stays an open
-   item.
+Merged NAND and the quarter-rate clock
+   With flip-flops that all invert, no ring of two or three ratioed flip-flops,
+   with or without a merged NAND, divides by 4 and starts by itself. Two logic
+   flip-flops with the NAND merged into the clocked pseudo-NMOS stage and one
+   non-inverting flip-flop give one such ring up to naming: toggle =
+   nand(toggle, early), early = nand(toggle, late), late = early. Every state
+   reaches the cycle within two clocks, and tb_div16 starts the divider in all
+   eight states. No flip-flop of that ring runs at f/4 with 50 % duty, so the
+   quarter-rate clock is the AND of early and late. Early rises as late falls,
+   so it is a NOR of early's complement, one inverter late, and late's
+   complement straight from its flip-flop core, which keeps both inputs from
+   being low together.
+
+Divider state at the start of the closed loop
+   The merged-NAND divider's operating point left FB high at t = 0, and the
+   closed loop at tt lost VC to the held DN output before the first reference
+   edge. Clearing the Johnson pair made FB start low, but its first edge then
+   came at 1.6 ns. The loop bench also starts the synchronous divider in state
+   011, where the quarter-rate clock is already high, which puts the first FB
+   edge near 4 ns.
 
 Leakage at low frequency in simulation
    A sweep down to 1 MHz showed miscounts at ss and time-step failures. The
@@ -109,15 +121,27 @@ Divider outputs are not one bit at a time
 Phase detector and pump
 -----------------------
 
-Gate-switched mirrors too slow at 1.2 V
-   The first pump switched the gates of its output mirrors, as the thesis pump
-   does, with diode-fed weak pull-ups. At 1.2 V the output devices must be long
-   and wide for the 5 % window, and their gates took 1 to 1.5 ns to turn on
-   against a PFD overlap of about 0.6 ns. The charge at zero phase was off by 7
-   to 30 fC, hundreds of ps of static phase error. The sources now stay on,
-   cascoded, and the current is steered at their drains between VC and a dummy
-   node that a follower holds at VC. This drops the diode-connected weak
-   pull-ups of the specification, which stays an open item.
+Mirror turn-on at 1.2 V
+   The first pump switched the gates of its output mirrors and took 1 to 1.5 ns
+   to turn them on against a PFD overlap of about 0.6 ns, so an interim pump
+   steered its current at the drains of always-on sources. The pump now
+   switches its mirrors as the thesis pump does: the 50 µA is steered into each
+   mirror's diode, and a diode-connected weak pull-up lifts the gate between
+   pulses. With short mirrors (8/0.35 µm PMOS, 8/0.5 µm NMOS) the PMOS mirror
+   reaches 98 % of its current 1.2 ns after UP rises at tt (time constant
+   150 ps), and the PFD's overlap is stretched to cover it at every corner.
+
+PFD gain from a slow reset stack
+   Stretching the overlap with 2.5 µm reset stacks made the charge per cycle
+   rise 1.7 times as fast as the pump current near zero phase, because the
+   trailing side's stack had its lower node already discharged and reset about
+   70 ps early. The stacks stay at 0.6 µm and a long weak pull-up (0.3/1.5 µm)
+   ends the pulse instead, which gives 1.07 times.
+
+Weak pull-up balance
+   With equal weak pull-ups the UP side delivered about 3 fC more per pulse at
+   zero phase than the DN side. A 2/0.3 µm PMOS diode pull-up against a
+   0.3/1 µm NMOS pull-down centres the nominal offset at tt.
 
 Mismatch across the window
    With single long devices the UP and DN currents drifted apart by 14 % across
@@ -125,19 +149,39 @@ Mismatch across the window
    Wide main devices in moderate inversion, wider cascodes and a replica-stack
    cascode bias brought the worst mismatch to 2.7 % (ss, VHI).
 
-Charge dumped at each switch-over
-   The steered pump still lost about 6 fC a cycle at zero phase, because both
-   switches of a pair were off for a moment at each change and the cascode drain
-   swung by 0.2 V. Cross-coupled NOR and NAND pairs now keep one switch of each
-   pair on through every change, and the charge at zero phase fell below 1 fC at
-   tt.
+Time step of the charge integral
+   With the default reltol and a 100 ps step limit the charge per cycle
+   scattered by about 2 fC, 40 ps of phase. The pump decks use reltol 1e-5,
+   which matches a 20 ps step within 0.1 fC and runs faster.
 
-Offset that follows VC
-   The charge at zero phase still moves with VC, at ss from +1.8 fC at VLO to
-   -4.4 fC at VHI (-40 to +97 ps), because the dummy-node follower's offset
-   changes with VC and about 100 fF of cascode drain shares it into VC. A
-   follower with more gain across the window would cut it. It is left for the
-   pfdcp bench.
+Band code changed inside a transient
+   After a band change inside one transient the ring took about 4 ns to settle,
+   and one sample read band 32 at 930 MHz instead of 800 MHz. The pfdcp bench
+   runs one transient a code.
+
+Operating point of the ring deck at ff
+   With the 1 TΩ shunts one ff mismatch sample found no operating point for the
+   pfdcp bench's ring deck, and it converged without them. The bench runs a ring
+   deck once more without shunts in that case.
+
+Pump reference mirror length
+   With 4 µm pump reference mirrors the ss loop point stopped because the first
+   FB edge came at 1.85 ns, too early for REF to lead it. The divider's state
+   at the operating point moves with small changes anywhere in the loop. The
+   mirrors went back to 2 µm, which costs some tail matching, and the loop bench
+   now sets the divider's start state.
+
+Static phase error with mismatch (open)
+   The static phase error is the overlap times the UP to DN current mismatch,
+   and the overlap must cover the PMOS mirror's turn-on at ff while the PFD's
+   delay grows 2.2 times from ff to ss. The spread over 12 samples is about
+   50 ps sigma at tt and 75 ps at ss, where the overlap is 2.4 ns, and two
+   samples at tt and seven at ss exceed 150 ps. Two attempts did not close it.
+   2:1 mirrors fed 100 µA turned the PMOS on in 1.12 ns but left the nominal
+   offset at -148 to -41 ps over the window. An rppd and cap_cmim delay on the
+   PFD's clocked node gave overlaps of 1.49 ns at tt and 1.07 ns at ff but no
+   narrower spread than the MOS pull-up, and a reset asymmetry until the
+   evaluation devices were widened to 2 µm.
 
 Mismatch samples redrawn by reset
    The first mismatch runs of the pump changed the phase with alterparam and
@@ -176,10 +220,14 @@ Comparator current from the beta multiplier
    the hysteresis follows VDD and a resistor ratio.
 
 Preset settling through the ladder
-   VINT can't settle to 1 mV of VMID within 1 µs through a 30 kΩ source, since
-   that source and C_S alone give 0.87 µs. The bias ladder presents about 15 kΩ
-   at VMID, and the preset from 0 V takes 5.8 µs at tt and 6.4 µs at ss. The
-   logic must hold HOLD from reset (design review C2).
+   VINT could not settle within 10 mV of VMID in 1 µs through the 15 kΩ that the
+   59 kΩ window ladder presented at VMID (1.9 µs at tt to 10 mV, 5.8 µs to
+   1 mV). The ladder is now twenty rppd units of about 650 Ω, 3.2 kΩ at VMID,
+   for about 0.11 mW. At ss and -40 °C the 8 µm preset switch had only about
+   0.57 V of gate drive with body effect and the last 30 mV took 0.4 µs, so it
+   is now 24 µm. A buffered VMID was not taken, because the bias block has no
+   HOLD input to turn it off and an amplifier driving 29.7 pF would need about
+   60 µA to slew in time.
 
 Operating point of the vco bench at ss
    In the first whole sign-off run the vco bench found no operating point at ss
@@ -209,3 +257,74 @@ Slow tail from the preset frequency
    The phase error swung to 7 ns and decayed with the zero's time constant of
    about 0.5 µs, so it was still 0.3 ns after 1.5 µs. The bench now takes a
    second secant step before the pre-run.
+
+Logic and model
+---------------
+
+Asynchronous reset in the Verilated logic
+   The first warm-start step in the model left pll_ctrl off with the band at 0
+   one cycle after the warm strap had driven it. The logic's flip-flops reset on
+   the falling edge of rst_n, and a Verilated model whose rst_n starts at 0
+   never sees that edge, so its registers kept their zero initial values. The
+   model now raises and lowers rst_n once when it builds the logic, as the chip
+   sees it at power-up, and the Icarus reset test asserts reset by an edge too.
+
+Start frequency of the phase step
+   On the plan's design values at tt a 1 ns step from 803 MHz undershoots by
+   334 ps and crosses zero at 90 ns, against 117 ps and 150 ns from 800 MHz,
+   because the frequency error adds a ramp to the step. A fitted curve 0.4 %
+   off the transistor ring at the preset would therefore disagree with the
+   transistor run by a factor of three with identical loop dynamics. The model's
+   step starts from the transistor run's own preset frequency.
+
+Placing REF against a shifted reference in the logic bench
+   The first version of the case that samples REF at every divider edge shifted
+   every other REF edge by +40 ps instead of ±20 ps, because FB was placed
+   against the first REF edge after its own shift. One position then sat
+   exactly on the FBQ edge and locked against the expectation. FB is now placed
+   against the unshifted edge.
+
+Start-up run with a running ring
+   The characterisation's start-up run first loaded VC with the oscillator
+   itself, its bias input grounded. The control transistor feeds the ring's
+   mirrors without the bias input, so the ring started once VC rose and the run
+   took 106 s at ss instead of 2. VC is now loaded by the ring's control input
+   capacitance (56 to 57 fF), measured by an AC run of the oscillator at VMID.
+
+Filter fit with a small C_S
+   The filter fit first took R as the real part of 1/(Y - jωC_P) at 100 MHz,
+   which depends on the running estimate of C_P. With C_S at a quarter of its
+   size it settled at R = 2.95 kΩ. R now comes from the real part of the
+   admittance at 30 MHz, which belongs to the series branch alone, and C_P from
+   the imaginary part.
+
+Held PFD outputs
+   The precharged PFD resets only while the leading input is still high, and
+   the reset takes the overlap time. A lagging edge later than about half a
+   period less that time leaves the leading output high for the rest of the
+   period: at tt an offset of 9.25 ns still resets and 9.5 ns holds, at ss
+   9.25 ns already holds. The model takes the whole measured transfer.
+
+Phase noise
+-----------
+
+Bias noise sets the ring's phase noise (open)
+   The estimate at tt gives -83 to -86 dBc/Hz at 1 MHz against -94 planned,
+   although the ring's own devices alone come to about -94.6. About half of the
+   noise is thermal noise of the bias block's 5 µA beta multiplier, mirrored ten
+   times into IB_VCO, and most of the rest comes from the ring's 0.26 µm PMOS
+   mirror at PBIAS. In a trial on a copy of the netlist, an RC low-pass of
+   160 kHz (100 kΩ rppd, 10 pF cap_cmim) between the ring's IB diode and its
+   mirror gates brought the estimate to -86.2 dBc/Hz and 10.6 ps. The filter
+   must sit between the diode node and the mirror gates, because a resistor
+   inside the diode's own gate loop leaves the pole at gm/C. Longer PBIAS
+   mirrors come next, with the band and gain set again, since a 1 µm mirror
+   made the ring 13 % faster at the same band and lowered K_VCO to 226 MHz/V.
+
+Phase noise of a ring from ngspice
+   The ISF comes from charge kicks on one copy of the ring beside an unkicked
+   copy in the same transient, so both share every time step. The noise comes
+   from .noise at operating points along the cycle with the ring nodes held,
+   and per-device spectra need a pts_per_summary argument. Noise near the
+   carrier adds coherently per device with the sign from tf, which a transient
+   check of the IB_VCO sensitivity confirmed to 6 %.
