@@ -27,9 +27,9 @@ test stands in ``signoff/pending`` until it exists.
      - serious
      - An 8-bit counter clocked by FB, gated by an enable synchronised into the
        FB domain, and read only after it has stopped.
-     - Logic bench with FB at 0.9, 1.0, 1.01, 1.1 and 1.9 times REF, and the
-       model's search at tt, ss and ff. *Open*: the logic and the model are not
-       built yet.
+     - Logic bench with FB at 0.9, 1.0, 1.01, 1.1 and 1.9 times REF (58, 64,
+       65, 70 and 122), and the model's search at tt, ss and ff (counts 64 to
+       65).
    * - R2
      - The lock detector sampled a ripple divide-by-4 on the reference edge,
        which sits on FB's rising edge in lock. The ripple passes through
@@ -40,8 +40,9 @@ test stands in ``signoff/pending`` until it exists.
        (built in ``div16``), and the model gives each divider output its own
        delay. C3 shows that the plan's decoding still needs a change.
      - The divider bench ``benches/tb_div16.sp`` shows the Johnson sequence.
-       The logic bench with staggered per-bit delays and the transistor loop
-       with the logic are *open*.
+       Logic bench cases with staggered per-bit delays and REF at -100, -40, 0,
+       +40 and +100 ps and ±3 ns from FB, and the transistor loop with the
+       logic (LOCK high, LOL clear at tt, ss and ff).
    * - R3
      - A 60 MHz reference asks for 960 MHz, which lies inside the bands at every
        corner, so the search succeeds and the error path never fires. Nothing on
@@ -51,7 +52,8 @@ test stands in ``signoff/pending`` until it exists.
        in an error status outside 50 MHz ±5 %. A 20 MHz reference, below every
        band, ends the search in CAL_FAIL.
      - Model bring-up at 20, 47.5, 50, 52.5, 56 and 60 MHz at every corner
-       (row bringup_error_path). *Open*.
+       (rows bringup and bringup_error_path), and the logic bench's 20 MHz case
+       that ends in CAL_FAIL.
    * - R4
      - A beta-multiplier pump current makes I_cp·R follow mobility, about 1.5
        times at 125 °C and 0.7 times at -40 °C, which moves the crossover
@@ -61,8 +63,8 @@ test stands in ``signoff/pending`` until it exists.
        I_cp·R follows VDD only. K_VCO is held within 170 to 380 MHz/V. The
        filter is 16.5 kΩ, 28.9 pF and 0.83 pF.
      - ``benches/tb_bias.sp`` prints I_cp·R at -40, 27 and 125 °C. The model
-       rows loop_bandwidth_low, loop_bandwidth_high and phase_margin are
-       *open*.
+       rows loop_bandwidth_low, loop_bandwidth_high and phase_margin at every
+       corner, and the pfdcp bench takes the pump current from the bias block.
    * - R5
      - 20 % of headroom above 880 MHz absorbs only a slowdown to 0.83, while an
        extracted ring runs at 0.45 to 0.8 of its schematic. At ss and 125 °C the
@@ -81,7 +83,8 @@ test stands in ``signoff/pending`` until it exists.
      - serious
      - L(1 MHz) ≤ -94 dBc/Hz with flicker, and the jitter is taken at the
        typical operating point with the lowest bandwidth.
-     - Model row jitter at tt with the breakdown by source. *Open*.
+     - Model row jitter at tt with the breakdown by source and the ISF-based
+       L(1 MHz). The row is not met (``signoff/pending``).
    * - R7
      - The planned characterisation came to about 3,500 oscillator transients,
        3.4 to 10 core-hours against 6 in 45 minutes.
@@ -97,7 +100,9 @@ test stands in ``signoff/pending`` until it exists.
      - moderate
      - Compare the time of the phase error's first zero crossing and its
        undershoot.
-     - The model against itself with K_VCO ×1.0, ×1.05 and ×1.25. *Open*.
+     - The model against itself with K_VCO ×1.0 to ×1.25
+       (``tests/unit/test_model_cli.sh``): 0, 4.8 and 20.1 %, smooth, with
+       ×1.25 a listed miss just above 20 %.
    * - C1
      - A band write that leaves the loop at 650 to 720 MHz slips the sampled
        position by 0.8 to 1.5 bins a cycle. The zone beyond ±7.5 ns is two bins
@@ -106,8 +111,8 @@ test stands in ``signoff/pending`` until it exists.
      - serious
      - Loss of lock also fires when any 4 of the last 32 cycles lie beyond
        ±7.5 ns. A steady slip puts about 8 of 32 there.
-     - Logic bench case with a steady 10 % frequency error. *Open*: the rule is
-       part of the lock detector's description.
+     - Logic bench case with a steady 10 % frequency error after a band write
+       (LOL after 18 cycles).
    * - C2
      - HOLD follows the 64-cycle bias wait, and the first count starts 160 ns
        later. VMID comes through about 30 kΩ into 29.7 pF, a 0.9 µs time
@@ -118,8 +123,9 @@ test stands in ``signoff/pending`` until it exists.
      - HOLD is asserted from reset. The bias start-up and the VMID preset into
        the real filter are simulated at each corner, and the model takes both
        settling curves.
-     - ``benches/tb_lf.sp`` shows the preset settling through 30 kΩ. The
-       start-up run at each corner and the model's settling are *open*.
+     - The start-up bench at every corner and temperature (row
+       preset_settling), and the model's lock_time, which takes the start-up
+       curve from its own run.
    * - C3
      - FB, FBQ and Q4 are no Gray code. Q4 rises on every FB edge, so two bits
        change one clock-to-output delay apart and the sample read on FB's edge
@@ -130,7 +136,8 @@ test stands in ``signoff/pending`` until it exists.
        edge and decodes the four bits as a Johnson code, which changes one bit
        every 2.5 ns.
      - ``benches/tb_div16.sp`` measures the sequence and the Q4-to-FB delay.
-       The logic bench with the retimed decode is *open*.
+       Logic bench cases that sample REF at every divider edge, and the
+       transistor loop with the logic.
 
 Review of the first loop
 ------------------------
@@ -161,7 +168,8 @@ W5. No limit was eased.
        ring's reference and its temperature compensation are designed together,
        and the bank is set again.
      - The vco bench with the bias block at every corner and temperature, and
-       the model's tuning fit with the same bias. *Open*.
+       the model's tuning fit with the same bias. The model's fit takes the bias
+       block. The vco bench is *open*.
    * - V2
      - The pump steered its current at the drains of always-on sources without
        the diode-connected weak pull-ups, and the divider had no merged NAND.
@@ -171,7 +179,7 @@ W5. No limit was eased.
        are logic flip-flops and one does not invert.
      - The pfdcp bench (static_phase_error, reference_spur) with 12 mismatch
        samples at every corner, ``benches/tb_div16.sp`` and the vco bench's
-       divider count. *Open*.
+       divider count. The static phase error is not met yet.
    * - V3
      - The ff transistor loop ended at -0.477 ns and 800.68 MHz, still moving by
        about 17 ps a cycle. Within ±0.5 ns can't tell a settled loop from a
@@ -180,7 +188,7 @@ W5. No limit was eased.
      - locked also needs the mean phase error over the last 20 cycles within
        150 ps, a drift under 5 ps a cycle, and LOCK high and LOL clear from the
        logic in the same run.
-     - The loop bench at every corner. *Open*.
+     - The loop bench at every corner.
    * - V4
      - The VMID preset from 0 V took 5.8 µs at tt and 6.4 µs at ss through the
        ladder's 15 kΩ into 29.7 pF, and the model knew nothing of it.
@@ -188,14 +196,15 @@ W5. No limit was eased.
      - HOLD is asserted from reset, and the preset source is stiff enough that
        VC and VINT are within 10 mV of VMID 1 µs after the bias starts.
      - A start-up bench at every corner with a row of the project's own
-       (preset_settling), whose curve the model takes for lock_time. *Open*.
+       (preset_settling), whose curve the model takes for lock_time.
    * - V5
      - The vco bench counted FB over about two of its periods in each band, so a
        divider that skips now and then passed.
      - moderate
      - FB is counted over at least four of its periods in the fastest band at
        VHI and the slowest at VLO.
-     - divider_counts. *Open*.
+     - divider_counts. *Open*: the vco bench still counts about two FB periods
+       a band.
    * - V6
      - The sign-off took 2342 s with two of its six benches, and a vco point took
        15 to 20 minutes.
@@ -213,8 +222,8 @@ W5. No limit was eased.
        past the first cycle. The model takes the PFD's transfer over the whole
        period, and the logic bench and the model enable the pump at every phase
        between REF and FB.
-     - The loop bench at every corner, the model's lock_time and a logic bench
-       case. *Open*.
+     - The loop bench at every corner (no PFD output held), the model's
+       lock_time, and the logic bench case that enables the pump at 32 phases.
    * - W1
      - The logic beside the transistors started from reset, so the preset and
        the phase step were lost and LOCK could not rise before the end of the
@@ -223,14 +232,14 @@ W5. No limit was eased.
      - A warm start takes band_init, keeps the bias and the pump on with HOLD low
        and arms the lock detector.
      - A logic bench case, the Icarus reset test with the warm start, and the
-       loop bench at every corner. *Open*.
+       loop bench at every corner.
    * - W2
      - With γ = 6 a third of a phase step decays with 0.763/f_c, 587 ns at
        1.3 MHz, so a 1.2 µs run still moves by about 2 ps a cycle at its end.
      - serious
      - The drift bound is 5 ps a cycle, and the run lasts at least three slow
        time constants at the corner's measured crossover.
-     - The loop bench at every corner. *Open*.
+     - The loop bench at every corner.
    * - W3
      - The 45-minute budget rested on 8 minutes a vco point, half of the
        measured time, and counting FB over four periods in every band would add
@@ -248,8 +257,8 @@ W5. No limit was eased.
      - serious
      - The PFD's overlap at zero phase is at least four time constants of the
        slower mirror at every corner.
-     - The pfdcp bench, which prints the time constants beside its rows.
-       *Open*.
+     - The pfdcp bench, which prints the time constants and the overlap beside
+       its rows at every sample.
    * - W5
      - A 1 ns step undershoots by about 114 ps, so a static offset of a few tens
        of picoseconds or an unsettled tail could decide agree_pct.
@@ -257,5 +266,5 @@ W5. No limit was eased.
      - The zero crossing and the undershoot are taken relative to each run's own
        final value, fitted over the tail as a constant plus the slow
        exponential.
-     - model_agreement at every corner, and the model against itself with K_VCO
-       ×1.0, ×1.05 and ×1.25. *Open*.
+     - model_agreement at every corner (not met yet), and the model against
+       itself with K_VCO ×1.0, ×1.05 and ×1.25.
