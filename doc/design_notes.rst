@@ -305,6 +305,53 @@ Held PFD outputs
    period: at tt an offset of 9.25 ns still resets and 9.5 ns holds, at ss
    9.25 ns already holds. The model takes the whole measured transfer.
 
+Closed loop with the logic
+--------------------------
+
+Co-simulated outputs start at zero
+   d_cosim holds each output at zero until the first event from the Verilog
+   side, so the closed loop's operating point saw BIAS_EN and CP_EN low and band
+   0 whatever the logic drove. The glue module sends each output as its
+   difference from the warm-start value, and the deck inverts back exactly the
+   bits whose warm value is one, so at time zero the blocks see the warm-start
+   values that the logic itself drives through reset.
+
+Comparator bridge with two thresholds
+   With the adc_bridge thresholds at 0.3 and 0.9 V every REF edge passed through
+   the unknown state, which Verilog takes as two rising edges, and LOCK rose
+   after 15 reference cycles instead of 32. Both thresholds are now VDD/2.
+
+Co-simulation stalled
+   A first small deck that ran an operating point before the transient, with
+   ngspice's standard input left open, sat at no CPU for ten minutes. Without
+   the separate operating point and with standard input from /dev/null it ran
+   in seconds. Which of the two caused the stall was not isolated, so the loop
+   bench does both.
+
+Warm start through reset
+   A restart with warm high must not disturb a running loop, and the transistor
+   loop starts with reset asserted. The warm strap therefore drives the outputs
+   (band_init, HOLD low, CP_EN and BIAS_EN high) until one cycle after the
+   sequencer's flip-flops have taken the same values.
+
+Lock count from before arming
+   After a warm start the divider synchronisers still held their reset value
+   0000 for two cycles, which decodes as a position inside the lock window, so
+   LOCK could rise after 30 measured samples. The lock detector counts only
+   samples taken two cycles or more after arming.
+
+Search counter drain
+   The search counter is clocked by FB and its gate passes two FB flip-flops,
+   so it can count for two FB periods after the window closes. Each search step
+   waits 8 reference cycles before it reads the count, which covers FB down to
+   0.3 times REF, so a step takes 80 cycles instead of 72 and the pump is
+   enabled 10.88 µs after reset release at NREF = 64.
+
+Run length of the transistor loop
+   The loop bench sets its length from the crossover it measures at the preset
+   (pump current, R of the filter instance and K_VCO from the secant), three
+   slow time constants, instead of 1.2 µs at every corner.
+
 Phase noise
 -----------
 
