@@ -55,7 +55,7 @@ divide-by-4.
      - 0.336 µs
      - -1.73 mV
      - 0.525 mW
-     - not run
+     - counts right to 2.4 GHz
    * - fast transistors, slow passives
      - 0.474 µs
      - -0.84 mV
@@ -70,5 +70,5 @@ Not run yet
 -----------
 
 The pump and PFD, the filter, the oscillator with its buffers and the window
-comparator have not been run at the crossings, nor has the divider at the two
-crossings of passives against transistors. They stand in ``signoff/pending``.
+comparator have not been run at the crossings, nor has the divider with fast
+transistors and slow passives. They stand in ``signoff/pending``.
