@@ -32,22 +32,29 @@ simulate() {
 }
 
 # The 1 Tohm shunts bring the divider's floating nodes to an operating point at ss, yet
-# with them one ff mismatch sample found none. A ring deck that finds no operating point
-# runs once more without them.
+# with them one ff mismatch sample found none, and one tt sample found none with or
+# without them. A ring deck that finds no operating point runs again without the shunts,
+# then with 1 Gohm ones, which take about 1 nA a node.
+ring_converged() {
+    local deck=$1
+    ngspice -b "$deck" > "${deck%.sp}.log" 2>&1 \
+        && ! grep -Eq '^(Error|ERROR)|simulation\(s\) aborted|Timestep too small|doAnalyses|non-existent' "${deck%.sp}.log" \
+        && return 0
+    grep -q 'operating point could not be simulated' "${deck%.sp}.log" && return 1
+    echo "pfdcp bench: ngspice failed on $deck" >&2
+    grep -E 'rror|aborted|too small' "${deck%.sp}.log" | head -5 >&2
+    exit 1
+}
+
 simulate_ring() {
     local deck=$1
-    if ngspice -b "$deck" > "${deck%.sp}.log" 2>&1 \
-        && ! grep -Eq '^(Error|ERROR)|simulation\(s\) aborted|Timestep too small|doAnalyses|non-existent' "${deck%.sp}.log"; then
-        return 0
-    fi
-    if ! grep -q 'operating point could not be simulated' "${deck%.sp}.log"; then
-        echo "pfdcp bench: ngspice failed on $deck" >&2
-        grep -E 'rror|aborted|too small' "${deck%.sp}.log" | head -5 >&2
-        exit 1
-    fi
+    ring_converged "$deck" && return 0
     echo "$deck: no operating point with the shunts, run again without them"
     sed 's/^\.option method=trap rshunt=1e12$/.option method=trap/' "$deck" > "${deck%.sp}_noshunt.sp"
-    simulate "${deck%.sp}_noshunt.sp"
+    ring_converged "${deck%.sp}_noshunt.sp" && return 0
+    echo "$deck: no operating point without the shunts, run again with 1 Gohm ones"
+    sed 's/^\.option method=trap rshunt=1e12$/.option method=trap rshunt=1e9/' "$deck" > "${deck%.sp}_gigaohm.sp"
+    simulate "${deck%.sp}_gigaohm.sp"
 }
 
 # value of "name = number" in a log; a missing or failed measure is an error
