@@ -6,12 +6,12 @@ meas_objects = build/obj/waveform.o build/obj/measure.o build/obj/spectrum.o
 
 .PHONY: loop check meas model logic-tb unit signoff plots phase-noise-plot clean
 
-loop: meas
+loop: meas model
 	signoff sim signoff/pll.toml loop --corner tt
 
 check: unit signoff
 
-signoff: meas
+signoff: meas model logic-tb
 	signoff run signoff/pll.toml
 
 meas: build/bin/meas
@@ -80,7 +80,7 @@ build/bin build/obj build/obj/model build/obj/fw:
 	mkdir -p $@
 
 plots:
-	gnuplot doc/plots.gp
+	gnuplot $(if $(run),-e "run='$(run)'") doc/plots.gp
 
 # the jitter bench's table from the model bench at tt, or from the folder given as folder=
 phase-noise-plot:

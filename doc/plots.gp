@@ -20,7 +20,7 @@ unset xrange
 
 # lock transient, phase error at each reference edge and the control voltage
 set output "doc/lock_tt.png"
-set title "Closed loop on transistors from a 2 ns phase error, tt 1.2 V 27 °C, schematic (loop bench)"
+set title "Closed loop on transistors with the logic, 1 ns phase step, tt 1.2 V 27 °C, schematic (loop bench)"
 set xlabel "time (ns)"
 set ylabel "phase error t(REF) - t(FB) (ns)"
 set y2label "VC (V)"

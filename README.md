@@ -16,37 +16,54 @@ karst-tick is an integer-N charge-pump PLL for the SG13G2 1.2 V CMOS process (sg
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, simulated by `signoff run signoff/pll.toml` on a clean clone on 2026-12-20 (kit ihp-sg13g2, ngspice 45). Corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, passives wcs) and ff (1.26 V, -40 °C, passives bcs). The vco bench runs each corner at -40, 27 and 125 °C. No figure comes from the model or from an extracted layout yet.
+Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-21 (`signoff run signoff/pll.toml`, kit ihp-sg13g2, ngspice 45). Circuit figures are from the schematic with estimated wire loads. Model figures come from the event-driven loop model fitted in the same run to block simulations of the schematic at that corner. Jitter is an estimate from the ring's impulse sensitivity function and the devices' `.noise`, not from a noisy simulation. Corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, passives wcs) and ff (1.26 V, -40 °C, passives bcs). The vco and start-up benches run each corner at -40, 27 and 125 °C, and the pfdcp bench runs 12 mismatch samples at each corner. No figure comes from an extracted layout yet.
 
-| Row of the specification | Limit | Worst figure | Where | Bench |
-|---|---|---|---|---|
-| Lowest frequency of the covered range | at most 720 MHz | 696.5 MHz | ff, -40 °C | vco |
-| Highest frequency of the covered range | at least 880 MHz | 1066.7 MHz | ss, 27 °C (second run) | vco |
-| Smallest overlap of adjacent bands | at least 30 MHz | 49.8 MHz | ss, 125 °C | vco |
-| Largest band step at VMID | at most 2.5 % | 2.373 % | ss, 125 °C | vco |
-| Smallest band step at VMID | at least 0.1 % | 0.785 % | ff, -40 °C | vco |
-| Bands where the divider miscounts | 0 | 0 | every point | vco |
-| Duty of CK800 into 100 fF | 40 to 60 % | 49.85 % | ff, -40 °C | vco |
-| Closed loop on transistors locks | 1 | 1 | tt, ss and ff | loop |
-| Supply power of the locked loop | at most 14 mW | 4.02 mW | tt | loop |
-
-In that run the vco bench found no operating point at ss at -40 and 27 °C, so those two points gave no figures and the run ended SIGNOFF FAIL. After a 1 TΩ shunt was added to the bench deck (see the design notes), the two points were run again with `signoff sim signoff/pll.toml vco --corner ss --at temp=-40,27`, and every vco row was met there. The table gives the worst of all nine points, and the one row whose worst comes from that second run says so.
-
-The closed loop starts from the preset band and control voltage with REF 2 ns ahead of FB and runs for 1.2 µs. Locked means that over the last 20 reference cycles the phase error stays within 0.5 ns and CK800 is within 0.1 % of 800 MHz.
-
-| Corner | Band | K_VCO at the preset (MHz/V) | CK800 over the last 20 cycles (MHz) | Largest phase error there (ns) | Power (mW) |
+| Row of the specification | Limit | Worst figure | Where | Bench | Source |
 |---|---|---|---|---|---|
-| tt | 34 | 284 | 799.901 | 0.089 | 4.02 |
-| ss | 13 | 194 | 799.726 | 0.280 | 3.20 |
-| ff | 61 | 386 | 800.680 | -0.477 | 5.10 |
+| Lowest frequency of the covered range | at most 720 MHz | 696.45 MHz | ff, -40 °C | vco | schematic, ideal ring bias (see below) |
+| Highest frequency of the covered range | at least 880 MHz | 1066.68 MHz | ss, 27 °C | vco | schematic, ideal ring bias |
+| Smallest overlap of adjacent bands | at least 30 MHz | 49.83 MHz | ss, 125 °C | vco | schematic, ideal ring bias |
+| Largest band step at VMID | at most 2.5 % | 2.373 % | ss, 125 °C | vco | schematic, ideal ring bias |
+| Smallest band step at VMID | at least 0.1 % | 0.786 % | ff, -40 °C | vco | schematic, ideal ring bias |
+| Bands where the divider miscounts | 0 | 0 | every point | vco | schematic |
+| Duty of CK800 into 100 fF | 40 to 60 % | 49.84 to 50.10 % | ff, -40 °C and ss, 125 °C | vco | schematic |
+| Lowest loop bandwidth | at least 1 MHz | 1.102 MHz | ss (band 16, 100 °C) | model | model |
+| Highest loop bandwidth | at most 4 MHz | 3.548 MHz | ff | model | model |
+| Phase margin | at least 50° | 69.56° | ff | model | model |
+| Integrated jitter, 10 kHz to 25 MHz | at most 12 ps | **15.16 ps, not met** | tt (band 44, 115 °C) | model | estimate |
+| Lock time from reset release | at most 20 µs | 11.605 µs | tt | model | model |
+| Loss-of-lock flags in the temperature ramp | 0 | 0 | every corner | model | model |
+| Peak phase error in the ramp | at most 5 ns | 1.417 ns | ss | model | model |
+| Band steps in the ramp | at least 2 | 2 | every corner | model | model |
+| Bring-up errors | 0 | 0 | every corner | model | model |
+| Error status with a 60 MHz reference | 1 | 1 | every corner | model | model |
+| Reference spur, 12 samples | at most -32 dBc | LOOP_SPUR | | pfdcp | schematic |
+| Static phase error, 12 samples | at most 150 ps | **LOOP_SPE, not met** | | pfdcp | schematic |
+| Supply power of the locked loop | at most 14 mW | LOOP_POWER_TT | tt | loop | schematic |
+| Closed loop on transistors locks | 1 | 1 | LOOP_LOCKED | loop | schematic |
+| Model against transistors after a 1 ns step | at most 20 % | **LOOP_AGREE, not met** | | loop | model and schematic |
+| Logic bench failures | 0 | 0 of 26 cases | | logic | Verilator |
+| Logic bench cases | at least 6 | 26 | | logic | Verilator |
+| Outputs unknown after reset | 0 | 0 (cold and warm start) | | logic | Icarus |
+| VC and VINT within 10 mV of VMID after the bias enable (the project's own row) | at most 1 µs | 0.521 µs | ss, -40 °C | startup | schematic |
 
-The loop bandwidth, phase margin, jitter, lock time, temperature ramp and bring-up rows need the model, the reference spur and the static phase error need the pfdcp bench, and the logic and flow rows need the logic. None of these is built yet, and each stands in `signoff/pending` with its reason.
+The stretch rows are not met: the jitter reads 15.16 ps against 9 ps, and the reference spur LOOP_SPUR_STRETCH. The rows of the logic's OpenROAD flow are not built yet. Every row that is not met stands in `signoff/pending` with its best figure and reason.
 
-Wall time of each bench point, from the last line of its log in the same run with 8 points running side by side on 8 cores: vco 900 to 1205 s, loop 1082 to 1351 s. The whole sign-off took 2342 s.
+The vco bench still feeds the ring and the buffers from ideal 50 µA and 100 µA at every temperature. With the bias block as the source the slowest band at VLO runs faster at ff and 125 °C than the cover row allows, so the vco figures above do not yet show the ring as the loop drives it (design review V1, open). The loop, model and pfdcp benches take every current from the bias block.
+
+The model bench fits the oscillator to eight band codes at -40, 27 and 125 °C (rms error 0.18 to 0.50 %) and takes the pump currents over VC, the PFD's transfer over the whole reference period, the divider delays, the comparator thresholds, the filter from its AC impedance, and the start-up curve. The bring-up code locks at 47.5, 50 and 52.5 MHz and ends in its error status at 20, 56 and 60 MHz at every corner. The jitter estimate at tt breaks down into 14.43 ps from the ring, 4.62 ps from the pump and 0.58 ps from the filter resistor, and the ring's L(1 MHz) is -86.1 dBc/Hz. Bias noise mirrored into the ring sets most of it (see the design notes).
+
+The closed loop runs pll_ctrl beside the transistors (Icarus through d_cosim), starts warm at the preset band and control voltage with FB low and REF 1 ns ahead of the first FB edge, and lasts three slow time constants (3 × 0.763/f_c) at the crossover it measures. Locked means that over the last 20 reference cycles the phase error stays within 0.5 ns, its mean within 150 ps and its drift under 5 ps a cycle, CK800 is within 0.1 % of 800 MHz, and the logic shows LOCK high and LOL clear.
+
+LOOP_TABLE
+
+Wall time of each bench point, from the last line of its log in the same run: LOOP_WALL
 
 ![Band tuning curves at tt](doc/tuning_tt.png)
 
 ![Lock transient at tt](doc/lock_tt.png)
+
+![Phase noise by source at tt](doc/phase_noise_tt.png)
 
 ## Use
 
@@ -54,10 +71,10 @@ On a fresh machine with the tools below, two commands do everything:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the measurement tool and runs the main job, the closed loop on transistors at the typical corner (`signoff sim signoff/pll.toml loop --corner tt`) |
+| `make` | builds the measurement tool and the model and runs the main job, the closed loop on transistors at the typical corner (`signoff sim signoff/pll.toml loop --corner tt`) |
 | `make check` | builds everything, runs the unit tests and then `signoff run signoff/pll.toml`, the whole sign-off over every corner |
 
-`make plots` redraws the plots in `doc/` from the last sign-off run. `benches/loop_behavioural.sh [tt|ss|ff] [block ...]` runs the same loop bench on behavioural blocks, with the named blocks as transistors, for development.
+`make plots` redraws the tuning and lock plots in `doc/` from the last sign-off run, and `make phase-noise-plot` the phase-noise plot from the model bench's tt run. `benches/loop_behavioural.sh [tt|ss|ff] [block ...]` ran the loop bench on behavioural blocks, with the named blocks as transistors, for development. It has not been run since the loop bench took the logic and the divider's start state.
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
 
@@ -68,8 +85,10 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF 
 | ngspice 45 with the kit's OSDI models | every simulation |
 | ihp-sg13g2 kit under `$PDK_ROOT` | device models |
 | signoff | the project's sign-off (`signoff help`) |
-| g++ (C++17) and GNU make | the measurement tool and its tests |
-| gnuplot | the plots in `doc/` |
+| g++ (C++17) and GNU make | the measurements, the model, the bring-up code and their tests |
+| Verilator 5 | the logic inside the model and the logic bench |
+| Icarus Verilog 13 | the reset test and the logic beside the transistors (d_cosim) |
+| gnuplot (Debian's gnuplot-nox) | the plots in `doc/` |
 
 `.ci/run` installs what is missing from Debian's packages, then runs `make check` and prints the open items.
 
@@ -79,7 +98,11 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF 
 |---|---|
 | `circuits/` | one block a file, and the loop top `pll.sp` |
 | `benches/` | signoff command benches, block testbenches, behavioural blocks |
-| `meas/` | waveform measurements (frequency, duty, edges, phase error) and the `meas` tool |
+| `rtl/` | the logic, pll_ctrl, one module a file |
+| `tb/` | the logic bench around the model and the Icarus reset test |
+| `model/` | the event-driven loop model around the Verilated logic, and the bring-up code's model HAL |
+| `fw/` | the C bring-up code and its HAL |
+| `meas/` | waveform measurements (frequency, duty, edges, phase error, spur, integrated jitter) and the `meas` tool |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `tests/` | unit tests and their cases |
-| `doc/` | design review, design notes and plots |
+| `tests/` | unit tests, their cases, and the planted faults |
+| `doc/` | design review, design notes, crossings and plots |
