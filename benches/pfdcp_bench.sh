@@ -31,10 +31,10 @@ simulate() {
     fi
 }
 
-# The 1 Tohm shunts bring the divider's floating nodes to an operating point at ss, yet
-# with them one ff mismatch sample found none, and one tt sample found none with or
-# without them. A ring deck that finds no operating point runs again without the shunts,
-# then with 1 Gohm ones, which take about 1 nA a node.
+# Shunts of 1 Gohm on every node, about 1 nA each, bring the divider's floating nodes to
+# an operating point. With 1 Tohm ones one tt mismatch sample found none and two ff
+# samples stalled in the transient operating point. A ring deck that still finds none
+# runs again without shunts, then with 1 Tohm ones.
 ring_converged() {
     local deck=$1
     ngspice -b "$deck" > "${deck%.sp}.log" 2>&1 \
@@ -50,11 +50,11 @@ simulate_ring() {
     local deck=$1
     ring_converged "$deck" && return 0
     echo "$deck: no operating point with the shunts, run again without them"
-    sed 's/^\.option method=trap rshunt=1e12$/.option method=trap/' "$deck" > "${deck%.sp}_noshunt.sp"
+    sed 's/^\.option method=trap rshunt=1e9$/.option method=trap/' "$deck" > "${deck%.sp}_noshunt.sp"
     ring_converged "${deck%.sp}_noshunt.sp" && return 0
-    echo "$deck: no operating point without the shunts, run again with 1 Gohm ones"
-    sed 's/^\.option method=trap rshunt=1e12$/.option method=trap rshunt=1e9/' "$deck" > "${deck%.sp}_gigaohm.sp"
-    simulate "${deck%.sp}_gigaohm.sp"
+    echo "$deck: no operating point without the shunts, run again with 1 Tohm ones"
+    sed 's/^\.option method=trap rshunt=1e9$/.option method=trap rshunt=1e12/' "$deck" > "${deck%.sp}_teraohm.sp"
+    simulate "${deck%.sp}_teraohm.sp"
 }
 
 # value of "name = number" in a log; a missing or failed measure is an error
@@ -313,7 +313,7 @@ CFBQ FBQ 0 10f
 CQ4 Q4 0 10f
 
 .ic v(P1)={vdd} v(N1)=0
-.option method=trap rshunt=1e12
+.option method=trap rshunt=1e9
 
 .control
 set num_threads=1

@@ -163,9 +163,10 @@ Operating point of the ring deck at ff
    With the 1 TΩ shunts one ff mismatch sample found no operating point for the
    pfdcp bench's ring deck, and it converged without them. In the first whole
    sign-off run with the bench, tt sample 8 found none either way (the bias
-   block's enable node would not settle), which failed that sample's rows. The
-   bench now runs such a deck once more without shunts, and then with 1 GΩ
-   shunts, which take about 1 nA a node and gave the sample an operating point.
+   block's enable node would not settle), and ff samples 6 and 7 stalled in the
+   transient operating point until the run's time limit. With 1 GΩ shunts,
+   which take about 1 nA a node, all three converge in seconds. The ring decks
+   now start with 1 GΩ shunts and fall back to none, then to 1 TΩ.
 
 Pump reference mirror length
    With 4 µm pump reference mirrors the ss loop point stopped because the first
