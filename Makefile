@@ -70,10 +70,10 @@ build/obj/%.o: meas/%.cpp $(meas_headers) | build/obj
 build/bin/test_model: build/obj/test_model.o $(model_objects) $(meas_objects) $(verilated_libraries) | build/bin
 	$(CXX) $(CXXFLAGS) -o $@ build/obj/test_model.o $(model_link)
 
-build/obj/test_model.o: tests/unit/test_model.cpp $(model_headers) $(verilated_libraries) | build/obj
+build/obj/test_model.o: tests/unit/test_model.cpp tests/unit/checks.h $(model_headers) $(verilated_libraries) | build/obj
 	$(CXX) $(CXXFLAGS) $(model_includes) -c -o $@ $<
 
-build/obj/test_meas.o: tests/unit/test_meas.cpp $(meas_headers) | build/obj
+build/obj/test_meas.o: tests/unit/test_meas.cpp tests/unit/checks.h $(meas_headers) | build/obj
 	$(CXX) $(CXXFLAGS) -Imeas -c -o $@ $<
 
 build/bin build/obj build/obj/model build/obj/fw:

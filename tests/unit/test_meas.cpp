@@ -1,3 +1,4 @@
+#include "checks.h"
 #include "measure.h"
 #include "spectrum.h"
 #include "waveform.h"
@@ -9,46 +10,10 @@
 #include <string>
 #include <vector>
 
+using namespace checks;
 using namespace meas;
 
 namespace {
-
-int passed = 0;
-int failed = 0;
-
-const double pi = 3.14159265358979323846;
-const double ns = 1e-9;
-
-void check(bool condition, const std::string& what)
-{
-    if (condition) {
-        ++passed;
-        return;
-    }
-    ++failed;
-    std::printf("FAIL %s\n", what.c_str());
-}
-
-void check_near(double actual, double expected, double tolerance, const std::string& what)
-{
-    char values[96];
-    std::snprintf(values, sizeof values, " (got %.12g, expected %.12g)", actual, expected);
-    check(std::fabs(actual - expected) <= tolerance, what + values);
-}
-
-template <typename Error, typename Action>
-void check_throws(Action action, const std::string& what)
-{
-    try {
-        action();
-    } catch (const Error&) {
-        ++passed;
-        return;
-    } catch (...) {
-    }
-    ++failed;
-    std::printf("FAIL %s does not raise the expected error\n", what.c_str());
-}
 
 struct Trace {
     std::vector<double> time;
@@ -377,16 +342,6 @@ void test_reader()
     check_throws<WaveformError>([] { read_waveform("tests/cases/missing.txt"); }, "reader on a missing file");
 }
 
-template <typename Test>
-void run(const std::string& name, Test test)
-{
-    try {
-        test();
-    } catch (const std::exception& error) {
-        ++failed;
-        std::printf("FAIL %s stopped on: %s\n", name.c_str(), error.what());
-    }
-}
 
 }
 
@@ -404,6 +359,5 @@ int main()
     run("spur", test_spur);
     run("phase noise", test_phase_noise);
 
-    std::printf("%d passed, %d failed\n", passed, failed);
-    return failed == 0 ? 0 : 1;
+    return summary();
 }

@@ -1,3 +1,4 @@
+#include "checks.h"
 #include "analysis.h"
 #include "blocks.h"
 #include "loop.h"
@@ -13,46 +14,10 @@
 #include <string>
 #include <vector>
 
+using namespace checks;
 using namespace model;
 
 namespace {
-
-int passed = 0;
-int failed = 0;
-
-const double pi = 3.14159265358979323846;
-const double ns = 1e-9;
-
-void check(bool condition, const std::string& what)
-{
-    if (condition) {
-        ++passed;
-        return;
-    }
-    ++failed;
-    std::printf("FAIL %s\n", what.c_str());
-}
-
-void check_near(double actual, double expected, double tolerance, const std::string& what)
-{
-    char values[96];
-    std::snprintf(values, sizeof values, " (got %.12g, expected %.12g)", actual, expected);
-    check(std::fabs(actual - expected) <= tolerance, what + values);
-}
-
-template <typename Action>
-void check_param_error(Action action, const std::string& what)
-{
-    try {
-        action();
-    } catch (const ParamError&) {
-        ++passed;
-        return;
-    } catch (...) {
-    }
-    ++failed;
-    std::printf("FAIL %s is not refused as a parameter error\n", what.c_str());
-}
 
 std::string base_text;
 
@@ -221,19 +186,19 @@ void test_params()
         return text;
     };
 
-    check_param_error([&] { parse(""); }, "an empty file");
-    check_param_error([&] { parse(without("vhi ")); }, "a file without vhi");
-    check_param_error([&] { parse(without("div_delay fbq")); }, "a file without the FBQ delay");
-    check_param_error([&] { parse(without("pump ")); }, "a file without the pump table");
-    check_param_error([&] { parse(without("startup ")); }, "a file without the start-up table");
-    check_param_error([&] { parse(without("vco -40 63 ")); }, "a file without code 63 at -40 C");
-    check_param_error([&] { parse(replace("filter_r 16500", "filter_r 16.5k")); }, "a number with a suffix");
-    check_param_error([&] { parse(replace("filter_r 16500", "filter_r 16500 ohm")); }, "a row with an extra field");
-    check_param_error([&] { parse(replace("divide 16", "divide 16.5")); }, "a fractional divide ratio");
-    check_param_error([&] { parse(replace("vdd 1.2", "vdd 1.2\nvdd 1.3")); }, "a key given twice");
-    check_param_error([&] { parse(replace("vdd 1.2", "vdd 1.2\nbandgap 1.1")); }, "an unknown key");
-    check_param_error([&] { parse(replace("vdd 1.2", "vdd nan")); }, "a value that is not finite");
-    check_param_error([&] { parse(replace("wlo_set 0.355", "wlo_set 0.395")); }, "WLO thresholds in the wrong order");
+    check_throws<ParamError>([&] { parse(""); }, "an empty file");
+    check_throws<ParamError>([&] { parse(without("vhi ")); }, "a file without vhi");
+    check_throws<ParamError>([&] { parse(without("div_delay fbq")); }, "a file without the FBQ delay");
+    check_throws<ParamError>([&] { parse(without("pump ")); }, "a file without the pump table");
+    check_throws<ParamError>([&] { parse(without("startup ")); }, "a file without the start-up table");
+    check_throws<ParamError>([&] { parse(without("vco -40 63 ")); }, "a file without code 63 at -40 C");
+    check_throws<ParamError>([&] { parse(replace("filter_r 16500", "filter_r 16.5k")); }, "a number with a suffix");
+    check_throws<ParamError>([&] { parse(replace("filter_r 16500", "filter_r 16500 ohm")); }, "a row with an extra field");
+    check_throws<ParamError>([&] { parse(replace("divide 16", "divide 16.5")); }, "a fractional divide ratio");
+    check_throws<ParamError>([&] { parse(replace("vdd 1.2", "vdd 1.2\nvdd 1.3")); }, "a key given twice");
+    check_throws<ParamError>([&] { parse(replace("vdd 1.2", "vdd 1.2\nbandgap 1.1")); }, "an unknown key");
+    check_throws<ParamError>([&] { parse(replace("vdd 1.2", "vdd nan")); }, "a value that is not finite");
+    check_throws<ParamError>([&] { parse(replace("wlo_set 0.355", "wlo_set 0.395")); }, "WLO thresholds in the wrong order");
 
     Params extra = parse(replace("vdd 1.2", "vdd 1.2\nx_pump_tau_ps 110 120"));
     check_near(extra.vdd, 1.2, 0, "extra x_ keys are ignored");
@@ -380,15 +345,6 @@ void test_step_response()
           "slow time constant near 0.763 / fc");
 }
 
-void run(const std::string& name, const std::function<void()>& test)
-{
-    try {
-        test();
-    } catch (const std::exception& error) {
-        ++failed;
-        std::printf("FAIL %s stopped on: %s\n", name.c_str(), error.what());
-    }
-}
 
 }
 
@@ -414,6 +370,5 @@ int main(int argc, char** argv)
     run("pump charge", test_pump_charge);
     run("step response", test_step_response);
 
-    std::printf("%d passed, %d failed\n", passed, failed);
-    return failed == 0 ? 0 : 1;
+    return summary();
 }
