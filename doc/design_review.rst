@@ -211,7 +211,8 @@ W5. No limit was eased.
      - moderate
      - About 8 minutes a vco point and 25 a loop point, 45 minutes in all.
      - The whole sign-off run, each bench's wall time from its log in the
-       README.
+       README. *Open*: the last run took about 69 minutes, with vco points of
+       586 to 818 s and loop points of 1253 to 1478 s.
    * - V7
      - At ff the divider started with FB high, the PFD took it as an early FB
        edge, and the precharged PFD held DN on for about 80 ns, so the ff run

@@ -37,17 +37,17 @@ Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-2
 | Band steps in the ramp | at least 2 | 2 | every corner | model | model |
 | Bring-up errors | 0 | 0 | every corner | model | model |
 | Error status with a 60 MHz reference | 1 | 1 | every corner | model | model |
-| Reference spur, 12 samples | at most -32 dBc | LOOP_SPUR | | pfdcp | schematic |
-| Static phase error, 12 samples | at most 150 ps | **LOOP_SPE, not met** | | pfdcp | schematic |
-| Supply power of the locked loop | at most 14 mW | LOOP_POWER_TT | tt | loop | schematic |
-| Closed loop on transistors locks | 1 | 1 | LOOP_LOCKED | loop | schematic |
-| Model against transistors after a 1 ns step | at most 20 % | **LOOP_AGREE, not met** | | loop | model and schematic |
+| Reference spur, 12 samples | at most -32 dBc | -41.51 dBc | ff, sample 5 | pfdcp | schematic (second run, see below) |
+| Static phase error, 12 samples | at most 150 ps | **318.1 ps, not met** (9 of 36 samples over 150 ps) | ss, sample 9 | pfdcp | schematic |
+| Supply power of the locked loop | at most 14 mW | 4.22 mW | tt | loop | schematic |
+| Closed loop on transistors locks | 1 | 1 | tt, ss and ff | loop | schematic |
+| Model against transistors after a 1 ns step | at most 20 % | **69.3 %, not met** (32.4 % at tt, 21.6 % at ff) | ss | loop | model and schematic |
 | Logic bench failures | 0 | 0 of 26 cases | | logic | Verilator |
 | Logic bench cases | at least 6 | 26 | | logic | Verilator |
 | Outputs unknown after reset | 0 | 0 (cold and warm start) | | logic | Icarus |
 | VC and VINT within 10 mV of VMID after the bias enable (the project's own row) | at most 1 µs | 0.521 µs | ss, -40 °C | startup | schematic |
 
-The stretch rows are not met: the jitter reads 15.16 ps against 9 ps, and the reference spur LOOP_SPUR_STRETCH. The rows of the logic's OpenROAD flow are not built yet. Every row that is not met stands in `signoff/pending` with its best figure and reason.
+Of the stretch rows, the reference spur meets -38 dBc and the jitter misses 9 ps. The rows of the logic's OpenROAD flow are not built yet. Every row that is not met stands in `signoff/pending` with its best figure and reason.
 
 The vco bench still feeds the ring and the buffers from ideal 50 µA and 100 µA at every temperature. With the bias block as the source the slowest band at VLO runs faster at ff and 125 °C than the cover row allows, so the vco figures above do not yet show the ring as the loop drives it (design review V1, open). The loop, model and pfdcp benches take every current from the bias block.
 
@@ -55,9 +55,17 @@ The model bench fits the oscillator to eight band codes at -40, 27 and 125 °C (
 
 The closed loop runs pll_ctrl beside the transistors (Icarus through d_cosim), starts warm at the preset band and control voltage with FB low and REF 1 ns ahead of the first FB edge, and lasts three slow time constants (3 × 0.763/f_c) at the crossover it measures. Locked means that over the last 20 reference cycles the phase error stays within 0.5 ns, its mean within 150 ps and its drift under 5 ps a cycle, CK800 is within 0.1 % of 800 MHz, and the logic shows LOCK high and LOL clear.
 
-LOOP_TABLE
+| Corner | Band | K_VCO at the preset (MHz/V) | f_c (MHz) | Run (µs) | CK800 over the last 20 cycles (MHz) | Largest / mean phase error there (ps) | Drift (ps a cycle) | LOCK / LOL | Power (mW) | Undershoot, model / transistors (ps) | agree_pct |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 34 | 282.5 | 2.32 | 1.01 | 799.912 | 100 / 76 | -2.2 | high / clear | 4.22 | 101 / 150 | 32.4 |
+| ss | 13 | 192.6 | 1.47 | 1.57 | 799.883 | 123 / 92 | -2.9 | high / clear | 3.33 | 113 / 369 | 69.3 |
+| ff | 61 | 384.8 | 3.43 | 0.81 | 799.924 | 60 / 37 | -1.9 | high / clear | 5.35 | 100 / 127 | 21.6 |
 
-Wall time of each bench point, from the last line of its log in the same run: LOOP_WALL
+The model agrees with the transistors on the time of the phase error's first zero crossing within 13 to 38 %, but its undershoot is 100 to 113 ps against 127 to 369 ps on transistors, and at ss the transistor run still sits 92 ps off at its end. K_VCO at the ff preset is 384.8 MHz/V, above the 380 MHz/V that the plan allows, which belongs with the ring's bias (V1).
+
+In that run three of the 36 pfdcp samples gave no figure (tt sample 8, ff samples 6 and 7), because the bench's short ring runs for K_VCO found no operating point or stalled in it. The ring decks now start with 1 GΩ shunts, and the pfdcp bench alone was run again at every corner (`signoff sim signoff/pll.toml pfdcp --corner tt,ss,ff`): all 36 samples gave figures, and the pfdcp rows above come from that second run. Every other figure is from the first.
+
+Wall time of each bench point, from the last line of its log in the same run, with the points running side by side on 8 cores: vco 586 to 818 s, loop 1253 to 1478 s (each also runs the block characterisation for the model on a second core), model 596 to 853 s (853 s at tt with the jitter estimate), pfdcp 41 to 100 s a sample, startup 21 to 39 s, logic under a minute. The spec checks took 2736 s and the three planted faults 1336 s, so the whole run took about 69 minutes, past the 45 minutes on 8 cores that the plan budgets, and a vco point still takes more than the planned 8 minutes.
 
 ![Band tuning curves at tt](doc/tuning_tt.png)
 
