@@ -63,7 +63,7 @@ The closed loop runs pll_ctrl beside the transistors (Icarus through d_cosim), s
 
 The model agrees with the transistors on the time of the phase error's first zero crossing within 13 to 38 %, but its undershoot is 100 to 113 ps against 127 to 369 ps on transistors, and at ss the transistor run still sits 92 ps off at its end. K_VCO at the ff preset is 384.8 MHz/V, above the 380 MHz/V that the plan allows, which belongs with the ring's bias (V1).
 
-In that run three of the 36 pfdcp samples gave no figure (tt sample 8, ff samples 6 and 7), because the bench's short ring runs for K_VCO found no operating point or stalled in it. The ring decks now start with 1 GΩ shunts, and the pfdcp bench alone was run again at every corner (`signoff sim signoff/pll.toml pfdcp --corner tt,ss,ff`): all 36 samples gave figures, and the pfdcp rows above come from that second run. Every other figure is from the first.
+In that run three of the 36 pfdcp samples gave no figure (tt sample 8, ff samples 6 and 7), because the bench's short ring runs for K_VCO found no operating point or stalled in it. The ring decks now start with 1 GΩ shunts, and the pfdcp bench alone was run again at every corner (`signoff sim signoff/pll.toml pfdcp --corner tt,ss,ff`): all 36 samples gave figures, and the pfdcp rows above come from that second run. Every other figure is from the first. That first run ended SIGNOFF FAIL, because reference_spur had no figure at the three lost samples and the pump fault could therefore not be judged. The whole sign-off has not been run again since the fix.
 
 Wall time of each bench point, from the last line of its log in the same run, with the points running side by side on 8 cores: vco 586 to 818 s, loop 1253 to 1478 s (each also runs the block characterisation for the model on a second core), model 596 to 853 s (853 s at tt with the jitter estimate), pfdcp 41 to 100 s a sample, startup 21 to 39 s, logic under a minute. The spec checks took 2736 s and the three planted faults 1336 s, so the whole run took about 69 minutes, past the 45 minutes on 8 cores that the plan budgets, and a vco point still takes more than the planned 8 minutes.
 
