@@ -175,6 +175,14 @@ Pump reference mirror length
    mirrors went back to 2 µm, which costs some tail matching, and the loop bench
    now sets the divider's start state.
 
+Pump fault caught by the bench's own guard
+   The planted pump fault first drew the DN output mirror at twice its diode's
+   width. At one ff sample the charge slope at VMID then read 103 µA, and the
+   pfdcp bench's guard, which refuses a slope outside 20 to 100 µA, stopped that
+   run, so the row had no figure there instead of a miss. The fault now draws
+   the mirror 14 µm wide where its diode is 8 µm. Every sample then gives a
+   figure, and the spur misses -32 dBc at 19 of 36 samples (worst -29.9 dBc).
+
 Static phase error with mismatch (open)
    The static phase error is the overlap times the UP to DN current mismatch,
    and the overlap must cover the PMOS mirror's turn-on at ff while the PFD's
