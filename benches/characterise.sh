@@ -11,21 +11,87 @@ vdd=${SIGNOFF_VDD:?}
 temp=${SIGNOFF_TEMP:?}
 corner=${SIGNOFF_CORNER:?}
 meas=$root/build/bin/meas
-
-[ -x "$meas" ] || { echo "characterise: $meas is missing, run make meas" >&2; exit 1; }
-mkdir -p "$out/blocks"
-cd "$out/blocks"
-
-half=$(awk -v v="$vdd" 'BEGIN { print 0.5 * v }')
-params=$out/params.txt
-partial=$params.partial
-rm -f "$params"
-: > "$partial"
+script=$root/benches/characterise.sh
 
 fail() {
     echo "characterise: $*" >&2
     exit 1
 }
+
+[ -x "$meas" ] || fail "$meas is missing, run make meas"
+command -v ngspice > /dev/null || fail "ngspice is not on the path"
+mkdir -p "$out"
+rm -f "$out/params.txt"
+
+# shared result
+# Benches that ask for the same corner share one characterisation, kept under
+# build/ and keyed by the content of all it depends on. A netlist's comment lines
+# name the bench, so they stay out of the key. The tools are ngspice with its
+# start-up files and OSDI models, the kit's model folders that the header names,
+# and the meas tool.
+userinit=${SPICE_USERINIT_DIR:-$HOME}/.spiceinit
+key=$(
+    {
+        cat "$script"
+        grep -v '^\*' "$netlist"
+        cat "$header"
+        echo "corner $corner vdd $vdd temp $temp"
+        cat "$(command -v ngspice)" "$meas"
+        for init in "$userinit" "$(dirname "$(command -v ngspice)")/../share/ngspice/scripts/spinit"; do
+            [ -f "$init" ] || continue
+            cat "$init"
+            awk '$1 == "osdi" { gsub(/\047/, "", $2); print $2 }' "$init" | while read -r model; do
+                [ ! -f "$model" ] || cat "$model"
+            done
+        done
+        awk 'tolower($1) == ".lib" || tolower($1) == ".include" { print $2 }' "$header" | while read -r file; do
+            [ -f "$file" ] || fail "the header names $file, which is missing"
+            dirname "$file"
+        done | sort -u | while read -r folder; do
+            find "$folder" -maxdepth 1 -type f | sort | xargs cat
+        done
+    } | sha256sum | cut -c1-16
+)
+store=$root/build/characterise/${corner}_$key
+mkdir -p "$root/build/characterise"
+
+# The first bench to ask characterises while holding the lock. One that finds the
+# lock held waits for it and then takes that run's result, or fails with it.
+exec {lock}> "$store.lock"
+if ! flock -n "$lock"; then
+    echo "characterise: waiting for the characterisation in $store"
+    flock "$lock"
+    [ -s "$store/params.txt" ] || fail "the characterisation waited for in $store failed and left no result"
+fi
+
+deliver() {
+    cp "$store/params.txt" "$out/params.txt.new"
+    mv "$out/params.txt.new" "$out/params.txt"
+    rm -rf "$out/blocks"
+    ln -s "$store/blocks" "$out/blocks"
+    echo "characterise: wrote $out/params.txt from $store"
+}
+
+if [ -s "$store/params.txt" ]; then
+    echo "characterise: $store holds the result"
+    awk '$1 ~ /^x_wall_/ { sub(/^x_wall_/, "", $1); sub(/_s$/, "", $1); print "characterise: " $1 " took " $2 " s in the run that made it" }' "$store/params.txt"
+    deliver
+    exit 0
+fi
+
+rm -rf "$store"
+mkdir -p "$store/blocks"
+cp "$header" "$store/header.spice"
+cp "$netlist" "$store/cells.spice"
+header=$store/header.spice
+netlist=$store/cells.spice
+cd "$store/blocks"
+
+characterise_started=$(date +%s)
+half=$(awk -v v="$vdd" 'BEGIN { print 0.5 * v }')
+params=$store/params.txt
+partial=$params.partial
+: > "$partial"
 
 simulate() {
     local deck=$1 log=${1%.sp}.log
@@ -425,14 +491,22 @@ elapsed "$started" "start-up" startup
 
 # vco tuning and divider delays
 # One transient per code and temperature, VC stepped through seven levels. Each
-# level lasts seven cycles at a guess of its frequency less its spread, and is read
-# from ring crossings after two; the time step is a fiftieth of the fastest guess
-# plus its spread. The first guess comes from a short probe of code 0, later ones
-# from the previous code and temperature. A run whose levels came out short, or
-# faster than its time step allows, is run again with its own readings.
+# level settles for two cycles at a guess of its frequency less its spread, and is
+# read from ring crossings over the next two. The ring follows a step of VC to
+# 0.1 % within one cycle. The first level settles for two cycles more, because the
+# frequency drifts by about 0.3 % over the first 10 ns after the operating point.
+# The time step is a fortieth of the period at the fastest guess plus its spread,
+# which reads within 0.1 % of fifty steps over seven-cycle levels at tt.
+# The first guess comes from a short probe of code 0, later ones from the previous
+# code and temperature. A run is made again from its own readings when a level
+# has no reading, runs slower than its guess less the spread by over a tenth, or
+# runs faster than its time step allows.
 started=$(date +%s)
 codes="0 1 2 4 8 16 32 63"
 levels=$(awk -v a="$vlo" -v b="$vhi" 'BEGIN { for (j = 0; j < 7; j++) printf "%.4f ", a - 0.1 + j * (b - a + 0.2) / 6 }')
+settle_cycles=2
+read_cycles=2
+steps_per_cycle=40
 : > vco_rows.txt
 
 write_vco_deck() {
@@ -479,10 +553,11 @@ EOF
 }
 
 # writes the staircase and windows from the guesses, runs the deck and reads each
-# level as "VC FREQ CYCLES"
+# level as "VC FREQ CYCLES", FREQ and CYCLES 0 where the window holds no whole cycle
 run_vco() {
     local name=$1 run_temp=$2 code=$3 stair_levels=$4 guesses=$5 spread=$6 plan vc t0 t1
-    plan=$(awk -v levels="$stair_levels" -v g="$guesses" -v u="$spread" '
+    plan=$(awk -v levels="$stair_levels" -v g="$guesses" -v u="$spread" \
+        -v settle="$settle_cycles" -v reading="$read_cycles" -v steps="$steps_per_cycle" '
         BEGIN {
             n = split(levels, vc, " "); split(g, f, " ")
             fmax = 0; for (j = 1; j <= n; j++) if (f[j] > fmax) fmax = f[j]
@@ -490,26 +565,35 @@ run_vco() {
             stair = sprintf("pwl(0 %s", vc[1])
             for (j = 1; j <= n; j++) {
                 if (j > 1) { stair = stair sprintf(" %.5gn %s", (t + 0.1e-9) * 1e9, vc[j]); t += 0.1e-9 }
-                read_from = t + 2 / (f[j] * (1 - u)); t += 7 / (f[j] * (1 - u))
+                cycles = settle + (j == 1 ? 2 : 0)
+                read_from = t + cycles / (f[j] * (1 - u)); t = read_from + reading / (f[j] * (1 - u))
                 windows = windows sprintf("%s %.6g %.6g ", vc[j], read_from, t)
                 stair = stair sprintf(" %.5gn %s", t * 1e9, vc[j])
             }
-            printf "%s)|%.6g|%.4g|%.6g|%s\n", stair, t, 1 / (50 * fmax * (1 + u)), fmax * (1 + u), windows
+            printf "%s)|%.6g|%.4g|%.6g|%s\n", stair, t, 1 / (steps * fmax * (1 + u)), fmax * (1 + u), windows
         }')
     IFS='|' read -r stair stop step fstep windows <<< "$plan"
     write_vco_deck "$name" "$run_temp" "$code" "$stair" "$stop" "$step"
     simulate "$name.sp"
     echo "$windows" > "$name.windows"
     echo "$fstep" > "$name.fstep"
+    echo "$guesses" > "$name.guesses"
+    echo "$spread" > "$name.spread"
 
     set -- $windows
     while [ $# -ge 3 ]; do
         vc=$1 t0=$2 t1=$3
         shift 3
-        "$meas" freq "$name.txt" ring "$t0" "$t1" 0 \
-            | awk -v vc="$vc" '$1 == "freq_hz" { f = $3 } $1 == "cycles" { n = $3 } END { if (f == "" || n == "") exit 1; print vc, f, n }' \
-            || fail "no ring frequency in $name.txt at VC $vc"
+        { "$meas" freq "$name.txt" ring "$t0" "$t1" 0 2> /dev/null || true; } \
+            | awk -v vc="$vc" '$1 == "freq_hz" { f = $3 } $1 == "cycles" { n = $3 } END { print vc, f + 0, n + 0 }'
     done > "$name.read"
+}
+
+vco_verdict() {
+    awk -v fstep="$(cat "$1.fstep")" -v u="$(cat "$1.spread")" -v g="$(cat "$1.guesses")" '
+        BEGIN { split(g, guess, " ") }
+        { if ($2 <= 0 || $2 < 0.9 * guess[NR] * (1 - u) || $2 > 1.1 * fstep) again = 1 }
+        END { print again ? "again" : "ok" }' "$1.read"
 }
 
 previous_temp=
@@ -535,6 +619,7 @@ for run_temp in $(printf '%s\n' -40 27 125 | awk -v t="$temp" '{ print ($1 == t 
             spread=0.12
         else
             run_vco vco_probe "$run_temp" 0 "$(awk '{ print $1, $NF }' <<< "$levels")" "0.7e9 0.7e9" 0
+            awk '$2 <= 0 { exit 1 }' vco_probe.read || fail "the probe of code 0 gave no ring frequency (vco_probe.read)"
             guesses=$(awk -v levels="$levels" 'NR == 1 { v0 = $1; f0 = $2 } NR == 2 { v1 = $1; f1 = $2 }
                 END { n = split(levels, vc, " "); for (j = 1; j <= n; j++) printf "%.6g ", f0 + (f1 - f0) * (vc[j] - v0) / (v1 - v0) }' vco_probe.read)
             spread=0.05
@@ -542,12 +627,11 @@ for run_temp in $(printf '%s\n' -40 27 125 | awk -v t="$temp" '{ print ($1 == t 
 
         for attempt in 1 2 3; do
             run_vco "$name" "$run_temp" "$code" "$levels" "$guesses" "$spread"
-            verdict=$(awk -v fstep="$(cat "$name.fstep")" '
-                { if ($3 < 4) short = 1; if ($2 > fmax) fmax = $2 }
-                END { print (short || fmax > 1.1 * fstep) ? "again" : "ok" }' "$name.read")
-            [ "$verdict" = ok ] && break
-            [ "$attempt" -lt 3 ] || fail "vco levels of $name stay short after three runs"
-            guesses=$(awk '{ printf "%.6g ", $2 }' "$name.read")
+            [ "$(vco_verdict "$name")" = ok ] && break
+            [ "$attempt" -lt 3 ] || fail "vco levels of $name stay off their guesses after three runs"
+            # a level that gave no reading runs at half its guess
+            guesses=$(awk -v g="$guesses" 'BEGIN { split(g, guess, " ") }
+                { printf "%.6g ", $2 > 0 ? $2 : guess[NR] / 2 }' "$name.read")
             spread=0.03
             echo "characterise: $name run again with its own readings"
         done
@@ -586,7 +670,7 @@ elapsed "$started" "divider delays" divider
 
 # header and the whole file at once, so a failed run leaves no params.txt
 {
-    echo "# written by benches/characterise.sh at corner $corner; signoff sim signoff/pll.toml model --corner $corner writes it again in the bench's run folder"
+    echo "# written by benches/characterise.sh at corner $corner, as signoff sim signoff/pll.toml model --corner $corner runs it"
     echo "corner $corner"
     echo "vdd $vdd"
     echo "temp $temp"
@@ -594,7 +678,8 @@ elapsed "$started" "divider delays" divider
     echo "divide 16"
     echo "x_filter_from ac_impedance"
     cat "$partial"
+    echo "x_wall_total_s $(( $(date +%s) - characterise_started ))"
 } > "$params.new"
 mv "$params.new" "$params"
 rm -f "$partial"
-echo "characterise: wrote $params"
+deliver

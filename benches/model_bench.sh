@@ -14,12 +14,17 @@ fail() {
     exit 1
 }
 
-# a fault's patched copy rebuilds here
-make -s meas model || fail "make meas model failed"
+# a fault's patched copy rebuilds here, and corners started together share one build
+mkdir -p build
+flock build/model.lock make -s meas model || fail "make meas model failed"
 [ -x "$model" ] || fail "$model is missing after make model"
 
+# the loop bench at the same corner asks for the same characterisation, and the
+# second to ask takes the first one's result
+started=$(date +%s)
 benches/characterise.sh "$work"
 [ -s "$params" ] || fail "characterisation wrote no $params"
+echo "model bench: characterisation took $(( $(date +%s) - started )) s"
 
 # each command's output is printed whole; the figures named must be in it
 run_model() {
@@ -56,10 +61,12 @@ awk '$1 == "x_preset_settle_s" { printf "preset_settle_us = %.4g\n", $2 * 1e6; f
 if [ "$corner" = tt ] && [ ! -x benches/jitter.sh ]; then
     echo "model bench: benches/jitter.sh is missing, so jitter_ps is not printed" >&2
 elif [ "$corner" = tt ]; then
+    started=$(date +%s)
     benches/jitter.sh "$params" "$(figure lowbw_band bw)" "$(figure lowbw_vc_v bw)" \
-        "$(figure lowbw_kvco_hz_per_v bw)" "$(figure lowbw_icp_a bw)" > "$work/jitter.txt" \
+        "$(figure lowbw_kvco_hz_per_v bw)" "$(figure lowbw_icp_a bw)" "$(figure lowbw_temp_c bw)" > "$work/jitter.txt" \
         || fail "benches/jitter.sh failed"
     cat "$work/jitter.txt"
     grep -Eq '^jitter_ps = [-+0-9.eE]+$' "$work/jitter.txt" || fail "benches/jitter.sh printed no jitter_ps"
+    echo "model bench: benches/jitter.sh took $(( $(date +%s) - started )) s"
 fi
 echo "wall time of this point: $SECONDS s"
