@@ -3,14 +3,14 @@
 set -euo pipefail
 shopt -s inherit_errexit
 
-usage="usage: jitter.sh PARAMS_FILE BAND VC KVCO ICP [TEMP]"
+usage="usage: jitter.sh PARAMS_FILE BAND VC KVCO ICP TEMP"
 root=$(cd "$(dirname "$0")/.." && pwd)
 params=$(realpath "${1:?$usage}")
 band=${2:?$usage}
 vc=${3:?$usage}
 kvco=${4:?$usage}
 icp=${5:?$usage}
-temp=${6:-}
+temp=${6:?$usage}
 header=$(realpath "${SIGNOFF_HEADER:?}")
 netlist=$(realpath "${SIGNOFF_NETLIST:?}")
 vdd=${SIGNOFF_VDD:?}
@@ -31,7 +31,7 @@ positive() {
 positive "$vc" VC
 positive "$kvco" KVCO
 positive "$icp" ICP
-[ -z "$temp" ] || awk -v x="$temp" 'BEGIN { exit !(x ~ /^[+-]?[0-9]+([.][0-9]*)?$/) }' || fail "TEMP '$temp' is not a temperature"
+awk -v x="$temp" 'BEGIN { exit !(x ~ /^[+-]?[0-9]+([.][0-9]*)?$/) }' || fail "TEMP '$temp' is not a temperature"
 
 # one key of the parameter file
 parameter() {
@@ -64,9 +64,8 @@ read -r up_on dn_on <<< "$(awk '{ sub(/#.*/, "") } $1 == "pfd" && NF == 4 { prin
 mkdir -p "${SIGNOFF_DIR:-.}/jitter"
 cd "${SIGNOFF_DIR:-.}/jitter"
 
-# the operating point's temperature, when given, overrides the corner's, since the last .temp wins
-models=".include $header"
-[ -z "$temp" ] || models="$models
+# the operating point's temperature overrides the corner's, since the last .temp wins
+models=".include $header
 .temp $temp"
 
 # ngspice's notes go to the second log, so that they never split the lines that decks echo
@@ -85,6 +84,22 @@ band_sources() {
     for bit in 5 4 3 2 1 0; do
         if (( (band >> bit) & 1 )); then echo "vb$bit b$bit 0 {vdd}"; else echo "vb$bit b$bit 0 0"; fi
     done
+}
+
+# deck head at the operating point, and the output settings of its control block
+operating_point() {
+    cat <<EOF
+$models
+.include $netlist
+
+vdd vdd 0 {vdd}
+$(band_sources)
+vvc vcs 0 $vc
+EOF
+}
+
+output_settings() {
+    printf 'set wr_singlescale\nset wr_vecnames\nset numdgt=12\n'
 }
 
 # ring fed by its own bias block, VC held through about 2 kohm, loaded by both buffers,
@@ -107,6 +122,48 @@ cib_cmp_$s ib_cmp_$s 0 10f
 EOF
 }
 
+# VC that holds the carrier at this band and temperature, as the locked loop would
+# The model's fit can leave the ring some MHz off, and kicks spaced by the carrier's
+# period then bunch into a small part of the ring's cycle, so the ring is trimmed
+# first, by a step on the model's gain and then by secant steps.
+settle=10e-9
+trim_stop=$(awk -v t0="$settle" -v f="$carrier_hz" 'BEGIN { printf "%.6e", t0 + 24 / f }')
+near_carrier() { awk -v f="$1" -v c="$carrier_hz" 'BEGIN { exit !((f - c) ^ 2 < (2.5e-3 * c) ^ 2) }'; }
+ring_hz=
+gain=$kvco
+for trim in 1 2 3 4; do
+    cat > trim_$trim.sp <<EOF
+* ring alone at the operating point
+$(operating_point)
+$(ring a)
+
+.ic v(p1_a)=$vdd v(n1_a)=0
+.option method=trap rshunt=1e12
+
+.control
+$(output_settings)
+tran 1p $trim_stop 0 $(awk -v f="$carrier_hz" 'BEGIN { printf "%.4e", 1 / f / 50 }')
+let ring_a = v(p1_a) - v(n1_a)
+wrdata trim_$trim.txt ring_a
+.endc
+.end
+EOF
+    simulate trim_$trim.sp
+    ring_hz=$("$meas" freq trim_$trim.txt ring_a "$settle" "$trim_stop" 0 | awk '$1 == "freq_hz" && $2 == "=" { print $3 }')
+    positive "$ring_hz" "ring frequency at VC $vc"
+    echo "jitter: trim $trim, VC $vc V, ring $(awk -v f="$ring_hz" 'BEGIN { printf "%.3f", f / 1e6 }') MHz" >&2
+    near_carrier "$ring_hz" && break
+    if [ "$trim" -gt 1 ]; then
+        gain=$(awk -v v="$vc" -v f="$ring_hz" -v v0="$last_vc" -v f0="$last_hz" -v k="$gain" \
+            'BEGIN { g = (f - f0) / (v - v0); printf "%.6e", (g > 0 ? g : k) }')
+    fi
+    last_vc=$vc
+    last_hz=$ring_hz
+    vc=$(awk -v v="$vc" -v f="$ring_hz" -v c="$carrier_hz" -v k="$gain" 'BEGIN { printf "%.6f", v + (c - f) / k }')
+    awk -v v="$vc" -v d="$vdd" 'BEGIN { exit !(v > 0 && v < d) }' || fail "VC for the carrier would leave the supply ($vc V)"
+done
+near_carrier "$ring_hz" || fail "the ring does not reach the carrier within 0.25 % at band $band by VC"
+
 # impulse sensitivity from charge kicks on P1 of copy b, against the unkicked copy a
 # Both copies sit in one transient so that they share every time step, and the crossing
 # times differ only by what the kicks did.
@@ -114,8 +171,7 @@ kicks=24
 kick_spacing=2
 kick_charge=2e-15
 kick_width=20e-12
-settle=10e-9
-period=$(awk -v f="$carrier_hz" 'BEGIN { printf "%.6e", 1 / f }')
+period=$(awk -v f="$ring_hz" 'BEGIN { printf "%.6e", 1 / f }')
 kick_times=$(awk -v n="$kicks" -v s="$kick_spacing" -v t0="$settle" -v p="$period" \
     'BEGIN { for (k = 0; k < n; k++) printf "%.6e\n", t0 + k * (s + 1 / n) * p }')
 stop=$(awk -v t0="$settle" -v n="$kicks" -v s="$kick_spacing" -v p="$period" \
@@ -127,12 +183,7 @@ kick_source=$(awk -v q="$kick_charge" -v w="$kick_width" '
 
 cat > isf.sp <<EOF
 * ring kicked against its unkicked copy
-$models
-.include $netlist
-
-vdd vdd 0 {vdd}
-$(band_sources)
-vvc vcs 0 $vc
+$(operating_point)
 $(ring a)
 $(ring b)
 ikick 0 p1_b $kick_source
@@ -142,9 +193,7 @@ ikick 0 p1_b $kick_source
 .option method=trap rshunt=1e12
 
 .control
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
+$(output_settings)
 tran 1p $stop 0 $(awk -v p="$period" 'BEGIN { printf "%.4e", p / 200 }')
 let ring_a = v(p1_a) - v(n1_a)
 let ring_b = v(p1_b) - v(n1_b)
@@ -188,6 +237,9 @@ awk -v q="$kick_charge" -v w="$kick_width" -v stop="$stop" '
         }
         printf "%.9e\n", period * 1e-9 > "period.txt"
     }' kick_times.txt ring_a.txt ring_b.txt | sort -g > isf_p1.txt
+awk -v n="$kicks" 'NR == 1 { first = $1 } NR > 1 && $1 - last > gap { gap = $1 - last } { last = $1 }
+    END { if (1 + first - last > gap) gap = 1 + first - last; exit !(NR == n && gap < 2 / n) }' isf_p1.txt \
+    || fail "the kicks leave part of the ring's cycle unsampled"
 period=$(cat period.txt)
 ring_hz=$(awk -v p="$period" 'BEGIN { printf "%.6e", 1 / p }')
 
@@ -458,6 +510,7 @@ for figure in "$jitter_total" "$jitter_vco" "$jitter_pump" "$jitter_res" "$l_1mh
     [ -n "$figure" ] || fail "a jitter figure is missing"
 done
 
+echo "operating point: band $band at $temp C, VC $vc V, ring $(awk -v f="$ring_hz" 'BEGIN { printf "%.2f", f / 1e6 }') MHz, K $(awk -v k="$kvco" 'BEGIN { printf "%.0f", k / 1e6 }') MHz/V"
 echo "largest shares of the ring's phase noise at 1 MHz offset"
 awk '{ total += $2; share[$1] = $2 } END { for (d in share) printf "%s %.1f\n", d, 100 * share[d] / total }' vco_devices.txt \
     | sort -k2 -g -r | head -8 | awk '{ sub(/^onoise_n\./, "", $1); printf "  %-40s %5.1f %%\n", $1, $2 }'
