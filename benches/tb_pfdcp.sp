@@ -1,9 +1,11 @@
 * pfd and charge pump into the loop filter
 
-* corner.spice is the corner header, written into the run folder before the run
-.include corner.spice
-.include ../circuits/pfd.sp
-.include ../circuits/cp.sp
+* run from a folder holding header.spice, a copy of one corner header
+.include header.spice
+.include circuits/pfd.sp
+.include circuits/cp.sp
+.include circuits/bias.sp
+.include circuits/wcomp.sp
 
 .param phase=0
 .param vstart={0.5*vdd}
@@ -20,10 +22,15 @@ vfb fbsrc 0 pulse(0 {vdd} {5n+phase} 100p 100p {period/2-100p} {period})
 XRref refsrc ref 0 rppd w=1u l=3.6u b=0
 XRfb fbsrc fb 0 rppd w=1u l=3.6u b=0
 
-* pump bias, a pmos mirror as in the bias block
-iref pref 0 50u
-XMPR pref pref vddb vddb sg13_lv_pmos w=24u l=2u ng=4
-XMPO ib pref vddb vddb sg13_lv_pmos w=24u l=2u ng=4
+* bias block, each output into the stage it feeds
+ven en 0 {vdd}
+XBIAS en ib ibvco ibbuf ibcmp vlo vmid vhi vddb 0 bias
+XMVCOIB ibvco ibvco 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+XMBUFIB1 ibbuf ibbuf 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+XMBUFIB2 ibbuf ibbuf 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+XWCOMP vint vlo vhi ibcmp wlo whi vddb 0 wcomp
+cwlo wlo 0 5f
+cwhi whi 0 5f
 
 * pfd, pump, filter
 xpfd ref fb up dn vddp 0 pfd
@@ -38,9 +45,11 @@ XCP vc 0 cap_cmim w=23.5u l=23.5u
 vupdc updc 0 0
 vdndc dndc 0 0
 vcdc vcdc 0 {0.5*vdd}
-iref2 pref2 0 50u
-XMPR2 pref2 pref2 vddb vddb sg13_lv_pmos w=24u l=2u ng=4
-XMPO2 ib2 pref2 vddb vddb sg13_lv_pmos w=24u l=2u ng=4
+XBIAS2 en ib2 ibvco2 ibbuf2 ibcmp2 vlo2 vmid2 vhi2 vddb 0 bias
+XMVCOIB2 ibvco2 ibvco2 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+XMBUFIB3 ibbuf2 ibbuf2 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+XMBUFIB4 ibbuf2 ibbuf2 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+XMCMPIB2 ibcmp2 ibcmp2 0 0 sg13_lv_nmos w=2u l=2u ng=2
 xcpdc updc dndc vddb ib2 vcdc vddb 0 cp
 
 * the 1 Tohm shunts let the operating point converge with one half of the pump held on

@@ -1,7 +1,7 @@
 * current-steering charge pump
 * After A 2 V 13.62 mW 900 MHz CMOS Phase-Locked Loop with On-Chip Loop Filter, section 4-4:
 * a pair steers a copy of IB into the diode of each output mirror or away from it, and a
-* diode-connected weak pull-up, switched in between pulses, lifts the mirror gate as a pulse ends.
+* diode-connected pull-up, switched in between pulses, lifts the mirror gate as a pulse ends.
 
 .subckt cp UP DN EN IB VC VDD VSS
 
@@ -10,8 +10,6 @@ XMP10 UPX UP VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum nand
 XMP11 UPX EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN10 UPX UP UPS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ series pair 0.6u
 XMN11 UPS EN VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XMP12 UPN UPX VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum inverter
-XMN12 UPN UPX VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMP20 DNX DN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ same nand as the up side
 XMP21 DNX EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN20 DNX DN DNS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
@@ -21,14 +19,16 @@ XMN22 DNN DNX VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * up switch drive
 * Cross-coupled nand gates keep both nmos switches of the pair on through each change,
-* so the tail never starves and its drain does not jump.
+* so the tail never starves and its drain does not jump. UPB's gate takes UP itself, so
+* UPA rises and falls two gates after UP's edges and the up pulse keeps its width, as the
+* dn pulse does through the nor pair.
 XMP30 UPA UPX VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMP31 UPA UPB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN30 UPA UPX UPE VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 $ series pair 0.8u
 XMN31 UPE UPB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
-XMP32 UPB UPN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP32 UPB UP VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMP33 UPB UPA VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMN32 UPB UPN UPF VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+XMN32 UPB UP UPF VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
 XMN33 UPF UPA VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
 
 * dn switch drive
@@ -45,7 +45,7 @@ XMN43 DNB DNA VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * reference and tails
 XMN50 IB IB VSS VSS sg13_lv_nmos w=16u l=2u ng=2 $ long for matching and flicker
 XMN51 TU IB VSS VSS sg13_lv_nmos w=16u l=2u ng=2 $ up tail, 50 ua
-XMN52 PB IB VSS VSS sg13_lv_nmos w=15.6u l=2u ng=2 $ 2.5 % narrower offsets its higher drain voltage
+XMN52 PB IB VSS VSS sg13_lv_nmos w=15.1u l=2u ng=2 $ 5.6 % narrower centres the charge at zero phase over the window
 XMP50 PB PB VDD VDD sg13_lv_pmos w=32u l=2u ng=4 $ long for matching and flicker
 XMP51 TD PB VDD VDD sg13_lv_pmos w=32u l=2u ng=4 $ dn tail, 50 ua
 
@@ -56,8 +56,8 @@ XMP60 YU GU VDD VDD sg13_lv_pmos w=8u l=0.35u ng=2 $ short, so the gate charges 
 XMP61 GU VCP YU VDD sg13_lv_pmos w=16u l=0.3u ng=2 $ cascode copy keeps the diode at the output's vsd
 XMP62 XU GU VDD VDD sg13_lv_pmos w=8u l=0.35u ng=2 $ output, same size as the diode
 XMP63 VC VCP XU VDD sg13_lv_pmos w=16u l=0.3u ng=2 $ wide cascode, low vdsat at vhi
-XMP64 WU WU VDD VDD sg13_lv_pmos w=2u l=0.3u ng=1 $ weak diode pull-up, stronger than the pull-down so both mirrors shed equal charge
-XMP65 GU UPA WU VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ cut off through the pulse
+XMP64 WU WU VDD VDD sg13_lv_pmos w=8u l=0.35u ng=1 $ diode pull-up the size of the mirror diode, holds the gate off against the switch leakage
+XMP65 GU UPA WU VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ cut off through the pulse
 
 * dn steering pair and mirror
 XMP70 GD DNA TD VDD sg13_lv_pmos w=4u l=0.13u ng=1 $ steers the tail into the mirror diode
@@ -66,8 +66,8 @@ XMN70 YD GD VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 $ short, so the gate charges i
 XMN71 GD VCN YD VSS sg13_lv_nmos w=8u l=0.3u ng=1 $ cascode copy keeps the diode at the output's vds
 XMN72 XD GD VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 $ output, same size as the diode
 XMN73 VC VCN XD VSS sg13_lv_nmos w=8u l=0.3u ng=1 $ wide cascode, low vdsat at vlo
-XMN74 WD WD VSS VSS sg13_lv_nmos w=0.3u l=1u ng=1 $ weak diode pull-down
-XMN75 GD DNA WD VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ cut off through the pulse
+XMN74 WD WD VSS VSS sg13_lv_nmos w=8u l=0.5u ng=1 $ diode pull-down the size of the mirror diode, as on the up side
+XMN75 GD DNA WD VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ cut off through the pulse
 
 * cascode bias
 XMP80 VCN PB VDD VDD sg13_lv_pmos w=6.4u l=2u ng=1 $ one fifth of the reference, 10 ua
@@ -85,7 +85,6 @@ Cw_IB IB VSS 5f
 Cw_VC VC VSS 10f
 Cw_UPX UPX VSS 1f
 Cw_UPS UPS VSS 1f
-Cw_UPN UPN VSS 1f
 Cw_DNX DNX VSS 1f
 Cw_DNS DNS VSS 1f
 Cw_DNN DNN VSS 1f

@@ -9,7 +9,7 @@
 XMP1 U1 REF VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ precharge, minimum
 XMN2 U1 UP UX VSS sg13_lv_nmos w=0.3u l=0.6u ng=1 $ stack fast against the pull-up, so both sides reset together
 XMN3 UX DN VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1 $ stack fast against the pull-up, so both sides reset together
-XMP4 U2 U1 VDD VDD sg13_lv_pmos w=0.3u l=1.5u ng=1 $ long weak pull-up stretches the overlap to about 1.6 ns
+XMP4 U2 U1 VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 $ long weak pull-up stretches the overlap to about 1.2 ns
 XMN5 U2 REF UY VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ 0.6u for a fast rising edge
 XMN6 UY U1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ 0.6u for a fast rising edge
 XMP7 UP U2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ drives the pump gates
@@ -19,7 +19,7 @@ XMN8 UP U2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ drives the pump gates
 XMP9 D1 FB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ precharge, minimum
 XMN10 D1 DN DX VSS sg13_lv_nmos w=0.3u l=0.6u ng=1 $ stack fast against the pull-up, so both sides reset together
 XMN11 DX UP VSS VSS sg13_lv_nmos w=0.3u l=0.6u ng=1 $ stack fast against the pull-up, so both sides reset together
-XMP12 D2 D1 VDD VDD sg13_lv_pmos w=0.3u l=1.5u ng=1 $ long weak pull-up stretches the overlap to about 1.6 ns
+XMP12 D2 D1 VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 $ long weak pull-up stretches the overlap to about 1.2 ns
 XMN13 D2 FB DY VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ 0.6u for a fast rising edge
 XMN14 DY D1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ 0.6u for a fast rising edge
 XMP15 DN D2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 $ drives the pump gates
