@@ -62,13 +62,148 @@ divide-by-4.
      - 0.385 mW
      - not run
 
-No block stopped working and no row was missed in these runs. The bias power
-exceeds its 0.5 mW budget at the hot crossings, where the beta multiplier's
+The start-up bench and the divider stopped at no crossing and missed no row.
+The bias power exceeds its 0.5 mW budget at the hot crossings, where the beta multiplier's
 current is highest.
+
+Pump and phase detector
+-----------------------
+
+The pfdcp bench (``benches/pfdcp_bench.sh``) runs once at each crossing with
+the crossing's header and no mismatch. It gives the static phase error as the
+largest offset over VLO, VMID and VHI, and the reference spur from the ripple
+and the largest oscillator gain in the band that holds 800 MHz at VMID. The
+98 % times run from the PFD output's edge to 98 % of the mirror's full current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Static phase error (VLO, VMID, VHI)
+     - Reference spur
+     - Overlap
+     - Time constant, up / dn
+     - 98 % on, up / dn
+     - K_VCO
+   * - slow and cold
+     - 85.8 ps (-86.0, -63.0, -35.2 ps)
+     - -52.2 dBc
+     - 1.29 ns
+     - 207 / 90 ps
+     - 1.45 / 1.04 ns
+     - 270.5 MHz/V
+   * - fast and hot at low supply
+     - **207.4 ps, misses 150 ps** (107.6, 153.1, 193.3 ps)
+     - -36.5 dBc
+     - 1.39 ns
+     - 274 / 256 ps
+     - 1.78 / 1.76 ns
+     - 741.1 MHz/V
+   * - slow transistors, fast passives
+     - 62.6 ps (-55.6, 4.5, 62.2 ps)
+     - -45.5 dBc
+     - 1.80 ns
+     - 190 / 222 ps
+     - 1.58 / 1.70 ns
+     - 196.2 MHz/V
+   * - fast transistors, slow passives
+     - 15.2 ps (-16.1, -5.3, 7.3 ps)
+     - -42.9 dBc
+     - 0.84 ns
+     - 152 / 104 ps
+     - 1.16 / 0.89 ns
+     - 745.0 MHz/V
+
+The overlap covers four time constants of the slower mirror at every crossing.
+At fast and hot with the low supply the pump misses the static phase error
+without any mismatch, and the reference spur meets -32 dBc but not the -38 dBc
+stretch. The offset is positive over the whole window there, so the dn side
+delivers more charge at zero phase. That crossing is kept as a listed miss.
+
+Filter
+------
+
+``benches/tb_lf.sp`` presets VC and VINT from 0 V through the bias block, then
+releases HOLD at 10 µs, and reads the filter's elements from its impedance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Preset settling
+     - VINT error at hold
+     - VC step at release, peak / settled
+     - R
+     - C_S
+     - C_P
+   * - slow and cold
+     - 0.518 µs
+     - -1.24 mV
+     - -1.40 / -0.40 mV
+     - 17.97 kΩ
+     - 31.82 pF
+     - 0.934 pF
+   * - fast and hot at low supply
+     - 0.320 µs
+     - -1.17 mV
+     - -1.97 / -0.63 mV
+     - 15.15 kΩ
+     - 26.06 pF
+     - 0.769 pF
+   * - slow transistors, fast passives
+     - 0.333 µs
+     - -1.73 mV
+     - -1.71 / -0.52 mV
+     - 15.15 kΩ
+     - 26.06 pF
+     - 0.769 pF
+   * - fast transistors, slow passives
+     - 0.470 µs
+     - -0.84 mV
+     - -1.77 / -0.55 mV
+     - 17.97 kΩ
+     - 31.82 pF
+     - 0.934 pF
+
+Window comparator
+-----------------
+
+``benches/tb_wcomp.sp`` sweeps VINT as a 2 mV/µs triangle across both
+thresholds, with the window and the comparator current from the bias block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - VLO / VHI
+     - Hysteresis, low / high
+     - Threshold error, low / high
+     - Power
+   * - slow and cold
+     - 0.341 / 0.796 V
+     - 30.3 / 27.7 mV
+     - 1.26 / -0.01 mV
+     - 0.032 mW
+   * - fast and hot at low supply
+     - 0.341 / 0.796 V
+     - 29.9 / 30.0 mV
+     - -0.49 / 0.02 mV
+     - 0.042 mW
+   * - slow transistors, fast passives
+     - 0.341 / 0.796 V
+     - 28.8 / 29.0 mV
+     - 0.22 / 0.25 mV
+     - 0.038 mW
+   * - fast transistors, slow passives
+     - 0.377 / 0.881 V
+     - 34.2 / 32.4 mV
+     - -0.02 / -0.15 mV
+     - 0.044 mW
+
+The filter and the comparator work at every crossing, and their rows hold.
 
 Not run yet
 -----------
 
-The pump and PFD, the filter, the oscillator with its buffers and the window
-comparator have not been run at the crossings, nor has the divider with fast
-transistors and slow passives. They stand in ``signoff/pending``.
+The oscillator with its buffers has not been run at the crossings, nor has the
+divider with fast transistors and slow passives.
