@@ -40,13 +40,30 @@ phase_error_ns=1
 held_ns=24
 vmid=$(awk -v v="$vdd" 'BEGIN { print 0.5 * v }')
 
-simulate() {
+# Ring decks start with 1 Gohm shunts, about 1 nA a node, which bring the divider's
+# floating TSPC nodes to an operating point. A deck that still finds none runs again
+# without shunts, then with 1 Tohm ones, and the output file keeps the deck's name.
+converged() {
     local deck=$1 log=${1%.sp}.log
-    if ! ngspice -b "$deck" < /dev/null > "$log" 2>&1 || grep -Eq '^(Error|ERROR)|simulation\(s\) aborted|Timestep too small|non-existent node' "$log"; then
-        echo "loop bench: ngspice failed on $deck" >&2
-        grep -E 'rror|aborted|too small' "$log" | head -5 >&2
-        exit 1
-    fi
+    ngspice -b "$deck" < /dev/null > "$log" 2>&1 \
+        && ! grep -Eq '^(Error|ERROR)|simulation\(s\) aborted|Timestep too small|doAnalyses|non-existent node' "$log" \
+        && return 0
+    grep -q 'operating point could not be simulated' "$log" && return 1
+    echo "loop bench: ngspice failed on $deck" >&2
+    grep -E 'rror|aborted|too small' "$log" | head -5 >&2
+    exit 1
+}
+
+simulate() {
+    local deck=$1 shunt
+    converged "$deck" && return 0
+    for shunt in "" " rshunt=1e12"; do
+        echo "$deck: no operating point, run again with${shunt:- no} shunts" >&2
+        sed "s/^\.option method=trap rshunt=1e9\$/.option method=trap$shunt/" "$deck" > "${deck%.sp}_retry.sp"
+        converged "${deck%.sp}_retry.sp" && { mv "${deck%.sp}_retry.log" "${deck%.sp}.log"; return 0; }
+    done
+    echo "loop bench: no operating point for $deck with or without shunts" >&2
+    exit 1
 }
 
 band_sources() {
@@ -92,7 +109,7 @@ cwhi whi 0 5f
 * differential kick so the ring starts at once
 .ic v(xpll.p1)={0.7*vdd} v(xpll.n1)={0.4*vdd}
 $initial
-.option method=trap
+.option method=trap rshunt=1e9
 .tran 10p ${stop_ns}n 0 25p
 .save $saved
 
@@ -152,12 +169,62 @@ f_first=$(frequency secant 10n "${held_ns}n")
 vc_preset=$(awk -v v="$vc_first" -v f="$f_first" -v k="$kvco" -v t="$target_hz" 'BEGIN { print v + (t - f) / k }')
 echo "preset band $code, vc $vc_preset V, kvco $kvco Hz/V"
 
+# The drains of the bank's off switches float. The ring's swing pulls them below
+# ground, their junctions rectify it, and they charge up for microseconds, so the
+# ring speeds up at a fixed VC all through the loop run. Their mean, weighted by bit,
+# is saved in every run that starts at the preset, and its effect on the frequency
+# is taken from a run with those drains started 0.15 V higher.
+bank_nodes=
+bank_weights=
+for bit in 5 4 3 2 1 0; do
+    if (( !((code >> bit) & 1) )); then
+        for side in p1 n1 p2 n2; do
+            bank_nodes+=" v(xpll.xvco.sw$bit$side)"
+            bank_weights+=" $((1 << bit))"
+        done
+    fi
+done
+bank_start() {
+    local node
+    for node in $bank_nodes; do echo ".ic $node=$1"; done
+}
+
+# time mean of the saved bank nodes over windows of a width from a start, one a line;
+# the nodes come from the given column on
+bank_mean() {
+    awk -v start="$2" -v width="$3" -v count="$4" -v first="$5" -v weights="$bank_weights" '
+        BEGIN { n = split(weights, w, " "); for (i = 1; i <= n; i++) total += w[i] }
+        NR > 1 {
+            level = 0
+            for (i = 1; i <= n; i++) level += w[i] * $(first + i - 1) / total
+            k = $1 >= start ? int(($1 - start) / width) : -1
+            if (NR > 2 && k >= 0 && k < count && previous_k == k) { sum[k] += (level + previous) / 2 * ($1 - previous_t); span[k] += $1 - previous_t }
+            previous = level; previous_t = $1; previous_k = k
+        }
+        END { for (k = 0; k < count; k++) if (span[k] > 0) printf "%.6g\n", sum[k] / span[k]; else print "none" }' "$1"
+}
+
 # frequency at the preset itself, where the model starts
-write_deck preset "$(held_controls "$code" 0 0)" 0 "$held_ns" ".ic v(xpll.vc)=$vc_preset v(xpll.vint)=$vc_preset" "v(ck800)"
+write_deck preset "$(held_controls "$code" 0 0)" 0 "$held_ns" ".ic v(xpll.vc)=$vc_preset v(xpll.vint)=$vc_preset" "v(ck800)$bank_nodes"
 simulate preset.sp
 f_preset=$(frequency preset 10n "${held_ns}n")
 [ -n "$f_preset" ] || { echo "loop bench: no frequency at the preset" >&2; exit 1; }
 
+bank_slope=0
+bank_preset=0
+if [ -n "$bank_nodes" ]; then
+    write_deck bank "$(held_controls "$code" 0 0)" 0 "$held_ns" ".ic v(xpll.vc)=$vc_preset v(xpll.vint)=$vc_preset
+$(bank_start 0.15)" "v(ck800)$bank_nodes"
+    simulate bank.sp
+    f_bank=$(frequency bank 10n "${held_ns}n")
+    window=$(awk -v h="$held_ns" 'BEGIN { print (h - 10) * 1e-9 }')
+    bank_preset=$(bank_mean preset.txt 10e-9 "$window" 1 3)
+    bank_raised=$(bank_mean bank.txt 10e-9 "$window" 1 3)
+    bank_slope=$(awk -v f0="$f_preset" -v f1="$f_bank" -v v0="$bank_preset" -v v1="$bank_raised" \
+        'BEGIN { if (f1 == "" || v0 == "none" || v1 == "none" || v1 - v0 < 0.05) exit 1; print (f1 - f0) / (v1 - v0) }') \
+        || { echo "loop bench: no frequency or bank level in the raised bank run" >&2; exit 1; }
+    echo "bank drains at $bank_preset V at the preset, $bank_slope Hz/V"
+fi
 
 # pump current at the preset, from the PFD driven 5 ns early and late
 # against an aligned cycle, with the pump fed by the bias block
@@ -291,26 +358,35 @@ EOF
 # FB starts low with the Johnson pair cleared, so its first edge is a rising one.
 # The synchronous divide-by-4 starts in state 011, where the quarter-rate clock is already
 # high, so the first FB edge comes four clocks later, far enough for REF to lead it.
+# Where a fast ring brings that edge too close to the reset release, the pair starts
+# with FBQ high instead, two quarter-rate edges before FB rises.
 # The precharged PFD's dynamic nodes have no defined operating point, so they start
 # precharged with both outputs low. A run without REF finds the first FB edge.
 preset=".ic v(xpll.vc)=$vc_preset v(xpll.vint)=$vc_preset"
 idle=".ic v(xpll.xpfd.u1)={vdd} v(xpll.xpfd.d1)={vdd} v(xpll.xpfd.u2)={vdd} v(xpll.xpfd.d2)={vdd}"
-cleared=".ic v(xpll.xdiv.lead)=0 v(xpll.xdiv.leadb)={vdd} v(xpll.xdiv.follow)=0 v(xpll.xdiv.followb)={vdd}
-.ic v(xpll.xdiv.xlead.master)=0 v(xpll.xdiv.xlead.masterb)={vdd} v(xpll.xdiv.xfollow.master)=0 v(xpll.xdiv.xfollow.masterb)={vdd}
-.ic v(xpll.xdiv.toggle)=0 v(xpll.xdiv.early)={vdd} v(xpll.xdiv.lateb)=0"
-write_deck prerun "$(logic_controls)" 0 15 "$preset
+johnson_start() {
+    local follow=$1 followb=$2
+    echo ".ic v(xpll.xdiv.lead)=0 v(xpll.xdiv.leadb)={vdd} v(xpll.xdiv.follow)=$follow v(xpll.xdiv.followb)=$followb"
+    echo ".ic v(xpll.xdiv.xlead.master)=0 v(xpll.xdiv.xlead.masterb)={vdd} v(xpll.xdiv.xfollow.master)=$follow v(xpll.xdiv.xfollow.masterb)=$followb"
+    echo ".ic v(xpll.xdiv.toggle)=0 v(xpll.xdiv.early)={vdd} v(xpll.xdiv.lateb)=0"
+}
+for fbq_start in low high; do
+    if [ "$fbq_start" = low ]; then cleared=$(johnson_start 0 "{vdd}"); else cleared=$(johnson_start "{vdd}" 0); fi
+    write_deck prerun "$(logic_controls)" 0 15 "$preset
 $idle
 $cleared" "v(fb) v(ck800)"
-simulate prerun.sp
-fb_start=$(awk 'NR == 2 { print $2 }' prerun.txt)
-awk -v v="$fb_start" -v h="$half" 'BEGIN { exit !(v < h) }' \
-    || { echo "loop bench: FB starts high ($fb_start V)" >&2; exit 1; }
-fb1=$("$meas" edges prerun.txt "v(fb)" 0 15n "$vmid" | awk '/^edge / { print $2; exit }')
-[ -n "$fb1" ] || { echo "loop bench: no FB edge in the first 15 ns" >&2; exit 1; }
-echo "first FB edge at $fb1 ns"
+    simulate prerun.sp
+    fb_start=$(awk 'NR == 2 { print $2 }' prerun.txt)
+    awk -v v="$fb_start" -v h="$half" 'BEGIN { exit !(v < h) }' \
+        || { echo "loop bench: FB starts high ($fb_start V)" >&2; exit 1; }
+    fb1=$("$meas" edges prerun.txt "v(fb)" 0 15n "$vmid" | awk '/^edge / { print $2; exit }')
+    [ -n "$fb1" ] || { echo "loop bench: no FB edge in the first 15 ns" >&2; exit 1; }
+    echo "first FB edge at $fb1 ns with FBQ starting $fbq_start"
 
-# reference leading the first FB edge by the phase error, after the reset release
-ref1=$(awk -v a="$fb1" -v pe="$phase_error_ns" 'BEGIN { printf "%.4f", a - pe }')
+    # reference leading the first FB edge by the phase error, after the reset release
+    ref1=$(awk -v a="$fb1" -v pe="$phase_error_ns" 'BEGIN { printf "%.4f", a - pe }')
+    awk -v r="$ref1" 'BEGIN { exit !(r > 0.5) }' && break
+done
 awk -v r="$ref1" 'BEGIN { exit !(r > 0.5) }' \
     || { echo "loop bench: the first FB edge at $fb1 ns leaves no room for REF to lead it" >&2; exit 1; }
 loop_ns=$(awk -v r="$ref1" -v n="$cycles" -v per="$ref_period_ns" 'BEGIN { printf "%.4f", r + n * per + 10 }')
@@ -322,7 +398,7 @@ ref=$(awk -v first="$ref1" -v per="$ref_period_ns" -v stop="$loop_ns" -v v="$vdd
 }')
 write_deck loop "$(logic_controls)" "$ref" "$loop_ns" "$preset
 $idle
-$cleared" "v(ref) v(fb) v(ck800) v(xpll.vc) v(xpll.up) v(xpll.dn) v(lock) v(lol) i(vdd)"
+$cleared" "v(ref) v(fb) v(ck800) v(xpll.vc) v(xpll.up) v(xpll.dn) v(lock) v(lol)$bank_nodes i(vdd)"
 started=$(date +%s)
 simulate loop.sp
 echo "closed loop took $(( $(date +%s) - started )) s"
@@ -365,6 +441,21 @@ power=$(awk -v t0="${window_start}e-9" -v v="$vdd" 'NR > 1 && $1 >= t0 {
 "$meas" phase loop.txt "v(ref)" "v(fb)" 0 "${loop_ns}n" "$vmid" | awk '/^cycle/' > phase_error.txt
 [ -s phase_error.txt ] || { echo "loop bench: no phase-step record" >&2; exit 1; }
 
+# the ring's drift for the model, from the bank drains a reference period at a time
+bank_levels() {
+    if [ -n "$bank_nodes" ]; then
+        bank_mean loop.txt "${ref1}e-9" "${ref_period_ns}e-9" "$cycles" 10
+    else
+        for (( k = 0; k < cycles; k++ )); do echo 0; done
+    fi
+}
+if ! bank_levels | awk -v per="$ref_period_ns" -v s="$bank_slope" -v v0="$bank_preset" '
+        $1 == "none" { exit 1 }
+        { printf "drift %.4f %.6g\n", (NR - 0.5) * per, s * ($1 - v0) }' > drift.txt; then
+    echo "loop bench: no bank level in a cycle of the loop run" >&2
+    rm -f drift.txt
+fi
+
 # model from the transistors' own preset frequency, against the same record
 # A failure here leaves agree_pct unprinted, so its row fails as not measured,
 # while the transistor figures above stand.
@@ -376,8 +467,11 @@ if [ -n "$characterise_pid" ]; then
     if (( status != 0 )); then
         echo "loop bench: characterisation failed, agree_pct not measured" >&2
         tail -5 characterise.log >&2
+    elif [ ! -s drift.txt ]; then
+        echo "loop bench: no drift table, agree_pct not measured" >&2
     elif ! "$root/build/bin/pll_model" model/params.txt agree --transistor phase_error.txt --band "$code" \
-        --vc "$vc_preset" --phase-ns "$phase_error_ns" --ns "$loop_ns" --start-hz "$f_preset" > agree.txt 2>&1; then
+        --vc "$vc_preset" --phase-ns "$phase_error_ns" --ns "$loop_ns" --start-hz "$f_preset" \
+        --drift drift.txt > agree.txt 2>&1; then
         echo "loop bench: the model comparison failed, agree_pct not measured" >&2
         tail -5 agree.txt >&2
     else
@@ -391,6 +485,7 @@ echo "band = $code"
 echo "vc_preset_v = $vc_preset"
 echo "kvco_mhz_per_v = $(awk -v k="$kvco" 'BEGIN { print k / 1e6 }')"
 echo "preset_mhz = $(awk -v f="$f_preset" 'BEGIN { printf "%.4f", f / 1e6 }')"
+[ ! -s drift.txt ] || echo "bank_drift_mhz = $(awk '$1 == "drift" { d = $3 } END { printf "%.4f", d / 1e6 }' drift.txt)"
 echo "icp_ua = $(awk -v i="$icp" 'BEGIN { printf "%.3f", i * 1e6 }')"
 echo "filter_r_kohm = $(awk -v r="$filter_r" 'BEGIN { printf "%.3f", r / 1e3 }')"
 echo "fc_mhz = $(awk -v f="$fc" 'BEGIN { printf "%.4f", f / 1e6 }')"

@@ -100,7 +100,8 @@ double Loop::oscillator_frequency(double vc, double time) const
         double pivot = oscillator_.frequency(outputs_.band, settings_.kvco_pivot, temp);
         f = pivot + settings_.kvco_scale * (f - pivot);
     }
-    return std::max(f + settings_.frequency_shift, 0.0);
+    double drift = settings_.frequency_drift ? settings_.frequency_drift(time) : 0;
+    return std::max(f + settings_.frequency_shift + drift, 0.0);
 }
 
 // With HOLD high the preset switches hold VC and VINT on the measured start-up

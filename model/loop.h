@@ -56,6 +56,8 @@ struct LoopSettings {
     double kvco_scale = 1;
     double kvco_pivot = 0;
     double frequency_shift = 0;
+    // added at a time, for a ring whose frequency at a fixed VC still moves
+    std::function<double(double)> frequency_drift;
 
     // an ideal oscillator in place of the fit, for logic cases
     std::function<double(int band, double time)> fixed_oscillator;

@@ -20,9 +20,10 @@ namespace {
 
 const char* usage =
     "usage: pll_model PARAMS bw|lock|ramp|bringup\n"
-    "       pll_model PARAMS step --band B --vc V --phase-ns P --ns T [--kvco-scale K] [--start-hz F] [--out FILE]\n"
+    "       pll_model PARAMS step --band B --vc V --phase-ns P --ns T [--kvco-scale K] [--start-hz F]\n"
+    "                             [--drift FILE] [--out FILE]\n"
     "       pll_model PARAMS agree --transistor FILE --band B --vc V --phase-ns P --ns T [--kvco-scale K]\n"
-    "                              [--start-hz F]\n";
+    "                              [--start-hz F] [--drift FILE]\n";
 
 struct UsageError : std::runtime_error {
     using std::runtime_error::runtime_error;
@@ -92,6 +93,75 @@ void bandwidth(const Params& params, const Oscillator& oscillator)
     print("vco_fit_rms_pct", 100 * oscillator.rms_error());
 }
 
+std::string cycle_lines(const std::vector<meas::PhaseCycle>& cycles)
+{
+    std::string text;
+    for (const meas::PhaseCycle& cycle : cycles) {
+        char line[80];
+        std::snprintf(line, sizeof line, "cycle %.9g %.9g\n", cycle.reference_time * 1e9, cycle.phase_error * 1e9);
+        text += line;
+    }
+    return text;
+}
+
+// lines 'KEYWORD X Y' with X rising; summary lines 'name = value' are skipped
+std::vector<std::pair<double, double>> read_pairs(const std::string& path, const std::string& keyword,
+                                                  const std::string& what)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error(path + ": cannot open the " + what);
+
+    std::vector<std::pair<double, double>> pairs;
+    std::string line;
+    int number = 0;
+    while (std::getline(file, line)) {
+        ++number;
+        std::istringstream stream(line);
+        std::vector<std::string> words;
+        for (std::string word; stream >> word;)
+            words.push_back(word);
+        if (words.empty() || (words.size() == 3 && words[1] == "="))
+            continue;
+
+        double x;
+        double y;
+        std::string place = path + ":" + std::to_string(number) + ": ";
+        if (words.size() != 3 || words[0] != keyword || !meas::parse_number(words[1], x)
+            || !meas::parse_number(words[2], y))
+            throw std::runtime_error(place + "expected '" + keyword + " TIME_NS VALUE'");
+        if (!pairs.empty() && x <= pairs.back().first)
+            throw std::runtime_error(place + keyword + " times must rise");
+        pairs.emplace_back(x, y);
+    }
+    if (pairs.empty())
+        throw std::runtime_error(path + ": no " + keyword + " lines");
+    return pairs;
+}
+
+// cycle lines as the phase measurement writes them
+std::vector<meas::PhaseCycle> read_record(const std::string& path)
+{
+    std::vector<meas::PhaseCycle> cycles;
+    for (auto [time, error] : read_pairs(path, "cycle", "phase record"))
+        cycles.push_back({time * 1e-9, error * 1e-9});
+    return cycles;
+}
+
+// drift lines: time after the first REF edge (ns) and frequency added (Hz)
+Curve read_drift(const std::string& path)
+{
+    std::vector<double> times;
+    std::vector<double> shifts;
+    for (auto [time, shift] : read_pairs(path, "drift", "drift table")) {
+        times.push_back(time * 1e-9);
+        shifts.push_back(shift);
+    }
+    if (times.size() < 2)
+        throw std::runtime_error(path + ": a drift table needs two lines at least");
+    return Curve(times, shifts, Curve::linear);
+}
+
 StepRequest step_request(const Options& options)
 {
     StepRequest request;
@@ -106,51 +176,9 @@ StepRequest step_request(const Options& options)
     request.start_hz = options.number("--start-hz", 0);
     if (!(request.duration > 0) || !(request.kvco_scale > 0) || request.start_hz < 0)
         throw UsageError("--ns and --kvco-scale must be positive, and --start-hz too where given");
+    if (options.has("--drift"))
+        request.drift = read_drift(options.text("--drift"));
     return request;
-}
-
-std::string cycle_lines(const std::vector<meas::PhaseCycle>& cycles)
-{
-    std::string text;
-    for (const meas::PhaseCycle& cycle : cycles) {
-        char line[80];
-        std::snprintf(line, sizeof line, "cycle %.9g %.9g\n", cycle.reference_time * 1e9, cycle.phase_error * 1e9);
-        text += line;
-    }
-    return text;
-}
-
-// cycle lines as the phase measurement writes them; its summary lines are skipped
-std::vector<meas::PhaseCycle> read_record(const std::string& path)
-{
-    std::ifstream file(path);
-    if (!file)
-        throw std::runtime_error(path + ": cannot open the phase record");
-
-    std::vector<meas::PhaseCycle> cycles;
-    std::string line;
-    int number = 0;
-    while (std::getline(file, line)) {
-        ++number;
-        std::istringstream stream(line);
-        std::vector<std::string> words;
-        for (std::string word; stream >> word;)
-            words.push_back(word);
-        if (words.empty() || (words.size() == 3 && words[1] == "="))
-            continue;
-
-        double time;
-        double error;
-        if (words.size() != 3 || words[0] != "cycle" || !meas::parse_number(words[1], time)
-            || !meas::parse_number(words[2], error))
-            throw std::runtime_error(path + ":" + std::to_string(number) + ": expected 'cycle TIME_NS ERROR_NS'");
-        if (!cycles.empty() && time * 1e-9 <= cycles.back().reference_time)
-            throw std::runtime_error(path + ":" + std::to_string(number) + ": cycle times must rise");
-        cycles.push_back({time * 1e-9, error * 1e-9});
-    }
-    if (cycles.empty())
-        throw std::runtime_error(path + ": no cycle lines");
-    return cycles;
 }
 
 void step(const Params& params, const Oscillator& oscillator, const Options& options)
@@ -257,9 +285,9 @@ void run(const std::vector<std::string>& arguments)
     std::vector<std::string> rest(arguments.begin() + 2, arguments.end());
 
     const std::vector<std::string> step_options = {"--band", "--vc", "--phase-ns", "--ns", "--kvco-scale",
-                                                   "--start-hz", "--out"};
+                                                   "--start-hz", "--drift", "--out"};
     const std::vector<std::string> agree_options = {"--transistor", "--band", "--vc", "--phase-ns", "--ns",
-                                                    "--kvco-scale", "--start-hz"};
+                                                    "--kvco-scale", "--start-hz", "--drift"};
     bool known = command == "bw" || command == "step" || command == "agree" || command == "lock"
         || command == "ramp" || command == "bringup";
     if (!known)

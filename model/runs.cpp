@@ -22,6 +22,11 @@ StepRun run_step(const Params& params, const Oscillator& oscillator, const StepR
     settings.kvco_pivot = request.vc;
     if (request.start_hz > 0)
         settings.frequency_shift = request.start_hz - oscillator.frequency(request.band, request.vc, params.temp);
+    if (!request.drift.empty()) {
+        Curve drift = request.drift;
+        double first_reference = settings.first_reference;
+        settings.frequency_drift = [drift, first_reference](double time) { return drift(time - first_reference); };
+    }
 
     // warm start, out of reset before the first REF edge
     Rig rig(params, oscillator, settings);

@@ -3,6 +3,7 @@
 #include "analysis.h"
 #include "board.h"
 #include "bringup.h"
+#include "curve.h"
 #include "logic.h"
 #include "loop.h"
 #include "oscillator.h"
@@ -21,6 +22,8 @@ struct StepRequest {
     double kvco_scale = 1;
     // frequency at the start, where it is known from elsewhere; 0 keeps the fit's own
     double start_hz = 0;
+    // the ring's own drift at a fixed VC against time after the first REF edge
+    Curve drift;
 };
 
 struct StepRun {

@@ -75,6 +75,20 @@ own=$(value undershoot_ps)
 within "$moved" 100 130 && within "$own" 250 450 && pass \
     || fail "undershoot from 800 MHz reads $moved ps, from the fit's own 803 MHz $own ps"
 
+# a drift table adds to the start frequency at each time after the first REF edge
+printf 'drift 0 3e6\ndrift 1500 3e6\n' > "$scratch/drift_flat.txt"
+run "$design" step --band 30 --vc 0.6 --phase-ns 1 --ns 1500 --start-hz 800e6 --drift "$scratch/drift_flat.txt"
+flat=$(value undershoot_ps)
+run "$design" step --band 30 --vc 0.6 --phase-ns 1 --ns 1500 --start-hz 803e6
+shifted=$(value undershoot_ps)
+[ -n "$flat" ] && [ "$flat" = "$shifted" ] && pass \
+    || fail "a flat 3 MHz drift undershoots by $flat ps, a start 3 MHz higher by $shifted ps"
+printf 'drift 0 0\ndrift 100 1e6\ndrift 1500 1e6\n' > "$scratch/drift_rise.txt"
+run "$design" step --band 30 --vc 0.6 --phase-ns 1 --ns 1500 --start-hz 800e6 --drift "$scratch/drift_rise.txt"
+rising=$(value undershoot_ps)
+awk -v m="$moved" -v r="$rising" -v s="$shifted" 'BEGIN { exit !(r > m + 10 && r < s) }' && pass \
+    || fail "a drift rising to 1 MHz undershoots by $rising ps, against $moved ps without and $shifted ps with 3 MHz"
+
 # unreadable parameter files and bad command lines
 expect_error "missing file" "$cases/missing.txt" bw
 expect_error "empty file" "$cases/empty.txt" bw
@@ -92,6 +106,13 @@ expect_error "step of no length" "$design" step --band 30 --vc 0.6 --phase-ns 1 
 expect_error "band out of range" "$design" step --band 64 --vc 0.6 --phase-ns 1 --ns 1500
 expect_error "bw with an option" "$design" bw --band 3
 expect_error "agree without a record" "$design" agree --transistor "$cases/missing.txt" "${step[@]}"
+printf 'drift 0 0\n' > "$scratch/drift_one.txt"
+expect_error "drift table of one line" "$design" step "${step[@]}" --drift "$scratch/drift_one.txt"
+printf 'drift 0 0\ndrift 100 1 MHz\n' > "$scratch/drift_garbled.txt"
+expect_error "garbled drift table" "$design" step "${step[@]}" --drift "$scratch/drift_garbled.txt"
+printf 'drift 100 0\ndrift 100 1e6\n' > "$scratch/drift_still.txt"
+expect_error "drift times that do not rise" "$design" step "${step[@]}" --drift "$scratch/drift_still.txt"
+expect_error "drift table missing" "$design" step "${step[@]}" --drift "$cases/missing.txt"
 expect_error "agree against a waveform" "$design" agree --transistor "$cases/square_100mhz.txt" "${step[@]}"
 
 # model against itself with a scaled K_VCO: about 0, 5 and 15 to 20 %, smoothly
