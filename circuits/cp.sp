@@ -21,7 +21,8 @@ XMN22 DNN DNX VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * Cross-coupled nand gates keep both nmos switches of the pair on through each change,
 * so the tail never starves and its drain does not jump. UPB's gate takes UP itself, so
 * UPA rises and falls two gates after UP's edges and the up pulse keeps its width, as the
-* dn pulse does through the nor pair.
+* dn pulse does through the nor pair. UPB takes the enable too, since with UP high and
+* the enable low the pair would otherwise hold whichever state it was left in.
 XMP30 UPA UPX VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMP31 UPA UPB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN30 UPA UPX UPE VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 $ series pair 0.8u
@@ -29,7 +30,9 @@ XMN31 UPE UPB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
 XMP32 UPB UP VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMP33 UPB UPA VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN32 UPB UP UPF VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
-XMN33 UPF UPA VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+XMN33 UPF UPA UPG VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+XMP34 UPB EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ a low enable holds the up switch off whatever UP is
+XMN34 UPG EN VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1 $ twice the series pair, static while enabled
 
 * dn switch drive
 * cross-coupled nor gates keep both pmos switches on through each change
@@ -85,6 +88,7 @@ Cw_IB IB VSS 5f
 Cw_VC VC VSS 10f
 Cw_UPX UPX VSS 1f
 Cw_UPS UPS VSS 1f
+Cw_UPG UPG VSS 1f
 Cw_DNX DNX VSS 1f
 Cw_DNS DNS VSS 1f
 Cw_DNN DNN VSS 1f
