@@ -631,7 +631,7 @@ for run_temp in $(printf '%s\n' -40 27 125 | awk -v t="$temp" '{ print ($1 == t 
             [ "$attempt" -lt 3 ] || fail "vco levels of $name stay off their guesses after three runs"
             # a level that gave no reading runs at half its guess
             guesses=$(awk -v g="$guesses" 'BEGIN { split(g, guess, " ") }
-                { printf "%.6g ", $2 > 0 ? $2 : guess[NR] / 2 }' "$name.read")
+                { printf "%.6g ", ($2 > 0 ? $2 : guess[NR] / 2) }' "$name.read")
             spread=0.03
             echo "characterise: $name run again with its own readings"
         done
