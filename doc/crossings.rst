@@ -60,7 +60,8 @@ divide-by-4.
      - 0.474 µs
      - -0.84 mV
      - 0.385 mW
-     - not run
+     - counts right to 3.2 GHz, the top of the sweep; every start state right;
+       Q4 to FB 123.9 ps, Q4 duty 51.0 %, 0.212 mW
 
 The start-up bench and the divider stopped at no crossing and missed no row.
 The bias power exceeds its 0.5 mW budget at the hot crossings, where the beta multiplier's
@@ -205,5 +206,4 @@ The filter and the comparator work at every crossing, and their rows hold.
 Not run yet
 -----------
 
-The oscillator with its buffers has not been run at the crossings, nor has the
-divider with fast transistors and slow passives.
+The oscillator with its buffers has not been run at the crossings.

@@ -128,20 +128,24 @@ Mirror turn-on at 1.2 V
    switches its mirrors as the thesis pump does: the 50 µA is steered into each
    mirror's diode, and a diode-connected weak pull-up lifts the gate between
    pulses. With short mirrors (8/0.35 µm PMOS, 8/0.5 µm NMOS) the PMOS mirror
-   reaches 98 % of its current 1.2 ns after UP rises at tt (time constant
-   150 ps), and the PFD's overlap is stretched to cover it at every corner.
+   reaches 98 % of its current 1.3 ns after UP rises at tt (time constant
+   150 ps). The PFD's overlap covers four time constants of the slower mirror
+   at every corner, 1.2 ns at tt, so the PMOS mirror's 98 % point comes after
+   the overlap at tt and ff.
 
 PFD gain from a slow reset stack
    Stretching the overlap with 2.5 µm reset stacks made the charge per cycle
    rise 1.7 times as fast as the pump current near zero phase, because the
    trailing side's stack had its lower node already discharged and reset about
-   70 ps early. The stacks stay at 0.6 µm and a long weak pull-up (0.3/1.5 µm)
-   ends the pulse instead, which gives 1.07 times.
+   70 ps early. The stacks stay at 0.6 µm and a long weak pull-up (0.3/1.5 µm,
+   now 0.3/1 µm) ends the pulse instead, which gives 1.07 times.
 
 Weak pull-up balance
    With equal weak pull-ups the UP side delivered about 3 fC more per pulse at
    zero phase than the DN side. A 2/0.3 µm PMOS diode pull-up against a
-   0.3/1 µm NMOS pull-down centres the nominal offset at tt.
+   0.3/1 µm NMOS pull-down centred the nominal offset at tt. Both are now the
+   size of their mirror's diode behind a small switch (see the third attempt
+   on the static phase error below).
 
 Mismatch across the window
    With single long devices the UP and DN currents drifted apart by 14 % across
@@ -184,16 +188,65 @@ Pump fault caught by the bench's own guard
    figure, and the spur misses -32 dBc at 19 of 36 samples (worst -29.9 dBc).
 
 Static phase error with mismatch (open)
-   The static phase error is the overlap times the UP to DN current mismatch,
+   The static phase error is the overlap times the UP to DN charge mismatch,
    and the overlap must cover the PMOS mirror's turn-on at ff while the PFD's
-   delay grows 2.2 times from ff to ss. The spread over 12 samples is about
-   50 ps sigma at tt and 75 ps at ss, where the overlap is 2.4 ns, and two
-   samples at tt and seven at ss exceed 150 ps. Two attempts did not close it.
-   2:1 mirrors fed 100 µA turned the PMOS on in 1.12 ns but left the nominal
-   offset at -148 to -41 ps over the window. An rppd and cap_cmim delay on the
-   PFD's clocked node gave overlaps of 1.49 ns at tt and 1.07 ns at ff but no
+   delay grows 2.2 times from ff to ss. Two attempts did not close it. 2:1
+   mirrors fed 100 µA turned the PMOS on in 1.12 ns but left the nominal offset
+   at -148 to -41 ps over the window. An rppd and cap_cmim delay on the PFD's
+   clocked node gave overlaps of 1.49 ns at tt and 1.07 ns at ff but no
    narrower spread than the MOS pull-up, and a reset asymmetry until the
-   evaluation devices were widened to 2 µm.
+   evaluation devices were widened to 2 µm. The third attempt is the next
+   entry. At ss the row still misses (193.5 ps, 2 of 12 samples over 150 ps).
+   What is left scales with the 1.8 ns overlap at ss. A faster PMOS turn-on
+   (charge kicks from the steering drive, tried on a copy but not centred over
+   corners) or an overlap that tracks the mirror over corners would be needed.
+
+Up pulse width and gate leakage in the pump
+   The up steering switch turned on two gates after UP rose and off four gates
+   after it fell, while the dn switch does both three gates after DN, so the up
+   pulse was about two gate delays wider. The weak pull-ups left the mirror
+   gates near threshold, and the steering switches' leakage reached the outputs
+   through the mirrors, about 2 fC a cycle more on the dn side at ss. The two
+   errors cancelled only at some corners, and the offset spread with mismatch
+   over a 2.45 ns overlap at ss (318.1 ps worst, 7 of 12 samples over 150 ps).
+   UPB's gate now takes UP itself, the pull-ups are the size of the mirror
+   diodes, and the PFD's weak reset pull-ups are 1 µm long, which gives an
+   overlap of 1.81 ns at ss, 1.21 ns at tt and 0.84 ns at ff. The worst samples
+   became 193.5 ps at ss, 130.2 ps at tt and 84.4 ps at ff (from 318.1, 189.3
+   and 134.3 ps). Larger mirrors (dn 10/0.6 µm, tails doubled) did not narrow
+   the spread, because at a fixed overdrive the offset grows as the square root
+   of the gate area, and cascode sizes and bias moved the slope of 2.5 % to
+   -2.7 % across the window by a fifth at most.
+
+Pump enable lost on the up side
+   With UPB's gate moved from the inverted, enable-gated UPX to UP itself, a
+   low enable no longer reached the up switch's cross-coupled pair. With UP
+   high the pair holds whichever state it was left in, and in the loop bench's
+   band search at ff, where the PFD starts with UP high and no reference edge
+   resets it, the operating point left the up switch on. The pump then pushed
+   its current against the preset, and band 32 ran at 1.265 GHz instead of
+   1.077 GHz, so the search ended in band 63. UPB now takes the enable as a
+   third input, which holds the up switch off while the enable is low and
+   leaves its timing with the enable high as it was.
+
+PFD and pump at the fast and hot crossing (open)
+   With fast transistors at 125 °C and 1.14 V the PMOS mirror's time constant
+   is 274 ps and it reaches 98 % 1.78 ns after UP rises, past the 1.39 ns
+   overlap. The up side delivers 9.5 fC less than the dn side in the first
+   1.2 ns of a pulse, and the static phase error is 207.4 ps without mismatch
+   (288.4 ps before the change above). A PFD overlap that tracks the mirror is
+   needed.
+
+Pump fault after the third attempt
+   The planted fault draws the dn output mirror 14 µm wide where its diode is
+   8 µm. It made the reference spur miss through a sawtooth between pulses: the
+   weak pull-ups left the mirror gates near threshold, and the wider output
+   copied 1.75 times the steering switches' leakage through the whole cycle.
+   With pull-ups the size of the mirror diodes that current is gone, and the
+   spur with the fault stays at -41 to -43 dBc, while the static phase error
+   rises to 312 to 876 ps at every sample run. The fault is now judged on the
+   static phase error, which the clean design still misses at ss, so the fault
+   run can't be judged until that row is met.
 
 Mismatch samples redrawn by reset
    The first mismatch runs of the pump changed the phase with alterparam and
@@ -289,6 +342,23 @@ Start frequency of the phase step
    transistor run by a factor of three with identical loop dynamics. The model's
    step starts from the transistor run's own preset frequency.
 
+Time of the characterisation
+   The model bench's oscillator tuning took 538 to 559 s a corner in the first
+   sign-off run with the model, nine tenths of the block characterisation, and
+   the loop bench made the same characterisation again beside its closed loop.
+   One tuning deck spent 14.4 of its 15.7 s loading the matrix and 0.2 s
+   solving it, so a different solver or a looser tolerance gains little and the
+   time follows the number of time points. The ring follows a step of VC to
+   within 0.1 % in one cycle. Each level now settles for two cycles and is read
+   over the next two, the first level two cycles longer because the frequency
+   drifts by about 0.3 % over the first 10 ns after the operating point, and the
+   time step is a fortieth of the fastest period. At tt the 24 transients take
+   39,440 time points instead of 75,120, and all 168 readings agree within
+   0.10 % with seven-cycle levels at fifty steps a cycle. The model and loop
+   benches at one corner share one characterisation, keyed by the content of
+   the netlist, header, script and tools, and the second to ask waits for the
+   first.
+
 Placing REF against a shifted reference in the logic bench
    The first version of the case that samples REF at every divider edge shifted
    every other REF edge by +40 ps instead of ±20 ps, because FB was placed
@@ -364,21 +434,64 @@ Run length of the transistor loop
    (pump current, R of the filter instance and K_VCO from the secant), three
    slow time constants, instead of 1.2 µs at every corner.
 
+Drift of the ring at a fixed control voltage (open)
+   The transistor loop undershot the 1 ns step by 127 to 369 ps, against 100 to
+   113 ps in the model (32.4 % at tt, 69.3 % at ss and 21.6 % at ff in the first
+   sign-off run with the logic). Every transistor run ended locked with VC below
+   the preset that gave 800 MHz, by 4.1 mV at tt, 17 mV at ss and 1.9 mV at ff,
+   so the ring at a fixed VC ran 1.1, 3.1 and 0.7 MHz faster at the end of the
+   run than in the 24 ns preset run from which the model takes its start
+   frequency. The model's loop dynamics are not at fault: a model started
+   0.6 MHz higher matches the tt run to 1.3 %. One cause was found. The drains
+   of the bank's off switches float, the ring's swing pulls them below ground
+   through the bank capacitors, and their junctions rectify it, so they charge
+   up for microseconds and the shrinking junction capacitance raises the
+   frequency. In a 300 ns run of the open ring at tt (band 36, pump off) they
+   rose from 0 to 80 mV and the frequency by 0.34 MHz. The loop bench now saves
+   those drains in the closed loop, takes the sensitivity from a preset run with
+   the drains started 0.15 V higher, and gives the model the resulting drift a
+   reference cycle at a time. This is the third attempt on the row. On a ring
+   with a threshold reference at ss, whose two largest bits are off, it took the
+   figure from 66.5 to 12.6 %, and at ff, where the bank drains move the
+   frequency by only 0.4 MHz/V, from 22.2 to 22.0 %. On the present ring, with the pump of the third attempt on the static phase error, the loop bench then read 12.0 % at tt, 11.3 % at ss and 25.2 % at ff (signoff sim of the loop bench at each corner). A further 0.5 to
+   0.75 MHz of drift at tt and ff is not explained by the bank and its cause has
+   not been found. A bank whose off drains are held at a defined level would not
+   drift at all.
+
+Divider start with a fast ring
+   With a faster ring at ff the cleared divider gives its first FB edge about
+   1.5 ns after the start, so REF can't lead it by 1 ns and still come after
+   the reset release. Where that happens the Johnson pair now starts with FBQ
+   high. FB stays low, and its first rising edge comes two quarter-rate edges
+   later (6.51 ns at ff).
+
 Phase noise
 -----------
 
 Bias noise sets the ring's phase noise (open)
-   The estimate at tt gives -83 to -86 dBc/Hz at 1 MHz against -94 planned,
-   although the ring's own devices alone come to about -94.6. About half of the
-   noise is thermal noise of the bias block's 5 µA beta multiplier, mirrored ten
-   times into IB_VCO, and most of the rest comes from the ring's 0.26 µm PMOS
-   mirror at PBIAS. In a trial on a copy of the netlist, an RC low-pass of
-   160 kHz (100 kΩ rppd, 10 pF cap_cmim) between the ring's IB diode and its
-   mirror gates brought the estimate to -86.2 dBc/Hz and 10.6 ps. The filter
-   must sit between the diode node and the mirror gates, because a resistor
-   inside the diode's own gate loop leaves the pole at gm/C. Longer PBIAS
-   mirrors come next, with the band and gain set again, since a 1 µm mirror
-   made the ring 13 % faster at the same band and lowered K_VCO to 226 MHz/V.
+   The estimate at tt gives -84 dBc/Hz at 1 MHz against -94 planned, although
+   the ring's own devices alone come to about -94.6. About half of the noise
+   comes from the bias block's 5 µA beta multiplier (xmb4 30.5 %, xmb3 9.4 %,
+   its resistor 5.9 %, xmb1 4.1 % at 1 MHz), mirrored ten times into IB_VCO,
+   and most of the rest from the ring's 0.26 µm PMOS mirrors at PBIAS (17.2 %)
+   and NBIAS (8.4 %). A ring whose current is the vgs of a weak-inversion
+   replica over a resistor passes only a fraction of IB's noise, and with its
+   tail reference mirror 1.04 µm long it gave 12.56 ps at tt in a trial on a
+   branch of the ring's own, with a gate-line RC of about 100 ns on the
+   replica's feed bringing it to 11.77 ps. That ring is not in the loop yet
+   (see the open items).
+
+Jitter estimate at the wrong operating point
+   The model bench handed the jitter script the band, VC, gain and pump current
+   of the lowest-bandwidth point but not its temperature, so the ring's noise
+   was simulated at 27 °C with the VC found for 115 °C, off the carrier. The
+   script's charge kicks are spaced for 800 MHz, so on a ring far from it they
+   fall on a narrow part of the cycle and the rest of the ISF is interpolated.
+   The script now takes the temperature, trims VC until the ring is within
+   0.25 % of 800 MHz, spaces the kicks by the ring's own period and fails when
+   any part of the cycle larger than 2/24 has no kick. At the model's point
+   (band 44, 115 °C, 166 MHz/V) the estimate is 19.23 ps where the old script
+   read 15.16 ps.
 
 Phase noise of a ring from ngspice
    The ISF comes from charge kicks on one copy of the ring beside an unkicked

@@ -84,7 +84,8 @@ test stands in ``signoff/pending`` until it exists.
      - L(1 MHz) ≤ -94 dBc/Hz with flicker, and the jitter is taken at the
        typical operating point with the lowest bandwidth.
      - Model row jitter at tt with the breakdown by source and the ISF-based
-       L(1 MHz). The row is not met (``signoff/pending``).
+       L(1 MHz), taken at the lowest-bandwidth point's own temperature with the
+       ring trimmed to 800 MHz. The row is not met (``signoff/pending``).
    * - R7
      - The planned characterisation came to about 3,500 oscillator transients,
        3.4 to 10 core-hours against 6 in 45 minutes.
@@ -92,7 +93,8 @@ test stands in ``signoff/pending`` until it exists.
      - One transient a band with VC stepped inside it, eight codes at three
        temperatures for the model, and K_VCO from two short runs.
      - The whole sign-off run on 8 cores, with each bench's wall time read from
-       its log and stated in the README.
+       its log and stated in the README. The model and loop benches at one
+       corner share one characterisation.
    * - R8
      - agree_pct used the peak phase error and settling to 10 %. The peak of a
        phase-step response is the step itself, and settling to 10 % jumps with
@@ -169,7 +171,10 @@ W5. No limit was eased.
        and the bank is set again.
      - The vco bench with the bias block at every corner and temperature, and
        the model's tuning fit with the same bias. The model's fit takes the bias
-       block. The vco bench is *open*.
+       block. The vco bench is *open*: a ring with a threshold reference holds
+       every vco row at the nine points when the bias block feeds it, but it
+       barely drifts with temperature, so the drift tracker would not step in
+       the ramp, and it is not in the loop yet.
    * - V2
      - The pump steered its current at the drains of always-on sources without
        the diode-connected weak pull-ups, and the divider had no merged NAND.
@@ -179,7 +184,8 @@ W5. No limit was eased.
        are logic flip-flops and one does not invert.
      - The pfdcp bench (static_phase_error, reference_spur) with 12 mismatch
        samples at every corner, ``benches/tb_div16.sp`` and the vco bench's
-       divider count. The static phase error is not met yet.
+       divider count. The static phase error is met at tt and ff and not yet at
+       ss.
    * - V3
      - The ff transistor loop ended at -0.477 ns and 800.68 MHz, still moving by
        about 17 ps a cycle. Within ±0.5 ns can't tell a settled loop from a
@@ -268,4 +274,6 @@ W5. No limit was eased.
        final value, fitted over the tail as a constant plus the slow
        exponential.
      - model_agreement at every corner (not met yet), and the model against
-       itself with K_VCO ×1.0, ×1.05 and ×1.25.
+       itself with K_VCO ×1.0, ×1.05 and ×1.25. The loop bench also gives the
+       model the drift of the bank's floating switch drains, which the
+       transistor ring shows at a fixed control voltage.
