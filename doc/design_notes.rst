@@ -359,6 +359,15 @@ Time of the characterisation
    the netlist, header, script and tools, and the second to ask waits for the
    first.
 
+Characterisation retry lost its guesses
+   A ring level that gave no reading was meant to run again at half its guess.
+   awk read the unbracketed comparison inside the printf as an output
+   redirection, so the guesses went to files named after them and the next
+   deck's staircase got infinite times. The retry is first needed once a ring
+   runs more than about 12 % slower than its guess from the neighbouring
+   temperature, which a trial ring with a designed drift did at ff from 27 to
+   125 °C. The comparison is now in brackets.
+
 Placing REF against a shifted reference in the logic bench
    The first version of the case that samples REF at every divider edge shifted
    every other REF edge by +40 ps instead of ±20 ps, because FB was placed

@@ -27,45 +27,45 @@ Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-2
 | Smallest band step at VMID | at least 0.1 % | 0.786 % | ff, -40 °C | vco | schematic, ideal ring bias |
 | Bands where the divider miscounts | 0 | 0 | every point | vco | schematic |
 | Duty of CK800 into 100 fF | 40 to 60 % | 49.84 to 50.10 % | ff, -40 °C and ss, 125 °C | vco | schematic |
-| Lowest loop bandwidth | at least 1 MHz | 1.102 MHz | ss (band 16, 100 °C) | model | model |
-| Highest loop bandwidth | at most 4 MHz | 3.548 MHz | ff | model | model |
-| Phase margin | at least 50° | 69.56° | ff | model | model |
-| Integrated jitter, 10 kHz to 25 MHz | at most 12 ps | **15.16 ps, not met** | tt (band 44, 115 °C) | model | estimate |
-| Lock time from reset release | at most 20 µs | 11.605 µs | tt | model | model |
+| Lowest loop bandwidth | at least 1 MHz | 1.060 MHz | ss (band 16, 105 °C) | model | model |
+| Highest loop bandwidth | at most 4 MHz | 3.463 MHz | ff | model | model |
+| Phase margin | at least 50° | 69.32° | ss | model | model |
+| Integrated jitter, 10 kHz to 25 MHz | at most 12 ps | **19.23 ps, not met** | tt (band 44, 115 °C) | model | estimate |
+| Lock time from reset release | at most 20 µs | 11.625 µs | ss | model | model |
 | Loss-of-lock flags in the temperature ramp | 0 | 0 | every corner | model | model |
-| Peak phase error in the ramp | at most 5 ns | 1.417 ns | ss | model | model |
+| Peak phase error in the ramp | at most 5 ns | 1.351 ns | ss | model | model |
 | Band steps in the ramp | at least 2 | 2 | every corner | model | model |
 | Bring-up errors | 0 | 0 | every corner | model | model |
 | Error status with a 60 MHz reference | 1 | 1 | every corner | model | model |
-| Reference spur, 12 samples | at most -32 dBc | -41.51 dBc | ff, sample 5 | pfdcp | schematic (second run, see below) |
-| Static phase error, 12 samples | at most 150 ps | **318.1 ps, not met** (9 of 36 samples over 150 ps) | ss, sample 9 | pfdcp | schematic |
-| Supply power of the locked loop | at most 14 mW | 4.22 mW | tt | loop | schematic |
+| Reference spur, 12 samples | at most -32 dBc | -42.26 dBc | ff, sample 5 | pfdcp | schematic |
+| Static phase error, 12 samples | at most 150 ps | **192.76 ps, not met** (3 of 12 samples at ss over 150 ps; 130.57 ps at tt, 88.92 ps at ff) | ss, sample 9 | pfdcp | schematic |
+| Supply power of the locked loop | at most 14 mW | 4.21 mW | tt | loop | schematic |
 | Closed loop on transistors locks | 1 | 1 | tt, ss and ff | loop | schematic |
-| Model against transistors after a 1 ns step | at most 20 % | **69.3 %, not met** (32.4 % at tt, 21.6 % at ff) | ss | loop | model and schematic |
+| Model against transistors after a 1 ns step | at most 20 % | **25.2 %, not met** (12.0 % at tt, 11.3 % at ss) | ff | loop | model and schematic |
 | Logic bench failures | 0 | 0 of 26 cases | | logic | Verilator |
 | Logic bench cases | at least 6 | 26 | | logic | Verilator |
 | Outputs unknown after reset | 0 | 0 (cold and warm start) | | logic | Icarus |
 | VC and VINT within 10 mV of VMID after the bias enable (the project's own row) | at most 1 µs | 0.521 µs | ss, -40 °C | startup | schematic |
 
-Of the stretch rows, the reference spur meets -38 dBc and the jitter misses 9 ps. The rows of the logic's OpenROAD flow are not built yet. Every row that is not met stands in `signoff/pending` with its best figure and reason.
+Of the stretch rows, the reference spur meets -38 dBc and the jitter misses 9 ps. The rows of the logic's OpenROAD flow are not built yet. Every row that is not met stands in `signoff/pending` with its best figure and reason, and so does the pump fault, which moves the static phase error far past its limit but can't be judged while the clean design misses that row at ss.
 
-The vco bench still feeds the ring and the buffers from ideal 50 µA and 100 µA at every temperature. With the bias block as the source the slowest band at VLO runs faster at ff and 125 °C than the cover row allows, so the vco figures above do not yet show the ring as the loop drives it (design review V1, open). The loop, model and pfdcp benches take every current from the bias block.
+The vco bench still feeds the ring and the buffers from ideal 50 µA and 100 µA at every temperature. With the bias block as the source the slowest band at VLO runs faster at ff and 125 °C than the cover row allows, so the vco figures above do not yet show the ring as the loop drives it (design review V1, open). A ring with a threshold reference that holds every vco row when the bias block feeds it is in design but not yet in the loop (see `signoff/pending`). The loop, model and pfdcp benches take every current from the bias block.
 
-The model bench fits the oscillator to eight band codes at -40, 27 and 125 °C (rms error 0.18 to 0.50 %) and takes the pump currents over VC, the PFD's transfer over the whole reference period, the divider delays, the comparator thresholds, the filter from its AC impedance, and the start-up curve. The bring-up code locks at 47.5, 50 and 52.5 MHz and ends in its error status at 20, 56 and 60 MHz at every corner. The jitter estimate at tt breaks down into 14.43 ps from the ring, 4.62 ps from the pump and 0.58 ps from the filter resistor, and the ring's L(1 MHz) is -86.1 dBc/Hz. Bias noise mirrored into the ring sets most of it (see the design notes).
+The model bench fits the oscillator to eight band codes at -40, 27 and 125 °C (rms error 0.20 to 0.52 %) and takes the pump currents over VC, the PFD's transfer over the whole reference period, the divider delays, the comparator thresholds, the filter from its AC impedance, and the start-up curve. The model and loop benches at one corner share one characterisation. The bring-up code locks at 47.5, 50 and 52.5 MHz and ends in its error status at 20, 56 and 60 MHz at every corner. The jitter estimate is taken at the model's lowest-bandwidth point with the ring trimmed to 800 MHz there. It breaks down into 18.77 ps from the ring, 4.09 ps from the pump and 0.67 ps from the filter resistor, and the ring's L(1 MHz) is -84.0 dBc/Hz. The bias block's beta multiplier gives about half of the ring's noise and the ring's PBIAS mirror most of the rest (see the design notes). The earlier figure of 15.16 ps had been taken off the carrier.
 
-The closed loop runs pll_ctrl beside the transistors (Icarus through d_cosim), starts warm at the preset band and control voltage with FB low and REF 1 ns ahead of the first FB edge, and lasts three slow time constants (3 × 0.763/f_c) at the crossover it measures. Locked means that over the last 20 reference cycles the phase error stays within 0.5 ns, its mean within 150 ps and its drift under 5 ps a cycle, CK800 is within 0.1 % of 800 MHz, and the logic shows LOCK high and LOL clear.
+The closed loop runs pll_ctrl beside the transistors (Icarus through d_cosim), starts warm at the preset band and control voltage with FB low and REF 1 ns ahead of the first FB edge, and lasts three slow time constants (3 × 0.763/f_c) at the crossover it measures. Locked means that over the last 20 reference cycles the phase error stays within 0.5 ns, its mean within 150 ps and its drift under 5 ps a cycle, CK800 is within 0.1 % of 800 MHz, and the logic shows LOCK high and LOL clear. The model takes the drift of the bank's floating switch drains that the bench measures beside the closed loop.
 
-| Corner | Band | K_VCO at the preset (MHz/V) | f_c (MHz) | Run (µs) | CK800 over the last 20 cycles (MHz) | Largest / mean phase error there (ps) | Drift (ps a cycle) | LOCK / LOL | Power (mW) | Undershoot, model / transistors (ps) | agree_pct |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 34 | 282.5 | 2.32 | 1.01 | 799.912 | 100 / 76 | -2.2 | high / clear | 4.22 | 101 / 150 | 32.4 |
-| ss | 13 | 192.6 | 1.47 | 1.57 | 799.883 | 123 / 92 | -2.9 | high / clear | 3.33 | 113 / 369 | 69.3 |
-| ff | 61 | 384.8 | 3.43 | 0.81 | 799.924 | 60 / 37 | -1.9 | high / clear | 5.35 | 100 / 127 | 21.6 |
+| Corner | Band | K_VCO at the preset (MHz/V) | f_c (MHz) | Run (µs) | CK800 over the last 20 cycles (MHz) | Largest / mean phase error there (ps) | Drift (ps a cycle) | LOCK / LOL | Power (mW) | Bank drift by the end (MHz) | First zero crossing, model / transistors (ns) | Undershoot, model / transistors (ps) | agree_pct |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 34 | 283.0 | 2.28 | 1.03 | 799.909 | 116 / 91 | -2.3 | high / clear | 4.21 | 0.81 | 128.2 / 114.4 | 160 / 165 | 12.0 |
+| ss | 13 | 192.5 | 1.45 | 1.61 | 799.88 | 149 / 118 | -2.9 | high / clear | 3.33 | 2.44 | 152.6 / 142.4 | 345 / 389 | 11.3 |
+| ff | 61 | 383.3 | 3.36 | 0.82 | 799.920 | 71 / 47 | -2.0 | high / clear | 5.35 | 0.03 | 93.6 / 74.8 | 110 / 129 | 25.2 |
 
-The model agrees with the transistors on the time of the phase error's first zero crossing within 13 to 38 %, but its undershoot is 100 to 113 ps against 127 to 369 ps on transistors, and at ss the transistor run still sits 92 ps off at its end. K_VCO at the ff preset is 384.8 MHz/V, above the 380 MHz/V that the plan allows, which belongs with the ring's bias (V1).
+The model agrees with the transistors within 12 % at tt and ss. At ff the transistor ring still runs about 0.75 MHz faster at the end of the run than at the preset, which the bank's drift does not explain, and agree_pct reads 25.2 %. K_VCO at the ff preset is 383.3 MHz/V, above the 380 MHz/V that the plan allows, which belongs with the ring's bias (V1).
 
-In that run three of the 36 pfdcp samples gave no figure (tt sample 8, ff samples 6 and 7), because the bench's short ring runs for K_VCO found no operating point or stalled in it. The ring decks now start with 1 GΩ shunts, and the pfdcp bench alone was run again at every corner (`signoff sim signoff/pll.toml pfdcp --corner tt,ss,ff`): all 36 samples gave figures, and the pfdcp rows above come from that second run. Every other figure is from the first. That first run ended SIGNOFF FAIL, because reference_spur had no figure at the three lost samples and the pump fault could therefore not be judged. The whole sign-off has not been run again since the fix.
+Wall time of each bench point, from the last line of its log in the same run, with the points running side by side on 8 cores: vco 615 to 831 s, loop 1238 to 1571 s, model 439 to 665 s (665 s at tt with the jitter estimate; each model point shares its characterisation with the loop point of its corner), pfdcp 50 to 72 s a sample, startup 18 to 24 s, logic under a minute. The spec checks took 2796 s and the three planted faults 965 s, so the whole run took about 63 minutes, past the 45 minutes on 8 cores that the plan budgets. signoff started the loop points only after the vco, model and pfdcp points, and a vco point still takes more than the planned 8 minutes.
 
-Wall time of each bench point, from the last line of its log in the same run, with the points running side by side on 8 cores: vco 586 to 818 s, loop 1253 to 1478 s (each also runs the block characterisation for the model on a second core), model 596 to 853 s (853 s at tt with the jitter estimate), pfdcp 41 to 100 s a sample, startup 21 to 39 s, logic under a minute. The spec checks took 2736 s and the three planted faults 1336 s, so the whole run took about 69 minutes, past the 45 minutes on 8 cores that the plan budgets, and a vco point still takes more than the planned 8 minutes.
+The run ended SIGNOFF OPEN: every row and fault that failed stands in `signoff/pending`.
 
 ![Band tuning curves at tt](doc/tuning_tt.png)
 
