@@ -6,6 +6,7 @@ ring frequency from the bias start
 .include ../circuits/buf.sp
 .include ../circuits/bias.sp
 .include ../circuits/lf.sp
+.include ../circuits/div16.sp
 
 .param band=32
 .param enable=20n
@@ -42,7 +43,10 @@ XVCO VC B5 B4 B3 B2 B1 B0 IB_VCO P1 N1 P2 N2 VDD 0 vco
 XBUFOUT P2 N2 CK800 IB_BUF VDD 0 buf
 XBUFDIV P1 N1 CKDIV IB_BUF VDD 0 buf
 Cconverter CK800 0 100f
-Cdivider CKDIV 0 5f
+XDIV CKDIV FB FBQ Q4 VDD 0 div16
+Cfb FB 0 10f
+Cfbq FBQ 0 5f
+Cq4 Q4 0 5f
 
 .ic v(P1)={vdd} v(N1)=0
 .option method=trap rshunt=1e12

@@ -75,6 +75,10 @@ the crossing's header and no mismatch. It gives the static phase error as the
 largest offset over VLO, VMID and VHI, and the reference spur from the ripple
 and the largest oscillator gain in the band that holds 800 MHz at VMID. The
 98 % times run from the PFD output's edge to 98 % of the mirror's full current.
+These runs were made before the pump's up switch drive took the enable as a
+third input. That input holds the switch off while the pump is disabled and
+adds one series device to UPB's pull-down, and at tt, ss and ff it moved the
+worst static phase error over 12 samples by less than 5 ps.
 
 .. list-table::
    :header-rows: 1

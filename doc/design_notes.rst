@@ -213,7 +213,8 @@ Up pulse width and gate leakage in the pump
    diodes, and the PFD's weak reset pull-ups are 1 µm long, which gives an
    overlap of 1.81 ns at ss, 1.21 ns at tt and 0.84 ns at ff. The worst samples
    became 193.5 ps at ss, 130.2 ps at tt and 84.4 ps at ff (from 318.1, 189.3
-   and 134.3 ps). Larger mirrors (dn 10/0.6 µm, tails doubled) did not narrow
+   and 134.3 ps) in the pfdcp bench at each corner, and 192.8, 130.6 and
+   88.9 ps in the sign-off run, after the up switch also took the enable. Larger mirrors (dn 10/0.6 µm, tails doubled) did not narrow
    the spread, because at a fixed overdrive the offset grows as the square root
    of the gate area, and cascode sizes and bias moved the slope of 2.5 % to
    -2.7 % across the window by a fifth at most.
