@@ -4,6 +4,7 @@ vco tuning of one band
 .include corner.spice
 .include ../circuits/vco.sp
 .include ../circuits/buf.sp
+.include ../circuits/bias.sp
 
 .param band=32
 .param step=25n
@@ -22,11 +23,12 @@ VB2 B2 0 {vdd*b2}
 VB1 B1 0 {vdd*b1}
 VB0 B0 0 {vdd*b0}
 
-* the vco alone on VDD for its power
+* the vco alone on VDD for its power, its currents from the bias block on VDDB
 VDD VDD 0 {vdd}
 VDDB VDDB 0 {vdd}
-IVCO VDDB IB_VCO 50u
-IBUF VDDB IB_BUF 100u
+XBIAS VDDB IB_CP IB_VCO IB_BUF IB_CMP VLO VMID VHI VDDB 0 bias
+XLCP IB_CP IB_CP 0 0 sg13_lv_nmos w=32u l=2u ng=4
+XLCMP IB_CMP IB_CMP 0 0 sg13_lv_nmos w=2u l=2u ng=2
 
 * control from 0.3 to 0.7 of vdd in five steps, through about 2 kohm
 VSTAIR STAIR 0 PWL(0 {0.3*vdd} {2*step} {0.3*vdd} {2*step+0.1n} {0.4*vdd} {3*step} {0.4*vdd}
@@ -43,7 +45,7 @@ Cconverter CK800 0 100f
 Cdivider CKDIV 0 5f
 
 .ic v(P1)={vdd} v(N1)=0
-.option method=trap
+.option method=trap rshunt=1e12
 .tran 10p {6*step} 0 15p
 
 .control
