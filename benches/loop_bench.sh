@@ -169,11 +169,13 @@ f_first=$(frequency secant 10n "${held_ns}n")
 vc_preset=$(awk -v v="$vc_first" -v f="$f_first" -v k="$kvco" -v t="$target_hz" 'BEGIN { print v + (t - f) / k }')
 echo "preset band $code, vc $vc_preset V, kvco $kvco Hz/V"
 
-# The drains of the bank's off switches float. The ring's swing pulls them below
-# ground, their junctions rectify it, and they charge up for microseconds, so the
-# ring speeds up at a fixed VC all through the loop run. Their mean, weighted by bit,
-# is saved in every run that starts at the preset, and its effect on the frequency
-# is taken from a run with those drains started 0.15 V higher.
+# The drains of the bank's off switches are clamped. Were they floating, the ring's
+# swing would pull them below ground, their junctions would rectify it, and they
+# would charge up for microseconds, so the ring would speed up at a fixed VC all
+# through the loop run. Their mean, weighted by bit, is saved in every run that
+# starts at the preset, and its effect on the frequency is taken from a run with
+# those drains started at 0.15 V. Drains that come back no higher than the preset's
+# level are held, and the bank then adds no drift.
 bank_nodes=
 bank_weights=
 for bit in 5 4 3 2 1 0; do
@@ -221,9 +223,9 @@ $(bank_start 0.15)" "v(ck800)$bank_nodes"
     bank_preset=$(bank_mean preset.txt 10e-9 "$window" 1 3)
     bank_raised=$(bank_mean bank.txt 10e-9 "$window" 1 3)
     bank_slope=$(awk -v f0="$f_preset" -v f1="$f_bank" -v v0="$bank_preset" -v v1="$bank_raised" \
-        'BEGIN { if (f1 == "" || v0 == "none" || v1 == "none" || v1 - v0 < 0.05) exit 1; print (f1 - f0) / (v1 - v0) }') \
+        'BEGIN { if (f1 == "" || v0 == "none" || v1 == "none") exit 1; if (v1 - v0 < 0.05) print 0; else print (f1 - f0) / (v1 - v0) }') \
         || { echo "loop bench: no frequency or bank level in the raised bank run" >&2; exit 1; }
-    echo "bank drains at $bank_preset V at the preset, $bank_slope Hz/V"
+    echo "bank drains at $bank_preset V at the preset and $bank_raised V when started at 0.15 V, $bank_slope Hz/V"
 fi
 
 # pump current at the preset, from the PFD driven 5 ns early and late
