@@ -207,7 +207,50 @@ thresholds, with the window and the comparator current from the bias block.
 
 The filter and the comparator work at every crossing, and their rows hold.
 
-Not run yet
------------
+Oscillator
+----------
 
-The oscillator with its buffers has not been run at the crossings.
+``benches/tb_vco.sp`` runs one band with IB_VCO and IB_BUF from the bias block,
+both buffers as its load and the control stepped from 0.3 to 0.7 of VDD through
+about 2 kΩ. It ran in band 0 and band 63, the ends of the covered range, on the
+ring fed by the bias block with its bank drains clamped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Band 63 at VLO
+     - Band 63 at VHI
+     - Band 0 at VLO
+     - Band 0 at VHI
+     - VCO power
+   * - slow and cold
+     - 444.6 MHz
+     - 509.1 MHz
+     - 1062.5 MHz
+     - 1200.8 MHz
+     - 1.91 mW
+   * - fast and hot at low supply
+     - 485.4 MHz
+     - 625.0 MHz
+     - 1144.6 MHz
+     - 1465.7 MHz
+     - 1.90 mW
+   * - slow transistors, fast passives
+     - 513.2 MHz
+     - 585.0 MHz
+     - 1119.6 MHz
+     - 1247.8 MHz
+     - 1.84 mW
+   * - fast transistors, slow passives
+     - 491.1 MHz
+     - 586.5 MHz
+     - 1348.5 MHz
+     - 1637.7 MHz
+     - 2.65 mW
+
+The ring oscillates at every crossing, the slowest band at VLO stays below
+720 MHz and the fastest band at VHI above 880 MHz. The whole vco bench, which
+gives the band steps and overlaps, has not been run at the crossings on this
+ring. On the earlier ring with a replica fed from the whole of IB it read a
+largest step of 2.839 % with fast transistors and slow passives.

@@ -49,6 +49,52 @@ Oscillator start from the operating point
    bench. The benches now hold the stage-1 outputs apart in the operating point
    (``.ic``), so the ring starts at once.
 
+Ring current from the bias block
+   Fed by the bias block in place of ideal 50 and 100 µA, the ring whose
+   control current was cancelled in temperature by a threshold replica ran its
+   slowest band at VLO at 780 MHz at ff, 125 °C and 1.26 V, past the 720 MHz
+   cover limit, because IB_VCO rises from 39 to 73 µA from -40 to 125 °C at tt
+   and reaches 88 µA at ff and 125 °C. The ring's current is now the vgs of a
+   wide nmos in weak inversion over about 1.7 kΩ of rppd, so a slow corner,
+   which raises the threshold, also raises the current, and the tails (PTAIL)
+   and the diode feeds (PBIAS) have control paths of their own, since the tail
+   current tunes the ring most at ss and the feed current most at ff.
+
+Ring flat in temperature
+   With the replica fed from the whole of IB_VCO the ring moved by only 2.6 %
+   from -40 to 125 °C at band 32, because IB's rise lifted the replica's vgs as
+   its threshold fell, and the model's temperature ramp took no band step. Fed
+   a quarter of IB, the replica sits deeper in weak inversion, its vgs falls
+   from 0.257 to 0.144 V over the range at tt, and the ring slows by 8 to 12 %
+   at ss, 13 to 19 % at tt and about a third at ff, so the ramp steps bands at
+   every corner. The resistor sits between the slowest band at ff and -40 °C
+   and the fastest band at VHI at ss and 125 °C. The drift is uneven over
+   corners, and K_VCO reaches about 416 MHz/V at ff and 125 °C where 800 MHz
+   lies above VMID (see the open items).
+
+Off switch drains of the bank
+   A switch that is off left its drain with no DC path but the off nmos. The
+   ring's swing, coupled through the bank capacitor, pulled the drain below
+   ground, its junction rectified the swing, and the drain crept up for about a
+   microsecond after power-up and after every band change, so the junction
+   capacitance fell and the ring sped up at a fixed control voltage (1.47 MHz
+   over 1.5 µs at ss, 125 °C, band 12, ``benches/tb_vco_drift.sp``). In the
+   transistor loop at ss the phase error then decayed only with that drift and
+   the run ended with a mean of 153 ps. A long pmos pull-up gated by the bit
+   loaded the node with its gate capacitance in triode (band 0 at VHI fell from
+   1110 to 966 MHz at ss and 125 °C with a 2 µm device). A gated pmos with a
+   current limiter from PTAIL held the drain near VDD and removed the drift, but
+   it took 40 ns to settle after a band change, and the reverse bias on the
+   junction sped up the fast bands until the first step was 2.37 % settled and
+   read 2.70 % in the vco bench. The drain is now clamped by a gated nmos
+   follower whose gate is the ring's input diode. It conducts only at the bottom
+   of the drain's swing, so the drain's lowest point sits a threshold below the
+   diode's gate. At ss and 125 °C the drain swings from 0.33 to 0.89 V, where
+   the floating drains swung from -0.16 to 0.40 V, and band 12 runs 0.2 % faster
+   than with floating drains. After a band step from 12 to 11 the ring is within
+   0.1 % in about 5 ns at ss and 125 °C and 8 ns at ff and 125 °C, and the vco
+   bench now settles 8 ns after any bit turns off.
+
 Buffer
 ------
 
@@ -444,7 +490,7 @@ Run length of the transistor loop
    (pump current, R of the filter instance and K_VCO from the secant), three
    slow time constants, instead of 1.2 µs at every corner.
 
-Drift of the ring at a fixed control voltage (open)
+Drift of the ring at a fixed control voltage
    The transistor loop undershot the 1 ns step by 127 to 369 ps, against 100 to
    113 ps in the model (32.4 % at tt, 69.3 % at ss and 21.6 % at ff in the first
    sign-off run with the logic). Every transistor run ended locked with VC below
@@ -465,8 +511,44 @@ Drift of the ring at a fixed control voltage (open)
    figure from 66.5 to 12.6 %, and at ff, where the bank drains move the
    frequency by only 0.4 MHz/V, from 22.2 to 22.0 %. On the present ring, with the pump of the third attempt on the static phase error, the loop bench then read 12.0 % at tt, 11.3 % at ss and 25.2 % at ff (signoff sim of the loop bench at each corner). A further 0.5 to
    0.75 MHz of drift at tt and ff is not explained by the bank and its cause has
-   not been found. A bank whose off drains are held at a defined level would not
-   drift at all.
+   not been found. The bank's off drains are now clamped (see Off switch drains
+   of the bank), the ring no longer drifts at a fixed control voltage, and the
+   loop bench gives the model no bank drift.
+
+Gain of a band between simulated codes and the ring's time step (open)
+   With the bank's off drains held, the model crossed zero 16 to 27 % later
+   than the transistor loop and undershot 10 to 26 % less (25.8 % at tt,
+   25.9 % at ss and 26.7 % at ff). Compared a reference cycle at a time at tt,
+   the pump's charge and VC agreed (579.8 against 579.7 mV at the second REF
+   edge) but the frequency did not. The oscillator fit took one VC shape for
+   every code and gave 243 MHz/V at band 36 where the transistor secant gave
+   277.8 MHz/V. The simulated rows show the relative gain rising from about
+   0.285/V at code 0 to 0.374/V at code 63, because the bank's share of the
+   period tunes more steeply than the rest. An oscillator that keeps each
+   simulated code's own period curve over VC and takes the period of any other
+   code linearly in code between its two simulated neighbours was written and
+   tried. At the loop bench's presets its secant is within 1.4 % of the
+   transistor secant at every corner, and each inner simulated code follows
+   from its neighbours within 0.24 to 0.62 % rms. Offline from the same records
+   agree_pct then read 19.1 % at tt, 27.0 % at ss and 21.9 % at ff. It is not
+   in the model yet: on the present ring it gives the ramp at ss one band step
+   where the row asks for two (two with the present fit on the same
+   characterisation), because the ring drifts by only 8 to 12 % at ss, so the
+   ring's drift at ss has to grow first.
+
+   The transistor ring in the closed loop still ran 0.43 MHz at tt, 0.65 MHz
+   at ss and 0.6 MHz at ff faster than the preset run at the same mean VC.
+   This is the simulator, not the circuit. Trapezoidal integration at the
+   25 ps maximum step reads the ring about 0.13 % slow. At a fixed VC at tt the
+   ring ran at 799.48 MHz with a 25 ps step, 800.37 MHz with 10 ps and
+   800.50 MHz with 5 ps. The preset run has no events and takes the whole
+   step, while the closed loop's edges and pump pulses shorten its steps to
+   13 ps on average. Enabling the pump, or driving it with aligned pulses, left
+   the ring within 0.02 MHz of the preset curve. Started from the closed loop's
+   own frequency, the model read 2.0, 6.1 and 4.7 %. This is the fourth
+   attempt on the row. The loop bench's preset and closed loop have to run at
+   a step where the ring converges before the row can be met, which at 5 ps
+   would take an estimated 2.5 to 3 times the present loop point.
 
 Divider start with a fast ring
    With a faster ring at ff the cleared divider gives its first FB edge about
@@ -479,17 +561,41 @@ Phase noise
 -----------
 
 Bias noise sets the ring's phase noise (open)
-   The estimate at tt gives -84 dBc/Hz at 1 MHz against -94 planned, although
+   The estimate at tt gave -84 dBc/Hz at 1 MHz against -94 planned, although
    the ring's own devices alone come to about -94.6. About half of the noise
-   comes from the bias block's 5 µA beta multiplier (xmb4 30.5 %, xmb3 9.4 %,
+   came from the bias block's 5 µA beta multiplier (xmb4 30.5 %, xmb3 9.4 %,
    its resistor 5.9 %, xmb1 4.1 % at 1 MHz), mirrored ten times into IB_VCO,
    and most of the rest from the ring's 0.26 µm PMOS mirrors at PBIAS (17.2 %)
    and NBIAS (8.4 %). A ring whose current is the vgs of a weak-inversion
    replica over a resistor passes only a fraction of IB's noise, and with its
-   tail reference mirror 1.04 µm long it gave 12.56 ps at tt in a trial on a
-   branch of the ring's own, with a gate-line RC of about 100 ns on the
-   replica's feed bringing it to 11.77 ps. That ring is not in the loop yet
-   (see the open items).
+   tail reference pair 1.04 µm long it gave 12.92 ps (ring 12.29 ps,
+   -87.2 dBc/Hz) with the replica fed a quarter of IB. The beta multiplier
+   then gave about a third of the ring's noise, the tail mirror diode 16.6 %
+   and the tail reference pair 15.5 %. An RC on the replica feed's pmos gate
+   line filters IB and the feed diode without moving a band, because the line
+   carries no current. One section of 25 kΩ and 4 pF gave 12.17 ps. Two
+   sections of 25 kΩ and 2 pF on the same area put the dominant pole near
+   130 ns with a second near 20 ns, and with a replica feed pair twice as long
+   they gave 11.72 ps at the same point. The ring settles to 0.003 % at tt and
+   0.025 % at ss 1.44 µs after the bias enable, when the band count opens.
+   The model's lowest-bandwidth point moves with the ring, and the tail mirror
+   diode (18.5 %) and the beta multiplier below the filter's corner now lead.
+
+Longer tail mirror
+   Making XMnbias and the tails twice as long at the same ratio raised the ring
+   at a fixed VC by 16.5 %. The 0.5 µm tails run with little drain voltage, and
+   their current follows the tail node. With XMnbias widened to restore the
+   frequency at the jitter point, the bands at tt moved by +8.8 to -4.9 % and
+   the estimate rose to 19.7 ps, led by the cross-coupled pairs and the diode
+   loads, so the tails stay at 0.5 µm.
+
+Slow tail reference
+   A tail reference pair twice as long (256/2.08 µm) cut the estimate by
+   0.15 ps, but it put 8 pF on PTAIL, which with the pair's 1.9 mS makes a pole
+   near 37 MHz. After a VC step the ring then read about 1 % low for the first
+   10 ns, where the characterisation and the vco bench expect it to settle
+   within a cycle or 8 ns. The pair stays at 1.04 µm. Its share fell only from
+   9 to 7.6 % with four times the area, so at 1 MHz its noise is mostly thermal.
 
 Jitter estimate at the wrong operating point
    The model bench handed the jitter script the band, VC, gain and pump current

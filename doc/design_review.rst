@@ -75,7 +75,10 @@ test stands in ``signoff/pending`` until it exists.
        frequency across the window, the slowest band stays above 400 MHz, and
        the LSB is 2.5 % of the node capacitance at code 0.
      - The vco bench at every corner and at -40, 27 and 125 °C, all 63
-       overlaps, on the schematic. The same bench on the extracted VCO is
+       overlaps, on the schematic, with the ring fed by the bias block. The
+       fastest band at VHI reaches 1105.8 MHz at ss, 125 °C and 1.14 V. The
+       slowest band at VLO runs at 382.85 MHz there, below the planned 400 MHz
+       (*open*, ``signoff/pending``). The same bench on the extracted VCO is
        *open*.
    * - R6
      - L(1 MHz) = -88 dBc/Hz gives 9.5 ps from the VCO alone, so the jitter row
@@ -85,7 +88,8 @@ test stands in ``signoff/pending`` until it exists.
        typical operating point with the lowest bandwidth.
      - Model row jitter at tt with the breakdown by source and the ISF-based
        L(1 MHz), taken at the lowest-bandwidth point's own temperature with the
-       ring trimmed to 800 MHz. The row is not met (``signoff/pending``).
+       ring trimmed to 800 MHz, on the ring fed by the bias block with an RC
+       on its replica feed. The row is not met (``signoff/pending``).
    * - R7
      - The planned characterisation came to about 3,500 oscillator transients,
        3.4 to 10 core-hours against 6 in 45 minutes.
@@ -169,12 +173,13 @@ W5. No limit was eased.
      - Every VCO figure is taken with IB_VCO and IB_BUF from the bias block. The
        ring's reference and its temperature compensation are designed together,
        and the bank is set again.
-     - The vco bench with the bias block at every corner and temperature, and
-       the model's tuning fit with the same bias. The model's fit takes the bias
-       block. The vco bench is *open*: a ring with a threshold reference holds
-       every vco row at the nine points when the bias block feeds it, but it
-       barely drifts with temperature, so the drift tracker would not step in
-       the ramp, and it is not in the loop yet.
+     - The vco bench with the bias block feeding the ring and both buffers at
+       every corner and at -40, 27 and 125 °C, the model's tuning fit with the
+       same bias, and the loop and pfdcp benches with every current from the
+       bias block. The ring's current is now the vgs of a weak-inversion
+       replica over rppd, and the ring slows when hot so that the model's ramp
+       steps bands at every corner. K_VCO reaches about 416 MHz/V at ff and
+       125 °C, above the planned 380 (*open*, ``signoff/pending``).
    * - V2
      - The pump steered its current at the drains of always-on sources without
        the diode-connected weak pull-ups, and the divider had no merged NAND.
@@ -209,16 +214,17 @@ W5. No limit was eased.
      - moderate
      - FB is counted over at least four of its periods in the fastest band at
        VHI and the slowest at VLO.
-     - divider_counts. *Open*: the vco bench still counts about two FB periods
-       a band.
+     - divider_counts counts FB over five of its periods after ten cycles in
+       band 0 at VHI and band 63 at VLO, and needs 16 CKDIV edges in every FB
+       period.
    * - V6
      - The sign-off took 2342 s with two of its six benches, and a vco point took
        15 to 20 minutes.
      - moderate
      - About 8 minutes a vco point and 25 a loop point, 45 minutes in all.
      - The whole sign-off run, each bench's wall time from its log in the
-       README. *Open*: the last run took about 69 minutes, with vco points of
-       586 to 818 s and loop points of 1253 to 1478 s.
+       README. *Open*: the last run took about 80 minutes, with vco points
+       of 1397 to 1728 s and loop points of 1369 to 1481 s.
    * - V7
      - At ff the divider started with FB high, the PFD took it as an early FB
        edge, and the precharged PFD held DN on for about 80 ns, so the ff run
@@ -255,8 +261,10 @@ W5. No limit was eased.
      - Each band level is read from ring crossings over about five cycles after
        two of settling, with no operating point a band, and FB is counted in the
        fastest and slowest bands only.
-     - The whole sign-off run, each bench's wall time from its log in the
-       README.
+     - The vco bench reads its levels this way at all nine points. The whole
+       sign-off run, each bench's wall time from its log in the README. *Open*:
+       a vco point takes 1397 to 1728 s, since the bank's clamps add devices on
+       the ring's nodes and a level settles 8 ns after a bit turns off.
    * - W4
      - The thesis pump's mirror gate charges with a time constant of 100 to
        120 ps, so a 150 ps overlap leaves the mirror 75 to 78 % on and the
@@ -274,6 +282,7 @@ W5. No limit was eased.
        final value, fitted over the tail as a constant plus the slow
        exponential.
      - model_agreement at every corner (not met yet), and the model against
-       itself with K_VCO ×1.0, ×1.05 and ×1.25. The loop bench also gives the
-       model the drift of the bank's floating switch drains, which the
-       transistor ring shows at a fixed control voltage.
+       itself with K_VCO ×1.0, ×1.05 and ×1.25. The bank's off switch drains
+       are clamped, so the ring holds its frequency at a fixed control voltage
+       (``benches/tb_vco_drift.sp``) and the loop bench gives the model no bank
+       drift.

@@ -13,7 +13,7 @@ set xlabel "VC (V)"
 set ylabel "frequency (MHz)"
 set xrange [0.3:0.9]
 set key off
-plot "< awk '{ print 0.36, $2 / 1e6; print 0.60, $3 / 1e6; print 0.84, $4 / 1e6; print \"\" }' " . vco \
+plot "< awk '{ print 0.36, $2; print 0.60, $3; print 0.84, $4; print \"\" }' " . vco \
          with linespoints pt 7 ps 0.3 lc rgb "#1f4e79", \
      800 with lines lc rgb "#c00000" dt 2
 unset xrange

@@ -20,28 +20,28 @@ Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-2
 
 | Row of the specification | Limit | Worst figure | Where | Bench | Source |
 |---|---|---|---|---|---|
-| Lowest frequency of the covered range | at most 720 MHz | 696.45 MHz | ff, -40 °C | vco | schematic, ideal ring bias (see below) |
-| Highest frequency of the covered range | at least 880 MHz | 1066.68 MHz | ss, 27 °C | vco | schematic, ideal ring bias |
-| Smallest overlap of adjacent bands | at least 30 MHz | 49.83 MHz | ss, 125 °C | vco | schematic, ideal ring bias |
-| Largest band step at VMID | at most 2.5 % | 2.373 % | ss, 125 °C | vco | schematic, ideal ring bias |
-| Smallest band step at VMID | at least 0.1 % | 0.786 % | ff, -40 °C | vco | schematic, ideal ring bias |
+| Lowest frequency of the covered range | at most 720 MHz | 706.90 MHz | ff, -40 °C | vco | schematic |
+| Highest frequency of the covered range | at least 880 MHz | 1105.82 MHz | ss, 125 °C | vco | schematic |
+| Smallest overlap of adjacent bands | at least 30 MHz | 60.16 MHz | ss, -40 °C | vco | schematic |
+| Largest band step at VMID | at most 2.5 % | 2.358 % | ss, 125 °C | vco | schematic |
+| Smallest band step at VMID | at least 0.1 % | 0.578 % | ff, 125 °C | vco | schematic |
 | Bands where the divider miscounts | 0 | 0 | every point | vco | schematic |
-| Duty of CK800 into 100 fF | 40 to 60 % | 49.84 to 50.10 % | ff, -40 °C and ss, 125 °C | vco | schematic |
-| Lowest loop bandwidth | at least 1 MHz | 1.060 MHz | ss (band 16, 105 °C) | model | model |
-| Highest loop bandwidth | at most 4 MHz | 3.463 MHz | ff | model | model |
-| Phase margin | at least 50° | 69.32° | ss | model | model |
-| Integrated jitter, 10 kHz to 25 MHz | at most 12 ps | **19.23 ps, not met** | tt (band 44, 115 °C) | model | estimate |
-| Lock time from reset release | at most 20 µs | 11.625 µs | ss | model | model |
+| Duty of CK800 into 100 fF | 40 to 60 % | 49.85 to 50.10 % | tt, -40 °C and ff, 125 °C | vco | schematic |
+| Lowest loop bandwidth | at least 1 MHz | 1.039 MHz | ss (band 14, -20 °C) | model | model |
+| Highest loop bandwidth | at most 4 MHz | 3.401 MHz | ff | model | model |
+| Phase margin | at least 50° | 69.12° | tt | model | model |
+| Integrated jitter, 10 kHz to 25 MHz | at most 12 ps | **12.36 ps, not met** | tt (band 33, -30 °C) | model | estimate |
+| Lock time from reset release | at most 20 µs | 11.625 µs | tt | model | model |
 | Loss-of-lock flags in the temperature ramp | 0 | 0 | every corner | model | model |
-| Peak phase error in the ramp | at most 5 ns | 1.351 ns | ss | model | model |
-| Band steps in the ramp | at least 2 | 2 | every corner | model | model |
+| Peak phase error in the ramp | at most 5 ns | 1.427 ns | ss | model | model |
+| Band steps in the ramp | at least 2 | 2 | ss (8 at tt, 40 at ff) | model | model |
 | Bring-up errors | 0 | 0 | every corner | model | model |
 | Error status with a 60 MHz reference | 1 | 1 | every corner | model | model |
-| Reference spur, 12 samples | at most -32 dBc | -42.26 dBc | ff, sample 5 | pfdcp | schematic |
+| Reference spur, 12 samples | at most -32 dBc | -41.03 dBc | ff, sample 5 | pfdcp | schematic |
 | Static phase error, 12 samples | at most 150 ps | **192.76 ps, not met** (3 of 12 samples at ss over 150 ps; 130.57 ps at tt, 88.92 ps at ff) | ss, sample 9 | pfdcp | schematic |
-| Supply power of the locked loop | at most 14 mW | 4.21 mW | tt | loop | schematic |
+| Supply power of the locked loop | at most 14 mW | 4.41 mW | tt | loop | schematic |
 | Closed loop on transistors locks | 1 | 1 | tt, ss and ff | loop | schematic |
-| Model against transistors after a 1 ns step | at most 20 % | **25.2 %, not met** (12.0 % at tt, 11.3 % at ss) | ff | loop | model and schematic |
+| Model against transistors after a 1 ns step | at most 20 % | **50.6 %, not met** (20.0 % at tt, 18.7 % at ff) | ss | loop | model and schematic |
 | Logic bench failures | 0 | 0 of 26 cases | | logic | Verilator |
 | Logic bench cases | at least 6 | 26 | | logic | Verilator |
 | Outputs unknown after reset | 0 | 0 (cold and warm start) | | logic | Icarus |
@@ -49,21 +49,21 @@ Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-2
 
 Of the stretch rows, the reference spur meets -38 dBc and the jitter misses 9 ps. The rows of the logic's OpenROAD flow are not built yet. Every row that is not met stands in `signoff/pending` with its best figure and reason, and so does the pump fault, which moves the static phase error far past its limit but can't be judged while the clean design misses that row at ss.
 
-The vco bench still feeds the ring and the buffers from ideal 50 µA and 100 µA at every temperature. With the bias block as the source the slowest band at VLO runs faster at ff and 125 °C than the cover row allows, so the vco figures above do not yet show the ring as the loop drives it (design review V1, open). A ring with a threshold reference that holds every vco row when the bias block feeds it is in design but not yet in the loop (see `signoff/pending`). The loop, model and pfdcp benches take every current from the bias block.
+The vco bench feeds the ring and both buffers from the bias block, as the loop does, and reads every band at VLO, VMID and VHI from ring crossings in two sweep transients. The ring's current is the vgs of a weak-inversion replica over rppd, so the ring slows by 8 to 12 % at ss, 13 to 19 % at tt and about a third at ff from -40 to 125 °C, and the drift tracker steps bands in the model's ramp at every corner, only twice at ss. K_VCO at the bands that hold 800 MHz reaches 415.9 MHz/V at ff and 125 °C, above the 380 MHz/V of the plan, and the slowest band at VLO runs at 382.85 MHz at ss and 125 °C, below the planned 400 MHz (both in `signoff/pending`). The bank's off switch drains are clamped, so the ring holds its frequency at a fixed control voltage and settles within about 8 ns of a band change.
 
-The model bench fits the oscillator to eight band codes at -40, 27 and 125 °C (rms error 0.20 to 0.52 %) and takes the pump currents over VC, the PFD's transfer over the whole reference period, the divider delays, the comparator thresholds, the filter from its AC impedance, and the start-up curve. The model and loop benches at one corner share one characterisation. The bring-up code locks at 47.5, 50 and 52.5 MHz and ends in its error status at 20, 56 and 60 MHz at every corner. The jitter estimate is taken at the model's lowest-bandwidth point with the ring trimmed to 800 MHz there. It breaks down into 18.77 ps from the ring, 4.09 ps from the pump and 0.67 ps from the filter resistor, and the ring's L(1 MHz) is -84.0 dBc/Hz. The bias block's beta multiplier gives about half of the ring's noise and the ring's PBIAS mirror most of the rest (see the design notes). The earlier figure of 15.16 ps had been taken off the carrier.
+The model bench fits the oscillator to eight band codes at -40, 27 and 125 °C (rms error 0.43 to 0.77 %) and takes the pump currents over VC, the PFD's transfer over the whole reference period, the divider delays, the comparator thresholds, the filter from its AC impedance, and the start-up curve. The model and loop benches at one corner share one characterisation. The bring-up code locks at 47.5, 50 and 52.5 MHz and ends in its error status at 20, 56 and 60 MHz at every corner. The jitter estimate is taken at the model's lowest-bandwidth point with the ring trimmed to 800 MHz there. It breaks down into 11.69 ps from the ring, 3.98 ps from the pump and 0.55 ps from the filter resistor, and the ring's L(1 MHz) is -87.7 dBc/Hz. The ring's reference path low-passes the bias block's noise with a two-section RC on the replica feed's gate line, and the tail mirror diode and the beta multiplier below that filter's corner now lead the ring's noise (see the design notes).
 
-The closed loop runs pll_ctrl beside the transistors (Icarus through d_cosim), starts warm at the preset band and control voltage with FB low and REF 1 ns ahead of the first FB edge, and lasts three slow time constants (3 × 0.763/f_c) at the crossover it measures. Locked means that over the last 20 reference cycles the phase error stays within 0.5 ns, its mean within 150 ps and its drift under 5 ps a cycle, CK800 is within 0.1 % of 800 MHz, and the logic shows LOCK high and LOL clear. The model takes the drift of the bank's floating switch drains that the bench measures beside the closed loop.
+The closed loop runs pll_ctrl beside the transistors (Icarus through d_cosim), starts warm at the preset band and control voltage with FB low and REF 1 ns ahead of the first FB edge, and lasts three slow time constants (3 × 0.763/f_c) at the crossover it measures. Locked means that over the last 20 reference cycles the phase error stays within 0.5 ns, its mean within 150 ps and its drift under 5 ps a cycle, CK800 is within 0.1 % of 800 MHz, and the logic shows LOCK high and LOL clear. The bank's off switch drains are clamped, so the bench measures no bank drift and the model takes none.
 
-| Corner | Band | K_VCO at the preset (MHz/V) | f_c (MHz) | Run (µs) | CK800 over the last 20 cycles (MHz) | Largest / mean phase error there (ps) | Drift (ps a cycle) | LOCK / LOL | Power (mW) | Bank drift by the end (MHz) | First zero crossing, model / transistors (ns) | Undershoot, model / transistors (ps) | agree_pct |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 34 | 283.0 | 2.28 | 1.03 | 799.909 | 116 / 91 | -2.3 | high / clear | 4.21 | 0.81 | 128.2 / 114.4 | 160 / 165 | 12.0 |
-| ss | 13 | 192.5 | 1.45 | 1.61 | 799.88 | 149 / 118 | -2.9 | high / clear | 3.33 | 2.44 | 152.6 / 142.4 | 345 / 389 | 11.3 |
-| ff | 61 | 383.3 | 3.36 | 0.82 | 799.920 | 71 / 47 | -2.0 | high / clear | 5.35 | 0.03 | 93.6 / 74.8 | 110 / 129 | 25.2 |
+| Corner | Band | K_VCO at the preset (MHz/V) | f_c (MHz) | Run (µs) | CK800 over the last 20 cycles (MHz) | Largest / mean phase error there (ps) | Drift (ps a cycle) | LOCK / LOL | Power (mW) | First zero crossing, model / transistors (ns) | Undershoot, model / transistors (ps) | agree_pct |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 35 | 280.2 | 2.26 | 1.03 | 799.919 | 105 / 83 | -2.1 | high / clear | 4.41 | 137.1 / 114.3 | 121 / 148 | 20.0 |
+| ss | 12 | 260.2 | 1.96 | 1.19 | 799.895 | 128 / 100 | -2.6 | high / clear | 3.36 | 143.2 / 118.6 | 112 / 226 | 50.6 |
+| ff | 60 | 305.5 | 2.68 | 0.88 | 799.904 | 78 / 49 | -2.4 | high / clear | 5.69 | 107.8 / 90.9 | 120 / 142 | 18.7 |
 
-The model agrees with the transistors within 12 % at tt and ss. At ff the transistor ring still runs about 0.75 MHz faster at the end of the run than at the preset, which the bank's drift does not explain, and agree_pct reads 25.2 %. K_VCO at the ff preset is 383.3 MHz/V, above the 380 MHz/V that the plan allows, which belongs with the ring's bias (V1).
+The model crosses zero later than the transistors at every corner and undershoots less. Two causes were found (design notes, "Gain of a band between simulated codes and the ring's time step"): the model's oscillator fit gives a band too little gain, and trapezoidal integration at the loop bench's 25 ps step reads the ring slower in the event-free preset run than in the closed loop. An oscillator that follows each band's own gain was tried and is not in the model yet, because on this ring it takes the ss ramp to one band step. At ss the transistor loop undershoots by 226 ps, against 157 ps in a loop bench run with the current limiter that was tried on the bank first, and the cause of that difference has not been found.
 
-Wall time of each bench point, from the last line of its log in the same run, with the points running side by side on 8 cores: vco 615 to 831 s, loop 1238 to 1571 s, model 439 to 665 s (665 s at tt with the jitter estimate; each model point shares its characterisation with the loop point of its corner), pfdcp 50 to 72 s a sample, startup 18 to 24 s, logic under a minute. The spec checks took 2796 s and the three planted faults 965 s, so the whole run took about 63 minutes, past the 45 minutes on 8 cores that the plan budgets. signoff started the loop points only after the vco, model and pfdcp points, and a vco point still takes more than the planned 8 minutes.
+Wall time of each bench point, from the last line of its log in the same run, with the points running side by side on 8 cores: vco 1397 to 1728 s, loop 1369 to 1481 s, model 514 to 1215 s (1215 s at tt with the jitter estimate; each model point shares its characterisation with the loop point of its corner), pfdcp 59 to 90 s a sample, startup 26 to 33 s, logic under a minute. The spec checks took 3687 s and the three planted faults 1123 s, so the whole run took about 80 minutes, past the 45 minutes on 8 cores that the plan budgets. A vco point now takes about three times the planned 8 minutes: the clamped bank adds 48 devices on the ring's nodes, and each level after a bit turns off settles 8 ns.
 
 The run ended SIGNOFF OPEN: every row and fault that failed stands in `signoff/pending`.
 
