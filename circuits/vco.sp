@@ -66,7 +66,7 @@ XMfeed2 LOAD2 PBIAS VDD VDD sg13_lv_pmos w=128u l=0.26u ng=32 $ 4x the reference
 * whose gate is the ring's input diode. The follower conducts only at the bottom of the
 * swing that the capacitor couples onto the drain, so the lowest point of the drain sits
 * about a threshold below the diode's gate, 0.33 V at ss and 125 C, and after a band
-* change the ring is within 0.1 % of its frequency in about 5 ns at ss and 8 ns at ff and
+* change the ring is within 0.1 % of its frequency in about 5 ns at ss and 10 ns at ff and
 * 125 C. Left floating, the drain was pumped up through its junction for about a
 * microsecond after each band change and the ring sped up by 1.5 MHz at a fixed control.
 * Held near VDD by a current limiter, it took 40 ns to settle, and the reverse bias on the

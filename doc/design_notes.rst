@@ -92,7 +92,7 @@ Off switch drains of the bank
    diode's gate. At ss and 125 °C the drain swings from 0.33 to 0.89 V, where
    the floating drains swung from -0.16 to 0.40 V, and band 12 runs 0.2 % faster
    than with floating drains. After a band step from 12 to 11 the ring is within
-   0.1 % in about 5 ns at ss and 125 °C and 8 ns at ff and 125 °C, and the vco
+   0.1 % in about 5 ns at ss and 125 °C and 10 ns at ff and 125 °C, and the vco
    bench now settles 8 ns after any bit turns off.
 
 Buffer

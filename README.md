@@ -49,7 +49,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-2
 
 Of the stretch rows, the reference spur meets -38 dBc and the jitter misses 9 ps. The rows of the logic's OpenROAD flow are not built yet. Every row that is not met stands in `signoff/pending` with its best figure and reason, and so does the pump fault, which moves the static phase error far past its limit but can't be judged while the clean design misses that row at ss.
 
-The vco bench feeds the ring and both buffers from the bias block, as the loop does, and reads every band at VLO, VMID and VHI from ring crossings in two sweep transients. The ring's current is the vgs of a weak-inversion replica over rppd, so the ring slows by 8 to 12 % at ss, 13 to 19 % at tt and about a third at ff from -40 to 125 °C, and the drift tracker steps bands in the model's ramp at every corner, only twice at ss. K_VCO at the bands that hold 800 MHz reaches 415.9 MHz/V at ff and 125 °C, above the 380 MHz/V of the plan, and the slowest band at VLO runs at 382.85 MHz at ss and 125 °C, below the planned 400 MHz (both in `signoff/pending`). The bank's off switch drains are clamped, so the ring holds its frequency at a fixed control voltage and settles within about 8 ns of a band change.
+The vco bench feeds the ring and both buffers from the bias block, as the loop does, and reads every band at VLO, VMID and VHI from ring crossings in two sweep transients. The ring's current is the vgs of a weak-inversion replica over rppd, so the ring slows by 8 to 12 % at ss, 13 to 19 % at tt and about a third at ff from -40 to 125 °C, and the drift tracker steps bands in the model's ramp at every corner, only twice at ss. K_VCO at the bands that hold 800 MHz reaches 415.9 MHz/V at ff and 125 °C, above the 380 MHz/V of the plan, and the slowest band at VLO runs at 382.85 MHz at ss and 125 °C, below the planned 400 MHz (both in `signoff/pending`). The bank's off switch drains are clamped, so the ring holds its frequency at a fixed control voltage and settles within about 10 ns of a band change.
 
 The model bench fits the oscillator to eight band codes at -40, 27 and 125 °C (rms error 0.43 to 0.77 %) and takes the pump currents over VC, the PFD's transfer over the whole reference period, the divider delays, the comparator thresholds, the filter from its AC impedance, and the start-up curve. The model and loop benches at one corner share one characterisation. The bring-up code locks at 47.5, 50 and 52.5 MHz and ends in its error status at 20, 56 and 60 MHz at every corner. The jitter estimate is taken at the model's lowest-bandwidth point with the ring trimmed to 800 MHz there. It breaks down into 11.69 ps from the ring, 3.98 ps from the pump and 0.55 ps from the filter resistor, and the ring's L(1 MHz) is -87.7 dBc/Hz. The ring's reference path low-passes the bias block's noise with a two-section RC on the replica feed's gate line, and the tail mirror diode and the beta multiplier below that filter's corner now lead the ring's noise (see the design notes).
 
