@@ -15,7 +15,7 @@ XMreplicaload REPLICAFEED REPLICAFEED VDD VDD sg13_lv_pmos w=16u l=1u ng=4
 * block's noise above the loop bandwidth out of the ring. The line carries no current,
 * so no band moves, and the second pole, near 20 ns, settles long before the band search.
 XRfeedfilter1 REPLICAFEED FEEDMIDDLE VSS rppd w=1u l=96u b=0 $ about 25 kohm
-XCfeedfilter1 VDD FEEDMIDDLE cap_cmim w=36.5u l=36.5u $ about 2 pf, to vdd under a pmos gate
+XCfeedfilter1 VDD FEEDMIDDLE cap_cmim w=36.5u l=36.5u $ about 2 pF, to vdd under a pmos gate
 XRfeedfilter2 FEEDMIDDLE FEEDFILTERED VSS rppd w=1u l=96u b=0
 XCfeedfilter2 VDD FEEDFILTERED cap_cmim w=36.5u l=36.5u
 XMreplicasource REPLICADRAIN FEEDFILTERED VDD VDD sg13_lv_pmos w=4u l=1u ng=1 $ quarter of IB, sets the drift, long for its flicker
@@ -27,7 +27,7 @@ XRreplicatail TAILREF VSS VSS rppd w=1u l=6.4u b=0
 
 * control voltage to current, one path for the diode feeds and one for the tails
 * Tail current tunes the ring most at ss and feed current most at ff, so the two
-* gains are set apart to keep K within 170 to 380 MHz/V at every corner.
+* gains are set apart. K still passes 380 MHz/V at ff and tt when hot.
 XMvc PBIAS VC DEGEN VSS sg13_lv_nmos w=8u l=0.5u ng=1 $ narrow, nearly off at VLO at ss
 XRvc DEGEN VSS VSS rppd w=1u l=72u b=0 $ about 18.7 kohm, feed gain
 XMvctail PTAIL VC DEGENTAIL VSS sg13_lv_nmos w=8u l=0.5u ng=1

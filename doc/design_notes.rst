@@ -93,7 +93,12 @@ Off switch drains of the bank
    the floating drains swung from -0.16 to 0.40 V, and band 12 runs 0.2 % faster
    than with floating drains. After a band step from 12 to 11 the ring is within
    0.1 % in about 5 ns at ss and 125 °C and 10 ns at ff and 125 °C, and the vco
-   bench now settles 8 ns after any bit turns off.
+   bench now settles 8 ns after any bit turns off. A first clamp with a 0.5 µm
+   follower settled more slowly at ff and 125 °C (0.26 % off 5 ns after the
+   step), and the vco bench, which then read a level 2.5 ns after bit 0 turned
+   off, gave a 2.671 % step there. The follower is now 0.13 µm long. The clamps
+   add 48 devices on the ring's nodes, and with the longer settling a vco point
+   takes about twice as long as before.
 
 Buffer
 ------
