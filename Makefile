@@ -4,7 +4,7 @@ CXXFLAGS = -O2 -std=c++17 -Wall -Wextra
 meas_headers = meas/waveform.h meas/measure.h meas/spectrum.h
 meas_objects = build/obj/waveform.o build/obj/measure.o build/obj/spectrum.o
 
-.PHONY: loop check meas model logic-tb unit signoff plots phase-noise-plot clean
+.PHONY: loop check meas model logic-tb unit signoff layout plots phase-noise-plot clean
 
 loop: meas model
 	signoff sim signoff/pll.toml loop --corner tt
@@ -78,6 +78,14 @@ build/obj/test_meas.o: tests/unit/test_meas.cpp tests/unit/checks.h $(meas_heade
 
 build/bin build/obj build/obj/model build/obj/fw:
 	mkdir -p $@
+
+# the drawn vco, from the KLayout script
+PYTHON_EXE ?= python3
+
+layout: build/layout/vco.gds
+
+build/layout/vco.gds: layout/vco.py
+	$(PYTHON_EXE) layout/vco.py
 
 plots:
 	gnuplot $(if $(run),-e "run='$(run)'") doc/plots.gp
