@@ -46,10 +46,10 @@ filter_caps = [
 ]
 
 
-def ring_nmos(stage, driver_p, driver_n):
+def ring_nmos(stage, gate_a, gate_b):
     return [
-        (f"XMin{stage}a", "n", "12u", "0.13u", 4, 1, f"N{stage}", driver_n, f"TAIL{stage}"),
-        (f"XMin{stage}b", "n", "12u", "0.13u", 4, 1, f"P{stage}", driver_p, f"TAIL{stage}"),
+        (f"XMin{stage}a", "n", "12u", "0.13u", 4, 1, f"N{stage}", gate_a, f"TAIL{stage}"),
+        (f"XMin{stage}b", "n", "12u", "0.13u", 4, 1, f"P{stage}", gate_b, f"TAIL{stage}"),
         (f"XMtail{stage}", "n", "48u", "0.5u", 12, 1, f"TAIL{stage}", "NBIAS", "VSS"),
     ]
 
@@ -98,7 +98,8 @@ rows = [
     [("mos", m) for m in bias_pmos],
     bank_row("N1"),
     bank_row("P1"),
-    [("mos", m) for m in ring_nmos(1, "P2", "N2") + ring_nmos(2, "N1", "P1")],
+    # the second cell takes the first one's outputs crossed, which makes the two a ring
+    [("mos", m) for m in ring_nmos(1, "N2", "P2") + ring_nmos(2, "P1", "N1")],
     [("mos", m) for m in ring_pmos(1) + ring_pmos(2)],
     bank_row("P2"),
     bank_row("N2"),
