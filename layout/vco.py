@@ -46,22 +46,28 @@ filter_caps = [
 ]
 
 
-def ring_nmos(stage, gate_a, gate_b):
+def ring_inputs(stage, gate_a, gate_b):
     return [
         (f"XMin{stage}a", "n", "12u", "0.13u", 4, 1, f"N{stage}", gate_a, f"TAIL{stage}"),
         (f"XMin{stage}b", "n", "12u", "0.13u", 4, 1, f"P{stage}", gate_b, f"TAIL{stage}"),
-        (f"XMtail{stage}", "n", "48u", "0.5u", 12, 1, f"TAIL{stage}", "NBIAS", "VSS"),
     ]
 
 
-def ring_pmos(stage):
+def ring_tail(stage):
+    return (f"XMtail{stage}", "n", "48u", "0.5u", 12, 1, f"TAIL{stage}", "NBIAS", "VSS")
+
+
+def ring_loads(stage):
     return [
         (f"XMcross{stage}a", "p", "14u", "0.13u", 4, 1, f"N{stage}", f"P{stage}", "VDD"),
         (f"XMcross{stage}b", "p", "14u", "0.13u", 4, 1, f"P{stage}", f"N{stage}", "VDD"),
         (f"XMload{stage}a", "p", "12u", "0.13u", 4, 1, f"N{stage}", f"N{stage}", f"LOAD{stage}"),
         (f"XMload{stage}b", "p", "12u", "0.13u", 4, 1, f"P{stage}", f"P{stage}", f"LOAD{stage}"),
-        (f"XMfeed{stage}", "p", "128u", "0.26u", 32, 2, f"LOAD{stage}", "PBIAS", "VDD"),
     ]
+
+
+def ring_feed(stage):
+    return (f"XMfeed{stage}", "p", "128u", "0.26u", 32, 2, f"LOAD{stage}", "PBIAS", "VDD")
 
 
 # band bank: switch width, clamp and gate width, and capacitor w and l for bits 0 to 5
@@ -76,33 +82,35 @@ bank_bits = [
 
 
 def bank_row(node):
-    items = []
+    # The ring node runs over the row on TopMetal1, which joins the top plates directly.
+    items = [("node", (node,))]
     for bit, (switch_w, switch_ng, parts, clamp_w, cap_w, cap_l) in enumerate(bank_bits):
         switch, up = f"SW{bit}{node}", f"UP{bit}{node}"
-        items.append(("cap", (f"XCb{bit}{node}", cap_w, cap_l, node, switch)))
+        items.append(("plate", (f"XCb{bit}{node}", cap_w, cap_l, node, switch)))
         items.append(("mos", (f"XMs{bit}{node}", "n", switch_w, "0.13u", switch_ng, parts, switch, f"B{bit}", "VSS")))
         items.append(("mos", (f"XMc{bit}{node}", "n", clamp_w, "0.13u", 1, 1, up, "IB", switch)))
         items.append(("mos", (f"XMg{bit}{node}", "p", clamp_w, "0.13u", 1, 1, up, f"B{bit}", "VDD")))
     return items
 
 
-# rows from the bottom up
-# The bias and the filter sit below the bank, away from the ring. The ring's two rows are
-# in the middle of the bank rows so that P1 and P2 lie one bank row away and N1 and N2
-# two, and both stages see the same wiring.
+# rows from the bottom up, each as the devices left of the trunks and those right of them
+# The bias and the filter sit below the bank, away from the ring. The first cell lies left
+# of the trunks and the second, its mirror, right of them, so that both drive equal lanes.
+# The second cell takes the first one's outputs crossed, which makes the two a ring.
 rows = [
-    [("cap", c) for c in filter_caps],
-    [("res", r) for r in filter_res],
-    [("res", r) for r in bias_res],
-    [("mos", m) for m in bias_mos],
-    [("mos", m) for m in bias_pmos],
-    bank_row("N1"),
-    bank_row("P1"),
-    # the second cell takes the first one's outputs crossed, which makes the two a ring
-    [("mos", m) for m in ring_nmos(1, "N2", "P2") + ring_nmos(2, "P1", "N1")],
-    [("mos", m) for m in ring_pmos(1) + ring_pmos(2)],
-    bank_row("P2"),
-    bank_row("N2"),
+    ([], [("cap", c) for c in filter_caps]),
+    ([], [("res", r) for r in filter_res]),
+    ([], [("res", r) for r in bias_res]),
+    ([], [("mos", m) for m in bias_mos]),
+    ([], [("mos", m) for m in bias_pmos]),
+    ([], bank_row("N1")),
+    ([], bank_row("P1")),
+    ([("mos", m) for m in [ring_tail(1)] + ring_inputs(1, "N2", "P2")[::-1]],
+     [("mos", m) for m in ring_inputs(2, "P1", "N1") + [ring_tail(2)]]),
+    ([("mos", m) for m in [ring_feed(1)] + ring_loads(1)[::-1]],
+     [("mos", m) for m in ring_loads(2) + [ring_feed(2)]]),
+    ([], bank_row("P2")),
+    ([], bank_row("N2")),
 ]
 ports = ["VC", "B5", "B4", "B3", "B2", "B1", "B0", "IB", "P1", "N1", "P2", "N2", "VDD", "VSS"]
 
@@ -117,11 +125,13 @@ pad = 0.31
 stack_pad = 0.4
 wire = 0.2
 tap = "1u"
+bus_y = 1.45
 
 layout = db.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 top = layout.create_cell("vco")
+canvas = [top]
 
 layers = {name: layout.layer(number, 0) for name, number in [
     ("activ", 1), ("poly", 5), ("cont", 6), ("m1", 8), ("m2", 10), ("via1", 19), ("via2", 29),
@@ -131,7 +141,7 @@ labels = {"m2": layout.layer(10, 25), "m3": layout.layer(30, 25)}
 
 
 def box(layer, x1, y1, x2, y2):
-    top.shapes(layers[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+    canvas[0].shapes(layers[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
 def square(layer, x, y, side):
@@ -171,17 +181,17 @@ def stack(x, y, upper):
 
 
 class Row:
-    def __init__(self):
+    def __init__(self, y):
+        self.y = y
         self.terminals = []
-        self.x = 0.0
-        self.y = 0.0
+        self.bus = None
 
     def place(self, cell, dx, dy, rotation=0):
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, rotation, False, dx, dy)))
+        canvas[0].insert(db.DCellInstArray(cell.cell_index(), db.DCplxTrans(1, rotation, False, dx, dy)))
 
 
 def draw_mos(row, x, item):
-    name, kind, w, l, ng, parts, drain, gate, source = item
+    _, kind, w, l, ng, parts, drain, gate, source = item
     width = float(w.rstrip("u")) / parts
     fingers = ng // parts
     for part in range(parts):
@@ -226,7 +236,8 @@ def draw_mos(row, x, item):
             box("nwell", start + 0.65 - 0.31, row.y - 1.0, x - gap, max(oy + strip_top + 0.31, row.y + 2.48))
         else:
             x = right + gap
-    if kind == "n" and parts > 1 or kind == "n" and float(w.rstrip("u")) > 18:
+    # a tap on each side of a wide nmos keeps every part within 20 um of one (latch-up)
+    if kind == "n" and (parts > 1 or width > 18):
         x = draw_tap(row, x, "ptap1", "VSS")
     return x
 
@@ -241,7 +252,7 @@ def draw_tap(row, x, kind, net):
 
 
 def draw_res(row, x, item):
-    name, w, l, a, b = item
+    _, w, l, a, b = item
     width, length = float(w.rstrip("u")), float(l.rstrip("u"))
     cell = pcell("rppd", {"w": w, "l": l, "b": 0})
     # laid along the row: the body runs in x from ox to ox + length
@@ -253,7 +264,7 @@ def draw_res(row, x, item):
 
 
 def draw_cap(row, x, item):
-    name, w, l, top_net, bottom_net = item
+    _, w, l, top_net, bottom_net = item
     width, length = float(w.rstrip("u")), float(l.rstrip("u"))
     cell = pcell("cmim", {"w": w, "l": l})
     # the top plate leaves on TopMetal1 to the left, clear of the bottom plate
@@ -271,18 +282,46 @@ def draw_cap(row, x, item):
     return ox + width + 0.6 + gap
 
 
-drawers = {"mos": draw_mos, "res": draw_res, "cap": draw_cap}
+def draw_node(row, x, item):
+    tx, ty = x + 1.0, row.y + bus_y
+    square("topvia1", tx, ty, 0.42)
+    square("m5", tx, ty, 0.62)
+    stack(tx, ty, 5)
+    row.terminals.append((item[0], tx, ty, 5))
+    row.bus = [tx - 0.82, tx + 0.82]
+    return tx + 0.81
+
+
+def draw_plate(row, x, item):
+    _, w, l, _, bottom_net = item
+    width, length = float(w.rstrip("u")), float(l.rstrip("u"))
+    cell = pcell("cmim", {"w": w, "l": l})
+    ox = x + 0.6
+    oy = row.y + 0.6
+    row.place(cell, ox, oy)
+    stack(ox - 0.3, oy - 0.3, 5)
+    across, along = max(1.64, width - 0.44), max(1.64, length - 0.44)
+    box("tm1", ox + (width - across) / 2, oy + (length - along) / 2, ox + (width + across) / 2, oy + (length + along) / 2)
+    row.terminals.append((bottom_net, ox - 0.3, oy - 0.3, 5))
+    row.bus[1] = ox + width / 2
+    return ox + width + 0.6 + gap
+
+
+def nets_of(kind, item):
+    return {"mos": item[6:9], "node": item[:1], "plate": item[4:5]}.get(kind, item[3:5])
+
+
+drawers = {"mos": draw_mos, "res": draw_res, "cap": draw_cap, "node": draw_node, "plate": draw_plate}
 
 # which rows each net reaches, for the trunks
 row_nets = []
-for items in rows:
+for left_items, right_items in rows:
+    items = left_items + right_items
     nets = set()
     for kind, item in items:
+        nets |= set(nets_of(kind, item))
         if kind == "mos":
-            nets |= set(item[6:9])
             nets.add("VSS" if item[1] == "n" else "VDD")
-        else:
-            nets |= set(item[3:5])
     row_nets.append(nets)
 trunk_nets = sorted({net for net in set().union(*row_nets) if sum(net in nets for nets in row_nets) > 1},
                     key=lambda net: (net not in ports, ports.index(net) if net in ports else 0, net))
@@ -292,21 +331,34 @@ left = len(trunk_nets) * trunk_pitch + 2.0
 # rows and their channels of lanes, one lane a net, bottom up
 y = 0.0
 lanes = {}
-for items, nets in zip(rows, row_nets):
+labelled = set()
+def draw_group(row, x, items):
+    for kind, item in items:
+        x = drawers[kind](row, x, item)
+    return x
+
+
+for (left_items, right_items), nets in zip(rows, row_nets):
+    items = left_items + right_items
     order = []
     for kind, item in items:
-        for net in (item[6:9] if kind == "mos" else item[3:5]):
+        for net in nets_of(kind, item):
             if net not in order:
                 order.append(net)
     for net in ("VSS", "VDD"):
         if net in nets and net not in order:
             order.append(net)
     channel_top = y + lane_margin + len(order) * lane_pitch
-    row = Row()
-    row.y = channel_top + lane_margin
-    x = left
-    for kind, item in items:
-        x = drawers[kind](row, x, item)
+    row = Row(channel_top + lane_margin)
+    if left_items:
+        canvas[0] = layout.create_cell("scratch")
+        width = draw_group(Row(0.0), 0.0, left_items)
+        layout.delete_cell(canvas[0].cell_index())
+        canvas[0] = top
+        draw_group(row, -0.5 - width, left_items)
+    draw_group(row, left, right_items)
+    if row.bus:
+        box("tm1", row.bus[0], row.y + bus_y - 0.82, row.bus[1], row.y + bus_y + 0.82)
     lane_y = {net: y + lane_margin + (len(order) - 1 - i) * lane_pitch for i, net in enumerate(order)}
     reach = {}
     for net, tx, ty, upper in row.terminals:
@@ -325,6 +377,7 @@ for items, nets in zip(rows, row_nets):
         box("m3", min(xs) - pad / 2, lane_y[net] - lane_width / 2, max(xs) + pad / 2, lane_y[net] + lane_width / 2)
         if net in ports and net not in trunk_x:
             top.shapes(labels["m3"]).insert(db.DText(net, db.DTrans(min(xs), lane_y[net])))
+            labelled.add(net)
     top_of_row = max(ty for _, _, ty, _ in row.terminals) + 1.0
     y = max(top_of_row, top.dbbox().top + 0.5)
 
@@ -332,10 +385,10 @@ for net, ys in lanes.items():
     box("m2", trunk_x[net] - wire / 2, min(ys), trunk_x[net] + wire / 2, max(ys))
     if net in ports:
         top.shapes(labels["m2"]).insert(db.DText(net, db.DTrans(trunk_x[net], min(ys))))
+        labelled.add(net)
 
-missing = [net for net in ports if net not in lanes and not any(net in nets for nets in row_nets)]
-if missing:
-    raise SystemExit(f"vco layout: ports with no wire: {missing}")
+if set(ports) - labelled:
+    raise SystemExit(f"vco layout: ports with no wire: {sorted(set(ports) - labelled)}")
 
 os.makedirs("build/layout", exist_ok=True)
 layout.write("build/layout/vco.gds")
