@@ -263,33 +263,10 @@ def draw_res(row, x, item):
     return ox + length + 0.65 + gap
 
 
-def draw_cap(row, x, item):
-    _, w, l, top_net, bottom_net = item
-    width, length = float(w.rstrip("u")), float(l.rstrip("u"))
-    cell = pcell("cmim", {"w": w, "l": l})
-    # the top plate leaves on TopMetal1 to the left, clear of the bottom plate
-    ox = x + 3.7
-    oy = row.y + 0.6
-    row.place(cell, ox, oy)
-    stack(ox - 0.3, oy - 0.3, 5)
-    tx, ty = ox - 1.15, oy + length / 2
-    half = max(1.64, length - 0.44) / 2
-    box("tm1", tx - 0.82, ty - half, ox + width - 0.22, ty + half)
-    square("topvia1", tx, ty, 0.42)
-    square("m5", tx, ty, 0.62)
-    stack(tx, ty, 5)
-    row.terminals += [(bottom_net, ox - 0.3, oy - 0.3, 5), (top_net, tx, ty, 5)]
-    return ox + width + 0.6 + gap
-
-
-def draw_node(row, x, item):
-    tx, ty = x + 1.0, row.y + bus_y
-    square("topvia1", tx, ty, 0.42)
-    square("m5", tx, ty, 0.62)
-    stack(tx, ty, 5)
-    row.terminals.append((item[0], tx, ty, 5))
-    row.bus = [tx - 0.82, tx + 0.82]
-    return tx + 0.81
+def top_via(x, y):
+    square("topvia1", x, y, 0.42)
+    square("m5", x, y, 0.62)
+    stack(x, y, 5)
 
 
 def draw_plate(row, x, item):
@@ -303,8 +280,27 @@ def draw_plate(row, x, item):
     across, along = max(1.64, width - 0.44), max(1.64, length - 0.44)
     box("tm1", ox + (width - across) / 2, oy + (length - along) / 2, ox + (width + across) / 2, oy + (length + along) / 2)
     row.terminals.append((bottom_net, ox - 0.3, oy - 0.3, 5))
-    row.bus[1] = ox + width / 2
+    if row.bus:
+        row.bus[1] = ox + width / 2
     return ox + width + 0.6 + gap
+
+
+def draw_cap(row, x, item):
+    # the top plate leaves on TopMetal1 to the left, clear of the bottom plate
+    width, length = float(item[1].rstrip("u")), float(item[2].rstrip("u"))
+    tx, ty = x + 1.0, row.y + 0.6 + length / 2
+    top_via(tx, ty)
+    row.terminals.append((item[3], tx, ty, 5))
+    box("tm1", tx - 0.82, ty - 0.82, tx + 1.41 + width / 2, ty + 0.82)
+    return draw_plate(row, tx + 0.81, item)
+
+
+def draw_node(row, x, item):
+    tx, ty = x + 1.0, row.y + bus_y
+    top_via(tx, ty)
+    row.terminals.append((item[0], tx, ty, 5))
+    row.bus = [tx - 0.82, tx + 0.82]
+    return tx + 0.81
 
 
 def nets_of(kind, item):
