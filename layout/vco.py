@@ -7,7 +7,7 @@ sys.path.append(os.path.join(kit, "python"))
 sys.path.append(os.path.join(kit, "python", "pycell4klayout-api", "source", "python"))
 
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev library
 
 # devices of circuits/vco.sp, one a line
 # mos: name, model, w, l, ng, parts, drain, gate, source
@@ -46,28 +46,38 @@ filter_caps = [
 ]
 
 
+# delay cell: w, l, ng, parts
+ring_cell = {
+    "input": ("12u", "0.13u", 4, 1),
+    "tail": ("48u", "0.5u", 12, 1),
+    "cross": ("14u", "0.13u", 4, 1),
+    "load": ("12u", "0.13u", 4, 1),
+    "feed": ("128u", "0.26u", 32, 2),
+}
+
+
 def ring_inputs(stage, gate_a, gate_b):
     return [
-        (f"XMin{stage}a", "n", "12u", "0.13u", 4, 1, f"N{stage}", gate_a, f"TAIL{stage}"),
-        (f"XMin{stage}b", "n", "12u", "0.13u", 4, 1, f"P{stage}", gate_b, f"TAIL{stage}"),
+        (f"XMin{stage}a", "n", *ring_cell["input"], f"N{stage}", gate_a, f"TAIL{stage}"),
+        (f"XMin{stage}b", "n", *ring_cell["input"], f"P{stage}", gate_b, f"TAIL{stage}"),
     ]
 
 
 def ring_tail(stage):
-    return (f"XMtail{stage}", "n", "48u", "0.5u", 12, 1, f"TAIL{stage}", "NBIAS", "VSS")
+    return (f"XMtail{stage}", "n", *ring_cell["tail"], f"TAIL{stage}", "NBIAS", "VSS")
 
 
 def ring_loads(stage):
     return [
-        (f"XMcross{stage}a", "p", "14u", "0.13u", 4, 1, f"N{stage}", f"P{stage}", "VDD"),
-        (f"XMcross{stage}b", "p", "14u", "0.13u", 4, 1, f"P{stage}", f"N{stage}", "VDD"),
-        (f"XMload{stage}a", "p", "12u", "0.13u", 4, 1, f"N{stage}", f"N{stage}", f"LOAD{stage}"),
-        (f"XMload{stage}b", "p", "12u", "0.13u", 4, 1, f"P{stage}", f"P{stage}", f"LOAD{stage}"),
+        (f"XMcross{stage}a", "p", *ring_cell["cross"], f"N{stage}", f"P{stage}", "VDD"),
+        (f"XMcross{stage}b", "p", *ring_cell["cross"], f"P{stage}", f"N{stage}", "VDD"),
+        (f"XMload{stage}a", "p", *ring_cell["load"], f"N{stage}", f"N{stage}", f"LOAD{stage}"),
+        (f"XMload{stage}b", "p", *ring_cell["load"], f"P{stage}", f"P{stage}", f"LOAD{stage}"),
     ]
 
 
 def ring_feed(stage):
-    return (f"XMfeed{stage}", "p", "128u", "0.26u", 32, 2, f"LOAD{stage}", "PBIAS", "VDD")
+    return (f"XMfeed{stage}", "p", *ring_cell["feed"], f"LOAD{stage}", "PBIAS", "VDD")
 
 
 # band bank: switch width, clamp and gate width, and capacitor w and l for bits 0 to 5
