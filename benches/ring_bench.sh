@@ -84,31 +84,41 @@ simulate() {
 }
 
 # frequency in MHz over the last two cycles, from rising ring crossings
-# A level is read only when those two cycles agree within 0.01 %, and only when the
-# step gave at least 50 points a cycle.
+# A level is read only when those two cycles agree within 0.01 %.
 frequency() {
-    awk -v fastest="$2" -v name="$3" '
+    awk -v name="$2" '
         NR > 1 && last < 0 && $2 >= 0 { edge[++n] = lasttime + (0 - last) * ($1 - lasttime) / ($2 - last) }
         { last = $2; lasttime = $1 }
         END {
             if (n < 8) { printf "ring bench: %s has %d rising crossings\n", name, n > "/dev/stderr"; exit 1 }
             first = edge[n - 1] - edge[n - 2]; second = edge[n] - edge[n - 1]
-            f = 2e-6 / (edge[n] - edge[n - 2])
             if ((first - second) ^ 2 > (1e-4 * second) ^ 2) {
                 printf "ring bench: %s not settled, its last two cycles differ by %.4f %%\n", name, 100 * (first - second) / second > "/dev/stderr"; exit 1
             }
-            if (f > fastest) { printf "ring bench: %s runs at %.1f MHz, above the %s MHz its step allows\n", name, f, fastest > "/dev/stderr"; exit 1 }
-            printf "%.3f\n", f
+            printf "%.3f\n", 2e-6 / (edge[n] - edge[n - 2])
         }' "$1"
 }
 
-deck 0 VHI 1600 40 > fast.sp
-simulate fast.sp
-fast=$(frequency ring_0.txt 1600 "band 0 at VHI")
+# one level at 50 points a cycle or more
+# A ring faster than the step allows is run once more with the step from its own period.
+level() {
+    local code=$1 node=$2 fastest=$3 stop=$4 name=$5 frequency_mhz
+    for attempt in 1 2; do
+        deck "$code" "$node" "$fastest" "$stop" > "band_$code.sp"
+        simulate "band_$code.sp"
+        frequency_mhz=$(frequency "ring_$code.txt" "$name")
+        if awk -v f="$frequency_mhz" -v top="$fastest" 'BEGIN { exit !(f <= top) }'; then
+            echo "$frequency_mhz"
+            return
+        fi
+        echo "ring bench: $name runs at $frequency_mhz MHz, above the $fastest MHz of its step (run $attempt)" >&2
+        fastest=$(awk -v f="$frequency_mhz" 'BEGIN { printf "%.0f", 1.1 * f }')
+    done
+    exit 1
+}
 
-deck 63 VLO 1000 30 > slow.sp
-simulate slow.sp
-slow=$(frequency ring_63.txt 1000 "band 63 at VLO")
+fast=$(level 0 VHI 1600 40 "band 0 at VHI")
+slow=$(level 63 VLO 1000 30 "band 63 at VLO")
 
 echo "slow_vlo_mhz = $slow"
 echo "fast_vhi_mhz = $fast"
