@@ -11,8 +11,12 @@ loop: meas model
 
 check: unit signoff
 
-signoff: meas model logic-tb
-	signoff run signoff/pll.toml
+# both configurations run even when the first fails, and either failing fails the target
+signoff: meas model logic-tb layout
+	status=0; \
+	signoff run signoff/vco.toml || status=1; \
+	signoff run signoff/pll.toml || status=1; \
+	exit $$status
 
 meas: build/bin/meas
 
