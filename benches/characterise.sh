@@ -11,7 +11,6 @@ vdd=${SIGNOFF_VDD:?}
 temp=${SIGNOFF_TEMP:?}
 corner=${SIGNOFF_CORNER:?}
 meas=$root/build/bin/meas
-script=$root/benches/characterise.sh
 
 fail() {
     echo "characterise: $*" >&2
@@ -23,73 +22,13 @@ command -v ngspice > /dev/null || fail "ngspice is not on the path"
 mkdir -p "$out"
 rm -f "$out/params.txt"
 
-# shared result
-# Benches that ask for the same corner share one characterisation, kept under
-# build/ and keyed by the content of all it depends on. A netlist's comment lines
-# name the bench, so they stay out of the key. The tools are ngspice with its
-# start-up files and OSDI models, the kit's model folders that the header names,
-# and the meas tool.
-userinit=${SPICE_USERINIT_DIR:-$HOME}/.spiceinit
-key=$(
-    {
-        cat "$script"
-        grep -v '^\*' "$netlist"
-        cat "$header"
-        echo "corner $corner vdd $vdd temp $temp"
-        cat "$(command -v ngspice)" "$meas"
-        for init in "$userinit" "$(dirname "$(command -v ngspice)")/../share/ngspice/scripts/spinit"; do
-            [ -f "$init" ] || continue
-            cat "$init"
-            awk '$1 == "osdi" { gsub(/\047/, "", $2); print $2 }' "$init" | while read -r model; do
-                [ ! -f "$model" ] || cat "$model"
-            done
-        done
-        awk 'tolower($1) == ".lib" || tolower($1) == ".include" { print $2 }' "$header" | while read -r file; do
-            [ -f "$file" ] || fail "the header names $file, which is missing"
-            dirname "$file"
-        done | sort -u | while read -r folder; do
-            find "$folder" -maxdepth 1 -type f | sort | xargs cat
-        done
-    } | sha256sum | cut -c1-16
-)
-store=$root/build/characterise/${corner}_$key
-mkdir -p "$root/build/characterise"
-
-# The first bench to ask characterises while holding the lock. One that finds the
-# lock held waits for it and then takes that run's result, or fails with it.
-exec {lock}> "$store.lock"
-if ! flock -n "$lock"; then
-    echo "characterise: waiting for the characterisation in $store"
-    flock "$lock"
-    [ -s "$store/params.txt" ] || fail "the characterisation waited for in $store failed and left no result"
-fi
-
-deliver() {
-    cp "$store/params.txt" "$out/params.txt.new"
-    mv "$out/params.txt.new" "$out/params.txt"
-    rm -rf "$out/blocks"
-    ln -s "$store/blocks" "$out/blocks"
-    echo "characterise: wrote $out/params.txt from $store"
-}
-
-if [ -s "$store/params.txt" ]; then
-    echo "characterise: $store holds the result"
-    awk '$1 ~ /^x_wall_/ { sub(/^x_wall_/, "", $1); sub(/_s$/, "", $1); print "characterise: " $1 " took " $2 " s in the run that made it" }' "$store/params.txt"
-    deliver
-    exit 0
-fi
-
-rm -rf "$store"
-mkdir -p "$store/blocks"
-cp "$header" "$store/header.spice"
-cp "$netlist" "$store/cells.spice"
-header=$store/header.spice
-netlist=$store/cells.spice
-cd "$store/blocks"
+rm -rf "$out/blocks"
+mkdir -p "$out/blocks"
+cd "$out/blocks"
 
 characterise_started=$(date +%s)
 half=$(awk -v v="$vdd" 'BEGIN { print 0.5 * v }')
-params=$store/params.txt
+params=$out/params.txt
 partial=$params.partial
 : > "$partial"
 
@@ -669,8 +608,9 @@ done
 elapsed "$started" "divider delays" divider
 
 # header and the whole file at once, so a failed run leaves no params.txt
+total=$(( $(date +%s) - characterise_started ))
 {
-    echo "# written by benches/characterise.sh at corner $corner, as signoff sim signoff/pll.toml model --corner $corner runs it"
+    echo "# written by benches/characterise.sh at corner $corner"
     echo "corner $corner"
     echo "vdd $vdd"
     echo "temp $temp"
@@ -678,8 +618,9 @@ elapsed "$started" "divider delays" divider
     echo "divide 16"
     echo "x_filter_from ac_impedance"
     cat "$partial"
-    echo "x_wall_total_s $(( $(date +%s) - characterise_started ))"
+    echo "x_wall_total_s $total"
 } > "$params.new"
 mv "$params.new" "$params"
 rm -f "$partial"
-deliver
+echo "characterise: the whole characterisation took $total s"
+echo "characterise: wrote $params"

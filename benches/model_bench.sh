@@ -19,10 +19,9 @@ mkdir -p build
 flock build/model.lock make -s meas model || fail "make meas model failed"
 [ -x "$model" ] || fail "$model is missing after make model"
 
-# the loop bench at the same corner asks for the same characterisation, and the
-# second to ask takes the first one's result
+# every block characterised in this run folder
 started=$(date +%s)
-benches/characterise.sh "$work"
+benches/characterise.sh "$work" || fail "characterisation failed"
 [ -s "$params" ] || fail "characterisation wrote no $params"
 echo "model bench: characterisation took $(( $(date +%s) - started )) s"
 
