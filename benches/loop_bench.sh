@@ -7,28 +7,14 @@ header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 work=${SIGNOFF_DIR:?}
 vdd=${SIGNOFF_VDD:?}
+temp=${SIGNOFF_TEMP:?}
 meas=$root/build/bin/meas
 
 [ -x "$meas" ] || { echo "loop bench: $meas is missing, run make meas" >&2; exit 1; }
 
-# the model of this corner is characterised beside the transistor runs
-characterise_pid=
-stop_characterise() {
-    if [ -n "$characterise_pid" ]; then
-        pkill -P "$characterise_pid" 2> /dev/null || true
-        kill "$characterise_pid" 2> /dev/null || true
-    fi
-}
-if [ -x benches/characterise.sh ]; then
-    # corners started together share one build
-    mkdir -p build
-    flock build/model.lock make -s model || { echo "loop bench: make model failed" >&2; exit 1; }
-    benches/characterise.sh "$work/model" > "$work/characterise.log" 2>&1 &
-    characterise_pid=$!
-    trap stop_characterise EXIT
-else
-    echo "loop bench: benches/characterise.sh is missing, so agree_pct is not measured" >&2
-fi
+# corners started together share one build
+mkdir -p build
+flock build/model.lock make -s model || { echo "loop bench: make model failed" >&2; exit 1; }
 cd "$work"
 
 # pll.sp pulls the blocks from circuits/; here they come from the netlist under test
@@ -149,6 +135,21 @@ for bit in 32 16 8 4 2 1; do
     fi
 done
 [ -n "$f_code" ] || { echo "loop bench: even band 1 runs below 800 MHz at VMID" >&2; exit 1; }
+
+# The model's blocks are characterised here, before the closed loop, and only as far
+# as the step response needs: the preset band and its neighbours at this corner's
+# temperature. A failure leaves agree_pct unmeasured and the transistor run goes on.
+codes=$(for neighbour in $((code - 1)) "$code" $((code + 1)); do
+    (( neighbour < 0 || neighbour > 63 )) || echo "$neighbour"
+done | xargs)
+started=$(date +%s)
+characterised=0
+if (cd "$root" && CHARACTERISE_CODES="$codes" CHARACTERISE_TEMPS="$temp" benches/characterise.sh "$work/model"); then
+    characterised=1
+else
+    echo "loop bench: characterisation failed, agree_pct not measured" >&2
+fi
+echo "loop bench: characterisation of bands $codes at $temp C took $(( $(date +%s) - started )) s"
 
 # control voltage for 800 MHz in that band, from VMID and a point 0.1 V below
 vlow=$(awk -v v="$vmid" 'BEGIN { print v - 0.1 }')
@@ -462,14 +463,8 @@ fi
 # A failure here leaves agree_pct unprinted, so its row fails as not measured,
 # while the transistor figures above stand.
 agree=
-if [ -n "$characterise_pid" ]; then
-    status=0
-    wait "$characterise_pid" || status=$?
-    characterise_pid=
-    if (( status != 0 )); then
-        echo "loop bench: characterisation failed, agree_pct not measured" >&2
-        tail -5 characterise.log >&2
-    elif [ ! -s drift.txt ]; then
+if (( characterised )); then
+    if [ ! -s drift.txt ]; then
         echo "loop bench: no drift table, agree_pct not measured" >&2
     elif ! "$root/build/bin/pll_model" model/params.txt agree --transistor phase_error.txt --band "$code" \
         --vc "$vc_preset" --phase-ns "$phase_error_ns" --ns "$loop_ns" --start-hz "$f_preset" \
@@ -503,3 +498,4 @@ echo "locked = $locked"
 echo "power_mw = $power"
 [ -z "$agree" ] || echo "agree_pct = $agree"
 echo "wall time of this point: $SECONDS s"
+(( characterised )) || exit 1

@@ -295,7 +295,8 @@ void run(const std::vector<std::string>& arguments)
     Options options(rest, command == "step" ? step_options : command == "agree" ? agree_options
                                                                                 : std::vector<std::string>{});
 
-    Params params = read_params(arguments[0]);
+    bool step_response = command == "step" || command == "agree";
+    Params params = read_params(arguments[0], step_response ? Use::step_response : Use::whole_loop);
     Oscillator oscillator(params.vco);
 
     if (command == "bw")

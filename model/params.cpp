@@ -80,7 +80,7 @@ void check_pfd(std::vector<PfdRow>& rows, const Params& params, const std::strin
         require(row.up_on >= 0 && row.down_on >= 0, source, "pfd on-times must not be negative");
 }
 
-void check_vco(std::vector<VcoRow>& rows, const Params& params, const std::string& source)
+void check_vco(std::vector<VcoRow>& rows, const Params& params, const std::string& source, Use use)
 {
     require(!rows.empty(), source, "vco table is empty");
     std::sort(rows.begin(), rows.end(), [](const VcoRow& a, const VcoRow& b) {
@@ -91,9 +91,23 @@ void check_vco(std::vector<VcoRow>& rows, const Params& params, const std::strin
         return a.vc < b.vc;
     });
 
+    std::vector<double> temps = vco_temps;
+    std::vector<int> codes = vco_codes;
+    if (use == Use::step_response) {
+        std::set<double> temps_found;
+        std::set<int> codes_found;
+        for (const VcoRow& row : rows) {
+            temps_found.insert(row.temp);
+            codes_found.insert(row.code);
+        }
+        require(codes_found.size() >= 2, source, "vco table needs at least two codes for a step response");
+        temps.assign(temps_found.begin(), temps_found.end());
+        codes.assign(codes_found.begin(), codes_found.end());
+    }
+
     const double tolerance = 0.005;
-    for (double temp : vco_temps) {
-        for (int code : vco_codes) {
+    for (double temp : temps) {
+        for (int code : codes) {
             std::vector<double> levels;
             for (const VcoRow& row : rows)
                 if (row.temp == temp && row.code == code)
@@ -122,7 +136,7 @@ void check_startup(std::vector<StartupRow>& rows, const std::string& source)
 
 }
 
-Params parse_params(std::istream& input, const std::string& source)
+Params parse_params(std::istream& input, const std::string& source, Use use)
 {
     Params params;
     std::map<std::string, double*> scalars = {
@@ -211,17 +225,17 @@ Params parse_params(std::istream& input, const std::string& source)
     // tables
     check_pump(params.pump, params, source);
     check_pfd(params.pfd, params, source);
-    check_vco(params.vco, params, source);
+    check_vco(params.vco, params, source, use);
     check_startup(params.startup, source);
     return params;
 }
 
-Params read_params(const std::string& path)
+Params read_params(const std::string& path, Use use)
 {
     std::ifstream file(path);
     if (!file)
         throw ParamError(path + ": cannot open the parameter file");
-    return parse_params(file, path);
+    return parse_params(file, path, use);
 }
 
 }

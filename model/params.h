@@ -65,8 +65,12 @@ struct Params {
     std::vector<StartupRow> startup;
 };
 
+// A step response needs the ring only at the bands and temperature it runs at, so
+// its vco table may hold any codes and temperatures, each over the whole window.
+enum class Use { whole_loop, step_response };
+
 // every key present, every table sorted and checked, or ParamError naming the fault
-Params parse_params(std::istream& input, const std::string& source);
-Params read_params(const std::string& path);
+Params parse_params(std::istream& input, const std::string& source, Use use = Use::whole_loop);
+Params read_params(const std::string& path, Use use = Use::whole_loop);
 
 }

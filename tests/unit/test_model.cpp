@@ -202,6 +202,24 @@ void test_params()
 
     Params extra = parse(replace("vdd 1.2", "vdd 1.2\nx_pump_tau_ps 110 120"));
     check_near(extra.vdd, 1.2, 0, "extra x_ keys are ignored");
+
+    // a step response reads whatever bands and temperatures were characterised
+    auto bands_only = [&](const std::string& kept) {
+        std::istringstream stream(base_text);
+        std::string text;
+        for (std::string line; std::getline(stream, line);)
+            if (line.rfind("vco ", 0) != 0 || line.rfind(kept, 0) == 0)
+                text += line + "\n";
+        return text;
+    };
+    auto parse_step = [](const std::string& text) {
+        std::istringstream stream(text);
+        return parse_params(stream, "case", Use::step_response);
+    };
+    check_throws<ParamError>([&] { parse(bands_only("vco 27 ")); }, "the whole loop without -40 and 125 C");
+    check(parse_step(bands_only("vco 27 ")).vco.size() == parse(base_text).vco.size() / 3,
+          "a step response with the ring at 27 C alone");
+    check_throws<ParamError>([&] { parse_step(bands_only("vco 27 0 ")); }, "a step response with one band");
 }
 
 void test_loop_open()
