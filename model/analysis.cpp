@@ -62,7 +62,7 @@ Bandwidth bandwidth_sweep(const Params& params, const Oscillator& oscillator, do
             if (!(f_low <= target && f_high >= target))
                 continue;
 
-            // the fit rises with VC, so bisection finds the one crossing
+            // each band rises with VC, so bisection finds the one crossing
             double low = params.vlo;
             double high = params.vhi;
             for (int i = 0; i < 60; ++i) {

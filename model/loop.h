@@ -59,7 +59,7 @@ struct LoopSettings {
     // added at a time, for a ring whose frequency at a fixed VC still moves
     std::function<double(double)> frequency_drift;
 
-    // an ideal oscillator in place of the fit, for logic cases
+    // an ideal oscillator in place of the characterised one, for logic cases
     std::function<double(int band, double time)> fixed_oscillator;
 };
 

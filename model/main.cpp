@@ -20,6 +20,7 @@ namespace {
 
 const char* usage =
     "usage: pll_model PARAMS bw|lock|ramp|bringup\n"
+    "       pll_model PARAMS kvco --band B --vc-low V --vc-high V\n"
     "       pll_model PARAMS step --band B --vc V --phase-ns P --ns T [--kvco-scale K] [--start-hz F]\n"
     "                             [--drift FILE] [--out FILE]\n"
     "       pll_model PARAMS agree --transistor FILE --band B --vc V --phase-ns P --ns T [--kvco-scale K]\n"
@@ -90,7 +91,8 @@ void bandwidth(const Params& params, const Oscillator& oscillator)
     print("lowbw_icp_a", result.lowest.pump_current);
     print("lowbw_fc_hz", result.lowest.crossover);
     print("lowbw_pm_deg", result.lowest.phase_margin);
-    print("vco_fit_rms_pct", 100 * oscillator.rms_error());
+    if (oscillator.inner_codes() > 0)
+        print("vco_code_interpolation_rms_pct", 100 * oscillator.code_interpolation_error());
 }
 
 std::string cycle_lines(const std::vector<meas::PhaseCycle>& cycles)
@@ -217,6 +219,24 @@ void agree(const Params& params, const Oscillator& oscillator, const Options& op
     print("agree_pct", 100 * std::max(crossing, undershoot));
 }
 
+// secant gain of a band at the corner's temperature, as the loop bench takes it from the transistors
+void kvco(const Params& params, const Oscillator& oscillator, const Options& options)
+{
+    double band = options.number("--band");
+    if (band != std::floor(band) || band < 0 || band > 63)
+        throw UsageError("--band takes a band code 0..63");
+    double low = options.number("--vc-low");
+    double high = options.number("--vc-high");
+    if (!(high > low))
+        throw UsageError("--vc-high must lie above --vc-low");
+
+    double f_low = oscillator.frequency(band, low, params.temp);
+    double f_high = oscillator.frequency(band, high, params.temp);
+    print("model_f_low_mhz", f_low / 1e6);
+    print("model_f_high_mhz", f_high / 1e6);
+    print("model_kvco_mhz_per_v", (f_high - f_low) / (high - low) / 1e6);
+}
+
 void lock(const Params& params, const Oscillator& oscillator)
 {
     LockRun run = run_lock(params, oscillator, params.ref_hz);
@@ -288,12 +308,15 @@ void run(const std::vector<std::string>& arguments)
                                                    "--start-hz", "--drift", "--out"};
     const std::vector<std::string> agree_options = {"--transistor", "--band", "--vc", "--phase-ns", "--ns",
                                                     "--kvco-scale", "--start-hz", "--drift"};
-    bool known = command == "bw" || command == "step" || command == "agree" || command == "lock"
-        || command == "ramp" || command == "bringup";
+    const std::vector<std::string> kvco_options = {"--band", "--vc-low", "--vc-high"};
+    bool known = command == "bw" || command == "step" || command == "agree" || command == "kvco"
+        || command == "lock" || command == "ramp" || command == "bringup";
     if (!known)
         throw UsageError("unknown command '" + command + "'");
-    Options options(rest, command == "step" ? step_options : command == "agree" ? agree_options
-                                                                                : std::vector<std::string>{});
+    Options options(rest, command == "step"    ? step_options
+                          : command == "agree" ? agree_options
+                          : command == "kvco"  ? kvco_options
+                                               : std::vector<std::string>{});
 
     Params params = read_params(arguments[0]);
     Oscillator oscillator(params.vco);
@@ -304,6 +327,8 @@ void run(const std::vector<std::string>& arguments)
         step(params, oscillator, options);
     else if (command == "agree")
         agree(params, oscillator, options);
+    else if (command == "kvco")
+        kvco(params, oscillator, options);
     else if (command == "lock")
         lock(params, oscillator);
     else if (command == "ramp")

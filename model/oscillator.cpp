@@ -3,169 +3,119 @@
 #include <algorithm>
 #include <cmath>
 #include <map>
+#include <stdexcept>
 
 namespace model {
 
-namespace {
-
-struct Grid {
-    std::vector<double> levels;
-    std::map<int, Curve> log_frequency;
-};
-
-Grid grid_at(const std::vector<VcoRow>& rows, double temp)
-{
-    std::map<int, std::vector<double>> vc;
-    std::map<int, std::vector<double>> log_f;
-    for (const VcoRow& row : rows) {
-        if (row.temp != temp)
-            continue;
-        vc[row.code].push_back(row.vc);
-        log_f[row.code].push_back(std::log(row.freq));
-    }
-
-    Grid grid;
-    grid.levels = vc.begin()->second;
-    for (auto& [code, levels] : vc)
-        grid.log_frequency.emplace(code, Curve(levels, log_f[code], Curve::linear));
-    return grid;
-}
-
-// residual of ln f against ln g - ln(1 + code step), with ln g the mean over codes at each level
-double residual(const Grid& grid, double step, std::vector<double>* log_g)
-{
-    const double reach = 1e-3;
-    double sum = 0;
-    if (log_g)
-        log_g->clear();
-
-    for (double level : grid.levels) {
-        std::vector<double> values;
-        for (const auto& [code, curve] : grid.log_frequency) {
-            if (level < curve.first() - reach || level > curve.last() + reach)
-                continue;
-            values.push_back(curve(level) + std::log(1 + code * step));
-        }
-        double mean = 0;
-        for (double value : values)
-            mean += value / values.size();
-        for (double value : values)
-            sum += (value - mean) * (value - mean);
-        if (log_g)
-            log_g->push_back(mean);
-    }
-    return sum;
-}
-
-double best_step(const Grid& grid)
-{
-    // coarse scan, then golden section around the best point
-    double best = 0;
-    double best_value = residual(grid, 0, nullptr);
-    for (int i = 1; i <= 200; ++i) {
-        double step = 0.2 * i / 200;
-        double value = residual(grid, step, nullptr);
-        if (value < best_value) {
-            best = step;
-            best_value = value;
-        }
-    }
-
-    const double ratio = (std::sqrt(5.0) - 1) / 2;
-    double low = std::max(0.0, best - 0.001);
-    double high = best + 0.001;
-    double a = high - ratio * (high - low);
-    double b = low + ratio * (high - low);
-    double value_a = residual(grid, a, nullptr);
-    double value_b = residual(grid, b, nullptr);
-    for (int i = 0; i < 60; ++i) {
-        if (value_a < value_b) {
-            high = b;
-            b = a;
-            value_b = value_a;
-            a = high - ratio * (high - low);
-            value_a = residual(grid, a, nullptr);
-        } else {
-            low = a;
-            a = b;
-            value_a = value_b;
-            b = low + ratio * (high - low);
-            value_b = residual(grid, b, nullptr);
-        }
-    }
-    return (low + high) / 2;
-}
-
-}
-
 Oscillator::Oscillator(const std::vector<VcoRow>& rows)
 {
-    std::vector<double> temps;
-    for (const VcoRow& row : rows)
-        temps.push_back(row.temp);
-    std::sort(temps.begin(), temps.end());
-    temps.erase(std::unique(temps.begin(), temps.end()), temps.end());
-
-    for (double temp : temps) {
-        Grid grid = grid_at(rows, temp);
-        double step = best_step(grid);
-        std::vector<double> log_g;
-        residual(grid, step, &log_g);
-
-        std::vector<double> g;
-        for (double value : log_g)
-            g.push_back(std::exp(value));
-        fits_.push_back({temp, step, Curve(grid.levels, g, Curve::smooth)});
-    }
-
-    vc_first_ = fits_.front().g.first();
-    vc_last_ = fits_.front().g.last();
-    for (const Fit& fit : fits_) {
-        vc_first_ = std::max(vc_first_, fit.g.first());
-        vc_last_ = std::min(vc_last_, fit.g.last());
-    }
-
-    double sum = 0;
+    std::map<double, std::map<int, std::pair<std::vector<double>, std::vector<double>>>> grouped;
     for (const VcoRow& row : rows) {
-        double error = frequency(row.code, row.vc, row.temp) / row.freq - 1;
-        sum += error * error;
+        auto& [levels, frequencies] = grouped[row.temp][row.code];
+        levels.push_back(row.vc);
+        frequencies.push_back(row.freq);
     }
-    rms_error_ = std::sqrt(sum / rows.size());
+    if (grouped.empty())
+        throw std::invalid_argument("oscillator needs characterised rows");
+
+    for (auto& [temp, codes] : grouped) {
+        Table table{temp, {}};
+        for (auto& [code, curve] : codes) {
+            std::vector<std::pair<double, double>> points;
+            for (size_t i = 0; i < curve.first.size(); ++i)
+                points.emplace_back(curve.first[i], curve.second[i]);
+            std::sort(points.begin(), points.end());
+            std::vector<double> levels;
+            std::vector<double> frequencies;
+            for (auto [level, f] : points) {
+                levels.push_back(level);
+                frequencies.push_back(f);
+            }
+            table.bands.push_back({code, Curve(levels, frequencies, Curve::smooth)});
+        }
+        tables_.push_back(std::move(table));
+    }
+
+    // each inner code from its two neighbours alone, at every level it was read
+    double sum = 0;
+    int count = 0;
+    for (const Table& table : tables_) {
+        for (size_t i = 1; i + 1 < table.bands.size(); ++i) {
+            Table neighbours{table.temp, {table.bands[i - 1], table.bands[i + 1]}};
+            ++inner_codes_;
+            for (const VcoRow& row : rows) {
+                if (row.temp != table.temp || row.code != table.bands[i].code)
+                    continue;
+                double error = table_point(neighbours, row.code, row.vc).frequency / row.freq - 1;
+                sum += error * error;
+                ++count;
+            }
+        }
+    }
+    code_interpolation_error_ = count ? std::sqrt(sum / count) : 0;
 }
 
-Oscillator::Weights Oscillator::weights(double temp) const
+Oscillator::Point Oscillator::band_point(const Band& band, double vc)
 {
-    if (fits_.size() == 1 || temp <= fits_.front().temp)
-        return {&fits_.front(), &fits_.front(), 0};
-    if (temp >= fits_.back().temp)
-        return {&fits_.back(), &fits_.back(), 0};
+    if (vc <= band.tuning.first())
+        return {band.tuning(band.tuning.first()), 0};
+    if (vc >= band.tuning.last())
+        return {band.tuning(band.tuning.last()), 0};
+    return {band.tuning(vc), band.tuning.slope(vc)};
+}
+
+// period T = (1 - s) T_a + s T_b, carried on past the end codes; dT/dVC = -f'/f^2
+Oscillator::Point Oscillator::table_point(const Table& table, double code, double vc)
+{
+    const std::vector<Band>& bands = table.bands;
+    if (bands.size() == 1)
+        return band_point(bands.front(), vc);
+
+    size_t upper = 1;
+    while (upper + 1 < bands.size() && bands[upper].code < code)
+        ++upper;
+    const Band& low = bands[upper - 1];
+    const Band& high = bands[upper];
+    double share = (code - low.code) / (high.code - low.code);
+
+    Point a = band_point(low, vc);
+    Point b = band_point(high, vc);
+    if (!(a.frequency > 0 && b.frequency > 0))
+        throw std::runtime_error("oscillator: a characterised band does not run at " + std::to_string(vc) + " V");
+    double period = (1 - share) / a.frequency + share / b.frequency;
+    double period_slope = -(1 - share) * a.gain / (a.frequency * a.frequency)
+        - share * b.gain / (b.frequency * b.frequency);
+    if (!(period > 0))
+        throw std::runtime_error("oscillator: code " + std::to_string(code) + " lies too far beyond the characterised codes");
+    return {1 / period, -period_slope / (period * period)};
+}
+
+Oscillator::Point Oscillator::point(double code, double vc, double temp) const
+{
+    if (tables_.size() == 1 || temp <= tables_.front().temp)
+        return table_point(tables_.front(), code, vc);
+    if (temp >= tables_.back().temp)
+        return table_point(tables_.back(), code, vc);
 
     size_t i = 1;
-    while (fits_[i].temp < temp)
+    while (tables_[i].temp < temp)
         ++i;
-    const Fit& low = fits_[i - 1];
-    const Fit& high = fits_[i];
-    return {&low, &high, (temp - low.temp) / (high.temp - low.temp)};
-}
-
-double Oscillator::capacitance_step(double temp) const
-{
-    Weights w = weights(temp);
-    return (1 - w.high_share) * w.low->step + w.high_share * w.high->step;
+    const Table& low = tables_[i - 1];
+    const Table& high = tables_[i];
+    double share = (temp - low.temp) / (high.temp - low.temp);
+    Point a = table_point(low, code, vc);
+    Point b = table_point(high, code, vc);
+    return {(1 - share) * a.frequency + share * b.frequency, (1 - share) * a.gain + share * b.gain};
 }
 
 double Oscillator::frequency(double code, double vc, double temp) const
 {
-    Weights w = weights(temp);
-    double g = (1 - w.high_share) * w.low->g(vc) + w.high_share * w.high->g(vc);
-    return std::max(g, 0.0) / (1 + code * capacitance_step(temp));
+    return point(code, vc, temp).frequency;
 }
 
 double Oscillator::gain(double code, double vc, double temp) const
 {
-    Weights w = weights(temp);
-    double slope = (1 - w.high_share) * w.low->g.slope(vc) + w.high_share * w.high->g.slope(vc);
-    return slope / (1 + code * capacitance_step(temp));
+    return point(code, vc, temp).gain;
 }
 
 }

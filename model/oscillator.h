@@ -7,39 +7,45 @@
 
 namespace model {
 
-// f = g(VC, T) / (C0 + code dC), with C0 = 1 at every temperature, so that
-// dC is the bank's step as a fraction of the node capacitance at code 0
+// Each characterised band keeps its own tuning curve f(VC), held at its end
+// values outside the characterised staircase. Between characterised codes the
+// period is linear in code, as the ring's period is close to linear in its node
+// capacitance, and between characterised temperatures the frequency is linear in
+// temperature.
 class Oscillator {
 public:
     explicit Oscillator(const std::vector<VcoRow>& rows);
 
     double frequency(double code, double vc, double temp) const;
     double gain(double code, double vc, double temp) const;
-    double capacitance_step(double temp) const;
 
-    double rms_error() const { return rms_error_; }
-    double vc_first() const { return vc_first_; }
-    double vc_last() const { return vc_last_; }
+    // rms error of each inner characterised code read from its neighbours, 0 with fewer than three codes
+    double code_interpolation_error() const { return code_interpolation_error_; }
+    int inner_codes() const { return inner_codes_; }
 
 private:
-    struct Fit {
+    struct Band {
+        int code;
+        Curve tuning;
+    };
+
+    struct Table {
         double temp;
-        double step;
-        Curve g;
+        std::vector<Band> bands;
     };
 
-    struct Weights {
-        const Fit* low;
-        const Fit* high;
-        double high_share;
+    struct Point {
+        double frequency;
+        double gain;
     };
 
-    Weights weights(double temp) const;
+    static Point band_point(const Band& band, double vc);
+    static Point table_point(const Table& table, double code, double vc);
+    Point point(double code, double vc, double temp) const;
 
-    std::vector<Fit> fits_;
-    double rms_error_ = 0;
-    double vc_first_ = 0;
-    double vc_last_ = 0;
+    std::vector<Table> tables_;
+    double code_interpolation_error_ = 0;
+    int inner_codes_ = 0;
 };
 
 }

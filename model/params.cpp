@@ -13,9 +13,6 @@ namespace model {
 
 namespace {
 
-const std::vector<int> vco_codes = {0, 1, 2, 4, 8, 16, 32, 63};
-const std::vector<double> vco_temps = {-40, 27, 125};
-
 struct Line {
     std::string where;
     std::vector<std::string> words;
@@ -91,25 +88,27 @@ void check_vco(std::vector<VcoRow>& rows, const Params& params, const std::strin
         return a.vc < b.vc;
     });
 
-    const double tolerance = 0.005;
-    for (double temp : vco_temps) {
-        for (int code : vco_codes) {
-            std::vector<double> levels;
-            for (const VcoRow& row : rows)
-                if (row.temp == temp && row.code == code)
-                    levels.push_back(row.vc);
-            std::string which = "vco table at " + std::to_string(static_cast<int>(temp)) + " C, code "
-                + std::to_string(code);
-            require(levels.size() >= 7, source, which + " needs at least 7 VC levels, found "
-                    + std::to_string(levels.size()));
-            require(std::adjacent_find(levels.begin(), levels.end()) == levels.end(), source,
-                    which + " repeats a VC level");
-            require(levels.front() <= params.vlo - 0.1 + tolerance && levels.back() >= params.vhi + 0.1 - tolerance,
-                    source, which + " must reach from vlo - 0.1 V to vhi + 0.1 V");
-        }
-    }
-    for (const VcoRow& row : rows)
+    std::map<double, std::set<int>> codes;
+    std::map<std::pair<double, int>, std::vector<double>> levels;
+    for (const VcoRow& row : rows) {
+        require(row.code >= 0 && row.code <= 63, source, "vco code " + std::to_string(row.code) + " lies outside 0..63");
         require(row.freq > 0, source, "vco frequencies must be positive");
+        codes[row.temp].insert(row.code);
+        levels[{row.temp, row.code}].push_back(row.vc);
+    }
+
+    const double tolerance = 0.005;
+    for (const auto& [temp, set] : codes)
+        require(set == codes.begin()->second, source, "vco table at " + std::to_string(static_cast<int>(temp))
+                + " C holds other codes than at " + std::to_string(static_cast<int>(codes.begin()->first)) + " C");
+    for (const auto& [key, vc] : levels) {
+        std::string which = "vco table at " + std::to_string(static_cast<int>(key.first)) + " C, code "
+            + std::to_string(key.second);
+        require(vc.size() >= 7, source, which + " needs at least 7 VC levels, found " + std::to_string(vc.size()));
+        require(std::adjacent_find(vc.begin(), vc.end()) == vc.end(), source, which + " repeats a VC level");
+        require(vc.front() <= params.vlo + tolerance && vc.back() >= params.vhi - tolerance, source,
+                which + " must reach from vlo to vhi");
+    }
 }
 
 void check_startup(std::vector<StartupRow>& rows, const std::string& source)

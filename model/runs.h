@@ -20,7 +20,7 @@ struct StepRequest {
     double phase = 0;
     double duration = 0;
     double kvco_scale = 1;
-    // frequency at the start, where it is known from elsewhere; 0 keeps the fit's own
+    // frequency at the start, where it is known from elsewhere; 0 keeps the model's own
     double start_hz = 0;
     // the ring's own drift at a fixed VC against time after the first REF edge
     Curve drift;

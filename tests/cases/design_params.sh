@@ -40,8 +40,8 @@ write() {
         split("-40 27 125", temps, " ")
         for (t = 1; t <= 3; t++) {
             for (c = 1; c <= 8; c++) {
-                for (i = 0; i <= 8; i++) {
-                    vc = vlo - 0.1 + (vhi - vlo + 0.2) * i / 8
+                for (i = 0; i <= 12; i++) {
+                    vc = vdd * i / 12
                     d = vc - vmid
                     g = 1333.3e6 * speed * (1 - 0.0015 * (temps[t] - 27)) * (1 + 0.3125 * d - 0.15 * d * d)
                     printf "vco %g %d %.6g %.6g\n", temps[t], codes[c], vc, g / (1 + 0.022 * codes[c])

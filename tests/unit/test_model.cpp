@@ -138,19 +138,18 @@ void test_step_figures()
 
 void test_oscillator()
 {
-    // rows of exactly g / (1 + code dC) with dC = 0.02 and a quadratic g
+    // period exactly linear in code, (1 + 0.02 code) / g, over a staircase from 0 V to 1.2 V
     std::vector<VcoRow> rows;
     auto g = [](double vc, double temp) { return 1.2e9 * (1 - 0.001 * temp) * (1 + 0.4 * (vc - 0.6) - 0.2 * (vc - 0.6) * (vc - 0.6)); };
     for (double temp : {-40.0, 27.0, 125.0})
         for (int code : {0, 1, 2, 4, 8, 16, 32, 63})
             for (int i = 0; i <= 12; ++i) {
-                double vc = 0.26 + 0.05 * i;
+                double vc = 0.1 * i;
                 rows.push_back({temp, code, vc, g(vc, temp) / (1 + 0.02 * code)});
             }
 
     Oscillator oscillator(rows);
-    check_near(oscillator.capacitance_step(27), 0.02, 1e-6, "bank step of the fit");
-    check_near(oscillator.rms_error(), 0, 1e-6, "fit error on exact rows");
+    check_near(oscillator.code_interpolation_error(), 0, 1e-9, "inner codes read from their neighbours");
     check_near(oscillator.frequency(40, 0.6, 27), g(0.6, 27) / 1.8, 1e3, "frequency of an unmeasured code");
     check_near(oscillator.frequency(20, 0.61, 27), g(0.61, 27) / 1.4, 2e5, "frequency between VC levels");
     check_near(oscillator.gain(0, 0.6, 27), 0.4 * 1.2e9 * (1 - 0.027), 5e6, "gain at code 0");
@@ -158,6 +157,25 @@ void test_oscillator()
     check_near(oscillator.frequency(10, 0.6, 76), (g(0.6, 27) + g(0.6, 125)) / 2 / 1.2, 1e3,
                "frequency between temperatures");
     check(oscillator.frequency(63, 0.6, 27) < oscillator.frequency(0, 0.6, 27), "code 63 is the slowest band");
+
+    // VC beyond the staircase holds the end levels
+    check_near(oscillator.frequency(8, -0.3, 27), g(0, 27) / 1.16, 1e3, "VC below 0 V holds the 0 V frequency");
+    check_near(oscillator.frequency(8, 1.5, 27), g(1.2, 27) / 1.16, 1e3, "VC above VDD holds the VDD frequency");
+    check_near(oscillator.gain(8, 1.5, 27), 0, 0, "no gain beyond the staircase");
+
+    // each band keeps its own gain, which no single law across codes gives
+    std::vector<VcoRow> own;
+    auto band = [](int code, double vc) { return 800e6 * (1 + (0.3 + 0.01 * code) * (vc - 0.6)) / (1 + 0.02 * (code - 34)); };
+    for (int code : {34, 35, 36})
+        for (int i = 0; i <= 12; ++i)
+            own.push_back({27, code, 0.1 * i, band(code, 0.1 * i)});
+    Oscillator three(own);
+    double secant = (three.frequency(35, 0.6, 27) - three.frequency(35, 0.5, 27)) / 0.1;
+    check_near(secant, 800e6 * 0.65 / 1.02, 1e3, "secant of a characterised band is its own");
+    check_near(three.gain(35, 0.6, 27), 800e6 * 0.65 / 1.02, 0.01 * 800e6 * 0.65, "gain of a characterised band");
+    check_near(three.frequency(35, 0.6, -40), three.frequency(35, 0.6, 125), 0, "one temperature serves every temperature");
+    check_near(1 / three.frequency(37, 0.6, 27), 1.06 / 800e6, 1e-15, "period carried on past the last code");
+    check(three.inner_codes() == 1, "three codes have one inner code");
 }
 
 void test_params()
@@ -192,6 +210,22 @@ void test_params()
     check_throws<ParamError>([&] { parse(without("pump ")); }, "a file without the pump table");
     check_throws<ParamError>([&] { parse(without("startup ")); }, "a file without the start-up table");
     check_throws<ParamError>([&] { parse(without("vco -40 63 ")); }, "a file without code 63 at -40 C");
+    check_throws<ParamError>([&] { parse(without("vco 27 8 0 ") + "vco 27 8 0.1 1e9\n"); }, "a repeated VC level");
+    auto above = [](double lowest) {
+        std::istringstream stream(base_text);
+        std::string result;
+        for (std::string line; std::getline(stream, line);) {
+            std::istringstream words(line);
+            std::string key;
+            double temp = 0, code = 0, vc = 0;
+            words >> key >> temp >> code >> vc;
+            if (key != "vco" || temp != 27 || code != 8 || vc >= lowest)
+                result += line + "\n";
+        }
+        return result;
+    };
+    parse(above(0.3));
+    check_throws<ParamError>([&] { parse(above(0.4)); }, "a staircase that starts above vlo");
     check_throws<ParamError>([&] { parse(replace("filter_r 16500", "filter_r 16.5k")); }, "a number with a suffix");
     check_throws<ParamError>([&] { parse(replace("filter_r 16500", "filter_r 16500 ohm")); }, "a row with an extra field");
     check_throws<ParamError>([&] { parse(replace("divide 16", "divide 16.5")); }, "a fractional divide ratio");

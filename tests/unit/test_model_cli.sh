@@ -45,6 +45,12 @@ within "$(value bw_min_mhz)" 1.0 2.0 && within "$(value bw_max_mhz)" 2.0 3.5 && 
     || fail "bw range $(value bw_min_mhz) to $(value bw_max_mhz) MHz from the design values"
 within "$(value pm_min_deg)" 65 72 && pass || fail "pm_min_deg $(value pm_min_deg) from the design values"
 
+# secant gain of a band, as the loop bench reads it from the transistors
+run "$design" kvco --band 30 --vc-low 0.5 --vc-high 0.6
+[ $status -eq 0 ] && within "$(value model_kvco_mhz_per_v)" 262.5 263.5 && pass \
+    || fail "kvco of band 30 from 0.5 to 0.6 V: status $status, $(value model_kvco_mhz_per_v) MHz/V"
+expect_error "kvco with VC levels the wrong way round" "$design" kvco --band 30 --vc-low 0.6 --vc-high 0.5
+
 # step record and its figures
 step=(--band 30 --vc 0.5872 --phase-ns 1 --ns 1500)
 run "$design" step "${step[@]}" --out "$scratch/self.txt"
