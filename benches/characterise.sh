@@ -490,23 +490,36 @@ echo "x_preset_settle_s $settle" >> "$partial"
 elapsed "$started" "start-up" startup
 
 # vco tuning and divider delays
-# One transient per code and temperature, VC stepped through seven levels. Each
-# level settles for two cycles at a guess of its frequency less its spread, and is
-# read from ring crossings over the next two. The ring follows a step of VC to
-# 0.1 % within one cycle. The first level settles for two cycles more, because the
-# frequency drifts by about 0.3 % over the first 10 ns after the operating point.
-# The time step is a fortieth of the period at the fastest guess plus its spread,
-# which reads within 0.1 % of fifty steps over seven-cycle levels at tt.
-# The first guess comes from a short probe of code 0, later ones from the previous
-# code and temperature. A run is made again from its own readings when a level
-# has no reading, runs slower than its guess less the spread by over a tenth, or
-# runs faster than its time step allows.
+# One transient per code and temperature, VC stepped as a staircase from 0 V to
+# VDD in twelve steps. Each level waits five cycles at a guess of its frequency
+# less its spread, and is read from ring crossings over the next two. A level
+# counts only when the first and last cycle of its reading agree within 0.05 %.
+# After a step of VC the ring's period closes about half its remaining error a
+# cycle, so a shorter wait leaves the reading unsettled. The first level waits
+# six cycles more, because the frequency drifts by about 0.3 % over the first
+# 10 ns after the operating point. The time step is a fiftieth of the period at
+# the fastest guess plus its spread.
+# The first guess comes from a short probe of the first code, later ones from the
+# runs before. A run is made again from its own readings, with a longer wait, when
+# a level has too few cycles, has not settled, or runs faster than its time step
+# allows. The loop bench asks for a few codes at one temperature through
+# CHARACTERISE_CODES and CHARACTERISE_TEMPS.
 started=$(date +%s)
-codes="0 1 2 4 8 16 32 63"
-levels=$(awk -v a="$vlo" -v b="$vhi" 'BEGIN { for (j = 0; j < 7; j++) printf "%.4f ", a - 0.1 + j * (b - a + 0.2) / 6 }')
-settle_cycles=2
+codes=${CHARACTERISE_CODES:-0 1 2 4 8 16 32 63}
+temps=${CHARACTERISE_TEMPS:--40 27 125}
+awk -v list="$codes" 'BEGIN { n = split(list, c, " "); if (!n) exit 1
+    for (i = 1; i <= n; i++) { if (c[i] !~ /^[0-9]+$/ || c[i] > 63 || seen[c[i] + 0]++) exit 1 } }' \
+    || fail "CHARACTERISE_CODES must list distinct band codes 0..63, not '$codes'"
+awk -v list="$temps" 'BEGIN { n = split(list, t, " "); if (!n) exit 1
+    for (i = 1; i <= n; i++) { if (t[i] !~ /^-?[0-9]+$/ || seen[t[i] + 0]++) exit 1 } }' \
+    || fail "CHARACTERISE_TEMPS must list distinct whole temperatures, not '$temps'"
+codes=$(tr ' ' '\n' <<< "$codes" | awk 'NF' | sort -n | tr '\n' ' ')
+levels=$(awk -v v="$vdd" 'BEGIN { for (j = 0; j <= 12; j++) printf "%.4f ", v * j / 12 }')
+settle_cycles=5
+first_cycles=6
 read_cycles=2
-steps_per_cycle=40
+steps_per_cycle=50
+agreement=5e-4
 : > vco_rows.txt
 
 write_vco_deck() {
@@ -553,20 +566,21 @@ EOF
 }
 
 # writes the staircase and windows from the guesses, runs the deck and reads each
-# level as "VC FREQ CYCLES", FREQ and CYCLES 0 where the window holds no whole cycle
+# level as "VC FREQ CYCLES SPREAD", FREQ 0 where the window holds no whole cycle
+# and SPREAD the first cycle's period against the last one's
 run_vco() {
-    local name=$1 run_temp=$2 code=$3 stair_levels=$4 guesses=$5 spread=$6 plan vc t0 t1
-    plan=$(awk -v levels="$stair_levels" -v g="$guesses" -v u="$spread" \
-        -v settle="$settle_cycles" -v reading="$read_cycles" -v steps="$steps_per_cycle" '
+    local name=$1 run_temp=$2 code=$3 stair_levels=$4 guesses=$5 spread=$6 settle=$7 plan vc t0 t1
+    plan=$(awk -v levels="$stair_levels" -v g="$guesses" -v u="$spread" -v settle="$settle" \
+        -v first="$first_cycles" -v reading="$read_cycles" -v steps="$steps_per_cycle" '
         BEGIN {
             n = split(levels, vc, " "); split(g, f, " ")
             fmax = 0; for (j = 1; j <= n; j++) if (f[j] > fmax) fmax = f[j]
-            t = 0.2e-9 + 1.5 / (f[1] * (1 - u))
+            t = 0.2e-9
             stair = sprintf("pwl(0 %s", vc[1])
             for (j = 1; j <= n; j++) {
                 if (j > 1) { stair = stair sprintf(" %.5gn %s", (t + 0.1e-9) * 1e9, vc[j]); t += 0.1e-9 }
-                cycles = settle + (j == 1 ? 2 : 0)
-                read_from = t + cycles / (f[j] * (1 - u)); t = read_from + reading / (f[j] * (1 - u))
+                slow = f[j] * (1 - u)
+                read_from = t + (settle + (j == 1 ? first : 0)) / slow; t = read_from + (reading + 1) / slow
                 windows = windows sprintf("%s %.6g %.6g ", vc[j], read_from, t)
                 stair = stair sprintf(" %.5gn %s", t * 1e9, vc[j])
             }
@@ -577,63 +591,70 @@ run_vco() {
     simulate "$name.sp"
     echo "$windows" > "$name.windows"
     echo "$fstep" > "$name.fstep"
-    echo "$guesses" > "$name.guesses"
-    echo "$spread" > "$name.spread"
 
     set -- $windows
     while [ $# -ge 3 ]; do
         vc=$1 t0=$2 t1=$3
         shift 3
-        { "$meas" freq "$name.txt" ring "$t0" "$t1" 0 2> /dev/null || true; } \
-            | awk -v vc="$vc" '$1 == "freq_hz" { f = $3 } $1 == "cycles" { n = $3 } END { print vc, f + 0, n + 0 }'
+        { "$meas" edges "$name.txt" ring "$t0" "$t1" 0 2> /dev/null || true; } | awk -v vc="$vc" '
+            $1 == "edge" { edge[++n] = $2 * 1e-9 }
+            END {
+                if (n < 3) { print vc, 0, 0, 1; exit }
+                first = edge[2] - edge[1]; last = edge[n] - edge[n - 1]
+                print vc, (n - 1) / (edge[n] - edge[1]), n - 1, (last - first) / first
+            }'
     done > "$name.read"
 }
 
-vco_verdict() {
-    awk -v fstep="$(cat "$1.fstep")" -v u="$(cat "$1.spread")" -v g="$(cat "$1.guesses")" '
-        BEGIN { split(g, guess, " ") }
-        { if ($2 <= 0 || $2 < 0.9 * guess[NR] * (1 - u) || $2 > 1.1 * fstep) again = 1 }
-        END { print again ? "again" : "ok" }' "$1.read"
+# the levels that are refused, none when the run stands
+vco_refused() {
+    awk -v fstep="$(cat "$1.fstep")" -v reading="$read_cycles" -v agreement="$agreement" '
+        $2 <= 0 || $3 < reading || $4 > agreement || -$4 > agreement || $2 > fstep { printf "%s V (%s Hz, %s cycles, %s) ", $1, $2, $3, $4 }' "$1.read"
 }
 
 previous_temp=
-for run_temp in $(printf '%s\n' -40 27 125 | awk -v t="$temp" '{ print ($1 == t ? 0 : 1), $1 }' | sort -n | awk '{ print $2 }'); do
+first_code=$(awk '{ print $1 }' <<< "$codes")
+for run_temp in $(printf '%s\n' $temps | awk -v t="$temp" '{ print ($1 == t ? 0 : 1), $1 }' | sort -n | awk '{ print $2 }'); do
     previous_code=
     for code in $codes; do
         name=vco_t${run_temp}_c$code
 
         if [ -n "$previous_code" ] && [ -n "$previous_temp" ]; then
             guesses=$(paste "vco_t${previous_temp}_c$code.read" "vco_t${previous_temp}_c$previous_code.read" \
-                "vco_t${run_temp}_c$previous_code.read" | awk '{ printf "%.6g ", $2 * $8 / $5 }')
-            spread=0.02
-        elif [ -n "$previous_code" ]; then
-            # f = g / (1 + a code), a from code 0 and the previous code, 3 % per code before that
-            law=$(paste "vco_t${run_temp}_c0.read" "vco_t${run_temp}_c$previous_code.read" | awk -v p="$previous_code" '
-                { a = (p > 0) ? ($2 / $5 - 1) / p : 0.03; sum += a; n++ }
-                END { print sum / n }')
-            guesses=$(awk -v a="$law" -v p="$previous_code" -v c="$code" \
-                '{ printf "%.6g ", $2 * (1 + a * p) / (1 + a * c) }' "vco_t${run_temp}_c$previous_code.read")
+                "vco_t${run_temp}_c$previous_code.read" | awk '{ printf "%.6g ", $2 * $10 / $6 }')
             spread=0.03
+        elif [ -n "$previous_code" ]; then
+            # period linear in code, its step from the first two codes or 3 % a code before that
+            guesses=$(paste "vco_t${run_temp}_c$first_code.read" "vco_t${run_temp}_c$previous_code.read" | awk \
+                -v a="$first_code" -v p="$previous_code" -v c="$code" '{
+                    step = (p > a) ? (1 / $6 - 1 / $2) / (p - a) : 0.03 / $6
+                    printf "%.6g ", 1 / (1 / $6 + step * (c - p)) }')
+            spread=0.04
         elif [ -n "$previous_temp" ]; then
-            guesses=$(awk '{ printf "%.6g ", $2 }' "vco_t${previous_temp}_c0.read")
+            guesses=$(awk '{ printf "%.6g ", $2 }' "vco_t${previous_temp}_c$code.read")
             spread=0.12
         else
-            run_vco vco_probe "$run_temp" 0 "$(awk '{ print $1, $NF }' <<< "$levels")" "0.7e9 0.7e9" 0
-            awk '$2 <= 0 { exit 1 }' vco_probe.read || fail "the probe of code 0 gave no ring frequency (vco_probe.read)"
-            guesses=$(awk -v levels="$levels" 'NR == 1 { v0 = $1; f0 = $2 } NR == 2 { v1 = $1; f1 = $2 }
-                END { n = split(levels, vc, " "); for (j = 1; j <= n; j++) printf "%.6g ", f0 + (f1 - f0) * (vc[j] - v0) / (v1 - v0) }' vco_probe.read)
-            spread=0.05
+            run_vco vco_probe "$run_temp" "$code" "$(awk '{ print $1, $7, $NF }' <<< "$levels")" "0.6e9 0.6e9 0.6e9" 0 "$settle_cycles"
+            awk '$2 <= 0 { exit 1 }' vco_probe.read || fail "the probe of code $code gave no ring frequency (vco_probe.read)"
+            guesses=$(awk -v levels="$levels" '{ v[NR] = $1; f[NR] = $2 }
+                END { n = split(levels, vc, " ")
+                      for (j = 1; j <= n; j++) { k = vc[j] <= v[2] ? 1 : 2
+                          printf "%.6g ", f[k] + (f[k + 1] - f[k]) * (vc[j] - v[k]) / (v[k + 1] - v[k]) } }' vco_probe.read)
+            spread=0.06
         fi
 
+        settle=$settle_cycles
         for attempt in 1 2 3; do
-            run_vco "$name" "$run_temp" "$code" "$levels" "$guesses" "$spread"
-            [ "$(vco_verdict "$name")" = ok ] && break
-            [ "$attempt" -lt 3 ] || fail "vco levels of $name stay off their guesses after three runs"
+            run_vco "$name" "$run_temp" "$code" "$levels" "$guesses" "$spread" "$settle"
+            refused=$(vco_refused "$name")
+            [ -z "$refused" ] && break
+            [ "$attempt" -lt 3 ] || fail "vco levels of $name stay unsettled or off their guesses after three runs: $refused"
             # a level that gave no reading runs at half its guess
             guesses=$(awk -v g="$guesses" 'BEGIN { split(g, guess, " ") }
                 { printf "%.6g ", ($2 > 0 ? $2 : guess[NR] / 2) }' "$name.read")
             spread=0.03
-            echo "characterise: $name run again with its own readings"
+            settle=$((settle * 2))
+            echo "characterise: $name run again with its own readings and $settle cycles to settle, for $refused"
         done
         awk -v t="$run_temp" -v c="$code" '{ printf "vco %s %s %s %.6g\n", t, c, $1, $2 }' "$name.read" >> vco_rows.txt
         previous_code=$code

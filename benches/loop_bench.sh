@@ -502,4 +502,17 @@ echo "logic_lol = $logic_lol"
 echo "locked = $locked"
 echo "power_mw = $power"
 [ -z "$agree" ] || echo "agree_pct = $agree"
+
+# the model's gain at the preset band over the same secant, against the transistors'
+kvco_model=
+if [ -s model/params.txt ] && "$root/build/bin/pll_model" model/params.txt kvco --band "$code" \
+    --vc-low "$vlow" --vc-high "$vmid" > kvco_model.txt 2>&1; then
+    kvco_model=$(awk '$1 == "model_kvco_mhz_per_v" && $2 == "=" { print $3 }' kvco_model.txt)
+fi
+if [ -n "$kvco_model" ]; then
+    echo "model_kvco_mhz_per_v = $kvco_model"
+    echo "kvco_model_error_pct = $(awk -v m="$kvco_model" -v k="$kvco" 'BEGIN { d = 100 * (m * 1e6 / k - 1); printf "%.3f", d < 0 ? -d : d }')"
+else
+    echo "loop bench: no model K_VCO at the preset band, kvco_model_error_pct not measured" >&2
+fi
 echo "wall time of this point: $SECONDS s"
