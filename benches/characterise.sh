@@ -612,9 +612,12 @@ vco_refused() {
         $2 <= 0 || $3 < reading || $4 > agreement || -$4 > agreement || $2 > fstep { printf "%s V (%s Hz, %s cycles, %s) ", $1, $2, $3, $4 }' "$1.read"
 }
 
-previous_temp=
+done_temps=
 first_code=$(awk '{ print $1 }' <<< "$codes")
 for run_temp in $(printf '%s\n' $temps | awk -v t="$temp" '{ print ($1 == t ? 0 : 1), $1 }' | sort -n | awk '{ print $2 }'); do
+    # guesses come from the nearest temperature already run
+    previous_temp=$(printf '%s\n' $done_temps | awk -v t="$run_temp" 'NF { d = $1 - t; if (d < 0) d = -d
+        if (best == "" || d < best) { best = d; nearest = $1 } } END { print nearest }')
     previous_code=
     for code in $codes; do
         name=vco_t${run_temp}_c$code
@@ -632,7 +635,7 @@ for run_temp in $(printf '%s\n' $temps | awk -v t="$temp" '{ print ($1 == t ? 0 
             spread=0.04
         elif [ -n "$previous_temp" ]; then
             guesses=$(awk '{ printf "%.6g ", $2 }' "vco_t${previous_temp}_c$code.read")
-            spread=0.12
+            spread=0.25
         else
             run_vco vco_probe "$run_temp" "$code" "$(awk '{ print $1, $7, $NF }' <<< "$levels")" "0.6e9 0.6e9 0.6e9" 0 "$settle_cycles"
             awk '$2 <= 0 { exit 1 }' vco_probe.read || fail "the probe of code $code gave no ring frequency (vco_probe.read)"
@@ -659,7 +662,7 @@ for run_temp in $(printf '%s\n' $temps | awk -v t="$temp" '{ print ($1 == t ? 0 
         awk -v t="$run_temp" -v c="$code" '{ printf "vco %s %s %s %.6g\n", t, c, $1, $2 }' "$name.read" >> vco_rows.txt
         previous_code=$code
     done
-    previous_temp=$run_temp
+    done_temps+=" $run_temp"
 done
 cat vco_rows.txt >> "$partial"
 elapsed "$started" "vco tuning" vco
