@@ -491,7 +491,7 @@ elapsed "$started" "start-up" startup
 
 # vco tuning and divider delays
 # One transient per code and temperature, VC stepped as a staircase from 0 V to
-# VDD in twelve steps. Each level waits five cycles at a guess of its frequency
+# VDD in twelve steps. Each level waits six cycles at a guess of its frequency
 # less its spread, and is read from ring crossings over the next two. A level
 # counts only when the first and last cycle of its reading agree within 0.05 %.
 # After a step of VC the ring's period closes about half its remaining error a
@@ -515,7 +515,7 @@ awk -v list="$temps" 'BEGIN { n = split(list, t, " "); if (!n) exit 1
     || fail "CHARACTERISE_TEMPS must list distinct whole temperatures, not '$temps'"
 codes=$(tr ' ' '\n' <<< "$codes" | awk 'NF' | sort -n | tr '\n' ' ')
 levels=$(awk -v v="$vdd" 'BEGIN { for (j = 0; j <= 12; j++) printf "%.4f ", v * j / 12 }')
-settle_cycles=5
+settle_cycles=6
 first_cycles=6
 read_cycles=2
 steps_per_cycle=50
