@@ -407,9 +407,26 @@ Time of the characterisation
    time step is a fortieth of the fastest period. At tt the 24 transients take
    39,440 time points instead of 75,120, and all 168 readings agree within
    0.10 % with seven-cycle levels at fifty steps a cycle. The model and loop
-   benches at one corner share one characterisation, keyed by the content of
-   the netlist, header, script and tools, and the second to ask waits for the
-   first.
+   benches at one corner then shared one characterisation, kept under
+   ``build/`` and keyed by the content of its inputs, which is a cache and let
+   the loop's agree_pct come from the model bench's run. Each bench now
+   characterises in its own run folder, in sequence inside its own point. The
+   loop bench characterises only the preset band and its two neighbours at the
+   corner's temperature, with the pump, PFD, filter, divider delays, window
+   comparator and start-up (the model will not load without the last two,
+   which take about 10 s), in 242 to 589 s before its closed loop.
+
+Oscillator levels after a VC step
+   Stepped from 0 V to VDD in twelve steps, the ring's period closes about half
+   of its remaining error each cycle after a 0.1 V step of VC. A level read
+   after two cycles had its first and last cycle 0.15 to 0.5 % apart at tt and
+   27 °C, and hot levels still missed 0.05 % after five. Each level now waits
+   six cycles and is refused unless its first and last read cycles agree
+   within 0.05 %, and a refused transient runs again with its own readings and
+   twice the wait. The oscillator part of the model bench's characterisation
+   took 1882 s at tt and 2185 s at ss (``signoff sim`` runs on the schematic,
+   machine load 4 to 5), against 659 s for the seven levels of two cycles
+   before, so a model point takes 37 to 45 minutes.
 
 Characterisation retry lost its guesses
    A ring level that gave no reading was meant to run again at half its guess.
@@ -535,11 +552,19 @@ Gain of a band between simulated codes and the ring's time step (open)
    tried. At the loop bench's presets its secant is within 1.4 % of the
    transistor secant at every corner, and each inner simulated code follows
    from its neighbours within 0.24 to 0.62 % rms. Offline from the same records
-   agree_pct then read 19.1 % at tt, 27.0 % at ss and 21.9 % at ff. It is not
-   in the model yet: on the present ring it gives the ramp at ss one band step
-   where the row asks for two (two with the present fit on the same
-   characterisation), because the ring drifts by only 8 to 12 % at ss, so the
-   ring's drift at ss has to grow first.
+   agree_pct then read 19.1 % at tt, 27.0 % at ss and 21.9 % at ff.
+
+   That oscillator is now the model's, on the staircase characterisation from
+   0 V to VDD. An inner code follows from its neighbours within 0.073 % rms at
+   tt and 0.057 % at ss, and at tt the model reads 284.79 MHz/V at band 35
+   against the transistors' secant of 280.20 MHz/V (1.64 %, the project's row
+   model_kvco). agree_pct at tt moved from 20.0 to 23.68 % (``signoff sim`` at
+   tt), now decided by the undershoot (113 against 148 ps). With each band's
+   own gain a band at ss spans about 118 MHz inside the window, more than the
+   ring drifts from -40 to 125 °C, so the model's ramp at ss takes no band step
+   and ramp_band_steps is missed there. The earlier fit's two steps came from
+   its too-low gain. The ring's drift at ss has to grow, and the model stays as
+   it is.
 
    The transistor ring in the closed loop still ran 0.43 MHz at tt, 0.65 MHz
    at ss and 0.6 MHz at ff faster than the preset run at the same mean VC.
@@ -554,6 +579,23 @@ Gain of a band between simulated codes and the ring's time step (open)
    attempt on the row. The loop bench's preset and closed loop have to run at
    a step where the ring converges before the row can be met, which at 5 ps
    would take an estimated 2.5 to 3 times the present loop point.
+
+Creep of the clamped bank drains (open)
+   A vco bench that takes its settles from its own probe, to 0.01 %, found
+   that the ring creeps long after the 5 to 10 ns in which it comes within
+   0.1 %. At ss and 125 °C in band 0, where all 24 bank drains are clamped, the
+   ring came within 0.01 % of its final value 61 to 62 ns after a control step
+   and was still rising by 0.0056 % in the last 10 ns. In a 170 ns run of band 0
+   after a step from VMID to VHI the lowest point of a clamped drain rose by
+   about 40 mV over 90 ns (SW5P1 from 0.325 to 0.365 V) and the ring by 0.08 %
+   with it, while IB_VCO, the replica feed, PTAIL, PBIAS and NBIAS stayed within
+   20 µV. In band 63, where every switch is on, the same step settled in
+   10.7 ns. The follower clamps only the bottom of the drain's swing, so after
+   the swing changes the drain's level is restored by a current that fades as
+   the drain nears it. At ff and 125 °C the creep is larger and that bench stops
+   at its probe. With settles of 78 ns after a control rise and 52 ns after a
+   bit turns on, a vco point took about an hour at ss and 125 °C, so the sign-off
+   keeps the two-transient bench until the clamp settles faster.
 
 Divider start with a fast ring
    With a faster ring at ff the cleared divider gives its first FB edge about
@@ -621,3 +663,30 @@ Phase noise of a ring from ngspice
    and per-device spectra need a pts_per_summary argument. Noise near the
    carrier adds coherently per device with the sign from tf, which a transient
    check of the IB_VCO sensitivity confirmed to 6 %.
+
+Layout
+------
+
+Buried layer under the well ties
+   The kit's DRC deck derives a buried layer from every NWell wider than 3 µm
+   and merges it with the one that ntap1 draws. Where a PMOS well ended at its
+   tap this left slivers under 1 µm, and NBL.a failed at 62 places. Each PMOS
+   well now reaches 1 µm past its tap.
+
+Top plate of the smallest capacitors
+   The cmim PCell draws 1.26 µm of TopMetal1 on a 1.7 µm capacitor, and once a
+   TopMetal1 wire joins it TM1.a (1.64 µm minimum) fails. Each plate's
+   TopMetal1 is drawn at least 1.64 µm each way.
+
+Ring node wiring
+   The first drawing put 57 to 74 fF of wiring on each ring node: a 200 µm
+   Metal3 lane with a via stack to every plate, and the second cell's lanes
+   crossing the first. Each node now runs over its bank row on TopMetal1
+   through the plates, the first cell is mirrored left of the trunks, and the
+   node devices sit next to the trunks. That gives 51 to 54 fF (``signoff
+   extract``, capacitance only), within 4 % between the two cells, and the
+   fastest band at VHI at ss and 125 °C went from 758.2 to 800.7 MHz on the
+   extracted ring. A wider trunk pitch gave 54 to 56 fF and was not kept. The
+   schematic's estimate of 20 fF a node was about a third of what was drawn,
+   and the bank's switch drains carry 4.8 fF (bit 0) to 32.4 fF (bit 5)
+   against 0.25 to 8 fF estimated, which changes each bit's off-state share.

@@ -6,6 +6,9 @@ specification and the plan. They worked concrete cases through it by reading and
 calculation, and reported only faults they could show. The plan was fixed before
 any circuit was drawn, and no limit was eased. A second reading of the plan and
 the specification added cases C1 to C3, which are kept below in the same form.
+The plan was read again once the first loop had locked on transistors (V1 to
+W5), and again with the logic, the model and the corners before the VCO was
+drawn (X1 to X12, Y1 to Y5).
 
 A test is marked *open* where the part that runs it is not built yet. Each open
 test stands in ``signoff/pending`` until it exists.
@@ -97,8 +100,8 @@ test stands in ``signoff/pending`` until it exists.
      - One transient a band with VC stepped inside it, eight codes at three
        temperatures for the model, and K_VCO from two short runs.
      - The whole sign-off run on 8 cores, with each bench's wall time read from
-       its log and stated in the README. The model and loop benches at one
-       corner share one characterisation.
+       its log and stated in the README. Each model and loop point
+       characterises in its own run folder (X1).
    * - R8
      - agree_pct used the peak phase error and settling to 10 %. The peak of a
        phase-step response is the step itself, and settling to 10 % jumps with
@@ -286,3 +289,133 @@ W5. No limit was eased.
        are clamped, so the ring holds its frequency at a fixed control voltage
        (``benches/tb_vco_drift.sp``) and the loop bench gives the model no bank
        drift.
+
+   * - X1
+     - The model and loop benches at one corner shared one characterisation
+       under ``build/``, keyed by a hash of its inputs, and the loop bench ran
+       it as a second ngspice process beside its closed loop.
+     - serious
+     - No shared results and no cache. Each bench characterises in its own run
+       folder, in sequence inside its own point, and the loop bench only what
+       the step response needs.
+     - Each model and loop point's log states its own characterisation and its
+       wall time (the sign-off run).
+   * - X2
+     - The oscillator fit f = g(VC, T)/(C0 + code·ΔC) gave the lock band 12.5 %
+       too little gain at tt.
+     - serious
+     - The model takes each band's own tuning and gain, with the period linear
+       in code between characterised codes. Rows that the truer model misses
+       are listed (ramp_band_steps at ss).
+     - The loop bench's row model_kvco, the model's K_VCO at the preset band
+       against the transistors' secant, within 3 % at every corner.
+   * - X3
+     - The model has no rails, and with REF stopped for 1 µs VC runs to -2.4 V.
+     - serious
+     - The pump characterised from 0 V to VDD, VC and VINT held within the
+       rails, the oscillator characterised from 0 V to VDD.
+     - *Open*: the oscillator is characterised from 0 V to VDD; the pump range,
+       the rails and the model case with REF stopped are not built yet.
+   * - X4
+     - Nothing on the chip sees the reference stop, and FB at exactly twice REF
+       raises LOCK.
+     - serious
+     - A reference watchdog in the FB domain, and LOCK also needs the FB count
+       within ±1.
+     - *Open*: not built yet.
+   * - X5
+     - The vco bench stepped at 35 points a cycle, settled 8 ns after a bit
+       turns off where the ring needs 10 ns, and never checked that a level had
+       settled.
+     - serious
+     - 50 points a cycle, levels read over two cycles and refused when their
+       first and last cycle differ by more than 0.01 %, settles from the bench's
+       own probe, serpentine sweeps, the divider in its own deck.
+     - *Open*: such a bench was built and read every row at ss and 125 °C, but
+       took about an hour a point, because the ring creeps after a step where
+       the bank's drains are clamped (design notes). The two-transient bench
+       stands.
+   * - X6
+     - The filter fault reran the whole characterisation at three corners, and
+       the pump fault was aimed at a row the clean design misses at ss.
+     - serious
+     - Each fault aimed at a row the clean design meets, on a short bench.
+     - The pump fault is replaced by ``ladder_units_long`` on
+       preset_settling (startup bench, about 20 s a point). *Open*: the
+       model-row fault is out of the run while a model point takes about
+       40 minutes.
+   * - X7
+     - The loop bench took LOCK from the last sample only and never checked the
+       loop run's first phase error.
+     - moderate
+     - LOCK over the whole 20-cycle window, and the first cycle within 0.1 ns of
+       the set phase error.
+     - *Open*: not built yet.
+   * - X8
+     - The committed parameter cases of the model's unit tests described an
+       earlier ring and named no commit.
+     - moderate
+     - Regenerated from a named run and read by a unit test, or removed.
+     - *Open*: the tt and ss cases are regenerated from named ``signoff sim``
+       runs on the present ring and say so; the ff case is not.
+   * - X9
+     - NREF was read live during the search, NREF = 0 gave a 256-cycle window,
+       and the reset had no synchroniser.
+     - moderate
+     - NREF latched at START and refused outside 8 to 127, a two-flop reset
+       synchroniser, the start as a level.
+     - *Open*: not built yet.
+   * - X10
+     - The bring-up code hangs without REF and reads no status bit while it
+       holds lock.
+     - moderate
+     - Every wait bounded, every status bit read, a relock after LOL.
+     - *Open*: not built yet.
+   * - X11
+     - The ring gives 11.69 of the 12.36 ps jitter estimate while the loop draws
+       4.41 of its 14 mW.
+     - serious
+     - The ring sized for the jitter row with margin before it is drawn.
+     - The model's jitter row at tt. *Open*: not sized yet (``ring-sizing`` in
+       ``signoff/pending``).
+   * - X12
+     - The pump's UP current exceeds DN by up to 5 % across the window at ss,
+       and the pump leaks when off at a fast crossing.
+     - serious
+     - The headroom split again, the overlap from the pump's own current, the
+       offset centred with charge, the leak cut.
+     - *Open*: the pfdcp bench at every corner still misses the static phase
+       error at ss.
+   * - Y1
+     - LOCK rises about 36 cycles after a warm start, so a count over 64 cycles
+       and a run of three slow time constants leave no 20 locked cycles.
+     - serious
+     - The FB count over the same 32 cycles as the phase test, and a run of the
+       longer of three time constants and LOCK's rise plus 20 cycles.
+     - *Open*: not built yet.
+   * - Y2
+     - The vco bench of X5 and the loop's characterisation would take 400 to
+       560 core-minutes.
+     - serious
+     - Settles from the probe, the divider in its own deck, about 15 minutes a
+       vco point, the loop characterising only what it needs.
+     - The wall time of each point in the README. *Open*: the sign-off run is
+       still past its 45 minutes.
+   * - Y3
+     - A watchdog of 3 FB periods fires in the search with a slow reference.
+     - serious
+     - Armed only in RUN after its first toggle, 4 FB periods.
+     - *Open*: not built yet.
+   * - Y4
+     - An extraction at 0.45 to 0.8 of the bare ring puts the fastest band at ss
+       and 125 °C below 880 MHz.
+     - serious
+     - The present ring drawn and extracted first, its wire loads set from that
+       extraction, then sized and drawn again.
+     - drawn_vco_reach on the extracted VCO (``signoff/vco.toml``): the present
+       ring reaches 800.7 MHz there and misses. *Open*: the sizing.
+   * - Y5
+     - NREF = 255 is accepted and the search ends at band 0 without an error.
+     - moderate
+     - NREF refused outside 8 to 127.
+     - *Open*: not built yet.
