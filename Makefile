@@ -4,7 +4,7 @@ CXXFLAGS = -O2 -std=c++17 -Wall -Wextra
 meas_headers = meas/waveform.h meas/measure.h meas/spectrum.h
 meas_objects = build/obj/waveform.o build/obj/measure.o build/obj/spectrum.o
 
-.PHONY: loop check meas model logic-tb unit signoff layout plots phase-noise-plot clean
+.PHONY: loop check meas model logic-tb unit signoff layout plots phase-noise-plot layout-plot clean
 
 loop: meas model
 	signoff sim signoff/pll.toml loop --corner tt
@@ -97,6 +97,10 @@ plots:
 # the jitter bench's table from the model bench at tt, or from the folder given as folder=
 phase-noise-plot:
 	gnuplot $(if $(folder),-e "folder='$(folder)'") $(if $(run),-e "run='$(run)'") doc/phase_noise.gp
+
+# the drawn vco as a picture, from build/layout/vco.gds
+layout-plot: build/layout/vco.gds
+	$(PYTHON_EXE) doc/layout_plot.py
 
 clean:
 	rm -rf build
