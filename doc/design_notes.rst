@@ -656,6 +656,29 @@ Jitter estimate at the wrong operating point
    (band 44, 115 °C, 166 MHz/V) the estimate is 19.23 ps where the old script
    read 15.16 ps.
 
+Ring sized for the extracted loads (open)
+   The ring gives most of the jitter, so its current, devices and bank were
+   scaled with the beta multiplier's current five times higher. At 1.5 times
+   the estimate at tt read 10.01 ps (ring 9.19 ps, L(1 MHz) -90.3 dBc/Hz) with
+   20 fF of estimated wiring a node, and the fastest band at VHI at ss and
+   125 °C reached 1198 MHz. With each node's wiring from the first extraction
+   (63 to 86 fF on the ring nodes, 5.5 to 33 fF on the switch drains) it fell
+   to 844 MHz. Three, 3.5 and 4 times the ring gave 1060, 1103 and 1134 MHz
+   there, with the slowest band at VLO at ff and -40 °C at 701 to 715 MHz. A
+   stronger tail path flattened the lower half of the window at ff and 125 °C
+   and raised the gain in the upper half to 600 to 870 MHz/V, and a shorter
+   replica resistor put the slowest band at ff and -40 °C at 728 MHz, so both
+   were dropped. At four times, the fixed switch-drain wiring made bit 5 weigh
+   37.9 LSB and the largest step 3.0 %, and bits 0 to 4 made 13, 9, 5, 2.4 and
+   1.4 % larger brought it to 2.421 %. On the schematic with the first
+   extraction's wiring the four-times ring reads a 7.17 ps estimate at tt and
+   meets every vco row at ss and 125 °C, at about 7.9 mW for the ring in a
+   block deck against 2.0 mW. Drawn at four times, its ring nodes carry 92 to
+   98 fF (one part for each node device took off 12 fF), and on that extraction
+   the slowest band at VLO at ff and -40 °C reads 720.46 MHz against 720 MHz,
+   while the fastest at ss and 125 °C keeps 165 MHz of margin. The bank and the
+   feed have to be set again from that extraction before the ring goes in.
+
 Phase noise of a ring from ngspice
    The ISF comes from charge kicks on one copy of the ring beside an unkicked
    copy in the same transient, so both share every time step. The noise comes
