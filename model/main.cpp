@@ -318,7 +318,7 @@ void run(const std::vector<std::string>& arguments)
                           : command == "kvco"  ? kvco_options
                                                : std::vector<std::string>{});
 
-    bool step_response = command == "step" || command == "agree";
+    bool step_response = command == "step" || command == "agree" || command == "kvco";
     Params params = read_params(arguments[0], step_response ? Use::step_response : Use::whole_loop);
     Oscillator oscillator(params.vco);
 

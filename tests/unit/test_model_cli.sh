@@ -51,6 +51,12 @@ run "$design" kvco --band 30 --vc-low 0.5 --vc-high 0.6
     || fail "kvco of band 30 from 0.5 to 0.6 V: status $status, $(value model_kvco_mhz_per_v) MHz/V"
 expect_error "kvco with VC levels the wrong way round" "$design" kvco --band 30 --vc-low 0.6 --vc-high 0.5
 
+# the loop bench's table: a few codes at one temperature
+awk '$1 != "vco" || ($2 == 27 && ($3 == 16 || $3 == 32))' "$design" > "$scratch/near.txt"
+run "$scratch/near.txt" kvco --band 30 --vc-low 0.5 --vc-high 0.6
+[ $status -eq 0 ] && within "$(value model_kvco_mhz_per_v)" 262.5 263.5 && pass \
+    || fail "kvco of band 30 from codes 16 and 32 at 27 C: status $status, $(value model_kvco_mhz_per_v) MHz/V $(cat "$scratch/err")"
+
 # step record and its figures
 step=(--band 30 --vc 0.5872 --phase-ns 1 --ns 1500)
 run "$design" step "${step[@]}" --out "$scratch/self.txt"
