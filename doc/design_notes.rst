@@ -564,7 +564,13 @@ Gain of a band between simulated codes and the ring's time step (open)
    ring drifts from -40 to 125 °C, so the model's ramp at ss takes no band step
    and ramp_band_steps is missed there. The earlier fit's two steps came from
    its too-low gain. The ring's drift at ss has to grow, and the model stays as
-   it is.
+   it is. In the sign-off run the model with each band's own gain put the
+   highest loop bandwidth at ff at 4.217 MHz, past its 4 MHz, where the fit had
+   read 3.401 MHz, because K_VCO at the bands that hold 800 MHz reaches
+   415.9 MHz/V at ff and 125 °C. The filter or the ring's gain when hot has to
+   be set again. agree_pct read 23.68 % at tt, 50.61 % at ss and 18.10 % at ff
+   with the model's K_VCO at the preset within 1.2 to 2.2 % of the transistors',
+   so the gain no longer explains the gap at ss.
 
    The transistor ring in the closed loop still ran 0.43 MHz at tt, 0.65 MHz
    at ss and 0.6 MHz at ff faster than the preset run at the same mean VC.

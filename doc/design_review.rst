@@ -92,7 +92,9 @@ test stands in ``signoff/pending`` until it exists.
      - Model row jitter at tt with the breakdown by source and the ISF-based
        L(1 MHz), taken at the lowest-bandwidth point's own temperature with the
        ring trimmed to 800 MHz, on the ring fed by the bias block with an RC
-       on its replica feed. The row is not met (``signoff/pending``).
+       on its replica feed. The row is met at 10.21 ps on the schematic
+       (ring 9.26 ps, L(1 MHz) -88.0 dBc/Hz) since the model takes each band's
+       own gain; the L(1 MHz) of the plan is not reached (X11).
    * - R7
      - The planned characterisation came to about 3,500 oscillator transients,
        3.4 to 10 core-hours against 6 in 45 minutes.
@@ -226,8 +228,9 @@ W5. No limit was eased.
      - moderate
      - About 8 minutes a vco point and 25 a loop point, 45 minutes in all.
      - The whole sign-off run, each bench's wall time from its log in the
-       README. *Open*: the last run took about 80 minutes, with vco points
-       of 1397 to 1728 s and loop points of 1369 to 1481 s.
+       README. *Open*: the last run of CI took 100 minutes, with vco points
+       of 1116 to 1556 s, loop points of 2146 to 2390 s and model points of
+       2032 to 3080 s.
    * - V7
      - At ff the divider started with FB high, the PFD took it as an early FB
        edge, and the precharged PFD held DN on for about 80 ns, so the ff run
@@ -266,7 +269,7 @@ W5. No limit was eased.
        fastest and slowest bands only.
      - The vco bench reads its levels this way at all nine points. The whole
        sign-off run, each bench's wall time from its log in the README. *Open*:
-       a vco point takes 1397 to 1728 s, since the bank's clamps add devices on
+       a vco point takes 1116 to 1556 s, since the bank's clamps add devices on
        the ring's nodes and a level settles 8 ns after a bit turns off.
    * - W4
      - The thesis pump's mirror gate charges with a time constant of 100 to
@@ -308,7 +311,10 @@ W5. No limit was eased.
        in code between characterised codes. Rows that the truer model misses
        are listed (ramp_band_steps at ss).
      - The loop bench's row model_kvco, the model's K_VCO at the preset band
-       against the transistors' secant, within 3 % at every corner.
+       against the transistors' secant, within 3 % at every corner (1.64,
+       2.19 and 1.22 % at tt, ss and ff from the last run's loop parameters).
+       The truer gain also takes the highest loop bandwidth at ff to
+       4.217 MHz, past its 4 MHz (open).
    * - X3
      - The model has no rails, and with REF stopped for 1 µs VC runs to -2.4 V.
      - serious
