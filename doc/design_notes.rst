@@ -676,7 +676,11 @@ Ring sized for the extracted loads (open)
    replica resistor put the slowest band at ff and -40 °C at 728 MHz, so both
    were dropped. At four times, the fixed switch-drain wiring made bit 5 weigh
    37.9 LSB and the largest step 3.0 %, and bits 0 to 4 made 13, 9, 5, 2.4 and
-   1.4 % larger brought it to 2.421 %. On the schematic with the first
+   1.4 % larger brought it to 2.421 %. The feed resistor went to 4 µm by
+   100 µm, about 1.4 times a scaled copy, which held K_VCO at tt and 125 °C at
+   375 MHz/V, and the beta multiplier to five times its width with a fifth of
+   its resistor, so IB_VCO, IB_BUF and the pump and comparator currents stayed
+   as they were. On the schematic with the first
    extraction's wiring the four-times ring reads a 7.17 ps estimate at tt and
    meets every vco row at ss and 125 °C, at about 7.9 mW for the ring in a
    block deck against 2.0 mW. Drawn at four times, its ring nodes carry 92 to
