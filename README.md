@@ -40,7 +40,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-2
 | Error status with a 60 MHz reference | 1 | 1 | every corner | model | model |
 | Reference spur, 12 samples | at most -32 dBc | -41.03 dBc | ff, sample 5 | pfdcp | schematic |
 | Static phase error, 12 samples | at most 150 ps | **192.76 ps, not met** (3 of 12 samples at ss over 150 ps; 130.57 ps at tt, 88.92 ps at ff) | ss, sample 9 | pfdcp | schematic |
-| Model's K_VCO at the preset band against the transistors' secant (the project's own row) | at most 3 % | 2.19 % (1.64 % at tt, 1.22 % at ff) | ss | loop | model and schematic |
+| Model's K_VCO at the preset band against the transistors' secant (the project's own row) | at most 3 % | 2.19 % (1.64 % at tt, 1.22 % at ff) | ss | the model's kvco command on this run's loop parameters, after the run | model and schematic |
 | Supply power of the locked loop | at most 14 mW | 4.41 mW | tt | loop | schematic |
 | Closed loop on transistors locks | 1 | 1 | tt, ss and ff | loop | schematic |
 | Model against transistors after a 1 ns step | at most 20 % | **50.61 %, not met** (23.68 % at tt, 18.10 % at ff) | ss | loop | model and schematic |
