@@ -603,6 +603,15 @@ Creep of the clamped bank drains (open)
    bit turns on, a vco point took about an hour at ss and 125 °C, so the sign-off
    keeps the two-transient bench until the clamp settles faster.
 
+K_VCO of the model at the loop's preset not printed
+   The first sign-off with each band's own gain printed no model_kvco figure
+   at any corner. The model's kvco command loaded its table with the check of
+   the whole loop, which asks for codes 0 and 63 at -40 and 125 °C, while the
+   loop bench characterises only its preset band and the two beside it at the
+   corner's temperature. The kvco command now loads the table as step and
+   agree do, and a unit test runs it on two codes at one temperature. On that
+   run's own loop parameters it gives 1.64, 2.19 and 1.22 % at tt, ss and ff.
+
 Divider start with a fast ring
    With a faster ring at ff the cleared divider gives its first FB edge about
    1.5 ns after the start, so REF can't lead it by 1 ns and still come after
