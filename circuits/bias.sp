@@ -30,12 +30,12 @@ XRL3 L3 L2 VSS rppd w=2u l=4.5u b=0
 XRL2 L2 L1 VSS rppd w=2u l=4.5u b=0
 XRL1 L1 VSS VSS rppd w=2u l=4.5u b=0
 
-* beta multiplier, 5 ua a branch
-XMB1 VN VN VSS VSS sg13_lv_nmos w=2u l=2u ng=1 ; long for square law
-XMB2 VP VN RS VSS sg13_lv_nmos w=8u l=2u ng=4 ; four times xmb1
-XRS RS VSS VSS rppd w=1u l=76.1u b=0
-XMB3 VN VP VDD VDD sg13_lv_pmos w=4u l=1u ng=1
-XMB4 VP VP VDD VDD sg13_lv_pmos w=4u l=1u ng=1
+* beta multiplier, 25 ua a branch
+XMB1 VN VN VSS VSS sg13_lv_nmos w=10u l=2u ng=5 ; long for square law, wide for the ring's flicker
+XMB2 VP VN RS VSS sg13_lv_nmos w=40u l=2u ng=20 ; four times xmb1
+XRS RS VSS VSS rppd w=1u l=15.22u b=0 ; a fifth of the 5 ua resistor
+XMB3 VN VP VDD VDD sg13_lv_pmos w=20u l=1u ng=5
+XMB4 VP VP VDD VDD sg13_lv_pmos w=20u l=1u ng=5
 
 * start-up, pulls the mirror gate low while the nmos gate sits at ground
 XMSU SU ENB VDD VDD sg13_lv_pmos w=0.3u l=20u ng=1 ; weak pull-up, about 0.2 ua
