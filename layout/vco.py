@@ -16,29 +16,29 @@ import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev library
 bias_mos = [
     ("XMib", "n", "2u", "0.5u", 1, 1, "IB", "IB", "VSS"),
     ("XMreplicabias", "n", "2u", "0.5u", 1, 1, "REPLICAFEED", "IB", "VSS"),
-    ("XMreplica", "n", "40u", "0.5u", 4, 1, "REPLICADRAIN", "REPLICAGATE", "VSS"),
-    ("XMfollow", "n", "10u", "0.26u", 2, 1, "PBIAS", "REPLICADRAIN", "REPLICAGATE"),
-    ("XMfollowtail", "n", "10u", "0.26u", 2, 1, "PTAIL", "REPLICADRAIN", "TAILREF"),
-    ("XMvc", "n", "8u", "0.5u", 1, 1, "PBIAS", "VC", "DEGEN"),
-    ("XMvctail", "n", "8u", "0.5u", 1, 1, "PTAIL", "VC", "DEGENTAIL"),
-    ("XMnbias", "n", "8u", "0.5u", 2, 1, "NBIAS", "NBIAS", "VSS"),
+    ("XMreplica", "n", "160u", "0.5u", 16, 2, "REPLICADRAIN", "REPLICAGATE", "VSS"),
+    ("XMfollow", "n", "40u", "0.26u", 8, 1, "PBIAS", "REPLICADRAIN", "REPLICAGATE"),
+    ("XMfollowtail", "n", "40u", "0.26u", 8, 1, "PTAIL", "REPLICADRAIN", "TAILREF"),
+    ("XMvc", "n", "32u", "0.5u", 4, 1, "PBIAS", "VC", "DEGEN"),
+    ("XMvctail", "n", "32u", "0.5u", 4, 1, "PTAIL", "VC", "DEGENTAIL"),
+    ("XMnbias", "n", "32u", "0.5u", 8, 1, "NBIAS", "NBIAS", "VSS"),
 ]
 bias_pmos = [
     ("XMreplicaload", "p", "16u", "1u", 4, 1, "REPLICAFEED", "REPLICAFEED", "VDD"),
-    ("XMreplicasource", "p", "4u", "1u", 1, 1, "REPLICADRAIN", "FEEDFILTERED", "VDD"),
-    ("XMpbias", "p", "32u", "0.26u", 8, 1, "PBIAS", "PBIAS", "VDD"),
-    ("XMptail", "p", "128u", "1.04u", 32, 4, "PTAIL", "PTAIL", "VDD"),
-    ("XMpn", "p", "128u", "1.04u", 32, 4, "NBIAS", "PTAIL", "VDD"),
+    ("XMreplicasource", "p", "16u", "1u", 4, 1, "REPLICADRAIN", "FEEDFILTERED", "VDD"),
+    ("XMpbias", "p", "128u", "0.26u", 32, 4, "PBIAS", "PBIAS", "VDD"),
+    ("XMptail", "p", "512u", "1.04u", 128, 16, "PTAIL", "PTAIL", "VDD"),
+    ("XMpn", "p", "512u", "1.04u", 128, 16, "NBIAS", "PTAIL", "VDD"),
 ]
 filter_res = [
     ("XRfeedfilter1", "1u", "96u", "REPLICAFEED", "FEEDMIDDLE"),
     ("XRfeedfilter2", "1u", "96u", "FEEDMIDDLE", "FEEDFILTERED"),
 ]
 bias_res = [
-    ("XRvc", "1u", "72u", "DEGEN", "VSS"),
-    ("XRvctail", "1u", "20u", "DEGENTAIL", "VSS"),
-    ("XRreplica", "1u", "6.4u", "REPLICAGATE", "VSS"),
-    ("XRreplicatail", "1u", "6.4u", "TAILREF", "VSS"),
+    ("XRvc", "4u", "100u", "DEGEN", "VSS"),
+    ("XRvctail", "4u", "20u", "DEGENTAIL", "VSS"),
+    ("XRreplica", "4u", "6.4u", "REPLICAGATE", "VSS"),
+    ("XRreplicatail", "4u", "6.4u", "TAILREF", "VSS"),
 ]
 filter_caps = [
     ("XCfeedfilter1", "36.5u", "36.5u", "VDD", "FEEDMIDDLE"),
@@ -48,11 +48,11 @@ filter_caps = [
 
 # delay cell: w, l, ng, parts
 ring_cell = {
-    "input": ("12u", "0.13u", 4, 1),
-    "tail": ("48u", "0.5u", 12, 1),
-    "cross": ("14u", "0.13u", 4, 1),
-    "load": ("12u", "0.13u", 4, 1),
-    "feed": ("128u", "0.26u", 32, 2),
+    "input": ("48u", "0.13u", 16, 2),
+    "tail": ("192u", "0.5u", 48, 4),
+    "cross": ("56u", "0.13u", 16, 2),
+    "load": ("48u", "0.13u", 16, 2),
+    "feed": ("512u", "0.26u", 128, 8),
 }
 
 
@@ -80,26 +80,26 @@ def ring_feed(stage):
     return (f"XMfeed{stage}", "p", *ring_cell["feed"], f"LOAD{stage}", "PBIAS", "VDD")
 
 
-# band bank: switch width, clamp and gate width, and capacitor w and l for bits 0 to 5
+# band bank: switch width, fingers and parts, clamp and gate width and fingers, and capacitor w and l for bits 0 to 5
 bank_bits = [
-    ("2.26u", 2, 1, "0.15u", "1.7u", "1.7u"),
-    ("4.52u", 4, 1, "0.30u", "1.7u", "3.4u"),
-    ("9.04u", 8, 1, "0.60u", "3.4u", "3.4u"),
-    ("18.08u", 16, 1, "1.20u", "3.4u", "6.8u"),
-    ("36.16u", 32, 1, "2.40u", "6.8u", "6.8u"),
-    ("72.32u", 64, 2, "4.80u", "6.8u", "13.6u"),
+    ("9.04u", 2, 1, "0.6u", 1, "1.7u", "6.8u"),
+    ("18.08u", 4, 1, "1.2u", 1, "1.7u", "13.6u"),
+    ("36.16u", 8, 1, "2.4u", 1, "3.4u", "13.6u"),
+    ("72.32u", 16, 1, "4.8u", 1, "3.4u", "27.2u"),
+    ("144.64u", 32, 2, "9.6u", 1, "6.8u", "27.2u"),
+    ("289.28u", 64, 4, "19.2u", 2, "6.8u", "54.4u"),
 ]
 
 
 def bank_row(node):
     # The ring node runs over the row on TopMetal1, which joins the top plates directly.
     items = [("node", (node,))]
-    for bit, (switch_w, switch_ng, parts, clamp_w, cap_w, cap_l) in enumerate(bank_bits):
+    for bit, (switch_w, switch_ng, parts, clamp_w, clamp_ng, cap_w, cap_l) in enumerate(bank_bits):
         switch, up = f"SW{bit}{node}", f"UP{bit}{node}"
         items.append(("plate", (f"XCb{bit}{node}", cap_w, cap_l, node, switch)))
         items.append(("mos", (f"XMs{bit}{node}", "n", switch_w, "0.13u", switch_ng, parts, switch, f"B{bit}", "VSS")))
-        items.append(("mos", (f"XMc{bit}{node}", "n", clamp_w, "0.13u", 1, 1, up, "IB", switch)))
-        items.append(("mos", (f"XMg{bit}{node}", "p", clamp_w, "0.13u", 1, 1, up, f"B{bit}", "VDD")))
+        items.append(("mos", (f"XMc{bit}{node}", "n", clamp_w, "0.13u", clamp_ng, 1, up, "IB", switch)))
+        items.append(("mos", (f"XMg{bit}{node}", "p", clamp_w, "0.13u", clamp_ng, 1, up, f"B{bit}", "VDD")))
     return items
 
 
