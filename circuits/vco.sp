@@ -66,7 +66,9 @@ XMfeed2 LOAD2 PBIAS VDD VDD sg13_lv_pmos w=512u l=0.26u ng=128 $ 4x the referenc
 * The switches scale with the capacitors in 4.52 um fingers, always an even number, so
 * each bit sees the same share of off capacitance in series. Unequal shares made the low
 * bits weak and the 7 to 8 step 2.6 %. The extracted wiring on the switch nodes does not
-* scale with the bit (5.5 fF at bit 0, 33 fF at bit 5) and weakens the low bits again.
+* scale with the bit (5.5 fF at bit 0, 33 fF at bit 5) and weakened the low bits again, so
+* bit 5 weighed 37.9 LSB and the 31 to 32 step was 3.0 % at ss and 125 C. The capacitors of
+* bits 0 to 4 are therefore 13, 9, 5, 2.4 and 1.4 % larger than binary.
 * A bit that is low clamps its switch drain through a gated pmos and an nmos follower
 * whose gate is the ring's input diode. The follower conducts only at the bottom of the
 * swing that the capacitor couples onto the drain, so the lowest point of the drain sits
@@ -76,23 +78,23 @@ XMfeed2 LOAD2 PBIAS VDD VDD sg13_lv_pmos w=512u l=0.26u ng=128 $ 4x the referenc
 * microsecond after each band change and the ring sped up by 1.5 MHz at a fixed control.
 * Held near VDD by a current limiter, it took 40 ns to settle, and the reverse bias on the
 * junction sped up the fastest bands until the first step passed 2.5 %.
-XCb0P1 P1 SW0P1 cap_cmim w=1.7u l=6.8u $ 17.3 fF unit, 4x with the ring
+XCb0P1 P1 SW0P1 cap_cmim w=1.7u l=7.69u $ 19.6 fF, 4x with the ring and 13 % more against the switch node's extracted wiring
 XMs0P1 SW0P1 B0 VSS VSS sg13_lv_nmos w=9.04u l=0.13u ng=2
 XMg0P1 UP0P1 B0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ off while the bit is high, so no current into the on switch
 XMc0P1 UP0P1 IB SW0P1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ short for a fast clamp; its source adds little to the off branch; scaled with the bit
-XCb1P1 P1 SW1P1 cap_cmim w=1.7u l=13.6u
+XCb1P1 P1 SW1P1 cap_cmim w=1.7u l=14.85u
 XMs1P1 SW1P1 B1 VSS VSS sg13_lv_nmos w=18.08u l=0.13u ng=4
 XMg1P1 UP1P1 B1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 XMc1P1 UP1P1 IB SW1P1 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
-XCb2P1 P1 SW2P1 cap_cmim w=3.4u l=13.6u
+XCb2P1 P1 SW2P1 cap_cmim w=3.4u l=14.27u
 XMs2P1 SW2P1 B2 VSS VSS sg13_lv_nmos w=36.16u l=0.13u ng=8
 XMg2P1 UP2P1 B2 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
 XMc2P1 UP2P1 IB SW2P1 VSS sg13_lv_nmos w=2.4u l=0.13u ng=1
-XCb3P1 P1 SW3P1 cap_cmim w=3.4u l=27.2u
+XCb3P1 P1 SW3P1 cap_cmim w=3.4u l=27.85u
 XMs3P1 SW3P1 B3 VSS VSS sg13_lv_nmos w=72.32u l=0.13u ng=16
 XMg3P1 UP3P1 B3 VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=1
 XMc3P1 UP3P1 IB SW3P1 VSS sg13_lv_nmos w=4.8u l=0.13u ng=1
-XCb4P1 P1 SW4P1 cap_cmim w=6.8u l=27.2u
+XCb4P1 P1 SW4P1 cap_cmim w=6.8u l=27.58u
 XMs4P1 SW4P1 B4 VSS VSS sg13_lv_nmos w=144.64u l=0.13u ng=32
 XMg4P1 UP4P1 B4 VDD VDD sg13_lv_pmos w=9.6u l=0.13u ng=1
 XMc4P1 UP4P1 IB SW4P1 VSS sg13_lv_nmos w=9.6u l=0.13u ng=1
@@ -101,23 +103,23 @@ XMs5P1 SW5P1 B5 VSS VSS sg13_lv_nmos w=289.28u l=0.13u ng=64
 XMg5P1 UP5P1 B5 VDD VDD sg13_lv_pmos w=19.2u l=0.13u ng=2
 XMc5P1 UP5P1 IB SW5P1 VSS sg13_lv_nmos w=19.2u l=0.13u ng=2
 
-XCb0N1 N1 SW0N1 cap_cmim w=1.7u l=6.8u
+XCb0N1 N1 SW0N1 cap_cmim w=1.7u l=7.69u
 XMs0N1 SW0N1 B0 VSS VSS sg13_lv_nmos w=9.04u l=0.13u ng=2
 XMg0N1 UP0N1 B0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMc0N1 UP0N1 IB SW0N1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XCb1N1 N1 SW1N1 cap_cmim w=1.7u l=13.6u
+XCb1N1 N1 SW1N1 cap_cmim w=1.7u l=14.85u
 XMs1N1 SW1N1 B1 VSS VSS sg13_lv_nmos w=18.08u l=0.13u ng=4
 XMg1N1 UP1N1 B1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 XMc1N1 UP1N1 IB SW1N1 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
-XCb2N1 N1 SW2N1 cap_cmim w=3.4u l=13.6u
+XCb2N1 N1 SW2N1 cap_cmim w=3.4u l=14.27u
 XMs2N1 SW2N1 B2 VSS VSS sg13_lv_nmos w=36.16u l=0.13u ng=8
 XMg2N1 UP2N1 B2 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
 XMc2N1 UP2N1 IB SW2N1 VSS sg13_lv_nmos w=2.4u l=0.13u ng=1
-XCb3N1 N1 SW3N1 cap_cmim w=3.4u l=27.2u
+XCb3N1 N1 SW3N1 cap_cmim w=3.4u l=27.85u
 XMs3N1 SW3N1 B3 VSS VSS sg13_lv_nmos w=72.32u l=0.13u ng=16
 XMg3N1 UP3N1 B3 VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=1
 XMc3N1 UP3N1 IB SW3N1 VSS sg13_lv_nmos w=4.8u l=0.13u ng=1
-XCb4N1 N1 SW4N1 cap_cmim w=6.8u l=27.2u
+XCb4N1 N1 SW4N1 cap_cmim w=6.8u l=27.58u
 XMs4N1 SW4N1 B4 VSS VSS sg13_lv_nmos w=144.64u l=0.13u ng=32
 XMg4N1 UP4N1 B4 VDD VDD sg13_lv_pmos w=9.6u l=0.13u ng=1
 XMc4N1 UP4N1 IB SW4N1 VSS sg13_lv_nmos w=9.6u l=0.13u ng=1
@@ -126,23 +128,23 @@ XMs5N1 SW5N1 B5 VSS VSS sg13_lv_nmos w=289.28u l=0.13u ng=64
 XMg5N1 UP5N1 B5 VDD VDD sg13_lv_pmos w=19.2u l=0.13u ng=2
 XMc5N1 UP5N1 IB SW5N1 VSS sg13_lv_nmos w=19.2u l=0.13u ng=2
 
-XCb0P2 P2 SW0P2 cap_cmim w=1.7u l=6.8u
+XCb0P2 P2 SW0P2 cap_cmim w=1.7u l=7.69u
 XMs0P2 SW0P2 B0 VSS VSS sg13_lv_nmos w=9.04u l=0.13u ng=2
 XMg0P2 UP0P2 B0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMc0P2 UP0P2 IB SW0P2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XCb1P2 P2 SW1P2 cap_cmim w=1.7u l=13.6u
+XCb1P2 P2 SW1P2 cap_cmim w=1.7u l=14.85u
 XMs1P2 SW1P2 B1 VSS VSS sg13_lv_nmos w=18.08u l=0.13u ng=4
 XMg1P2 UP1P2 B1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 XMc1P2 UP1P2 IB SW1P2 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
-XCb2P2 P2 SW2P2 cap_cmim w=3.4u l=13.6u
+XCb2P2 P2 SW2P2 cap_cmim w=3.4u l=14.27u
 XMs2P2 SW2P2 B2 VSS VSS sg13_lv_nmos w=36.16u l=0.13u ng=8
 XMg2P2 UP2P2 B2 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
 XMc2P2 UP2P2 IB SW2P2 VSS sg13_lv_nmos w=2.4u l=0.13u ng=1
-XCb3P2 P2 SW3P2 cap_cmim w=3.4u l=27.2u
+XCb3P2 P2 SW3P2 cap_cmim w=3.4u l=27.85u
 XMs3P2 SW3P2 B3 VSS VSS sg13_lv_nmos w=72.32u l=0.13u ng=16
 XMg3P2 UP3P2 B3 VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=1
 XMc3P2 UP3P2 IB SW3P2 VSS sg13_lv_nmos w=4.8u l=0.13u ng=1
-XCb4P2 P2 SW4P2 cap_cmim w=6.8u l=27.2u
+XCb4P2 P2 SW4P2 cap_cmim w=6.8u l=27.58u
 XMs4P2 SW4P2 B4 VSS VSS sg13_lv_nmos w=144.64u l=0.13u ng=32
 XMg4P2 UP4P2 B4 VDD VDD sg13_lv_pmos w=9.6u l=0.13u ng=1
 XMc4P2 UP4P2 IB SW4P2 VSS sg13_lv_nmos w=9.6u l=0.13u ng=1
@@ -151,23 +153,23 @@ XMs5P2 SW5P2 B5 VSS VSS sg13_lv_nmos w=289.28u l=0.13u ng=64
 XMg5P2 UP5P2 B5 VDD VDD sg13_lv_pmos w=19.2u l=0.13u ng=2
 XMc5P2 UP5P2 IB SW5P2 VSS sg13_lv_nmos w=19.2u l=0.13u ng=2
 
-XCb0N2 N2 SW0N2 cap_cmim w=1.7u l=6.8u
+XCb0N2 N2 SW0N2 cap_cmim w=1.7u l=7.69u
 XMs0N2 SW0N2 B0 VSS VSS sg13_lv_nmos w=9.04u l=0.13u ng=2
 XMg0N2 UP0N2 B0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMc0N2 UP0N2 IB SW0N2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XCb1N2 N2 SW1N2 cap_cmim w=1.7u l=13.6u
+XCb1N2 N2 SW1N2 cap_cmim w=1.7u l=14.85u
 XMs1N2 SW1N2 B1 VSS VSS sg13_lv_nmos w=18.08u l=0.13u ng=4
 XMg1N2 UP1N2 B1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 XMc1N2 UP1N2 IB SW1N2 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
-XCb2N2 N2 SW2N2 cap_cmim w=3.4u l=13.6u
+XCb2N2 N2 SW2N2 cap_cmim w=3.4u l=14.27u
 XMs2N2 SW2N2 B2 VSS VSS sg13_lv_nmos w=36.16u l=0.13u ng=8
 XMg2N2 UP2N2 B2 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
 XMc2N2 UP2N2 IB SW2N2 VSS sg13_lv_nmos w=2.4u l=0.13u ng=1
-XCb3N2 N2 SW3N2 cap_cmim w=3.4u l=27.2u
+XCb3N2 N2 SW3N2 cap_cmim w=3.4u l=27.85u
 XMs3N2 SW3N2 B3 VSS VSS sg13_lv_nmos w=72.32u l=0.13u ng=16
 XMg3N2 UP3N2 B3 VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=1
 XMc3N2 UP3N2 IB SW3N2 VSS sg13_lv_nmos w=4.8u l=0.13u ng=1
-XCb4N2 N2 SW4N2 cap_cmim w=6.8u l=27.2u
+XCb4N2 N2 SW4N2 cap_cmim w=6.8u l=27.58u
 XMs4N2 SW4N2 B4 VSS VSS sg13_lv_nmos w=144.64u l=0.13u ng=32
 XMg4N2 UP4N2 B4 VDD VDD sg13_lv_pmos w=9.6u l=0.13u ng=1
 XMc4N2 UP4N2 IB SW4N2 VSS sg13_lv_nmos w=9.6u l=0.13u ng=1
