@@ -287,8 +287,13 @@ def draw_plate(row, x, item):
     oy = row.y + 0.6
     row.place(cell, ox, oy)
     stack(ox - 0.3, oy - 0.3, 5)
+    # The PCell's own TopMetal1 can reach past this strip's ends, so the strip takes them in to
+    # avoid a narrow step there.
+    plate = shapes_of(cell, 126)
     across, along = max(1.64, width - 0.44), max(1.64, length - 0.44)
-    box("tm1", ox + (width - across) / 2, oy + (length - along) / 2, ox + (width + across) / 2, oy + (length + along) / 2)
+    bottom = min([(length - along) / 2] + [b.bottom for b in plate])
+    top = max([(length + along) / 2] + [b.top for b in plate])
+    box("tm1", ox + (width - across) / 2, oy + bottom, ox + (width + across) / 2, oy + top)
     row.terminals.append((bottom_net, ox - 0.3, oy - 0.3, 5))
     if row.bus:
         row.bus[1] = ox + width / 2
