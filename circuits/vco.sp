@@ -69,6 +69,8 @@ XMfeed2 LOAD2 PBIAS VDD VDD sg13_lv_pmos w=512u l=0.26u ng=128 $ 4x the referenc
 * scale with the bit (5.5 fF at bit 0, 33 fF at bit 5) and weakened the low bits again, so
 * bit 5 weighed 37.9 LSB and the 31 to 32 step was 3.0 % at ss and 125 C. The capacitors of
 * bits 0 to 4 are therefore 13, 9, 5, 2.4 and 1.4 % larger than binary.
+* The whole bank is then 1.5 % larger, because the slowest band of the drawn ring ran at
+* 720.46 MHz at VLO at ff and -40 C, just above the 720 MHz it has to reach.
 * A bit that is low clamps its switch drain through a gated pmos and an nmos follower
 * whose gate is the ring's input diode. The follower conducts only at the bottom of the
 * swing that the capacitor couples onto the drain, so the lowest point of the drain sits
@@ -78,184 +80,104 @@ XMfeed2 LOAD2 PBIAS VDD VDD sg13_lv_pmos w=512u l=0.26u ng=128 $ 4x the referenc
 * microsecond after each band change and the ring sped up by 1.5 MHz at a fixed control.
 * Held near VDD by a current limiter, it took 40 ns to settle, and the reverse bias on the
 * junction sped up the fastest bands until the first step passed 2.5 %.
-XCb0P1 P1 SW0P1 cap_cmim w=1.7u l=7.69u $ 19.6 fF, 4x with the ring and 13 % more against the switch node's extracted wiring
+XCb0P1 P1 SW0P1 cap_cmim w=1.7u l=7.81u $ 19.9 fF, 4x with the ring, 13 % more against the switch node's extracted wiring, 1.5 % more with the bank
 XMs0P1 SW0P1 B0 VSS VSS sg13_lv_nmos w=9.04u l=0.13u ng=2
 XMg0P1 UP0P1 B0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 $ off while the bit is high, so no current into the on switch
 XMc0P1 UP0P1 IB SW0P1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ short for a fast clamp; its source adds little to the off branch; scaled with the bit
-XCb1P1 P1 SW1P1 cap_cmim w=1.7u l=14.85u
+XCb1P1 P1 SW1P1 cap_cmim w=1.7u l=15.07u
 XMs1P1 SW1P1 B1 VSS VSS sg13_lv_nmos w=18.08u l=0.13u ng=4
 XMg1P1 UP1P1 B1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 XMc1P1 UP1P1 IB SW1P1 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
-XCb2P1 P1 SW2P1 cap_cmim w=3.4u l=14.27u
+XCb2P1 P1 SW2P1 cap_cmim w=3.4u l=14.48u
 XMs2P1 SW2P1 B2 VSS VSS sg13_lv_nmos w=36.16u l=0.13u ng=8
 XMg2P1 UP2P1 B2 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
 XMc2P1 UP2P1 IB SW2P1 VSS sg13_lv_nmos w=2.4u l=0.13u ng=1
-XCb3P1 P1 SW3P1 cap_cmim w=3.4u l=27.85u
+XCb3P1 P1 SW3P1 cap_cmim w=3.4u l=28.27u
 XMs3P1 SW3P1 B3 VSS VSS sg13_lv_nmos w=72.32u l=0.13u ng=16
 XMg3P1 UP3P1 B3 VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=1
 XMc3P1 UP3P1 IB SW3P1 VSS sg13_lv_nmos w=4.8u l=0.13u ng=1
-XCb4P1 P1 SW4P1 cap_cmim w=6.8u l=27.58u
+XCb4P1 P1 SW4P1 cap_cmim w=6.8u l=27.99u
 XMs4P1 SW4P1 B4 VSS VSS sg13_lv_nmos w=144.64u l=0.13u ng=32
 XMg4P1 UP4P1 B4 VDD VDD sg13_lv_pmos w=9.6u l=0.13u ng=1
 XMc4P1 UP4P1 IB SW4P1 VSS sg13_lv_nmos w=9.6u l=0.13u ng=1
-XCb5P1 P1 SW5P1 cap_cmim w=6.8u l=54.4u
+XCb5P1 P1 SW5P1 cap_cmim w=6.8u l=55.22u
 XMs5P1 SW5P1 B5 VSS VSS sg13_lv_nmos w=289.28u l=0.13u ng=64
 XMg5P1 UP5P1 B5 VDD VDD sg13_lv_pmos w=19.2u l=0.13u ng=2
 XMc5P1 UP5P1 IB SW5P1 VSS sg13_lv_nmos w=19.2u l=0.13u ng=2
 
-XCb0N1 N1 SW0N1 cap_cmim w=1.7u l=7.69u
+XCb0N1 N1 SW0N1 cap_cmim w=1.7u l=7.81u
 XMs0N1 SW0N1 B0 VSS VSS sg13_lv_nmos w=9.04u l=0.13u ng=2
 XMg0N1 UP0N1 B0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMc0N1 UP0N1 IB SW0N1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XCb1N1 N1 SW1N1 cap_cmim w=1.7u l=14.85u
+XCb1N1 N1 SW1N1 cap_cmim w=1.7u l=15.07u
 XMs1N1 SW1N1 B1 VSS VSS sg13_lv_nmos w=18.08u l=0.13u ng=4
 XMg1N1 UP1N1 B1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 XMc1N1 UP1N1 IB SW1N1 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
-XCb2N1 N1 SW2N1 cap_cmim w=3.4u l=14.27u
+XCb2N1 N1 SW2N1 cap_cmim w=3.4u l=14.48u
 XMs2N1 SW2N1 B2 VSS VSS sg13_lv_nmos w=36.16u l=0.13u ng=8
 XMg2N1 UP2N1 B2 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
 XMc2N1 UP2N1 IB SW2N1 VSS sg13_lv_nmos w=2.4u l=0.13u ng=1
-XCb3N1 N1 SW3N1 cap_cmim w=3.4u l=27.85u
+XCb3N1 N1 SW3N1 cap_cmim w=3.4u l=28.27u
 XMs3N1 SW3N1 B3 VSS VSS sg13_lv_nmos w=72.32u l=0.13u ng=16
 XMg3N1 UP3N1 B3 VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=1
 XMc3N1 UP3N1 IB SW3N1 VSS sg13_lv_nmos w=4.8u l=0.13u ng=1
-XCb4N1 N1 SW4N1 cap_cmim w=6.8u l=27.58u
+XCb4N1 N1 SW4N1 cap_cmim w=6.8u l=27.99u
 XMs4N1 SW4N1 B4 VSS VSS sg13_lv_nmos w=144.64u l=0.13u ng=32
 XMg4N1 UP4N1 B4 VDD VDD sg13_lv_pmos w=9.6u l=0.13u ng=1
 XMc4N1 UP4N1 IB SW4N1 VSS sg13_lv_nmos w=9.6u l=0.13u ng=1
-XCb5N1 N1 SW5N1 cap_cmim w=6.8u l=54.4u
+XCb5N1 N1 SW5N1 cap_cmim w=6.8u l=55.22u
 XMs5N1 SW5N1 B5 VSS VSS sg13_lv_nmos w=289.28u l=0.13u ng=64
 XMg5N1 UP5N1 B5 VDD VDD sg13_lv_pmos w=19.2u l=0.13u ng=2
 XMc5N1 UP5N1 IB SW5N1 VSS sg13_lv_nmos w=19.2u l=0.13u ng=2
 
-XCb0P2 P2 SW0P2 cap_cmim w=1.7u l=7.69u
+XCb0P2 P2 SW0P2 cap_cmim w=1.7u l=7.81u
 XMs0P2 SW0P2 B0 VSS VSS sg13_lv_nmos w=9.04u l=0.13u ng=2
 XMg0P2 UP0P2 B0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMc0P2 UP0P2 IB SW0P2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XCb1P2 P2 SW1P2 cap_cmim w=1.7u l=14.85u
+XCb1P2 P2 SW1P2 cap_cmim w=1.7u l=15.07u
 XMs1P2 SW1P2 B1 VSS VSS sg13_lv_nmos w=18.08u l=0.13u ng=4
 XMg1P2 UP1P2 B1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 XMc1P2 UP1P2 IB SW1P2 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
-XCb2P2 P2 SW2P2 cap_cmim w=3.4u l=14.27u
+XCb2P2 P2 SW2P2 cap_cmim w=3.4u l=14.48u
 XMs2P2 SW2P2 B2 VSS VSS sg13_lv_nmos w=36.16u l=0.13u ng=8
 XMg2P2 UP2P2 B2 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
 XMc2P2 UP2P2 IB SW2P2 VSS sg13_lv_nmos w=2.4u l=0.13u ng=1
-XCb3P2 P2 SW3P2 cap_cmim w=3.4u l=27.85u
+XCb3P2 P2 SW3P2 cap_cmim w=3.4u l=28.27u
 XMs3P2 SW3P2 B3 VSS VSS sg13_lv_nmos w=72.32u l=0.13u ng=16
 XMg3P2 UP3P2 B3 VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=1
 XMc3P2 UP3P2 IB SW3P2 VSS sg13_lv_nmos w=4.8u l=0.13u ng=1
-XCb4P2 P2 SW4P2 cap_cmim w=6.8u l=27.58u
+XCb4P2 P2 SW4P2 cap_cmim w=6.8u l=27.99u
 XMs4P2 SW4P2 B4 VSS VSS sg13_lv_nmos w=144.64u l=0.13u ng=32
 XMg4P2 UP4P2 B4 VDD VDD sg13_lv_pmos w=9.6u l=0.13u ng=1
 XMc4P2 UP4P2 IB SW4P2 VSS sg13_lv_nmos w=9.6u l=0.13u ng=1
-XCb5P2 P2 SW5P2 cap_cmim w=6.8u l=54.4u
+XCb5P2 P2 SW5P2 cap_cmim w=6.8u l=55.22u
 XMs5P2 SW5P2 B5 VSS VSS sg13_lv_nmos w=289.28u l=0.13u ng=64
 XMg5P2 UP5P2 B5 VDD VDD sg13_lv_pmos w=19.2u l=0.13u ng=2
 XMc5P2 UP5P2 IB SW5P2 VSS sg13_lv_nmos w=19.2u l=0.13u ng=2
 
-XCb0N2 N2 SW0N2 cap_cmim w=1.7u l=7.69u
+XCb0N2 N2 SW0N2 cap_cmim w=1.7u l=7.81u
 XMs0N2 SW0N2 B0 VSS VSS sg13_lv_nmos w=9.04u l=0.13u ng=2
 XMg0N2 UP0N2 B0 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XMc0N2 UP0N2 IB SW0N2 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-XCb1N2 N2 SW1N2 cap_cmim w=1.7u l=14.85u
+XCb1N2 N2 SW1N2 cap_cmim w=1.7u l=15.07u
 XMs1N2 SW1N2 B1 VSS VSS sg13_lv_nmos w=18.08u l=0.13u ng=4
 XMg1N2 UP1N2 B1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 XMc1N2 UP1N2 IB SW1N2 VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
-XCb2N2 N2 SW2N2 cap_cmim w=3.4u l=14.27u
+XCb2N2 N2 SW2N2 cap_cmim w=3.4u l=14.48u
 XMs2N2 SW2N2 B2 VSS VSS sg13_lv_nmos w=36.16u l=0.13u ng=8
 XMg2N2 UP2N2 B2 VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
 XMc2N2 UP2N2 IB SW2N2 VSS sg13_lv_nmos w=2.4u l=0.13u ng=1
-XCb3N2 N2 SW3N2 cap_cmim w=3.4u l=27.85u
+XCb3N2 N2 SW3N2 cap_cmim w=3.4u l=28.27u
 XMs3N2 SW3N2 B3 VSS VSS sg13_lv_nmos w=72.32u l=0.13u ng=16
 XMg3N2 UP3N2 B3 VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=1
 XMc3N2 UP3N2 IB SW3N2 VSS sg13_lv_nmos w=4.8u l=0.13u ng=1
-XCb4N2 N2 SW4N2 cap_cmim w=6.8u l=27.58u
+XCb4N2 N2 SW4N2 cap_cmim w=6.8u l=27.99u
 XMs4N2 SW4N2 B4 VSS VSS sg13_lv_nmos w=144.64u l=0.13u ng=32
 XMg4N2 UP4N2 B4 VDD VDD sg13_lv_pmos w=9.6u l=0.13u ng=1
 XMc4N2 UP4N2 IB SW4N2 VSS sg13_lv_nmos w=9.6u l=0.13u ng=1
-XCb5N2 N2 SW5N2 cap_cmim w=6.8u l=54.4u
+XCb5N2 N2 SW5N2 cap_cmim w=6.8u l=55.22u
 XMs5N2 SW5N2 B5 VSS VSS sg13_lv_nmos w=289.28u l=0.13u ng=64
 XMg5N2 UP5N2 B5 VDD VDD sg13_lv_pmos w=19.2u l=0.13u ng=2
 XMc5N2 UP5N2 IB SW5N2 VSS sg13_lv_nmos w=19.2u l=0.13u ng=2
-
-* wire load
-* Each load is the whole wiring capacitance of its net in the first extraction of the drawn
-* ring, to ground and to every other net. The coupling between the two outputs of a stage
-* swings with both ends, so it is counted twice on each ring node.
-Cw_P1 P1 VSS 65.11f $ first extraction of the drawn ring, the P1 to N1 coupling counted twice
-Cw_N1 N1 VSS 62.89f $ first extraction of the drawn ring, the N1 to P1 coupling counted twice
-Cw_P2 P2 VSS 81.07f $ first extraction of the drawn ring, the P2 to N2 coupling counted twice
-Cw_N2 N2 VSS 86.13f $ first extraction of the drawn ring, the N2 to P2 coupling counted twice
-Cw_TAIL1 TAIL1 VSS 13.72f $ first extraction of the drawn ring
-Cw_TAIL2 TAIL2 VSS 14.14f $ first extraction of the drawn ring
-Cw_LOAD1 LOAD1 VSS 27.57f $ first extraction of the drawn ring
-Cw_LOAD2 LOAD2 VSS 26.83f $ first extraction of the drawn ring
-Cw_PBIAS PBIAS VSS 77.85f $ first extraction of the drawn ring
-Cw_NBIAS NBIAS VSS 82.82f $ first extraction of the drawn ring
-Cw_DEGEN DEGEN VSS 11.06f $ first extraction of the drawn ring
-Cw_DEGENTAIL DEGENTAIL VSS 27.29f $ first extraction of the drawn ring
-Cw_PTAIL PTAIL VSS 108.37f $ first extraction of the drawn ring
-Cw_TAILREF TAILREF VSS 21.33f $ first extraction of the drawn ring
-Cw_REPLICAFEED REPLICAFEED VSS 14.84f $ first extraction of the drawn ring
-Cw_FEEDMIDDLE FEEDMIDDLE VSS 40.96f $ first extraction of the drawn ring
-Cw_FEEDFILTERED FEEDFILTERED VSS 57.74f $ first extraction of the drawn ring
-Cw_REPLICADRAIN REPLICADRAIN VSS 20.21f $ first extraction of the drawn ring
-Cw_REPLICAGATE REPLICAGATE VSS 32.12f $ first extraction of the drawn ring
-Cw_IB IB VSS 177.26f $ first extraction of the drawn ring
-Cw_VC VC VSS 5.41f $ first extraction of the drawn ring
-Cw_B0 B0 VSS 49.01f $ first extraction of the drawn ring
-Cw_B1 B1 VSS 55.47f $ first extraction of the drawn ring
-Cw_B2 B2 VSS 65.98f $ first extraction of the drawn ring
-Cw_B3 B3 VSS 82.09f $ first extraction of the drawn ring
-Cw_B4 B4 VSS 107.16f $ first extraction of the drawn ring
-Cw_B5 B5 VSS 154.95f $ first extraction of the drawn ring
-Cw_SW0P1 SW0P1 VSS 5.46f $ first extraction of the drawn ring
-Cw_SW1P1 SW1P1 VSS 8.51f $ first extraction of the drawn ring
-Cw_SW2P1 SW2P1 VSS 10.03f $ first extraction of the drawn ring
-Cw_SW3P1 SW3P1 VSS 13.78f $ first extraction of the drawn ring
-Cw_SW4P1 SW4P1 VSS 19.79f $ first extraction of the drawn ring
-Cw_SW5P1 SW5P1 VSS 33.00f $ first extraction of the drawn ring
-Cw_SW0N1 SW0N1 VSS 5.46f $ first extraction of the drawn ring
-Cw_SW1N1 SW1N1 VSS 8.51f $ first extraction of the drawn ring
-Cw_SW2N1 SW2N1 VSS 10.03f $ first extraction of the drawn ring
-Cw_SW3N1 SW3N1 VSS 13.78f $ first extraction of the drawn ring
-Cw_SW4N1 SW4N1 VSS 19.80f $ first extraction of the drawn ring
-Cw_SW5N1 SW5N1 VSS 33.07f $ first extraction of the drawn ring
-Cw_SW0P2 SW0P2 VSS 5.46f $ first extraction of the drawn ring
-Cw_SW1P2 SW1P2 VSS 8.51f $ first extraction of the drawn ring
-Cw_SW2P2 SW2P2 VSS 10.03f $ first extraction of the drawn ring
-Cw_SW3P2 SW3P2 VSS 13.78f $ first extraction of the drawn ring
-Cw_SW4P2 SW4P2 VSS 19.79f $ first extraction of the drawn ring
-Cw_SW5P2 SW5P2 VSS 33.06f $ first extraction of the drawn ring
-Cw_SW0N2 SW0N2 VSS 5.46f $ first extraction of the drawn ring
-Cw_SW1N2 SW1N2 VSS 8.51f $ first extraction of the drawn ring
-Cw_SW2N2 SW2N2 VSS 10.03f $ first extraction of the drawn ring
-Cw_SW3N2 SW3N2 VSS 13.78f $ first extraction of the drawn ring
-Cw_SW4N2 SW4N2 VSS 19.79f $ first extraction of the drawn ring
-Cw_SW5N2 SW5N2 VSS 33.00f $ first extraction of the drawn ring
-Cw_UP0P1 UP0P1 VSS 2.74f $ first extraction of the drawn ring
-Cw_UP1P1 UP1P1 VSS 4.18f $ first extraction of the drawn ring
-Cw_UP2P1 UP2P1 VSS 5.00f $ first extraction of the drawn ring
-Cw_UP3P1 UP3P1 VSS 5.94f $ first extraction of the drawn ring
-Cw_UP4P1 UP4P1 VSS 7.12f $ first extraction of the drawn ring
-Cw_UP5P1 UP5P1 VSS 8.61f $ first extraction of the drawn ring
-Cw_UP0N1 UP0N1 VSS 2.74f $ first extraction of the drawn ring
-Cw_UP1N1 UP1N1 VSS 4.18f $ first extraction of the drawn ring
-Cw_UP2N1 UP2N1 VSS 5.00f $ first extraction of the drawn ring
-Cw_UP3N1 UP3N1 VSS 5.94f $ first extraction of the drawn ring
-Cw_UP4N1 UP4N1 VSS 7.12f $ first extraction of the drawn ring
-Cw_UP5N1 UP5N1 VSS 8.61f $ first extraction of the drawn ring
-Cw_UP0P2 UP0P2 VSS 2.74f $ first extraction of the drawn ring
-Cw_UP1P2 UP1P2 VSS 4.18f $ first extraction of the drawn ring
-Cw_UP2P2 UP2P2 VSS 5.00f $ first extraction of the drawn ring
-Cw_UP3P2 UP3P2 VSS 5.94f $ first extraction of the drawn ring
-Cw_UP4P2 UP4P2 VSS 7.12f $ first extraction of the drawn ring
-Cw_UP5P2 UP5P2 VSS 8.61f $ first extraction of the drawn ring
-Cw_UP0N2 UP0N2 VSS 2.74f $ first extraction of the drawn ring
-Cw_UP1N2 UP1N2 VSS 4.18f $ first extraction of the drawn ring
-Cw_UP2N2 UP2N2 VSS 5.00f $ first extraction of the drawn ring
-Cw_UP3N2 UP3N2 VSS 5.94f $ first extraction of the drawn ring
-Cw_UP4N2 UP4N2 VSS 7.12f $ first extraction of the drawn ring
-Cw_UP5N2 UP5N2 VSS 8.61f $ first extraction of the drawn ring
 .ends vco
 
