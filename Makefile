@@ -4,7 +4,7 @@ CXXFLAGS = -O2 -std=c++17 -Wall -Wextra
 meas_headers = meas/waveform.h meas/measure.h meas/spectrum.h
 meas_objects = build/obj/waveform.o build/obj/measure.o build/obj/spectrum.o
 
-.PHONY: loop check meas model logic-tb unit signoff layout plots phase-noise-plot layout-plot clean
+.PHONY: loop check meas model logic-tb unit signoff layout joined plots phase-noise-plot layout-plot clean
 
 loop: meas model
 	signoff sim signoff/pll.toml loop --corner tt
@@ -12,7 +12,7 @@ loop: meas model
 check: unit signoff
 
 # both configurations run even when the first fails, and either failing fails the target
-signoff: meas model logic-tb layout
+signoff: meas model logic-tb layout joined
 	status=0; \
 	signoff run signoff/vco.toml || status=1; \
 	signoff run signoff/pll.toml || status=1; \
@@ -90,6 +90,14 @@ layout: build/layout/vco.gds
 
 build/layout/vco.gds: layout/vco.py
 	$(PYTHON_EXE) layout/vco.py
+
+# Magic's extraction of the drawn vco with each transistor's fingers written once, which
+# pll's benches simulate (signoff/pll.toml); signoff/vco.toml signs off Magic's own
+joined: build/layout/vco_joined.spice
+
+build/layout/vco_joined.spice: build/layout/vco.gds circuits/vco.sp layout/merge_fingers.py
+	signoff extract signoff/vco.toml vco
+	python3 layout/merge_fingers.py build/extracted/vco.spice $@
 
 plots:
 	gnuplot $(if $(run),-e "run='$(run)'") doc/plots.gp
