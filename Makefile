@@ -61,6 +61,7 @@ unit: build/bin/test_meas build/bin/meas build/bin/test_model build/bin/pll_mode
 	bash tests/unit/test_cli.sh build/bin/meas
 	build/bin/test_model tests/cases/design_tt.txt
 	bash tests/unit/test_model_cli.sh build/bin/pll_model
+	bash tests/unit/test_merge_fingers.sh
 
 build/bin/meas: build/obj/main.o $(meas_objects) | build/bin
 	$(CXX) $(CXXFLAGS) -o $@ $^
