@@ -732,3 +732,33 @@ Ring node wiring
    schematic's estimate of 20 fF a node was about a third of what was drawn,
    and the bank's switch drains carry 4.8 fF (bit 0) to 32.4 fF (bit 5)
    against 0.25 to 8 fF estimated, which changes each bit's off-state share.
+
+Lanes of the four-times ring
+   Drawn at four times the ring, the delay cell's node devices in several parts
+   each made the ring node lanes long. Each node device is now one part, which
+   shortens the lanes (ring nodes 92 to 98 fF in ``signoff extract``).
+
+TopMetal1 strip of a longer plate
+   At the bank's new capacitor lengths the cmim PCell's own TopMetal1 reached
+   past the strip that joins the plates to the ring node. Each plate's strip
+   now takes in the PCell's TopMetal1.
+
+Slowest band of the drawn ring at ff and -40 °C
+   The drawn four-times ring ran its slowest band at VLO at 720.46 MHz at ff
+   and -40 °C (ring bench, extracted), just above the 720 MHz that it has to
+   reach. The whole bank is 1.5 % larger, which gives 711.24 MHz there, while
+   the fastest band at VHI at ss and 125 °C reads 1037.96 MHz (ring bench,
+   extracted, on this branch's run of one point each).
+
+Fingers of the extracted ring
+   Magic writes each finger of a transistor as a device of its own, 1,450
+   devices for the 101 of the schematic, and a transient of the drawn ring ran
+   about seven times slower than one of the same netlist with its fingers
+   joined. Joined as one device with ng fingers it ran 19 % fast, because the
+   kit's model of one device with ng fingers has about a third less gate charge
+   with pre_layout=0 (40.8 against 58.8 fF at 0.6 V for 16 fingers of 3 µm)
+   than the same fingers apart. layout/merge_fingers.py therefore writes each
+   set of equal fingers once under the kit's multiplier m, which gives the same
+   current and charge as the fingers apart (tests/unit/test_merge_fingers.sh),
+   and the probe of the drawn ring gave the same crossings within 1 fs. pll's
+   benches simulate that netlist; the drawn VCO's own sign-off keeps Magic's.
