@@ -760,5 +760,6 @@ Fingers of the extracted ring
    than the same fingers apart. layout/merge_fingers.py therefore writes each
    set of equal fingers once under the kit's multiplier m, which gives the same
    current and charge as the fingers apart (tests/unit/test_merge_fingers.sh),
-   and the probe of the drawn ring gave the same crossings within 1 fs. pll's
+   and a 15 ns start of the drawn ring at tt and 27 °C crossed zero within 1 ps
+   of Magic's netlist, its last periods within 0.02 %. pll's
    benches simulate that netlist; the drawn VCO's own sign-off keeps Magic's.
