@@ -177,12 +177,12 @@ BEGIN {
                 if (settle < 2 * period) settle = 2 * period
                 if (i == 0 && level > 0 && settle < 8) settle = 8
                 if (i == 0 && level == 0) settle = 40
-                span = settle + 1.03 * 5.5 * period + 0.05
+                span = settle + 1.15 * 5.5 * period + 0.05
                 counted = 0
                 if ((code == 63 && level == 0) || (code == 0 && level == 2)) {
                     counted = t + 10 * period
                     span = 1.03 * (10 + 5 * 16) * period
-                    settle = span - 1.03 * 5.5 * period - 0.05
+                    settle = span - 1.15 * 5.5 * period - 0.05
                 }
                 printf "%d %d %d %.4f %.4f %.4f %.4f\n", half, code, level, t, t + span, counted, settle
                 t += span + 0.2
