@@ -30,13 +30,15 @@ XRreplicatail TAILREF VSS VSS rppd w=4u l=6.4u b=0
 
 * control voltage to current, one path for the diode feeds and one for the tails
 * Tail current tunes the ring most at ss and feed current most at ff, so the two
-* gains are set apart. The feed resistor is about 1.4 times as long as a 4x copy of the
-* first one, which holds K at tt and 125 C to 375 MHz/V (390 MHz/V at 1.17 times) and
-* leaves the fastest band at ss as it was.
+* gains are set apart. With the feed resistor at 100 um and the tail's at 20 um the
+* tail's gain outran the feed's at ff and 125 C, where more tail current slows the ring,
+* and band 32 fell from 658 to 638 MHz as VC rose from 0.42 to 0.63 V. At 70 um and
+* 24 um the band rises about 250 MHz/V there, and K at tt and 125 C stays near
+* 370 MHz/V (bare schematic, band 32).
 XMvc PBIAS VC DEGEN VSS sg13_lv_nmos w=32u l=0.5u ng=4 $ 4x, nearly off at VLO at ss
-XRvc DEGEN VSS VSS rppd w=4u l=100u b=0 $ about 6.5 kohm, feed gain
+XRvc DEGEN VSS VSS rppd w=4u l=70u b=0 $ about 4.5 kohm, feed gain
 XMvctail PTAIL VC DEGENTAIL VSS sg13_lv_nmos w=32u l=0.5u ng=4 $ 4x
-XRvctail DEGENTAIL VSS VSS rppd w=4u l=20u b=0 $ about 1.3 kohm, tail gain, so K follows rppd
+XRvctail DEGENTAIL VSS VSS rppd w=4u l=24u b=0 $ about 1.6 kohm, tail gain, so K follows rppd
 XMpbias PBIAS PBIAS VDD VDD sg13_lv_pmos w=128u l=0.26u ng=32 $ 4x, wide to keep PBIAS high and XMvc saturated at ss
 XMptail PTAIL PTAIL VDD VDD sg13_lv_pmos w=512u l=1.04u ng=128 $ 4x, long, the flicker of this pair led the ring's phase noise
 XMpn NBIAS PTAIL VDD VDD sg13_lv_pmos w=512u l=1.04u ng=128 $ 1x copy for the tails

@@ -35,8 +35,8 @@ filter_res = [
     ("XRfeedfilter2", "1u", "96u", "FEEDMIDDLE", "FEEDFILTERED"),
 ]
 bias_res = [
-    ("XRvc", "4u", "100u", "DEGEN", "VSS"),
-    ("XRvctail", "4u", "20u", "DEGENTAIL", "VSS"),
+    ("XRvc", "4u", "70u", "DEGEN", "VSS"),
+    ("XRvctail", "4u", "24u", "DEGENTAIL", "VSS"),
     ("XRreplica", "4u", "6.4u", "REPLICAGATE", "VSS"),
     ("XRreplicatail", "4u", "6.4u", "TAILREF", "VSS"),
 ]
