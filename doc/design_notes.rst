@@ -100,6 +100,23 @@ Off switch drains of the bank
    add 48 devices on the ring's nodes, and with the longer settling a vco point
    takes about twice as long as before.
 
+Bands that slowed as the control rose at ff and 125 °C
+   Sized four times, with the feed resistor 1.4 times a scaled copy and the
+   tail's at 20 µm, the drawn ring's bands at ff and 125 °C slowed as VC rose
+   through the middle of the window: band 32 read 658, 649 and 638 MHz at 0.42,
+   0.53 and 0.63 V, band 63 465 to 444 MHz (model bench's characterisation,
+   extracted ring). The model's lowest loop bandwidth fell to 0.37 MHz with a
+   phase margin of 40°, and the vco bench at ff and 125 °C stopped where band 30
+   at VMID ran slower than its plan. The bare schematic did the same, with and
+   without the bank's clamps, so it is the ring's bias and not the drawing: at
+   ff and hot, more tail current against a fixed feed slows the cell, and the
+   tail's gain from VC was five times the feed's. The feed resistor is now 70 µm
+   and the tail's 24 µm: band 32 at ff and 125 °C rises about 250 MHz/V there,
+   K at tt and 125 °C is about 370 MHz/V and at ss and 125 °C about 210 MHz/V
+   (bare schematic, band 32, staircase decks of one run each), and the slowest
+   band at VLO at ff and -40 °C moves from 711.24 to 713.54 MHz (ring bench,
+   extracted).
+
 Buffer
 ------
 
