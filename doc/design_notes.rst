@@ -117,6 +117,25 @@ Bands that slowed as the control rose at ff and 125 °C
    band at VLO at ff and -40 °C moves from 711.24 to 713.54 MHz (ring bench,
    extracted).
 
+Microsecond creep of the clamped bank drains
+   The vco bench of design review X5, run on the drawn VCO at ss and 125 °C
+   (before the feed and tail resistors changed), read every row in 2126 s, but
+   its 80 ns probe segments hid a drift that lasts microseconds. In a 1.5 µs run
+   of band 0 at VHI the ring peaked at 1038.42 MHz at 300 ns and fell to
+   1037.22 MHz at 1400 ns, still falling about 0.013 % per 100 ns, while the low
+   point of the clamped drain SW5P1 rose from 0.362 to 0.424 V and the bias
+   nodes held within about 0.6 mV. The follower clamps only the bottom of the
+   drain's swing, so the drain's level is restored by a current that fades as
+   it nears its level. Each probe settle, taken against its segment's end, grew
+   with the segment (44 to 120 ns when the segments were doubled), each band's
+   reading depended on its history by up to 0.42 %, and the smallest band step
+   read 0.126 % against 0.384 % from the two-transient bench at the same point.
+   At ff and 125 °C the probe needed 160 ns segments and settles of up to
+   190 ns, about two hours a point. That bench now refuses a settle in the
+   second half of its segment and stops at its probe, and it is not in the
+   run. The fix belongs in the ring: an off branch's drain held at a defined
+   level with a time constant of nanoseconds.
+
 Buffer
 ------
 
