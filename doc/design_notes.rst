@@ -784,7 +784,7 @@ Slowest band of the drawn ring at ff and -40 °C
    and -40 °C (ring bench, extracted), just above the 720 MHz that it has to
    reach. The whole bank is 1.5 % larger, which gives 711.24 MHz there, while
    the fastest band at VHI at ss and 125 °C reads 1037.96 MHz (ring bench,
-   extracted, on this branch's run of one point each).
+   extracted, one point each, before the feed and tail resistors changed).
 
 Fingers of the extracted ring
    Magic writes each finger of a transistor as a device of its own, 1,450

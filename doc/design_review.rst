@@ -92,9 +92,9 @@ test stands in ``signoff/pending`` until it exists.
      - Model row jitter at tt with the breakdown by source and the ISF-based
        L(1 MHz), taken at the lowest-bandwidth point's own temperature with the
        ring trimmed to 800 MHz, on the ring fed by the bias block with an RC
-       on its replica feed. The row is met at 10.21 ps on the schematic
-       (ring 9.26 ps, L(1 MHz) -88.0 dBc/Hz) since the model takes each band's
-       own gain; the L(1 MHz) of the plan is not reached (X11).
+       on its replica feed. With the ring sized four times (X11) the row is
+       met at 6.48 ps on the drawn VCO (ring 4.98 ps, pump 4.10 ps, resistor
+       0.58 ps, L(1 MHz) -94.1 dBc/Hz, within the plan's -94 dBc/Hz).
    * - R7
      - The planned characterisation came to about 3,500 oscillator transients,
        3.4 to 10 core-hours against 6 in 45 minutes.
@@ -313,8 +313,9 @@ W5. No limit was eased.
      - The loop bench's row model_kvco, the model's K_VCO at the preset band
        against the transistors' secant, within 3 % at every corner (1.64,
        2.19 and 1.22 % at tt, ss and ff from the last run's loop parameters).
-       The truer gain also takes the highest loop bandwidth at ff to
-       4.217 MHz, past its 4 MHz (open).
+       On the drawn VCO the row reads 1.59, 2.30 and 1.34 %, and every
+       bandwidth and phase-margin row holds with the filter as it was
+       (highest bandwidth 3.417 MHz at ff).
    * - X3
      - The model has no rails, and with REF stopped for 1 µs VC runs to -2.4 V.
      - serious
@@ -337,19 +338,24 @@ W5. No limit was eased.
      - 50 points a cycle, levels read over two cycles and refused when their
        first and last cycle differ by more than 0.01 %, settles from the bench's
        own probe, serpentine sweeps, the divider in its own deck.
-     - *Open*: such a bench was built and read every row at ss and 125 °C, but
-       took about an hour a point, because the ring creeps after a step where
-       the bank's drains are clamped (design notes). The two-transient bench
-       stands.
+     - *Open*: such a bench was built and, on the drawn VCO at ss and 125 °C,
+       read every row in 2126 s, but a 1.5 µs run showed the ring still
+       drifting 0.013 % per 100 ns after a step where the bank's drains are
+       clamped, and each band's reading depended on its history by up to
+       0.42 % (design notes, "Microsecond creep of the clamped bank drains").
+       With its probe refusing a settle in the second half of a segment it
+       stops at its probe. The two-transient bench stands (``vco-creep``,
+       ``vco-reading-history`` and ``vco-bench-time`` in ``signoff/pending``).
    * - X6
      - The filter fault reran the whole characterisation at three corners, and
        the pump fault was aimed at a row the clean design misses at ss.
      - serious
      - Each fault aimed at a row the clean design meets, on a short bench.
      - The pump fault is replaced by ``ladder_units_long`` on
-       preset_settling (startup bench, about 20 s a point). *Open*: the
-       model-row fault is out of the run while a model point takes about
-       40 minutes.
+       preset_settling (startup bench, about 20 s a point), and the drawn VCO's
+       layout fault ``ring_inputs_straight`` is caught by lvs in seconds.
+       *Open*: the model-row fault is out of the run while a model point on
+       the drawn VCO takes 18 to 31 minutes.
    * - X7
      - The loop bench took LOCK from the last sample only and never checked the
        loop run's first phase error.
@@ -382,8 +388,11 @@ W5. No limit was eased.
        4.41 of its 14 mW.
      - serious
      - The ring sized for the jitter row with margin before it is drawn.
-     - The model's jitter row at tt. *Open*: not sized yet (``ring-sizing`` in
-       ``signoff/pending``).
+     - The model's jitter row at tt on the drawn VCO. The ring, its references
+       and the bank are four times their first size and the beta multiplier
+       runs 25 µA a branch. On the drawn VCO the estimate is 6.48 ps at tt
+       (ring 4.98 ps, L(1 MHz) -94.1 dBc/Hz), and the loop draws 10.91 mW at
+       tt.
    * - X12
      - The pump's UP current exceeds DN by up to 5 % across the window at ss,
        and the pump leaks when off at a fast crossing.
@@ -405,8 +414,12 @@ W5. No limit was eased.
      - serious
      - Settles from the probe, the divider in its own deck, about 15 minutes a
        vco point, the loop characterising only what it needs.
-     - The wall time of each point in the README. *Open*: the sign-off run is
-       still past its 45 minutes.
+     - The wall time of each point in the README. The loop bench characterises
+       only its preset band and two neighbours; the drawn VCO is simulated from
+       its extraction with each transistor's fingers written once, about seven
+       times faster than a device a finger. The last run of ``.ci/run`` took
+       57.8 minutes on 8 cores; *open*: its spec checks took about
+       56 minutes against 45 (``signoff-time``).
    * - Y3
      - A watchdog of 3 FB periods fires in the search with a slow reference.
      - serious
@@ -418,8 +431,12 @@ W5. No limit was eased.
      - serious
      - The present ring drawn and extracted first, its wire loads set from that
        extraction, then sized and drawn again.
-     - drawn_vco_reach on the extracted VCO (``signoff/vco.toml``): the present
-       ring reaches 800.7 MHz there and misses. *Open*: the sizing.
+     - drawn_vco_reach on the extracted VCO (``signoff/vco.toml``) at every
+       corner and at -40, 27 and 125 °C: the first drawing reached 800.7 MHz at
+       ss and 125 °C and missed; the ring sized four times on that
+       extraction's loads and drawn again meets it everywhere, by 6.455 MHz at
+       worst (slowest band at VLO at ff and -40 °C) and 151.98 MHz at ss and
+       125 °C.
    * - Y5
      - NREF = 255 is accepted and the search ends at band 0 without an error.
      - moderate
