@@ -6,7 +6,7 @@ table = folder . "/phase_noise.txt"
 
 set terminal pngcairo size 720,480 font ",10"
 set output "doc/phase_noise_tt.png"
-set title "Phase noise of CK800 by source, tt 1.2 V at the lowest-bandwidth point, schematic\nestimate from the ISF and .noise (" . run . ")"
+set title "Phase noise of CK800 by source, tt 1.2 V at the lowest-bandwidth point, extracted VCO\nestimate from the ISF and .noise (" . run . ")"
 set xlabel "offset (Hz)"
 set ylabel "L(f) (dBc/Hz)"
 set logscale x

@@ -8,7 +8,7 @@ set grid
 
 # tuning curves, one line a band, at VLO, VMID and VHI
 set output "doc/tuning_tt.png"
-set title "Band tuning curves, tt 1.2 V 27 °C, schematic (vco bench)"
+set title "Band tuning curves, tt 1.2 V 27 °C, extracted VCO (vco bench)"
 set xlabel "VC (V)"
 set ylabel "frequency (MHz)"
 set xrange [0.3:0.9]
@@ -20,7 +20,7 @@ unset xrange
 
 # lock transient, phase error at each reference edge and the control voltage
 set output "doc/lock_tt.png"
-set title "Closed loop on transistors with the logic, 1 ns phase step, tt 1.2 V 27 °C, schematic (loop bench)"
+set title "Closed loop on transistors with the logic, 1 ns phase step, tt 1.2 V 27 °C, extracted VCO (loop bench)"
 set xlabel "time (ns)"
 set ylabel "phase error t(REF) - t(FB) (ns)"
 set y2label "VC (V)"
