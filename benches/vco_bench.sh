@@ -144,8 +144,9 @@ echo "band 0: $f0_lo MHz at VLO, $f0_hi MHz at VHI; band 63: $f63_lo MHz at VLO,
 # capacitance turned off, in units of bit 0), and at least two periods, and a step
 # of the control settles for 8 ns while the ring's bias follows it. The ring's
 # periods are taken as linear in its code between the extreme bands, and a level
-# lasts its settling plus 1.03 times five and a half periods, since its first
-# crossing may come up to half a period after the settling. The slow half starts in
+# lasts its settling plus 1.15 times five and a half periods, since its first
+# crossing may come up to half a period after the settling and a band can run up to
+# a tenth slower than that line (band 30 at VMID at ff and 125 C). The slow half starts in
 # band 63 at VLO and the fast half in band 31 at VLO, which settles for 40 ns from
 # the operating point. The divider is counted over five FB periods after ten cycles
 # in band 63 at VLO and in band 0 at VHI, and those bands are read at the end of the

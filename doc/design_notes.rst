@@ -107,8 +107,10 @@ Bands that slowed as the control rose at ff and 125 °C
    0.53 and 0.63 V, band 63 465 to 444 MHz (model bench's characterisation,
    extracted ring). The model's lowest loop bandwidth fell to 0.37 MHz with a
    phase margin of 40°, and the vco bench at ff and 125 °C stopped where band 30
-   at VMID ran slower than its plan. The bare schematic did the same, with and
-   without the bank's clamps, so it is the ring's bias and not the drawing: at
+   at VMID ran slower than its plan (its levels lasted 1.03 times the cycles
+   that the line between the extreme bands gave, and now last 1.15 times). The
+   bare schematic did the same, with and without the bank's clamps, so it is
+   the ring's bias and not the drawing: at
    ff and hot, more tail current against a fixed feed slows the cell, and the
    tail's gain from VC was five times the feed's. The feed resistor is now 70 µm
    and the tail's 24 µm: band 32 at ff and 125 °C rises about 250 MHz/V there,

@@ -36,8 +36,11 @@ def merge(lines):
         if len(words) > 5 and words[0][0] in "Xx" and words[5] in MOS:
             name, drain, gate, source, bulk, model = words[:6]
             params = dict(word.split("=", 1) for word in words[6:])
-            if "ng" in params or "m" in params:
-                raise ValueError(f"{name}: an extracted device with ng or m is not expected")
+            unknown = set(params) - {"w", "l", "ad", "as", "pd", "ps", "pre_layout"}
+            if unknown:
+                raise ValueError(f"{name}: parameters {' '.join(sorted(unknown))} are not expected in Magic's extraction")
+            if params.get("pre_layout") != "0":
+                raise ValueError(f"{name}: an extracted device must carry pre_layout=0")
             width, length = number(params["w"]), number(params["l"])
             # one device whichever way round a finger was drawn
             flipped = drain > source

@@ -25,12 +25,17 @@ for line in 'X4 A B cap_cmim l=5u w=5u' 'C0 A VSS 1.5e-15' 'C1 A B 2e-16' '.subc
     check "keeps '$line'" "grep -qxF '$line' '$work/joined.spice'"
 done
 
-printf '.subckt x A\nX0 A A 0 0 sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=1u l=0.13u\n+ pre_layout=0\n.ends x\n' > "$work/continued.spice"
-python3 layout/merge_fingers.py "$work/continued.spice" "$work/bad.spice" 2> /dev/null
-check "refuses continuation lines" "[ \$? -ne 0 ]"
-printf '.subckt x A\nX0 A A 0 0 sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=1u l=0.13u ng=2\n.ends x\n' > "$work/fingered.spice"
-python3 layout/merge_fingers.py "$work/fingered.spice" "$work/bad.spice" 2> /dev/null
-check "refuses a device that already has ng" "[ \$? -ne 0 ]"
+# each refused input: a subcircuit of one device line, or of a device and a continuation
+refused() {
+    printf '.subckt x A\n%b\n.ends x\n' "$2" > "$work/refused.spice"
+    python3 layout/merge_fingers.py "$work/refused.spice" "$work/bad.spice" 2> /dev/null
+    check "refuses $1" "[ \$? -ne 0 ]"
+}
+device='X0 A A 0 0 sg13_lv_nmos ad=1p pd=1u as=1p ps=1u w=1u l=0.13u'
+refused "continuation lines" "$device\n+ pre_layout=0"
+refused "a device that already has ng" "$device ng=2 pre_layout=0"
+refused "a parameter it would drop" "$device nrd=2 pre_layout=0"
+refused "a device without pre_layout=0" "$device"
 
 # the case apart and joined, in ngspice with the kit's typical models: drain current and gate charge
 if [ -z "${PDK_ROOT:-}" ] || ! command -v ngspice > /dev/null; then

@@ -51,9 +51,9 @@ Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-2
 
 Both stretch rows are met: the reference spur at -38 dBc and the jitter at 9 ps. The rows of the logic's OpenROAD flow are not built yet. Every row that is not met stands in `signoff/pending` with its best figure and reason. The faults are the logic's (`search_keeps_slow_bit`), the window ladder's on the preset settling (`ladder_units_long`) and the drawn VCO's (`ring_inputs_straight`, the second delay cell's inputs straight instead of crossed, which lvs catches); all three are caught. The filter fault that moves the phase margin is out of the run while a model point takes 18 to 31 minutes (`fault-model-row` in `signoff/pending`).
 
-The drawn VCO is 817.3 × 426.1 µm in its bounding box (`vco.area_um2` = 348,210 µm² in the sign-off); most of it is the bank's MIM capacitors and the two 512 µm PMOS rows of the references and the feeds, each drawn in one row. It passes DRC with no error and LVS against `circuits/vco.sp`, which lost its estimated wire loads once the drawing replaced them. The two delay cells are mirrored about the trunks, each ring node runs on TopMetal1 over its bank row, and the bias, replica and filter sit below, apart from the ring. The ring was first drawn at its old size, extracted, and then sized four times (ring, references and bank, with a 25 µA beta multiplier) on that extraction's loads, which took the jitter estimate from 10.21 to 6.48 ps and the loop's power at tt from 4.41 to 10.91 mW. On the drawn four-times ring two further changes were needed: the whole bank 1.5 % larger, because the slowest band at ff and -40 °C ran at 720.46 MHz, and the feed and tail resistors of the control path at 70 and 24 µm, because at 100 and 20 µm the bands at ff and 125 °C slowed as VC rose through the middle of the window (design notes). K_VCO at the bands that hold 800 MHz now spans 189.7 to 371.0 MHz/V over the nine vco points, inside the plan's 170 to 380 MHz/V. The slowest band at VLO at ss and 125 °C runs at 379.14 MHz, below the planned 400 MHz (`slowest-band-400`).
+The drawn VCO is 817.3 × 426.1 µm in its bounding box (`vco.area_um2` = 348,210 µm² in the sign-off); its width comes from the 512 µm PMOS devices of the references and the feeds, each drawn in a single row, and most of the box is empty. It passes DRC with no error and LVS against `circuits/vco.sp`, which lost its estimated wire loads once the drawing replaced them. The two delay cells are mirrored about the trunks, each ring node runs on TopMetal1 over its bank row, and the bias, replica and filter sit below, apart from the ring. The ring was first drawn at its old size, extracted, and then sized four times (ring, references and bank, with a 25 µA beta multiplier) on that extraction's loads, which took the jitter estimate from 10.21 to 6.48 ps and the loop's power at tt from 4.41 to 10.91 mW. On the drawn four-times ring two further changes were needed: the whole bank 1.5 % larger, because the slowest band at ff and -40 °C ran at 720.46 MHz, and the feed and tail resistors of the control path at 70 and 24 µm, because at 100 and 20 µm the bands at ff and 125 °C slowed as VC rose through the middle of the window (design notes). K_VCO at the bands that hold 800 MHz now spans 189.7 to 371.0 MHz/V over the nine vco points, inside the plan's 170 to 380 MHz/V. The slowest band at VLO at ss and 125 °C runs at 379.14 MHz, below the planned 400 MHz (`slowest-band-400`).
 
-Magic writes each finger as a device of its own (1,450 fingers for the schematic's 101 transistors), and a transient of that netlist ran about seven times slower than the same netlist with the fingers of each transistor written once under the kit's multiplier, which gives the same current and gate charge (`tests/unit/test_merge_fingers.sh`; a 15 ns start of the ring crossed zero within 1 ps of Magic's netlist). Writing them as one device with ng fingers instead would not do: the kit's model gives one device with ng fingers about a third less gate charge than the same fingers drawn apart with `pre_layout=0` (design notes). The ring bench on Magic's netlist and the vco bench on the joined one read the fastest band at VHI at ss and 125 °C at 1031.98 and 1027.60 MHz, with the buffers' and the divider's loads that the vco bench adds.
+Magic writes each finger as a device of its own (1,450 fingers for the schematic's 101 transistors), and a 15 ns start of the ring at tt and 27 °C from that netlist took 31.9 s against 4.6 s with the fingers of each transistor written once under the kit's multiplier, which gives the same current and gate charge (`tests/unit/test_merge_fingers.sh`); the two crossed zero within 1 ps, their last periods within 0.02 % (one deck of each, run by hand on the ring before its control resistors changed). Writing them as one device with ng fingers instead would not do: the kit's model gives one device with ng fingers about a third less gate charge than the same fingers drawn apart with `pre_layout=0` (design notes). The ring bench on Magic's netlist and the vco bench on the joined one read the fastest band at VHI at ss and 125 °C at 1031.98 and 1027.60 MHz, with the buffers' and the divider's loads that the vco bench adds.
 
 The vco bench feeds the ring and both buffers from the bias block, as the loop does, and reads every band at VLO, VMID and VHI from ring crossings in two sweep transients, each level after an 8 ns settle. The bank's off switch drains are clamped only at the bottom of their swing, so the ring comes within 0.1 % of its frequency within about 10 ns of a step but drifts for microseconds after it (about 0.013 % per 100 ns 1.4 µs after a start at ss and 125 °C), and a band's reading depends on what ran before it by up to 0.42 %. The bench of design review X5, with settles from its own probe and a 0.01 % settled check, therefore takes 35 minutes to two hours a point and stops at its probe once the probe refuses a settle in the second half of its segment; the two-transient bench stands (`vco-creep`, `vco-reading-history` and `vco-bench-time` in `signoff/pending`).
 
