@@ -417,9 +417,9 @@ W5. No limit was eased.
      - The wall time of each point in the README. The loop bench characterises
        only its preset band and two neighbours; the drawn VCO is simulated from
        its extraction with each transistor's fingers written once, about seven
-       times faster than a device a finger. The last run of ``.ci/run`` took
-       57.8 minutes on 8 cores; *open*: its spec checks took about
-       56 minutes against 45 (``signoff-time``).
+       times faster than a device a finger. *Open*: two runs of ``.ci/run``
+       with the same figures took 57.8 and 66.7 minutes on 8 cores, their
+       spec checks about 56 and 65 minutes against 45 (``signoff-time``).
    * - Y3
      - A watchdog of 3 FB periods fires in the search with a slow reference.
      - serious

@@ -16,7 +16,7 @@ karst-tick is an integer-N charge-pump PLL for the SG13G2 1.2 V CMOS process (sg
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-21 (`signoff run signoff/vco.toml`, then `signoff run signoff/pll.toml`, kit ihp-sg13g2, ngspice 45), unless a row names another run. The VCO is drawn (`layout/vco.py`) and every bench simulates its extracted layout, capacitance only: `signoff/vco.toml` signs off Magic's own extraction, and pll's benches simulate the same extraction with each transistor's fingers written once under the kit's multiplier (`make joined`, `layout/merge_fingers.py`). The other blocks are simulated from their schematics with estimated wire loads; signoff's report calls those rows "on the schematic" because the rest of the loop is. Model figures come from the event-driven loop model fitted in the same bench point to block simulations at that corner, the drawn VCO included. Jitter is an estimate from the ring's impulse sensitivity function and the devices' `.noise`, not from a noisy simulation. Corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, passives wcs) and ff (1.26 V, -40 °C, passives bcs). The vco, ring and start-up benches run each corner at -40, 27 and 125 °C, and the pfdcp bench runs 12 mismatch samples at each corner.
+Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-21 at edcb5ef (`signoff run signoff/vco.toml`, then `signoff run signoff/pll.toml`, kit ihp-sg13g2, ngspice 45), unless a row names another run. The VCO is drawn (`layout/vco.py`) and every bench simulates its extracted layout, capacitance only: `signoff/vco.toml` signs off Magic's own extraction, and pll's benches simulate the same extraction with each transistor's fingers written once under the kit's multiplier (`make joined`, `layout/merge_fingers.py`). The other blocks are simulated from their schematics with estimated wire loads; signoff's report calls those rows "on the schematic" because the rest of the loop is. Model figures come from the event-driven loop model fitted in the same bench point to block simulations at that corner, the drawn VCO included. Jitter is an estimate from the ring's impulse sensitivity function and the devices' `.noise`, not from a noisy simulation. Corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, passives wcs) and ff (1.26 V, -40 °C, passives bcs). The vco, ring and start-up benches run each corner at -40, 27 and 125 °C, and the pfdcp bench runs 12 mismatch samples at each corner.
 
 | Row of the specification | Limit | Worst figure | Where | Bench | Source |
 |---|---|---|---|---|---|
@@ -69,7 +69,7 @@ The closed loop runs pll_ctrl beside the transistors (Icarus through d_cosim), s
 
 The model crosses zero later than the transistors at every corner and undershoots less, although its K_VCO at the preset band is within 1.3 to 2.3 % of the transistors' secant (design notes, "Gain of a band between simulated codes and the ring's time step").
 
-Wall time of each bench point, from the last line of its log in the same run, with the points running side by side on 8 cores: loop 1028 to 1103 s, vco 644 to 806 s, model 1156 s at ss, 1484 s at tt with the jitter estimate (351 s) and 1939 s at ff, where every code at 125 °C was characterised again with a longer wait, pfdcp 35 to 45 s a sample, startup 12 to 15 s, ring 140 to 334 s, logic under a minute. The drawn VCO's sign-off took about 6 minutes (its ring points 337 s, its fault 4 s), pll's spec checks 3035 s and its two faults 50 s, and the whole run of `.ci/run` 57.8 minutes: within the 60 minutes of the plan, but the spec checks take about 56 minutes against its 45 (`signoff-time`). The model point at ff, which starts once the loop and the first vco points have finished, ends the run.
+Wall time of each bench point, from the last line of its log in the same run, with the points running side by side on 8 cores: loop 1028 to 1103 s, vco 644 to 806 s, model 1156 s at ss, 1484 s at tt with the jitter estimate (351 s) and 1939 s at ff, where every code at 125 °C was characterised again with a longer wait, pfdcp 35 to 45 s a sample, startup 12 to 15 s, ring 140 to 334 s, logic under a minute. The drawn VCO's sign-off took about 6 minutes (its ring points 337 s, its fault 4 s), pll's spec checks 3035 s and its two faults 50 s, and the whole run of `.ci/run` 57.8 minutes: within the 60 minutes of the plan, but the spec checks take about 56 minutes against its 45. A second run of `.ci/run` on a clean clone at 2279849, whose changes after edcb5ef leave every netlist and stimulus as it was, printed the same figures but ran every point 15 to 20 % longer on the same 8 cores (loop 1215 to 1329 s, vco 731 to 897 s, model 1246 to 2117 s, ring 186 to 464 s): the drawn VCO's spec checks 468 s, pll's 3430 s, and the whole run 66.7 minutes, past the 60 minutes (`signoff-time`). The model point at ff, which starts once the loop and the first vco points have finished, ends the run.
 
 The drawn VCO's run ended SIGNOFF PASS. The pll run ended SIGNOFF OPEN: every row that failed stands in `signoff/pending`.
 
