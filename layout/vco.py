@@ -80,28 +80,26 @@ def ring_feed(stage):
     return (f"XMfeed{stage}", "p", *ring_cell["feed"], f"LOAD{stage}", "PBIAS", "VDD")
 
 
-# band bank: switch width, fingers and parts, clamp and gate width and fingers, capacitor w and l,
-# and the drain's sink width for bits 0 to 5
+# band bank: switch width, fingers and parts, clamp and gate width and fingers, and capacitor w and l for bits 0 to 5
 bank_bits = [
-    ("9.04u", 2, 1, "0.6u", 1, "1.7u", "7.81u", "0.15u"),
-    ("18.08u", 4, 1, "1.2u", 1, "1.7u", "15.07u", "0.3u"),
-    ("36.16u", 8, 1, "2.4u", 1, "3.4u", "14.48u", "0.6u"),
-    ("72.32u", 16, 1, "4.8u", 1, "3.4u", "28.27u", "1.2u"),
-    ("144.64u", 32, 2, "9.6u", 1, "6.8u", "27.99u", "2.4u"),
-    ("289.28u", 64, 4, "19.2u", 2, "6.8u", "55.22u", "4.8u"),
+    ("9.04u", 2, 1, "0.6u", 1, "1.7u", "7.81u"),
+    ("18.08u", 4, 1, "1.2u", 1, "1.7u", "15.07u"),
+    ("36.16u", 8, 1, "2.4u", 1, "3.4u", "14.48u"),
+    ("72.32u", 16, 1, "4.8u", 1, "3.4u", "28.27u"),
+    ("144.64u", 32, 2, "9.6u", 1, "6.8u", "27.99u"),
+    ("289.28u", 64, 4, "19.2u", 2, "6.8u", "55.22u"),
 ]
 
 
 def bank_row(node):
     # The ring node runs over the row on TopMetal1, which joins the top plates directly.
     items = [("node", (node,))]
-    for bit, (switch_w, switch_ng, parts, clamp_w, clamp_ng, cap_w, cap_l, sink_w) in enumerate(bank_bits):
+    for bit, (switch_w, switch_ng, parts, clamp_w, clamp_ng, cap_w, cap_l) in enumerate(bank_bits):
         switch, up = f"SW{bit}{node}", f"UP{bit}{node}"
         items.append(("plate", (f"XCb{bit}{node}", cap_w, cap_l, node, switch)))
         items.append(("mos", (f"XMs{bit}{node}", "n", switch_w, "0.13u", switch_ng, parts, switch, f"B{bit}", "VSS")))
         items.append(("mos", (f"XMc{bit}{node}", "n", clamp_w, "0.13u", clamp_ng, 1, up, "IB", switch)))
         items.append(("mos", (f"XMg{bit}{node}", "p", clamp_w, "0.13u", clamp_ng, 1, up, f"B{bit}", "VDD")))
-        items.append(("mos", (f"XMk{bit}{node}", "n", sink_w, "10u", 1, 1, switch, "IB", "VSS")))
     return items
 
 
