@@ -624,7 +624,7 @@ Gain of a band between simulated codes and the ring's time step (open)
    a step where the ring converges before the row can be met, which at 5 ps
    would take an estimated 2.5 to 3 times the present loop point.
 
-Creep of the clamped bank drains (fixed below, "A sink on each off drain")
+Creep of the clamped bank drains (open)
    A vco bench that takes its settles from its own probe, to 0.01 %, found
    that the ring creeps long after the 5 to 10 ns in which it comes within
    0.1 %. At ss and 125 °C in band 0, where all 24 bank drains are clamped, the
@@ -641,33 +641,46 @@ Creep of the clamped bank drains (fixed below, "A sink on each off drain")
    bit turns on, a vco point took about an hour at ss and 125 °C, so the sign-off
    keeps the two-transient bench until the clamp settles faster.
 
-A sink on each off drain
-   The creep above came from a clamp with no path back down: the follower
-   lifts the off drain at the bottom of its swing, and only leakage lowers it,
-   so after any change of swing the drain's level crept for microseconds
+A sink on each off drain (tried, taken out)
+   The creep above comes from a clamp with no path back down: the follower
+   lifts an off drain at the bottom of its swing and only leakage lowers it
    (bare schematic, band 0 at VHI at ss and 125 °C: the drain's low point
-   0.30 V at 50 ns, 0.41 V at 550 ns, the ring peaking at 300 ns and falling
-   about 0.01 % every 50 ns after). Each drain now has a small sink mirrored
-   from the input diode, binary with the bit (0.15 to 4.8 µm wide, 10 µm long,
-   about 11 µA at bit 5 at tt and 27 °C), so the follower carries a standing
-   current and the drain's level returns with a time constant of a few
-   nanoseconds. In the same deck the low point holds at 0.234 V from 70 ns on,
-   and the ring moves by 0.004 % between the first two 50 ns windows after
-   that and by less than 0.001 % in each later one. After a control step from
-   0.5 to 0.84 V in band 0 at ss and 125 °C, and from 0.63 to 0.84 V in band 16
-   at ff and 125 °C, the ring holds within 0.01 % from about 20 ns after the
-   step on; without the sinks it moved by 0.1 % (ss) and 0.05 % (ff) over the
-   next 150 ns. The sink's current is
-   placed by a scan at ff and 125 °C, band 16 at VMID: 0.5, 1, 2 and 4 times a
-   4.8 µm by 8 µm sink at bit 5 ran the ring at 1115.5, 1118.8, 1095.9 and
-   980.1 MHz against 1107.9 MHz without sinks, so more current clamps the
-   drain harder and loads the ring. The chosen 0.8 times sits near the top of
-   that curve. The lower level of the off drains loads band 0 more: the fastest
-   band at VHI at ss and 125 °C falls from 1031.98 to 959.77 MHz on the drawn
-   VCO (ring bench). The steps came out smaller and more even: 1.945 to
-   1.954 % largest and 0.342 to 0.421 % smallest at 125 °C at tt, ss and ff
-   (two-transient vco bench, drawn VCO), where the smallest read 0.127 % at tt
-   before.
+   0.30 V at 50 ns and 0.41 V at 550 ns, the ring peaking at 300 ns and then
+   falling about 0.01 % every 50 ns). A small sink on each drain, mirrored
+   from the input diode and binary with the bit (0.15 to 4.8 µm wide, 10 µm
+   long, about 11 µA at bit 5 at tt and 27 °C), gave the follower a standing
+   current. On the bare schematic the low point then held at 0.234 V from
+   70 ns on, and after a control step from 0.5 to 0.84 V in band 0 at ss and
+   125 °C, or from 0.63 to 0.84 V in band 16 at ff and 125 °C, the ring held
+   within 0.01 % from about 20 ns after the step, where it moved by 0.1 % (ss)
+   and 0.05 % (ff) over 150 ns without the sinks. It was drawn (drc and lvs
+   passed) and the two-transient vco bench met every row at 125 °C at tt, ss
+   and ff on the extraction, with the smallest step 0.342 to 0.421 % where it
+   read 0.127 % at tt before. It was taken out for three reasons:
+
+   - The sink's current loads the ring. Band 16 at ff and 125 °C at VMID ran
+     at 1107.9 MHz without sinks and at 1115.5, 1118.8, 1095.9 and 980.1 MHz
+     with 0.5, 1, 2 and 4 times a 4.8 by 8 µm sink at bit 5, and band 0 at
+     ff and -40 °C at VC = 0 fell from 2024.5 to 1825.1 MHz (the sizes above),
+     1710.1 (1.6 times) and 1396.3 MHz (3.2 times). On the drawn VCO the
+     fastest band at VHI at ss and 125 °C fell from 1031.98 to 959.77 MHz.
+   - Every start and every large step now slews the drains down through the
+     sink, about 20 to 30 ns on the bare schematic. The model's staircase runs
+     on the drawn VCO needed 24 cycles to settle instead of 6 at ff and -40 °C
+     and were run a third time with 48 at ss and 125 °C; at ff the model point
+     took 5 to 6 minutes a code at -40 °C, against the plan's 15 minutes for
+     the whole point.
+   - The vco bench of design review X5 still refused its probe on the drawn
+     VCO with sinks at ss and 125 °C: band 63, where no drain is off, settled
+     in 64.6 ns at its probe's first level, in the second half of its segment,
+     so the slow part of a 0.01 % settle is not only in the bank.
+
+   An off drain needs a level of its own that does not depend on the swing
+   and a restoring path that does not load the ring, for example a resistor
+   to a reference near the present level, switched off with the bit. A
+   resistor of 1.2 kohm at bit 5 (binary above it) to an ideal source of 0.3
+   to 1.0 V ran band 0 at ff and -40 °C at 2669 to 2906 MHz with the drain's
+   swing cut to 0.32 V, so the bank's contrast would have to be set again.
 
 K_VCO of the model at the loop's preset not printed
    The first sign-off with each band's own gain printed no model_kvco figure
