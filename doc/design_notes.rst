@@ -672,8 +672,10 @@ A sink on each off drain (tried, taken out)
      the whole point.
    - The vco bench of design review X5 still refused its probe on the drawn
      VCO with sinks at ss and 125 °C: band 63, where no drain is off, settled
-     in 64.6 ns at its probe's first level, in the second half of its segment,
-     so the slow part of a 0.01 % settle is not only in the bank.
+     in 64.6 ns at its probe's first level, in the second half of its segment
+     (a control step in band 63 settled in 10.7 ns without sinks). The sinks'
+     gates add about 3.4 pF to the input diode's node, which also feeds the
+     followers and the replica; this was not followed further.
 
    An off drain needs a level of its own that does not depend on the swing
    and a restoring path that does not load the ring, for example a resistor
