@@ -674,7 +674,7 @@ A sink on each off drain (tried, taken out)
      VCO with sinks at ss and 125 °C: band 63, where no drain is off, settled
      in 64.6 ns at its probe's first level, in the second half of its segment
      (a control step in band 63 settled in 10.7 ns without sinks). The sinks'
-     gates add about 3.4 pF to the input diode's node, which also feeds the
+     gates add 378 µm² of gate area to the input diode's node, which feeds the
      followers and the replica; this was not followed further.
 
    An off drain needs a level of its own that does not depend on the swing
