@@ -443,8 +443,9 @@ elapsed "$started" "start-up" startup
 # The first guess comes from a short probe of the first code, later ones from the
 # runs before. A run is made again from its own readings, with a longer wait, when
 # a level has too few cycles, has not settled, or runs faster than its time step
-# allows; the codes after it at that temperature start with that wait. The loop bench asks for a few codes at one temperature through
-# CHARACTERISE_CODES and CHARACTERISE_TEMPS.
+# allows; the codes after it at that temperature start with that wait. The loop
+# bench asks for a few codes at one temperature through CHARACTERISE_CODES and
+# CHARACTERISE_TEMPS.
 started=$(date +%s)
 codes=${CHARACTERISE_CODES:-0 1 2 4 8 16 32 63}
 temps=${CHARACTERISE_TEMPS:--40 27 125}
