@@ -589,6 +589,11 @@ settled_vco() {
     done
 }
 
+# With fewer than four staircases, as in the loop bench, the extra run with the
+# divider would cost more than the stand-in saves, so every staircase drives the
+# whole divider.
+staircase_load=standin
+(( $(wc -w <<< "$codes") * $(wc -w <<< "$temps") >= 4 )) || staircase_load=divider
 vco_runs=0
 done_temps=
 first_code=$(awk '{ print $1 }' <<< "$codes")
@@ -627,7 +632,7 @@ for run_temp in $(printf '%s\n' $temps | awk -v t="$temp" '{ print ($1 == t ? 0 
         fi
 
         (( learned_settle == settle_cycles )) || echo "characterise: $name starts with $learned_settle cycles to settle"
-        settled_vco "$name" "$run_temp" "$code" "$guesses" "$spread" "$learned_settle" standin
+        settled_vco "$name" "$run_temp" "$code" "$guesses" "$spread" "$learned_settle" "$staircase_load"
         learned_settle=$(cut -d'|' -f3 "$name.plan")
         awk -v t="$run_temp" -v c="$code" '{ printf "vco %s %s %s %.6g\n", t, c, $1, $2 }' "$name.read" >> vco_rows.txt
         previous_code=$code
@@ -640,27 +645,30 @@ echo "x_vco_runs $vco_runs" >> "$partial"
 elapsed "$started" "vco tuning" vco
 
 # divider delays at the corner's own temperature, in the code nearest 800 MHz
-# That code's staircase runs again, to the same plan, with the whole divider as the
-# buffer's load. Every level must read as with the stand-in within the agreement a
-# level's first and last cycle need, so the stand-in moves no reading by more than
-# a reading may already be off. Each output edge is timed from the last rising
-# buffer edge before it.
+# After staircases with the stand-in, that code's staircase runs again, to the same
+# plan, with the whole divider as the buffer's load. Every level must read as with
+# the stand-in within the agreement a level's first and last cycle need, so the
+# stand-in moves no reading by more than a reading may already be off. Each output
+# edge is timed from the last rising buffer edge before it.
 started=$(date +%s)
 nearest=$(awk -v t="$temp" '$2 == t { d = $5 - 8e8; if (d < 0) d = -d; if (best == "" || d < best) { best = d; c = $3 } } END { print c }' vco_rows.txt)
 [ -n "$nearest" ] || fail "no vco rows at $temp C"
 standin=vco_t${temp}_c$nearest
-name=${standin}_divider
-IFS='|' read -r guesses spread settle < "$standin.plan"
-settled_vco "$name" "$temp" "$nearest" "$guesses" "$spread" "$settle" divider
-standin_error=$(paste "$standin.read" "$name.read" | awk '
-    NF != 8 || $1 != $5 { exit 1 }
-    { d = ($2 - $6) / $6; if (d < 0) d = -d; if (d > worst) worst = d; n++ }
-    END { if (!n) exit 1; printf "%.4g %d\n", 100 * worst, n }') \
-    || fail "the runs with the stand-in and with the divider read different levels ($standin.read, $name.read)"
-echo "characterise: at code $nearest, $temp C, the stand-in and the divider give ring frequencies ${standin_error% *} % apart at most, over ${standin_error#* } levels"
-echo "x_standin_error_pct ${standin_error% *}" >> "$partial"
-awk -v e="${standin_error% *}" -v a="$agreement" 'BEGIN { exit !(e <= 100 * a) }' \
-    || fail "the divider's first stage stands in for the divider only within ${standin_error% *} %, over the $(awk -v a="$agreement" 'BEGIN { print 100 * a }') % a level's reading needs"
+name=$standin
+if [ "$staircase_load" = standin ]; then
+    name=${standin}_divider
+    IFS='|' read -r guesses spread settle < "$standin.plan"
+    settled_vco "$name" "$temp" "$nearest" "$guesses" "$spread" "$settle" divider
+    standin_error=$(paste "$standin.read" "$name.read" | awk '
+        NF != 8 || $1 != $5 { exit 1 }
+        { d = ($2 - $6) / $6; if (d < 0) d = -d; if (d > worst) worst = d; n++ }
+        END { if (!n) exit 1; printf "%.4g %d\n", 100 * worst, n }') \
+        || fail "the runs with the stand-in and with the divider read different levels ($standin.read, $name.read)"
+    echo "characterise: at code $nearest, $temp C, the stand-in and the divider give ring frequencies ${standin_error% *} % apart at most, over ${standin_error#* } levels"
+    echo "x_standin_error_pct ${standin_error% *}" >> "$partial"
+    awk -v e="${standin_error% *}" -v a="$agreement" 'BEGIN { exit !(e <= 100 * a) }' \
+        || fail "the divider's first stage stands in for the divider only within ${standin_error% *} %, over the $(awk -v a="$agreement" 'BEGIN { print 100 * a }') % a level's reading needs"
+fi
 read -r _ settled _ <<< "$(cat "$name.windows")"
 stop=$(awk '{ print $NF }' "$name.windows")
 edges() {
