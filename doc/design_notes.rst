@@ -675,7 +675,20 @@ A sink on each off drain (tried, taken out)
      in 64.6 ns at its probe's first level, in the second half of its segment
      (a control step in band 63 settled in 10.7 ns without sinks). The sinks'
      gates add 378 µm² of gate area to the input diode's node, which feeds the
-     followers and the replica; this was not followed further.
+     followers and the replica. Two further decks at ss and 125 °C on the
+     drawn VCO with sinks showed why: when bits turn on, their drains fall by
+     about 0.43 V, the sinks leave saturation and draw charge through their
+     gates from IB, which dipped from 0.657 to 0.614 V for about 40 ns after a
+     change from band 8 to 63. IB also drives the replica's feed, so the
+     filtered feed line rose 6.5 mV and returned with a time constant of about
+     190 ns, and the ring ran 0.5 % slow after the change and still 0.037 %
+     slow 510 ns later. With the followers' and sinks' gates on a separate copy
+     of IB (an ideal source through 10 kohm, a diagnostic and not a design) the
+     line moved 0.11 mV, the ring came within 0.01 % about 100 ns after the
+     change, and the X5 bench read every row at that point with no level read
+     twice, in 2207 s. The followers' gates share IB in the design without
+     sinks too; they need a diode or mirror leg of their own, so that no bank
+     switch reaches the node that feeds the replica.
 
    An off drain needs a level of its own that does not depend on the swing
    and a restoring path that does not load the ring, for example a resistor
