@@ -344,7 +344,12 @@ W5. No limit was eased.
        clamped, and each band's reading depended on its history by up to
        0.42 % (design notes, "Microsecond creep of the clamped bank drains").
        With its probe refusing a settle in the second half of a segment it
-       stops at its probe. The two-transient bench stands (``vco-creep``,
+       stops at its probe. A sink on each off drain ended the drains' creep
+       but loaded the ring and slowed the characterisation's settles, and with
+       it the bench still stopped at its probe at ss and 125 °C, ff and 125 °C
+       and ff and -40 °C, because the bank's gates share the input diode with
+       the replica's feed (design notes, "A sink on each off drain"); it was
+       taken out. The two-transient bench stands (``vco-creep``,
        ``vco-reading-history`` and ``vco-bench-time`` in ``signoff/pending``).
    * - X6
      - The filter fault reran the whole characterisation at three corners, and
