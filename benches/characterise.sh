@@ -438,10 +438,12 @@ elapsed "$started" "start-up" startup
 # six cycles more, because the frequency drifts by about 0.3 % over the first
 # 10 ns after the operating point. The time step is a fiftieth of the period at
 # the fastest guess plus its spread.
+# The divider's buffer drives a stand-in for the divider's first stage, which is
+# checked against the whole divider below.
 # The first guess comes from a short probe of the first code, later ones from the
 # runs before. A run is made again from its own readings, with a longer wait, when
 # a level has too few cycles, has not settled, or runs faster than its time step
-# allows. The loop bench asks for a few codes at one temperature through
+# allows; the codes after it at that temperature start with that wait. The loop bench asks for a few codes at one temperature through
 # CHARACTERISE_CODES and CHARACTERISE_TEMPS.
 started=$(date +%s)
 codes=${CHARACTERISE_CODES:-0 1 2 4 8 16 32 63}
@@ -461,8 +463,23 @@ steps_per_cycle=50
 agreement=5e-4
 : > vco_rows.txt
 
+# the divider's buffer drives the divider itself or, in the staircase runs, the
+# stand-in for its first stage
 write_vco_deck() {
-    local name=$1 run_temp=$2 code=$3 stair=$4 stop=$5 step=$6
+    local name=$1 run_temp=$2 code=$3 stair=$4 stop=$5 step=$6 load=$7 load_lines outputs
+    if [ "$load" = divider ]; then
+        load_lines="xdiv ckdiv fb fbq q4 vdd 0 div16
+
+* pfd and logic inputs
+cfb fb 0 10f
+cfbq fbq 0 5f
+cq4 q4 0 5f"
+        outputs="v(ckdiv) v(fb) v(fbq) v(q4)"
+    else
+        load_lines=".include $root/benches/div16_first_stage.sp
+xfirst ckdiv vdd 0 div16_first_stage"
+        outputs="v(ckdiv)"
+    fi
     {
         deck "vco tuning at $run_temp C, code $code"
         cat <<EOF
@@ -479,13 +496,10 @@ xrstair stair vc 0 rppd w=1u l=7.7u b=0
 xvco vc b5 b4 b3 b2 b1 b0 ib_vco p1 n1 p2 n2 vdd 0 vco
 xbufout p2 n2 ck800 ib_buf vdd 0 buf
 xbufdiv p1 n1 ckdiv ib_buf vdd 0 buf
-xdiv ckdiv fb fbq q4 vdd 0 div16
+$load_lines
 
-* converter clock input, pfd and logic inputs
+* converter clock input
 cconverter ck800 0 100f
-cfb fb 0 10f
-cfbq fbq 0 5f
-cq4 q4 0 5f
 
 * unbalanced start so the ring never waits on numerical noise
 .ic v(p1)={vdd} v(n1)=0
@@ -497,7 +511,7 @@ set wr_vecnames
 option temp=$run_temp
 tran 10p $stop 0 $step
 let ring = v(p2) - v(n2)
-wrdata $name.txt ring v(ckdiv) v(fb) v(fbq) v(q4)
+wrdata $name.txt ring $outputs
 .endc
 .end
 EOF
@@ -508,7 +522,7 @@ EOF
 # level as "VC FREQ CYCLES SPREAD", FREQ 0 where the window holds no whole cycle
 # and SPREAD the first cycle's period against the last one's
 run_vco() {
-    local name=$1 run_temp=$2 code=$3 stair_levels=$4 guesses=$5 spread=$6 settle=$7 plan vc t0 t1
+    local name=$1 run_temp=$2 code=$3 stair_levels=$4 guesses=$5 spread=$6 settle=$7 load=$8 plan vc t0 t1
     plan=$(awk -v levels="$stair_levels" -v g="$guesses" -v u="$spread" -v settle="$settle" \
         -v first="$first_cycles" -v reading="$read_cycles" -v steps="$steps_per_cycle" '
         BEGIN {
@@ -526,8 +540,9 @@ run_vco() {
             printf "%s)|%.6g|%.4g|%.6g|%s\n", stair, t, 1 / (steps * fmax * (1 + u)), fmax * (1 + u), windows
         }')
     IFS='|' read -r stair stop step fstep windows <<< "$plan"
-    write_vco_deck "$name" "$run_temp" "$code" "$stair" "$stop" "$step"
+    write_vco_deck "$name" "$run_temp" "$code" "$stair" "$stop" "$step" "$load"
     simulate "$name.sp"
+    vco_runs=$((vco_runs + 1))
     echo "$windows" > "$name.windows"
     echo "$fstep" > "$name.fstep"
 
@@ -551,6 +566,29 @@ vco_refused() {
         $2 <= 0 || $3 < reading || $4 > agreement || -$4 > agreement || $2 > fstep { printf "%s V (%s Hz, %s cycles, %s) ", $1, $2, $3, $4 }' "$1.read"
 }
 
+# runs a staircase until every level stands, at most three times, each again from
+# its own readings with twice the settle; the run that stands leaves its plan in
+# NAME.plan as "GUESSES|SPREAD|SETTLE"
+settled_vco() {
+    local name=$1 run_temp=$2 code=$3 guesses=$4 spread=$5 settle=$6 load=$7 attempt refused
+    for attempt in 1 2 3; do
+        run_vco "$name" "$run_temp" "$code" "$levels" "$guesses" "$spread" "$settle" "$load"
+        refused=$(vco_refused "$name")
+        if [ -z "$refused" ]; then
+            echo "$guesses|$spread|$settle" > "$name.plan"
+            return
+        fi
+        [ "$attempt" -lt 3 ] || fail "vco levels of $name stay unsettled or off their guesses after three runs: $refused"
+        # a level that gave no reading runs at half its guess
+        guesses=$(awk -v g="$guesses" 'BEGIN { split(g, guess, " ") }
+            { printf "%.6g ", ($2 > 0 ? $2 : guess[NR] / 2) }' "$name.read")
+        spread=0.03
+        settle=$((settle * 2))
+        echo "characterise: $name run again with its own readings and $settle cycles to settle, for $refused"
+    done
+}
+
+vco_runs=0
 done_temps=
 first_code=$(awk '{ print $1 }' <<< "$codes")
 for run_temp in $(printf '%s\n' $temps | awk -v t="$temp" '{ print ($1 == t ? 0 : 1), $1 }' | sort -n | awk '{ print $2 }'); do
@@ -558,6 +596,8 @@ for run_temp in $(printf '%s\n' $temps | awk -v t="$temp" '{ print ($1 == t ? 0 
     previous_temp=$(printf '%s\n' $done_temps | awk -v t="$run_temp" 'NF { d = $1 - t; if (d < 0) d = -d
         if (best == "" || d < best) { best = d; nearest = $1 } } END { print nearest }')
     previous_code=
+    # a code starts with the longest settle a code before it needed at this temperature
+    learned_settle=$settle_cycles
     for code in $codes; do
         name=vco_t${run_temp}_c$code
 
@@ -576,7 +616,7 @@ for run_temp in $(printf '%s\n' $temps | awk -v t="$temp" '{ print ($1 == t ? 0 
             guesses=$(awk '{ printf "%.6g ", $2 }' "vco_t${previous_temp}_c$code.read")
             spread=0.25
         else
-            run_vco vco_probe "$run_temp" "$code" "$(awk '{ print $1, $7, $NF }' <<< "$levels")" "0.6e9 0.6e9 0.6e9" 0 "$settle_cycles"
+            run_vco vco_probe "$run_temp" "$code" "$(awk '{ print $1, $7, $NF }' <<< "$levels")" "0.6e9 0.6e9 0.6e9" 0 "$settle_cycles" standin
             awk '$2 <= 0 { exit 1 }' vco_probe.read || fail "the probe of code $code gave no ring frequency (vco_probe.read)"
             guesses=$(awk -v levels="$levels" '{ v[NR] = $1; f[NR] = $2 }
                 END { n = split(levels, vc, " ")
@@ -585,33 +625,41 @@ for run_temp in $(printf '%s\n' $temps | awk -v t="$temp" '{ print ($1 == t ? 0 
             spread=0.06
         fi
 
-        settle=$settle_cycles
-        for attempt in 1 2 3; do
-            run_vco "$name" "$run_temp" "$code" "$levels" "$guesses" "$spread" "$settle"
-            refused=$(vco_refused "$name")
-            [ -z "$refused" ] && break
-            [ "$attempt" -lt 3 ] || fail "vco levels of $name stay unsettled or off their guesses after three runs: $refused"
-            # a level that gave no reading runs at half its guess
-            guesses=$(awk -v g="$guesses" 'BEGIN { split(g, guess, " ") }
-                { printf "%.6g ", ($2 > 0 ? $2 : guess[NR] / 2) }' "$name.read")
-            spread=0.03
-            settle=$((settle * 2))
-            echo "characterise: $name run again with its own readings and $settle cycles to settle, for $refused"
-        done
+        (( learned_settle == settle_cycles )) || echo "characterise: $name starts with $learned_settle cycles to settle"
+        settled_vco "$name" "$run_temp" "$code" "$guesses" "$spread" "$learned_settle" standin
+        learned_settle=$(cut -d'|' -f3 "$name.plan")
         awk -v t="$run_temp" -v c="$code" '{ printf "vco %s %s %s %.6g\n", t, c, $1, $2 }' "$name.read" >> vco_rows.txt
         previous_code=$code
     done
     done_temps+=" $run_temp"
 done
 cat vco_rows.txt >> "$partial"
+echo "characterise: $vco_runs staircase runs"
+echo "x_vco_runs $vco_runs" >> "$partial"
 elapsed "$started" "vco tuning" vco
 
 # divider delays at the corner's own temperature, in the code nearest 800 MHz
-# Each output edge is timed from the last rising buffer edge before it.
+# That code's staircase runs again, to the same plan, with the whole divider as the
+# buffer's load. Every level must read as with the stand-in within the agreement a
+# level's first and last cycle need, so the stand-in moves no reading by more than
+# a reading may already be off. Each output edge is timed from the last rising
+# buffer edge before it.
 started=$(date +%s)
 nearest=$(awk -v t="$temp" '$2 == t { d = $5 - 8e8; if (d < 0) d = -d; if (best == "" || d < best) { best = d; c = $3 } } END { print c }' vco_rows.txt)
 [ -n "$nearest" ] || fail "no vco rows at $temp C"
-name=vco_t${temp}_c$nearest
+standin=vco_t${temp}_c$nearest
+name=${standin}_divider
+IFS='|' read -r guesses spread settle < "$standin.plan"
+settled_vco "$name" "$temp" "$nearest" "$guesses" "$spread" "$settle" divider
+standin_error=$(paste "$standin.read" "$name.read" | awk '
+    NF != 8 || $1 != $5 { exit 1 }
+    { d = ($2 - $6) / $6; if (d < 0) d = -d; if (d > worst) worst = d; n++ }
+    END { if (!n) exit 1; printf "%.4g %d\n", 100 * worst, n }') \
+    || fail "the runs with the stand-in and with the divider read different levels ($standin.read, $name.read)"
+echo "characterise: at code $nearest, $temp C, the stand-in and the divider give ring frequencies ${standin_error% *} % apart at most, over ${standin_error#* } levels"
+echo "x_standin_error_pct ${standin_error% *}" >> "$partial"
+awk -v e="${standin_error% *}" -v a="$agreement" 'BEGIN { exit !(e <= 100 * a) }' \
+    || fail "the divider's first stage stands in for the divider only within ${standin_error% *} %, over the $(awk -v a="$agreement" 'BEGIN { print 100 * a }') % a level's reading needs"
 read -r _ settled _ <<< "$(cat "$name.windows")"
 stop=$(awk '{ print $NF }' "$name.windows")
 edges() {
@@ -629,7 +677,7 @@ for output in fb fbq q4; do
     echo "div_delay $output ${delay% *}" >> "$partial"
     echo "x_div_edges_$output ${delay#* }" >> "$partial"
 done
-elapsed "$started" "divider delays" divider
+elapsed "$started" "divider run and delays" divider
 
 # header and the whole file at once, so a failed run leaves no params.txt
 total=$(( $(date +%s) - characterise_started ))
