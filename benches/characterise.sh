@@ -441,10 +441,11 @@ elapsed "$started" "start-up" startup
 # The divider's buffer drives a stand-in for the divider's first stage, which is
 # checked against the whole divider below.
 # The first guess comes from a short probe of the first code, later ones from the
-# runs before. A run is made again from its own readings, with a longer wait, when
-# a level has too few cycles, has not settled, or runs faster than its time step
-# allows; the codes after it at that temperature start with that wait. The loop bench asks for a few codes at one temperature through
-# CHARACTERISE_CODES and CHARACTERISE_TEMPS.
+# runs before. A run is made again from its own readings when a level has too few
+# cycles, has not settled, or runs faster than its time step allows, with a longer
+# wait when a level has not settled; the codes after it at that temperature start
+# with the wait it took. The loop bench asks for a few codes at one temperature
+# through CHARACTERISE_CODES and CHARACTERISE_TEMPS.
 started=$(date +%s)
 codes=${CHARACTERISE_CODES:-0 1 2 4 8 16 32 63}
 temps=${CHARACTERISE_TEMPS:--40 27 125}
@@ -535,9 +536,12 @@ run_vco() {
                 slow = f[j] * (1 - u)
                 read_from = t + (settle + (j == 1 ? first : 0)) / slow; t = read_from + (reading + 1) / slow
                 windows = windows sprintf("%s %.6g %.6g ", vc[j], read_from, t)
-                stair = stair sprintf(" %.5gn %s", t * 1e9, vc[j])
+                if (j < n) stair = stair sprintf(" %.5gn %s", t * 1e9, vc[j])
             }
-            printf "%s)|%.6g|%.4g|%.6g|%s\n", stair, t, 1 / (steps * fmax * (1 + u)), fmax * (1 + u), windows
+            # the last corner is the stop itself: one a picosecond before it
+            # crowds time points closer than the written time resolution
+            stop = sprintf("%.6g", t)
+            printf "%s %s %s)|%s|%.4g|%.6g|%s\n", stair, stop, vc[n], stop, 1 / (steps * fmax * (1 + u)), fmax * (1 + u), windows
         }')
     IFS='|' read -r stair stop step fstep windows <<< "$plan"
     write_vco_deck "$name" "$run_temp" "$code" "$stair" "$stop" "$step" "$load"
@@ -550,13 +554,15 @@ run_vco() {
     while [ $# -ge 3 ]; do
         vc=$1 t0=$2 t1=$3
         shift 3
-        { "$meas" edges "$name.txt" ring "$t0" "$t1" 0 2> /dev/null || true; } | awk -v vc="$vc" '
+        "$meas" edges "$name.txt" ring "$t0" "$t1" 0 > "$name.edges" 2> "$name.meas" \
+            || fail "meas could not read the ring in $name.txt: $(head -1 "$name.meas")"
+        awk -v vc="$vc" '
             $1 == "edge" { edge[++n] = $2 * 1e-9 }
             END {
                 if (n < 3) { print vc, 0, 0, 1; exit }
                 first = edge[2] - edge[1]; last = edge[n] - edge[n - 1]
                 print vc, (n - 1) / (edge[n] - edge[1]), n - 1, (last - first) / first
-            }'
+            }' "$name.edges"
     done > "$name.read"
 }
 
@@ -567,8 +573,8 @@ vco_refused() {
 }
 
 # runs a staircase until every level stands, at most three times, each again from
-# its own readings with twice the settle; the run that stands leaves its plan in
-# NAME.plan as "GUESSES|SPREAD|SETTLE"
+# its own readings, with twice the settle when a level read has not settled; the
+# run that stands leaves its plan in NAME.plan as "GUESSES|SPREAD|SETTLE"
 settled_vco() {
     local name=$1 run_temp=$2 code=$3 guesses=$4 spread=$5 settle=$6 load=$7 attempt refused
     for attempt in 1 2 3; do
@@ -583,7 +589,9 @@ settled_vco() {
         guesses=$(awk -v g="$guesses" 'BEGIN { split(g, guess, " ") }
             { printf "%.6g ", ($2 > 0 ? $2 : guess[NR] / 2) }' "$name.read")
         spread=0.03
-        settle=$((settle * 2))
+        if awk -v agreement="$agreement" '$2 > 0 && ($4 > agreement || -$4 > agreement) { found = 1 } END { exit !found }' "$name.read"; then
+            settle=$((settle * 2))
+        fi
         echo "characterise: $name run again with its own readings and $settle cycles to settle, for $refused"
     done
 }
