@@ -442,10 +442,11 @@ elapsed "$started" "start-up" startup
 # checked against the whole divider below.
 # The first guess comes from a short probe of the first code, later ones from the
 # runs before. A run is made again from its own readings when a level has too few
-# cycles, has not settled, or runs faster than its time step allows, with a longer
-# wait when a level has not settled; the codes after it at that temperature start
-# with the wait it took. The loop bench asks for a few codes at one temperature
-# through CHARACTERISE_CODES and CHARACTERISE_TEMPS.
+# cycles, has not settled, or runs faster than its time step allows, and each level
+# that has not settled waits twice as long; at that temperature each level of the
+# codes after it starts with the longest wait it took in a code before. The loop
+# bench asks for a few codes at one temperature through CHARACTERISE_CODES and
+# CHARACTERISE_TEMPS.
 started=$(date +%s)
 codes=${CHARACTERISE_CODES:-0 1 2 4 8 16 32 63}
 temps=${CHARACTERISE_TEMPS:--40 27 125}
@@ -523,18 +524,18 @@ EOF
 # level as "VC FREQ CYCLES SPREAD", FREQ 0 where the window holds no whole cycle
 # and SPREAD the first cycle's period against the last one's
 run_vco() {
-    local name=$1 run_temp=$2 code=$3 stair_levels=$4 guesses=$5 spread=$6 settle=$7 load=$8 plan vc t0 t1
-    plan=$(awk -v levels="$stair_levels" -v g="$guesses" -v u="$spread" -v settle="$settle" \
+    local name=$1 run_temp=$2 code=$3 stair_levels=$4 guesses=$5 spread=$6 settles=$7 load=$8 plan vc t0 t1
+    plan=$(awk -v levels="$stair_levels" -v g="$guesses" -v u="$spread" -v settles="$settles" \
         -v first="$first_cycles" -v reading="$read_cycles" -v steps="$steps_per_cycle" '
         BEGIN {
-            n = split(levels, vc, " "); split(g, f, " ")
+            n = split(levels, vc, " "); split(g, f, " "); split(settles, settle, " ")
             fmax = 0; for (j = 1; j <= n; j++) if (f[j] > fmax) fmax = f[j]
             t = 0.2e-9
             stair = sprintf("pwl(0 %s", vc[1])
             for (j = 1; j <= n; j++) {
                 if (j > 1) { stair = stair sprintf(" %.5gn %s", (t + 0.1e-9) * 1e9, vc[j]); t += 0.1e-9 }
                 slow = f[j] * (1 - u)
-                read_from = t + (settle + (j == 1 ? first : 0)) / slow; t = read_from + (reading + 1) / slow
+                read_from = t + (settle[j] + (j == 1 ? first : 0)) / slow; t = read_from + (reading + 1) / slow
                 windows = windows sprintf("%s %.6g %.6g ", vc[j], read_from, t)
                 if (j < n) stair = stair sprintf(" %.5gn %s", t * 1e9, vc[j])
             }
@@ -573,15 +574,15 @@ vco_refused() {
 }
 
 # runs a staircase until every level stands, at most three times, each again from
-# its own readings, with twice the settle when a level read has not settled; the
-# run that stands leaves its plan in NAME.plan as "GUESSES|SPREAD|SETTLE"
+# its own readings and with twice the wait at each level that has not settled; the
+# run that stands leaves its plan in NAME.plan as "GUESSES|SPREAD|WAITS"
 settled_vco() {
-    local name=$1 run_temp=$2 code=$3 guesses=$4 spread=$5 settle=$6 load=$7 attempt refused
+    local name=$1 run_temp=$2 code=$3 guesses=$4 spread=$5 settles=$6 load=$7 attempt refused
     for attempt in 1 2 3; do
-        run_vco "$name" "$run_temp" "$code" "$levels" "$guesses" "$spread" "$settle" "$load"
+        run_vco "$name" "$run_temp" "$code" "$levels" "$guesses" "$spread" "$settles" "$load"
         refused=$(vco_refused "$name")
         if [ -z "$refused" ]; then
-            echo "$guesses|$spread|$settle" > "$name.plan"
+            echo "$guesses|$spread|$settles" > "$name.plan"
             return
         fi
         [ "$attempt" -lt 3 ] || fail "vco levels of $name stay unsettled or off their guesses after three runs: $refused"
@@ -589,10 +590,9 @@ settled_vco() {
         guesses=$(awk -v g="$guesses" 'BEGIN { split(g, guess, " ") }
             { printf "%.6g ", ($2 > 0 ? $2 : guess[NR] / 2) }' "$name.read")
         spread=0.03
-        if awk -v agreement="$agreement" '$2 > 0 && ($4 > agreement || -$4 > agreement) { found = 1 } END { exit !found }' "$name.read"; then
-            settle=$((settle * 2))
-        fi
-        echo "characterise: $name run again with its own readings and $settle cycles to settle, for $refused"
+        settles=$(awk -v s="$settles" -v agreement="$agreement" 'BEGIN { split(s, settle, " ") }
+            { printf "%d ", settle[NR] * ($2 > 0 && ($4 > agreement || -$4 > agreement) ? 2 : 1) }' "$name.read")
+        echo "characterise: $name run again with its own readings and waits of $settles cycles, for $refused"
     done
 }
 
@@ -604,8 +604,8 @@ for run_temp in $(printf '%s\n' $temps | awk -v t="$temp" '{ print ($1 == t ? 0 
     previous_temp=$(printf '%s\n' $done_temps | awk -v t="$run_temp" 'NF { d = $1 - t; if (d < 0) d = -d
         if (best == "" || d < best) { best = d; nearest = $1 } } END { print nearest }')
     previous_code=
-    # a code starts with the longest settle a code before it needed at this temperature
-    learned_settle=$settle_cycles
+    # each level starts with the longest wait it needed in a code before at this temperature
+    learned_settles=$(for level in $levels; do printf '%d ' "$settle_cycles"; done)
     for code in $codes; do
         name=vco_t${run_temp}_c$code
 
@@ -624,7 +624,7 @@ for run_temp in $(printf '%s\n' $temps | awk -v t="$temp" '{ print ($1 == t ? 0 
             guesses=$(awk '{ printf "%.6g ", $2 }' "vco_t${previous_temp}_c$code.read")
             spread=0.25
         else
-            run_vco vco_probe "$run_temp" "$code" "$(awk '{ print $1, $7, $NF }' <<< "$levels")" "0.6e9 0.6e9 0.6e9" 0 "$settle_cycles" standin
+            run_vco vco_probe "$run_temp" "$code" "$(awk '{ print $1, $7, $NF }' <<< "$levels")" "0.6e9 0.6e9 0.6e9" 0 "$settle_cycles $settle_cycles $settle_cycles" standin
             awk '$2 <= 0 { exit 1 }' vco_probe.read || fail "the probe of code $code gave no ring frequency (vco_probe.read)"
             guesses=$(awk -v levels="$levels" '{ v[NR] = $1; f[NR] = $2 }
                 END { n = split(levels, vc, " ")
@@ -633,9 +633,13 @@ for run_temp in $(printf '%s\n' $temps | awk -v t="$temp" '{ print ($1 == t ? 0 
             spread=0.06
         fi
 
-        (( learned_settle == settle_cycles )) || echo "characterise: $name starts with $learned_settle cycles to settle"
-        settled_vco "$name" "$run_temp" "$code" "$guesses" "$spread" "$learned_settle" standin
-        learned_settle=$(cut -d'|' -f3 "$name.plan")
+        awk -v s="$learned_settles" -v c="$settle_cycles" 'BEGIN { n = split(s, settle, " ")
+            for (j = 1; j <= n; j++) if (settle[j] != c) exit 1 }' \
+            || echo "characterise: $name starts with waits of $learned_settles cycles"
+        settled_vco "$name" "$run_temp" "$code" "$guesses" "$spread" "$learned_settles" standin
+        learned_settles=$(awk -v a="$learned_settles" -v b="$(cut -d'|' -f3 "$name.plan")" 'BEGIN {
+            n = split(a, x, " "); split(b, y, " ")
+            for (j = 1; j <= n; j++) printf "%d ", (y[j] > x[j] ? y[j] : x[j]) }')
         awk -v t="$run_temp" -v c="$code" '{ printf "vco %s %s %s %.6g\n", t, c, $1, $2 }' "$name.read" >> vco_rows.txt
         previous_code=$code
     done
@@ -657,8 +661,8 @@ nearest=$(awk -v t="$temp" '$2 == t { d = $5 - 8e8; if (d < 0) d = -d; if (best 
 [ -n "$nearest" ] || fail "no vco rows at $temp C"
 standin=vco_t${temp}_c$nearest
 name=${standin}_divider
-IFS='|' read -r guesses spread settle < "$standin.plan"
-settled_vco "$name" "$temp" "$nearest" "$guesses" "$spread" "$settle" divider
+IFS='|' read -r guesses spread settles < "$standin.plan"
+settled_vco "$name" "$temp" "$nearest" "$guesses" "$spread" "$settles" divider
 standin_error=$(paste "$standin.read" "$name.read" | awk '
     NF != 8 || $1 != $5 { exit 1 }
     { d = ($2 - $6) / $6; if (d < 0) d = -d; if (d > worst) worst = d; n++ }
