@@ -697,6 +697,26 @@ A sink on each off drain (tried, taken out)
    to 1.0 V ran band 0 at ff and -40 °C at 2669 to 2906 MHz with the drain's
    swing cut to 0.32 V, so the bank's contrast would have to be set again.
 
+Repeated time rows in the characterisation's staircases
+   The staircase of VC ended on a corner written to five digits in
+   nanoseconds, up to a picosecond before the stop written to six. ngspice
+   crowded its last time points closer than the ten digits it writes, so the
+   file held repeated time rows; meas refused it, and the script, which threw
+   away meas's error, read every level as holding no cycle. Such a run was
+   made again from halved guesses, and at ss and 125 °C (code 2, drawn VCO
+   with the sinks of "A sink on each off drain") the second run stepped at 25
+   points a cycle and read 0.14 to 0.32 % slow. The staircase now ends on its
+   stop, and a file that meas can't read fails the run.
+
+A learned wait for the whole staircase
+   Letting a code start with the wait that the code before it needed, for
+   every level of its staircase, cost more than it saved: the level at 0 V
+   needs 12 to 24 cycles where the others settle in 6, and doubling all
+   thirteen levels made each run about 1.7 times longer (ss, 125 °C). Each
+   level now keeps its own wait, doubled only where it has not settled, and
+   each level of the later codes at that temperature starts with the longest
+   wait it took before.
+
 K_VCO of the model at the loop's preset not printed
    The first sign-off with each band's own gain printed no model_kvco figure
    at any corner. The model's kvco command loaded its table with the check of
