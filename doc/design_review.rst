@@ -360,7 +360,9 @@ W5. No limit was eased.
        preset_settling (startup bench, about 20 s a point), and the drawn VCO's
        layout fault ``ring_inputs_straight`` is caught by lvs in seconds.
        *Open*: the model-row fault is out of the run while a model point on
-       the drawn VCO takes 18 to 31 minutes.
+       the drawn VCO takes 20 to 29 minutes (1225 to 1746 s in the last run,
+       with the characterisation's stand-in for the divider and its waits
+       level by level).
    * - X7
      - The loop bench took LOCK from the last sample only and never checked the
        loop run's first phase error.
@@ -422,9 +424,12 @@ W5. No limit was eased.
      - The wall time of each point in the README. The loop bench characterises
        only its preset band and two neighbours; the drawn VCO is simulated from
        its extraction with each transistor's fingers written once, about seven
-       times faster than a device a finger. *Open*: two runs of ``.ci/run``
-       with the same figures took 57.8 and 66.7 minutes on 8 cores, their
-       spec checks about 56 and 65 minutes against 45 (``signoff-time``).
+       times faster than a device a finger. The characterisation's staircases
+       drive a stand-in for the divider's first stage, and each level keeps
+       its own wait. *Open*: three runs of ``.ci/run`` took 57.8, 66.7 and
+       61.7 minutes on 8 cores, the last with pll's spec checks at 3182 s,
+       set by the loop point at tt (1461 s) and the model point at ff
+       (1746 s) that follows it, against 45 minutes (``signoff-time``).
    * - Y3
      - A watchdog of 3 FB periods fires in the search with a slow reference.
      - serious

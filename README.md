@@ -16,7 +16,7 @@ karst-tick is an integer-N charge-pump PLL for the SG13G2 1.2 V CMOS process (sg
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-21 at edcb5ef (`signoff run signoff/vco.toml`, then `signoff run signoff/pll.toml`, kit ihp-sg13g2, ngspice 45), unless a row names another run. The VCO is drawn (`layout/vco.py`) and every bench simulates its extracted layout, capacitance only: `signoff/vco.toml` signs off Magic's own extraction, and pll's benches simulate the same extraction with each transistor's fingers written once under the kit's multiplier (`make joined`, `layout/merge_fingers.py`). The other blocks are simulated from their schematics with estimated wire loads; signoff's report calls those rows "on the schematic" because the rest of the loop is. Model figures come from the event-driven loop model fitted in the same bench point to block simulations at that corner, the drawn VCO included. Jitter is an estimate from the ring's impulse sensitivity function and the devices' `.noise`, not from a noisy simulation. Corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, passives wcs) and ff (1.26 V, -40 °C, passives bcs). The vco, ring and start-up benches run each corner at -40, 27 and 125 °C, and the pfdcp bench runs 12 mismatch samples at each corner.
+Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-22 at d934259 (`signoff run signoff/vco.toml`, then `signoff run signoff/pll.toml`, kit ihp-sg13g2, ngspice 45), unless a row names another run. The VCO is drawn (`layout/vco.py`) and every bench simulates its extracted layout, capacitance only: `signoff/vco.toml` signs off Magic's own extraction, and pll's benches simulate the same extraction with each transistor's fingers written once under the kit's multiplier (`make joined`, `layout/merge_fingers.py`). The other blocks are simulated from their schematics with estimated wire loads; signoff's report calls those rows "on the schematic" because the rest of the loop is. Model figures come from the event-driven loop model fitted in the same bench point to block simulations at that corner, the drawn VCO included. Jitter is an estimate from the ring's impulse sensitivity function and the devices' `.noise`, not from a noisy simulation. Corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, passives wcs) and ff (1.26 V, -40 °C, passives bcs). The vco, ring and start-up benches run each corner at -40, 27 and 125 °C, and the pfdcp bench runs 12 mismatch samples at each corner.
 
 | Row of the specification | Limit | Worst figure | Where | Bench | Source |
 |---|---|---|---|---|---|
@@ -29,7 +29,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-2
 | Bands where the divider miscounts | 0 | 0 | every point | vco | extracted VCO |
 | Duty of CK800 into 100 fF | 40 to 60 % | 49.80 to 49.98 % | ff, -40 °C and ff, 125 °C | vco | extracted VCO |
 | Lowest loop bandwidth | at least 1 MHz | 1.146 MHz | ss (band 12, -25 °C) | model | model of the extracted VCO |
-| Highest loop bandwidth | at most 4 MHz | 3.417 MHz (2.877 MHz at tt, 1.797 MHz at ss) | ff | model | model of the extracted VCO |
+| Highest loop bandwidth | at most 4 MHz | 3.415 MHz (2.877 MHz at tt, 1.797 MHz at ss) | ff | model | model of the extracted VCO |
 | Phase margin | at least 50° | 69.53° | tt | model | model of the extracted VCO |
 | Integrated jitter, 10 kHz to 25 MHz | at most 12 ps | 6.48 ps (ring 4.98, pump 4.10, filter resistor 0.58; L(1 MHz) -94.1 dBc/Hz) | tt (band 33, -40 °C) | model | estimate on the extracted VCO |
 | Lock time from reset release | at most 20 µs | 11.685 µs | ss | model | model of the extracted VCO |
@@ -49,17 +49,17 @@ Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-2
 | Outputs unknown after reset | 0 | 0 (cold and warm start) | | logic | Icarus |
 | VC and VINT within 10 mV of VMID after the bias enable (the project's own row) | at most 1 µs | 0.521 µs | ss, -40 °C | startup | schematic |
 
-Both stretch rows are met: the reference spur at -38 dBc and the jitter at 9 ps. The rows of the logic's OpenROAD flow are not built yet. Every row that is not met stands in `signoff/pending` with its best figure and reason. The faults are the logic's (`search_keeps_slow_bit`), the window ladder's on the preset settling (`ladder_units_long`) and the drawn VCO's (`ring_inputs_straight`, the second delay cell's inputs straight instead of crossed, which lvs catches); all three are caught. The filter fault that moves the phase margin is out of the run while a model point takes 18 to 31 minutes (`fault-model-row` in `signoff/pending`).
+Both stretch rows are met: the reference spur at -38 dBc and the jitter at 9 ps. The rows of the logic's OpenROAD flow are not built yet. Every row that is not met stands in `signoff/pending` with its best figure and reason. The faults are the logic's (`search_keeps_slow_bit`), the window ladder's on the preset settling (`ladder_units_long`) and the drawn VCO's (`ring_inputs_straight`, the second delay cell's inputs straight instead of crossed, which lvs catches); all three are caught. The filter fault that moves the phase margin is out of the run while a model point takes 20 to 29 minutes (`fault-model-row` in `signoff/pending`).
 
 The drawn VCO is 817.3 × 426.1 µm in its bounding box (`vco.area_um2` = 348,210 µm² in the sign-off); its width comes from the 512 µm PMOS devices of the references and the feeds, each drawn in a single row, and most of the box is empty. It passes DRC with no error and LVS against `circuits/vco.sp`, which lost its estimated wire loads once the drawing replaced them. The two delay cells are mirrored about the trunks, each ring node runs on TopMetal1 over its bank row, and the bias, replica and filter sit below, apart from the ring. The ring was first drawn at its old size, extracted, and then sized four times (ring, references and bank, with a 25 µA beta multiplier) on that extraction's loads, which took the jitter estimate from 10.21 to 6.48 ps and the loop's power at tt from 4.41 to 10.91 mW. On the drawn four-times ring two further changes were needed: the whole bank 1.5 % larger, because the slowest band at ff and -40 °C ran at 720.46 MHz, and the feed and tail resistors of the control path at 70 and 24 µm, because at 100 and 20 µm the bands at ff and 125 °C slowed as VC rose through the middle of the window (design notes). K_VCO at the bands that hold 800 MHz now spans 189.7 to 371.0 MHz/V over the nine vco points, inside the plan's 170 to 380 MHz/V. The slowest band at VLO at ss and 125 °C runs at 379.14 MHz, below the planned 400 MHz (`slowest-band-400`).
 
 Magic writes each finger as a device of its own (1,450 fingers for the schematic's 101 transistors), and a 15 ns start of the ring at tt and 27 °C from that netlist took 31.9 s against 4.6 s with the fingers of each transistor written once under the kit's multiplier, which gives the same current and gate charge (`tests/unit/test_merge_fingers.sh`); the two crossed zero within 1 ps, their last periods within 0.02 % (one deck of each, run by hand on the ring before its control resistors changed). Writing them as one device with ng fingers instead would not do: the kit's model gives one device with ng fingers about a third less gate charge than the same fingers drawn apart with `pre_layout=0` (design notes). The ring bench on Magic's netlist and the vco bench on the joined one read the fastest band at VHI at ss and 125 °C at 1031.98 and 1027.60 MHz, with the buffers' and the divider's loads that the vco bench adds.
 
-The vco bench feeds the ring and both buffers from the bias block, as the loop does, and reads every band at VLO, VMID and VHI from ring crossings in two sweep transients, each level after an 8 ns settle. The bank's off switch drains are clamped only at the bottom of their swing, so the ring comes within 0.1 % of its frequency within about 10 ns of a step but drifts for microseconds after it (about 0.013 % per 100 ns 1.4 µs after a start at ss and 125 °C), and a band's reading depends on what ran before it by up to 0.42 %. The bench of design review X5, with settles from its own probe and a 0.01 % settled check, therefore takes 35 minutes to two hours a point and stops at its probe once the probe refuses a settle in the second half of its segment; the two-transient bench stands (`vco-creep`, `vco-reading-history` and `vco-bench-time` in `signoff/pending`).
+The vco bench feeds the ring and both buffers from the bias block, as the loop does, and reads every band at VLO, VMID and VHI from ring crossings in two sweep transients, each level after an 8 ns settle. The bank's off switch drains are clamped only at the bottom of their swing, so the ring comes within 0.1 % of its frequency within about 10 ns of a step but drifts for microseconds after it (about 0.013 % per 100 ns 1.4 µs after a start at ss and 125 °C), and a band's reading depends on what ran before it by up to 0.42 %. The bench of design review X5, with settles from its own probe and a 0.01 % settled check, therefore takes 35 minutes to two hours a point and stops at its probe once the probe refuses a settle in the second half of its segment; the two-transient bench stands (`vco-creep`, `vco-reading-history` and `vco-bench-time` in `signoff/pending`). A sink on each off drain ended the drains' creep on the schematic but loaded the ring (the fastest band at VHI at ss and 125 °C 959.77 against 1031.98 MHz on the drawn VCO), slowed every settle of the characterisation, and left the X5 bench stopping at its probe, because the bank's gates share the input diode with the replica's feed; it was taken out (design notes, "A sink on each off drain").
 
-The model takes each band's own tuning and gain: eight band codes at -40, 27 and 125 °C, each a staircase of VC from 0 V to VDD in one transient, with each level read over two cycles after six and refused unless its first and last cycle agree within 0.05 %, a refused transient run again with a longer wait (every code at 125 °C at ff). Between characterised codes the period is linear in code. It also takes the pump currents over VC, the PFD's transfer over the whole reference period, the divider delays, the comparator thresholds, the filter from its AC impedance, and the start-up curve. Each model and loop point characterises in its own run folder. The bring-up code locks at 47.5, 50 and 52.5 MHz and ends in its error status at 20, 56 and 60 MHz at every corner. The filter is as before: with the drawn ring's measured gain every bandwidth and phase-margin row holds at every corner. The jitter estimate is taken at the model's lowest-bandwidth point at tt with the ring trimmed to 800 MHz there; the ring's largest noise shares at 1 MHz are an input transistor (16.5 %) and the bias block's PMOS mirror (10.7 %).
+The model takes each band's own tuning and gain: eight band codes at -40, 27 and 125 °C, each a staircase of VC from 0 V to VDD in one transient, with each level read over two cycles after six and refused unless its first and last cycle agree within 0.05 %. A refused transient runs again from its own readings with twice the wait at each level that had not settled, and each level of the later codes at that temperature starts with the longest wait it took (25 staircases at tt and ss and 30 at ff in this run, where the run at 2279849 took 33 at ff). The staircases drive a copy of the divider's first stage (`benches/div16_first_stage.sp`) instead of the whole divider, which runs a staircase in about 0.8 of the time (41.6 against 51.2 s for code 16 at ss and 27 °C, the two decks run side by side by hand); one more staircase with the whole divider, at the code nearest 800 MHz at the corner's temperature, gives the divider delays and has to read every level within 0.05 % of the stand-in's: 0.0010, 0.00024 and 0.0030 % apart at tt, ss and ff. Between characterised codes the period is linear in code. It also takes the pump currents over VC, the PFD's transfer over the whole reference period, the divider delays, the comparator thresholds, the filter from its AC impedance, and the start-up curve. Each model and loop point characterises in its own run folder. The bring-up code locks at 47.5, 50 and 52.5 MHz and ends in its error status at 20, 56 and 60 MHz at every corner. The filter is as before: with the drawn ring's measured gain every bandwidth and phase-margin row holds at every corner. The jitter estimate is taken at the model's lowest-bandwidth point at tt with the ring trimmed to 800 MHz there; the ring's largest noise shares at 1 MHz are an input transistor (16.5 %) and the bias block's PMOS mirror (10.7 %).
 
-The closed loop runs pll_ctrl beside the transistors (Icarus through d_cosim), starts warm at the preset band and control voltage with FB low and REF 1 ns ahead of the first FB edge, and lasts three slow time constants (3 × 0.763/f_c) at the crossover it measures. Before the closed loop the bench characterises, in sequence, the preset band and its two neighbours at the corner's temperature (157 to 195 s) with the pump, PFD, filter and divider delays, for the model that it compares. Locked means that over the last 20 reference cycles the phase error stays within 0.5 ns, its mean within 150 ps and its drift under 5 ps a cycle, CK800 is within 0.1 % of 800 MHz, and the logic shows LOCK high and LOL clear.
+The closed loop runs pll_ctrl beside the transistors (Icarus through d_cosim), starts warm at the preset band and control voltage with FB low and REF 1 ns ahead of the first FB edge, and lasts three slow time constants (3 × 0.763/f_c) at the crossover it measures. Before the closed loop the bench characterises, in sequence, the preset band and its two neighbours at the corner's temperature (210 to 260 s), each staircase with the whole divider, with the pump, PFD, filter and divider delays, for the model that it compares. Locked means that over the last 20 reference cycles the phase error stays within 0.5 ns, its mean within 150 ps and its drift under 5 ps a cycle, CK800 is within 0.1 % of 800 MHz, and the logic shows LOCK high and LOL clear.
 
 | Corner | Band | K_VCO at the preset (MHz/V) | f_c (MHz) | Run (µs) | CK800 over the last 20 cycles (MHz) | Largest / mean phase error there (ps) | Drift (ps a cycle) | LOCK / LOL | Power (mW) | First zero crossing, model / transistors (ns) | Undershoot, model / transistors (ps) | agree_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ The closed loop runs pll_ctrl beside the transistors (Icarus through d_cosim), s
 
 The model crosses zero later than the transistors at every corner and undershoots less, although its K_VCO at the preset band is within 1.3 to 2.3 % of the transistors' secant (design notes, "Gain of a band between simulated codes and the ring's time step").
 
-Wall time of each bench point, from the last line of its log in the same run, with the points running side by side on 8 cores: loop 1028 to 1103 s, vco 644 to 806 s, model 1156 s at ss, 1484 s at tt with the jitter estimate (351 s) and 1939 s at ff, where every code at 125 °C was characterised again with a longer wait, pfdcp 35 to 45 s a sample, startup 12 to 15 s, ring 140 to 334 s, logic under a minute. The drawn VCO's sign-off took about 6 minutes (its ring points 337 s, its fault 4 s), pll's spec checks 3035 s and its two faults 50 s, and the whole run of `.ci/run` 57.8 minutes: within the 60 minutes of the plan, but the spec checks take about 56 minutes against its 45. A second run of `.ci/run` on a clean clone at 2279849, whose changes after edcb5ef leave every netlist and stimulus as it was, printed the same figures but ran every point 15 to 20 % longer on the same 8 cores (loop 1215 to 1329 s, vco 731 to 897 s, model 1246 to 2117 s, ring 186 to 464 s): the drawn VCO's spec checks 468 s, pll's 3430 s, and the whole run 66.7 minutes, past the 60 minutes (`signoff-time`). The model point at ff, which starts once the loop and the first vco points have finished, ends the run.
+Wall time of each bench point, from the last line of its log in the same run, with the points running side by side on 8 cores: loop 1316 to 1461 s (closed loop 960 to 1090 s), vco 838 to 1002 s, model 1225 s at ss, 1646 s at tt with the jitter estimate (454 s) and 1746 s at ff, pfdcp 38 to 59 s a sample, startup 13 to 15 s, ring 159 to 407 s, logic under a minute. The drawn VCO's sign-off took about 7 minutes (its spec checks 414 s, its fault 4 s), pll's spec checks 3182 s and its two faults 52 s, and the whole run of `.ci/run` 61.7 minutes, past the plan's 60 (`signoff-time`): the model point at ff starts once the loop point at tt has ended, and the two together (3207 s) set the length of pll's spec checks. Two earlier runs on the same drawn VCO, before the characterisation's stand-in and its waits level by level, took 57.8 minutes (at edcb5ef, model at ff 1939 s, loop 1028 to 1103 s) and 66.7 minutes (at 2279849, model at ff 2117 s, loop 1215 to 1329 s); the points of this run ran at about the speed of the second.
 
 The drawn VCO's run ended SIGNOFF PASS. The pll run ended SIGNOFF OPEN: every row that failed stands in `signoff/pending`.
 
