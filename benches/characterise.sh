@@ -438,8 +438,8 @@ elapsed "$started" "start-up" startup
 # six cycles more, because the frequency drifts by about 0.3 % over the first
 # 10 ns after the operating point. The time step is a fiftieth of the period at
 # the fastest guess plus its spread.
-# The divider's buffer drives a stand-in for the divider's first stage, which is
-# checked against the whole divider below.
+# With four staircases or more the divider's buffer drives a stand-in for the
+# divider's first stage, which is checked against the whole divider below.
 # The first guess comes from a short probe of the first code, later ones from the
 # runs before. A run is made again from its own readings when a level has too few
 # cycles, has not settled, or runs faster than its time step allows, and each level
@@ -465,8 +465,7 @@ steps_per_cycle=50
 agreement=5e-4
 : > vco_rows.txt
 
-# the divider's buffer drives the divider itself or, in the staircase runs, the
-# stand-in for its first stage
+# the divider's buffer drives the divider itself or the stand-in for its first stage
 write_vco_deck() {
     local name=$1 run_temp=$2 code=$3 stair=$4 stop=$5 step=$6 load=$7 load_lines outputs
     if [ "$load" = divider ]; then
