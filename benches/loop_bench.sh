@@ -25,6 +25,11 @@ ref_period_ns=20
 phase_error_ns=1
 held_ns=24
 vmid=$(awk -v v="$vdd" 'BEGIN { print 0.5 * v }')
+# warm start to LOCK: reset synchroniser, arming and 32 near cycles
+lock_cycles=36
+blocks="pfd cp vco buf div16 bias wcomp"
+supplies=$(for block in $blocks; do printf ' vdd_%s' "$block"; done)
+currents=$(for block in $blocks; do printf ' i(vdd_%s)' "$block"; done)
 
 # Ring decks start with 1 Gohm shunts, about 1 nA a node, which bring the divider's
 # floating TSPC nodes to an operating point. A deck that still finds none runs again
@@ -76,7 +81,7 @@ write_deck() {
 .include $netlist
 .include top.sp
 
-vdd vdd 0 {vdd}
+$(for block in $blocks; do echo "vdd_$block vdd_$block 0 {vdd}"; done)
 $controls
 
 * reference through a source impedance, with real edges
@@ -84,7 +89,7 @@ vref ref_source 0 $ref
 rref ref_source ref 200
 cref ref 0 20f
 
-xpll ref b5 b4 b3 b2 b1 b0 hold cpen biasen ck800 fb fbq q4 wlo whi vdd 0 pll
+xpll ref b5 b4 b3 b2 b1 b0 hold cpen biasen ck800 fb fbq q4 wlo whi$supplies 0 pll
 * converter clock input
 cload ck800 0 100f
 cq4 q4 0 5f
@@ -302,16 +307,17 @@ i_filter=$(pump_result i_filter)
 [ -n "$q_aligned" ] && [ -n "$q_early" ] && [ -n "$q_late" ] && [ -n "$i_filter" ] \
     || { echo "loop bench: pump or filter measurement failed" >&2; exit 1; }
 
-# crossover and run length: a third of the step decays with 0.763/f_c
+# crossover and run length: a third of the step decays with 0.763/f_c, and LOCK
+# must be high over the last 20 cycles
 # The source above the filter resistor delivers its current, so i(vrtop) is negative.
 crossover=$(awk -v qa="$q_aligned" -v qe="$q_early" -v ql="$q_late" \
-    -v i="$i_filter" -v k="$kvco" -v per="$ref_period_ns" 'BEGIN {
+    -v i="$i_filter" -v k="$kvco" -v per="$ref_period_ns" -v lock="$lock_cycles" 'BEGIN {
         up = (qe - qa) / 5e-9; down = (qa - ql) / 5e-9
         if (up <= 0 || down <= 0 || i >= 0) exit 1
         icp = (up + down) / 2; r = 0.05 / -i
         fc = icp * k * r * (1 - 1 / 36) / (2 * 3.14159265 * 16)
         n = int(3 * 0.763 / fc / (per * 1e-9)) + 1
-        if (n < 40) n = 40
+        if (n < lock + 20) n = lock + 20
         print icp, r, fc, n }') \
     || { echo "loop bench: the pump or the filter measured no current" >&2; exit 1; }
 read -r icp filter_r fc cycles <<< "$crossover"
@@ -401,7 +407,7 @@ ref=$(awk -v first="$ref1" -v per="$ref_period_ns" -v stop="$loop_ns" -v v="$vdd
 }')
 write_deck loop "$(logic_controls)" "$ref" "$loop_ns" "$preset
 $idle
-$cleared" "v(ref) v(fb) v(ck800) v(xpll.vc) v(xpll.up) v(xpll.dn) v(lock) v(lol)$bank_nodes i(vdd)"
+$cleared" "v(ref) v(fb) v(ck800) v(xpll.vc) v(xpll.up) v(xpll.dn) v(lock) v(lol)$bank_nodes$currents"
 started=$(date +%s)
 simulate loop.sp
 echo "closed loop took $(( $(date +%s) - started )) s"
@@ -422,27 +428,51 @@ phase_mean=$(awk '/^phase_mean_ns =/ { print $3 }' <<< "$phase")
 window_cycles=$(awk '/^phase_cycles =/ { print $3 }' <<< "$phase")
 drift=$(awk '/^cycle / { n++; x = n; y = $3; sx += x; sy += y; sxx += x * x; sxy += x * y }
     END { if (n >= 2) printf "%.4f", 1e3 * (n * sxy - sx * sy) / (n * sxx - sx * sx) }' <<< "$phase")
-read -r logic_lock logic_lol <<< "$(awk -v h="$half" 'NR > 1 { lock = $8; if ($9 > h) lol = 1 }
-    END { if (NR > 1) print (lock > h) ? 1 : 0, lol + 0 }' loop.txt)"
+
+# LOCK over the window, the cycle it last rose at, and LOL over the whole run
+read -r logic_lock lock_rise_ns logic_lol <<< "$(awk -v h="$half" -v t0="${window_start}e-9" 'NR > 1 {
+        if ($8 > h && !high) rise = $1
+        high = $8 > h
+        if ($1 >= t0) { seen = 1; if (!high) low = 1 }
+        if ($9 > h) lol = 1 }
+    END { if (seen) print low ? 0 : 1, high ? rise * 1e9 : "none", lol + 0 }' loop.txt)"
+lock_rise_cycle=none
+[ "$lock_rise_ns" = none ] || lock_rise_cycle=$(awk -v t="$lock_rise_ns" -v r="$ref1" -v per="$ref_period_ns" \
+    'BEGIN { print int((t - r) / per) + 1 }')
 [ -n "$phase_max" ] && [ -n "$phase_mean" ] && [ -n "$f_locked" ] && [ -n "$drift" ] && [ -n "$logic_lol" ] \
     || { echo "loop bench: lock measurement failed" >&2; exit 1; }
-locked=$(awk -v p="$phase_max" -v m="$phase_mean" -v s="$drift" -v n="$window_cycles" -v f="$f_locked" \
-    -v t="$target_hz" -v lock="$logic_lock" -v lol="$logic_lol" -v held="$held" 'BEGIN {
-        d = f / t - 1
-        ok = p <= 0.5 && p >= -0.5 && m <= 0.15 && m >= -0.15 && s < 5 && s > -5 && n >= 20
-        ok = ok && d <= 0.001 && d >= -0.001 && lock == 1 && lol == 0 && held == 0
-        print ok ? 1 : 0 }')
-
-# power of the analog blocks over the same window
-power=$(awk -v t0="${window_start}e-9" -v v="$vdd" 'NR > 1 && $1 >= t0 {
-        if (n) { sum += (prev_i) * ($1 - prev_t); span += $1 - prev_t }
-        prev_t = $1; prev_i = -$NF; n++ }
-    END { if (span > 0) printf "%.6g", 1e3 * v * sum / span }' loop.txt)
-[ -n "$power" ] || { echo "loop bench: no supply current" >&2; exit 1; }
 
 # phase-step record for the model
 "$meas" phase loop.txt "v(ref)" "v(fb)" 0 "${loop_ns}n" "$vmid" | awk '/^cycle/' > phase_error.txt
 [ -s phase_error.txt ] || { echo "loop bench: no phase-step record" >&2; exit 1; }
+
+# The first reference edge must find FB the set phase error behind it. A record that
+# starts at a later edge found no FB edge within half a period of the first one.
+read -r first_ns first_phase <<< "$(awk 'NR == 1 { print $2, $3 }' phase_error.txt)"
+first_ok=$(awk -v t="$first_ns" -v r="$ref1" -v p="$first_phase" -v pe="$phase_error_ns" \
+    'BEGIN { d = p + pe; print (t - r < 1 && r - t < 1 && d <= 0.1 && d >= -0.1) ? 1 : 0 }')
+(( first_ok )) || echo "loop bench: the first cycle at $first_ns ns reads $first_phase ns, not -$phase_error_ns ns at $ref1 ns" >&2
+
+locked=$(awk -v p="$phase_max" -v m="$phase_mean" -v s="$drift" -v n="$window_cycles" -v f="$f_locked" \
+    -v t="$target_hz" -v lock="$logic_lock" -v lol="$logic_lol" -v held="$held" -v first="$first_ok" 'BEGIN {
+        d = f / t - 1
+        ok = p <= 0.5 && p >= -0.5 && m <= 0.15 && m >= -0.15 && s < 5 && s > -5 && n >= 20
+        ok = ok && d <= 0.001 && d >= -0.001 && lock == 1 && lol == 0 && held == 0 && first == 1
+        print ok ? 1 : 0 }')
+
+# power of the analog blocks over the same window, each from its own supply, in the
+# order of the currents at the end of each line
+read -r power block_powers <<< "$(awk -v t0="${window_start}e-9" -v v="$vdd" -v count="$(wc -w <<< "$blocks")" 'NR > 1 && $1 >= t0 {
+        if (n) { for (k = 1; k <= count; k++) sum[k] += prev_i[k] * ($1 - prev_t); span += $1 - prev_t }
+        for (k = 1; k <= count; k++) prev_i[k] = -$(NF - count + k)
+        prev_t = $1; n++ }
+    END {
+        if (span <= 0) exit
+        for (k = 1; k <= count; k++) { p[k] = 1e3 * v * sum[k] / span; total += p[k] }
+        printf "%.6g", total
+        for (k = 1; k <= count; k++) printf " %.6g", p[k]
+        print "" }' loop.txt)"
+[ -n "$power" ] || { echo "loop bench: no supply current" >&2; exit 1; }
 
 # the ring's drift for the model, from the bank drains a reference period at a time
 bank_levels() {
@@ -486,8 +516,11 @@ echo "preset_mhz = $(awk -v f="$f_preset" 'BEGIN { printf "%.4f", f / 1e6 }')"
 echo "icp_ua = $(awk -v i="$icp" 'BEGIN { printf "%.3f", i * 1e6 }')"
 echo "filter_r_kohm = $(awk -v r="$filter_r" 'BEGIN { printf "%.3f", r / 1e3 }')"
 echo "fc_mhz = $(awk -v f="$fc" 'BEGIN { printf "%.4f", f / 1e6 }')"
+echo "run_cycles = $cycles"
 echo "run_ns = $loop_ns"
 echo "pfd_held = $held"
+echo "first_phase_ns = $first_phase"
+if [ "$lock_rise_cycle" = none ]; then echo "loop bench: LOCK is low at the end of the run" >&2; else echo "lock_rise_cycle = $lock_rise_cycle"; fi
 echo "freq_locked_mhz = $(awk -v f="$f_locked" 'BEGIN { printf "%.6f", f / 1e6 }')"
 echo "phase_max_ns = $phase_max"
 echo "phase_mean_ps = $(awk -v m="$phase_mean" 'BEGIN { printf "%.2f", m * 1e3 }')"
@@ -496,6 +529,14 @@ echo "logic_lock = $logic_lock"
 echo "logic_lol = $logic_lol"
 echo "locked = $locked"
 echo "power_mw = $power"
+read -r -a block_power <<< "$block_powers"
+index=0
+for block in $blocks; do
+    echo "power_${block}_mw = ${block_power[index]}"
+    index=$((index + 1))
+done
+# the filter has no supply pin, the pump's current through it is drawn by the pump
+echo "power_lf_mw = 0"
 [ -z "$agree" ] || echo "agree_pct = $agree"
 
 # the model's gain at the preset band over the same secant, against the transistors'

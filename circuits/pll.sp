@@ -8,16 +8,18 @@
 .include bias.sp
 .include wcomp.sp
 
-.subckt pll REF B5 B4 B3 B2 B1 B0 HOLD CP_EN BIAS_EN CK800 FB FBQ Q4 WLO WHI VDD VSS
-xpfd REF FB UP DN VDD VSS pfd
-xcp UP DN CP_EN IB_CP VC VDD VSS cp
+* block supplies brought out apart, so each block's current can be read
+.subckt pll REF B5 B4 B3 B2 B1 B0 HOLD CP_EN BIAS_EN CK800 FB FBQ Q4 WLO WHI
++ VDD_PFD VDD_CP VDD_VCO VDD_BUF VDD_DIV16 VDD_BIAS VDD_WCOMP VSS
+xpfd REF FB UP DN VDD_PFD VSS pfd
+xcp UP DN CP_EN IB_CP VC VDD_CP VSS cp
 xlf VC VINT HOLD VMID VSS lf
-xvco VC B5 B4 B3 B2 B1 B0 IB_VCO P1 N1 P2 N2 VDD VSS vco
-xbufout P2 N2 CK800 IB_BUF VDD VSS buf
-xbufdiv P1 N1 CKDIV IB_BUF VDD VSS buf
-xdiv CKDIV FB FBQ Q4 VDD VSS div16
-xbias BIAS_EN IB_CP IB_VCO IB_BUF IB_CMP VLO VMID VHI VDD VSS bias
-xwcomp VINT VLO VHI IB_CMP WLO WHI VDD VSS wcomp
+xvco VC B5 B4 B3 B2 B1 B0 IB_VCO P1 N1 P2 N2 VDD_VCO VSS vco
+xbufout P2 N2 CK800 IB_BUF VDD_BUF VSS buf
+xbufdiv P1 N1 CKDIV IB_BUF VDD_BUF VSS buf
+xdiv CKDIV FB FBQ Q4 VDD_DIV16 VSS div16
+xbias BIAS_EN IB_CP IB_VCO IB_BUF IB_CMP VLO VMID VHI VDD_BIAS VSS bias
+xwcomp VINT VLO VHI IB_CMP WLO WHI VDD_WCOMP VSS wcomp
 
 * routing between blocks
 Cw_UP UP VSS 5f
