@@ -175,16 +175,46 @@ double Loop::reference_rising_at(long k) const
     return settings_.first_reference + k * period_ + (settings_.reference_shift ? settings_.reference_shift(k) : 0);
 }
 
-double Loop::next_reference_rising() const
+bool Loop::in_reference_gap(double time) const
 {
-    return reference_rising_at(reference_index_);
+    for (const ReferenceGap& gap : settings_.reference_gaps)
+        if (time >= gap.start && time < gap.start + gap.length)
+            return true;
+    return false;
 }
 
+// first rising edge from the k-th on that no gap removes
+long Loop::next_reference_index(long k) const
+{
+    while (in_reference_gap(reference_rising_at(k)))
+        ++k;
+    return k;
+}
+
+// earliest gap start in (after, until], or infinity
+double Loop::reference_gap_start(double after, double until) const
+{
+    double start = infinity;
+    for (const ReferenceGap& gap : settings_.reference_gaps)
+        if (gap.length > 0 && gap.start > after && gap.start <= until)
+            start = std::min(start, gap.start);
+    return start;
+}
+
+double Loop::next_reference_rising() const
+{
+    return reference_rising_at(next_reference_index(reference_index_));
+}
+
+// a gap that starts while REF is high ends the pulse there
 double Loop::next_reference_time() const
 {
-    if (reference_high_)
-        return reference_rising_at(reference_index_ - 1) + period_ / 2;
-    return reference_rising_at(reference_index_);
+    if (reference_high_) {
+        double rising = reference_rising_at(reference_index_ - 1);
+        double falling = rising + period_ / 2;
+        return std::min(falling, reference_gap_start(rising, falling));
+    }
+    return next_reference_rising();
 }
 
 void Loop::run_until(double stop)
@@ -265,7 +295,7 @@ void Loop::run_until(double stop)
         if (next_reference_time() <= time_) {
             if (!reference_high_) {
                 reference_high_ = true;
-                ++reference_index_;
+                reference_index_ = next_reference_index(reference_index_) + 1;
                 reference_edges_.push_back(time_);
                 pfd_edge(Lead::reference, time_);
             } else {

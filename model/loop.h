@@ -44,11 +44,18 @@ private:
     ControlOutputs outputs_;
 };
 
+// REF held low from the start for the length, its edges on the same grid after
+struct ReferenceGap {
+    double start = 0;
+    double length = 0;
+};
+
 struct LoopSettings {
     double ref_hz = 0;
     double first_reference = 5e-9;
     // added to the k-th reference edge (both edges of its cycle)
     std::function<double(long)> reference_shift;
+    std::vector<ReferenceGap> reference_gaps;
     std::function<double(double)> temperature;
 
     // K_VCO scaled about the frequency at the pivot, band and temperature kept,
@@ -107,6 +114,9 @@ private:
     double pump_current(double vc) const;
     double next_reference_time() const;
     double reference_rising_at(long k) const;
+    bool in_reference_gap(double time) const;
+    long next_reference_index(long k) const;
+    double reference_gap_start(double after, double until) const;
 
     void divider_count(double time);
     void pfd_edge(Lead input, double time);

@@ -279,6 +279,62 @@ void test_loop_open()
     check_near(loop.filter().vc, 0.6, 1e-12, "VC stays put with the pump off");
 }
 
+// REF levels as the controller sees them
+class ReferenceRecord : public FixedControl {
+public:
+    ReferenceRecord(const Loop*& loop) : FixedControl(running_at(30, false)), loop_(loop) {}
+    void reference(bool level) override { levels.push_back({loop_->time(), level}); }
+
+    std::vector<std::pair<double, bool>> levels;
+
+private:
+    const Loop*& loop_;
+};
+
+void test_reference_gap()
+{
+    std::istringstream stream(base_text);
+    Params params = parse_params(stream, "design");
+    Oscillator oscillator(params.vco);
+
+    // gap from 4 ns into the fourth REF pulse for 100 ns
+    const Loop* current = nullptr;
+    ReferenceRecord record(current);
+    LoopSettings settings;
+    settings.ref_hz = 50e6;
+    settings.fixed_oscillator = [&](int, double) { return 800e6; };
+    double start = settings.first_reference + 3 * 20 * ns + 4 * ns;
+    settings.reference_gaps.push_back({start, 100 * ns});
+    Loop loop(params, oscillator, record, settings);
+    current = &loop;
+    loop.set_filter({0.6, 0.6});
+    loop.run_until(300 * ns);
+
+    const std::vector<double>& edges = loop.reference_edges();
+    check(edges.size() == 10, "15 REF rising edges before 300 ns less the 5 inside the gap");
+    bool inside = false;
+    for (double edge : edges)
+        inside = inside || (edge >= start && edge < start + 100 * ns);
+    check(!inside, "no REF rising edge inside the gap");
+    check(edges.size() >= 5 && std::fabs(edges[3] - (settings.first_reference + 60 * ns)) < 1e-15,
+          "last REF edge before the gap on its grid");
+    check(edges.size() >= 5 && std::fabs(edges[4] - (settings.first_reference + 180 * ns)) < 1e-15,
+          "first REF edge after the gap on the same grid");
+
+    bool low_at_start = false;
+    bool edge_inside = false;
+    for (auto [time, level] : record.levels) {
+        if (std::fabs(time - start) < 1e-15 && !level)
+            low_at_start = true;
+        if (time > start && time < start + 100 * ns)
+            edge_inside = true;
+    }
+    check(low_at_start, "REF falls where the gap starts during a pulse");
+    check(!edge_inside, "REF held low through the gap");
+    check(std::fabs(loop.next_reference_rising() - (settings.first_reference + 300 * ns)) < 1e-15,
+          "next REF edge after the run on the grid");
+}
+
 // design file with its VCO rows replaced: relative tuning slope picked by temperature
 Params with_tuning(double slope_cold, double slope_hot)
 {
@@ -417,6 +473,7 @@ int main(int argc, char** argv)
     run("oscillator", test_oscillator);
     run("params", test_params);
     run("open loop run", test_loop_open);
+    run("reference gap", test_reference_gap);
     run("lowest bandwidth", test_lowest_bandwidth);
     run("comparators", test_comparators);
     run("pump charge", test_pump_charge);
