@@ -5,6 +5,7 @@ module pll_lock (
     input  logic       rst_n,
     input  logic       arm,
     input  logic [3:0] code,
+    input  logic [7:0] fb_gray,
     output logic       lock,
     output logic       lost
 );
@@ -47,6 +48,19 @@ module pll_lock (
     assign far  = !valid || position == 3'd3 || position == 3'd4;
     assign move = position - position_last;
     assign jump = valid && valid_last && move >= 3'd3 && move <= 3'd5;
+
+    // FB edges over the 32 cycles of the phase test, from the free-running count
+    // taken where the run starts; both readings lag by the same synchroniser
+    logic [7:0] fb_total;
+    logic [7:0] fb_start;
+    logic [7:0] fb_edges;
+    logic       counted;
+
+    assign fb_total = fb_gray ^ (fb_gray >> 1) ^ (fb_gray >> 2) ^ (fb_gray >> 3) ^ (fb_gray >> 4)
+                    ^ (fb_gray >> 5) ^ (fb_gray >> 6) ^ (fb_gray >> 7);
+
+    assign fb_edges = fb_total - fb_start;
+    assign counted  = fb_edges >= 8'd31 && fb_edges <= 8'd33;
 
     // slip record over the last 32 cycles
     logic [31:0] history;
@@ -97,14 +111,21 @@ module pll_lock (
         end
     end
 
+    // a run that ends with the wrong count starts again, as at a harmonic
+    logic restart;
+
+    assign restart = !near || lost || (near_run == 6'd31 && !counted);
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             far_run  <= '0;
             near_run <= '0;
+            fb_start <= '0;
             lock     <= 1'b0;
         end else if (!arm || !armed[1]) begin
             far_run  <= '0;
             near_run <= '0;
+            fb_start <= fb_total;
             lock     <= 1'b0;
         end else begin
             if (!far) begin
@@ -113,15 +134,16 @@ module pll_lock (
                 far_run <= far_run + 3'd1;
             end
 
-            if (!near || lost) begin
+            if (restart) begin
                 near_run <= '0;
+                fb_start <= fb_total;
             end else if (near_run != 6'd32) begin
                 near_run <= near_run + 6'd1;
             end
 
             if (lost) begin
                 lock <= 1'b0;
-            end else if (near && near_run == 6'd31) begin
+            end else if (near && near_run == 6'd31 && counted) begin
                 lock <= 1'b1;
             end
         end

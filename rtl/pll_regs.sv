@@ -4,16 +4,15 @@ module pll_regs (
     input  logic        clk,
     input  logic        rst_n,
     input  logic [3:0]  addr,
-    // no field lies above bit 7
-    /* verilator lint_off UNUSEDSIGNAL */
     input  logic [15:0] wdata,
-    /* verilator lint_on UNUSEDSIGNAL */
     input  logic        we,
     input  logic        re,
     output logic [15:0] rdata,
     input  logic [2:0]  state,
     input  logic        lock,
     input  logic        lost,
+    input  logic        ref_lost,
+    input  logic        ref_lost_sync,
     input  logic        cal_fail,
     input  logic        limit,
     input  logic [5:0]  band,
@@ -58,7 +57,8 @@ module pll_regs (
             if (we && addr == BAND) begin
                 manual_band <= wdata[5:0];
             end
-            if (we && addr == NREF) begin
+            // the whole word is checked, since the search counter saturates at 255
+            if (we && addr == NREF && wdata >= 16'd8 && wdata <= 16'd127) begin
                 nref <= wdata[7:0];
             end
         end
@@ -70,7 +70,7 @@ module pll_regs (
             lol         <= 1'b0;
             drift_limit <= 1'b0;
         end else begin
-            if (lost) begin
+            if (lost || ref_lost_sync) begin
                 lol <= 1'b1;
             end else if (we && addr == STATUS && wdata[4]) begin
                 lol <= 1'b0;
@@ -91,12 +91,13 @@ module pll_regs (
         end
     end
 
+    // LOL shows REF_LOST at once, since the LOL flop stops with REF
     always_comb begin
         rdata = '0;
         if (re) begin
             case (addr)
                 CTRL:    rdata = {12'd0, manual, track_enable, 1'b0, enable};
-                STATUS:  rdata = {9'd0, drift_limit, cal_fail, lol, lock, state};
+                STATUS:  rdata = {8'd0, ref_lost, drift_limit, cal_fail, lol || ref_lost, lock, state};
                 BAND:    rdata = {10'd0, band};
                 COUNT:   rdata = {8'd0, count};
                 NREF:    rdata = {8'd0, nref};

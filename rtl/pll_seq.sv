@@ -44,11 +44,11 @@ module pll_seq (
     logic       hold_q;
     logic       cp_en_q;
     logic       bias_en_q;
-    logic       enable_last;
     logic [1:0] phase;
     logic [2:0] bit_index;
     logic [7:0] timer;
     logic       seen;
+    logic [7:0] nref_q;
     logic [1:0] state_next;
 
     logic       start;
@@ -57,13 +57,14 @@ module pll_seq (
     logic       keep;
     logic [8:0] error;
 
-    assign start      = enable && (!enable_last || restart);
+    // a level, so a start can't be missed however the reset release falls
+    assign start      = enable && (state == OFF || restart);
     assign warm_start = start && !booted && warm;
 
     // a window in which the counter never started reads as no edges at all
     assign result = seen ? count_fb : 8'd0;
-    assign keep   = result > nref;
-    assign error  = (result > nref) ? {1'b0, result} - {1'b0, nref} : {1'b0, nref} - {1'b0, result};
+    assign keep   = result > nref_q;
+    assign error  = (result > nref_q) ? {1'b0, result} - {1'b0, nref_q} : {1'b0, nref_q} - {1'b0, result};
 
     always_comb begin
         state_next = state;
@@ -97,13 +98,11 @@ module pll_seq (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            booted      <= 1'b0;
-            settled     <= 1'b0;
-            enable_last <= 1'b0;
+            booted  <= 1'b0;
+            settled <= 1'b0;
         end else begin
-            booted      <= 1'b1;
-            settled     <= booted;
-            enable_last <= enable;
+            booted  <= 1'b1;
+            settled <= booted;
         end
     end
 
@@ -118,7 +117,8 @@ module pll_seq (
     // timer and search
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            band_q      <= '0;
+            band_q    <= '0;
+            nref_q    <= 8'd64;
             phase     <= SETTLE;
             bit_index <= 3'd5;
             timer     <= '0;
@@ -134,9 +134,10 @@ module pll_seq (
             band_q <= band_init;
             gate <= 1'b0;
         end else if (start) begin
-            phase <= SETTLE;
-            timer <= '0;
-            gate  <= 1'b0;
+            phase  <= SETTLE;
+            timer  <= '0;
+            gate   <= 1'b0;
+            nref_q <= nref;
         end else begin
             case (state)
                 BIAS: begin
@@ -146,7 +147,7 @@ module pll_seq (
                         if (manual) begin
                             band_q <= manual_band;
                         end else begin
-                            band_q      <= 6'b100000;
+                            band_q    <= 6'b100000;
                             bit_index <= 3'd5;
                             phase     <= SETTLE;
                             cal_fail  <= 1'b0;
@@ -168,7 +169,7 @@ module pll_seq (
 
                         WINDOW: begin
                             seen <= seen || counting;
-                            if (timer == nref - 8'd1) begin
+                            if (timer == nref_q - 8'd1) begin
                                 timer <= '0;
                                 gate  <= 1'b0;
                                 phase <= DRAIN;

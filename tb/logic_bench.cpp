@@ -236,6 +236,15 @@ void cal_fail_case()
     }
     report("cal_fail_20mhz", has(value, PLL_STATUS_CAL_FAIL),
            format("status=%g band=%g count=%g", value, rig.board.read(PLL_BAND), rig.board.read(PLL_COUNT)));
+
+    // then RUN at the band the search ended on, with the watchdog armed
+    bool ref_lost = false;
+    for (int step = 0; step < 100; ++step) {
+        rig.loop.run_until(rig.loop.time() + 100 * ns);
+        ref_lost = ref_lost || has(status(rig), PLL_STATUS_REF_LOST);
+    }
+    report("cal_fail_20mhz_watchdog", has(value, PLL_STATUS_CAL_FAIL) && !ref_lost,
+           format("ref_lost_in_10_us_of_run=%g band=%g", ref_lost, rig.board.read(PLL_BAND)));
 }
 
 // window held by force after lock; FB stays on frequency whatever the band
@@ -420,6 +429,223 @@ void pump_phase_case()
                + misses);
 }
 
+// LOCK changes as the loop sees them
+struct LockWatch {
+    std::vector<std::pair<double, bool>> changes;
+
+    void attach(Rig& rig)
+    {
+        auto watch = rig.loop.on_outputs;
+        rig.loop.on_outputs = [this, watch](const ControlOutputs& outputs, double time) {
+            watch(outputs, time);
+            if (changes.empty() || changes.back().second != outputs.lock)
+                changes.push_back({time, outputs.lock});
+        };
+    }
+
+    // first change to the level at or after a time, or -1
+    double first(bool level, double after) const
+    {
+        for (auto [time, lock] : changes)
+            if (lock == level && time >= after)
+                return time;
+        return -1;
+    }
+};
+
+// REF stopped low while locked, from a rising edge of its grid
+void reference_gap_cases()
+{
+    const Corner& at = corner("tt");
+    auto [band, vc] = operating_point(at);
+    double period = 1 / at.params.ref_hz;
+
+    for (double length : {200 * ns, 1 * us}) {
+        LoopSettings settings;
+        settings.ref_hz = at.params.ref_hz;
+        double start = settings.first_reference + 150 * period;
+        settings.reference_gaps.push_back({start, length});
+        Rig rig(at.params, *at.oscillator, settings);
+        LockWatch watch;
+        watch.attach(rig);
+        warm_start(rig, band, vc, -1 * ns);
+
+        rig.loop.run_until(start - 100 * ns);
+        std::uint16_t before = status(rig);
+
+        // the last edge is the falling one half a period before the gap
+        rig.loop.run_until(start + length - 20 * ns);
+        std::uint16_t during = status(rig);
+        double last_edge = start - period / 2;
+        double dropped = watch.first(false, start - period);
+
+        // relock once REF is back, and LOL held by its flop
+        double back = start + length;
+        rig.loop.run_until(back + 60 * period);
+        std::uint16_t returned = status(rig);
+        double relocked = -1;
+        while (rig.loop.time() < back + 40 * us) {
+            rig.loop.run_until(rig.loop.time() + 100 * ns);
+            relocked = watch.first(true, back);
+            if (relocked > 0)
+                break;
+        }
+        rig.loop.run_until(rig.loop.time() + 200 * ns);
+        std::uint16_t after = status(rig);
+
+        double drop_ns = dropped > 0 ? (dropped - last_edge) / ns : -1;
+        bool pass = has(before, PLL_STATUS_LOCK) && !has(before, PLL_STATUS_REF_LOST)
+            && has(during, PLL_STATUS_REF_LOST) && has(during, PLL_STATUS_LOL) && !has(during, PLL_STATUS_LOCK)
+            && dropped > 0 && drop_ns <= 100 && has(returned, PLL_STATUS_LOL) && relocked > 0
+            && has(after, PLL_STATUS_LOCK) && !has(after, PLL_STATUS_REF_LOST) && has(after, PLL_STATUS_LOL);
+        std::string figures = format("lock_low_ns=%.2f after_last_rising=%.2f", drop_ns,
+                                     dropped > 0 ? drop_ns + period / 2 / ns : -1)
+            + format(" ref_lost=%g lol=%g", has(during, PLL_STATUS_REF_LOST), has(during, PLL_STATUS_LOL))
+            + format(" lol_after_return=%g relock_us=%.3f", has(returned, PLL_STATUS_LOL),
+                     relocked > 0 ? (relocked - back) / us : -1)
+            + format(" ref_lost_after=%g", has(after, PLL_STATUS_REF_LOST));
+        report(format("ref_gap_%.0f_ns", length / ns), pass, figures);
+    }
+}
+
+// FB at twice REF passes every phase test, and the FB count refuses it
+void harmonic_case()
+{
+    const Params& params = corner("tt").params;
+    const Oscillator& osc = *corner("tt").oscillator;
+    Rig rig(params, osc, ideal_settings(params, [](int) { return 2.0; }));
+    warm_start(rig, 20, params.vmid, 0);
+    bool ref_lost = false;
+    for (int step = 0; step < 20; ++step) {
+        rig.loop.run_until(rig.loop.time() + 20 * 20 * ns);
+        ref_lost = ref_lost || has(status(rig), PLL_STATUS_REF_LOST);
+    }
+    report("fb_2x_ref", rig.lock_time < 0 && !ref_lost,
+           format("lock_seen=%g over 400 cycles ref_lost=%g", rig.lock_time > 0, ref_lost));
+}
+
+// start-up from reset to lock, with a step between release and lock
+struct StartRun {
+    int band = -1;
+    int count = -1;
+    int nref = -1;
+    double lock_us = -1;
+    bool cal_fail = true;
+};
+
+StartRun cold_start(const std::function<void(Rig&)>& step)
+{
+    const Corner& at = corner("tt");
+    Rig rig(at.params, *at.oscillator, at.params.ref_hz);
+    rig.release_reset();
+    step(rig);
+    rig.run_until_lock(rig.release_time + 40 * us);
+    StartRun run;
+    run.band = rig.board.read(PLL_BAND);
+    run.count = rig.board.read(PLL_COUNT);
+    run.nref = rig.board.read(PLL_NREF);
+    run.lock_us = rig.lock_time > 0 ? (rig.lock_time - rig.release_time) / us : -1;
+    run.cal_fail = has(status(rig), PLL_STATUS_CAL_FAIL);
+    return run;
+}
+
+std::string start_figures(const StartRun& run)
+{
+    return format("band=%g count=%g nref=%g", run.band, run.count, run.nref)
+        + format(" lock_us=%.3f cal_fail=%g", run.lock_us, run.cal_fail);
+}
+
+// NREF written in the search, and NREF outside 8 to 127
+void nref_cases()
+{
+    StartRun plain = cold_start([](Rig&) {});
+
+    // cycle 50 of the first window: two synchroniser cycles, the start, 64 bias cycles, 8 settle cycles
+    StartRun written = cold_start([](Rig& rig) {
+        rig.loop.run_until(rig.release_time + (2 + 1 + 64 + 8 + 50) * 20 * ns);
+        rig.board.write(PLL_NREF, 80);
+    });
+    bool pass = written.lock_us > 0 && !written.cal_fail && written.band == plain.band && written.nref == 80
+        && written.count >= 63 && written.count <= 65;
+    report("nref_written_in_search", pass, start_figures(written) + format(" band_undisturbed=%g", plain.band));
+
+    for (int value : {0, 255}) {
+        StartRun refused = cold_start([value](Rig& rig) {
+            rig.board.write(PLL_NREF, value);
+            rig.board.write(PLL_CTRL, PLL_CTRL_EN | PLL_CTRL_START | PLL_CTRL_TRACK_EN);
+        });
+        pass = refused.nref == 64 && refused.lock_us > 0 && !refused.cal_fail && refused.band == plain.band
+            && refused.count >= 63 && refused.count <= 65;
+        report(format("nref_%g_refused", value), pass, start_figures(refused));
+    }
+}
+
+// reset released a picosecond before and after a REF edge
+void reset_edge_cases()
+{
+    const Corner& at = corner("tt");
+    double period = 1 / at.params.ref_hz;
+    // HOLD falls on the 547th REF edge from the first after release: two synchroniser
+    // edges, the start, 64 bias cycles and six search steps of 8 + 64 + 8
+    const int hold_edges = 2 + 1 + 64 + 6 * 80;
+
+    for (double side : {-1e-12, 1e-12}) {
+        Rig rig(at.params, *at.oscillator, at.params.ref_hz);
+        double hold_low = -1;
+        auto watch = rig.loop.on_outputs;
+        rig.loop.on_outputs = [&](const ControlOutputs& outputs, double time) {
+            watch(outputs, time);
+            if (!outputs.hold && hold_low < 0)
+                hold_low = time;
+        };
+        rig.logic.set_reset(true);
+        rig.loop.controls_changed();
+        rig.loop.run_until(rig.loop.next_reference_rising() + 1e-12);
+        rig.loop.run_until(rig.loop.next_reference_rising() + side);
+        rig.logic.set_reset(false);
+        rig.loop.controls_changed();
+        rig.release_time = rig.loop.time();
+        double first_edge = rig.loop.next_reference_rising();
+        if (first_edge < rig.release_time)
+            first_edge += period;
+
+        rig.loop.run_until(rig.release_time + 10 * period);
+        unsigned state = status(rig) & PLL_STATUS_STATE;
+        rig.run_until_lock(rig.release_time + 40 * us);
+        double edges = hold_low > 0 ? (hold_low - first_edge) / period + 1 : -1;
+        bool pass = state == PLL_STATE_BIAS && std::fabs(edges - hold_edges) < 1e-3 && rig.lock_time > 0;
+        report(format("reset_release_%+.0f_ps", side / 1e-12), pass,
+               format("state_after_10=%g hold_low_at_edge=%.3f lock_us=%.3f", state, edges,
+                      rig.lock_time > 0 ? (rig.lock_time - rig.release_time) / us : -1));
+    }
+}
+
+// warm start at REF 5 ns early, aligned and 5 ns late: no REF_LOST and no LOL
+void warm_watchdog_case()
+{
+    const Corner& at = corner("tt");
+    auto [band, vc] = operating_point(at);
+    int good = 0;
+    std::string misses;
+    for (double offset : {-5 * ns, 0.0, 5 * ns}) {
+        Rig rig(at.params, *at.oscillator, at.params.ref_hz);
+        warm_start(rig, band, vc, offset);
+        bool ref_lost = false;
+        bool lol = false;
+        for (int step = 0; step < 100; ++step) {
+            rig.loop.run_until(rig.loop.time() + 100 * ns);
+            std::uint16_t value = status(rig);
+            ref_lost = ref_lost || has(value, PLL_STATUS_REF_LOST);
+            lol = lol || has(value, PLL_STATUS_LOL);
+        }
+        bool pass = !ref_lost && !lol && has(status(rig), PLL_STATUS_LOCK);
+        good += pass;
+        if (!pass)
+            misses += format(" %+.0f ns ref_lost=%g lol=%g", offset / ns, ref_lost, lol);
+    }
+    report("warm_start_watchdog", good == 3, format("%g of 3 offsets without REF_LOST or LOL over 10 us", good) + misses);
+}
+
 void run(const std::string& name, const std::function<void()>& test)
 {
     try {
@@ -456,6 +682,11 @@ int main(int argc, char** argv)
     run("warm_start", warm_case);
     run("registers", register_case);
     run("pump_enable_every_phase", pump_phase_case);
+    run("ref_gap", reference_gap_cases);
+    run("fb_2x_ref", harmonic_case);
+    run("nref", nref_cases);
+    run("reset_release", reset_edge_cases);
+    run("warm_start_watchdog", warm_watchdog_case);
 
     std::printf("failures = %d\ncases = %d\n", failures, cases);
     return failures == 0 ? 0 : 1;

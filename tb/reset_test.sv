@@ -57,10 +57,12 @@ module reset_test;
     endtask
 
     // reset with the clocks running, synchronous release, then read every
-    // output at once and again a few cycles later
+    // output at once, after the reset synchronisers, and once the lock
+    // detector has run its first 32 cycles on the FB count
     task automatic run_reset(input logic warm_start, output int total);
         int first;
         int later;
+        int settled;
         warm = warm_start;
         #1 rst_n = 1'b0;
         repeat (4) @(posedge clk);
@@ -68,7 +70,9 @@ module reset_test;
         count_unknown(first);
         repeat (3) @(posedge clk);
         #1 count_unknown(later);
-        total = first + later;
+        repeat (40) @(posedge clk);
+        #1 count_unknown(settled);
+        total = first + later + settled;
     endtask
 
     int cold;

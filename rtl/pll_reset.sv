@@ -1,0 +1,22 @@
+`timescale 1ns / 1ps
+
+module pll_reset (
+    input  logic clk,
+    input  logic rst_n,
+    output logic rst_sync_n
+);
+
+    logic first;
+
+    // asserted at once, released on the second clock edge
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            first      <= 1'b0;
+            rst_sync_n <= 1'b0;
+        end else begin
+            first      <= 1'b1;
+            rst_sync_n <= first;
+        end
+    end
+
+endmodule
