@@ -503,6 +503,18 @@ Held PFD outputs
    period: at tt an offset of 9.25 ns still resets and 9.5 ns holds, at ss
    9.25 ns already holds. The model takes the whole measured transfer.
 
+Reference watchdog decided on the rising FB edge
+   The first watchdog took its decision on the rising FB edge, one edge after
+   the synchronised REF toggle had last moved, and set REF_LOST after three
+   more edges without a change. With REF stopped the PFD holds DN on from the
+   first FB edge without a REF edge, so the ring slows within the gap, and LOCK
+   fell 100.64 ns after the last REF edge (110.64 ns after the last rising
+   edge) in the logic bench's REF gap cases on the model at tt, against
+   100 ns. The decision flops now take the falling FB edge, half a period after
+   the rising edge has shown whether the toggle moved, which keeps the limit of
+   four FB periods and drops LOCK 89.23 ns after the last REF edge (logic
+   bench, commit 18077ec).
+
 Closed loop with the logic
 --------------------------
 

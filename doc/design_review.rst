@@ -329,7 +329,14 @@ W5. No limit was eased.
      - serious
      - A reference watchdog in the FB domain, and LOCK also needs the FB count
        within ±1.
-     - *Open*: not built yet.
+     - Logic bench cases ``ref_gap_200_ns`` and ``ref_gap_1000_ns`` (REF held
+       low from a rising edge of its grid, warm start on the tt oscillator of
+       the model): REF_LOST and LOL set, LOCK low 89.23 ns after the last REF
+       edge, LOL held once REF returns, relock 1.42 and 2.30 µs after REF
+       returns and REF_LOST clear again. ``fb_2x_ref``: no LOCK over 400 cycles
+       with FB at twice REF. Figures from the logic bench at commit 18077ec.
+       *Open*: the model case of X3 and the bring-up code's reading of
+       REF_LOST.
    * - X5
      - The vco bench stepped at 35 points a cycle, settled 8 ns after a bit
        turns off where the ring needs 10 ns, and never checked that a level had
@@ -383,7 +390,12 @@ W5. No limit was eased.
      - moderate
      - NREF latched at START and refused outside 8 to 127, a two-flop reset
        synchroniser, the start as a level.
-     - *Open*: not built yet.
+     - Logic bench cases ``nref_written_in_search`` (NREF = 80 written at cycle
+       50 of the first window, search ends at band 34 with count 64 as
+       without the write), ``nref_0_refused`` and ``reset_release_-1_ps`` and
+       ``reset_release_+1_ps`` (the sequencer in BIAS ten cycles after release,
+       HOLD low on the 547th REF edge after release on either side), from the
+       logic bench at commit 18077ec.
    * - X10
      - The bring-up code hangs without REF and reads no status bit while it
        holds lock.
@@ -414,7 +426,11 @@ W5. No limit was eased.
      - serious
      - The FB count over the same 32 cycles as the phase test, and a run of the
        longer of three time constants and LOCK's rise plus 20 cycles.
-     - *Open*: not built yet.
+     - Logic part: the stagger cases of the logic bench raise LOCK 35 cycles
+       after a warm start, two cycles later than before the reset synchroniser
+       and none later for the count, and ``fb_2x_ref`` shows the count refusing
+       a harmonic (logic bench at commit 18077ec). *Open*: the loop bench's run
+       of LOCK's rise plus 20 cycles.
    * - Y2
      - The vco bench of X5 and the loop's characterisation would take 400 to
        560 core-minutes.
@@ -434,7 +450,11 @@ W5. No limit was eased.
      - A watchdog of 3 FB periods fires in the search with a slow reference.
      - serious
      - Armed only in RUN after its first toggle, 4 FB periods.
-     - *Open*: not built yet.
+     - Logic bench cases ``cal_fail_20mhz`` (CAL_FAIL with the watchdog in),
+       ``cal_fail_20mhz_watchdog`` (no REF_LOST over 10 µs of RUN at band 63
+       after it), the REF gap cases of X4, and ``warm_start_watchdog`` (no
+       REF_LOST and no LOL over 10 µs after warm starts with REF 5 ns early,
+       aligned and 5 ns late).
    * - Y4
      - An extraction at 0.45 to 0.8 of the bare ring puts the fastest band at ss
        and 125 °C below 880 MHz.
@@ -451,4 +471,6 @@ W5. No limit was eased.
      - NREF = 255 is accepted and the search ends at band 0 without an error.
      - moderate
      - NREF refused outside 8 to 127.
-     - *Open*: not built yet.
+     - Logic bench case ``nref_255_refused``: NREF reads 64 after the write,
+       and the search ends at band 34 with count 64 and LOCK (logic bench at
+       commit 18077ec).
