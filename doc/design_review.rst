@@ -376,7 +376,12 @@ W5. No limit was eased.
      - moderate
      - LOCK over the whole 20-cycle window, and the first cycle within 0.1 ns of
        the set phase error.
-     - *Open*: not built yet.
+     - The loop bench at every corner, where locked needs LOCK high at every
+       sample of the last 20 cycles, LOL clear over the whole run, and the loop
+       run's first cycle within 0.1 ns of -1 ns. At tt on the logic of 18077ec
+       the first cycle read -0.995 ns and LOCK held high over the window (loop
+       bench at tt at b9aba56, schematics with the extracted VCO). ss and ff
+       were not run with this check.
    * - X8
      - The committed parameter cases of the model's unit tests described an
        earlier ring and named no commit.
@@ -429,8 +434,12 @@ W5. No limit was eased.
      - Logic part: the stagger cases of the logic bench raise LOCK 35 cycles
        after a warm start, two cycles later than before the reset synchroniser
        and none later for the count, and ``fb_2x_ref`` shows the count refusing
-       a harmonic (logic bench at commit 18077ec). *Open*: the loop bench's run
-       of LOCK's rise plus 20 cycles.
+       a harmonic (logic bench at commit 18077ec). Loop part: the run lasts
+       the longer of three slow time constants and 56 cycles (LOCK's rise at
+       about 36 plus 20). At tt on that logic LOCK rose at cycle 36 of the
+       transistor loop, and the run of 56 cycles (1.13 µs) kept it high over
+       the last 20 (loop bench at tt at b9aba56). ss and ff were not run with
+       this length.
    * - Y2
      - The vco bench of X5 and the loop's characterisation would take 400 to
        560 core-minutes.

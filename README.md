@@ -59,13 +59,29 @@ The vco bench feeds the ring and both buffers from the bias block, as the loop d
 
 The model takes each band's own tuning and gain: eight band codes at -40, 27 and 125 °C, each a staircase of VC from 0 V to VDD in one transient, with each level read over two cycles after six and refused unless its first and last cycle agree within 0.05 %. A refused transient runs again from its own readings with twice the wait at each level that had not settled, and each level of the later codes at that temperature starts with the longest wait it took (25 staircases at tt and ss and 30 at ff in this run, where the run at 2279849 took 33 at ff). The staircases drive a copy of the divider's first stage (`benches/div16_first_stage.sp`) instead of the whole divider, which runs a staircase in about 0.8 of the time (41.6 against 51.2 s for code 16 at ss and 27 °C, the two decks run side by side by hand); one more staircase with the whole divider, at the code nearest 800 MHz at the corner's temperature, gives the divider delays and has to read every level within 0.05 % of the stand-in's: 0.0010, 0.00024 and 0.0030 % apart at tt, ss and ff. Between characterised codes the period is linear in code. It also takes the pump currents over VC, the PFD's transfer over the whole reference period, the divider delays, the comparator thresholds, the filter from its AC impedance, and the start-up curve. Each model and loop point characterises in its own run folder. The bring-up code locks at 47.5, 50 and 52.5 MHz and ends in its error status at 20, 56 and 60 MHz at every corner. The filter is as before: with the drawn ring's measured gain every bandwidth and phase-margin row holds at every corner. The jitter estimate is taken at the model's lowest-bandwidth point at tt with the ring trimmed to 800 MHz there; the ring's largest noise shares at 1 MHz are an input transistor (16.5 %) and the bias block's PMOS mirror (10.7 %).
 
-The closed loop runs pll_ctrl beside the transistors (Icarus through d_cosim), starts warm at the preset band and control voltage with FB low and REF 1 ns ahead of the first FB edge, and lasts three slow time constants (3 × 0.763/f_c) at the crossover it measures. Before the closed loop the bench characterises, in sequence, the preset band and its two neighbours at the corner's temperature (210 to 260 s), each staircase with the whole divider, with the pump, PFD, filter and divider delays, for the model that it compares. Locked means that over the last 20 reference cycles the phase error stays within 0.5 ns, its mean within 150 ps and its drift under 5 ps a cycle, CK800 is within 0.1 % of 800 MHz, and the logic shows LOCK high and LOL clear.
+The closed loop runs pll_ctrl beside the transistors (Icarus through d_cosim), starts warm at the preset band and control voltage with FB low and REF 1 ns ahead of the first FB edge, and lasts the longer of three slow time constants (3 × 0.763/f_c) at the crossover it measures and 56 reference cycles, which is LOCK's rise about 36 cycles after the warm start plus the 20 cycles of the lock window. Before the closed loop the bench characterises, in sequence, the preset band and its two neighbours at the corner's temperature (210 to 260 s), each staircase with the whole divider, with the pump, PFD, filter and divider delays, for the model that it compares. Locked means that over the last 20 reference cycles the phase error stays within 0.5 ns, its mean within 150 ps and its drift under 5 ps a cycle, CK800 is within 0.1 % of 800 MHz, and the logic holds LOCK high over the whole window with LOL clear over the whole run. The run's own first reference cycle must also read within 0.1 ns of the set 1 ns, and no PFD output may still be high late in that cycle. The bench prints the first cycle's phase error, the cycle at which LOCK rose and the run length. Each block of the loop top (`circuits/pll.sp`) has its own supply pin, fed by its own source at the corner's VDD, so the bench prints the power of each block over the lock window beside their total.
 
 | Corner | Band | K_VCO at the preset (MHz/V) | f_c (MHz) | Run (µs) | CK800 over the last 20 cycles (MHz) | Largest / mean phase error there (ps) | Drift (ps a cycle) | LOCK / LOL | Power (mW) | First zero crossing, model / transistors (ns) | Undershoot, model / transistors (ps) | agree_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 33 | 254.7 | 2.06 | 1.13 | 799.935 | 92 / 74 | -1.6 | high / clear | 10.91 | 137.8 / 127.2 | 121 / 144 | 15.8 |
 | ss | 9 | 234.3 | 1.76 | 1.31 | 799.929 | 88 / 70 | -1.8 | high / clear | 7.77 | 157.3 / 143.2 | 123 / 170 | 27.9 |
 | ff | 60 | 284.9 | 2.49 | 0.93 | 799.911 | 74 / 47 | -2.2 | high / clear | 14.69 | 113.5 / 99.0 | 115 / 154 | 25.2 |
+
+The power of each block over the lock window at tt, from the loop bench's run at b9aba56 (`signoff sim signoff/pll.toml loop --corner tt`, schematics with the extracted VCO), with each block fed from its own supply pin:
+
+| Block | Power (mW) |
+|---|---|
+| vco | 8.776 |
+| buf, both | 1.247 |
+| bias | 0.475 |
+| cp | 0.211 |
+| div16 | 0.149 |
+| wcomp | 0.042 |
+| pfd | 0.006 |
+| lf | 0 (no supply pin, its current is the pump's) |
+| Total (`power_mw`) | 10.905 |
+
+The ring takes 8.78 mW against the 5 mW of the plan's budget, because it was sized four times for jitter (X11). The logic is simulated in Icarus and is not in these figures.
 
 The model crosses zero later than the transistors at every corner and undershoots less, although its K_VCO at the preset band is within 1.3 to 2.3 % of the transistors' secant (design notes, "Gain of a band between simulated codes and the ring's time step").
 
