@@ -503,6 +503,16 @@ Held PFD outputs
    period: at tt an offset of 9.25 ns still resets and 9.5 ns holds, at ss
    9.25 ns already holds. The model takes the whole measured transfer.
 
+FB as a clock and as data in the flow
+   The first run of the stock flow ended clock tree synthesis with -0.105 ns of
+   setup slack at the slow corner on the retiming flop of FB. The fb port is the
+   clock of the search counter and also the data of the flops that Q4's falling
+   edge retimes, so the timer launched that data from FB's own clock edge and
+   captured it on Q4, two clocks with no common period. The real path starts a
+   clock-to-output after Q4 rises and is timed from the port's input delay on Q4.
+   The constraints now declare no path from the FB clock to the Q4 domain, since
+   no FB-clocked flop feeds it.
+
 Closed loop with the logic
 --------------------------
 
