@@ -39,19 +39,33 @@ set_false_path -from [get_clocks fb] -to [get_clocks q4]
 # synchroniser, bounded below.
 set_input_delay 0.0 -clock ref [get_ports {wlo whi}]
 
-# The reset is asserted and released asynchronously to every clock.
+# The reset reaches only the two reset synchronisers, which release it on REF and
+# on FB, and the retiming flops, whose outputs are synchronised again on REF.
 set_false_path -from [get_ports rst_n]
 
 # Synchroniser first stages sample asynchronous data, so they have no hold check.
 # Each path is bounded to 2.5 ns, one position of the divider code, so the code's
-# four bits reach their synchroniser within one position of each other.
-set sync_ref [get_pins {divider_sync.first*/D window_sync.first*/D counting_sync.first*/D}]
+# four bits and the Gray count's eight reach their synchroniser within one position
+# of each other.
+set sync_ref [get_pins {divider_sync.first*/D window_sync.first*/D counting_sync.first*/D
+    fb_gray_sync_stage.first*/D ref_lost_sync_stage.first*/D}]
 set_max_delay 2.5 -ignore_clock_latency -to $sync_ref
 set_false_path -hold -to $sync_ref
-set sync_fb [get_pins {counter.gate_first*/D}]
+set sync_fb [get_pins {counter.gate_first*/D watchdog.toggle_first*/D watchdog.run_sync[0]*/D}]
 set_max_delay 2.5 -ignore_clock_latency -to $sync_fb
 set_false_path -hold -to $sync_fb
+
+# The warm strap reaches the watchdog's run synchroniser through CP_EN. The strap
+# is held from before reset release, so that path is quasi-static.
+set_false_path -from [get_ports warm] -to [get_pins {watchdog.run_sync[0]*/D}]
 
 # The search count is read in the REF domain only in the drain phase, eight REF
 # cycles after the count has stopped.
 set_false_path -from [get_cells -regexp {counter\.count\[[0-9]+\].*}] -to [get_clocks ref]
+
+# REF_LOST drops LOCK and shows in the status word at once, since REF may have
+# stopped. It is asynchronous to REF there, with no hold check, and bounded to half
+# a REF period ahead of the ports' own output delays.
+set ref_lost [get_cells {watchdog.ref_lost*}]
+set_max_delay 10.0 -ignore_clock_latency -from $ref_lost -to [get_ports {lock rdata[*]}]
+set_false_path -hold -from $ref_lost -to [get_ports {lock rdata[*]}]
