@@ -525,6 +525,15 @@ FB as a clock and as data in the flow
    The constraints now declare no path from the FB clock to the Q4 domain, since
    no FB-clocked flop feeds it.
 
+Warm strap into the watchdog's synchroniser
+   With the reference watchdog in, the flow missed setup by 4.10 ns at the slow
+   corner on the path from the warm port to the first stage of the watchdog's
+   run synchroniser, through CP_EN, which the warm strap forces high until the
+   sequencer's flops follow. The 2.5 ns bound on synchroniser inputs counted the
+   strap's 6 ns input delay. The strap is held from before reset release, so
+   that one path is now declared quasi-static and the bound stays on every
+   other synchroniser input.
+
 Closed loop with the logic
 --------------------------
 
