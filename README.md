@@ -48,8 +48,13 @@ Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-2
 | Logic bench cases | at least 6 | 26 | | logic | Verilator |
 | Outputs unknown after reset | 0 | 0 (cold and warm start) | | logic | Icarus |
 | VC and VINT within 10 mV of VMID after the bias enable (the project's own row) | at most 1 µs | 0.521 µs | ss, -40 °C | startup | schematic |
+| Violations after detailed routing of pll_ctrl | 0 | 0 | | flow (`signoff sim` at c5446fd) | routed logic |
+| Worst setup slack of the logic | at least 0 ns | 1.011 ns (1.300 ns at the fast corner) | slow Liberty corner | flow (`signoff sim` at c5446fd) | routed logic, OpenRCX |
+| Worst hold slack of the logic | at least 0 ns | 0.103 ns (0.232 ns at the slow corner) | fast Liberty corner | flow (`signoff sim` at c5446fd) | routed logic, OpenRCX |
 
-Both stretch rows are met: the reference spur at -38 dBc and the jitter at 9 ps. The rows of the logic's OpenROAD flow are not built yet. Every row that is not met stands in `signoff/pending` with its best figure and reason. The faults are the logic's (`search_keeps_slow_bit`), the window ladder's on the preset settling (`ladder_units_long`) and the drawn VCO's (`ring_inputs_straight`, the second delay cell's inputs straight instead of crossed, which lvs catches); all three are caught. The filter fault that moves the phase margin is out of the run while a model point takes 20 to 29 minutes (`fault-model-row` in `signoff/pending`).
+Both stretch rows are met: the reference spur at -38 dBc and the jitter at 9 ps. Every row that is not met stands in `signoff/pending` with its best figure and reason. The faults are the logic's (`search_keeps_slow_bit`), the window ladder's on the preset settling (`ladder_units_long`) and the drawn VCO's (`ring_inputs_straight`, the second delay cell's inputs straight instead of crossed, which lvs catches); all three are caught. The filter fault that moves the phase margin is out of the run while a model point takes 20 to 29 minutes (`fault-model-row` in `signoff/pending`).
+
+The flow rows come from `signoff sim signoff/pll.toml flow --corner tt` at c5446fd, not from the CI run. The stock OpenROAD flow took pll_ctrl from its SystemVerilog to a routed layout on sg13g2_stdcell in 188 s on two cores. It repairs and times the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners together with a 5 % derate, early and late, and the slacks are read on the flow's own extraction of the routed layout. The logic takes 1,595 standard cells with 247 flip-flops, 26,670 µm² of cells in a core of 59,106 µm² (die 78,212 µm²). Its constraints (`flow/pll_ctrl.sdc`) set REF at 50 MHz, Q4 at 200 MHz and FB at 120 MHz, the fastest FB of the search, and bound every synchroniser input to 2.5 ns.
 
 The drawn VCO is 817.3 × 426.1 µm in its bounding box (`vco.area_um2` = 348,210 µm² in the sign-off); its width comes from the 512 µm PMOS devices of the references and the feeds, each drawn in a single row, and most of the box is empty. It passes DRC with no error and LVS against `circuits/vco.sp`, which lost its estimated wire loads once the drawing replaced them. The two delay cells are mirrored about the trunks, each ring node runs on TopMetal1 over its bank row, and the bias, replica and filter sit below, apart from the ring. The ring was first drawn at its old size, extracted, and then sized four times (ring, references and bank, with a 25 µA beta multiplier) on that extraction's loads, which took the jitter estimate from 10.21 to 6.48 ps and the loop's power at tt from 4.41 to 10.91 mW. On the drawn four-times ring two further changes were needed: the whole bank 1.5 % larger, because the slowest band at ff and -40 °C ran at 720.46 MHz, and the feed and tail resistors of the control path at 70 and 24 µm, because at 100 and 20 µm the bands at ff and 125 °C slowed as VC rose through the middle of the window (design notes). K_VCO at the bands that hold 800 MHz now spans 189.7 to 371.0 MHz/V over the nine vco points, inside the plan's 170 to 380 MHz/V. The slowest band at VLO at ss and 125 °C runs at 379.14 MHz, below the planned 400 MHz (`slowest-band-400`).
 
@@ -90,7 +95,7 @@ On a fresh machine with the tools below, two commands do everything:
 | `make` | builds the measurement tool and the model and runs the main job, the closed loop on transistors at the typical corner (`signoff sim signoff/pll.toml loop --corner tt`) |
 | `make check` | builds everything, draws the VCO, runs the unit tests and then the whole sign-off over every corner, `signoff run signoff/vco.toml` and `signoff run signoff/pll.toml` |
 
-`make layout` draws the VCO into `build/layout/vco.gds`, and `make joined` extracts it (`signoff extract`) and writes the netlist that pll's benches simulate, `build/layout/vco_joined.spice`. `make plots` redraws the tuning and lock plots in `doc/` from the last sign-off run, `make phase-noise-plot` the phase-noise plot from the model bench's tt run, and `make layout-plot` the picture of the drawn VCO. `benches/loop_behavioural.sh [tt|ss|ff] [block ...]` ran the loop bench on behavioural blocks, with the named blocks as transistors, for development. It has not been run since the loop bench took the logic and the divider's start state.
+`make flow` runs the stock OpenROAD flow on pll_ctrl into `build/flow`, afresh each time. `make layout` draws the VCO into `build/layout/vco.gds`, and `make joined` extracts it (`signoff extract`) and writes the netlist that pll's benches simulate, `build/layout/vco_joined.spice`. `make plots` redraws the tuning and lock plots in `doc/` from the last sign-off run, `make phase-noise-plot` the phase-noise plot from the model bench's tt run, and `make layout-plot` the picture of the drawn VCO. `benches/loop_behavioural.sh [tt|ss|ff] [block ...]` ran the loop bench on behavioural blocks, with the named blocks as transistors, for development. It has not been run since the loop bench took the logic and the divider's start state.
 
 Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
 
@@ -106,9 +111,11 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF 
 | Icarus Verilog 13 | the reset test and the logic beside the transistors (d_cosim) |
 | KLayout 0.30 and its Python module `klayout` | the layout script and the layout picture |
 | Magic and Netgen | signoff's extraction and LVS of the drawn VCO |
+| OpenROAD 26Q2 and OpenROAD-flow-scripts in `$FLOW_HOME` (platform ihp-sg13g2) | the logic from synthesis to a routed layout (`make flow`) |
+| Yosys 0.69 with its built-in `read_slang` | synthesis in the flow |
 | gnuplot (Debian's gnuplot-nox) | the plots in `doc/` |
 
-`.ci/run` installs what is missing from Debian's packages and the `klayout` module from PyPI, then runs `make check` and prints the open items.
+`.ci/run` installs what is missing from Debian's packages and the `klayout` module from PyPI, stops when OpenROAD, Yosys with `read_slang` or the flow's ihp-sg13g2 platform is missing, then runs `make check` and prints the open items.
 
 ## Repository
 
@@ -117,6 +124,7 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF 
 | `circuits/` | one block a file, and the loop top `pll.sp` |
 | `benches/` | signoff command benches, block testbenches, behavioural blocks |
 | `rtl/` | the logic, pll_ctrl, one module a file |
+| `flow/` | the flow script, configuration and constraints of pll_ctrl for the stock OpenROAD flow |
 | `tb/` | the logic bench around the model and the Icarus reset test |
 | `model/` | the event-driven loop model around the Verilated logic, and the bring-up code's model HAL |
 | `fw/` | the C bring-up code and its HAL |
