@@ -23,7 +23,7 @@ export FASTROUTE_TCL = $(flow_dir)/fastroute.tcl
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# the final timing keeps hold repaired at both corners
+# hold is repaired 50 ps past zero, since routing and extraction move it afterwards
 export HOLD_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT = 100
 

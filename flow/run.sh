@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# usage: flow/run.sh OUTPUT_FOLDER [ORFS TARGET...]
 set -euo pipefail
 
 flow_dir=$(cd "$(dirname "$0")" && pwd)
