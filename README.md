@@ -54,7 +54,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-2
 
 Both stretch rows are met: the reference spur at -38 dBc and the jitter at 9 ps. Every row that is not met stands in `signoff/pending` with its best figure and reason. The faults are the logic's (`search_keeps_slow_bit`), the window ladder's on the preset settling (`ladder_units_long`) and the drawn VCO's (`ring_inputs_straight`, the second delay cell's inputs straight instead of crossed, which lvs catches); all three are caught. The filter fault that moves the phase margin is out of the run while a model point takes 20 to 29 minutes (`fault-model-row` in `signoff/pending`).
 
-The flow rows come from `signoff sim signoff/pll.toml flow --corner tt` at c5446fd, not from the CI run. The stock OpenROAD flow took pll_ctrl from its SystemVerilog to a routed layout on sg13g2_stdcell in 188 s on two cores. It repairs and times the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners together with a 5 % derate, early and late, and the slacks are read on the flow's own extraction of the routed layout. The logic takes 1,595 standard cells with 247 flip-flops, 26,670 µm² of cells in a core of 59,106 µm² (die 78,212 µm²). Its constraints (`flow/pll_ctrl.sdc`) set REF at 50 MHz, Q4 at 200 MHz and FB at 120 MHz, the fastest FB of the search, and bound every synchroniser input to 2.5 ns.
+The flow rows come from `signoff sim signoff/pll.toml flow --corner tt` at c5446fd, not from the CI run. The stock OpenROAD flow took pll_ctrl from its SystemVerilog to a routed layout on sg13g2_stdcell in 188 s on two cores. It repairs and times the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners together with a 5 % derate, early and late, and the slacks are read on the flow's own extraction of the routed layout. The logic takes 1,595 standard cells with 247 flip-flops, 26,670 µm² of cells in a core of 59,106 µm² (die 78,212 µm²). Its constraints (`flow/pll_ctrl.sdc`) set REF at 50 MHz, Q4 at 200 MHz and FB at 120 MHz, the fastest FB of the search, and bound every synchroniser input to 2.5 ns but the warm strap, which is held from before reset release.
 
 The drawn VCO is 817.3 × 426.1 µm in its bounding box (`vco.area_um2` = 348,210 µm² in the sign-off); its width comes from the 512 µm PMOS devices of the references and the feeds, each drawn in a single row, and most of the box is empty. It passes DRC with no error and LVS against `circuits/vco.sp`, which lost its estimated wire loads once the drawing replaced them. The two delay cells are mirrored about the trunks, each ring node runs on TopMetal1 over its bank row, and the bias, replica and filter sit below, apart from the ring. The ring was first drawn at its old size, extracted, and then sized four times (ring, references and bank, with a 25 µA beta multiplier) on that extraction's loads, which took the jitter estimate from 10.21 to 6.48 ps and the loop's power at tt from 4.41 to 10.91 mW. On the drawn four-times ring two further changes were needed: the whole bank 1.5 % larger, because the slowest band at ff and -40 °C ran at 720.46 MHz, and the feed and tail resistors of the control path at 70 and 24 µm, because at 100 and 20 µm the bands at ff and 125 °C slowed as VC rose through the middle of the window (design notes). K_VCO at the bands that hold 800 MHz now spans 189.7 to 371.0 MHz/V over the nine vco points, inside the plan's 170 to 380 MHz/V. The slowest band at VLO at ss and 125 °C runs at 379.14 MHz, below the planned 400 MHz (`slowest-band-400`).
 
