@@ -515,6 +515,25 @@ Reference watchdog decided on the rising FB edge
    four FB periods and drops LOCK 89.23 ns after the last REF edge (logic
    bench, commit 18077ec).
 
+FB as a clock and as data in the flow
+   The first run of the stock flow ended clock tree synthesis with -0.105 ns of
+   setup slack at the slow corner on the retiming flop of FB. The fb port is the
+   clock of the search counter and also the data of the flops that Q4's falling
+   edge retimes, so the timer launched that data from FB's own clock edge and
+   captured it on Q4, two clocks with no common period. The real path starts a
+   clock-to-output after Q4 rises and is timed from the port's input delay on Q4.
+   The constraints now declare no path from the FB clock to the Q4 domain, since
+   no FB-clocked flop feeds it.
+
+Warm strap into the watchdog's synchroniser
+   With the reference watchdog in, the flow missed setup by 4.10 ns at the slow
+   corner on the path from the warm port to the first stage of the watchdog's
+   run synchroniser, through CP_EN, which the warm strap forces high until the
+   sequencer's flops follow. The 2.5 ns bound on synchroniser inputs counted the
+   strap's 6 ns input delay. The strap is held from before reset release, so
+   that one path is now declared quasi-static and the bound stays on every
+   other synchroniser input.
+
 Closed loop with the logic
 --------------------------
 
