@@ -4,7 +4,7 @@ CXXFLAGS = -O2 -std=c++17 -Wall -Wextra
 meas_headers = meas/waveform.h meas/measure.h meas/spectrum.h
 meas_objects = build/obj/waveform.o build/obj/measure.o build/obj/spectrum.o
 
-.PHONY: loop check meas model logic-tb unit signoff layout joined plots phase-noise-plot layout-plot clean
+.PHONY: loop check meas model logic-tb unit signoff layout joined plots phase-noise-plot layout-plot block-area datasheet-tables clean
 
 loop: meas model
 	signoff sim signoff/pll.toml loop --corner tt
@@ -62,6 +62,8 @@ unit: build/bin/test_meas build/bin/meas build/bin/test_model build/bin/pll_mode
 	build/bin/test_model tests/cases/design_tt.txt
 	bash tests/unit/test_model_cli.sh build/bin/pll_model
 	bash tests/unit/test_merge_fingers.sh
+	bash tests/unit/test_block_area.sh
+	bash tests/unit/test_results_table.sh
 
 build/bin/meas: build/obj/main.o $(meas_objects) | build/bin
 	$(CXX) $(CXXFLAGS) -o $@ $^
@@ -110,6 +112,15 @@ phase-noise-plot:
 # the drawn vco as a picture, from build/layout/vco.gds
 layout-plot: build/layout/vco.gds
 	$(PYTHON_EXE) doc/layout_plot.py
+
+# the datasheet's device areas, from circuits/*.sp
+block-area:
+	python3 doc/block_area.py --out doc/block_area.rst
+
+# the datasheet's results, power and area tables from the last whole sign-off run,
+# named by commit= and date=
+datasheet-tables:
+	python3 doc/results_table.py --commit "$(commit)" --date "$(date)"
 
 clean:
 	rm -rf build
