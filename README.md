@@ -16,6 +16,8 @@ karst-tick is an integer-N charge-pump PLL for the SG13G2 1.2 V CMOS process (sg
 
 ## Results
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, registers, operation, bring-up, power and area, with every row of the sign-off in a table that `doc/results_table.py` writes from a whole run.
+
 Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-22 at d934259 (`signoff run signoff/vco.toml`, then `signoff run signoff/pll.toml`, kit ihp-sg13g2, ngspice 45), unless a row names another run. The VCO is drawn (`layout/vco.py`) and every bench simulates its extracted layout, capacitance only: `signoff/vco.toml` signs off Magic's own extraction, and pll's benches simulate the same extraction with each transistor's fingers written once under the kit's multiplier (`make joined`, `layout/merge_fingers.py`). The other blocks are simulated from their schematics with estimated wire loads; signoff's report calls those rows "on the schematic" because the rest of the loop is. Model figures come from the event-driven loop model fitted in the same bench point to block simulations at that corner, the drawn VCO included. Jitter is an estimate from the ring's impulse sensitivity function and the devices' `.noise`, not from a noisy simulation. Corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, passives wcs) and ff (1.26 V, -40 °C, passives bcs). The vco, ring and start-up benches run each corner at -40, 27 and 125 °C, and the pfdcp bench runs 12 mismatch samples at each corner.
 
 | Row of the specification | Limit | Worst figure | Where | Bench | Source |
@@ -124,4 +126,4 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF 
 | `layout/` | the KLayout script that draws the VCO, and the script that joins the extracted fingers |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `tests/` | unit tests, their cases, and the planted faults |
-| `doc/` | design review, design notes, crossings, plots and their scripts |
+| `doc/` | datasheet and the scripts that write its tables, design review, design notes, crossings, plots and their scripts |
