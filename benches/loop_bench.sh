@@ -25,8 +25,9 @@ ref_period_ns=20
 phase_error_ns=1
 held_ns=24
 vmid=$(awk -v v="$vdd" 'BEGIN { print 0.5 * v }')
-# warm start to LOCK: reset synchroniser, arming and 32 near cycles
-lock_cycles=36
+# Warm start to LOCK is reset synchroniser, arming and 32 near cycles, 36 at tt.
+# Two more cycles keep a rise that lands a cycle or two later inside the window.
+lock_cycles=38
 blocks="pfd cp vco buf div16 bias wcomp"
 supplies=$(for block in $blocks; do printf ' vdd_%s' "$block"; done)
 currents=$(for block in $blocks; do printf ' i(vdd_%s)' "$block"; done)

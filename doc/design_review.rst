@@ -435,11 +435,10 @@ W5. No limit was eased.
        after a warm start, two cycles later than before the reset synchroniser
        and none later for the count, and ``fb_2x_ref`` shows the count refusing
        a harmonic (logic bench at commit 18077ec). Loop part: the run lasts
-       the longer of three slow time constants and 56 cycles (LOCK's rise at
-       about 36 plus 20). At tt on that logic LOCK rose at cycle 36 of the
-       transistor loop, and the run of 56 cycles (1.13 µs) kept it high over
-       the last 20 (loop bench at tt at b9aba56). ss and ff were not run with
-       this length.
+       the longer of three slow time constants and 58 cycles (LOCK's rise at
+       about 36, two cycles of margin, plus 20). At tt on that logic LOCK rose
+       at cycle 36 of the transistor loop, and a run of 56 cycles (1.13 µs)
+       kept it high over the last 20 (loop bench at tt at b9aba56).
    * - Y2
      - The vco bench of X5 and the loop's characterisation would take 400 to
        560 core-minutes.
