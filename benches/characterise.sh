@@ -194,10 +194,12 @@ awk -v w="$(result window.log wlo_start)" -v h="$half" 'BEGIN { exit !(w > h) }'
 } >> "$partial"
 elapsed "$started" "window comparator" window
 
-# pump currents over VC, UP held and then DN held
+# pump currents over VC from rail to rail, UP held and then DN held
+# Each output device leaves saturation within about 0.2 V of its rail, so the
+# steps are 1/40 of VDD and the ends lie on the rails themselves.
 started=$(date +%s)
-read -r vc_low vc_step <<< "$(awk -v a="$vlo" -v b="$vhi" 'BEGIN { print a - 0.1, (b - a + 0.2) / 12 }')"
-vc_high=$(awk -v a="$vc_low" -v s="$vc_step" 'BEGIN { print a + 12 * s + s / 2 }')
+vc_step=$(awk -v v="$vdd" 'BEGIN { print v / 40 }')
+vc_high=$(awk -v v="$vdd" 'BEGIN { print v * 40.5 / 40 }')
 {
     deck "pump currents"
     cat <<EOF
@@ -214,23 +216,27 @@ xcp up dn cpen ib_cp vc vdd 0 cp
 .control
 set num_threads=1
 set wr_singlescale
-dc vvc $vc_low $vc_high $vc_step
+dc vvc 0 $vc_high $vc_step
 wrdata pump_up.txt i(vvc)
 alter vup dc = 0
 alter vdn dc = $vdd
-dc vvc $vc_low $vc_high $vc_step
+dc vvc 0 $vc_high $vc_step
 wrdata pump_dn.txt i(vvc)
 .endc
 .end
 EOF
 } > pump.sp
 simulate pump.sp
-# the source takes what the pump sources, so UP reads positive and DN negative
-paste pump_up.txt pump_dn.txt | awk '
+# The source takes what the pump sources, so UP reads positive and DN negative.
+# At a rail the current is gone and may read either sign, so the sign is checked
+# over the window alone.
+paste pump_up.txt pump_dn.txt | awk -v low="$vlo" -v high="$vhi" -v v="$vdd" '
     NF != 4 || $1 != $3 { bad = 1 }
-    { if ($2 <= 0 || $4 >= 0) bad = 1; printf "pump %.6g %.6g %.6g\n", $1, $2, -$4; rows++ }
-    END { if (bad || rows < 7) exit 1 }' > pump_rows.txt \
-    || fail "pump currents are missing or have the wrong sign (pump_up.txt, pump_dn.txt)"
+    $1 >= low && $1 <= high && ($2 <= 0 || $4 >= 0) { bad = 1 }
+    { printf "pump %.6g %.6g %.6g\n", $1, $2, -$4; rows++; last = $1 }
+    NR == 1 && ($1 < -1e-6 || $1 > 1e-6) { bad = 1 }
+    END { if (bad || rows < 41 || last < v - 1e-6) exit 1 }' > pump_rows.txt \
+    || fail "pump currents are missing, miss a rail or have the wrong sign in the window (pump_up.txt, pump_dn.txt)"
 cat pump_rows.txt >> "$partial"
 elapsed "$started" "pump currents" pump
 

@@ -26,7 +26,7 @@ std::complex<double> Filter::impedance(double omega) const
 namespace {
 
 template <typename Row, typename Key, typename Value>
-Curve curve_of(const std::vector<Row>& rows, Key key, Value value)
+Curve curve_of(const std::vector<Row>& rows, Key key, Value value, Curve::Kind kind = Curve::linear)
 {
     std::vector<double> x;
     std::vector<double> y;
@@ -34,14 +34,18 @@ Curve curve_of(const std::vector<Row>& rows, Key key, Value value)
         x.push_back(key(row));
         y.push_back(value(row));
     }
-    return Curve(x, y, Curve::linear);
+    return Curve(x, y, kind);
 }
 
 }
 
+// The table ends at the rails, where each output device has no voltage left and
+// its current is gone. Past a rail the end segment carries on, so the current
+// turns against the rail as the device conducts backwards and VC stays inside.
 Pump::Pump(const std::vector<PumpRow>& rows)
-    : up_(curve_of(rows, [](const PumpRow& r) { return r.vc; }, [](const PumpRow& r) { return r.up; })),
-      down_(curve_of(rows, [](const PumpRow& r) { return r.vc; }, [](const PumpRow& r) { return r.down; }))
+    : up_(curve_of(rows, [](const PumpRow& r) { return r.vc; }, [](const PumpRow& r) { return r.up; }, Curve::extended)),
+      down_(curve_of(rows, [](const PumpRow& r) { return r.vc; }, [](const PumpRow& r) { return r.down; },
+                     Curve::extended))
 {
 }
 

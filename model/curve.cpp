@@ -51,15 +51,19 @@ size_t Curve::segment(double x) const
 
 double Curve::operator()(double x) const
 {
-    if (x <= x_.front())
-        return kind_ == smooth ? y_.front() + tangent_.front() * (x - x_.front()) : y_.front();
-    if (x >= x_.back())
-        return kind_ == smooth ? y_.back() + tangent_.back() * (x - x_.back()) : y_.back();
+    if (kind_ == linear && x <= x_.front())
+        return y_.front();
+    if (kind_ == linear && x >= x_.back())
+        return y_.back();
+    if (kind_ == smooth && x <= x_.front())
+        return y_.front() + tangent_.front() * (x - x_.front());
+    if (kind_ == smooth && x >= x_.back())
+        return y_.back() + tangent_.back() * (x - x_.back());
 
     size_t i = segment(x);
     double h = x_[i + 1] - x_[i];
     double s = (x - x_[i]) / h;
-    if (kind_ == linear)
+    if (kind_ != smooth)
         return y_[i] + s * (y_[i + 1] - y_[i]);
 
     // cubic hermite basis
@@ -71,15 +75,17 @@ double Curve::operator()(double x) const
 
 double Curve::slope(double x) const
 {
-    if (x <= x_.front())
-        return kind_ == smooth ? tangent_.front() : 0;
-    if (x >= x_.back())
-        return kind_ == smooth ? tangent_.back() : 0;
+    if (kind_ == linear && (x <= x_.front() || x >= x_.back()))
+        return 0;
+    if (kind_ == smooth && x <= x_.front())
+        return tangent_.front();
+    if (kind_ == smooth && x >= x_.back())
+        return tangent_.back();
 
     size_t i = segment(x);
     double h = x_[i + 1] - x_[i];
     double s = (x - x_[i]) / h;
-    if (kind_ == linear)
+    if (kind_ != smooth)
         return (y_[i + 1] - y_[i]) / h;
 
     double s2 = s * s;

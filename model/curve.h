@@ -7,10 +7,11 @@ namespace model {
 
 // Piecewise curve through sorted points. Smooth curves are monotone cubics
 // (Fritsch and Carlson) carried on with the end slopes outside the points;
-// linear curves hold their end values.
+// linear curves hold their end values, and extended ones carry on their end
+// segments.
 class Curve {
 public:
-    enum Kind { linear, smooth };
+    enum Kind { linear, extended, smooth };
 
     Curve() = default;
     Curve(std::vector<double> x, std::vector<double> y, Kind kind);

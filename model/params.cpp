@@ -60,10 +60,16 @@ void check_pump(std::vector<PumpRow>& rows, const Params& params, const std::str
 {
     require(rows.size() >= 7, source, "pump table needs at least 7 rows, found " + std::to_string(rows.size()));
     sort_unique(rows, [](const PumpRow& row) { return row.vc; }, source, "pump");
-    require(rows.front().vc < params.vlo && rows.back().vc > params.vhi, source,
-            "pump table must reach from below vlo to above vhi");
-    for (const PumpRow& row : rows)
-        require(row.up > 0 && row.down > 0, source, "pump currents must be positive");
+    const double rail = 0.005;
+    require(rows.front().vc <= rail && rows.back().vc >= params.vdd - rail, source,
+            "pump table must reach from 0 V to vdd");
+
+    // each output device runs out of voltage at its rail, so only the window needs current
+    for (const PumpRow& row : rows) {
+        require(std::isfinite(row.up) && std::isfinite(row.down), source, "pump currents must be finite");
+        if (row.vc >= params.vlo && row.vc <= params.vhi)
+            require(row.up > 0 && row.down > 0, source, "pump currents must be positive over the window");
+    }
 }
 
 void check_pfd(std::vector<PfdRow>& rows, const Params& params, const std::string& source)
@@ -108,6 +114,10 @@ void check_vco(std::vector<VcoRow>& rows, const Params& params, const std::strin
         require(std::adjacent_find(vc.begin(), vc.end()) == vc.end(), source, which + " repeats a VC level");
         require(vc.front() <= params.vlo + tolerance && vc.back() >= params.vhi - tolerance, source,
                 which + " must reach from vlo to vhi");
+        // VC runs from rail to rail when REF stops, so the whole loop needs the ring there
+        if (use == Use::whole_loop)
+            require(vc.front() <= tolerance && vc.back() >= params.vdd - tolerance, source,
+                    which + " must reach from 0 V to vdd");
     }
 
     if (use == Use::step_response)

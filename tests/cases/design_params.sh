@@ -6,7 +6,7 @@ cd "$(dirname "$0")"
 write() {
     local corner=$1 vdd=$2 temp=$3 speed=$4 passive=$5 delay=$6
     awk -v corner="$corner" -v vdd="$vdd" -v temp="$temp" -v speed="$speed" -v passive="$passive" -v delay="$delay" '
-    function ramp(x) { return x < 0.01 ? 0.01 : (x > 1 ? 1 : x) }
+    function ramp(x) { return x < 0 ? 0 : (x > 1 ? 1 : x) }
     BEGIN {
         print "# design values, not a simulation (written by tests/cases/design_params.sh)"
         vlo = 0.3 * vdd; vmid = 0.5 * vdd; vhi = 0.7 * vdd
@@ -18,7 +18,7 @@ write() {
         printf "wlo_set %g\nwlo_clear %g\nwhi_set %g\nwhi_clear %g\n", vlo - 0.005, vlo + 0.025, vhi + 0.005, vhi - 0.025
         printf "div_delay fb %g\ndiv_delay fbq %g\ndiv_delay q4 %g\n", 135e-12 * delay, 140e-12 * delay, 60e-12 * delay
 
-        # pump mirrors leave saturation within 0.2 V of either rail
+        # each output device leaves saturation within 0.2 V of its rail, no current at the rail
         for (i = 0; i <= 12; i++) {
             vc = vdd * i / 12
             printf "pump %g %g %g\n", vc, icp * ramp((vdd - vc) / 0.2), icp * ramp(vc / 0.2)

@@ -6,6 +6,7 @@
 #include "params.h"
 #include "runs.h"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -224,8 +225,13 @@ void test_params()
         }
         return result;
     };
-    parse(above(0.3));
-    check_throws<ParamError>([&] { parse(above(0.4)); }, "a staircase that starts above vlo");
+    check_throws<ParamError>([&] { parse(above(0.05)); }, "a staircase for the whole loop that starts above 0 V");
+    auto parse_step_response = [](const std::string& text) {
+        std::istringstream stream(text);
+        return parse_params(stream, "case", Use::step_response);
+    };
+    parse_step_response(above(0.3));
+    check_throws<ParamError>([&] { parse_step_response(above(0.4)); }, "a staircase that starts above vlo");
     check_throws<ParamError>([&] { parse(replace("filter_r 16500", "filter_r 16.5k")); }, "a number with a suffix");
     check_throws<ParamError>([&] { parse(replace("filter_r 16500", "filter_r 16500 ohm")); }, "a row with an extra field");
     check_throws<ParamError>([&] { parse(replace("divide 16", "divide 16.5")); }, "a fractional divide ratio");
@@ -349,7 +355,7 @@ Params with_tuning(double slope_cold, double slope_hot)
         double slope = temp < 0 ? slope_cold : temp > 100 ? slope_hot : (slope_cold + slope_hot) / 2;
         for (int code : {0, 1, 2, 4, 8, 16, 32, 63})
             for (int i = 0; i <= 8; ++i) {
-                double vc = 0.26 + 0.085 * i;
+                double vc = 0.15 * i;
                 rows << "vco " << temp << " " << code << " " << vc << " "
                      << 1.33e9 * (1 + slope * (vc - 0.6)) / (1 + 0.022 * code) << "\n";
             }
@@ -392,6 +398,70 @@ void test_comparators()
     check(high.update(0.85) && high.output(), "WHI rises above its set level");
     check(!high.update(0.82) && high.output(), "WHI stays up above its clear level");
     check(high.update(0.81) && !high.output(), "WHI clears below its clear level");
+}
+
+void test_curve_ends()
+{
+    Curve held({0, 1, 2}, {0, 2, 3}, Curve::linear);
+    Curve extended({0, 1, 2}, {0, 2, 3}, Curve::extended);
+    check_near(held(3), 3, 0, "a linear curve holds its end value");
+    check_near(extended(3), 4, 1e-12, "an extended curve carries on its last segment");
+    check_near(extended(-1), -2, 1e-12, "an extended curve carries on its first segment");
+    check_near(extended.slope(-1), 2, 1e-12, "slope before the first point");
+    check_near(extended(0.5), held(0.5), 0, "both kinds agree between the points");
+}
+
+// With one PFD input missing the other holds its output on, as when REF stops,
+// and the pump drives VC into the rail, where its current runs out.
+void check_rails(const Params& params, const std::string& corner)
+{
+    Oscillator oscillator(params.vco);
+    Pump pump(params.pump);
+    check(std::fabs(pump.up(params.vdd)) < 0.02 * pump.up(params.vmid), corner + ": no UP current at VDD");
+    check(std::fabs(pump.down(0)) < 0.02 * pump.down(params.vmid), corner + ": no DN current at 0 V");
+    check(pump.up(params.vdd + 0.01) < 0 && pump.down(-0.01) < 0, corner + ": the current turns back past each rail");
+
+    for (bool reference_missing : {true, false}) {
+        FixedControl control(running_at(30, true));
+        LoopSettings settings;
+        settings.ref_hz = params.ref_hz;
+        if (reference_missing)
+            settings.reference_gaps.push_back({0, 1});
+        else
+            settings.fixed_oscillator = [](int, double) { return 0.0; };
+        Loop loop(params, oscillator, control, settings);
+        loop.set_filter({params.vmid, params.vmid});
+        if (reference_missing)
+            loop.set_first_feedback(10 * ns);
+
+        double low = params.vdd;
+        double high = 0;
+        for (int step = 0; step < 4000; ++step) {
+            loop.run_until(loop.time() + 1 * ns);
+            low = std::min({low, loop.filter().vc, loop.filter().vint});
+            high = std::max({high, loop.filter().vc, loop.filter().vint});
+        }
+        if (reference_missing) {
+            check(low >= -1e-6 && loop.filter().vc < 0.02, corner + ": REF missing takes VC down to 0 V and no further");
+        } else {
+            check(high <= params.vdd + 1e-6 && loop.filter().vc > params.vdd - 0.02,
+                  corner + ": FB missing takes VC up to VDD and no further");
+        }
+    }
+}
+
+// every corner's design file: the rails, and the loop inside its design range
+void test_corners(const std::vector<std::string>& texts)
+{
+    for (const std::string& text : texts) {
+        std::istringstream stream(text);
+        Params params = parse_params(stream, "design");
+        check_rails(params, params.corner);
+        Bandwidth bandwidth = bandwidth_sweep(params, Oscillator(params.vco), 5);
+        check(bandwidth.crossover_min > 1e6 && bandwidth.crossover_max < 4e6,
+              params.corner + ": crossover within 1 to 4 MHz from the design values");
+        check(bandwidth.phase_margin_min > 60, params.corner + ": phase margin above 60 degrees from the design values");
+    }
 }
 
 // FB on frequency whatever VC does, so every cycle sees the same offset
@@ -458,14 +528,22 @@ void test_step_response()
 
 int main(int argc, char** argv)
 {
-    if (argc != 2) {
-        std::fprintf(stderr, "usage: test_model PARAMS\n");
+    if (argc < 2) {
+        std::fprintf(stderr, "usage: test_model PARAMS [PARAMS of other corners]\n");
         return 2;
     }
-    std::ifstream file(argv[1]);
-    std::stringstream text;
-    text << file.rdbuf();
-    base_text = text.str();
+    std::vector<std::string> texts;
+    for (int i = 1; i < argc; ++i) {
+        std::ifstream file(argv[i]);
+        std::stringstream text;
+        text << file.rdbuf();
+        if (!file) {
+            std::fprintf(stderr, "test_model: cannot read %s\n", argv[i]);
+            return 2;
+        }
+        texts.push_back(text.str());
+    }
+    base_text = texts.front();
 
     run("filter", test_filter);
     run("open loop", test_open_loop);
@@ -476,6 +554,8 @@ int main(int argc, char** argv)
     run("reference gap", test_reference_gap);
     run("lowest bandwidth", test_lowest_bandwidth);
     run("comparators", test_comparators);
+    run("curve ends", test_curve_ends);
+    run("corners", [&] { test_corners(texts); });
     run("pump charge", test_pump_charge);
     run("step response", test_step_response);
 
