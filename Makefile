@@ -45,8 +45,10 @@ build/bin/pll_model: build/obj/model/main.o $(model_objects) $(meas_objects) $(v
 build/obj/model/%.o: model/%.cpp $(model_headers) $(verilated_libraries) | build/obj/model
 	$(CXX) $(CXXFLAGS) $(model_includes) -c -o $@ $<
 
+# the model's HAL ends a bring-up that waits past its deadline by a C++ exception,
+# which must unwind through the C code
 build/obj/fw/%.o: fw/%.c $(wildcard fw/*.h) | build/obj/fw
-	$(CC) -O2 -std=c99 -Wall -Wextra -c -o $@ $<
+	$(CC) -O2 -std=c99 -Wall -Wextra -fexceptions -c -o $@ $<
 
 logic-tb: build/bin/logic_bench
 
@@ -59,7 +61,7 @@ build/obj/logic_bench.o: tb/logic_bench.cpp $(model_headers) $(verilated_librari
 unit: build/bin/test_meas build/bin/meas build/bin/test_model build/bin/pll_model
 	build/bin/test_meas
 	bash tests/unit/test_cli.sh build/bin/meas
-	build/bin/test_model tests/cases/design_tt.txt
+	build/bin/test_model tests/cases/design_tt.txt tests/cases/design_ss.txt tests/cases/design_ff.txt
 	bash tests/unit/test_model_cli.sh build/bin/pll_model
 	bash tests/unit/test_merge_fingers.sh
 

@@ -7,8 +7,15 @@
 extern "C" {
 #endif
 
-uint16_t reg_read(unsigned address);
-void reg_write(unsigned address, uint16_t data);
+/* A write is taken on a REF edge, so with REF absent it never completes. The
+   bus gives up after its own time-out and the call says so. */
+enum hal_result {
+    HAL_DONE = 0,
+    HAL_TIMEOUT = 1
+};
+
+enum hal_result reg_read(unsigned address, uint16_t *data);
+enum hal_result reg_write(unsigned address, uint16_t data);
 
 /* processor clock cycles, and microseconds of the processor's own timer */
 void wait_cycles(unsigned cycles);

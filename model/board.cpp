@@ -2,7 +2,9 @@
 
 #include "hal.h"
 
+#include <algorithm>
 #include <stdexcept>
+#include <string>
 
 namespace model {
 
@@ -24,7 +26,7 @@ void attach(Board* board)
     attached = board;
 }
 
-// read data is combinational on re and addr, so a read takes one processor cycle
+// read data is combinational on re and addr, so a read takes one processor cycle and no REF edge
 std::uint16_t Board::read(unsigned address)
 {
     logic_.set_bus(address, 0, false, true);
@@ -34,32 +36,48 @@ std::uint16_t Board::read(unsigned address)
     return data;
 }
 
-// a write is held until the next REF edge has taken it
-void Board::write(unsigned address, std::uint16_t data)
+// A write is held until the next REF edge has taken it. With REF stopped the
+// bus gives up after its time-out and withdraws the write.
+bool Board::write(unsigned address, std::uint16_t data)
 {
     logic_.set_bus(address, data, true, false);
-    loop_.run_until(loop_.next_reference_rising() + 1e-12);
+    size_t edges = loop_.reference_edges().size();
+    double deadline = loop_.time() + write_timeout;
+    while (loop_.reference_edges().size() == edges && loop_.time() < deadline)
+        loop_.run_until(std::min(loop_.next_reference_rising() + 1e-12, deadline));
+    bool taken = loop_.reference_edges().size() > edges;
     logic_.set_bus(address, 0, false, false);
     loop_.controls_changed();
+    check_deadline();
+    return taken;
 }
 
 void Board::wait(double seconds)
 {
     loop_.run_until(loop_.time() + seconds);
+    check_deadline();
+}
+
+void Board::check_deadline() const
+{
+    if (loop_.time() > deadline_)
+        throw std::runtime_error("the bring-up code still waits on the hardware at " + std::to_string(loop_.time() * 1e6)
+                                 + " us");
 }
 
 }
 
 extern "C" {
 
-uint16_t reg_read(unsigned address)
+hal_result reg_read(unsigned address, uint16_t* data)
 {
-    return model::board().read(address);
+    *data = model::board().read(address);
+    return HAL_DONE;
 }
 
-void reg_write(unsigned address, uint16_t data)
+hal_result reg_write(unsigned address, uint16_t data)
 {
-    model::board().write(address, data);
+    return model::board().write(address, data) ? HAL_DONE : HAL_TIMEOUT;
 }
 
 void wait_cycles(unsigned cycles)

@@ -183,9 +183,15 @@ bool Loop::in_reference_gap(double time) const
     return false;
 }
 
-// first rising edge from the k-th on that no gap removes
+// first rising edge from the k-th on that no gap removes; a long gap is passed
+// in one jump to the edge nearest its end, as REF left absent is a gap too
 long Loop::next_reference_index(long k) const
 {
+    for (const ReferenceGap& gap : settings_.reference_gaps) {
+        double edge = reference_rising_at(k);
+        if (edge >= gap.start && edge < gap.start + gap.length)
+            k = std::max(k, static_cast<long>((gap.start + gap.length - settings_.first_reference) / period_) - 1);
+    }
     while (in_reference_gap(reference_rising_at(k)))
         ++k;
     return k;

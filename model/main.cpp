@@ -19,7 +19,7 @@ using namespace model;
 namespace {
 
 const char* usage =
-    "usage: pll_model PARAMS bw|lock|ramp|bringup\n"
+    "usage: pll_model PARAMS bw|lock|ramp|bringup|refgap\n"
     "       pll_model PARAMS kvco --band B --vc-low V --vc-high V\n"
     "       pll_model PARAMS step --band B --vc V --phase-ns P --ns T [--kvco-scale K] [--start-hz F]\n"
     "                             [--drift FILE] [--out FILE]\n"
@@ -255,7 +255,9 @@ void ramp(const Params& params, const Oscillator& oscillator)
     print("ramp_lol_flags", run.report.lol_events);
     print("ramp_peak_ns", std::fabs(run.peak_error) * 1e9);
     print("ramp_band_steps", run.band_steps);
-    print("ramp_steps_register", run.report.drift_steps);
+    print("ramp_steps_counted", run.report.drift_steps);
+    print("ramp_steps_unseen", run.report.steps_unseen);
+    print("ramp_drift_limits", run.report.drift_limit_events);
     print("ramp_end_status", run.report.status);
 }
 
@@ -271,10 +273,12 @@ std::string status_name(double ref_hz)
     return name;
 }
 
+// The window accepts a reference only where the count proves it inside 50 MHz
+// +-5 % whatever the timer's error, so the edges themselves end in the error status.
 void bringup(const Params& params, const Oscillator& oscillator)
 {
-    const std::vector<double> good = {47.5e6, 50e6, 52.5e6};
-    std::vector<double> all = {20e6, 47.5e6, 50e6, 52.5e6, 56e6, 60e6};
+    const std::vector<double> good = {47.6e6, 50e6, 52.4e6};
+    std::vector<double> all = {20e6, 47.5e6, 47.6e6, 50e6, 52.4e6, 52.5e6, 56e6, 60e6};
 
     int errors = 0;
     int wrong_accept = 0;
@@ -292,9 +296,41 @@ void bringup(const Params& params, const Oscillator& oscillator)
         if (ref_hz == 60e6)
             oor = run.report.status == BRINGUP_REF_OUT_OF_RANGE;
     }
+
+    // no REF at all: every write times out and the code returns
+    BringupRun absent = run_without_reference(params, oscillator);
+    print("status_no_ref", absent.report.status);
+    errors += absent.report.status != BRINGUP_NO_REF;
+
+    // a 1 us REF gap halfway through the ramp: one loss, REF_LOST seen, and a relock
+    RampRun gap = run_ramp(params, oscillator, 1e-3, 1e-6);
+    print("ramp_gap_lol_flags", gap.report.lol_events);
+    print("ramp_gap_ref_lost", gap.report.ref_lost_events);
+    print("ramp_gap_relocks", gap.report.relocks);
+    print("ramp_gap_restarts", gap.report.restarts);
+    print("ramp_gap_steps_unseen", gap.report.steps_unseen);
+    print("ramp_gap_end_status", gap.report.status);
+    errors += gap.report.status != BRINGUP_LOCKED || gap.report.lol_events != 1 || gap.report.ref_lost_events != 1
+        || gap.report.relocks != 1 || gap.report.steps_unseen != 0;
+
     print("bringup_errors", errors);
     print("bringup_bad_ref_accepted", wrong_accept);
     print("oor_error_status", oor);
+}
+
+void reference_gap(const Params& params, const Oscillator& oscillator)
+{
+    GapRun run = run_reference_gap(params, oscillator, 1e-6);
+    print("ref_gap_vc_min_v", run.vc_min);
+    print("ref_gap_vc_max_v", run.vc_max);
+    print("ref_gap_vc_max_pct", 100 * run.vc_max / params.vdd);
+    print("ref_gap_lol", run.lol);
+    print("ref_gap_ref_lost", run.ref_lost);
+    print("ref_gap_lock_drop_ns", run.lock_drop * 1e9);
+    print("ref_gap_relocked", run.relocked);
+    if (!run.relocked)
+        std::fprintf(stderr, "pll_model: LOCK did not rise again within %.0f us of REF's return\n", run.relock * 1e6);
+    print("ref_gap_relock_us", run.relock * 1e6);
 }
 
 void run(const std::vector<std::string>& arguments)
@@ -310,7 +346,7 @@ void run(const std::vector<std::string>& arguments)
                                                     "--kvco-scale", "--start-hz", "--drift"};
     const std::vector<std::string> kvco_options = {"--band", "--vc-low", "--vc-high"};
     bool known = command == "bw" || command == "step" || command == "agree" || command == "kvco"
-        || command == "lock" || command == "ramp" || command == "bringup";
+        || command == "lock" || command == "ramp" || command == "bringup" || command == "refgap";
     if (!known)
         throw UsageError("unknown command '" + command + "'");
     Options options(rest, command == "step"    ? step_options
@@ -334,6 +370,8 @@ void run(const std::vector<std::string>& arguments)
         lock(params, oscillator);
     else if (command == "ramp")
         ramp(params, oscillator);
+    else if (command == "refgap")
+        reference_gap(params, oscillator);
     else
         bringup(params, oscillator);
 }

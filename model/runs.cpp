@@ -48,6 +48,9 @@ StepRun run_step(const Params& params, const Oscillator& oscillator, const StepR
 
 namespace {
 
+// longer than any bounded wait of the bring-up code
+const double bringup_bound = 2e-3;
+
 LoopSettings settings_at(double ref_hz, std::function<double(double)> temperature)
 {
     LoopSettings settings;
@@ -105,11 +108,14 @@ LockRun run_lock(const Params& params, const Oscillator& oscillator, double ref_
     return result;
 }
 
-RampRun run_ramp(const Params& params, const Oscillator& oscillator)
+RampRun run_ramp(const Params& params, const Oscillator& oscillator, double gap_into_ramp, double gap_length)
 {
     const double cold = -40;
     const double hot = 125;
     const double half = 1e-3;
+    // bring-up takes the 100 us REF check and the search, well inside this
+    const double ramp_start_latest = 0.5e-3;
+
     double start = std::numeric_limits<double>::infinity();
     auto temperature = [&](double time) {
         double into = time - start;
@@ -118,7 +124,10 @@ RampRun run_ramp(const Params& params, const Oscillator& oscillator)
         return into < half ? cold + (hot - cold) * into / half : hot - (hot - cold) * (into - half) / half;
     };
 
-    Rig rig(params, oscillator, params.ref_hz, temperature);
+    LoopSettings settings = settings_at(params.ref_hz, temperature);
+    if (gap_length > 0)
+        settings.reference_gaps.push_back({ramp_start_latest + gap_into_ramp, gap_length});
+    Rig rig(params, oscillator, settings);
     attach(&rig.board);
     rig.release_reset();
 
@@ -129,9 +138,16 @@ RampRun run_ramp(const Params& params, const Oscillator& oscillator)
         throw std::runtime_error("ramp: the loop did not lock at -40 C, bring-up status "
                                  + std::to_string(result.report.status));
     }
+    if (gap_length > 0) {
+        if (rig.loop.time() > ramp_start_latest) {
+            attach(nullptr);
+            throw std::runtime_error("ramp: bring-up ended after the REF gap was placed");
+        }
+        rig.loop.run_until(ramp_start_latest);
+    }
 
     start = rig.loop.time();
-    bringup_hold(&result.report, 2000, 1);
+    bringup_hold(&result.report, 2000);
     double stop = rig.loop.time();
     attach(nullptr);
 
@@ -151,12 +167,108 @@ BringupRun run_bringup(const Params& params, const Oscillator& oscillator, doubl
     Rig rig(params, oscillator, ref_hz);
     attach(&rig.board);
     rig.release_reset();
+    rig.board.set_deadline(rig.loop.time() + bringup_bound);
 
     BringupRun result{ref_hz, {}};
     bringup_start(&result.report);
     if (result.report.status == BRINGUP_LOCKED)
-        bringup_hold(&result.report, 20, 1);
+        bringup_hold(&result.report, 20);
     attach(nullptr);
+    return result;
+}
+
+// The reset synchroniser needs REF edges, so the logic stays in reset and no
+// write completes.
+BringupRun run_without_reference(const Params& params, const Oscillator& oscillator)
+{
+    LoopSettings settings = settings_at(params.ref_hz, {});
+    settings.reference_gaps.push_back({0, 1});
+    Rig rig(params, oscillator, settings);
+    attach(&rig.board);
+    rig.logic.set_reset(true);
+    rig.loop.controls_changed();
+    rig.loop.run_until(100e-9);
+    rig.logic.set_reset(false);
+    rig.loop.controls_changed();
+    rig.board.set_deadline(rig.loop.time() + bringup_bound);
+
+    BringupRun result{0, {}};
+    bringup_start(&result.report);
+    if (result.report.status == BRINGUP_LOCKED)
+        bringup_hold(&result.report, 20);
+    attach(nullptr);
+    return result;
+}
+
+GapRun run_reference_gap(const Params& params, const Oscillator& oscillator, double length)
+{
+    const double settle = 5e-6;
+    const double search = 200e-6;
+
+    // the same start twice: once to find LOCK, once with the gap after it
+    LockRun first = run_lock(params, oscillator, params.ref_hz);
+    if (first.lock_time < 0)
+        throw std::runtime_error("refgap: LOCK did not rise before the gap");
+
+    Rig probe(params, oscillator, params.ref_hz);
+    probe.loop.set_divider(8, 1.5);
+    probe.release_reset();
+    // the gap starts a quarter period after a REF edge, while REF is high
+    LoopSettings settings = settings_at(params.ref_hz, {});
+    double period = 1 / params.ref_hz;
+    double edges = std::ceil((probe.release_time + first.lock_time + settle - settings.first_reference) / period);
+    double gap_start = settings.first_reference + edges * period + period / 4;
+    settings.reference_gaps.push_back({gap_start, length});
+    Rig rig(params, oscillator, settings);
+
+    GapRun result{params.vdd, 0, false, false, false, -1, -1};
+    double lock_fell = -1;
+    double lock_rose = -1;
+    rig.loop.on_outputs = [&](const ControlOutputs& outputs, double time) {
+        if (time < gap_start)
+            return;
+        if (!outputs.lock && lock_fell < 0)
+            lock_fell = time;
+        if (outputs.lock && lock_fell >= 0 && lock_rose < 0)
+            lock_rose = time;
+    };
+    rig.loop.set_divider(8, 1.5);
+    rig.release_reset();
+    rig.loop.run_until(gap_start - 3 * period);
+    if (!rig.loop.outputs().lock)
+        throw std::runtime_error("refgap: LOCK is not high before the gap");
+    if (!rig.board.write(PLL_STATUS, PLL_STATUS_LOL))
+        throw std::runtime_error("refgap: LOL could not be cleared before the gap");
+
+    // status read without the processor's bus cycle, which would move the loop on
+    auto status = [&rig] {
+        rig.logic.set_bus(PLL_STATUS, 0, false, true);
+        std::uint16_t value = rig.logic.read_data();
+        rig.logic.set_bus(PLL_STATUS, 0, false, false);
+        return value;
+    };
+
+    // VC at the pump's own step, so no pulse's peak is missed, until 2 us after the relock
+    const double after = 2e-6;
+    double stop = gap_start + length + search;
+    while (rig.loop.time() < stop && (lock_rose < 0 || rig.loop.time() < lock_rose + after)) {
+        rig.loop.run_until(rig.loop.time() + 0.25e-9);
+        result.vc_min = std::min(result.vc_min, rig.loop.filter().vc);
+        result.vc_max = std::max(result.vc_max, rig.loop.filter().vc);
+        if (rig.loop.time() > gap_start && (status() & PLL_STATUS_REF_LOST))
+            result.ref_lost = true;
+    }
+
+    double returned = -1;
+    for (double edge : rig.loop.reference_edges())
+        if (edge >= gap_start + length) {
+            returned = edge;
+            break;
+        }
+    result.lol = (status() & PLL_STATUS_LOL) != 0;
+    result.relocked = lock_rose >= 0 && returned >= 0;
+    result.lock_drop = lock_fell >= 0 ? lock_fell - gap_start : -1;
+    result.relock = result.relocked ? lock_rose - returned : search;
     return result;
 }
 

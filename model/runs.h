@@ -68,8 +68,9 @@ struct RampRun {
     int band_steps;
 };
 
-// -40 to 125 to -40 C in 2 ms after lock at -40 C, the bring-up code polling the status
-RampRun run_ramp(const Params& params, const Oscillator& oscillator);
+// -40 to 125 to -40 C in 2 ms after lock at -40 C, the bring-up code polling the
+// status; a REF gap starts at a time into the ramp where one is given
+RampRun run_ramp(const Params& params, const Oscillator& oscillator, double gap_into_ramp = 0, double gap_length = 0);
 
 struct BringupRun {
     double ref_hz;
@@ -77,6 +78,23 @@ struct BringupRun {
 };
 
 BringupRun run_bringup(const Params& params, const Oscillator& oscillator, double ref_hz);
+
+// reset released with REF absent; the bring-up code must return within a bound
+BringupRun run_without_reference(const Params& params, const Oscillator& oscillator);
+
+struct GapRun {
+    double vc_min;
+    double vc_max;
+    bool lol;
+    bool ref_lost;
+    bool relocked;
+    // from the gap's start to LOCK low, and from REF's return to LOCK high
+    double lock_drop;
+    double relock;
+};
+
+// lock from reset, then REF held low for the length, 5 us after LOCK rose
+GapRun run_reference_gap(const Params& params, const Oscillator& oscillator, double length);
 
 // warm start of the logic with REF leading FB by the phase error
 StepRun run_step(const Params& params, const Oscillator& oscillator, const StepRequest& request);

@@ -75,6 +75,22 @@ run "$design" bringup
 [ $status -eq 0 ] && [ "$(value bringup_errors)" = 0 ] && [ "$(value oor_error_status)" = 1 ] \
     && [ "$(value status_20mhz)" = 1 ] && [ "$(value status_56mhz)" = 1 ] && [ "$(value status_50mhz)" = 0 ] && pass \
     || fail "bring-up: status $status, errors '$(value bringup_errors)', 60 MHz error status '$(value oor_error_status)'"
+# the window's edges end in the error status, and a reference just inside locks
+[ "$(value status_47p5mhz)" = 1 ] && [ "$(value status_52p5mhz)" = 1 ] && [ "$(value status_47p6mhz)" = 0 ] \
+    && [ "$(value status_52p4mhz)" = 0 ] && pass \
+    || fail "bring-up at the window's edges: 47.5 MHz '$(value status_47p5mhz)', 47.6 MHz '$(value status_47p6mhz)', 52.4 MHz '$(value status_52p4mhz)', 52.5 MHz '$(value status_52p5mhz)'"
+[ "$(value status_no_ref)" = 5 ] && pass || fail "bring-up without REF ends in status '$(value status_no_ref)', not 5"
+[ "$(value ramp_gap_lol_flags)" = 1 ] && [ "$(value ramp_gap_ref_lost)" = 1 ] && [ "$(value ramp_gap_relocks)" = 1 ] \
+    && [ "$(value ramp_gap_end_status)" = 0 ] && pass \
+    || fail "REF gap in the ramp: $(value ramp_gap_lol_flags) losses, REF_LOST seen $(value ramp_gap_ref_lost) times, $(value ramp_gap_relocks) relocks, status $(value ramp_gap_end_status)"
+
+# 1 us without REF after lock: VC inside the rails, LOL set, and a relock
+run "$design" refgap
+[ $status -eq 0 ] && within "$(value ref_gap_vc_min_v)" 0 1.2 && within "$(value ref_gap_vc_max_pct)" 0 100 \
+    && [ "$(value ref_gap_lol)" = 1 ] && [ "$(value ref_gap_relocked)" = 1 ] && within "$(value ref_gap_relock_us)" 0 20 && pass \
+    || fail "refgap: status $status, VC $(value ref_gap_vc_min_v) to $(value ref_gap_vc_max_v) V, LOL $(value ref_gap_lol), relock $(value ref_gap_relock_us) us"
+[ "$(value ref_gap_ref_lost)" = 1 ] && within "$(value ref_gap_lock_drop_ns)" 0 200 && pass \
+    || fail "refgap: REF_LOST seen '$(value ref_gap_ref_lost)', LOCK low $(value ref_gap_lock_drop_ns) ns into the gap"
 run "$design" ramp
 [ $status -eq 0 ] && [ "$(value ramp_lol_flags)" = 0 ] && within "$(value ramp_band_steps)" 4 60 && pass \
     || fail "ramp: status $status, $(value ramp_lol_flags) LOL flags, $(value ramp_band_steps) band steps"
@@ -112,6 +128,7 @@ grep -v '^pfd ' "$design" > "$scratch/no_pfd.txt"
 expect_error "no pfd table" "$scratch/no_pfd.txt" step "${step[@]}"
 expect_error "no command" "$design"
 expect_error "unknown command" "$design" jitter
+expect_error "refgap with an option" "$design" refgap --band 3
 expect_error "step without a band" "$design" step --vc 0.6 --phase-ns 1 --ns 1500
 expect_error "step with a word for VC" "$design" step --band 30 --vc mid --phase-ns 1 --ns 1500
 expect_error "step of no length" "$design" step --band 30 --vc 0.6 --phase-ns 1 --ns 0
