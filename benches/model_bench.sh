@@ -48,7 +48,8 @@ figure() {
 run_model bw bw_min_mhz bw_max_mhz pm_min_deg lowbw_band lowbw_temp_c lowbw_vc_v lowbw_kvco_hz_per_v lowbw_icp_a
 run_model lock lock_us
 run_model ramp ramp_lol_flags ramp_peak_ns ramp_band_steps
-run_model bringup bringup_errors oor_error_status
+run_model bringup bringup_errors oor_error_status status_no_ref ramp_gap_lol_flags ramp_gap_relocks
+run_model refgap ref_gap_vc_min_v ref_gap_vc_max_pct ref_gap_lol ref_gap_relock_us
 
 # the preset's settling from the start-up run, VC and VINT within 10 mV of VMID
 awk '$1 == "x_preset_settle_s" { printf "preset_settle_us = %.4g\n", $2 * 1e6; found = 1 } END { exit !found }' "$params" \

@@ -257,6 +257,7 @@ void ramp(const Params& params, const Oscillator& oscillator)
     print("ramp_band_steps", run.band_steps);
     print("ramp_steps_counted", run.report.drift_steps);
     print("ramp_steps_unseen", run.report.steps_unseen);
+    print("ramp_steps_saturated", run.report.steps_saturated);
     print("ramp_drift_limits", run.report.drift_limit_events);
     print("ramp_end_status", run.report.status);
 }
