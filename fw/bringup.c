@@ -114,14 +114,12 @@ static void count_steps(struct bringup_report *report, uint16_t steps)
         report->steps_saturated = 1;
 }
 
+/* STEPS clears on the REF edge after LOCK rises, so the first reading of a new
+   lock is left to the next poll */
 static void start_counting(struct bringup_report *report)
 {
-    uint16_t steps;
-
     report->steps_counting = 1;
     report->steps_register = 0;
-    if (reg_read(PLL_STEPS, &steps) == HAL_DONE)
-        count_steps(report, steps);
 }
 
 /* REF back, LOL cleared, then the loop's own relock, and a new search when it

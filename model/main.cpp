@@ -310,9 +310,12 @@ void bringup(const Params& params, const Oscillator& oscillator)
     print("ramp_gap_relocks", gap.report.relocks);
     print("ramp_gap_restarts", gap.report.restarts);
     print("ramp_gap_steps_unseen", gap.report.steps_unseen);
+    print("ramp_gap_steps_counted", gap.report.drift_steps);
+    print("ramp_gap_band_steps", gap.band_steps);
     print("ramp_gap_end_status", gap.report.status);
     errors += gap.report.status != BRINGUP_LOCKED || gap.report.lol_events != 1 || gap.report.ref_lost_events != 1
-        || gap.report.relocks != 1 || gap.report.steps_unseen != 0;
+        || gap.report.relocks != 1 || gap.report.steps_unseen != 0
+        || gap.report.drift_steps != static_cast<unsigned long>(gap.band_steps);
 
     print("bringup_errors", errors);
     print("bringup_bad_ref_accepted", wrong_accept);
