@@ -515,6 +515,16 @@ Reference watchdog decided on the rising FB edge
    four FB periods and drops LOCK 89.23 ns after the last REF edge (logic
    bench, commit 18077ec).
 
+First STEPS reading of a relock
+   The bring-up code first read STEPS as soon as it saw LOCK high again after a
+   loss. STEPS clears on the REF edge after LOCK rises, so that reading could
+   still hold the lost lock's count, and the next poll found the register lower
+   and reported a clear it had not seen. The 1 µs REF gap in the temperature
+   ramp did so once on the ss design values (``pll_model design_ss.txt
+   bringup``, one unseen clear). The first reading of a new lock is now left to
+   the next poll, 400 ns later, and the code's step count matches the band
+   steps of the gap's ramp on all three design files.
+
 Closed loop with the logic
 --------------------------
 
