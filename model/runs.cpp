@@ -3,6 +3,8 @@
 #include "loop.h"
 #include "pll_regs.h"
 
+#include <algorithm>
+#include <cmath>
 #include <limits>
 #include <stdexcept>
 
@@ -248,14 +250,17 @@ GapRun run_reference_gap(const Params& params, const Oscillator& oscillator, dou
         return value;
     };
 
-    // VC at the pump's own step, so no pulse's peak is missed, until 2 us after the relock
+    // VC and VINT at the pump's own step from the gap's start, so no pulse's peak
+    // is missed, until 2 us after the relock
     const double after = 2e-6;
     double stop = gap_start + length + search;
+    rig.loop.run_until(gap_start);
     while (rig.loop.time() < stop && (lock_rose < 0 || rig.loop.time() < lock_rose + after)) {
         rig.loop.run_until(rig.loop.time() + 0.25e-9);
-        result.vc_min = std::min(result.vc_min, rig.loop.filter().vc);
-        result.vc_max = std::max(result.vc_max, rig.loop.filter().vc);
-        if (rig.loop.time() > gap_start && (status() & PLL_STATUS_REF_LOST))
+        FilterState filter = rig.loop.filter();
+        result.vc_min = std::min({result.vc_min, filter.vc, filter.vint});
+        result.vc_max = std::max({result.vc_max, filter.vc, filter.vint});
+        if (status() & PLL_STATUS_REF_LOST)
             result.ref_lost = true;
     }
 

@@ -83,6 +83,7 @@ BringupRun run_bringup(const Params& params, const Oscillator& oscillator, doubl
 BringupRun run_without_reference(const Params& params, const Oscillator& oscillator);
 
 struct GapRun {
+    // over VC and VINT
     double vc_min;
     double vc_max;
     bool lol;
