@@ -54,9 +54,9 @@ test stands in ``signoff/pending`` until it exists.
      - The bring-up code reads REFCNT over an interval of its own timer and ends
        in an error status outside 50 MHz ±5 %. A 20 MHz reference, below every
        band, ends the search in CAL_FAIL.
-     - Model bring-up at 20, 47.5, 50, 52.5, 56 and 60 MHz at every corner
-       (rows bringup and bringup_error_path), and the logic bench's 20 MHz case
-       that ends in CAL_FAIL.
+     - Model bring-up at 20, 47.5, 47.6, 50, 52.4, 52.5, 56 and 60 MHz at
+       every corner (rows bringup and bringup_error_path), and the logic
+       bench's 20 MHz case that ends in CAL_FAIL.
    * - R4
      - A beta-multiplier pump current makes I_cp·R follow mobility, about 1.5
        times at 125 °C and 0.7 times at -40 °C, which moves the crossover
@@ -321,8 +321,21 @@ W5. No limit was eased.
      - serious
      - The pump characterised from 0 V to VDD, VC and VINT held within the
        rails, the oscillator characterised from 0 V to VDD.
-     - *Open*: the oscillator is characterised from 0 V to VDD; the pump range,
-       the rails and the model case with REF stopped are not built yet.
+     - The model bench's case ``pll_model PARAMS refgap`` at every corner locks
+       from reset, stops REF for 1 µs 5 µs after LOCK rises and runs until 2 µs
+       after the relock (rows ref_gap_vc_low, ref_gap_vc_high, ref_gap_lol and
+       ref_gap_relock). The pump is characterised from 0 V to VDD, so its
+       current runs out at each rail from the table itself. The unit tests
+       drive VC into each rail with one PFD input missing on every corner's
+       design file. On the drawn VCO (model of the extracted VCO,
+       ``signoff sim signoff/pll.toml model`` at commit aafecad) VC stays
+       between 8.9 mV and 0.884 V (73.7 % of VDD) at tt and between 16.4 mV
+       and 0.662 V (58.0 %) at ss, LOCK falls 92.8 and 91.7 ns into the gap
+       with LOL set, and LOCK rises again 1.40 and 1.36 µs after REF returns
+       (points of 1473 and 1035 s). In the tt run each output of the pump
+       reads -0.14 nA (DN at 0 V) and -2.2 nA (UP at VDD) at its rail, and the
+       ring runs at both ends of every staircase (408 MHz for code 63 at 0 V
+       and 125 °C at the slowest).
    * - X4
      - Nothing on the chip sees the reference stop, and FB at exactly twice REF
        raises LOCK.
@@ -382,8 +395,11 @@ W5. No limit was eased.
        earlier ring and named no commit.
      - moderate
      - Regenerated from a named run and read by a unit test, or removed.
-     - *Open*: the tt and ss cases are regenerated from named ``signoff sim``
-       runs on the present ring and say so; the ff case is not.
+     - The design files of all three corners, written by
+       ``tests/cases/design_params.sh`` from the design values, are read by the
+       model's unit test (``make unit``), which checks the rails, the bandwidth
+       and the phase margin on each. The parameter files copied from
+       ``signoff sim`` runs are read by no test.
    * - X9
      - NREF was read live during the search, NREF = 0 gave a 256-cycle window,
        and the reset had no synchroniser.
@@ -400,8 +416,18 @@ W5. No limit was eased.
      - The bring-up code hangs without REF and reads no status bit while it
        holds lock.
      - moderate
-     - Every wait bounded, every status bit read, a relock after LOL.
-     - *Open*: not built yet.
+     - Every wait bounded, every status bit read, a relock after LOL, STEPS
+       counted over every lock, and the REF window narrowed by the timer's
+       tolerance.
+     - Model bring-up (``pll_model PARAMS bringup``, row bringup at every
+       corner): with REF absent every write times out and the code ends in its
+       no-reference status; a 1 µs REF gap halfway through the temperature
+       ramp is counted as one loss with REF_LOST seen and ends in one relock
+       with no STEPS reading lost; 47.5 and 52.5 MHz, the window's own edges,
+       end in the error status, and 47.6 and 52.4 MHz lock. In the tt and ss
+       runs of X3 every one of these held (bringup_errors 0): no REF ended in
+       the no-reference status, and the gap's ramp counted one loss, REF_LOST
+       once, one relock and its band steps (9 at tt, 2 at ss) exactly.
    * - X11
      - The ring gives 11.69 of the 12.36 ps jitter estimate while the loop draws
        4.41 of its 14 mW.
