@@ -328,11 +328,12 @@ W5. No limit was eased.
        current runs out at each rail from the table itself. The unit tests
        drive VC into each rail with one PFD input missing on every corner's
        design file. On the drawn VCO (model of the extracted VCO,
-       ``signoff sim signoff/pll.toml model`` at commit aafecad) VC stays
-       between 8.9 mV and 0.884 V (73.7 % of VDD) at tt and between 16.4 mV
-       and 0.662 V (58.0 %) at ss, LOCK falls 92.8 and 91.7 ns into the gap
-       with LOL set, and LOCK rises again 1.40 and 1.36 µs after REF returns
-       (points of 1473 and 1035 s). In the tt run each output of the pump
+       ``signoff sim signoff/pll.toml model``, tt and ss at commit aafecad, ff
+       at 176abbd) VC and VINT stay between 8.9 mV and 0.884 V (73.7 % of VDD)
+       at tt, 16.4 mV and 0.662 V (58.0 %) at ss and 4.5 mV and 0.830 V
+       (65.9 %) at ff, LOCK falls 92.8, 91.7 and 94.3 ns into the gap with LOL
+       set, and LOCK rises again 1.40, 1.36 and 1.40 µs after REF returns
+       (points of 1473, 1035 and 1478 s). In the tt run each output of the pump
        reads -0.14 nA (DN at 0 V) and -2.2 nA (UP at VDD) at its rail, and the
        ring runs at both ends of every staircase (408 MHz for code 63 at 0 V
        and 125 °C at the slowest).
@@ -424,10 +425,11 @@ W5. No limit was eased.
        no-reference status; a 1 µs REF gap halfway through the temperature
        ramp is counted as one loss with REF_LOST seen and ends in one relock
        with no STEPS reading lost; 47.5 and 52.5 MHz, the window's own edges,
-       end in the error status, and 47.6 and 52.4 MHz lock. In the tt and ss
-       runs of X3 every one of these held (bringup_errors 0): no REF ended in
-       the no-reference status, and the gap's ramp counted one loss, REF_LOST
-       once, one relock and its band steps (9 at tt, 2 at ss) exactly.
+       end in the error status, and 47.6 and 52.4 MHz lock. In the runs of X3
+       every one of these held at every corner (bringup_errors 0): no REF
+       ended in the no-reference status, and the gap's ramp counted one loss,
+       REF_LOST once, one relock and its band steps (9 at tt, 2 at ss, 40 at
+       ff) exactly.
    * - X11
      - The ring gives 11.69 of the 12.36 ps jitter estimate while the loop draws
        4.41 of its 14 mW.
