@@ -404,8 +404,12 @@ W5. No limit was eased.
      - The design files of all three corners, written by
        ``tests/cases/design_params.sh`` from the design values, are read by the
        model's unit test (``make unit``), which checks the rails, the bandwidth
-       and the phase margin on each. The parameter files copied from
-       ``signoff sim`` runs are read by no test.
+       and the phase margin on each. The parameter files of tt, ss and ff are
+       copied from ``params.txt`` of model bench runs on the drawn VCO with
+       the pump characterised from rail to rail, each naming its run and the
+       commit of its tree. The logic bench reads them, and the model's command
+       test (``tests/unit/test_model_cli.sh``) checks that each gives the
+       bandwidth and phase margin that its run printed.
    * - X9
      - NREF was read live during the search, NREF = 0 gave a 256-cycle window,
        and the reset had no synchroniser.

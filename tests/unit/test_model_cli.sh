@@ -144,6 +144,21 @@ expect_error "drift times that do not rise" "$design" step "${step[@]}" --drift 
 expect_error "drift table missing" "$design" step "${step[@]}" --drift "$cases/missing.txt"
 expect_error "agree against a waveform" "$design" agree --transistor "$cases/square_100mhz.txt" "${step[@]}"
 
+# parameter files of the drawn VCO give the bandwidth figures of the runs that wrote them
+while read -r corner low high margin; do
+    run "$cases/params_$corner.txt" bw
+    if [ $status -eq 0 ] && within "$(value bw_min_mhz)" "$low" "$low" && within "$(value bw_max_mhz)" "$high" "$high" \
+        && within "$(value pm_min_deg)" "$margin" "$margin"; then
+        pass
+    else
+        fail "bw on params_$corner.txt: status $status, $(value bw_min_mhz) to $(value bw_max_mhz) MHz, $(value pm_min_deg) deg"
+    fi
+done <<'RUNS'
+tt 1.75534537 2.877186 69.5300089
+ss 1.1459325 1.79651414 69.8391201
+ff 2.44232182 3.41474644 69.8009709
+RUNS
+
 # model against itself with a scaled K_VCO: about 0, 5 and 15 to 20 %, smoothly
 readings=()
 for scale in 1.0 1.05 1.1 1.15 1.2 1.25; do
