@@ -536,8 +536,6 @@ for block in $blocks; do
     echo "power_${block}_mw = ${block_power[index]}"
     index=$((index + 1))
 done
-# the filter has no supply pin, the pump's current through it is drawn by the pump
-echo "power_lf_mw = 0"
 [ -z "$agree" ] || echo "agree_pct = $agree"
 
 # the model's gain at the preset band over the same secant, against the transistors'

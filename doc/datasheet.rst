@@ -137,9 +137,15 @@ The IP is the analog top ``pll`` (``circuits/pll.sp``) and the logic
    * - lock
      - out
      - LOCK, the same bit as in STATUS
-   * - VDD, VSS
+   * - VDD_VCO, VDD_BUF, VDD_DIV16, VDD_BIAS, VDD_CP, VDD_PFD, VDD_WCOMP
      - supply
-     - 1.2 V supply and ground
+     - 1.2 V supply of each analog block, brought out apart so that each
+       block's current can be measured and the ring can be given a quiet
+       supply. All are tied to one 1.2 V supply in sign-off. The filter has
+       no supply pin.
+   * - VSS
+     - supply
+     - Ground of every block
 
 The nets between the analog top and the logic are internal to the IP.
 
@@ -409,26 +415,33 @@ Bring-up procedure
 Nothing on the chip knows absolute time, and every reference from about 30 to
 65 MHz falls inside some band. The C bring-up code in ``fw/`` therefore checks
 REF against the processor's own timer before it calibrates. It reaches the
-registers through a small HAL (reg_read, reg_write, wait_cycles, wait_us).
-Every wait on the hardware is bounded, since a register write completes on a
-REF edge and REF may be absent.
+registers through a small HAL (reg_read, reg_write, wait_cycles, wait_us). A
+register access is taken on a REF edge, so with REF absent it never completes.
+The HAL's bus gives up after its own time-out and returns HAL_TIMEOUT, and every
+loop of the code that waits on the hardware has a fixed number of polls, so a
+missing reference ends in an error status instead of a hang.
 
 #. Write CTRL to 0. The sequencer starts by itself out of reset, so it is held
    off until REF is known.
 #. Read REFCNT, wait 100 µs of the processor's timer and read it again. The
-   difference must lie within 5000 ±5 %, with one count either side for the
-   unknown phase of the window. Otherwise the procedure ends in
-   REF_OUT_OF_RANGE.
+   window accepts only counts that put REF within 50 MHz ±5 % whatever the
+   timer's own error (100 ppm, a crystal) and the window's phase (one count),
+   which is 4752 to 5248 counts. Outside it the procedure ends in
+   REF_OUT_OF_RANGE, so a reference of exactly 47.5 or 52.5 MHz is refused.
 #. Write CTRL with EN and TRACK_EN. Poll STATUS every 1 µs, at most 200 times,
    until LOCK is high or the sequencer has reached RUN with CAL_FAIL set.
 #. Read BAND and COUNT for the record. CAL_FAIL ends the procedure in CAL_FAIL,
    and no LOCK by the last poll ends it in NO_LOCK.
-#. Clear LOL by writing 1 to its bit, and report LOCKED.
+#. Clear LOL and DRIFT_LIMIT by writing 1 to their bits, and report LOCKED.
 
-While the loop runs, the code polls STATUS and reads every status bit. It counts
-and clears each LOL, reads REF_LOST while locked, and starts the loop again
-after a loss of lock. The final status is LOST_LOCK if any LOL was seen or LOCK
-is low at the end.
+While the loop runs, the code polls STEPS and STATUS every 400 ns. That is
+faster than the quickest relock (32 REF cycles), so STEPS is read before a
+relock clears it, and the code keeps a total of the band steps over every lock.
+It flags a STEPS register that saturated at 255 or cleared unseen. DRIFT_LIMIT
+is counted and cleared. LOL, LOCK low or REF_LOST starts a relock: the code
+waits up to 200 µs for REF_LOST to clear, clears LOL, and waits up to 50 µs for
+the loop's own relock. If that does not come it runs the start-up and search
+again with START.
 
 .. list-table::
    :header-rows: 1
@@ -439,10 +452,10 @@ is low at the end.
      - Meaning
    * - LOCKED
      - 0
-     - The loop locked and stayed locked
+     - The loop locked, and held or regained lock
    * - REF_OUT_OF_RANGE
      - 1
-     - REF is outside 50 MHz ±5 %, less the timer's own tolerance, or absent
+     - REF is outside 50 MHz ±5 %, less the timer's own tolerance
    * - CAL_FAIL
      - 2
      - The band search ended more than 3 counts from NREF
@@ -451,13 +464,18 @@ is low at the end.
      - LOCK did not rise within the polling limit
    * - LOST_LOCK
      - 4
-     - LOL was seen or LOCK was low after lock
-   * - REF_LOST
-     -
-     - REF stopped while locked, seen as STATUS bit 7 during the hold
+     - Lock was lost and neither the loop's own relock nor a new search
+       regained it
+   * - NO_REF
+     - 5
+     - A register access timed out, or REF_LOST stayed set for 200 µs, so REF
+       is absent
 
-The bring-up rows of the results run this code against the model at every
-corner, and a 60 MHz reference must end in an error status.
+Beside the status, the report counts each LOL, REF_LOST and DRIFT_LIMIT event,
+each relock and each new search while lock was held. The bring-up rows of the
+results run this code against the model at every corner, with REF at 20, 47.5,
+47.6, 50, 52.4, 52.5, 56 and 60 MHz, with REF absent, and with a 1 µs REF gap in
+the temperature ramp, and a 60 MHz reference must end in an error status.
 
 Results
 -------
