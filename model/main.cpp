@@ -317,8 +317,9 @@ void bringup(const Params& params, const Oscillator& oscillator)
         || gap.report.relocks != 1 || gap.report.steps_unseen != 0
         || gap.report.drift_steps != static_cast<unsigned long>(gap.band_steps);
 
-    print("bringup_errors", errors);
+    // a reference outside the window that is not refused is a failed step too
     print("bringup_bad_ref_accepted", wrong_accept);
+    print("bringup_errors", errors + wrong_accept);
     print("oor_error_status", oor);
 }
 
