@@ -1,6 +1,6 @@
-.. written by doc/results_table.py --limits-only; run it again rather than edit
+.. written by doc/results_table.py from build/signoff at 8c405ea; run it again rather than edit
 
-No sign-off run has been read into this table yet.
+Drawn and placed areas from the whole sign-off run at 8c405ea on 2026-12-22 (signoff 1.6c; verdicts vco PASS, pll OPEN).
 
 .. list-table::
    :header-rows: 1
@@ -9,8 +9,14 @@ No sign-off run has been read into this table yet.
      - Area (µm²)
      - What it is
    * - vco
-     - no run yet
+     - 348,215
      - bounding box of the drawn VCO (vco.area_um2 in the vco sign-off)
    * - pll_ctrl
-     - no run yet
-     - the flow bench prints the logic's area
+     - 59,106
+     - core_area_um2 from the OpenROAD flow (flow bench)
+   * - pll_ctrl
+     - 78,212
+     - die_area_um2 from the OpenROAD flow (flow bench)
+   * - pll_ctrl
+     - 26,670
+     - stdcell_area_um2 from the OpenROAD flow (flow bench)

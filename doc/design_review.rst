@@ -327,13 +327,12 @@ W5. No limit was eased.
        ref_gap_relock). The pump is characterised from 0 V to VDD, so its
        current runs out at each rail from the table itself. The unit tests
        drive VC into each rail with one PFD input missing on every corner's
-       design file. On the drawn VCO (model of the extracted VCO,
-       ``signoff sim signoff/pll.toml model``, tt and ss at commit aafecad, ff
-       at 176abbd) VC and VINT stay between 8.9 mV and 0.884 V (73.7 % of VDD)
+       design file. On the drawn VCO (model of the extracted VCO, whole run of
+       ``.ci/run`` at 8c405ea) VC and VINT stay between 8.9 mV and 0.884 V (73.7 % of VDD)
        at tt, 16.4 mV and 0.662 V (58.0 %) at ss and 4.5 mV and 0.830 V
        (65.9 %) at ff, LOCK falls 92.8, 91.7 and 94.3 ns into the gap with LOL
        set, and LOCK rises again 1.40, 1.36 and 1.40 µs after REF returns
-       (points of 1473, 1035 and 1478 s). In the tt run each output of the pump
+       (model points of 1594, 1180 and 1715 s). In the tt run each output of the pump
        reads -0.14 nA (DN at 0 V) and -2.2 nA (UP at VDD) at its rail, and the
        ring runs at both ends of every staircase (408 MHz for code 63 at 0 V
        and 125 °C at the slowest).
@@ -348,9 +347,10 @@ W5. No limit was eased.
        the model): REF_LOST and LOL set, LOCK low 89.23 ns after the last REF
        edge, LOL held once REF returns, relock 1.42 and 2.30 µs after REF
        returns and REF_LOST clear again. ``fb_2x_ref``: no LOCK over 400 cycles
-       with FB at twice REF. Figures from the logic bench at commit 18077ec.
-       *Open*: the model case of X3 and the bring-up code's reading of
-       REF_LOST.
+       with FB at twice REF. Figures from the logic bench at commit 18077ec,
+       the same in the whole run at 8c405ea. The model case of X3 stops REF
+       for 1 µs at every corner, and the bring-up code reads REF_LOST while it
+       holds lock (X10).
    * - X5
      - The vco bench stepped at 35 points a cycle, settled 8 ns after a bit
        turns off where the ring needs 10 ns, and never checked that a level had
@@ -381,9 +381,8 @@ W5. No limit was eased.
        preset_settling (startup bench, about 20 s a point), and the drawn VCO's
        layout fault ``ring_inputs_straight`` is caught by lvs in seconds.
        *Open*: the model-row fault is out of the run while a model point on
-       the drawn VCO takes 20 to 29 minutes (1225 to 1746 s in the last run,
-       with the characterisation's stand-in for the divider and its waits
-       level by level).
+       the drawn VCO takes 20 to 29 minutes (1180 to 1715 s in the whole run
+       at 8c405ea).
    * - X7
      - The loop bench took LOCK from the last sample only and never checked the
        loop run's first phase error.
@@ -394,8 +393,10 @@ W5. No limit was eased.
        sample of the last 20 cycles, LOL clear over the whole run, and the loop
        run's first cycle within 0.1 ns of -1 ns. At tt on the logic of 18077ec
        the first cycle read -0.995 ns and LOCK held high over the window (loop
-       bench at tt at b9aba56, schematics with the extracted VCO). ss and ff
-       were not run with this check.
+       bench at tt at b9aba56, schematics with the extracted VCO). In the whole
+       run of ``.ci/run`` at 8c405ea the first cycle read -0.995 ns at every
+       corner, and LOCK rose at cycle 36 and held over the window with LOL
+       clear at tt, ss and ff.
    * - X8
      - The committed parameter cases of the model's unit tests described an
        earlier ring and named no commit.
@@ -438,7 +439,9 @@ W5. No limit was eased.
        every one of these held at every corner (bringup_errors 0): no REF
        ended in the no-reference status, and the gap's ramp counted one loss,
        REF_LOST once, one relock and its band steps (9 at tt, 2 at ss, 40 at
-       ff) exactly.
+       ff) exactly, as again in the whole run at 8c405ea. A reference outside
+       the window that is not refused counts as a failed step too (none in
+       that run).
    * - X11
      - The ring gives 11.69 of the 12.36 ps jitter estimate while the loop draws
        4.41 of its 14 mW.
@@ -470,7 +473,9 @@ W5. No limit was eased.
        the longer of three slow time constants and 58 cycles (LOCK's rise at
        about 36, two cycles of margin, plus 20). At tt on that logic LOCK rose
        at cycle 36 of the transistor loop, and a run of 56 cycles (1.13 µs)
-       kept it high over the last 20 (loop bench at tt at b9aba56).
+       kept it high over the last 20 (loop bench at tt at b9aba56). In the
+       whole run at 8c405ea the runs were 58, 65 and 58 cycles at tt, ss and
+       ff, LOCK rose at cycle 36 at each, and every corner locked.
    * - Y2
      - The vco bench of X5 and the loop's characterisation would take 400 to
        560 core-minutes.
@@ -482,10 +487,11 @@ W5. No limit was eased.
        its extraction with each transistor's fingers written once, about seven
        times faster than a device a finger. The characterisation's staircases
        drive a stand-in for the divider's first stage, and each level keeps
-       its own wait. *Open*: three runs of ``.ci/run`` took 57.8, 66.7 and
-       61.7 minutes on 8 cores, the last with pll's spec checks at 3182 s,
-       set by the loop point at tt (1461 s) and the model point at ff
-       (1746 s) that follows it, against 45 minutes (``signoff-time``).
+       its own wait. *Open*: four runs of ``.ci/run`` took 57.8, 66.7, 61.7
+       and 61.7 minutes on 8 cores, the last (at 8c405ea, with the flow in)
+       with pll's spec checks at 3123 s, which the model point at ff (1715 s)
+       ends after it starts about 23 minutes in, against 45 minutes
+       (``signoff-time``).
    * - Y3
      - A watchdog of 3 FB periods fires in the search with a slow reference.
      - serious

@@ -1,6 +1,6 @@
-.. written by doc/results_table.py --limits-only; run it again rather than edit
+.. written by doc/results_table.py from build/signoff at 8c405ea; run it again rather than edit
 
-No sign-off run has been read into this table yet.
+Loop bench at tt, from the whole sign-off run at 8c405ea on 2026-12-22 (signoff 1.6c; verdicts vco PASS, pll OPEN).
 
 .. list-table::
    :header-rows: 1
@@ -9,29 +9,32 @@ No sign-off run has been read into this table yet.
      - Power at tt (mW)
      - Budget (mW)
    * - vco
-     - no run yet
+     - 8.78
      - 5
    * - buf
-     - no run yet
+     - 1.25
      - 2.4
    * - div16
-     - no run yet
+     - 0.149
      - 1.5
    * - bias
-     - no run yet
+     - 0.475
      - 0.5
    * - cp
-     - no run yet
+     - 0.211
      - 0.3
    * - pfd
-     - no run yet
+     - 0.00566
      - 0.2
    * - wcomp
-     - no run yet
+     - 0.0417
      - 0.2
    * - logic
-     - no run yet
+     - not printed
      - 0.5
+   * - lf
+     - 0
+     - none
    * - locked loop, analog blocks
-     - no run yet
+     - 10.9
      - 10.1

@@ -18,7 +18,7 @@ karst-tick is an integer-N charge-pump PLL for the SG13G2 1.2 V CMOS process (sg
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, registers, operation, bring-up, power and area, with every row of the sign-off in a table that `doc/results_table.py` writes from a whole run.
 
-Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-22 at d934259 (`signoff run signoff/vco.toml`, then `signoff run signoff/pll.toml`, kit ihp-sg13g2, ngspice 45), unless a row names another run. The VCO is drawn (`layout/vco.py`) and every bench simulates its extracted layout, capacitance only: `signoff/vco.toml` signs off Magic's own extraction, and pll's benches simulate the same extraction with each transistor's fingers written once under the kit's multiplier (`make joined`, `layout/merge_fingers.py`). The other blocks are simulated from their schematics with estimated wire loads; signoff's report calls those rows "on the schematic" because the rest of the loop is. Model figures come from the event-driven loop model fitted in the same bench point to block simulations at that corner, the drawn VCO included. Jitter is an estimate from the ring's impulse sensitivity function and the devices' `.noise`, not from a noisy simulation. Corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, passives wcs) and ff (1.26 V, -40 °C, passives bcs). The vco, ring and start-up benches run each corner at -40, 27 and 125 °C, and the pfdcp bench runs 12 mismatch samples at each corner.
+Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-22 at 8c405ea (`signoff run signoff/vco.toml`, then `signoff run signoff/pll.toml`, kit ihp-sg13g2, ngspice 45), unless a row names another run. The VCO is drawn (`layout/vco.py`) and every bench simulates its extracted layout, capacitance only: `signoff/vco.toml` signs off Magic's own extraction, and pll's benches simulate the same extraction with each transistor's fingers written once under the kit's multiplier (`make joined`, `layout/merge_fingers.py`). The other blocks are simulated from their schematics with estimated wire loads; signoff's report calls those rows "on the schematic" because the rest of the loop is. Model figures come from the event-driven loop model fitted in the same bench point to block simulations at that corner, the drawn VCO included. Jitter is an estimate from the ring's impulse sensitivity function and the devices' `.noise`, not from a noisy simulation. Corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, passives wcs) and ff (1.26 V, -40 °C, passives bcs). The vco, ring and start-up benches run each corner at -40, 27 and 125 °C, and the pfdcp bench runs 12 mismatch samples at each corner.
 
 | Row of the specification | Limit | Worst figure | Where | Bench | Source |
 |---|---|---|---|---|---|
@@ -34,65 +34,70 @@ Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-2
 | Highest loop bandwidth | at most 4 MHz | 3.415 MHz (2.877 MHz at tt, 1.797 MHz at ss) | ff | model | model of the extracted VCO |
 | Phase margin | at least 50° | 69.53° | tt | model | model of the extracted VCO |
 | Integrated jitter, 10 kHz to 25 MHz | at most 12 ps | 6.48 ps (ring 4.98, pump 4.10, filter resistor 0.58; L(1 MHz) -94.1 dBc/Hz) | tt (band 33, -40 °C) | model | estimate on the extracted VCO |
-| Lock time from reset release | at most 20 µs | 11.685 µs | ss | model | model of the extracted VCO |
+| Lock time from reset release | at most 20 µs | 11.725 µs | ss | model | model of the extracted VCO |
 | Loss-of-lock flags in the temperature ramp | 0 | 0 | every corner | model | model of the extracted VCO |
-| Peak phase error in the ramp | at most 5 ns | 1.408 ns | ss | model | model of the extracted VCO |
-| Band steps in the ramp | at least 2 | 2 (8 at tt, 40 at ff) | ss | model | model of the extracted VCO |
-| Bring-up errors | 0 | 0 | every corner | model | model of the extracted VCO |
+| Peak phase error in the ramp | at most 5 ns | 1.410 ns | ss | model | model of the extracted VCO |
+| Band steps in the ramp | at least 2 | 2 (9 at tt, 40 at ff) | ss | model | model of the extracted VCO |
+| Bring-up errors | 0 | 0 (REF at 20 to 60 MHz, REF absent, a 1 µs REF gap in the ramp) | every corner | model | model of the extracted VCO |
 | Error status with a 60 MHz reference | 1 | 1 | every corner | model | model of the extracted VCO |
+| Lowest VC or VINT with REF stopped for 1 µs in lock (the project's own row) | at least 0 V | 4.5 mV | ff | model | model of the extracted VCO |
+| Highest VC or VINT in the same run, share of VDD (the project's own row) | at most 100 % | 73.7 % (0.884 V) | tt | model | model of the extracted VCO |
+| LOL set by the 1 µs stop of REF (the project's own row) | 1 | 1 (LOCK low 91.7 to 94.3 ns into the gap) | every corner | model | model of the extracted VCO |
+| REF's return to LOCK high again (the project's own row) | at most 20 µs | 1.40 µs | tt and ff | model | model of the extracted VCO |
 | Reference spur, 12 samples | at most -32 dBc | -42.35 dBc | ff, sample 6 | pfdcp | schematic of the pump, extracted VCO as its load |
 | Static phase error, 12 samples | at most 150 ps | **192.73 ps, not met** (3 of 12 samples at ss over 150 ps; 130.69 ps at tt, 88.96 ps at ff) | ss, sample 9 | pfdcp | schematic of the pump |
-| Model's K_VCO at the preset band against the transistors' secant (the project's own row) | at most 3 % | 2.303 % (1.591 % at tt, 1.344 % at ff) | ss | loop | model and extracted VCO |
+| Model's K_VCO at the preset band against the transistors' secant (the project's own row) | at most 3 % | 2.277 % (1.590 % at tt, 1.350 % at ff) | ss | loop | model and extracted VCO |
 | Supply power of the locked loop | at most 14 mW | 10.91 mW (7.77 mW at ss; 14.69 mW at ff, where the specification does not judge it) | tt | loop | extracted VCO and schematics |
-| Closed loop on transistors locks | 1 | 1 | tt, ss and ff | loop | extracted VCO and schematics |
-| Model against transistors after a 1 ns step | at most 20 % | **27.89 %, not met** (15.80 % at tt, 25.17 % at ff) | ss | loop | model and extracted VCO |
-| Logic bench failures | 0 | 0 of 26 cases | | logic | Verilator |
-| Logic bench cases | at least 6 | 26 | | logic | Verilator |
+| Closed loop on transistors locks | 1 | 1 (LOCK high over the last 20 cycles, the first cycle at -0.995 ns) | tt, ss and ff | loop | extracted VCO and schematics |
+| Model against transistors after a 1 ns step | at most 20 % | **27.87 %, not met** (14.11 % at tt, 27.80 % at ff) | ss | loop | model and extracted VCO |
+| Logic bench failures | 0 | 0 of 36 cases | | logic | Verilator |
+| Logic bench cases | at least 6 | 36 | | logic | Verilator |
 | Outputs unknown after reset | 0 | 0 (cold and warm start) | | logic | Icarus |
 | VC and VINT within 10 mV of VMID after the bias enable (the project's own row) | at most 1 µs | 0.521 µs | ss, -40 °C | startup | schematic |
-| Violations after detailed routing of pll_ctrl | 0 | 0 | | flow (`signoff sim` at c5446fd) | routed logic |
-| Worst setup slack of the logic | at least 0 ns | 1.011 ns (1.300 ns at the fast corner) | slow Liberty corner | flow (`signoff sim` at c5446fd) | routed logic, OpenRCX |
-| Worst hold slack of the logic | at least 0 ns | 0.103 ns (0.232 ns at the slow corner) | fast Liberty corner | flow (`signoff sim` at c5446fd) | routed logic, OpenRCX |
+| Violations after detailed routing of pll_ctrl | 0 | 0 | | flow | routed logic |
+| Worst setup slack of the logic | at least 0 ns | 1.011 ns (1.300 ns at the fast corner) | slow Liberty corner | flow | routed logic, OpenRCX |
+| Worst hold slack of the logic | at least 0 ns | 0.103 ns (0.232 ns at the slow corner) | fast Liberty corner | flow | routed logic, OpenRCX |
 
 Both stretch rows are met: the reference spur at -38 dBc and the jitter at 9 ps. Every row that is not met stands in `signoff/pending` with its best figure and reason. The faults are the logic's (`search_keeps_slow_bit`), the window ladder's on the preset settling (`ladder_units_long`) and the drawn VCO's (`ring_inputs_straight`, the second delay cell's inputs straight instead of crossed, which lvs catches); all three are caught. The filter fault that moves the phase margin is out of the run while a model point takes 20 to 29 minutes (`fault-model-row` in `signoff/pending`).
 
-The flow rows come from `signoff sim signoff/pll.toml flow --corner tt` at c5446fd, not from the CI run. The stock OpenROAD flow took pll_ctrl from its SystemVerilog to a routed layout on sg13g2_stdcell in 188 s on two cores. It repairs and times the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners together with a 5 % derate, early and late, and the slacks are read on the flow's own extraction of the routed layout. The logic takes 1,595 standard cells with 247 flip-flops, 26,670 µm² of cells in a core of 59,106 µm² (die 78,212 µm²). Its constraints (`flow/pll_ctrl.sdc`) set REF at 50 MHz, Q4 at 200 MHz and FB at 120 MHz, the fastest FB of the search, and bound every synchroniser input to 2.5 ns but the warm strap, which is held from before reset release.
+The stock OpenROAD flow took pll_ctrl from its SystemVerilog to a routed layout on sg13g2_stdcell in 198 s on two cores in this run. It repairs and times the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners together with a 5 % derate, early and late, and the slacks are read on the flow's own extraction of the routed layout. The logic takes 1,595 standard cells with 247 flip-flops, 26,670 µm² of cells in a core of 59,106 µm² (die 78,212 µm²). Its constraints (`flow/pll_ctrl.sdc`) set REF at 50 MHz, Q4 at 200 MHz and FB at 120 MHz, the fastest FB of the search, and bound every synchroniser input to 2.5 ns but the warm strap, which is held from before reset release.
 
-The drawn VCO is 817.3 × 426.1 µm in its bounding box (`vco.area_um2` = 348,210 µm² in the sign-off); its width comes from the 512 µm PMOS devices of the references and the feeds, each drawn in a single row, and most of the box is empty. It passes DRC with no error and LVS against `circuits/vco.sp`, which lost its estimated wire loads once the drawing replaced them. The two delay cells are mirrored about the trunks, each ring node runs on TopMetal1 over its bank row, and the bias, replica and filter sit below, apart from the ring. The ring was first drawn at its old size, extracted, and then sized four times (ring, references and bank, with a 25 µA beta multiplier) on that extraction's loads, which took the jitter estimate from 10.21 to 6.48 ps and the loop's power at tt from 4.41 to 10.91 mW. On the drawn four-times ring two further changes were needed: the whole bank 1.5 % larger, because the slowest band at ff and -40 °C ran at 720.46 MHz, and the feed and tail resistors of the control path at 70 and 24 µm, because at 100 and 20 µm the bands at ff and 125 °C slowed as VC rose through the middle of the window (design notes). K_VCO at the bands that hold 800 MHz now spans 189.7 to 371.0 MHz/V over the nine vco points, inside the plan's 170 to 380 MHz/V. The slowest band at VLO at ss and 125 °C runs at 379.14 MHz, below the planned 400 MHz (`slowest-band-400`).
+The logic watches the reference from the FB domain. REF_LOST (STATUS bit 7) is set when a REF toggle, brought through two flip-flops on FB, has not moved for 4 FB periods in RUN, and LOCK drops at once with LOL set. It clears after 32 REF cycles. LOCK also needs FB to count 32 ±1 over the 32 cycles of its phase test, so a loop at twice REF never locks, NREF is latched at START and refused outside 8 to 127, and the reset is released through two flip-flops on REF. The logic bench covers each of these (REF stopped for 200 ns and 1 µs while locked, FB at twice REF, NREF written in the search and NREF of 0 and 255, the reset released on each side of a REF edge, the 20 MHz reference with the watchdog in, and warm starts without a false REF_LOST), and the model stops REF for 1 µs at every corner: VC stays within the rails because the pump, characterised from 0 V to VDD, runs out of current at each rail.
+
+The drawn VCO is 817.3 × 426.1 µm in its bounding box (`vco.area_um2` = 348,215 µm² in the sign-off); its width comes from the 512 µm PMOS devices of the references and the feeds, each drawn in a single row, and most of the box is empty. It passes DRC with no error and LVS against `circuits/vco.sp`, which lost its estimated wire loads once the drawing replaced them. The two delay cells are mirrored about the trunks, each ring node runs on TopMetal1 over its bank row, and the bias, replica and filter sit below, apart from the ring. The ring was first drawn at its old size, extracted, and then sized four times (ring, references and bank, with a 25 µA beta multiplier) on that extraction's loads, which took the jitter estimate from 10.21 to 6.48 ps and the loop's power at tt from 4.41 to 10.91 mW. On the drawn four-times ring two further changes were needed: the whole bank 1.5 % larger, because the slowest band at ff and -40 °C ran at 720.46 MHz, and the feed and tail resistors of the control path at 70 and 24 µm, because at 100 and 20 µm the bands at ff and 125 °C slowed as VC rose through the middle of the window (design notes). K_VCO at the bands that hold 800 MHz spans 189.7 to 371.0 MHz/V over the nine vco points (run at d934259, on the same circuits), inside the plan's 170 to 380 MHz/V. The slowest band at VLO at ss and 125 °C runs at 379.14 MHz, below the planned 400 MHz (`slowest-band-400`).
 
 Magic writes each finger as a device of its own (1,450 fingers for the schematic's 101 transistors), and a 15 ns start of the ring at tt and 27 °C from that netlist took 31.9 s against 4.6 s with the fingers of each transistor written once under the kit's multiplier, which gives the same current and gate charge (`tests/unit/test_merge_fingers.sh`); the two crossed zero within 1 ps, their last periods within 0.02 % (one deck of each, run by hand on the ring before its control resistors changed). Writing them as one device with ng fingers instead would not do: the kit's model gives one device with ng fingers about a third less gate charge than the same fingers drawn apart with `pre_layout=0` (design notes). The ring bench on Magic's netlist and the vco bench on the joined one read the fastest band at VHI at ss and 125 °C at 1031.98 and 1027.60 MHz, with the buffers' and the divider's loads that the vco bench adds.
 
 The vco bench feeds the ring and both buffers from the bias block, as the loop does, and reads every band at VLO, VMID and VHI from ring crossings in two sweep transients, each level after an 8 ns settle. The bank's off switch drains are clamped only at the bottom of their swing, so the ring comes within 0.1 % of its frequency within about 10 ns of a step but drifts for microseconds after it (about 0.013 % per 100 ns 1.4 µs after a start at ss and 125 °C), and a band's reading depends on what ran before it by up to 0.42 %. The bench of design review X5, with settles from its own probe and a 0.01 % settled check, therefore takes 35 minutes to two hours a point and stops at its probe once the probe refuses a settle in the second half of its segment; the two-transient bench stands (`vco-creep`, `vco-reading-history` and `vco-bench-time` in `signoff/pending`). A sink on each off drain ended the drains' creep on the schematic but loaded the ring (the fastest band at VHI at ss and 125 °C 959.77 against 1031.98 MHz on the drawn VCO), slowed every settle of the characterisation, and left the X5 bench stopping at its probe, because the bank's gates share the input diode with the replica's feed; it was taken out (design notes, "A sink on each off drain").
 
-The model takes each band's own tuning and gain: eight band codes at -40, 27 and 125 °C, each a staircase of VC from 0 V to VDD in one transient, with each level read over two cycles after six and refused unless its first and last cycle agree within 0.05 %. A refused transient runs again from its own readings with twice the wait at each level that had not settled, and each level of the later codes at that temperature starts with the longest wait it took (25 staircases at tt and ss and 30 at ff in this run, where the run at 2279849 took 33 at ff). The staircases drive a copy of the divider's first stage (`benches/div16_first_stage.sp`) instead of the whole divider, which runs a staircase in about 0.8 of the time (41.6 against 51.2 s for code 16 at ss and 27 °C, the two decks run side by side by hand); one more staircase with the whole divider, at the code nearest 800 MHz at the corner's temperature, gives the divider delays and has to read every level within 0.05 % of the stand-in's: 0.0010, 0.00024 and 0.0030 % apart at tt, ss and ff. Between characterised codes the period is linear in code. It also takes the pump currents over VC, the PFD's transfer over the whole reference period, the divider delays, the comparator thresholds, the filter from its AC impedance, and the start-up curve. Each model and loop point characterises in its own run folder. The bring-up code accepts a reference only where its count over 100 µs of the processor's timer puts it inside 50 MHz ±5 % whatever the timer's 100 ppm and the window's phase, so at every corner it locks at 47.6, 50 and 52.4 MHz and ends in its error status at 20, 47.5, 52.5, 56 and 60 MHz (`signoff sim` model points, tt and ss at commit aafecad, ff at 176abbd). The filter is as before: with the drawn ring's measured gain every bandwidth and phase-margin row holds at every corner. The jitter estimate is taken at the model's lowest-bandwidth point at tt with the ring trimmed to 800 MHz there; the ring's largest noise shares at 1 MHz are an input transistor (16.5 %) and the bias block's PMOS mirror (10.7 %).
+The model takes each band's own tuning and gain: eight band codes at -40, 27 and 125 °C, each a staircase of VC from 0 V to VDD in one transient, with each level read over two cycles after six and refused unless its first and last cycle agree within 0.05 %. A refused transient runs again from its own readings with twice the wait at each level that had not settled, and each level of the later codes at that temperature starts with the longest wait it took (25 staircases at tt and ss and 30 at ff in this run, where the run at 2279849 took 33 at ff). The staircases drive a copy of the divider's first stage (`benches/div16_first_stage.sp`) instead of the whole divider, which runs a staircase in about 0.8 of the time (41.6 against 51.2 s for code 16 at ss and 27 °C, the two decks run side by side by hand); one more staircase with the whole divider, at the code nearest 800 MHz at the corner's temperature, gives the divider delays and has to read every level within 0.05 % of the stand-in's: 0.0010, 0.00024 and 0.0030 % apart at tt, ss and ff. Between characterised codes the period is linear in code. It also takes the pump currents over VC, the PFD's transfer over the whole reference period, the divider delays, the comparator thresholds, the filter from its AC impedance, and the start-up curve. Each model and loop point characterises in its own run folder. The bring-up code accepts a reference only where its count over 100 µs of the processor's timer puts it inside 50 MHz ±5 % whatever the timer's 100 ppm and the window's phase, so at every corner it locks at 47.6, 50 and 52.4 MHz and ends in its error status at 20, 47.5, 52.5, 56 and 60 MHz. With REF absent every register access times out and the code ends in its no-reference status, and a 1 µs REF gap in the temperature ramp is counted as one loss with REF_LOST seen and one relock, at every corner. The filter is as before: with the drawn ring's measured gain every bandwidth and phase-margin row holds at every corner. The jitter estimate is taken at the model's lowest-bandwidth point at tt with the ring trimmed to 800 MHz there; the ring's largest noise shares at 1 MHz are an input transistor (16.5 %) and the bias block's PMOS mirror (10.7 %).
 
-The closed loop runs pll_ctrl beside the transistors (Icarus through d_cosim), starts warm at the preset band and control voltage with FB low and REF 1 ns ahead of the first FB edge, and lasts the longer of three slow time constants (3 × 0.763/f_c) at the crossover it measures and 56 reference cycles, which is LOCK's rise about 36 cycles after the warm start plus the 20 cycles of the lock window. Before the closed loop the bench characterises, in sequence, the preset band and its two neighbours at the corner's temperature (210 to 260 s), each staircase with the whole divider, with the pump, PFD, filter and divider delays, for the model that it compares. Locked means that over the last 20 reference cycles the phase error stays within 0.5 ns, its mean within 150 ps and its drift under 5 ps a cycle, CK800 is within 0.1 % of 800 MHz, and the logic holds LOCK high over the whole window with LOL clear over the whole run. The run's own first reference cycle must also read within 0.1 ns of the set 1 ns, and no PFD output may still be high late in that cycle. The bench prints the first cycle's phase error, the cycle at which LOCK rose and the run length. Each block of the loop top (`circuits/pll.sp`) has its own supply pin, fed by its own source at the corner's VDD, so the bench prints the power of each block over the lock window beside their total.
+The closed loop runs pll_ctrl beside the transistors (Icarus through d_cosim), starts warm at the preset band and control voltage with FB low and REF 1 ns ahead of the first FB edge, and lasts the longer of three slow time constants (3 × 0.763/f_c) at the crossover it measures and 58 reference cycles, which is LOCK's rise about 36 cycles after the warm start, two cycles of margin and the 20 cycles of the lock window. LOCK rose at cycle 36 at every corner in this run. Before the closed loop the bench characterises, in sequence, the preset band and its two neighbours at the corner's temperature (187 to 233 s), each staircase with the whole divider, with the pump, PFD, filter and divider delays, for the model that it compares. Locked means that over the last 20 reference cycles the phase error stays within 0.5 ns, its mean within 150 ps and its drift under 5 ps a cycle, CK800 is within 0.1 % of 800 MHz, and the logic holds LOCK high over the whole window with LOL clear over the whole run. The run's own first reference cycle must also read within 0.1 ns of the set 1 ns, and no PFD output may still be high late in that cycle. The bench prints the first cycle's phase error, the cycle at which LOCK rose and the run length. Each block of the loop top (`circuits/pll.sp`) has its own supply pin, fed by its own source at the corner's VDD, so the bench prints the power of each block over the lock window beside their total.
 
 | Corner | Band | K_VCO at the preset (MHz/V) | f_c (MHz) | Run (µs) | CK800 over the last 20 cycles (MHz) | Largest / mean phase error there (ps) | Drift (ps a cycle) | LOCK / LOL | Power (mW) | First zero crossing, model / transistors (ns) | Undershoot, model / transistors (ps) | agree_pct |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 33 | 254.7 | 2.06 | 1.13 | 799.935 | 92 / 74 | -1.6 | high / clear | 10.91 | 137.8 / 127.2 | 121 / 144 | 15.8 |
-| ss | 9 | 234.3 | 1.76 | 1.31 | 799.929 | 88 / 70 | -1.8 | high / clear | 7.77 | 157.3 / 143.2 | 123 / 170 | 27.9 |
-| ff | 60 | 284.9 | 2.49 | 0.93 | 799.911 | 74 / 47 | -2.2 | high / clear | 14.69 | 113.5 / 99.0 | 115 / 154 | 25.2 |
+| tt | 33 | 254.7 | 2.06 | 1.17 | 799.941 | 87 / 70 | -1.4 | high / clear | 10.91 | 137.4 / 127.8 | 122 / 142 | 14.1 |
+| ss | 9 | 234.3 | 1.76 | 1.31 | 799.929 | 88 / 70 | -1.8 | high / clear | 7.77 | 157.3 / 143.3 | 123 / 170 | 27.9 |
+| ff | 60 | 284.9 | 2.49 | 1.17 | 799.960 | 40 / 28 | -1.0 | high / clear | 14.69 | 113.3 / 97.8 | 116 / 160 | 27.8 |
 
-The power of each block over the lock window at tt, from the loop bench's run at b9aba56 (`signoff sim signoff/pll.toml loop --corner tt`, schematics with the extracted VCO), with each block fed from its own supply pin:
+The power of each block over the lock window, with each block fed from its own supply pin:
 
-| Block | Power (mW) |
-|---|---|
-| vco | 8.776 |
-| buf, both | 1.247 |
-| bias | 0.475 |
-| cp | 0.211 |
-| div16 | 0.149 |
-| wcomp | 0.042 |
-| pfd | 0.006 |
-| lf | 0 (no supply pin, its current is the pump's) |
-| Total (`power_mw`) | 10.905 |
+| Block | tt (mW) | ss (mW) | ff (mW) |
+|---|---|---|---|
+| vco | 8.776 | 5.945 | 12.155 |
+| buf, both | 1.247 | 1.051 | 1.466 |
+| bias | 0.475 | 0.463 | 0.524 |
+| cp | 0.211 | 0.168 | 0.267 |
+| div16 | 0.149 | 0.108 | 0.215 |
+| wcomp | 0.042 | 0.033 | 0.053 |
+| pfd | 0.006 | 0.005 | 0.007 |
+| Total (`power_mw`) | 10.905 | 7.774 | 14.687 |
 
-The ring takes 8.78 mW against the 5 mW of the plan's budget, because it was sized four times for jitter (X11). The logic is simulated in Icarus and is not in these figures.
+The filter has no supply pin and draws only the pump's current. The ring takes 8.78 mW against the 5 mW of the plan's budget, because it was sized four times for jitter (X11). The logic is simulated in Icarus and is not in these figures.
 
-The model crosses zero later than the transistors at every corner and undershoots less, although its K_VCO at the preset band is within 1.3 to 2.3 % of the transistors' secant (design notes, "Gain of a band between simulated codes and the ring's time step").
+The model crosses zero later than the transistors at every corner and undershoots less, although its K_VCO at the preset band is within 1.35 to 2.28 % of the transistors' secant (design notes, "Gain of a band between simulated codes and the ring's time step").
 
-Wall time of each bench point, from the last line of its log in the same run, with the points running side by side on 8 cores: loop 1316 to 1461 s (closed loop 960 to 1090 s), vco 838 to 1002 s, model 1225 s at ss, 1646 s at tt with the jitter estimate (454 s) and 1746 s at ff, pfdcp 38 to 59 s a sample, startup 13 to 15 s, ring 159 to 407 s, logic under a minute. The drawn VCO's sign-off took about 7 minutes (its spec checks 414 s, its fault 4 s), pll's spec checks 3182 s and its two faults 52 s, and the whole run of `.ci/run` 61.7 minutes, past the plan's 60 (`signoff-time`): the model point at ff starts once the loop point at tt has ended, and the two together (3207 s) set the length of pll's spec checks. Two earlier runs on the same drawn VCO, before the characterisation's stand-in and its waits level by level, took 57.8 minutes (at edcb5ef, model at ff 1939 s, loop 1028 to 1103 s) and 66.7 minutes (at 2279849, model at ff 2117 s, loop 1215 to 1329 s); the points of this run ran at about the speed of the second.
+Wall time of each bench point, from the last line of its log in the same run, with the points running side by side on 8 cores: loop 1244 to 1557 s (closed loop 916 to 1148 s), vco 780 to 986 s, model 1180 s at ss, 1594 s at tt with the jitter estimate (401 s) and 1715 s at ff, pfdcp 39 to 57 s a sample, startup 16 to 19 s, ring 169 to 458 s, flow 198 s on two cores, logic under a minute. The drawn VCO's sign-off took about 8 minutes (its spec checks 462 s, its fault 6 s), pll's spec checks 3123 s and its two faults 44 s. The two sign-offs took 60.6 minutes and the whole run of `.ci/run` 61.7 minutes, past the plan's 60 (`signoff-time`): signoff starts the points in the order of the rows, so the loop and vco points take the cores first, and the model point at ff starts about 23 minutes in and sets the end. Earlier runs on the same drawn VCO took 61.7 minutes (at d934259), 57.8 minutes (at edcb5ef) and 66.7 minutes (at 2279849).
 
 The drawn VCO's run ended SIGNOFF PASS. The pll run ended SIGNOFF OPEN: every row that failed stands in `signoff/pending`.
 
