@@ -28,6 +28,15 @@ vmid=$(awk -v v="$vdd" 'BEGIN { print 0.5 * v }')
 # Warm start to LOCK is reset synchroniser, arming and 32 near cycles, 36 at tt.
 # Two more cycles keep a rise that lands a cycle or two later inside the window.
 lock_cycles=38
+
+# Trapezoidal integration reads the ring slow by about (2 pi f h)^2 / 12, 0.13 % at
+# 25 ps. The preset, the bank run, the pre-run and the closed loop step at 10 ps,
+# and the preset read again at 5 ps must agree within 0.02 %. The band search and
+# the secant only place the preset and stay at 25 ps.
+coarse_step=25p
+converged_step=10p
+half_step=5p
+converged_pct=0.02
 blocks="pfd cp vco buf div16 bias wcomp"
 supplies=$(for block in $blocks; do printf ' vdd_%s' "$block"; done)
 currents=$(for block in $blocks; do printf ' i(vdd_%s)' "$block"; done)
@@ -75,7 +84,7 @@ held_controls() {
 
 # shared body: supply, controls, the loop and its loads
 write_deck() {
-    local name=$1 controls=$2 ref=$3 stop_ns=$4 initial=$5 saved=$6
+    local name=$1 controls=$2 ref=$3 stop_ns=$4 initial=$5 saved=$6 step=${7:-$coarse_step}
     cat > "$name.sp" <<EOF
 * $name
 .include $header
@@ -102,7 +111,7 @@ cwhi whi 0 5f
 .ic v(xpll.p1)={0.7*vdd} v(xpll.n1)={0.4*vdd}
 $initial
 .option method=trap rshunt=1e9
-.tran 10p ${stop_ns}n 0 25p
+.tran 10p ${stop_ns}n 0 $step
 .save $saved
 
 .control
@@ -213,17 +222,25 @@ bank_mean() {
         END { for (k = 0; k < count; k++) if (span[k] > 0) printf "%.6g\n", sum[k] / span[k]; else print "none" }' "$1"
 }
 
-# frequency at the preset itself, where the model starts
-write_deck preset "$(held_controls "$code" 0 0)" 0 "$held_ns" ".ic v(xpll.vc)=$vc_preset v(xpll.vint)=$vc_preset" "v(ck800)$bank_nodes"
+# frequency at the preset itself, where the model starts, and again at half the step
+write_deck preset "$(held_controls "$code" 0 0)" 0 "$held_ns" ".ic v(xpll.vc)=$vc_preset v(xpll.vint)=$vc_preset" "v(ck800)$bank_nodes" "$converged_step"
 simulate preset.sp
 f_preset=$(frequency preset 10n "${held_ns}n")
 [ -n "$f_preset" ] || { echo "loop bench: no frequency at the preset" >&2; exit 1; }
+write_deck preset_half "$(held_controls "$code" 0 0)" 0 "$held_ns" ".ic v(xpll.vc)=$vc_preset v(xpll.vint)=$vc_preset" "v(ck800)" "$half_step"
+simulate preset_half.sp
+f_half=$(frequency preset_half 10n "${held_ns}n")
+[ -n "$f_half" ] || { echo "loop bench: no frequency at the preset at half the step" >&2; exit 1; }
+read -r step_check step_converged <<< "$(awk -v f="$f_preset" -v h="$f_half" -v limit="$converged_pct" \
+    'BEGIN { d = 100 * (h / f - 1); printf "%.4f %d\n", d, (d <= limit && d >= -limit) }')"
+echo "preset at $converged_step reads $f_preset Hz and at $half_step $f_half Hz, $step_check %"
+(( step_converged )) || echo "loop bench: the ring has not converged at $converged_step, the preset at $half_step differs by $step_check %, past $converged_pct %" >&2
 
 bank_slope=0
 bank_preset=0
 if [ -n "$bank_nodes" ]; then
     write_deck bank "$(held_controls "$code" 0 0)" 0 "$held_ns" ".ic v(xpll.vc)=$vc_preset v(xpll.vint)=$vc_preset
-$(bank_start 0.15)" "v(ck800)$bank_nodes"
+$(bank_start 0.15)" "v(ck800)$bank_nodes" "$converged_step"
     simulate bank.sp
     f_bank=$(frequency bank 10n "${held_ns}n")
     window=$(awk -v h="$held_ns" 'BEGIN { print (h - 10) * 1e-9 }')
@@ -384,7 +401,7 @@ for fbq_start in low high; do
     if [ "$fbq_start" = low ]; then cleared=$(johnson_start 0 "{vdd}"); else cleared=$(johnson_start "{vdd}" 0); fi
     write_deck prerun "$(logic_controls)" 0 15 "$preset
 $idle
-$cleared" "v(fb) v(ck800)"
+$cleared" "v(fb) v(ck800)" "$converged_step"
     simulate prerun.sp
     fb_start=$(awk 'NR == 2 { print $2 }' prerun.txt)
     awk -v v="$fb_start" -v h="$half" 'BEGIN { exit !(v < h) }' \
@@ -408,7 +425,7 @@ ref=$(awk -v first="$ref1" -v per="$ref_period_ns" -v stop="$loop_ns" -v v="$vdd
 }')
 write_deck loop "$(logic_controls)" "$ref" "$loop_ns" "$preset
 $idle
-$cleared" "v(ref) v(fb) v(ck800) v(xpll.vc) v(xpll.up) v(xpll.dn) v(lock) v(lol)$bank_nodes$currents"
+$cleared" "v(ref) v(fb) v(ck800) v(xpll.vc) v(xpll.up) v(xpll.dn) v(lock) v(lol)$bank_nodes$currents" "$converged_step"
 started=$(date +%s)
 simulate loop.sp
 echo "closed loop took $(( $(date +%s) - started )) s"
@@ -513,6 +530,9 @@ echo "band = $code"
 echo "vc_preset_v = $vc_preset"
 echo "kvco_mhz_per_v = $(awk -v k="$kvco" 'BEGIN { print k / 1e6 }')"
 echo "preset_mhz = $(awk -v f="$f_preset" 'BEGIN { printf "%.4f", f / 1e6 }')"
+echo "preset_half_step_mhz = $(awk -v f="$f_half" 'BEGIN { printf "%.4f", f / 1e6 }')"
+echo "step_check_pct = $step_check"
+echo "step_converged = $step_converged"
 [ ! -s drift.txt ] || echo "bank_drift_mhz = $(awk '$1 == "drift" { d = $3 } END { printf "%.4f", d / 1e6 }' drift.txt)"
 echo "icp_ua = $(awk -v i="$icp" 'BEGIN { printf "%.3f", i * 1e6 }')"
 echo "filter_r_kohm = $(awk -v r="$filter_r" 'BEGIN { printf "%.3f", r / 1e3 }')"

@@ -207,8 +207,10 @@ void step(const Params& params, const Oscillator& oscillator, const Options& opt
 
 void agree(const Params& params, const Oscillator& oscillator, const Options& options)
 {
+    StepRequest request = step_request(options);
     StepFigures transistor = step_figures(read_record(options.text("--transistor")));
-    StepFigures model = step_figures(run_step(params, oscillator, step_request(options)).cycles);
+    StepFigures model = step_figures(run_step(params, oscillator, request).cycles);
+    double table_hz = oscillator.frequency(request.band, request.vc, params.temp);
 
     double crossing = std::fabs(model.zero_cross - transistor.zero_cross) / std::fabs(transistor.zero_cross);
     double undershoot = std::fabs(model.undershoot - transistor.undershoot) / std::fabs(transistor.undershoot);
@@ -216,6 +218,14 @@ void agree(const Params& params, const Oscillator& oscillator, const Options& op
     print("model_undershoot_ps", model.undershoot * 1e12);
     print("transistor_zero_cross_ns", transistor.zero_cross * 1e9);
     print("transistor_undershoot_ps", transistor.undershoot * 1e12);
+
+    // final values and slow poles of both fits, and where the model starts
+    print("model_final_ps", model.final_value * 1e12);
+    print("model_tail_tau_ns", model.tail_time_constant * 1e9);
+    print("transistor_final_ps", transistor.final_value * 1e12);
+    print("transistor_tail_tau_ns", transistor.tail_time_constant * 1e9);
+    print("model_table_mhz", table_hz / 1e6);
+    print("model_start_mhz", (request.start_hz > 0 ? request.start_hz : table_hz) / 1e6);
     print("agree_pct", 100 * std::max(crossing, undershoot));
 }
 
