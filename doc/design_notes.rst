@@ -665,6 +665,39 @@ Gain of a band between simulated codes and the ring's time step (open)
    a step where the ring converges before the row can be met, which at 5 ps
    would take an estimated 2.5 to 3 times the present loop point.
 
+Ring frequency at the loop bench's step
+   Trapezoidal integration reads a ring's frequency slow by about
+   (2πfh)²/12 at a step h, so at 800 MHz the preset read again at half the
+   step agrees within 0.02 % only below about 11 ps. The ss preset deck of the
+   last sign-off run, run alone at four steps, read 800.025 MHz at 25 ps,
+   800.781 MHz at 12 ps, 800.856 MHz at 10 ps and 800.978 MHz at 5 ps. The
+   loop bench now runs the preset, the bank run, the pre-run and the closed
+   loop at 10 ps, reads the preset again at 5 ps in the same point, and prints
+   both readings and their difference (0.0153 % at tt, 0.0151 % at ss and
+   0.0171 % at ff). By the square law the check would miss at 12 ps at ss
+   and at 11 ps at ff (neither check was run). The band search and the
+   secant only place the preset and stay at 25 ps, as do the
+   characterisation's staircases, which give the slope near it.
+
+   The closed loop at 10 ps moved the transistor record as well as the
+   model's start. At ss the transistors' undershoot grew from 170.2 to
+   199.6 ps and their first zero crossing moved from 143.3 to 134.2 ns,
+   while the model, started at 800.856 MHz,
+   read 190.6 ps and 132.9 ns. agree_pct fell from 14.11 to 3.97 % at tt,
+   from 27.87 to 4.50 % at ss and from 27.80 to 6.37 % at ff (``signoff sim``
+   of the loop bench at each corner at 50a3f4e, drawn VCO). The fitted final
+   values still differ by the model's pump charge of design review Z3 (57.6
+   against 41.3 ps at tt, 81.0 against 23.2 ps at ss, 40.4 against 12.7 ps at
+   ff), which agree_pct does not see.
+
+   The 10 ps step costs time in the closed loop. The tt point's closed loop
+   took 908 s, and the same deck at 25 ps, run beside it on the same
+   machine, took 642 s. The points took 1251 s at tt, 1323 s at ss and
+   1462 s at ff with one or two other simulations on the machine, against
+   1405, 1244 and 1557 s in the last sign-off run on eight busy cores, so the
+   two sets are not comparable and the sign-off's time has to be measured
+   again.
+
 Creep of the clamped bank drains (open)
    A vco bench that takes its settles from its own probe, to 0.01 %, found
    that the ring creeps long after the 5 to 10 ns in which it comes within

@@ -520,3 +520,62 @@ W5. No limit was eased.
      - Logic bench case ``nref_255_refused``: NREF reads 64 after the write,
        and the search ends at band 34 with count 64 and LOCK (logic bench at
        commit 18077ec).
+
+Review of the drawn VCO
+-----------------------
+
+The plan was read again once the VCO had been drawn and every bench ran on its
+extraction. The rows below are those that the loop bench covers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - Z1
+     - model_agreement missed at ss (27.9 %) and ff. On the same ss record a
+       model started 0.3, 0.5 and 0.65 MHz higher read 15.0, 5.5 and 4.3 %, so
+       a 0.07 % error in the ring's frequency at the preset decided the row.
+       The preset run stepped trap at 25 ps, which reads the ring about 0.13 %
+       slow, while the closed loop's events cut its steps to about 13 ps.
+     - serious
+     - The preset run, the bank run, the pre-run and the closed loop step at
+       10 ps, and the preset read again at 5 ps must agree within 0.02 %. The
+       loop bench prints both readings, their difference and both runs'
+       fitted final values beside agree_pct.
+     - model_agreement on the loop bench at the converged step: 3.97 % at tt
+       (check 0.0153 %), 4.50 % at ss (0.0151 %) and 6.37 % at ff
+       (0.0171 %), ``signoff sim`` of the loop bench at each corner at
+       50a3f4e. The whole run of .ci/run has not been made at this step.
+   * - Z3
+     - The model builds the pump's charge from DC currents times the PFD's
+       on-times, which gives it a static phase error of about 80 ps at ss,
+       while the transistor pump's charge a cycle at aligned edges amounts to
+       about 1 ps. agree_pct is taken against each run's own final value and
+       does not see it.
+     - moderate
+     - After the specification stands, the charge of each paired pulse comes
+       from a transient table over offset and VC, while the PFD stays an
+       event machine.
+     - The loop bench prints model_final_ps and transistor_final_ps beside
+       agree_pct: 57.6 against 41.3 ps at tt, 81.0 against 23.2 ps at ss and
+       40.4 against 12.7 ps at ff (the runs of Z1). The table's test is
+       open.
+   * - Q2
+     - With the staircases, the preset run and the closed loop all at the
+       converged step, a loop point would take 33 to 36 minutes.
+     - serious
+     - Only the runs whose frequency the comparison uses step at 10 ps. The
+       band search, the secant and the characterisation's staircases stay at
+       fifty steps a cycle, because they only place the preset and give the
+       slope near it.
+     - The loop bench's wall time a point at the converged step, with one or
+       two other simulations on the machine: 1251 s at tt (closed loop
+       908 s, and 642 s for the same deck at 25 ps run beside it), 1323 s at
+       ss (948 s) and 1462 s at ff (1018 s). The whole run of .ci/run, with
+       each point's wall time in the README, has not been made at this
+       step.
