@@ -32,9 +32,13 @@ params=$out/params.txt
 partial=$params.partial
 : > "$partial"
 
+# ngspice runs in the background, so a stopped chain can end it at once
+simulation=
 simulate() {
     local deck=$1 log=${1%.sp}.log
-    if ! ngspice -b "$deck" > "$log" 2>&1 \
+    ngspice -b "$deck" > "$log" 2>&1 &
+    simulation=$!
+    if ! wait "$simulation" \
         || grep -Eq '^(Error|ERROR)|simulation\(s\) aborted|Timestep too small|non-existent node|doAnalyses' "$log"; then
         grep -E 'rror|aborted|too small' "$log" | head -5 >&2
         fail "ngspice failed on $deck"
@@ -446,13 +450,15 @@ elapsed "$started" "start-up" startup
 # the fastest guess plus its spread.
 # With four staircases or more the divider's buffer drives a stand-in for the
 # divider's first stage, which is checked against the whole divider below.
-# The first guess comes from a short probe of the first code, later ones from the
-# runs before. A run is made again from its own readings when a level has too few
-# cycles, has not settled, or runs faster than its time step allows, and each level
-# that has not settled waits twice as long; at that temperature each level of the
-# codes after it starts with the longest wait it took in a code before. The loop
-# bench asks for a few codes at one temperature through CHARACTERISE_CODES and
-# CHARACTERISE_TEMPS.
+# Each temperature is one chain of staircases in a folder of its own, and the
+# chains run side by side, one ngspice process each. A chain's first guess comes
+# from a short probe of its first code, later ones from its runs before. A run is
+# made again from its own readings when a level has too few cycles, has not
+# settled, or runs faster than its time step allows, and each level that has not
+# settled waits twice as long; each level of the codes after it starts with the
+# longest wait it took in a code before in the same chain. The loop bench asks for
+# a few codes at one temperature through CHARACTERISE_CODES and CHARACTERISE_TEMPS,
+# which is one chain.
 started=$(date +%s)
 codes=${CHARACTERISE_CODES:-0 1 2 4 8 16 32 63}
 temps=${CHARACTERISE_TEMPS:--40 27 125}
@@ -469,7 +475,6 @@ first_cycles=6
 read_cycles=2
 steps_per_cycle=50
 agreement=5e-4
-: > vco_rows.txt
 
 # the divider's buffer drives the divider itself or the stand-in for its first stage
 write_vco_deck() {
@@ -606,40 +611,32 @@ settled_vco() {
 # whole divider.
 staircase_load=standin
 (( $(wc -w <<< "$codes") * $(wc -w <<< "$temps") >= 4 )) || staircase_load=divider
-vco_runs=0
-done_temps=
-first_code=$(awk '{ print $1 }' <<< "$codes")
-for run_temp in $(printf '%s\n' $temps | awk -v t="$temp" '{ print ($1 == t ? 0 : 1), $1 }' | sort -n | awk '{ print $2 }'); do
-    # guesses come from the nearest temperature already run
-    previous_temp=$(printf '%s\n' $done_temps | awk -v t="$run_temp" 'NF { d = $1 - t; if (d < 0) d = -d
-        if (best == "" || d < best) { best = d; nearest = $1 } } END { print nearest }')
-    previous_code=
-    # each level starts with the longest wait it needed in a code before at this temperature
+
+# one temperature's staircases in the current folder, rows in vco_rows.txt
+tune_temperature() {
+    local run_temp=$1 first_code previous_code= code name guesses spread learned_settles
+    first_code=$(awk '{ print $1 }' <<< "$codes")
     learned_settles=$(for level in $levels; do printf '%d ' "$settle_cycles"; done)
+    vco_runs=0
+    : > vco_rows.txt
     for code in $codes; do
         name=vco_t${run_temp}_c$code
 
-        if [ -n "$previous_code" ] && [ -n "$previous_temp" ]; then
-            guesses=$(paste "vco_t${previous_temp}_c$code.read" "vco_t${previous_temp}_c$previous_code.read" \
-                "vco_t${run_temp}_c$previous_code.read" | awk '{ printf "%.6g ", $2 * $10 / $6 }')
-            spread=0.03
-        elif [ -n "$previous_code" ]; then
+        if [ -n "$previous_code" ]; then
             # period linear in code, its step from the first two codes or 3 % a code before that
             guesses=$(paste "vco_t${run_temp}_c$first_code.read" "vco_t${run_temp}_c$previous_code.read" | awk \
                 -v a="$first_code" -v p="$previous_code" -v c="$code" '{
                     step = (p > a) ? (1 / $6 - 1 / $2) / (p - a) : 0.03 / $6
                     printf "%.6g ", 1 / (1 / $6 + step * (c - p)) }')
             spread=0.04
-        elif [ -n "$previous_temp" ]; then
-            guesses=$(awk '{ printf "%.6g ", $2 }' "vco_t${previous_temp}_c$code.read")
-            spread=0.25
         else
-            run_vco vco_probe "$run_temp" "$code" "$(awk '{ print $1, $7, $NF }' <<< "$levels")" "0.6e9 0.6e9 0.6e9" 0 "$settle_cycles $settle_cycles $settle_cycles" standin
-            awk '$2 <= 0 { exit 1 }' vco_probe.read || fail "the probe of code $code gave no ring frequency (vco_probe.read)"
+            run_vco vco_t${run_temp}_probe "$run_temp" "$code" "$(awk '{ print $1, $7, $NF }' <<< "$levels")" "0.6e9 0.6e9 0.6e9" 0 "$settle_cycles $settle_cycles $settle_cycles" standin
+            awk '$2 <= 0 { exit 1 }' "vco_t${run_temp}_probe.read" \
+                || fail "the probe of code $code at $run_temp C gave no ring frequency (vco_t${run_temp}_probe.read)"
             guesses=$(awk -v levels="$levels" '{ v[NR] = $1; f[NR] = $2 }
                 END { n = split(levels, vc, " ")
                       for (j = 1; j <= n; j++) { k = vc[j] <= v[2] ? 1 : 2
-                          printf "%.6g ", f[k] + (f[k + 1] - f[k]) * (vc[j] - v[k]) / (v[k + 1] - v[k]) } }' vco_probe.read)
+                          printf "%.6g ", f[k] + (f[k + 1] - f[k]) * (vc[j] - v[k]) / (v[k + 1] - v[k]) } }' "vco_t${run_temp}_probe.read")
             spread=0.06
         fi
 
@@ -653,7 +650,62 @@ for run_temp in $(printf '%s\n' $temps | awk -v t="$temp" '{ print ($1 == t ? 0 
         awk -v t="$run_temp" -v c="$code" '{ printf "vco %s %s %s %.6g\n", t, c, $1, $2 }' "$name.read" >> vco_rows.txt
         previous_code=$code
     done
-    done_temps+=" $run_temp"
+    echo "$vco_runs" > runs.txt
+}
+
+# A chain that is stopped takes its ngspice run down with it. The chains' results
+# are read only once every chain has ended well.
+stop_chain() {
+    if [ -n "$simulation" ]; then
+        kill "$simulation" 2> /dev/null || true
+        wait "$simulation" 2> /dev/null || true
+    fi
+    echo "characterise: the chain at $1 C was stopped because another chain failed" >&2
+    exit 143
+}
+declare -A chain_temp chain_folder
+chain_order=$(printf '%s\n' $temps | awk -v t="$temp" '{ print ($1 == t ? 0 : 1), $1 }' | sort -n | awk '{ print $2 }')
+for run_temp in $chain_order; do
+    folder=$PWD/chain_t$run_temp
+    mkdir -p "$folder"
+    (
+        trap "stop_chain $run_temp" TERM
+        cd "$folder"
+        tune_temperature "$run_temp"
+    ) > "$folder/chain.log" 2>&1 &
+    chain_temp[$!]=$run_temp
+    chain_folder[$!]=$folder
+done
+for chain in "${!chain_temp[@]}"; do
+    status=0
+    wait -n -p finished "${!chain_temp[@]}" || status=$?
+    run_temp=${chain_temp[$finished]}
+    folder=${chain_folder[$finished]}
+    unset "chain_temp[$finished]"
+    seconds=$(( $(date +%s) - started ))
+    if (( status )); then
+        for pid in "${!chain_temp[@]}"; do
+            kill -TERM "$pid" 2> /dev/null || true
+        done
+        for pid in "${!chain_temp[@]}"; do
+            wait "$pid" || true
+        done
+        tail -5 "$folder/chain.log" >&2
+        fail "the chain at $run_temp C failed after $seconds s (exit $status), so the others were stopped; every chain's log stays in its folder (chain_t*/chain.log)"
+    fi
+    echo "characterise: the chain at $run_temp C took $seconds s"
+    echo "x_wall_vco_t${run_temp}_s $seconds" >> "$partial"
+done
+
+vco_runs=0
+: > vco_rows.txt
+for run_temp in $chain_order; do
+    folder=chain_t$run_temp
+    sed 's/^/  /' "$folder/chain.log"
+    cat "$folder/vco_rows.txt" >> vco_rows.txt
+    runs=$(cat "$folder/runs.txt")
+    echo "characterise: $runs staircase runs at $run_temp C"
+    vco_runs=$((vco_runs + runs))
 done
 cat vco_rows.txt >> "$partial"
 echo "characterise: $vco_runs staircase runs"
@@ -669,10 +721,10 @@ elapsed "$started" "vco tuning" vco
 started=$(date +%s)
 nearest=$(awk -v t="$temp" '$2 == t { d = $5 - 8e8; if (d < 0) d = -d; if (best == "" || d < best) { best = d; c = $3 } } END { print c }' vco_rows.txt)
 [ -n "$nearest" ] || fail "no vco rows at $temp C"
-standin=vco_t${temp}_c$nearest
+standin=chain_t$temp/vco_t${temp}_c$nearest
 name=$standin
 if [ "$staircase_load" = standin ]; then
-    name=${standin}_divider
+    name=vco_t${temp}_c${nearest}_divider
     IFS='|' read -r guesses spread settles < "$standin.plan"
     settled_vco "$name" "$temp" "$nearest" "$guesses" "$spread" "$settles" divider
     standin_error=$(paste "$standin.read" "$name.read" | awk '
