@@ -449,7 +449,8 @@ elapsed "$started" "start-up" startup
 # 10 ns after the operating point. The time step is a fiftieth of the period at
 # the fastest guess plus its spread.
 # With four staircases or more the divider's buffer drives a stand-in for the
-# divider's first stage, which is checked against the whole divider below.
+# divider's first stage, which is checked against the whole divider at the end of
+# the chain at the corner's own temperature.
 # Each temperature is one chain of staircases in a folder of its own, and the
 # chains run side by side, one ngspice process each. A chain's first guess comes
 # from a short probe of its first code, later ones from its runs before. A run is
@@ -468,6 +469,8 @@ awk -v list="$codes" 'BEGIN { n = split(list, c, " "); if (!n) exit 1
 awk -v list="$temps" 'BEGIN { n = split(list, t, " "); if (!n) exit 1
     for (i = 1; i <= n; i++) { if (t[i] !~ /^-?[0-9]+$/ || seen[t[i] + 0]++) exit 1 } }' \
     || fail "CHARACTERISE_TEMPS must list distinct whole temperatures, not '$temps'"
+awk -v list="$temps" -v t="$temp" 'BEGIN { n = split(list, temps, " "); for (i = 1; i <= n; i++) if (temps[i] == t) exit 0; exit 1 }' \
+    || fail "CHARACTERISE_TEMPS must hold the corner's own $temp C for the divider run, not '$temps'"
 codes=$(tr ' ' '\n' <<< "$codes" | awk 'NF' | sort -n | tr '\n' ' ')
 levels=$(awk -v v="$vdd" 'BEGIN { for (j = 0; j <= 12; j++) printf "%.4f ", v * j / 12 }')
 settle_cycles=6
@@ -612,6 +615,39 @@ settled_vco() {
 staircase_load=standin
 (( $(wc -w <<< "$codes") * $(wc -w <<< "$temps") >= 4 )) || staircase_load=divider
 
+# divider run at the corner's own temperature, in the code nearest 800 MHz
+# After staircases with the stand-in, that code's staircase runs again, to the same
+# plan, with the whole divider as the buffer's load. Every level must read as with
+# the stand-in within the agreement a level's first and last cycle need, so the
+# stand-in moves no reading by more than a reading may already be off. It is the
+# last step of that temperature's chain.
+divider_run() {
+    local started nearest standin name guesses spread settles standin_error
+    started=$(date +%s)
+    nearest=$(awk -v t="$temp" '$2 == t { d = $5 - 8e8; if (d < 0) d = -d; if (best == "" || d < best) { best = d; c = $3 } } END { print c }' vco_rows.txt)
+    [ -n "$nearest" ] || fail "no vco rows at $temp C"
+    standin=vco_t${temp}_c$nearest
+    name=$standin
+    : > divider_partial.txt
+    if [ "$staircase_load" = standin ]; then
+        name=${standin}_divider
+        IFS='|' read -r guesses spread settles < "$standin.plan"
+        settled_vco "$name" "$temp" "$nearest" "$guesses" "$spread" "$settles" divider
+        standin_error=$(paste "$standin.read" "$name.read" | awk '
+            NF != 8 || $1 != $5 { exit 1 }
+            { d = ($2 - $6) / $6; if (d < 0) d = -d; if (d > worst) worst = d; n++ }
+            END { if (!n) exit 1; printf "%.4g %d\n", 100 * worst, n }') \
+            || fail "the runs with the stand-in and with the divider read different levels ($standin.read, $name.read)"
+        echo "characterise: at code $nearest, $temp C, the stand-in and the divider give ring frequencies ${standin_error% *} % apart at most, over ${standin_error#* } levels"
+        echo "x_standin_error_pct ${standin_error% *}" >> divider_partial.txt
+        awk -v e="${standin_error% *}" -v a="$agreement" 'BEGIN { exit !(e <= 100 * a) }' \
+            || fail "the divider's first stage stands in for the divider only within ${standin_error% *} %, over the $(awk -v a="$agreement" 'BEGIN { print 100 * a }') % a level's reading needs"
+        echo "characterise: the divider run took $(( $(date +%s) - started )) s"
+        echo "x_wall_divider_run_s $(( $(date +%s) - started ))" >> divider_partial.txt
+    fi
+    echo "$name" > divider_name.txt
+}
+
 # one temperature's staircases in the current folder, rows in vco_rows.txt
 tune_temperature() {
     local run_temp=$1 first_code previous_code= code name guesses spread learned_settles
@@ -651,6 +687,7 @@ tune_temperature() {
         previous_code=$code
     done
     echo "$vco_runs" > runs.txt
+    [ "$run_temp" != "$temp" ] || divider_run
 }
 
 # A chain that is stopped takes its ngspice run down with it. The chains' results
@@ -712,31 +749,11 @@ echo "characterise: $vco_runs staircase runs"
 echo "x_vco_runs $vco_runs" >> "$partial"
 elapsed "$started" "vco tuning" vco
 
-# divider delays at the corner's own temperature, in the code nearest 800 MHz
-# After staircases with the stand-in, that code's staircase runs again, to the same
-# plan, with the whole divider as the buffer's load. Every level must read as with
-# the stand-in within the agreement a level's first and last cycle need, so the
-# stand-in moves no reading by more than a reading may already be off. Each output
-# edge is timed from the last rising buffer edge before it.
+# divider delays from the corner's own chain
+# Each output edge is timed from the last rising buffer edge before it.
 started=$(date +%s)
-nearest=$(awk -v t="$temp" '$2 == t { d = $5 - 8e8; if (d < 0) d = -d; if (best == "" || d < best) { best = d; c = $3 } } END { print c }' vco_rows.txt)
-[ -n "$nearest" ] || fail "no vco rows at $temp C"
-standin=chain_t$temp/vco_t${temp}_c$nearest
-name=$standin
-if [ "$staircase_load" = standin ]; then
-    name=vco_t${temp}_c${nearest}_divider
-    IFS='|' read -r guesses spread settles < "$standin.plan"
-    settled_vco "$name" "$temp" "$nearest" "$guesses" "$spread" "$settles" divider
-    standin_error=$(paste "$standin.read" "$name.read" | awk '
-        NF != 8 || $1 != $5 { exit 1 }
-        { d = ($2 - $6) / $6; if (d < 0) d = -d; if (d > worst) worst = d; n++ }
-        END { if (!n) exit 1; printf "%.4g %d\n", 100 * worst, n }') \
-        || fail "the runs with the stand-in and with the divider read different levels ($standin.read, $name.read)"
-    echo "characterise: at code $nearest, $temp C, the stand-in and the divider give ring frequencies ${standin_error% *} % apart at most, over ${standin_error#* } levels"
-    echo "x_standin_error_pct ${standin_error% *}" >> "$partial"
-    awk -v e="${standin_error% *}" -v a="$agreement" 'BEGIN { exit !(e <= 100 * a) }' \
-        || fail "the divider's first stage stands in for the divider only within ${standin_error% *} %, over the $(awk -v a="$agreement" 'BEGIN { print 100 * a }') % a level's reading needs"
-fi
+name=chain_t$temp/$(cat "chain_t$temp/divider_name.txt")
+cat "chain_t$temp/divider_partial.txt" >> "$partial"
 read -r _ settled _ <<< "$(cat "$name.windows")"
 stop=$(awk '{ print $NF }' "$name.windows")
 edges() {
@@ -754,7 +771,7 @@ for output in fb fbq q4; do
     echo "div_delay $output ${delay% *}" >> "$partial"
     echo "x_div_edges_$output ${delay#* }" >> "$partial"
 done
-elapsed "$started" "divider run and delays" divider
+elapsed "$started" "divider delays" divider_delays
 
 # header and the whole file at once, so a failed run leaves no params.txt
 total=$(( $(date +%s) - characterise_started ))
