@@ -8,7 +8,8 @@ any circuit was drawn, and no limit was eased. A second reading of the plan and
 the specification added cases C1 to C3, which are kept below in the same form.
 The plan was read again once the first loop had locked on transistors (V1 to
 W5), and again with the logic, the model and the corners before the VCO was
-drawn (X1 to X12, Y1 to Y5).
+drawn (X1 to X12, Y1 to Y5). It was read once more after the VCO was drawn, and
+its changes again after that, which gave Z4 and Q3 below among others.
 
 A test is marked *open* where the part that runs it is not built yet. Each open
 test stands in ``signoff/pending`` until it exists.
@@ -380,9 +381,8 @@ W5. No limit was eased.
      - The pump fault is replaced by ``ladder_units_long`` on
        preset_settling (startup bench, about 20 s a point), and the drawn VCO's
        layout fault ``ring_inputs_straight`` is caught by lvs in seconds.
-       *Open*: the model-row fault is out of the run while a model point on
-       the drawn VCO takes 20 to 29 minutes (1180 to 1715 s in the whole run
-       at 8c405ea).
+       The model-row fault ``filter_cs_quarter`` on phase_margin is in the
+       sign-off configuration again, now that a model point is shorter (Z4).
    * - X7
      - The loop bench took LOCK from the last sample only and never checked the
        loop run's first phase error.
@@ -520,3 +520,34 @@ W5. No limit was eased.
      - Logic bench case ``nref_255_refused``: NREF reads 64 after the write,
        and the search ends at band 34 with count 64 and LOCK (logic bench at
        commit 18077ec).
+   * - Z4
+     - The circuit fault that moves a row of the model was out of the run.
+       A fault reruns its row at every corner, and a model point took 20 to
+       29 minutes because its 24 to 30 staircases ran one after another.
+     - serious
+     - Each temperature's staircases form a chain of their own, and the three
+       chains run side by side, one ngspice process each in its own folder
+       inside the point's run folder. A chain takes its first guesses from its
+       own probe of the first code, and each level's wait from the codes before
+       it in the same chain. The chain at the corner's temperature ends with
+       the divider run, and a chain that fails stops the others and fails the
+       bench. The filter fault ``filter_cs_quarter`` (C_S at a quarter) is
+       aimed at phase_margin.
+     - The model bench alone through ``signoff sim`` at 575abee (schematics
+       with the extracted VCO). At tt the chains took 303, 346 and 354 s, the
+       27 °C chain with its divider run of 47 s, and the point 737 s with the
+       jitter estimate (333 s), every model row met. At ff the chains took
+       325, 381 and 637 s and the point 694 s, with a phase margin of 69.80°.
+       The same point on a copy of the tree with the fault applied took 753 s
+       and printed 48.35°, under the 50° of the row. The fault at tt and ss is
+       left to the faults section of the whole run of ``.ci/run``.
+   * - Q3
+     - The jitter estimate needs the lowest-bandwidth point and the PFD table,
+       so it cannot run beside the chains, and the model-row fault reruns all
+       three model points, about 12 to 14.5 minutes alone.
+     - serious
+     - The chains run side by side and the jitter estimate after them. The
+       faults are budgeted at 20 minutes with the whole run within 60.
+     - The points of Z4 (737 s at tt with the jitter estimate, 694 s at ff,
+       753 s at ff with the fault). The faults section's time is taken in the
+       whole run of ``.ci/run``, which was not run here.
