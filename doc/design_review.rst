@@ -537,10 +537,12 @@ W5. No limit was eased.
        with the extracted VCO). At tt the chains took 303, 346 and 354 s, the
        27 °C chain with its divider run of 47 s, and the point 737 s with the
        jitter estimate (333 s), every model row met. At ff the chains took
-       325, 381 and 637 s and the point 694 s, with a phase margin of 69.80°.
-       The same point on a copy of the tree with the fault applied took 753 s
-       and printed 48.35°, under the 50° of the row. The fault at tt and ss is
-       left to the faults section of the whole run of ``.ci/run``.
+       325, 381 and 637 s and the point 694 s, with a phase margin of 69.80°,
+       and at ss 338, 340 and 385 s and the point 441 s.
+       On a copy of the tree with the fault applied the phase margin read
+       48.35° at ff (753 s), 43.57° at ss (430 s) and 46.84° at tt (802 s),
+       each under the 50° of the row. The fault's run by signoff is left to
+       the faults section of the whole run of ``.ci/run``.
    * - Q3
      - The jitter estimate needs the lowest-bandwidth point and the PFD table,
        so it cannot run beside the chains, and the model-row fault reruns all
@@ -548,6 +550,6 @@ W5. No limit was eased.
      - serious
      - The chains run side by side and the jitter estimate after them. The
        faults are budgeted at 20 minutes with the whole run within 60.
-     - The points of Z4 (737 s at tt with the jitter estimate, 694 s at ff,
-       753 s at ff with the fault). The faults section's time is taken in the
+     - The points of Z4 (737 s at tt with the jitter estimate, 441 s at ss,
+       694 s at ff; with the fault 802, 430 and 753 s). The faults section's time is taken in the
        whole run of ``.ci/run``, which was not run here.

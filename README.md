@@ -58,7 +58,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-2
 | Worst setup slack of the logic | at least 0 ns | 1.011 ns (1.300 ns at the fast corner) | slow Liberty corner | flow | routed logic, OpenRCX |
 | Worst hold slack of the logic | at least 0 ns | 0.103 ns (0.232 ns at the slow corner) | fast Liberty corner | flow | routed logic, OpenRCX |
 
-Both stretch rows are met: the reference spur at -38 dBc and the jitter at 9 ps. Every row that is not met stands in `signoff/pending` with its best figure and reason. The faults are the logic's (`search_keeps_slow_bit`), the window ladder's on the preset settling (`ladder_units_long`), the drawn VCO's (`ring_inputs_straight`, the second delay cell's inputs straight instead of crossed, which lvs catches) and the filter's on the phase margin (`filter_cs_quarter`, the series capacitor at a quarter). The first three are caught in the whole run at 8c405ea, which had no filter fault. In a patched copy of the tree the model bench at ff printed a phase margin of 48.35° against 69.80° clean (`signoff sim` at 575abee, schematics with the extracted VCO); the fault at tt and ss is judged by the whole run.
+Both stretch rows are met: the reference spur at -38 dBc and the jitter at 9 ps. Every row that is not met stands in `signoff/pending` with its best figure and reason. The faults are the logic's (`search_keeps_slow_bit`), the window ladder's on the preset settling (`ladder_units_long`), the drawn VCO's (`ring_inputs_straight`, the second delay cell's inputs straight instead of crossed, which lvs catches) and the filter's on the phase margin (`filter_cs_quarter`, the series capacitor at a quarter). The first three are caught in the whole run at 8c405ea, which had no filter fault. In a patched copy of the tree the model bench printed a phase margin of 46.84° at tt, 43.57° at ss and 48.35° at ff, against 69.52°, 69.83° and 69.80° clean (`signoff sim` at 575abee, schematics with the extracted VCO); signoff's own run of the fault is the whole run's.
 
 The stock OpenROAD flow took pll_ctrl from its SystemVerilog to a routed layout on sg13g2_stdcell in 198 s on two cores in this run. It repairs and times the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners together with a 5 % derate, early and late, and the slacks are read on the flow's own extraction of the routed layout. The logic takes 1,595 standard cells with 247 flip-flops, 26,670 µm² of cells in a core of 59,106 µm² (die 78,212 µm²). Its constraints (`flow/pll_ctrl.sdc`) set REF at 50 MHz, Q4 at 200 MHz and FB at 120 MHz, the fastest FB of the search, and bound every synchroniser input to 2.5 ns but the warm strap, which is held from before reset release.
 
