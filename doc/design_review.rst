@@ -8,7 +8,8 @@ any circuit was drawn, and no limit was eased. A second reading of the plan and
 the specification added cases C1 to C3, which are kept below in the same form.
 The plan was read again once the first loop had locked on transistors (V1 to
 W5), and again with the logic, the model and the corners before the VCO was
-drawn (X1 to X12, Y1 to Y5).
+drawn (X1 to X12, Y1 to Y5). It was read once more after the VCO was drawn, and
+its changes again after that, which gave Z4 and Q3 below among others.
 
 A test is marked *open* where the part that runs it is not built yet. Each open
 test stands in ``signoff/pending`` until it exists.
@@ -380,9 +381,8 @@ W5. No limit was eased.
      - The pump fault is replaced by ``ladder_units_long`` on
        preset_settling (startup bench, about 20 s a point), and the drawn VCO's
        layout fault ``ring_inputs_straight`` is caught by lvs in seconds.
-       *Open*: the model-row fault is out of the run while a model point on
-       the drawn VCO takes 20 to 29 minutes (1180 to 1715 s in the whole run
-       at 8c405ea).
+       The model-row fault ``filter_cs_quarter`` on phase_margin is in the
+       sign-off configuration again, now that a model point is shorter (Z4).
    * - X7
      - The loop bench took LOCK from the last sample only and never checked the
        loop run's first phase error.
@@ -525,7 +525,8 @@ Review of the drawn VCO
 -----------------------
 
 The plan was read again once the VCO had been drawn and every bench ran on its
-extraction. The rows below are those that the loop bench covers.
+extraction. A test is marked *open* where the part that runs it is not built
+yet, as above.
 
 .. list-table::
    :header-rows: 1
@@ -551,6 +552,18 @@ extraction. The rows below are those that the loop bench covers.
        (check 0.0153 %), 4.50 % at ss (0.0151 %) and 6.37 % at ff
        (0.0171 %), ``signoff sim`` of the loop bench at each corner at
        50a3f4e. The whole run of .ci/run has not been made at this step.
+   * - Z2
+     - static_phase_error misses at ss (192.7 ps, 3 of 12 samples over 150 ps).
+       Each sample's offset moves by about +90 ps from VLO to VHI on a random
+       part whose spread grows with the overlap, and the overlap is 1.83 ns at
+       ss because the mirrors conduct only about 0.8 ns after the PFD's edge.
+     - serious
+     - The pump's turn-on made shorter, then an overlap of max(on_up, on_dn)
+       plus a margin that follows the mirrors' own turn-on, and the UP side's
+       turn-on at VHI brought to the DN side's at VLO.
+     - *Open*: static_phase_error stands in ``signoff/pending`` with three
+       recorded attempts; the fourth and the pfdcp log of each level's offset
+       and of overlap − max(on_up, on_dn) are not built yet.
    * - Z3
      - The model builds the pump's charge from DC currents times the PFD's
        on-times, which gives it a static phase error of about 80 ps at ss,
@@ -565,6 +578,58 @@ extraction. The rows below are those that the loop bench covers.
        agree_pct: 57.6 against 41.3 ps at tt, 81.0 against 23.2 ps at ss and
        40.4 against 12.7 ps at ff (the runs of Z1). The table's test is
        open.
+   * - Z4
+     - The circuit fault that moves a row of the model was out of the run.
+       A fault reruns its row at every corner, and a model point took 20 to
+       29 minutes because its 24 to 30 staircases ran one after another.
+     - serious
+     - Each temperature's staircases form a chain of their own, and the three
+       chains run side by side, one ngspice process each in its own folder
+       inside the point's run folder. A chain takes its first guesses from its
+       own probe of the first code, and each level's wait from the codes before
+       it in the same chain. The chain at the corner's temperature ends with
+       the divider run, and a chain that fails stops the others and fails the
+       bench. The filter fault ``filter_cs_quarter`` (C_S at a quarter) is
+       aimed at phase_margin.
+     - The model bench alone through ``signoff sim`` at 575abee (schematics
+       with the extracted VCO). At tt the chains took 303, 346 and 354 s, the
+       27 °C chain with its divider run of 47 s, and the point 737 s with the
+       jitter estimate (333 s), every model row met. At ff the chains took
+       325, 381 and 637 s and the point 694 s, with a phase margin of 69.80°,
+       and at ss 338, 340 and 385 s and the point 441 s.
+       On a copy of the tree with the fault applied the phase margin read
+       48.35° at ff (753 s), 43.57° at ss (430 s) and 46.84° at tt (802 s),
+       each under the 50° of the row. The fault's run by signoff is left to
+       the faults section of the whole run of ``.ci/run``.
+   * - Z5
+     - The drawn VCO's box is 817 × 426 µm and mostly empty, and its ring
+       nodes run hundreds of micrometres, which is the wiring the ring was
+       sized up against.
+     - moderate
+     - After the specification stands, a compact floorplan and the ring sized
+       down again on that extraction.
+     - *Open*: vco.area_um2, drawn_vco_reach and the power row hold the
+       present drawing; the compact floorplan is not drawn.
+   * - Z6
+     - The vco rows have 6.5 MHz of margin at the low end, and the bank's off
+       drains creep for microseconds, so a band's reading depends by up to
+       0.42 % on what ran before it.
+     - moderate
+     - The followers' gates get a bias leg of their own, and the bank is set
+       again for at least 15 MHz at the low end.
+     - *Open*: ``vco-creep`` and ``vco-reading-history`` in
+       ``signoff/pending``; vco_cover_low and drawn_vco_reach hold with the
+       present margin.
+   * - Q1
+     - An overlap set at four mirror time constants (0.94 ns at ss) ends with
+       both mirrors below half current, and a delay that follows the pump's
+       current alone would be a dead zone with fast transistors at 1.14 V and
+       125 °C.
+     - serious
+     - The pump's turn-on shortened first, and the overlap made max(on_up,
+       on_dn) plus a margin from a replica of the mirror gate's slew.
+     - *Open*: the pfdcp bench's print of overlap − max(on_up, on_dn) and
+       its run at the crossings are not built yet.
    * - Q2
      - With the staircases, the preset run and the closed loop all at the
        converged step, a loop point would take 33 to 36 minutes.
@@ -579,3 +644,30 @@ extraction. The rows below are those that the loop bench covers.
        ss (948 s) and 1462 s at ff (1018 s). The whole run of .ci/run, with
        each point's wall time in the README, has not been made at this
        step.
+   * - Q3
+     - The jitter estimate needs the lowest-bandwidth point and the PFD table,
+       so it cannot run beside the chains, and the model-row fault reruns all
+       three model points, about 12 to 14.5 minutes alone.
+     - serious
+     - The chains run side by side and the jitter estimate after them. The
+       faults are budgeted at 20 minutes with the whole run within 60.
+     - The points of Z4 (737 s at tt with the jitter estimate, 441 s at ss,
+       694 s at ff; with the fault 802, 430 and 753 s). The faults section's time is taken in the
+       whole run of ``.ci/run``, which was not run here.
+   * - Q4
+     - A charge-per-cycle table books nothing for an output held while REF is
+       missing, where the transistors take VC to 0 V in about 0.34 µs.
+     - serious
+     - The PFD stays an event machine; only paired pulses take their charge
+       from the table, and an output held past its last entry delivers the DC
+       current.
+     - *Open*: the charge table waits until the specification stands. Today
+       every pulse delivers the DC current, and the model's REF-gap case
+       (ref_gap rows) runs on it.
+   * - Q5
+     - The table needs reltol 1e-5 to hold its charge within 0.05 fC, 11 to
+       18 CPU-minutes a point over 35 offsets and 13 levels.
+     - serious
+     - Dense offsets within ±2 ns at four or five levels, timed and budgeted
+       before the table goes in.
+     - *Open*, with Q4.
