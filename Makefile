@@ -11,11 +11,17 @@ loop: meas model
 
 check: unit signoff
 
-# both configurations run even when the first fails, and either failing fails the target
+# Both configurations run whole and side by side, since the drawn VCO's sign-off
+# leaves most cores idle once its first ring points end. pll's output is printed as
+# it runs and the VCO's after it; either failing fails the target.
 signoff: meas model logic-tb layout joined
+	rm -f build/signoff_vco.log; \
+	signoff run signoff/vco.toml > build/signoff_vco.log 2>&1 & vco=$$!; \
 	status=0; \
-	signoff run signoff/vco.toml || status=1; \
 	signoff run signoff/pll.toml || status=1; \
+	wait $$vco || status=1; \
+	echo "signoff run signoff/vco.toml:"; \
+	cat build/signoff_vco.log || status=1; \
 	exit $$status
 
 meas: build/bin/meas

@@ -308,7 +308,10 @@ awk '
 awk '{ print $2; print $3 }' devices.txt | sort -u | grep -v -e '^0$' -e 'xvco\.sw' > injections.txt
 
 # the ring at each operating point, nodes held by sources whose currents the ISF weighs
-{
+# The operating points are dealt to three decks that run side by side, as the
+# characterisation's chains do, each with one ngspice thread.
+ring_noise_deck() {
+    local part=$1 parts=$2
     cat <<EOF
 * ring noise at operating points along the cycle
 $models
@@ -338,6 +341,7 @@ EOF
     echo "set wr_vecnames"
     echo "set numdgt=8"
     while read -r m x v1 v2 v3 v4 w1 w2 w3 w4; do
+        (( m % parts == part )) || continue
         echo "alter vf1 dc = $v1"
         echo "alter vf2 dc = $v2"
         echo "alter vf3 dc = $v3"
@@ -356,8 +360,11 @@ EOF
     done < bias_points.txt
     echo ".endc"
     echo ".end"
-} > ring_noise.sp
-simulate ring_noise.sp
+}
+noise_parts=3
+for ((part = 0; part < noise_parts; part++)); do
+    ring_noise_deck "$part" "$noise_parts" > "ring_noise_$part.sp"
+done
 
 # pump current noise into VC with each output held, and with both off; filter noise at VC
 # with the pump's high impedance, so the divider of R, C_S and C_P is in it
@@ -405,7 +412,20 @@ wrdata filter_noise.txt onoise_spectrum
 .endc
 .end
 EOF
-simulate pump_noise.sp
+
+# the ring's decks and the pump's side by side; any that fails fails the estimate
+noise_pids=()
+for ((part = 0; part < noise_parts; part++)); do
+    ( simulate "ring_noise_$part.sp" ) &
+    noise_pids+=($!)
+done
+( simulate pump_noise.sp ) &
+noise_pids+=($!)
+noise_failed=0
+for pid in "${noise_pids[@]}"; do
+    wait "$pid" || noise_failed=1
+done
+[ "$noise_failed" -eq 0 ] || fail "a noise deck failed"
 
 # free-running phase noise of the ring
 # Each device's noise at each operating point is its share of the ISF-weighted node currents.
@@ -415,8 +435,9 @@ simulate pump_noise.sp
 # Bias block devices take the sign of IB_VCO. The bank switches couple through capacitors and
 # have no sign, so they add as mean squares.
 noise_files=$(for ((m = 0; m < points; m++)); do printf 'noise_%d.txt harmonic_%d.txt ' "$m" "$m"; done)
-grep '^transfer ' ring_noise.log > transfers.txt
-[ "$(wc -l < transfers.txt)" -eq $((points * $(wc -l < injections.txt))) ] || fail "ring_noise.log lacks transfers"
+grep -h '^transfer ' $(for ((part = 0; part < noise_parts; part++)); do printf 'ring_noise_%d.log ' "$part"; done) > transfers.txt \
+    || fail "the ring's noise logs have no transfers"
+[ "$(wc -l < transfers.txt)" -eq $((points * $(wc -l < injections.txt))) ] || fail "the ring's noise logs lack transfers"
 awk -v points="$points" '
     BEGIN { pi = 3.14159265358979; devices = 0 }
     FILENAME == "transfers.txt" { transfer[$2, $3] = $4; known[$3] = 1; next }
