@@ -616,7 +616,7 @@ Drift of the ring at a fixed control voltage
    of the bank), the ring no longer drifts at a fixed control voltage, and the
    loop bench gives the model no bank drift.
 
-Gain of a band between simulated codes and the ring's time step (open)
+Gain of a band between simulated codes and the ring's time step
    With the bank's off drains held, the model crossed zero 16 to 27 % later
    than the transistor loop and undershot 10 to 26 % less (25.8 % at tt,
    25.9 % at ss and 26.7 % at ff). Compared a reference cycle at a time at tt,

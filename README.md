@@ -18,7 +18,7 @@ karst-tick is an integer-N charge-pump PLL for the SG13G2 1.2 V CMOS process (sg
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, registers, operation, bring-up, power and area, with every row of the sign-off in a table that `doc/results_table.py` writes from a whole run.
 
-Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-22 at 8c405ea (`signoff run signoff/vco.toml`, then `signoff run signoff/pll.toml`, kit ihp-sg13g2, ngspice 45), unless a row names another run. The VCO is drawn (`layout/vco.py`) and every bench simulates its extracted layout, capacitance only: `signoff/vco.toml` signs off Magic's own extraction, and pll's benches simulate the same extraction with each transistor's fingers written once under the kit's multiplier (`make joined`, `layout/merge_fingers.py`). The other blocks are simulated from their schematics with estimated wire loads; signoff's report calls those rows "on the schematic" because the rest of the loop is. Model figures come from the event-driven loop model fitted in the same bench point to block simulations at that corner, the drawn VCO included. Jitter is an estimate from the ring's impulse sensitivity function and the devices' `.noise`, not from a noisy simulation. Corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, passives wcs) and ff (1.26 V, -40 °C, passives bcs). The vco, ring and start-up benches run each corner at -40, 27 and 125 °C, and the pfdcp bench runs 12 mismatch samples at each corner.
+Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-23 at 403c3ec (`signoff run signoff/vco.toml` and `signoff run signoff/pll.toml` side by side, kit ihp-sg13g2, ngspice 45), unless a row names another run. The VCO is drawn (`layout/vco.py`) and every bench simulates its extracted layout, capacitance only: `signoff/vco.toml` signs off Magic's own extraction, and pll's benches simulate the same extraction with each transistor's fingers written once under the kit's multiplier (`make joined`, `layout/merge_fingers.py`). The other blocks are simulated from their schematics with estimated wire loads; signoff's report calls those rows "on the schematic" because the rest of the loop is. Model figures come from the event-driven loop model fitted in the same bench point to block simulations at that corner, the drawn VCO included. Jitter is an estimate from the ring's impulse sensitivity function and the devices' `.noise`, not from a noisy simulation. Corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, passives wcs) and ff (1.26 V, -40 °C, passives bcs). The vco, ring and start-up benches run each corner at -40, 27 and 125 °C, and the pfdcp bench runs 12 mismatch samples at each corner.
 
 | Row of the specification | Limit | Worst figure | Where | Bench | Source |
 |---|---|---|---|---|---|
@@ -30,10 +30,10 @@ Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-2
 | Smallest band step at VMID | at least 0.1 % | 0.127 % | tt, 125 °C | vco | extracted VCO |
 | Bands where the divider miscounts | 0 | 0 | every point | vco | extracted VCO |
 | Duty of CK800 into 100 fF | 40 to 60 % | 49.80 to 49.98 % | ff, -40 °C and ff, 125 °C | vco | extracted VCO |
-| Lowest loop bandwidth | at least 1 MHz | 1.146 MHz | ss (band 12, -25 °C) | model | model of the extracted VCO |
-| Highest loop bandwidth | at most 4 MHz | 3.415 MHz (2.877 MHz at tt, 1.797 MHz at ss) | ff | model | model of the extracted VCO |
-| Phase margin | at least 50° | 69.53° | tt | model | model of the extracted VCO |
-| Integrated jitter, 10 kHz to 25 MHz | at most 12 ps | 6.48 ps (ring 4.98, pump 4.10, filter resistor 0.58; L(1 MHz) -94.1 dBc/Hz) | tt (band 33, -40 °C) | model | estimate on the extracted VCO |
+| Lowest loop bandwidth | at least 1 MHz | 1.145 MHz | ss (band 12, -25 °C) | model | model of the extracted VCO |
+| Highest loop bandwidth | at most 4 MHz | 3.417 MHz (2.880 MHz at tt, 1.797 MHz at ss) | ff | model | model of the extracted VCO |
+| Phase margin | at least 50° | 69.52° | tt | model | model of the extracted VCO |
+| Integrated jitter, 10 kHz to 25 MHz | at most 12 ps | 6.48 ps (ring 4.98, pump 4.11, filter resistor 0.58; L(1 MHz) -94.1 dBc/Hz) | tt (band 33, -40 °C) | model | estimate on the extracted VCO |
 | Lock time from reset release | at most 20 µs | 11.725 µs | ss | model | model of the extracted VCO |
 | Loss-of-lock flags in the temperature ramp | 0 | 0 | every corner | model | model of the extracted VCO |
 | Peak phase error in the ramp | at most 5 ns | 1.410 ns | ss | model | model of the extracted VCO |
@@ -47,9 +47,9 @@ Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-2
 | Reference spur, 12 samples | at most -32 dBc | -42.35 dBc | ff, sample 6 | pfdcp | schematic of the pump, extracted VCO as its load |
 | Static phase error, 12 samples | at most 150 ps | **192.73 ps, not met** (3 of 12 samples at ss over 150 ps; 130.69 ps at tt, 88.96 ps at ff) | ss, sample 9 | pfdcp | schematic of the pump |
 | Model's K_VCO at the preset band against the transistors' secant (the project's own row) | at most 3 % | 2.277 % (1.590 % at tt, 1.350 % at ff) | ss | loop | model and extracted VCO |
-| Supply power of the locked loop | at most 14 mW | 10.91 mW (7.77 mW at ss; 14.69 mW at ff, where the specification does not judge it) | tt | loop | extracted VCO and schematics |
+| Supply power of the locked loop | at most 14 mW | 10.87 mW (7.78 mW at ss; 14.68 mW at ff, where the specification does not judge it) | tt | loop | extracted VCO and schematics |
 | Closed loop on transistors locks | 1 | 1 (LOCK high over the last 20 cycles, the first cycle at -0.995 ns) | tt, ss and ff | loop | extracted VCO and schematics |
-| Model against transistors after a 1 ns step | at most 20 % | **27.87 %, not met** (14.11 % at tt, 27.80 % at ff) | ss | loop | model and extracted VCO |
+| Model against transistors after a 1 ns step | at most 20 % | 6.37 % (3.97 % at tt, 4.50 % at ss; the ring's frequency at the preset read at 10 and 5 ps within 0.0151 to 0.0171 %) | ff | loop | model and extracted VCO |
 | Logic bench failures | 0 | 0 of 36 cases | | logic | Verilator |
 | Logic bench cases | at least 6 | 36 | | logic | Verilator |
 | Outputs unknown after reset | 0 | 0 (cold and warm start) | | logic | Icarus |
@@ -70,32 +70,40 @@ Magic writes each finger as a device of its own (1,450 fingers for the schematic
 
 The vco bench feeds the ring and both buffers from the bias block, as the loop does, and reads every band at VLO, VMID and VHI from ring crossings in two sweep transients, each level after an 8 ns settle. The bank's off switch drains are clamped only at the bottom of their swing, so the ring comes within 0.1 % of its frequency within about 10 ns of a step but drifts for microseconds after it (about 0.013 % per 100 ns 1.4 µs after a start at ss and 125 °C), and a band's reading depends on what ran before it by up to 0.42 %. The bench of design review X5, with settles from its own probe and a 0.01 % settled check, therefore takes 35 minutes to two hours a point and stops at its probe once the probe refuses a settle in the second half of its segment; the two-transient bench stands (`vco-creep`, `vco-reading-history` and `vco-bench-time` in `signoff/pending`). A sink on each off drain ended the drains' creep on the schematic but loaded the ring (the fastest band at VHI at ss and 125 °C 959.77 against 1031.98 MHz on the drawn VCO), slowed every settle of the characterisation, and left the X5 bench stopping at its probe, because the bank's gates share the input diode with the replica's feed; it was taken out (design notes, "A sink on each off drain").
 
-The model takes each band's own tuning and gain: eight band codes at -40, 27 and 125 °C, each a staircase of VC from 0 V to VDD in one transient, with each level read over two cycles after six and refused unless its first and last cycle agree within 0.05 %. A refused transient runs again from its own readings with twice the wait at each level that had not settled, and each level of the later codes at that temperature starts with the longest wait it took (25 staircases at tt and ss and 30 at ff in this run, where the run at 2279849 took 33 at ff). Each temperature is a chain of its own, and the three chains run side by side, one ngspice process each in a folder of its own. A chain takes its first guesses from its own probe of the first code and its waits from its own earlier codes, the chain at the corner's temperature ends with the divider run, and a chain that fails stops the others and fails the bench. The staircases drive a copy of the divider's first stage (`benches/div16_first_stage.sp`) instead of the whole divider, which runs a staircase in about 0.8 of the time (41.6 against 51.2 s for code 16 at ss and 27 °C, the two decks run side by side by hand); one more staircase with the whole divider, at the code nearest 800 MHz at the corner's temperature, gives the divider delays and has to read every level within 0.05 % of the stand-in's: 0.0010, 0.00024 and 0.0030 % apart at tt, ss and ff. Between characterised codes the period is linear in code. It also takes the pump currents over VC, the PFD's transfer over the whole reference period, the divider delays, the comparator thresholds, the filter from its AC impedance, and the start-up curve. Each model and loop point characterises in its own run folder. The bring-up code accepts a reference only where its count over 100 µs of the processor's timer puts it inside 50 MHz ±5 % whatever the timer's 100 ppm and the window's phase, so at every corner it locks at 47.6, 50 and 52.4 MHz and ends in its error status at 20, 47.5, 52.5, 56 and 60 MHz. With REF absent every register access times out and the code ends in its no-reference status, and a 1 µs REF gap in the temperature ramp is counted as one loss with REF_LOST seen and one relock, at every corner. The filter is as before: with the drawn ring's measured gain every bandwidth and phase-margin row holds at every corner. The jitter estimate is taken at the model's lowest-bandwidth point at tt with the ring trimmed to 800 MHz there; the ring's largest noise shares at 1 MHz are an input transistor (16.5 %) and the bias block's PMOS mirror (10.7 %).
+The model takes each band's own tuning and gain: eight band codes at -40, 27 and 125 °C, each a staircase of VC from 0 V to VDD in one transient, with each level read over two cycles after six and refused unless its first and last cycle agree within 0.05 %. A refused transient runs again from its own readings with twice the wait at each level that had not settled, and each level of the later codes at that temperature starts with the longest wait it took (28 staircase runs at tt, 27 at ss and 31 at ff in this run, each temperature's probe among them). Each temperature is a chain of its own, and the three chains run side by side, one ngspice process each in a folder of its own. A chain takes its first guesses from its own probe of the first code and its waits from its own earlier codes, the chain at the corner's temperature ends with the divider run, and a chain that fails stops the others and fails the bench. The staircases drive a copy of the divider's first stage (`benches/div16_first_stage.sp`) instead of the whole divider, which runs a staircase in about 0.8 of the time (41.6 against 51.2 s for code 16 at ss and 27 °C, the two decks run side by side by hand); one more staircase with the whole divider, at the code nearest 800 MHz at the corner's temperature, gives the divider delays and has to read every level within 0.05 % of the stand-in's: 0.0010, 0.00024 and 0.0030 % apart at tt, ss and ff. Between characterised codes the period is linear in code. It also takes the pump currents over VC, the PFD's transfer over the whole reference period, the divider delays, the comparator thresholds, the filter from its AC impedance, and the start-up curve. Each model and loop point characterises in its own run folder. The bring-up code accepts a reference only where its count over 100 µs of the processor's timer puts it inside 50 MHz ±5 % whatever the timer's 100 ppm and the window's phase, so at every corner it locks at 47.6, 50 and 52.4 MHz and ends in its error status at 20, 47.5, 52.5, 56 and 60 MHz. With REF absent every register access times out and the code ends in its no-reference status, and a 1 µs REF gap in the temperature ramp is counted as one loss with REF_LOST seen and one relock, at every corner. The filter is as before: with the drawn ring's measured gain every bandwidth and phase-margin row holds at every corner. The jitter estimate is taken after the chains, at the model's lowest-bandwidth point at tt with the ring trimmed to 800 MHz there, and its ring noise at 24 points of the cycle runs in three decks side by side with the pump's; the ring's largest noise shares at 1 MHz are an input transistor (16.5 %) and the bias block's PMOS mirror (10.7 %).
 
-The closed loop runs pll_ctrl beside the transistors (Icarus through d_cosim), starts warm at the preset band and control voltage with FB low and REF 1 ns ahead of the first FB edge, and lasts the longer of three slow time constants (3 × 0.763/f_c) at the crossover it measures and 58 reference cycles, which is LOCK's rise about 36 cycles after the warm start, two cycles of margin and the 20 cycles of the lock window. LOCK rose at cycle 36 at every corner in this run. Before the closed loop the bench characterises, in sequence, the preset band and its two neighbours at the corner's temperature (187 to 233 s), each staircase with the whole divider, with the pump, PFD, filter and divider delays, for the model that it compares. Locked means that over the last 20 reference cycles the phase error stays within 0.5 ns, its mean within 150 ps and its drift under 5 ps a cycle, CK800 is within 0.1 % of 800 MHz, and the logic holds LOCK high over the whole window with LOL clear over the whole run. The run's own first reference cycle must also read within 0.1 ns of the set 1 ns, and no PFD output may still be high late in that cycle. The bench prints the first cycle's phase error, the cycle at which LOCK rose and the run length. Each block of the loop top (`circuits/pll.sp`) has its own supply pin, fed by its own source at the corner's VDD, so the bench prints the power of each block over the lock window beside their total.
+The closed loop runs pll_ctrl beside the transistors (Icarus through d_cosim), starts warm at the preset band and control voltage with FB low and REF 1 ns ahead of the first FB edge, and lasts the longer of three slow time constants (3 × 0.763/f_c) at the crossover it measures and 58 reference cycles, which is LOCK's rise about 36 cycles after the warm start, two cycles of margin and the 20 cycles of the lock window. LOCK rose at cycle 36 at every corner in this run. The preset run, the bank run, the pre-run and the closed loop step trap at 10 ps, where the ring's frequency has converged: in every loop point the preset level is read again at 5 ps and must agree within 0.02 %, and the bench prints both readings. Fifty steps a cycle read the ring about 0.13 % slow, which decided the model's agreement before (design review Z1); the band search, the secant and the staircases keep fifty steps a cycle, since they only place the preset and give the slope near it. Before the closed loop the bench characterises, in sequence, the preset band and its two neighbours at the corner's temperature (187 to 233 s), each staircase with the whole divider, with the pump, PFD, filter and divider delays, for the model that it compares. Locked means that over the last 20 reference cycles the phase error stays within 0.5 ns, its mean within 150 ps and its drift under 5 ps a cycle, CK800 is within 0.1 % of 800 MHz, and the logic holds LOCK high over the whole window with LOL clear over the whole run. The run's own first reference cycle must also read within 0.1 ns of the set 1 ns, and no PFD output may still be high late in that cycle. The bench prints the first cycle's phase error, the cycle at which LOCK rose and the run length. Each block of the loop top (`circuits/pll.sp`) has its own supply pin, fed by its own source at the corner's VDD, so the bench prints the power of each block over the lock window beside their total.
 
-| Corner | Band | K_VCO at the preset (MHz/V) | f_c (MHz) | Run (µs) | CK800 over the last 20 cycles (MHz) | Largest / mean phase error there (ps) | Drift (ps a cycle) | LOCK / LOL | Power (mW) | First zero crossing, model / transistors (ns) | Undershoot, model / transistors (ps) | agree_pct |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 33 | 254.7 | 2.06 | 1.17 | 799.941 | 87 / 70 | -1.4 | high / clear | 10.91 | 137.4 / 127.8 | 122 / 142 | 14.1 |
-| ss | 9 | 234.3 | 1.76 | 1.31 | 799.929 | 88 / 70 | -1.8 | high / clear | 7.77 | 157.3 / 143.3 | 123 / 170 | 27.9 |
-| ff | 60 | 284.9 | 2.49 | 1.17 | 799.960 | 40 / 28 | -1.0 | high / clear | 14.69 | 113.3 / 97.8 | 116 / 160 | 27.8 |
+| Corner | Band | K_VCO at the preset (MHz/V) | f_c (MHz) | Run (µs) | CK800 over the last 20 cycles (MHz) | Largest / mean phase error there (ps) | Drift (ps a cycle) | LOCK / LOL | Power (mW) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 33 | 254.7 | 2.06 | 1.17 | 799.929 | 95 / 76 | -1.8 | high / clear | 10.87 |
+| ss | 9 | 234.3 | 1.76 | 1.31 | 799.921 | 98 / 77 | -2.0 | high / clear | 7.78 |
+| ff | 60 | 284.9 | 2.49 | 1.17 | 799.960 | 40 / 28 | -1.0 | high / clear | 14.68 |
+
+The model against the transistors after the 1 ns step, each run's final value and slow time constant fitted over its tail, and the preset read at the loop's 10 ps step and again at 5 ps:
+
+| Corner | Preset at 10 / 5 ps (MHz) | Apart (%) | First zero crossing, model / transistors (ns) | Undershoot, model / transistors (ps) | Final value, model / transistors (ps) | Tail time constant, model / transistors (ns) | agree_pct |
+|---|---|---|---|---|---|---|---|
+| tt | 800.876 / 800.998 | 0.0153 | 116.6 / 117.1 | 182 / 175 | 57.6 / 41.3 | 380 / 382 | 3.97 |
+| ss | 800.856 / 800.978 | 0.0151 | 132.9 / 134.2 | 191 / 200 | 81.0 / 23.2 | 492 / 540 | 4.50 |
+| ff | 800.497 / 800.633 | 0.0171 | 102.0 / 98.7 | 148 / 158 | 40.4 / 12.7 | 309 / 294 | 6.37 |
+
+The model starts from the preset run's frequency at 10 ps. Its final value, the static phase error, is two to three and a half times the transistors', because the model builds the pump's charge from DC currents times the PFD's on-times (design review Z3); agree_pct takes each run against its own final value.
 
 The power of each block over the lock window, with each block fed from its own supply pin:
 
 | Block | tt (mW) | ss (mW) | ff (mW) |
 |---|---|---|---|
-| vco | 8.776 | 5.945 | 12.155 |
-| buf, both | 1.247 | 1.051 | 1.466 |
+| vco | 8.740 | 5.953 | 12.145 |
+| buf, both | 1.246 | 1.055 | 1.469 |
 | bias | 0.475 | 0.463 | 0.524 |
 | cp | 0.211 | 0.168 | 0.267 |
-| div16 | 0.149 | 0.108 | 0.215 |
+| div16 | 0.147 | 0.107 | 0.214 |
 | wcomp | 0.042 | 0.033 | 0.053 |
 | pfd | 0.006 | 0.005 | 0.007 |
-| Total (`power_mw`) | 10.905 | 7.774 | 14.687 |
+| Total (`power_mw`) | 10.866 | 7.784 | 14.679 |
 
-The filter has no supply pin and draws only the pump's current. The ring takes 8.78 mW against the 5 mW of the plan's budget, because it was sized four times for jitter (X11). The logic is simulated in Icarus and is not in these figures.
-
-The model crosses zero later than the transistors at every corner and undershoots less, although its K_VCO at the preset band is within 1.35 to 2.28 % of the transistors' secant (design notes, "Gain of a band between simulated codes and the ring's time step").
+The filter has no supply pin and draws only the pump's current. The ring takes 8.74 mW against the 5 mW of the plan's budget, because it was sized four times for jitter (X11). The logic is simulated in Icarus and is not in these figures.
 
 Wall time of each bench point, from the last line of its log in the same run, with the points running side by side on 8 cores: loop 1244 to 1557 s (closed loop 916 to 1148 s), vco 780 to 986 s, model 1180 s at ss, 1594 s at tt with the jitter estimate (401 s) and 1715 s at ff, pfdcp 39 to 57 s a sample, startup 16 to 19 s, ring 169 to 458 s, flow 198 s on two cores, logic under a minute. The drawn VCO's sign-off took about 8 minutes (its spec checks 462 s, its fault 6 s), pll's spec checks 3123 s and its two faults 44 s. The two sign-offs took 60.6 minutes and the whole run of `.ci/run` 61.7 minutes, past the plan's 60 (`signoff-time`): signoff starts the points in the order of the rows, so the loop and vco points take the cores first, and the model point at ff starts about 23 minutes in and sets the end. Earlier runs on the same drawn VCO took 61.7 minutes (at d934259), 57.8 minutes (at edcb5ef) and 66.7 minutes (at 2279849).
 
@@ -116,7 +124,7 @@ On a fresh machine with the tools below, two commands do everything:
 | Command | What it does |
 |---|---|
 | `make` | builds the measurement tool and the model and runs the main job, the closed loop on transistors at the typical corner (`signoff sim signoff/pll.toml loop --corner tt`) |
-| `make check` | builds everything, draws the VCO, runs the unit tests and then the whole sign-off over every corner, `signoff run signoff/vco.toml` and `signoff run signoff/pll.toml` |
+| `make check` | builds everything, draws the VCO, runs the unit tests and then the whole sign-off over every corner, `signoff run signoff/vco.toml` and `signoff run signoff/pll.toml` side by side, pll's output as it runs and the VCO's after it |
 
 `make flow` runs the stock OpenROAD flow on pll_ctrl into `build/flow`, afresh each time. `make layout` draws the VCO into `build/layout/vco.gds`, and `make joined` extracts it (`signoff extract`) and writes the netlist that pll's benches simulate, `build/layout/vco_joined.spice`. `make plots` redraws the tuning and lock plots in `doc/` from the last sign-off run, `make phase-noise-plot` the phase-noise plot from the model bench's tt run, and `make layout-plot` the picture of the drawn VCO. `benches/loop_behavioural.sh [tt|ss|ff] [block ...]` ran the loop bench on behavioural blocks, with the named blocks as transistors, for development. It has not been run since the loop bench took the logic and the divider's start state.
 
