@@ -295,8 +295,8 @@ value of 64.
 The specification allows 20 µs from reset release to LOCK at every corner. The
 model's figure at each corner is the lock_time row of the results. The logic
 bench closes the logic's loops around the model with the stored parameters of
-tt, ss and ff in ``tests/cases``. In the whole sign-off run at 8c405ea on
-2026-12-22 LOCK rose 11.605 to 11.725 µs after reset release in its lock
+tt, ss and ff in ``tests/cases``. In the whole sign-off run at ffcc135 on
+2026-12-23 LOCK rose 11.605 to 11.725 µs after reset release in its lock
 cases.
 
 A count that ends more than 3 away from NREF in the last step sets CAL_FAIL.
@@ -503,10 +503,9 @@ Power
 The loop bench prints the supply power of each block in the locked transistor
 loop at tt. The budget column is the plan's split of the power at tt, with both
 buffers in one row. Each block is fed from its own supply pin. The filter has
-no supply pin and draws only the pump's current, and the run at 8c405ea printed
-0 for it, a line the bench no longer prints. The logic runs beside the
+no supply pin and draws only the pump's current. The logic runs beside the
 transistors in digital simulation, so the loop bench gives it no power. At ss
-the loop draws 7.77 mW and at ff 14.69 mW (vco 12.16 mW), where the
+the loop draws 7.78 mW and at ff 14.68 mW (vco 12.15 mW), where the
 specification does not judge the power.
 
 .. include:: power_table.rst
@@ -543,20 +542,20 @@ Plots
 .. figure:: tuning_tt.png
 
    Band tuning curves at tt and 27 °C, every band at VLO, VMID and VHI. vco
-   bench on the extracted VCO, whole sign-off run at 8c405ea.
+   bench on the extracted VCO, whole sign-off run at ffcc135.
 
 .. figure:: lock_tt.png
 
    Phase error and control voltage after a 1 ns reference phase step at tt.
    Closed loop on transistors with the extracted VCO and the logic beside it,
-   loop bench, whole sign-off run at 8c405ea.
+   loop bench, whole sign-off run at ffcc135.
 
 .. figure:: phase_noise_tt.png
 
    Phase noise of CK800 by source at tt, at the operating point with the lowest
    loop bandwidth. Model estimate from the ring's impulse sensitivity function
    and the ``.noise`` of the extracted VCO and the pump, model bench, whole
-   sign-off run at 8c405ea.
+   sign-off run at ffcc135.
 
 .. figure:: layout_vco.png
 

@@ -487,11 +487,10 @@ W5. No limit was eased.
        its extraction with each transistor's fingers written once, about seven
        times faster than a device a finger. The characterisation's staircases
        drive a stand-in for the divider's first stage, and each level keeps
-       its own wait. *Open*: four runs of ``.ci/run`` took 57.8, 66.7, 61.7
-       and 61.7 minutes on 8 cores, the last (at 8c405ea, with the flow in)
-       with pll's spec checks at 3123 s, which the model point at ff (1715 s)
-       ends after it starts about 23 minutes in, against 45 minutes
-       (``signoff-time``).
+       its own wait. *Open*: the whole run of ``.ci/run`` at ffcc135, with
+       the model's chains side by side and the filter fault in, took
+       62.9 minutes on 8 cores, pll's spec checks 2618 s and its faults
+       1097 s (``signoff-time``).
    * - Y3
      - A watchdog of 3 FB periods fires in the search with a slow reference.
      - serious
@@ -551,7 +550,7 @@ yet, as above.
      - model_agreement on the loop bench at the converged step: 3.97 % at tt
        (check 0.0153 %), 4.50 % at ss (0.0151 %) and 6.37 % at ff
        (0.0171 %), ``signoff sim`` of the loop bench at each corner at
-       50a3f4e. The whole run of .ci/run has not been made at this step.
+       50a3f4e, and the same in the whole run of ``.ci/run`` at ffcc135.
    * - Z2
      - static_phase_error misses at ss (192.7 ps, 3 of 12 samples over 150 ps).
        Each sample's offset moves by about +90 ps from VLO to VHI on a random
@@ -599,8 +598,9 @@ yet, as above.
        and at ss 338, 340 and 385 s and the point 441 s.
        On a copy of the tree with the fault applied the phase margin read
        48.35° at ff (753 s), 43.57° at ss (430 s) and 46.84° at tt (802 s),
-       each under the 50° of the row. The fault's run by signoff is left to
-       the faults section of the whole run of ``.ci/run``.
+       each under the 50° of the row. The faults section of the whole run of
+       ``.ci/run`` at ffcc135 caught it at every corner with the same
+       figures.
    * - Z5
      - The drawn VCO's box is 817 × 426 µm and mostly empty, and its ring
        nodes run hundreds of micrometres, which is the wiring the ring was
@@ -641,9 +641,9 @@ yet, as above.
      - The loop bench's wall time a point at the converged step, with one or
        two other simulations on the machine: 1251 s at tt (closed loop
        908 s, and 642 s for the same deck at 25 ps run beside it), 1323 s at
-       ss (948 s) and 1462 s at ff (1018 s). The whole run of .ci/run, with
-       each point's wall time in the README, has not been made at this
-       step.
+       ss (948 s) and 1462 s at ff (1018 s). In the whole run of ``.ci/run``
+       at ffcc135 the loop points took 1658 to 2028 s (closed loops 1027 to
+       1323 s), and each point's wall time is in the README.
    * - Q3
      - The jitter estimate needs the lowest-bandwidth point and the PFD table,
        so it cannot run beside the chains, and the model-row fault reruns all
@@ -652,8 +652,12 @@ yet, as above.
      - The chains run side by side and the jitter estimate after them. The
        faults are budgeted at 20 minutes with the whole run within 60.
      - The points of Z4 (737 s at tt with the jitter estimate, 441 s at ss,
-       694 s at ff; with the fault 802, 430 and 753 s). The faults section's time is taken in the
-       whole run of ``.ci/run``, which was not run here.
+       694 s at ff; with the fault 802, 430 and 753 s). In the whole run of
+       ``.ci/run`` at ffcc135 the model points took 599 to 892 s and the
+       faults section 1097 s, because signoff gives each of the three
+       faults two of the eight cores, so the filter fault's model points ran
+       two at a time. *Open*: the whole run took 62.9 minutes
+       (``signoff-time``).
    * - Q4
      - A charge-per-cycle table books nothing for an output held while REF is
        missing, where the transistors take VC to 0 V in about 0.34 µs.

@@ -1,6 +1,6 @@
-.. written by doc/results_table.py from build/signoff at 8c405ea; run it again rather than edit
+.. written by doc/results_table.py from build/signoff at ffcc135; run it again rather than edit
 
-Loop bench at tt, from the whole sign-off run at 8c405ea on 2026-12-22 (signoff 1.6c; verdicts vco PASS, pll OPEN).
+Loop bench at tt, from the whole sign-off run at ffcc135 on 2026-12-23 (signoff 1.6c; verdicts vco PASS, pll OPEN).
 
 .. list-table::
    :header-rows: 1
@@ -9,13 +9,13 @@ Loop bench at tt, from the whole sign-off run at 8c405ea on 2026-12-22 (signoff 
      - Power at tt (mW)
      - Budget (mW)
    * - vco
-     - 8.78
+     - 8.74
      - 5
    * - buf
      - 1.25
      - 2.4
    * - div16
-     - 0.149
+     - 0.147
      - 1.5
    * - bias
      - 0.475
@@ -24,7 +24,7 @@ Loop bench at tt, from the whole sign-off run at 8c405ea on 2026-12-22 (signoff 
      - 0.211
      - 0.3
    * - pfd
-     - 0.00566
+     - 0.00572
      - 0.2
    * - wcomp
      - 0.0417
@@ -32,9 +32,6 @@ Loop bench at tt, from the whole sign-off run at 8c405ea on 2026-12-22 (signoff 
    * - logic
      - not printed
      - 0.5
-   * - lf
-     - 0
-     - none
    * - locked loop, analog blocks
-     - 10.9
+     - 10.87
      - 10.1

@@ -1,6 +1,6 @@
-.. written by doc/results_table.py from build/signoff at 8c405ea; run it again rather than edit
+.. written by doc/results_table.py from build/signoff at ffcc135; run it again rather than edit
 
-Figures from the whole sign-off run at 8c405ea on 2026-12-22 (signoff 1.6c; verdicts vco PASS, pll OPEN).
+Figures from the whole sign-off run at ffcc135 on 2026-12-23 (signoff 1.6c; verdicts vco PASS, pll OPEN).
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ Figures from the whole sign-off run at 8c405ea on 2026-12-22 (signoff 1.6c; verd
      - ring bench, vco sign-off
    * - power
      - at most 14 mW
-     - 10.905 mW
+     - 10.866 mW
      - tt
      - met
      - extracted layout of vco; schematic of pfd, cp, lf, buf, div16, bias, wcomp
@@ -42,9 +42,9 @@ Figures from the whole sign-off run at 8c405ea on 2026-12-22 (signoff 1.6c; verd
      - loop bench, pll sign-off
    * - model_agreement
      - at most 20 %
-     - 27.868 %
-     - ss
-     - unmet, listed in signoff/pending
+     - 6.3728 %
+     - ff
+     - met
      - model against the transistor loop
      - loop bench, pll sign-off
    * - vco_cover_low
@@ -98,35 +98,35 @@ Figures from the whole sign-off run at 8c405ea on 2026-12-22 (signoff 1.6c; verd
      - vco bench, pll sign-off
    * - loop_bandwidth_low
      - at least 1 MHz
-     - 1.1459 MHz
+     - 1.1448 MHz
      - ss
      - met
      - model
      - model bench, pll sign-off
    * - loop_bandwidth_high
      - at most 4 MHz
-     - 3.4147 MHz
+     - 3.4167 MHz
      - ff
      - met
      - model
      - model bench, pll sign-off
    * - phase_margin
      - at least 50 °
-     - 69.53 °
+     - 69.523 °
      - tt
      - met
      - model
      - model bench, pll sign-off
    * - jitter
      - at most 12 ps
-     - 6.479 ps
+     - 6.4784 ps
      - tt
      - met
      - model, estimate from the VCO's ISF and .noise of VCO and pump
      - model bench, pll sign-off
    * - jitter_stretch
      - at most 9 ps
-     - 6.479 ps
+     - 6.4784 ps
      - tt
      - met (stretch row, gates nothing)
      - model, estimate from the VCO's ISF and .noise of VCO and pump

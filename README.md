@@ -18,7 +18,7 @@ karst-tick is an integer-N charge-pump PLL for the SG13G2 1.2 V CMOS process (sg
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, registers, operation, bring-up, power and area, with every row of the sign-off in a table that `doc/results_table.py` writes from a whole run.
 
-Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-23 at 403c3ec (`signoff run signoff/vco.toml` and `signoff run signoff/pll.toml` side by side, kit ihp-sg13g2, ngspice 45), unless a row names another run. The VCO is drawn (`layout/vco.py`) and every bench simulates its extracted layout, capacitance only: `signoff/vco.toml` signs off Magic's own extraction, and pll's benches simulate the same extraction with each transistor's fingers written once under the kit's multiplier (`make joined`, `layout/merge_fingers.py`). The other blocks are simulated from their schematics with estimated wire loads; signoff's report calls those rows "on the schematic" because the rest of the loop is. Model figures come from the event-driven loop model fitted in the same bench point to block simulations at that corner, the drawn VCO included. Jitter is an estimate from the ring's impulse sensitivity function and the devices' `.noise`, not from a noisy simulation. Corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, passives wcs) and ff (1.26 V, -40 °C, passives bcs). The vco, ring and start-up benches run each corner at -40, 27 and 125 °C, and the pfdcp bench runs 12 mismatch samples at each corner.
+Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-23 at ffcc135 (`signoff run signoff/vco.toml` and `signoff run signoff/pll.toml` side by side, kit ihp-sg13g2, ngspice 45), unless a row names another run. The VCO is drawn (`layout/vco.py`) and every bench simulates its extracted layout, capacitance only: `signoff/vco.toml` signs off Magic's own extraction, and pll's benches simulate the same extraction with each transistor's fingers written once under the kit's multiplier (`make joined`, `layout/merge_fingers.py`). The other blocks are simulated from their schematics with estimated wire loads; signoff's report calls those rows "on the schematic" because the rest of the loop is. Model figures come from the event-driven loop model fitted in the same bench point to block simulations at that corner, the drawn VCO included. Jitter is an estimate from the ring's impulse sensitivity function and the devices' `.noise`, not from a noisy simulation. Corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, passives wcs) and ff (1.26 V, -40 °C, passives bcs). The vco, ring and start-up benches run each corner at -40, 27 and 125 °C, and the pfdcp bench runs 12 mismatch samples at each corner.
 
 | Row of the specification | Limit | Worst figure | Where | Bench | Source |
 |---|---|---|---|---|---|
@@ -58,7 +58,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-2
 | Worst setup slack of the logic | at least 0 ns | 1.011 ns (1.300 ns at the fast corner) | slow Liberty corner | flow | routed logic, OpenRCX |
 | Worst hold slack of the logic | at least 0 ns | 0.103 ns (0.232 ns at the slow corner) | fast Liberty corner | flow | routed logic, OpenRCX |
 
-Both stretch rows are met: the reference spur at -38 dBc and the jitter at 9 ps. Every row that is not met stands in `signoff/pending` with its best figure and reason. The faults are the logic's (`search_keeps_slow_bit`), the window ladder's on the preset settling (`ladder_units_long`), the drawn VCO's (`ring_inputs_straight`, the second delay cell's inputs straight instead of crossed, which lvs catches) and the filter's on the phase margin (`filter_cs_quarter`, the series capacitor at a quarter). The first three are caught in the whole run at 8c405ea, which had no filter fault. In a patched copy of the tree the model bench printed a phase margin of 46.84° at tt, 43.57° at ss and 48.35° at ff, against 69.52°, 69.83° and 69.80° clean (`signoff sim` at 575abee, schematics with the extracted VCO); signoff's own run of the fault is the whole run's.
+Both stretch rows are met: the reference spur at -38 dBc and the jitter at 9 ps. Every row that is not met stands in `signoff/pending` with its best figure and reason. The faults are the logic's (`search_keeps_slow_bit`), the window ladder's on the preset settling (`ladder_units_long`), the drawn VCO's (`ring_inputs_straight`, the second delay cell's inputs straight instead of crossed, which lvs catches) and the filter's on the phase margin (`filter_cs_quarter`, the series capacitor at a quarter). All four are caught in this run; with the filter fault the model bench prints a phase margin of 46.84° at tt, 43.57° at ss and 48.35° at ff, against 69.52°, 69.83° and 69.80° clean.
 
 The stock OpenROAD flow took pll_ctrl from its SystemVerilog to a routed layout on sg13g2_stdcell in 198 s on two cores in this run. It repairs and times the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) Liberty corners together with a 5 % derate, early and late, and the slacks are read on the flow's own extraction of the routed layout. The logic takes 1,595 standard cells with 247 flip-flops, 26,670 µm² of cells in a core of 59,106 µm² (die 78,212 µm²). Its constraints (`flow/pll_ctrl.sdc`) set REF at 50 MHz, Q4 at 200 MHz and FB at 120 MHz, the fastest FB of the search, and bound every synchroniser input to 2.5 ns but the warm strap, which is held from before reset release.
 
@@ -105,7 +105,7 @@ The power of each block over the lock window, with each block fed from its own s
 
 The filter has no supply pin and draws only the pump's current. The ring takes 8.74 mW against the 5 mW of the plan's budget, because it was sized four times for jitter (X11). The logic is simulated in Icarus and is not in these figures.
 
-Wall time of each bench point, from the last line of its log in the same run, with the points running side by side on 8 cores: loop 1244 to 1557 s (closed loop 916 to 1148 s), vco 780 to 986 s, model 1180 s at ss, 1594 s at tt with the jitter estimate (401 s) and 1715 s at ff, pfdcp 39 to 57 s a sample, startup 16 to 19 s, ring 169 to 458 s, flow 198 s on two cores, logic under a minute. The drawn VCO's sign-off took about 8 minutes (its spec checks 462 s, its fault 6 s), pll's spec checks 3123 s and its two faults 44 s. The two sign-offs took 60.6 minutes and the whole run of `.ci/run` 61.7 minutes, past the plan's 60 (`signoff-time`): signoff starts the points in the order of the rows, so the loop and vco points take the cores first, and the model point at ff starts about 23 minutes in and sets the end. Earlier runs on the same drawn VCO took 61.7 minutes (at d934259), 57.8 minutes (at edcb5ef) and 66.7 minutes (at 2279849).
+Wall time of each bench point, from the last line of its log in the same run, with the points running side by side on 8 cores and the two sign-offs side by side: loop 1658 to 2028 s (closed loop at 10 ps 1027 to 1323 s), vco 825 to 1067 s, model 599 s at ss, 767 s at tt with the jitter estimate (246 s) and 892 s at ff, whose chain at 125 °C took 832 s, pfdcp 43 to 70 s a sample, startup 13 to 15 s, ring 275 to 655 s, flow 178 s on two cores, logic under a minute. pll's spec checks took 2618 s and its faults 1097 s; signoff gives each of the three faults two of the eight cores, so the filter fault's three model points run two at a time. The whole run of `.ci/run` took 62.9 minutes, past the plan's 60 (`signoff-time`). The run before it, at 403c3ec, had the same figures, took 65.7 minutes (spec checks 2692 s, faults 1193 s) and failed only because model_agreement, now met, still stood in `signoff/pending`.
 
 The drawn VCO's run ended SIGNOFF PASS. The pll run ended SIGNOFF OPEN: every row that failed stands in `signoff/pending`.
 
