@@ -440,8 +440,9 @@ elapsed "$started" "start-up" startup
 
 # vco tuning and divider delays
 # One transient per code and temperature, VC stepped as a staircase from 0 V to
-# VDD in twelve steps. Each level waits six cycles at a guess of its frequency
-# less its spread, and is read from ring crossings over the next two. A level
+# VDD in twelve steps. Each level waits at least six cycles at a guess of its
+# frequency less its spread, longer where the chain's probe shows that a step
+# settles slowly, and is read from ring crossings over the next two. A level
 # counts only when the first and last cycle of its reading agree within 0.05 %.
 # After a step of VC the ring's period closes about half its remaining error a
 # cycle, so a shorter wait leaves the reading unsettled. The first level waits
@@ -648,6 +649,40 @@ divider_run() {
     echo "$name" > divider_name.txt
 }
 
+# waits from the probe's middle level, which VC reaches in one step of six staircase
+# steps
+# A staircase's step settles like the probe's with a sixth of the swing, so each level
+# after the first waits until the probe's change over two cycles stays within six
+# times the agreement. Past the six cycles of the minimum the creep is slow and the
+# sixth is not quite enough, so such a level waits a cycle more: at ff and 125 C the
+# probe settles from its cycle 11 and code 0 still read 0.04 % after a wait of 12.
+# The first level keeps the drift from the operating point, which the probe's step
+# does not show.
+probe_settles() {
+    local name=$1 step_end middle_end wait
+    read -r _ _ step_end _ _ middle_end _ < "$name.windows"
+    step_end=$(awk -v t="$step_end" 'BEGIN { printf "%.6g", t + 0.1e-9 }')
+    "$meas" edges "$name.txt" ring "$step_end" "$middle_end" 0 > "$name.middle" 2> "$name.meas" \
+        || fail "meas could not read the probe's middle level in $name.txt: $(head -1 "$name.meas")"
+    wait=$(awk -v limit="$(awk -v a="$agreement" 'BEGIN { print 6 * a }')" -v floor="$settle_cycles" '
+        $1 == "edge" { edge[++n] = $2 }
+        END {
+            if (n < 8) exit 1
+            for (k = 1; k < n; k++) period[k] = edge[k + 1] - edge[k]
+            for (k = 1; k + 2 < n; k++) {
+                change = (period[k + 2] - period[k]) / period[k]
+                if (change > limit || -change > limit) last = k
+            }
+            if (last + 3 >= n) exit 1
+            print (last + 1 > floor ? last + 2 : floor), last + 1
+        }' "$name.middle") \
+        || fail "the probe's middle level in $name.txt has too few cycles or has not settled by its end"
+    echo "characterise: the probe's middle level settles from its cycle ${wait#* }, so the levels after the first wait ${wait% *} cycles" >&2
+    for level in $levels; do
+        printf '%d ' "$([ "$level" = "${levels%% *}" ] && echo "$settle_cycles" || echo "${wait% *}")"
+    done
+}
+
 # one temperature's staircases in the current folder, rows in vco_rows.txt
 tune_temperature() {
     local run_temp=$1 first_code previous_code= code name guesses spread learned_settles
@@ -674,6 +709,7 @@ tune_temperature() {
                       for (j = 1; j <= n; j++) { k = vc[j] <= v[2] ? 1 : 2
                           printf "%.6g ", f[k] + (f[k + 1] - f[k]) * (vc[j] - v[k]) / (v[k + 1] - v[k]) } }' "vco_t${run_temp}_probe.read")
             spread=0.06
+            learned_settles=$(probe_settles "vco_t${run_temp}_probe")
         fi
 
         awk -v s="$learned_settles" -v c="$settle_cycles" 'BEGIN { n = split(s, settle, " ")
