@@ -791,6 +791,28 @@ A learned wait for the whole staircase
    each level of the later codes at that temperature starts with the longest
    wait it took before.
 
+Waits learned from refused staircases
+   Every level started with six cycles and doubled its wait only where it had
+   not settled. At ff and 125 °C the bank's off drains creep after each step of
+   VC (``vco-creep`` in the open items), and a level near VMID needs about
+   twelve cycles there. Code 0's staircase ran twice, code 2's three times and
+   code 16's twice, because each later code refused a level next to those that
+   had learned the longer wait, and the chain at 125 °C ran 13 staircases in
+   817 s against 397 and 464 s for the chains at 27 and -40 °C (model bench
+   alone at ff on the drawn VCO, at 9fbd244). The waits now come from the
+   chain's probe. Its middle level, which VC reaches in one step of six
+   staircase steps, settles from cycle 4 to 6 at every corner and temperature
+   but ff and 125 °C, where it settles from cycle 11 (the probes of the whole
+   run of ``.ci/run`` at ffcc135). There every level after the first waits 12
+   cycles, and each staircase ran once at 0367c38: 9 runs with the probe in 699
+   s and 114,952 time points, where the 8 staircases that stood before took
+   103,515 without the 5 refused ones. The machine was busier in that run, and
+   the other two chains took 498 and 574 s for the same runs as before. The
+   levels that now wait longer read up to 0.23 % slower (code 0 at 0.21 V), and
+   bw_min_mhz at ff went from 2.443 to 2.452 MHz. A first rule that added the
+   cycle of margin at every temperature set seven cycles in four other chains
+   and cost there about what it saved at 125 °C.
+
 K_VCO of the model at the loop's preset not printed
    The first sign-off with each band's own gain printed no model_kvco figure
    at any corner. The model's kvco command loaded its table with the check of

@@ -550,7 +550,8 @@ yet, as above.
      - model_agreement on the loop bench at the converged step: 3.97 % at tt
        (check 0.0153 %), 4.50 % at ss (0.0151 %) and 6.37 % at ff
        (0.0171 %), ``signoff sim`` of the loop bench at each corner at
-       50a3f4e, and the same in the whole run of ``.ci/run`` at ffcc135.
+       50a3f4e, and the same in the whole run of ``.ci/run`` at ffcc135. The
+       project's row converged_step judges the check at every corner.
    * - Z2
      - static_phase_error misses at ss (192.7 ps, 3 of 12 samples over 150 ps).
        Each sample's offset moves by about +90 ps from VLO to VHI on a random
@@ -656,8 +657,10 @@ yet, as above.
        ``.ci/run`` at ffcc135 the model points took 599 to 892 s and the
        faults section 1097 s, because signoff gives each of the three
        faults two of the eight cores, so the filter fault's model points ran
-       two at a time. *Open*: the whole run took 62.9 minutes
-       (``signoff-time``).
+       two at a time. With the waits from each chain's probe the model
+       point at ff alone took 756 s at 0367c38 on a busy machine, its chain
+       at 125 °C running each staircase once (699 s). *Open*: the whole run
+       took 62.9 minutes (``signoff-time``).
    * - Q4
      - A charge-per-cycle table books nothing for an output held while REF is
        missing, where the transistors take VC to 0 V in about 0.34 µs.

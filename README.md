@@ -70,7 +70,7 @@ Magic writes each finger as a device of its own (1,450 fingers for the schematic
 
 The vco bench feeds the ring and both buffers from the bias block, as the loop does, and reads every band at VLO, VMID and VHI from ring crossings in two sweep transients, each level after an 8 ns settle. The bank's off switch drains are clamped only at the bottom of their swing, so the ring comes within 0.1 % of its frequency within about 10 ns of a step but drifts for microseconds after it (about 0.013 % per 100 ns 1.4 µs after a start at ss and 125 °C), and a band's reading depends on what ran before it by up to 0.42 %. The bench of design review X5, with settles from its own probe and a 0.01 % settled check, therefore takes 35 minutes to two hours a point and stops at its probe once the probe refuses a settle in the second half of its segment; the two-transient bench stands (`vco-creep`, `vco-reading-history` and `vco-bench-time` in `signoff/pending`). A sink on each off drain ended the drains' creep on the schematic but loaded the ring (the fastest band at VHI at ss and 125 °C 959.77 against 1031.98 MHz on the drawn VCO), slowed every settle of the characterisation, and left the X5 bench stopping at its probe, because the bank's gates share the input diode with the replica's feed; it was taken out (design notes, "A sink on each off drain").
 
-The model takes each band's own tuning and gain: eight band codes at -40, 27 and 125 °C, each a staircase of VC from 0 V to VDD in one transient, with each level read over two cycles after six and refused unless its first and last cycle agree within 0.05 %. A refused transient runs again from its own readings with twice the wait at each level that had not settled, and each level of the later codes at that temperature starts with the longest wait it took (28 staircase runs at tt, 27 at ss and 31 at ff in this run, each temperature's probe among them). Each temperature is a chain of its own, and the three chains run side by side, one ngspice process each in a folder of its own. A chain takes its first guesses from its own probe of the first code and its waits from its own earlier codes, the chain at the corner's temperature ends with the divider run, and a chain that fails stops the others and fails the bench. The staircases drive a copy of the divider's first stage (`benches/div16_first_stage.sp`) instead of the whole divider, which runs a staircase in about 0.8 of the time (41.6 against 51.2 s for code 16 at ss and 27 °C, the two decks run side by side by hand); one more staircase with the whole divider, at the code nearest 800 MHz at the corner's temperature, gives the divider delays and has to read every level within 0.05 % of the stand-in's: 0.0010, 0.00024 and 0.0030 % apart at tt, ss and ff. Between characterised codes the period is linear in code. It also takes the pump currents over VC, the PFD's transfer over the whole reference period, the divider delays, the comparator thresholds, the filter from its AC impedance, and the start-up curve. Each model and loop point characterises in its own run folder. The bring-up code accepts a reference only where its count over 100 µs of the processor's timer puts it inside 50 MHz ±5 % whatever the timer's 100 ppm and the window's phase, so at every corner it locks at 47.6, 50 and 52.4 MHz and ends in its error status at 20, 47.5, 52.5, 56 and 60 MHz. With REF absent every register access times out and the code ends in its no-reference status, and a 1 µs REF gap in the temperature ramp is counted as one loss with REF_LOST seen and one relock, at every corner. The filter is as before: with the drawn ring's measured gain every bandwidth and phase-margin row holds at every corner. The jitter estimate is taken after the chains, at the model's lowest-bandwidth point at tt with the ring trimmed to 800 MHz there, and its ring noise at 24 points of the cycle runs in three decks side by side with the pump's; the ring's largest noise shares at 1 MHz are an input transistor (16.5 %) and the bias block's PMOS mirror (10.7 %).
+The model takes each band's own tuning and gain: eight band codes at -40, 27 and 125 °C, each a staircase of VC from 0 V to VDD in one transient, with each level read over two cycles after a wait that the chain's probe sets (six cycles, and twelve at ff and 125 °C, where the bank's off drains creep) and refused unless its first and last cycle agree within 0.05 %. A refused transient runs again from its own readings with twice the wait at each level that had not settled, and each level of the later codes at that temperature starts with the longest wait it took (28 staircase runs at tt, 27 at ss and 31 at ff in this run, each temperature's probe among them). Each temperature is a chain of its own, and the three chains run side by side, one ngspice process each in a folder of its own. A chain takes its first guesses and waits from its own probe of the first code, and a later code's waits from its earlier codes, the chain at the corner's temperature ends with the divider run, and a chain that fails stops the others and fails the bench. The staircases drive a copy of the divider's first stage (`benches/div16_first_stage.sp`) instead of the whole divider, which runs a staircase in about 0.8 of the time (41.6 against 51.2 s for code 16 at ss and 27 °C, the two decks run side by side by hand); one more staircase with the whole divider, at the code nearest 800 MHz at the corner's temperature, gives the divider delays and has to read every level within 0.05 % of the stand-in's: 0.0010, 0.00024 and 0.0030 % apart at tt, ss and ff. Between characterised codes the period is linear in code. It also takes the pump currents over VC, the PFD's transfer over the whole reference period, the divider delays, the comparator thresholds, the filter from its AC impedance, and the start-up curve. Each model and loop point characterises in its own run folder. The bring-up code accepts a reference only where its count over 100 µs of the processor's timer puts it inside 50 MHz ±5 % whatever the timer's 100 ppm and the window's phase, so at every corner it locks at 47.6, 50 and 52.4 MHz and ends in its error status at 20, 47.5, 52.5, 56 and 60 MHz. With REF absent every register access times out and the code ends in its no-reference status, and a 1 µs REF gap in the temperature ramp is counted as one loss with REF_LOST seen and one relock, at every corner. The filter is as before: with the drawn ring's measured gain every bandwidth and phase-margin row holds at every corner. The jitter estimate is taken after the chains, at the model's lowest-bandwidth point at tt with the ring trimmed to 800 MHz there, and its ring noise at 24 points of the cycle runs in three decks side by side with the pump's; the ring's largest noise shares at 1 MHz are an input transistor (16.5 %) and the bias block's PMOS mirror (10.7 %).
 
 The closed loop runs pll_ctrl beside the transistors (Icarus through d_cosim), starts warm at the preset band and control voltage with FB low and REF 1 ns ahead of the first FB edge, and lasts the longer of three slow time constants (3 × 0.763/f_c) at the crossover it measures and 58 reference cycles, which is LOCK's rise about 36 cycles after the warm start, two cycles of margin and the 20 cycles of the lock window. LOCK rose at cycle 36 at every corner in this run. The preset run, the bank run, the pre-run and the closed loop step trap at 10 ps, where the ring's frequency has converged: in every loop point the preset level is read again at 5 ps and must agree within 0.02 %, and the bench prints both readings. Fifty steps a cycle read the ring about 0.13 % slow, which decided the model's agreement before (design review Z1); the band search, the secant and the staircases keep fifty steps a cycle, since they only place the preset and give the slope near it. Before the closed loop the bench characterises, in sequence, the preset band and its two neighbours at the corner's temperature (187 to 233 s), each staircase with the whole divider, with the pump, PFD, filter and divider delays, for the model that it compares. Locked means that over the last 20 reference cycles the phase error stays within 0.5 ns, its mean within 150 ps and its drift under 5 ps a cycle, CK800 is within 0.1 % of 800 MHz, and the logic holds LOCK high over the whole window with LOL clear over the whole run. The run's own first reference cycle must also read within 0.1 ns of the set 1 ns, and no PFD output may still be high late in that cycle. The bench prints the first cycle's phase error, the cycle at which LOCK rose and the run length. Each block of the loop top (`circuits/pll.sp`) has its own supply pin, fed by its own source at the corner's VDD, so the bench prints the power of each block over the lock window beside their total.
 
