@@ -811,7 +811,8 @@ Waits learned from refused staircases
    levels that now wait longer read up to 0.23 % slower (code 0 at 0.21 V), and
    bw_min_mhz at ff went from 2.443 to 2.452 MHz. A first rule that added the
    cycle of margin at every temperature set seven cycles in four other chains
-   and cost there about what it saved at 125 °C.
+   and cost there about what it saved at 125 °C. At ss and tt the probes set
+   six cycles, and those points printed the same figures as before.
 
 K_VCO of the model at the loop's preset not printed
    The first sign-off with each band's own gain printed no model_kvco figure
