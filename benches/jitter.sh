@@ -68,65 +68,12 @@ cd "${SIGNOFF_DIR:-.}/jitter"
 models=".include $header
 .temp $temp"
 
-# ngspice's notes go to the second log, so that they never split the lines that decks echo
-simulate() {
-    local deck=$1 log=${1%.sp}.log notes=${1%.sp}.notes
-    if ! ngspice -b "$deck" > "$log" 2> "$notes" \
-        || grep -Eq '^(Error|ERROR)|simulation\(s\) aborted|Timestep too small|non-existent|no such vector|doAnalyses' "$log" "$notes"; then
-        echo "jitter: ngspice failed on $deck" >&2
-        grep -hE 'rror|aborted|too small|non-existent|no such' "$log" "$notes" | head -5 >&2
-        exit 1
-    fi
-}
-
-band_sources() {
-    local bit
-    for bit in 5 4 3 2 1 0; do
-        if (( (band >> bit) & 1 )); then echo "vb$bit b$bit 0 {vdd}"; else echo "vb$bit b$bit 0 0"; fi
-    done
-}
-
-# deck head at the operating point, and the output settings of its control block
-operating_point() {
-    cat <<EOF
-$models
-.include $netlist
-
-vdd vdd 0 {vdd}
-$(band_sources)
-vvc vcs 0 $vc
-EOF
-}
-
-output_settings() {
-    printf 'set wr_singlescale\nset wr_vecnames\nset numdgt=12\n'
-}
-
-# ring fed by its own bias block, VC held through about 2 kohm, loaded by both buffers,
-# the divider and the converter's 100 fF
-ring() {
-    local s=$1
-    cat <<EOF
-xbias_$s vdd ib_cp_$s ib_vco_$s ib_buf_$s ib_cmp_$s vlo_$s vmid_$s vhi_$s vdd 0 bias
-xrvc_$s vcs vc_$s 0 rppd w=1u l=7.7u b=0
-xvco_$s vc_$s b5 b4 b3 b2 b1 b0 ib_vco_$s p1_$s n1_$s p2_$s n2_$s vdd 0 vco
-xbufout_$s p2_$s n2_$s ck800_$s ib_buf_$s vdd 0 buf
-xbufdiv_$s p1_$s n1_$s ckdiv_$s ib_buf_$s vdd 0 buf
-xdiv_$s ckdiv_$s fb_$s fbq_$s q4_$s vdd 0 div16
-cconverter_$s ck800_$s 0 100f
-cfb_$s fb_$s 0 10f
-cfbq_$s fbq_$s 0 5f
-cq4_$s q4_$s 0 5f
-cib_cp_$s ib_cp_$s 0 10f
-cib_cmp_$s ib_cmp_$s 0 10f
-EOF
-}
+. "$root/benches/jitter_decks.sh"
 
 # VC that holds the carrier at this band and temperature, as the locked loop would
 # The model's fit can leave the ring some MHz off, and kicks spaced by the carrier's
 # period then bunch into a small part of the ring's cycle, so the ring is trimmed
 # first, by a step on the model's gain and then by secant steps.
-settle=10e-9
 trim_stop=$(awk -v t0="$settle" -v f="$carrier_hz" 'BEGIN { printf "%.6e", t0 + 24 / f }')
 near_carrier() { awk -v f="$1" -v c="$carrier_hz" 'BEGIN { exit !((f - c) ^ 2 < (2.5e-3 * c) ^ 2) }'; }
 ring_hz=
@@ -181,6 +128,61 @@ kick_source=$(awk -v q="$kick_charge" -v w="$kick_width" '
     { printf " %.6e 0 %.6e %.6e %.6e 0", $1 - w / 2, $1, peak, $1 + w / 2 }
     END { printf ")" }' <<< "$kick_times")
 
+# pump current noise into VC with each output held, and with both off; filter noise at VC
+# with the pump's high impedance, so the divider of R, C_S and C_P is in it
+cat > pump_noise.sp <<EOF
+* pump and filter noise at VC
+$models
+.include $netlist
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vup up 0 0
+vdn dn 0 0
+xbias en ib_cp ib_vco ib_buf ib_cmp vlo vmid vhi vdd 0 bias
+xcp up dn en ib_cp vc_pump vdd 0 cp
+vhold vc_pump 0 dc $vc ac 1
+hsense pump_current 0 vhold 1
+cib_vco ib_vco 0 10f
+cib_buf ib_buf 0 10f
+cib_cmp ib_cmp 0 10f
+
+vpreset preset 0 dc $vc ac 1
+vholdoff hold 0 0
+xlf vc_filter vint hold preset 0 lf
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=8
+alter vup dc = $vdd
+noise v(pump_current) vhold dec 10 1e3 1e8
+setplot previous
+wrdata up_noise.txt onoise_spectrum
+alter vup dc = 0
+alter vdn dc = $vdd
+noise v(pump_current) vhold dec 10 1e3 1e8
+setplot previous
+wrdata dn_noise.txt onoise_spectrum
+alter vdn dc = 0
+noise v(pump_current) vhold dec 10 1e3 1e8
+setplot previous
+wrdata off_noise.txt onoise_spectrum
+noise v(vc_filter) vpreset dec 10 1e3 1e8
+setplot previous
+wrdata filter_noise.txt onoise_spectrum
+.endc
+.end
+EOF
+
+# the pump's deck beside the ring's transient
+( simulate pump_noise.sp ) &
+pump_pid=$!
+
+# the copy a record of the divider's and the CK800 buffer's nets gives their edges
+chain_vectors=$( { flatten div16 xdiv_a "ckdiv_a fb_a fbq_a q4_a vdd 0"; flatten buf xbufout_a "p2_a n2_a ck800_a ib_buf_a vdd 0"; } \
+    | awk '$1 == "net" { print $2 }' | sort -u | awk '{ printf "v(%s) ", $1 }')
+
 cat > isf.sp <<EOF
 * ring kicked against its unkicked copy
 $(operating_point)
@@ -198,6 +200,7 @@ tran 1p $stop 0 $(awk -v p="$period" 'BEGIN { printf "%.4e", p / 200 }')
 let ring_a = v(p1_a) - v(n1_a)
 let ring_b = v(p1_b) - v(n1_b)
 wrdata isf.txt ring_a ring_b v(p1_a) v(n1_a) v(p2_a) v(n2_a)
+wrdata chain.txt $chain_vectors
 .endc
 .end
 EOF
@@ -366,79 +369,33 @@ for ((part = 0; part < noise_parts; part++)); do
     ring_noise_deck "$part" "$noise_parts" > "ring_noise_$part.sp"
 done
 
-# pump current noise into VC with each output held, and with both off; filter noise at VC
-# with the pump's high impedance, so the divider of R, C_S and C_P is in it
-cat > pump_noise.sp <<EOF
-* pump and filter noise at VC
-$models
-.include $netlist
-
-vdd vdd 0 {vdd}
-ven en 0 {vdd}
-vup up 0 0
-vdn dn 0 0
-xbias en ib_cp ib_vco ib_buf ib_cmp vlo vmid vhi vdd 0 bias
-xcp up dn en ib_cp vc_pump vdd 0 cp
-vhold vc_pump 0 dc $vc ac 1
-hsense pump_current 0 vhold 1
-cib_vco ib_vco 0 10f
-cib_buf ib_buf 0 10f
-cib_cmp ib_cmp 0 10f
-
-vpreset preset 0 dc $vc ac 1
-vholdoff hold 0 0
-xlf vc_filter vint hold preset 0 lf
-
-.control
-set wr_singlescale
-set wr_vecnames
-set numdgt=8
-alter vup dc = $vdd
-noise v(pump_current) vhold dec 10 1e3 1e8
-setplot previous
-wrdata up_noise.txt onoise_spectrum
-alter vup dc = 0
-alter vdn dc = $vdd
-noise v(pump_current) vhold dec 10 1e3 1e8
-setplot previous
-wrdata dn_noise.txt onoise_spectrum
-alter vdn dc = 0
-noise v(pump_current) vhold dec 10 1e3 1e8
-setplot previous
-wrdata off_noise.txt onoise_spectrum
-noise v(vc_filter) vpreset dec 10 1e3 1e8
-setplot previous
-wrdata filter_noise.txt onoise_spectrum
-.endc
-.end
-EOF
-
-# the ring's decks and the pump's side by side; any that fails fails the estimate
-noise_pids=()
+# the ring's decks, the edges' and the pump's side by side; any that fails fails the estimate
+noise_pids=("$pump_pid")
 for ((part = 0; part < noise_parts; part++)); do
     ( simulate "ring_noise_$part.sp" ) &
     noise_pids+=($!)
 done
-( simulate pump_noise.sp ) &
+"$root/benches/edge_jitter.sh" "$band" "$vc" "$temp" "$ring_hz" "$ref_hz" > edges.log 2>&1 &
 noise_pids+=($!)
 noise_failed=0
 for pid in "${noise_pids[@]}"; do
     wait "$pid" || noise_failed=1
 done
-[ "$noise_failed" -eq 0 ] || fail "a noise deck failed"
+[ "$noise_failed" -eq 0 ] || { cat edges.log >&2; fail "a noise deck failed"; }
 
 # free-running phase noise of the ring
 # Each device's noise at each operating point is its share of the ISF-weighted node currents.
 # Near the carrier it counts as one slow source modulated along the cycle: the cycle mean of its
 # signed root, with the sign of its transfer to the weighted currents, squared. Its noise at
 # the harmonics adds the rest of its mean square over the cycle, taken at the ring frequency.
-# Bias block devices take the sign of IB_VCO. The bank switches couple through capacitors and
-# have no sign, so they add as mean squares.
+# Bias block devices take the sign of IB_VCO and are kept apart as the bias block's share. The
+# bank switches couple through capacitors and have no sign, so they add as mean squares.
 noise_files=$(for ((m = 0; m < points; m++)); do printf 'noise_%d.txt harmonic_%d.txt ' "$m" "$m"; done)
 grep -h '^transfer ' $(for ((part = 0; part < noise_parts; part++)); do printf 'ring_noise_%d.log ' "$part"; done) > transfers.txt \
     || fail "the ring's noise logs have no transfers"
 [ "$(wc -l < transfers.txt)" -eq $((points * $(wc -l < injections.txt))) ] || fail "the ring's noise logs lack transfers"
 awk -v points="$points" '
+    function db(x) { return 10 * log(x > 1e-300 ? x : 1e-300) / log(10) }
     BEGIN { pi = 3.14159265358979; devices = 0 }
     FILENAME == "transfers.txt" { transfer[$2, $3] = $4; known[$3] = 1; next }
     FILENAME == "devices.txt" { name[devices] = $1; drain[devices] = $2; source[devices] = $3; devices++; next }
@@ -470,7 +427,7 @@ awk -v points="$points" '
             if (folded[j] < 0) folded[j] = 0
         }
         for (i = 0; i < rows; i++) {
-            total = 0
+            total = 0; bias = 0
             for (j = 0; j < devices; j++) {
                 root = 0; square = 0
                 for (m = 0; m < points; m++) {
@@ -478,26 +435,36 @@ awk -v points="$points" '
                 }
                 share = folded[j] + (coherent[j] ? root ^ 2 : square)
                 total += share
+                if (name[j] ~ /^onoise_n\.xbias\./) bias += share
                 if (frequency[i] > 0.99e6 && frequency[i] < 1.01e6) printf "%s %.4e\n", name[j], share > "vco_devices.txt"
             }
             omega = 2 * pi * frequency[i]
-            printf "%.6e %.4f\n", frequency[i], 10 * log(total / omega ^ 2 / 2) / log(10)
+            printf "%.6e %.4f %.4f %.4f\n", frequency[i], db(total / omega ^ 2 / 2), db((total - bias) / omega ^ 2 / 2), db(bias / omega ^ 2 / 2)
         }
     }' transfers.txt devices.txt $noise_files > vco_free.txt
 
 # each source through the closed loop at the operating point, as L(f) in dBc/Hz
 # Pump noise flows only while an output is on, so each side's noise counts with its share of
-# the reference period, and the off state's for the rest.
+# the reference period, and the off state's for the rest. The divider's and the PFD's timing
+# noise is an input phase, N times larger at the output in the band and low-passed by the
+# loop; the divider's buffer counts with the divider, with the CK800 buffer's edge noise
+# at the reference rate. The CK800 buffer's own edge noise reaches the output unshaped.
 for name in up dn off filter; do tail -n +2 "${name}_noise.txt" > "${name}_rows.txt"; done
-paste vco_free.txt up_rows.txt dn_rows.txt off_rows.txt filter_rows.txt | awk \
+paste vco_free.txt up_rows.txt dn_rows.txt off_rows.txt filter_rows.txt \
+    edge_divider.txt edge_buffer_div.txt edge_pfd.txt edge_buffer_out.txt | awk \
     -v r="$filter_r" -v cs="$filter_cs" -v cp="$filter_cp" -v icp="$icp" -v kvco="$kvco" -v n="$divide" \
+    -v carrier="$(awk -v f="$ref_hz" -v n="$divide" 'BEGIN { print f * n }')" \
     -v up_share="$(awk -v t="$up_on" -v f="$ref_hz" 'BEGIN { print t * f }')" \
     -v dn_share="$(awk -v t="$dn_on" -v f="$ref_hz" 'BEGIN { print t * f }')" '
-    function db(x) { return 10 * log(x) / log(10) }
-    BEGIN { pi = 3.14159265358979; print "# offset_hz l_vco_free l_vco l_pump l_res l_total (dBc/Hz)" }
-    NF == 10 {
-        f = $3; w = 2 * pi * f
-        if ((($1 - f) / f) ^ 2 > 1e-10 || $5 != f || $7 != f || $9 != f) { print "jitter: frequency grids differ at " f > "/dev/stderr"; exit 1 }
+    function db(x) { return 10 * log(x > 1e-300 ? x : 1e-300) / log(10) }
+    function apart(a, b) { return ((a - b) / b) ^ 2 > 1e-10 }
+    BEGIN { pi = 3.14159265358979; print "# offset_hz l_vco_free l_vco l_pump l_res l_total l_divider l_pfd l_buffer l_bias (dBc/Hz)" }
+    NF == 20 {
+        f = $5; w = 2 * pi * f
+        if (apart($1, f) || $7 != f || $9 != f || $11 != f || apart($13, f) || apart($15, f) || apart($17, f) || apart($19, f)) {
+            print "jitter: frequency grids differ at " f > "/dev/stderr"; exit 1
+        }
+        rows++
         # Z = (1 + jw R Cs) / (jw (Cs + Cp) (1 + jw R Cs Cp / (Cs + Cp)))
         ctotal = cs + cp; tz = r * cs; tp = r * cs * cp / ctotal
         zre = 1; zim = w * tz
@@ -508,15 +475,23 @@ paste vco_free.txt up_rows.txt dn_rows.txt off_rows.txt filter_rows.txt | awk \
         # G = Icp K Z / (N jw), so 1 + G = 1 + Icp K (im - j re) / (N w)
         g = icp * kvco / (n * w)
         loop2 = (1 + g * im) ^ 2 + (g * re) ^ 2
-        vco_free = 10 ^ ($2 / 10) * 2
-        pump = ($4 ^ 2 * up_share + $6 ^ 2 * dn_share + $8 ^ 2 * (1 - up_share - dn_share)) * z2
-        vco = vco_free / loop2
+        closed2 = g ^ 2 * z2 / loop2
+        pump = ($6 ^ 2 * up_share + $8 ^ 2 * dn_share + $10 ^ 2 * (1 - up_share - dn_share)) * z2
+        vco = 10 ^ ($3 / 10) * 2 / loop2
+        bias = 10 ^ ($4 / 10) * 2 / loop2
         pump = pump * (kvco / f) ^ 2 / loop2
-        res = $10 ^ 2 * (kvco / f) ^ 2 / loop2
-        printf "%.6e %.3f %.3f %.3f %.3f %.3f\n", f, $2, db(vco / 2), db(pump / 2), db(res / 2), db((vco + pump + res) / 2)
-    }' > phase_noise.txt
+        res = $12 ^ 2 * (kvco / f) ^ 2 / loop2
+        timing = (2 * pi * carrier) ^ 2
+        divider = timing * ($14 + $16) * closed2
+        pfd = timing * $18 * closed2
+        buffer = timing * $20
+        total = vco + pump + res + divider + pfd + buffer + bias
+        printf "%.6e %.3f %.3f %.3f %.3f %.3f %.3f %.3f %.3f %.3f\n", f, $2, db(vco / 2), db(pump / 2), db(res / 2), db(total / 2),
+            db(divider / 2), db(pfd / 2), db(buffer / 2), db(bias / 2)
+    }
+    END { if (rows != 51) { print "jitter: " rows " rows of phase noise, not 51" > "/dev/stderr"; exit 1 } }' > phase_noise.txt
 
-for column in 3:vco 4:pump 5:res 6:total; do
+for column in 3:vco 4:pump 5:res 6:total 7:divider 8:pfd 9:buffer 10:bias; do
     awk -v c="${column%%:*}" '$1 !~ /^#/ { print $1, $c }' phase_noise.txt > "pn_${column#*:}.txt"
 done
 jitter_of() {
@@ -526,8 +501,12 @@ jitter_total=$(jitter_of total)
 jitter_vco=$(jitter_of vco)
 jitter_pump=$(jitter_of pump)
 jitter_res=$(jitter_of res)
+jitter_divider=$(jitter_of divider)
+jitter_pfd=$(jitter_of pfd)
+jitter_buffer=$(jitter_of buffer)
+jitter_bias=$(jitter_of bias)
 l_1mhz=$(awk '$1 > 0.99e6 && $1 < 1.01e6 { print $2 }' vco_free.txt)
-for figure in "$jitter_total" "$jitter_vco" "$jitter_pump" "$jitter_res" "$l_1mhz"; do
+for figure in "$jitter_total" "$jitter_vco" "$jitter_pump" "$jitter_res" "$jitter_divider" "$jitter_pfd" "$jitter_buffer" "$jitter_bias" "$l_1mhz"; do
     [ -n "$figure" ] || fail "a jitter figure is missing"
 done
 
@@ -536,10 +515,17 @@ echo "largest shares of the ring's phase noise at 1 MHz offset"
 awk '{ total += $2; share[$1] = $2 } END { for (d in share) printf "%s %.1f\n", d, 100 * share[d] / total }' vco_devices.txt \
     | sort -k2 -g -r | head -8 | awk '{ sub(/^onoise_n\./, "", $1); printf "  %-40s %5.1f %%\n", $1, $2 }'
 
+echo "edges of the divider, the PFD and the CK800 buffer"
+sed 's/^edge jitter: //; s/^/  /' edges.log
+
 # These are estimates from the ring's simulated sensitivity and the devices' .noise, since
 # ngspice's devices are silent in transient; they are not taken from a noisy transient.
 echo "l_1mhz_dbc = $l_1mhz"
 echo "jitter_vco_ps = $jitter_vco"
 echo "jitter_pump_ps = $jitter_pump"
 echo "jitter_res_ps = $jitter_res"
+echo "jitter_divider_ps = $jitter_divider"
+echo "jitter_pfd_ps = $jitter_pfd"
+echo "jitter_buffer_ps = $jitter_buffer"
+echo "jitter_bias_ps = $jitter_bias"
 echo "jitter_ps = $jitter_total"
