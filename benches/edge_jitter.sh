@@ -25,8 +25,9 @@ models=".include $header
 kick_charge=0.05e-15
 kick_width=10e-12
 period=$(awk -v f="$ring_hz" 'BEGIN { printf "%.6e", 1 / f }')
-ref_period=$(awk -v f="$ref_hz" 'BEGIN { printf "%.6e", 1 / f }')
-step=$(awk -v p="$period" 'BEGIN { printf "%.4e", p / 200 }')
+# The copies share every time step, so a coarser step than the ring's moves their edges
+# alike and leaves the shifts.
+step=$(awk -v p="$period" 'BEGIN { printf "%.4e", p / 100 }')
 
 flatten div16 xdiv_a "ckdiv_a fb_a fbq_a q4_a vdd 0" > divider_flat.txt
 flatten buf xbufout_a "p2_a n2_a ck800_a ib_buf_a vdd 0" > buffer_flat.txt
@@ -41,7 +42,7 @@ transitions() {
         FILENAME == ARGV[1] { wanted["v(" $1 ")"] = $1; next }
         FNR == 1 { for (i = 2; i <= NF; i++) if ($i in wanted) column[i] = wanted[$i]; next }
         $1 > from - 1.5e-9 && $1 < to + 1.5e-9 { t[n] = $1; for (i in column) v[i, n] = $i; n++ }
-        function level(i, k, fraction, target,    m) {
+        function level(i, k, target,    m) {
             for (m = k; m < n - 1; m++) if ((v[i, m] - target) * (v[i, m + 1] - target) <= 0 && v[i, m + 1] != v[i, m])
                 return t[m] + (target - v[i, m]) / (v[i, m + 1] - v[i, m]) * (t[m + 1] - t[m])
             return t[k]
@@ -65,8 +66,8 @@ transitions() {
                         if (up * (v[i, s] - extreme) > 0) { extreme = v[i, s]; last = s }
                     swing = v[i, last] - v[i, first]
                     if (swing * swing < 0.01) continue
-                    t05 = level(i, first, 0, v[i, first] + 0.05 * swing)
-                    t95 = level(i, k, 0, v[i, first] + 0.95 * swing)
+                    t05 = level(i, first, v[i, first] + 0.05 * swing)
+                    t95 = level(i, k, v[i, first] + 0.95 * swing)
                     printf "%s %.6e %.6e %.6e %.4f\n", column[i], t05, crossing, t95, swing
                 }
             }
@@ -420,6 +421,8 @@ EOF
 # share one reference current, since only their inputs load the PFD. The first reference
 # period settles the precharged nodes, and each copy is kicked once in the second. The figure
 # is the change of the up pulse's width less the down pulse's against the unkicked copy.
+# The unkicked record, whose levels the noise is taken at, runs at a 5 ps step; the shifts
+# read the same at 20, 50 and 100 ps, but the levels along the slow reset did not.
 fb_period=$(awk -v p="$ring_period" 'BEGIN { printf "%.9e", 16 * p }')
 fb_start=$(awk -v t="$fb_edge" -v f="$fb_period" 'BEGIN { printf "%.9e", t - f / 2 }')
 fb_source=$(replay fb_a "$fb_start" "$(awk -v t="$fb_start" -v f="$fb_period" 'BEGIN { print t + f }')" "$fb_period")
@@ -428,7 +431,7 @@ ref_edge=$(awk -v f="$fb_period" 'BEGIN { printf "%.6e", f / 2 }')
 pfd_edge=$(awk -v t="$ref_edge" -v f="$fb_period" 'BEGIN { printf "%.6e", t + f }')
 pfd_stop=$(awk -v t="$pfd_edge" -v f="$fb_period" 'BEGIN { printf "%.6e", t + 0.45 * f }')
 pfd_deck() {
-    local title=$1 copies=$2 kicks=$3 vectors=$4 k
+    local title=$1 copies=$2 kicks=$3 vectors=$4 most=$5 k
     cat <<EOF
 * $title
 $models
@@ -456,7 +459,7 @@ EOF
 
 .control
 $(output_settings)
-tran 1p $pfd_stop 0 50e-12
+tran 1p $pfd_stop 0 $most
 wrdata $title.txt $vectors
 .endc
 .end
@@ -467,7 +470,7 @@ flatten pfd xpfd_0 "ref_0 fb up_0 dn_0 vdd 0" > pfd_flat.txt
 awk '$1 == "net" { print $2 }' pfd_flat.txt > pfd_nets.txt
 awk '$1 == "device" { print $2, $3, $4 }' pfd_flat.txt > pfd_devices.txt
 : > no_kicks.txt
-pfd_deck pfd_edges 0 no_kicks.txt "$(awk '{ printf "v(%s) ", $1 }' pfd_nets.txt)" > pfd_edges.sp
+pfd_deck pfd_edges 0 no_kicks.txt "$(awk '{ printf "v(%s) ", $1 }' pfd_nets.txt)" 5e-12 > pfd_edges.sp
 timed simulate pfd_edges.sp
 transitions pfd_edges.txt pfd_nets.txt "$(awk -v t="$pfd_edge" 'BEGIN { print t - 0.1e-9 }')" \
     "$(awk -v t="$pfd_edge" -v f="$fb_period" 'BEGIN { print t + 0.4 * f }')" | awk '$1 != "ref_0" && $1 != "fb"' > pfd_events.txt
@@ -477,7 +480,7 @@ awk '{ print NR, $1, ($2 + $3) / 2 }' pfd_events.txt | while read -r number name
     echo "ikick$number 0 $(sed "s/^xpfd_0\./xpfd_$number./; s/_0\$/_$number/" <<< "$name") $(kick_pulse "$at")"
 done > pfd_kick_sources.txt
 pfd_deck pfd_kicks "$pfd_count" pfd_kick_sources.txt \
-    "$(for ((k = 0; k <= pfd_count; k++)); do printf 'v(up_%d) v(dn_%d) ' "$k" "$k"; done)" > pfd_kicks.sp
+    "$(for ((k = 0; k <= pfd_count; k++)); do printf 'v(up_%d) v(dn_%d) ' "$k" "$k"; done)" 100e-12 > pfd_kicks.sp
 timed simulate pfd_kicks.sp
 # the time an output is high from its rise near the reference edge
 pulse_width() {
