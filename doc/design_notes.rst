@@ -894,6 +894,70 @@ Phase noise of a ring from ngspice
    carrier adds coherently per device with the sign from tf, which a transient
    check of the IB_VCO sensitivity confirmed to 6 %.
 
+Timing noise of the divider, the PFD and the CK800 buffer
+   Each edge that the loop or the converter uses is taken as the ring's cycle
+   is, from charge kicks and .noise at points along the edge. The unkicked
+   ring of the ISF transient also records every net of its divider and CK800
+   buffer. For each net that switches between the clock edge that starts FB
+   and FB, or within 0.4 of a ring period before CK800, one copy of the block
+   takes a 0.05 fC kick on that net beside an unkicked copy in the same
+   transient, so both share every time step. The copies start from the
+   recorded levels and are driven by the recorded clock or ring waveforms,
+   because copies on the ring itself would load it. The PFD copies each drive
+   a pump at the operating VC, with FB as the divider gave it and REF through
+   200 Ω with 100 ps edges, and are kicked in the second reference period,
+   after the first has settled the precharged nodes. The PFD's figure is the
+   up pulse's width less the down pulse's, which sets the pump's net charge.
+   A net's sensitivity is its kick's shift per charge from the start of its
+   transition to its crossing, falling to zero at 95 %. Each block then runs
+   .noise with every net held at its level at 5, 50 and 95 % of each
+   transition and between them, and with the currents into the nets weighted
+   by their sensitivities. Each device's slow noise counts as one source along
+   the edge (its signed root summed over the points, squared), and its white
+   noise adds each edge's variance, folded below half the edge rate. The
+   divider's and the PFD's timing is an input phase, N times larger at the
+   output in the band and low-passed by the loop. The divider's buffer counts
+   with the divider, with the CK800 buffer's edge noise taken on its 100 fF
+   load. The CK800 buffer's noise reaches the output unshaped. In the model
+   bench at tt at e97c404 (band 33 at -40 °C, extracted VCO, the other blocks
+   on the schematic) the estimate reads 6.59 ps: ring devices 4.57, pump 4.11,
+   bias block 1.97, PFD 1.18, filter resistor 0.58, divider 0.22 and CK800
+   buffer 0.13 ps. The edges' decks took 105 s beside the ring's noise decks
+   (70 s), and the whole estimate 255 s.
+
+What each jitter source holds
+   The ring's decks hold the bias block with the ring, so the bias block's
+   devices are printed apart from the ring's share (jitter_bias_ps against
+   jitter_vco_ps), high-passed by the loop as the ring's noise is. The bias
+   figure also holds IB_BUF's noise as delay of the CK800 buffer, from a buffer
+   copy with its bias line 1 mV higher and .noise of the line with both
+   buffers on it. It is counted unshaped, although the divider's buffer on the
+   same line moves FB the same way and the loop takes part of it out in the
+   band. The pump's figure holds the bias block's pump reference, since its
+   deck draws IB_CP from the bias block. The supply is ideal in every deck,
+   because the specification gives no supply noise.
+
+PFD kicks against the periods either side
+   The first PFD kicks went into one PFD in every other reference period, each
+   read against the periods either side, with the widths paired from lists of
+   rising and falling crossings. Two runs at 20 and 100 ps steps gave
+   sensitivities of opposite sign for the same nets. The lists had paired the
+   fall of the first period, which starts with UP high, with the next rise.
+   The copies now share one transient, and each pulse runs from its rise near
+   the reference edge to the next fall.
+
+PFD levels from a coarse record
+   With the PFD's decks at 100, 50 and 20 ps steps its white timing noise
+   read 2.17, 2.66 and 2.88 ps an edge, while every kick's shift read the
+   same within 4 %. The noise is taken with the nets held at the record's
+   levels, and along the slow reset a coarse record put them off. The record
+   now runs at 5 ps (2.90 ps an edge) and the kicked copies at 100 ps.
+
+Kept plots slow the edge noise decks
+   ngspice keeps every analysis's plots, and a deck of 81 noise points at
+   51 frequencies took 91 s, each point slower than the one before. Each point
+   now ends with destroy all, and the same deck takes 7 s.
+
 Layout
 ------
 
