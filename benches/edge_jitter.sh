@@ -4,13 +4,12 @@
 set -euo pipefail
 shopt -s inherit_errexit
 
-usage="usage: edge_jitter.sh BAND VC TEMP RING_HZ REF_HZ"
+usage="usage: edge_jitter.sh VC TEMP RING_HZ REF_HZ"
 root=$(cd "$(dirname "$0")/.." && pwd)
-band=${1:?$usage}
-vc=${2:?$usage}
-temp=${3:?$usage}
-ring_hz=${4:?$usage}
-ref_hz=${5:?$usage}
+vc=${1:?$usage}
+temp=${2:?$usage}
+ring_hz=${3:?$usage}
+ref_hz=${4:?$usage}
 header=$(realpath "${SIGNOFF_HEADER:?}")
 netlist=$(realpath "${SIGNOFF_NETLIST:?}")
 vdd=${SIGNOFF_VDD:?}

@@ -375,7 +375,7 @@ for ((part = 0; part < noise_parts; part++)); do
     ( simulate "ring_noise_$part.sp" ) &
     noise_pids+=($!)
 done
-"$root/benches/edge_jitter.sh" "$band" "$vc" "$temp" "$ring_hz" "$ref_hz" > edges.log 2>&1 &
+"$root/benches/edge_jitter.sh" "$vc" "$temp" "$ring_hz" "$ref_hz" > edges.log 2>&1 &
 noise_pids+=($!)
 noise_failed=0
 for pid in "${noise_pids[@]}"; do
