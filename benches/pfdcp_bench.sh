@@ -100,6 +100,19 @@ turn_on() {
     echo "let on_$side = ${side}98 - ${side}edge"
 }
 
+# title, models, cells, supplies and the bias block of every deck
+deck_head() {
+    cat <<EOF
+$1
+.include $header
+.include $netlist
+
+VDD VDD 0 {vdd}
+VEN EN 0 {vdd}
+XBIAS EN IB_CP IB_VCO IB_BUF IB_CMP VLO VMID VHI VDD 0 bias
+EOF
+}
+
 # the pump at one level of the window
 # The first transient runs two cycles with FB early and one with FB late, and at VMID two
 # long leads for the mirrors' turn-on. The second runs at the offset where the charge per
@@ -115,17 +128,11 @@ pump_deck() {
     fi
     ref_edges=$(awk -v t="$first_edge_ns" -v per="$ref_period_ns" 'BEGIN { for (k = 0; k < 7; k++) printf "%.4f ", t + k * per }')
     cycles2=3
+    deck_head "pfdcp pump at $name"
     cat <<EOF
-pfdcp pump at $name
-.include $header
-.include $netlist
-
-VDD VDD 0 {vdd}
-VEN EN 0 {vdd}
 VHOLD HOLD 0 0
 
-* bias block, each output into the stage it feeds
-XBIAS EN IB_CP IB_VCO IB_BUF IB_CMP VLO VMID VHI VDD 0 bias
+* each bias output into the stage it feeds
 VSENSE IB_CP IB_PUMP 0
 XMVCOIB IB_VCO IB_VCO 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 XMBUFIB1 IB_BUF IB_BUF 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
@@ -213,17 +220,23 @@ wrdata ripple_$name.txt v(vc)
 EOF
 }
 
+# VC at a level of the window
+level_of() {
+    local fraction
+    case $1 in
+        vlo) fraction=0.3 ;;
+        vmid) fraction=0.5 ;;
+        vhi) fraction=0.7 ;;
+    esac
+    awk -v v="$vdd" -v f="$fraction" 'BEGIN { printf "%.4f", f * v }'
+}
+
 # pump at the three levels
 spe_worst=
 ripple_worst=
 overlap_min=
 for name in vlo vmid vhi; do
-    case $name in
-        vlo) fraction=0.3 ;;
-        vmid) fraction=0.5 ;;
-        vhi) fraction=0.7 ;;
-    esac
-    level=$(awk -v v="$vdd" -v f="$fraction" 'BEGIN { printf "%.4f", f * v }')
+    level=$(level_of "$name")
     long=0
     [ "$name" = vmid ] && long=1
     pump_deck "$name" "$level" "$long" > "pump_$name.sp"
@@ -275,6 +288,44 @@ for name in vlo vmid vhi; do
     fi
 done
 
+# the overlap must cover both mirrors' turn-on to 98 %
+margin_ps=$(awk -v o="$overlap_min" -v u="$on_up" -v d="$on_dn" 'BEGIN { printf "%.1f", (o - (u > d ? u : d)) * 1e12 }')
+echo "tau up $(awk -v t="$tau_up" 'BEGIN { printf "%.1f", t * 1e12 }') ps, tau dn $(awk -v t="$tau_dn" 'BEGIN { printf "%.1f", t * 1e12 }') ps, on up $(awk -v t="$on_up" 'BEGIN { printf "%.1f", t * 1e12 }') ps, on dn $(awk -v t="$on_dn" 'BEGIN { printf "%.1f", t * 1e12 }') ps, overlap - max(on) $margin_ps ps"
+awk -v m="$margin_ps" 'BEGIN { exit !(m >= 0) }' \
+    || { echo "pfdcp bench: the overlap ends $margin_ps ps before the slower mirror reaches 98 %" >&2; exit 1; }
+
+# idle current into VC, with both outputs off and VC held at each level
+{
+    deck_head "pfdcp idle pump"
+    cat <<EOF
+XMVCOIB IB_VCO IB_VCO 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+XMBUFIB1 IB_BUF IB_BUF 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+XMBUFIB2 IB_BUF IB_BUF 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+XWCOMP VMID VLO VHI IB_CMP WLO WHI VDD 0 wcomp
+XCP 0 0 EN IB_CP VCP VDD 0 cp
+VLEVEL VCP 0 0
+.option rshunt=1e12
+
+.control
+set num_threads=1
+EOF
+    for name in vlo vmid vhi; do
+        echo "alter VLEVEL dc = $(level_of "$name")"
+        echo "op"
+        echo "let idle_$name = i(VLEVEL)"
+        echo "print idle_$name"
+    done
+    echo ".endc"
+    echo ".end"
+} > idle.sp
+simulate idle.sp
+idle_worst=
+for name in vlo vmid vhi; do
+    idle=$(logged idle.log "idle_$name")
+    echo "$name: idle current into VC $(awk -v i="$idle" 'BEGIN { printf "%.2f", i * 1e9 }') nA"
+    idle_worst=$(awk -v a="$idle" -v b="$idle_worst" 'BEGIN { x = a < 0 ? -a : a; print (b == "" || x > b) ? x : b }')
+done
+
 # ring gain, from two short runs of the ring fed by the bias block and loaded as in the loop
 # The first run times codes 0, 32 and 63 at VMID, one transient each, and picks the band
 # nearest 800 MHz there from 1/f, which is close to linear in the code. A code changed
@@ -282,14 +333,8 @@ done
 # the window in that band.
 vco_deck() {
     local name=$1 stair=$2 control=$3
+    deck_head "pfdcp ring $name"
     cat <<EOF
-pfdcp ring $name
-.include $header
-.include $netlist
-
-VDD VDD 0 {vdd}
-VEN EN 0 {vdd}
-XBIAS EN IB_CP IB_VCO IB_BUF IB_CMP VLO VMID VHI VDD 0 bias
 XMCPIB IB_CP IB_CP 0 0 sg13_lv_nmos w=16u l=2u ng=2
 XMCMPIB IB_CMP IB_CMP 0 0 sg13_lv_nmos w=2u l=2u ng=2
 VB5 B5 0 0
@@ -408,6 +453,8 @@ echo "tau_dn_ps = $(awk -v t="$tau_dn" 'BEGIN { printf "%.1f", t * 1e12 }')"
 echo "on_up_ps = $(awk -v t="$on_up" 'BEGIN { printf "%.1f", t * 1e12 }')"
 echo "on_dn_ps = $(awk -v t="$on_dn" 'BEGIN { printf "%.1f", t * 1e12 }')"
 echo "overlap_ps = $(awk -v t="$overlap_min" 'BEGIN { printf "%.1f", t * 1e12 }')"
+echo "overlap_margin_ps = $margin_ps"
+echo "idle_na = $(awk -v i="$idle_worst" 'BEGIN { printf "%.2f", i * 1e9 }')"
 echo "spe_ps = $spe_worst"
 echo "spur_dbc = $spur"
 echo "wall time of this point: $SECONDS s"

@@ -1,7 +1,8 @@
 * current-steering charge pump
 * After A 2 V 13.62 mW 900 MHz CMOS Phase-Locked Loop with On-Chip Loop Filter, section 4-4:
-* a pair steers a copy of IB into the diode of each output mirror or away from it, and a
-* diode-connected pull-up, switched in between pulses, lifts the mirror gate as a pulse ends.
+* a pair steers a copy of IB into the diode of each output mirror or away from it. Between
+* pulses each mirror gate rests on a diode that carries a sixteenth of the tail, and the
+* output cascode's gate is switched to the rail, so the output is cut off.
 
 .subckt cp UP DN EN IB VC VDD VSS
 
@@ -18,11 +19,9 @@ XMP22 DNN DNX VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN22 DNN DNX VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * up switch drive
-* Cross-coupled nand gates keep both nmos switches of the pair on through each change,
-* so the tail never starves and its drain does not jump. UPB's gate takes UP itself, so
-* UPA rises and falls two gates after UP's edges and the up pulse keeps its width, as the
-* dn pulse does through the nor pair. UPB takes the enable too, since with UP high and
-* the enable low the pair would otherwise hold whichever state it was left in.
+* Cross-coupled nand gates keep both switches of the pair on through each change, so the
+* tail never starves. UPB takes the enable as well as UP, because with UP high and the
+* enable low the pair would otherwise hold whichever state it was left in.
 XMP30 UPA UPX VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMP31 UPA UPB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN30 UPA UPX UPE VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 $ series pair 0.8u
@@ -48,29 +47,41 @@ XMN43 DNB DNA VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * reference and tails
 XMN50 IB IB VSS VSS sg13_lv_nmos w=16u l=2u ng=2 $ long for matching and flicker
 XMN51 TU IB VSS VSS sg13_lv_nmos w=16u l=2u ng=2 $ up tail, 50 ua
-XMN52 PB IB VSS VSS sg13_lv_nmos w=15.1u l=2u ng=2 $ 5.6 % narrower centres the charge at zero phase over the window
+XMN52 PB IB VSS VSS sg13_lv_nmos w=14.82u l=2u ng=2 $ 7.4 % narrower centres the ss window at zero phase
 XMP50 PB PB VDD VDD sg13_lv_pmos w=32u l=2u ng=4 $ long for matching and flicker
 XMP51 TD PB VDD VDD sg13_lv_pmos w=32u l=2u ng=4 $ dn tail, 50 ua
 
 * up steering pair and mirror
 XMN60 GU UPA TU VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ steers the tail into the mirror diode
 XMN61 VDD UPB TU VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ dumps the tail into the supply
-XMP60 YU GU VDD VDD sg13_lv_pmos w=8u l=0.35u ng=2 $ short, so the gate charges in about 150 ps
+XMP60 YU GU VDD VDD sg13_lv_pmos w=8u l=0.35u ng=2 $ short, time constant about 140 ps at ss
 XMP61 GU VCP YU VDD sg13_lv_pmos w=16u l=0.3u ng=2 $ cascode copy keeps the diode at the output's vsd
 XMP62 XU GU VDD VDD sg13_lv_pmos w=8u l=0.35u ng=2 $ output, same size as the diode
-XMP63 VC VCP XU VDD sg13_lv_pmos w=16u l=0.3u ng=2 $ wide cascode, low vdsat at vhi
-XMP64 WU WU VDD VDD sg13_lv_pmos w=8u l=0.35u ng=1 $ diode pull-up the size of the mirror diode, holds the gate off against the switch leakage
+XMP63 VC CGU XU VDD sg13_lv_pmos w=16u l=0.3u ng=2 $ wide cascode, low vdsat at vhi
+XMP64 WU WU VDD VDD sg13_lv_pmos w=8u l=0.35u ng=2 $ rest level, output's density at a sixteenth
+XMN64 WU IB VSS VSS sg13_lv_nmos w=1u l=2u ng=1 $ a sixteenth of ib
 XMP65 GU UPA WU VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ cut off through the pulse
+
+* up cascode gate, at the rail between pulses
+XMP66 CGU UPA VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ minimum, only holds the rail
+XMP67 CGU UPB VCP VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ pass gate to the bias
+XMN67 CGU UPA VCP VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ pass gate to the bias
 
 * dn steering pair and mirror
 XMP70 GD DNA TD VDD sg13_lv_pmos w=4u l=0.13u ng=1 $ steers the tail into the mirror diode
 XMP71 VSS DNB TD VDD sg13_lv_pmos w=4u l=0.13u ng=1 $ dumps the tail into ground
-XMN70 YD GD VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 $ short, so the gate charges in about 130 ps
+XMN70 YD GD VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 $ short, time constant about 150 ps at ss
 XMN71 GD VCN YD VSS sg13_lv_nmos w=8u l=0.3u ng=1 $ cascode copy keeps the diode at the output's vds
 XMN72 XD GD VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 $ output, same size as the diode
-XMN73 VC VCN XD VSS sg13_lv_nmos w=8u l=0.3u ng=1 $ wide cascode, low vdsat at vlo
-XMN74 WD WD VSS VSS sg13_lv_nmos w=8u l=0.5u ng=1 $ diode pull-down the size of the mirror diode, as on the up side
+XMN73 VC CGD XD VSS sg13_lv_nmos w=8u l=0.3u ng=1 $ wide cascode, low vdsat at vlo
+XMN74 WD WD VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2 $ rest level, output's density at a sixteenth
+XMP74 WD PB VDD VDD sg13_lv_pmos w=2u l=2u ng=1 $ a sixteenth of the dn tail
 XMN75 GD DNA WD VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ cut off through the pulse
+
+* dn cascode gate, at ground between pulses
+XMN76 CGD DNA VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ minimum, only holds ground
+XMN77 CGD DNB VCN VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ pass gate to the bias
+XMP77 CGD DNA VCN VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ pass gate to the bias
 
 * cascode bias
 XMP80 VCN PB VDD VDD sg13_lv_pmos w=6.4u l=2u ng=1 $ one fifth of the reference, 10 ua
@@ -79,6 +90,8 @@ XMN81 VCN VCN BN VSS sg13_lv_nmos w=1u l=0.3u ng=1 $ cascode replica at one fift
 XMN82 VCP IB VSS VSS sg13_lv_nmos w=3.2u l=2u ng=1 $ one fifth of ib, 10 ua
 XMP82 BP VCP VDD VDD sg13_lv_pmos w=0.6u l=0.5u ng=1 $ triode device sets the main vsd
 XMP83 VCP VCP BP VDD sg13_lv_pmos w=1.6u l=0.3u ng=1 $ cascode replica at one fifth
+XMCVCP VDD VCP VDD VDD sg13_lv_pmos w=20u l=5u ng=2 $ about 1.3 pf, holds vcp as the cascode gate switches
+XMCVCN VSS VCN VSS VSS sg13_lv_nmos w=20u l=5u ng=2 $ about 1.3 pf, holds vcn as the cascode gate switches
 
 * wire loads
 Cw_UP UP VSS 3f
@@ -113,6 +126,8 @@ Cw_WU WU VSS 1f
 Cw_WD WD VSS 1f
 Cw_VCP VCP VSS 2f
 Cw_VCN VCN VSS 2f
+Cw_CGU CGU VSS 2f
+Cw_CGD CGD VSS 2f
 Cw_BP BP VSS 1f
 Cw_BN BN VSS 1f
 .ends cp
