@@ -4,7 +4,7 @@ CXXFLAGS = -O2 -std=c++17 -Wall -Wextra
 meas_headers = meas/waveform.h meas/measure.h meas/spectrum.h
 meas_objects = build/obj/waveform.o build/obj/measure.o build/obj/spectrum.o
 
-.PHONY: loop check meas model logic-tb unit signoff layout joined flow plots phase-noise-plot layout-plot block-area datasheet-tables clean
+.PHONY: loop check meas model logic-tb unit signoff layout joined crossings flow plots phase-noise-plot layout-plot block-area datasheet-tables clean
 
 loop: meas model
 	signoff sim signoff/pll.toml loop --corner tt
@@ -109,6 +109,10 @@ joined: build/layout/vco_joined.spice
 build/layout/vco_joined.spice: build/layout/vco.gds circuits/vco.sp layout/merge_fingers.py
 	signoff extract signoff/vco.toml vco
 	python3 layout/merge_fingers.py build/extracted/vco.spice $@
+
+# one command bench at one crossing outside CI, as bench=vco crossing=ss-cold, seed=N for a mismatch sample
+crossings: meas joined
+	benches/crossings.sh $(bench) $(crossing) $(seed)
 
 # pll_ctrl through the stock OpenROAD flow, afresh each time
 flow:
