@@ -73,15 +73,8 @@ wrdata ring_$code.txt ring
 EOF
 }
 
-simulate() {
-    local deck=$1 log=${1%.sp}.log
-    if ! ngspice -b "$deck" > "$log" 2>&1 \
-        || grep -Eq '^(Error|ERROR)|simulation\(s\) aborted|Timestep too small|doAnalyses' "$log"; then
-        echo "ring bench: ngspice failed on $deck" >&2
-        grep -E 'rror|aborted|too small' "$log" | head -5 >&2
-        exit 1
-    fi
-}
+bench="ring bench"
+source "$root/benches/ring_simulate.sh"
 
 # frequency in MHz over the last two cycles, from rising ring crossings
 # A level is read only when those two cycles agree within 0.01 %.

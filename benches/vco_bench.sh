@@ -62,15 +62,8 @@ CQ4 Q4 0 10f
 EOF
 }
 
-simulate() {
-    local deck=$1 log=${1%.sp}.log
-    if ! ngspice -b "$deck" > "$log" 2>&1 \
-        || grep -Eq '^(Error|ERROR)|simulation\(s\) aborted|Timestep too small|doAnalyses' "$log"; then
-        echo "vco bench: ngspice failed on $deck" >&2
-        grep -E 'rror|aborted|too small' "$log" | head -5 >&2
-        exit 1
-    fi
-}
+bench="vco bench"
+source "$root/benches/ring_simulate.sh"
 
 # ngspice writes the last time point twice
 strictly_rising() {

@@ -894,6 +894,15 @@ Phase noise of a ring from ngspice
    carrier adds coherently per device with the sign from tf, which a transient
    check of the IB_VCO sensitivity confirmed to 6 %.
 
+Operating point of the ring decks at sf and -40 °C
+   With slow nmos and fast pmos at -40 °C and 1.26 V, the ring bench's decks
+   found no operating point with 1 TΩ shunts. Every node went to NaN, and the
+   same deck without the divider converged, so the divider's floating TSPC
+   nodes defeat the shunts there. The ring and vco benches now run such a deck
+   again with 1 GΩ shunts, about 1 nA a node. At ff and -40 °C the slowest band
+   at VLO read 713.63 MHz with 1 GΩ shunts against 713.54 MHz with 1 TΩ ones
+   (ring bench, extracted).
+
 Layout
 ------
 
