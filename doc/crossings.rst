@@ -71,14 +71,13 @@ Pump and phase detector
 -----------------------
 
 The pfdcp bench (``benches/pfdcp_bench.sh``) runs once at each crossing with
-the crossing's header and no mismatch. It gives the static phase error as the
-largest offset over VLO, VMID and VHI, and the reference spur from the ripple
-and the largest oscillator gain in the band that holds 800 MHz at VMID. The
-98 % times run from the PFD output's edge to 98 % of the mirror's full current.
-These runs were made before the pump's up switch drive took the enable as a
-third input. That input holds the switch off while the pump is disabled and
-adds one series device to UPB's pull-down, and at tt, ss and ff it moved the
-worst static phase error over 12 samples by less than 5 ps.
+the crossing's header and no mismatch, through ``benches/crossings.sh`` at
+f8a4aad. It gives the static phase error as the largest offset over VLO, VMID
+and VHI, and the reference spur from the ripple and the largest oscillator gain
+in the band that holds 800 MHz at VMID. The 98 % times run from the PFD output's
+edge to 98 % of the mirror's full current, and the bench stops a run where the
+overlap ends before the slower mirror's 98 % point. The skewed corners sf and
+fs take bcs passives at -40 °C and wcs passives at 125 °C.
 
 .. list-table::
    :header-rows: 1
@@ -89,41 +88,116 @@ worst static phase error over 12 samples by less than 5 ps.
      - Overlap
      - Time constant, up / dn
      - 98 % on, up / dn
+     - Overlap − max(on)
      - K_VCO
-   * - slow and cold
-     - 85.8 ps (-86.0, -63.0, -35.2 ps)
-     - -52.2 dBc
+   * - slow and cold (ss, 1.14 V, -40 °C, wcs)
+     - 84.7 ps (-13.8, 39.1, 93.7 ps)
+     - -63.7 dBc
      - 1.29 ns
-     - 207 / 90 ps
-     - 1.45 / 1.04 ns
-     - 270.5 MHz/V
-   * - fast and hot at low supply
-     - **207.4 ps, misses 150 ps** (107.6, 153.1, 193.3 ps)
-     - -36.5 dBc
+     - 106 / 95 ps
+     - 1.15 / 1.12 ns
+     - 142 ps
+     - 235.3 MHz/V
+   * - fast and hot at low supply (ff, 1.14 V, 125 °C, bcs)
+     - **219.8 ps, misses 150 ps** (108.7, 151.7, 203.3 ps)
+     - -36.4 dBc
      - 1.39 ns
-     - 274 / 256 ps
-     - 1.78 / 1.76 ns
-     - 741.1 MHz/V
-   * - slow transistors, fast passives
-     - 62.6 ps (-55.6, 4.5, 62.2 ps)
-     - -45.5 dBc
+     - 150 / 186 ps
+     - 1.20 / 1.21 ns
+     - 185 ps
+     - 803.8 MHz/V
+   * - slow transistors, fast passives (ss, 1.14 V, 125 °C, bcs)
+     - 58.3 ps (-59.6, -16.4, 44.6 ps)
+     - -55.4 dBc
      - 1.80 ns
-     - 190 / 222 ps
-     - 1.58 / 1.70 ns
-     - 196.2 MHz/V
-   * - fast transistors, slow passives
-     - 15.2 ps (-16.1, -5.3, 7.3 ps)
-     - -42.9 dBc
+     - 131 / 131 ps
+     - 1.15 / 1.19 ns
+     - 616 ps
+     - 207.5 MHz/V
+   * - fast transistors, slow passives (ff, 1.26 V, -40 °C, wcs)
+     - 69.2 ps (30.7, 50.0, 71.2 ps)
+     - -56.4 dBc
      - 0.84 ns
-     - 152 / 104 ps
-     - 1.16 / 0.89 ns
-     - 745.0 MHz/V
+     - 71 / 63 ps
+     - 0.71 / 0.63 ns
+     - 131 ps
+     - 493.7 MHz/V
+   * - sf, 1.14 V, -40 °C, bcs
+     - 109.3 ps (44.3, 76.1, 113.9 ps)
+     - -65.3 dBc
+     - 1.12 ns
+     - 105 / 41 ps
+     - 0.95 / 0.72 ns
+     - 172 ps
+     - 214.8 MHz/V
+   * - sf, 1.26 V, -40 °C, bcs
+     - 78.6 ps (32.0, 54.3, 80.8 ps)
+     - -64.4 dBc
+     - 0.94 ns
+     - 72 / 34 ps
+     - 0.74 / 0.58 ns
+     - 206 ps
+     - 218.6 MHz/V
+   * - sf, 1.14 V, 125 °C, wcs
+     - 144.2 ps (60.0, 96.4, 138.6 ps)
+     - -55.3 dBc
+     - 1.56 ns
+     - 158 / 179 ps
+     - 1.28 / 1.28 ns
+     - 283 ps
+     - 300.1 MHz/V
+   * - sf, 1.26 V, 125 °C, wcs
+     - 145.4 ps (76.2, 106.6, 140.0 ps)
+     - -50.8 dBc
+     - 1.37 ns
+     - 145 / 163 ps
+     - 1.20 / 1.18 ns
+     - 170 ps
+     - 515.6 MHz/V
+   * - fs, 1.14 V, -40 °C, bcs
+     - 35.0 ps (-23.1, 2.7, 34.0 ps)
+     - -58.5 dBc
+     - 1.12 ns
+     - 52 / 37 ps
+     - 0.78 / 0.68 ns
+     - 342 ps
+     - 264.2 MHz/V
+   * - fs, 1.26 V, -40 °C, bcs
+     - 39.6 ps (-5.1, 15.3, 39.3 ps)
+     - -58.9 dBc
+     - 0.94 ns
+     - 51 / 37 ps
+     - 0.67 / 0.57 ns
+     - 267 ps
+     - 268.4 MHz/V
+   * - fs, 1.14 V, 125 °C, wcs
+     - 125.0 ps from the pump decks (26.4, 69.4, 121.6 ps)
+     - none, ring deck stopped
+     - 1.56 ns
+     - 152 / 193 ps
+     - 1.22 / 1.34 ns
+     - 215 ps
+     - none
+   * - fs, 1.26 V, 125 °C, wcs
+     - 131.8 ps from the pump decks (48.9, 86.2, 128.4 ps)
+     - none, ring deck stopped
+     - 1.35 ns
+     - 142 / 182 ps
+     - 1.14 / 1.23 ns
+     - 119 ps
+     - none
 
-The overlap covers four time constants of the slower mirror at every crossing.
-At fast and hot with the low supply the pump misses the static phase error
-without any mismatch, and the reference spur meets -32 dBc but not the -38 dBc
-stretch. The offset is positive over the whole window there, so the dn side
-delivers more charge at zero phase. That crossing is kept as a listed miss.
+The overlap covers the slower mirror's 98 % point by 119 to 616 ps at every
+crossing. With fast transistors at 1.14 V and 125 °C the pump misses the static
+phase error without any mismatch, and the reference spur meets -32 dBc but not
+the -38 dBc stretch. There the lv NMOS output cascode leaks with its gate at
+ground, and the idle current into VC is -186 to -281 nA over the window against
+the 20 nA the plan allows, so the up side must make up about 5 fC a cycle. The
+fs crossings at 125 °C leak -119 to -189 nA for the same reason, and every other
+crossing stays within -46 nA. At fs and 125 °C the bench's ring deck stopped,
+because band 63 ran near 300 MHz and its 7 ns run held one rising edge after
+the first 1.5 ns, so those rows give the pump's figures only. The crossing of
+fast transistors at 1.14 V and 125 °C is kept as a listed miss.
 
 Filter
 ------

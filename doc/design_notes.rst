@@ -278,17 +278,62 @@ Pump fault caught by the bench's own guard
 
 Static phase error with mismatch (open)
    The static phase error is the overlap times the UP to DN charge mismatch,
-   and the overlap must cover the PMOS mirror's turn-on at ff while the PFD's
-   delay grows 2.2 times from ff to ss. Two attempts did not close it. 2:1
-   mirrors fed 100 µA turned the PMOS on in 1.12 ns but left the nominal offset
-   at -148 to -41 ps over the window. An rppd and cap_cmim delay on the PFD's
-   clocked node gave overlaps of 1.49 ns at tt and 1.07 ns at ff but no
-   narrower spread than the MOS pull-up, and a reset asymmetry until the
-   evaluation devices were widened to 2 µm. The third attempt is the next
-   entry. At ss the row still misses (193.5 ps, 2 of 12 samples over 150 ps).
-   What is left scales with the 1.8 ns overlap at ss. A faster PMOS turn-on
-   (charge kicks from the steering drive, tried on a copy but not centred over
-   corners) or an overlap that tracks the mirror over corners would be needed.
+   and most of the mismatch is the random ratio of each output mirror to its
+   diode while both are at full current. Four attempts have not closed the
+   row at ss.
+
+   The first fed 2:1 mirrors with 100 µA. The PMOS mirror turned on in
+   1.12 ns, but the nominal offset sat at -148 to -41 ps over the window. The
+   second delayed the PFD's clocked node with an rppd and cap_cmim, which gave
+   overlaps of 1.49 ns at tt and 1.07 ns at ff, but no narrower spread than the
+   MOS pull-up and a reset asymmetry until the evaluation devices were widened
+   to 2 µm. The third is the entry on the up pulse width below, and left
+   192.73 ps at ss sample 9 (3 of 12 samples over 150 ps) with a 1.81 ns
+   overlap, because the mirrors reached 98 % of their current only 1.71 to
+   1.77 ns after the PFD's edge.
+
+   The fourth shortened the turn-on (the next entry). The slower mirror now
+   reaches 98 % 1.28 to 1.33 ns after the edge at ss and 0.82 to 0.85 ns at
+   tt. The overlap stayed at the fixed chain's 1.80 ns at ss, so the mirrors
+   now spend longer at full current inside it, and the spread at VMID did not
+   narrow (sd 72 ps over the 12 ss samples, 75 ps before). XMN52 was made
+   7.4 % narrower than XMN51 to centre the ss window at zero phase. The pfdcp bench at ss
+   then gave 199.11 ps at sample 2 (3 of 12 samples over 150 ps, VLO -183.8,
+   VMID -142.2 and VHI -86.3 ps), at tt 137.56 ps and at ff 126.69 ps, against
+   130.69 and 88.96 ps with the third attempt (pfdcp bench at each corner).
+
+   Two further parts of the fourth attempt were tried in design decks and not
+   taken. A PFD reset from a half-size replica of the up mirror, fed from IB
+   and read by a current comparator at 0.3 of its current, left 0.24 to
+   0.29 ns of margin over the pump's 98 % point at ss, ff and ss at -40 °C,
+   but ended 0.08 ns before it with fast transistors at 1.14 V and 125 °C,
+   where the output cascode's switching and its source node slow the real
+   mirror and the replica has neither. At half its current the replica's
+   margins spread from 0.19 to 0.62 ns over those corners and tt, no narrower
+   than the fixed chain's 0.14 to 0.53 ns, so the fixed chain stays. A shorter fixed chain (0.85 µm
+   pull-ups, 1.61 ns at ss) left 16 ps of margin at ss and -40 °C without
+   mismatch. The offset's slope over the window stays at about +95 ps at ss,
+   because with both outputs on the dn current rises 2.6 % and the up current
+   falls 2.4 % from VLO to VHI. The output cascode moves its source by 36 mV
+   over the window (a gain of about 13), and cascodes of 0.5 µm changed that
+   by a tenth.
+
+Mirror gate rest level and idle current
+   The weak diode pull-ups lifted each mirror gate after a pulse along a 1/t
+   tail, so 17 ns after a pulse the up output still carried 0.18 µA at ss and
+   0.26 µA with fast transistors at 1.14 V and 125 °C, where the dn output
+   carried 0.42 µA. The next pulse started from a gate about 0.4 V from its on
+   level, and the mirrors conducted about 0.8 ns after the PFD's edge. Each
+   pull-up diode now carries a sixteenth of its tail, so the gate rests about
+   0.3 V from its on level, and each output cascode's gate is switched to its
+   rail between pulses, which cuts the output off. Two 1.3 pF MOS capacitors
+   hold VCP and VCN as the cascode gates switch. The 98 % points at ss moved
+   from 1.73 and 1.76 ns to 1.22 and 1.27 ns, and with fast transistors at
+   1.14 V and 125 °C from 1.79 and 1.67 ns to 1.20 and 1.18 ns (design decks
+   without mismatch). With both outputs off the idle current into VC is 15 to
+   29 nA at ss (pfdcp bench). The lv NMOS cascode still leaks about 280 nA with
+   its gate at ground with fast transistors at 125 °C. An hv cascode cut that
+   to 10 to 32 nA but turned the dn mirror on 0.9 ns later at ss.
 
 Up pulse width and gate leakage in the pump
    The up steering switch turned on two gates after UP rose and off four gates
@@ -320,12 +365,13 @@ Pump enable lost on the up side
    leaves its timing with the enable high as it was.
 
 PFD and pump at the fast and hot crossing (open)
-   With fast transistors at 125 °C and 1.14 V the PMOS mirror's time constant
-   is 274 ps and it reaches 98 % 1.78 ns after UP rises, past the 1.39 ns
-   overlap. The up side delivers 9.5 fC less than the dn side in the first
-   1.2 ns of a pulse, and the static phase error is 207.4 ps without mismatch
-   (288.4 ps before the change above). A PFD overlap that tracks the mirror is
-   needed.
+   With fast transistors at 125 °C and 1.14 V the PMOS mirror reached 98 %
+   1.78 ns after UP rose, past the 1.39 ns overlap, and the static phase error
+   was 207.4 ps without mismatch. With the rest diodes and switched cascodes it
+   reaches 98 % at 1.20 ns, 185 ps inside the overlap, but the lv NMOS output
+   cascode leaks 186 to 281 nA with its gate at ground, and the static phase
+   error is 219.8 ps (pfdcp bench at that crossing). The leak has to be cut
+   there.
 
 Pump fault after the third attempt
    The planted fault draws the dn output mirror 14 µm wide where its diode is

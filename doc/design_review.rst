@@ -560,9 +560,15 @@ yet, as above.
      - The pump's turn-on made shorter, then an overlap of max(on_up, on_dn)
        plus a margin that follows the mirrors' own turn-on, and the UP side's
        turn-on at VHI brought to the DN side's at VLO.
-     - *Open*: static_phase_error stands in ``signoff/pending`` with three
-       recorded attempts; the fourth and the pfdcp log of each level's offset
-       and of overlap − max(on_up, on_dn) are not built yet.
+     - *Open*: the fourth attempt shortened the pump's turn-on to 98 % to
+       1.20 to 1.33 ns at ss, but the overlap stays at the fixed chain's
+       1.80 ns, and static_phase_error gives 199.11 ps at ss sample 2 (3 of 12
+       samples over 150 ps), 137.56 ps at tt and 126.69 ps at ff (pfdcp bench
+       at each corner at 5e0a4d1). The offset still moves by +94 to +97 ps from
+       VLO to VHI at ss. The pfdcp log gives each level's offset, both time
+       constants, both 98 % times and overlap − max(on_up, on_dn), 485 to
+       545 ps at ss, 340 to 380 ps at tt and 171 to 194 ps at ff. The row
+       stands in ``signoff/pending`` with four recorded attempts.
    * - Z3
      - The model builds the pump's charge from DC currents times the PFD's
        on-times, which gives it a static phase error of about 80 ps at ss,
@@ -628,8 +634,14 @@ yet, as above.
      - serious
      - The pump's turn-on shortened first, and the overlap made max(on_up,
        on_dn) plus a margin from a replica of the mirror gate's slew.
-     - *Open*: the pfdcp bench's print of overlap − max(on_up, on_dn) and
-       its run at the crossings are not built yet.
+     - *Open*: the pump's turn-on is shorter (see Z2) and the pfdcp bench
+       prints overlap − max(on_up, on_dn) for each sample and fails a sample
+       where it is below zero. It stays above zero in every sample at tt, ss
+       and ff and at every crossing without mismatch (119 to 616 ps at the
+       crossings, ``benches/crossings.sh`` at f8a4aad). The overlap
+       still comes from the fixed chain, because a reset from a half-size
+       replica of the up mirror tried in design decks ended 0.08 ns before
+       the pump's 98 % point with fast transistors at 1.14 V and 125 °C.
    * - Q2
      - With the staircases, the preset run and the closed loop all at the
        converged step, a loop point would take 33 to 36 minutes.
