@@ -385,8 +385,8 @@ frequency_between() {
     echo "$value"
 }
 
-# the slowest band runs near 400 MHz at ss, so its window holds two cycles only from 7 ns
-band_ns=7
+# the slowest band runs near 300 MHz at fs and 125 C, so its window holds two cycles only from 10 ns
+band_ns=10
 window_ns=4.5
 settle_ns=1.5
 vmid=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", 0.5 * v }')
