@@ -947,6 +947,25 @@ Slowest band of the drawn ring at ff and -40 °C
    the fastest band at VHI at ss and 125 °C reads 1037.96 MHz (ring bench,
    extracted, one point each, before the feed and tail resistors changed).
 
+Range at the skewed corners
+   With slow nmos and fast pmos the replica's higher threshold raises the
+   ring's current while the loads stay fast, so the slowest band at VLO ran at
+   770.28 MHz at sf, -40 °C and 1.26 V with bcs passives, past the 720 MHz that
+   the range must reach, and at 713.54 MHz at ff and -40 °C. The fastest band
+   at VHI read 1031.98 MHz at ss and 125 °C and 1034.27 MHz at fs, 125 °C and
+   1.14 V with wcs passives (ring bench, extracted, 1 GΩ shunts at the skewed
+   corners). The whole range had room to move down, but a fixed load alone
+   slows the fastest band about 2.5 times as much as the slowest, and a larger
+   bank alone makes the first step too large. Each ring node now carries a
+   fixed 50 fF plate and the bank is 11 % larger, which keeps the bank's LSB
+   near the same share of the node at code 0. On the drawn VCO the slowest band
+   at VLO reads 626.36 MHz at ff and -40 °C and the fastest band at VHI
+   921.63 MHz at ss and 125 °C (``signoff run signoff/vco.toml`` at ecb28bb),
+   and the vco bench at ss and 125 °C reads a largest step of 2.414 % against
+   2.361 % in the whole run of ``.ci/run`` at ffcc135. The slowest band at VLO at ss and 125 °C falls from 379.14
+   to 333.82 MHz. The drawn box grows from 817 × 426 to 817 × 450 µm, since the
+   bank's longer plates set the height of its rows.
+
 Fingers of the extracted ring
    Magic writes each finger of a transistor as a device of its own, 1,450
    devices for the 101 of the schematic, and a transient of the drawn ring ran
