@@ -626,10 +626,10 @@ yet, as above.
        at −40 and 27 °C (``signoff sim signoff/pll.toml vco`` with
        ``--corner`` and ``--at temp``) and at ss and 125 °C
        (``benches/crossings.sh vco ss``), with a largest step of 2.414 % at
-       ss and 125 °C. The skewed crossings are in ``doc/crossings.rst``: the
+       ss and 125 °C. The skewed crossings are in Crossings, section Oscillator: the
        slowest band at VLO reads 680.35 MHz at sf, −40 °C and 1.26 V with bcs
-       passives (ring bench), and at fs, 125 °C and 1.14 V with wcs passives
-       the first band step reads 2.675 % (``crossings`` in
+       passives (ring bench), and where wcs passives meet transistors other
+       than ss the first band step reads 2.510 to 2.881 % (``crossings`` in
        ``signoff/pending``). *Open*: ``vco-creep`` and
        ``vco-reading-history``; the followers' bias leg was not built.
    * - Q1
