@@ -197,21 +197,21 @@ fs take bcs passives at -40 °C and wcs passives at 125 °C.
      - 267 ps
      - 268.4 MHz/V
    * - fs, 1.14 V, 125 °C, wcs
-     - 125.0 ps from the pump decks (26.4, 69.4, 121.6 ps)
-     - none, ring deck stopped
+     - 125.0 ps (26.4, 69.4, 121.6 ps)
+     - -45.0 dBc
      - 1.56 ns
      - 152 / 193 ps
      - 1.22 / 1.34 ns
      - 215 ps
-     - none
+     - 450.1 MHz/V
    * - fs, 1.26 V, 125 °C, wcs
-     - 131.8 ps from the pump decks (48.9, 86.2, 128.4 ps)
-     - none, ring deck stopped
+     - 131.8 ps (48.9, 86.2, 128.4 ps)
+     - -44.3 dBc
      - 1.35 ns
      - 142 / 182 ps
      - 1.14 / 1.23 ns
      - 119 ps
-     - none
+     - 476.4 MHz/V
 
 The overlap covers the slower mirror's 98 % point by 119 to 616 ps at every
 crossing. With fast transistors at 1.14 V and 125 °C the pump misses the static
@@ -220,10 +220,12 @@ the -38 dBc stretch. There the lv NMOS output cascode leaks with its gate at
 ground, and the idle current into VC is -186 to -281 nA over the window against
 the 20 nA the plan allows, so the up side must make up about 5 fC a cycle. The
 fs crossings at 125 °C leak -119 to -189 nA for the same reason, and every other
-crossing stays within -46 nA. At fs and 125 °C the bench's ring deck stopped,
-because band 63 ran near 300 MHz and its 7 ns run held one rising edge after
-the first 1.5 ns, so those rows give the pump's figures only. The crossing of
-fast transistors at 1.14 V and 125 °C is kept as a listed miss.
+crossing stays within -46 nA. At fs and 125 °C the bench's ring deck first
+stopped, because band 63 ran near 300 MHz and its 7 ns run held one rising edge
+after the first 1.5 ns. The deck now times each band over 10 ns, and the two fs
+rows at 125 °C come from that bench at 24d9fae, with the same pump figures as
+before. The crossing of fast transistors at 1.14 V and 125 °C is kept as a
+listed miss.
 
 Filter
 ------
