@@ -82,16 +82,13 @@ def ring_feed(stage):
 
 # band bank: switch width, fingers and parts, clamp and gate width and fingers, and capacitor w and l for bits 0 to 5
 bank_bits = [
-    ("9.04u", 2, 1, "0.6u", 1, "1.7u", "8.67u"),
-    ("18.08u", 4, 1, "1.2u", 1, "1.7u", "16.73u"),
-    ("36.16u", 8, 1, "2.4u", 1, "3.4u", "16.07u"),
-    ("72.32u", 16, 1, "4.8u", 1, "3.4u", "31.38u"),
-    ("144.64u", 32, 2, "9.6u", 1, "6.8u", "31.07u"),
-    ("289.28u", 64, 4, "19.2u", 2, "6.8u", "61.29u"),
+    ("9.04u", 2, 1, "0.6u", 1, "1.7u", "7.81u"),
+    ("18.08u", 4, 1, "1.2u", 1, "1.7u", "15.07u"),
+    ("36.16u", 8, 1, "2.4u", 1, "3.4u", "14.48u"),
+    ("72.32u", 16, 1, "4.8u", 1, "3.4u", "28.27u"),
+    ("144.64u", 32, 2, "9.6u", 1, "6.8u", "27.99u"),
+    ("289.28u", 64, 4, "19.2u", 2, "6.8u", "55.22u"),
 ]
-
-# fixed plate on each ring node, w and l
-fixed_plate = ("5.8u", "5.8u")
 
 
 def bank_row(node):
@@ -103,7 +100,6 @@ def bank_row(node):
         items.append(("mos", (f"XMs{bit}{node}", "n", switch_w, "0.13u", switch_ng, parts, switch, f"B{bit}", "VSS")))
         items.append(("mos", (f"XMc{bit}{node}", "n", clamp_w, "0.13u", clamp_ng, 1, up, "IB", switch)))
         items.append(("mos", (f"XMg{bit}{node}", "p", clamp_w, "0.13u", clamp_ng, 1, up, f"B{bit}", "VDD")))
-    items.append(("plate", (f"XCfixed{node}", *fixed_plate, node, "VSS")))
     return items
 
 
