@@ -104,6 +104,9 @@ in the band that holds 800 MHz at VMID. The 98 % times run from the PFD output's
 edge to 98 % of the mirror's full current, and the bench stops a run where the
 overlap ends before the slower mirror's 98 % point. The skewed corners sf and
 fs take bcs passives at -40 °C and wcs passives at 125 °C.
+The ring in these runs, which sets K_VCO and the spur, is the variant with
+fixed plates described under Oscillator, so those two columns do not hold for
+the VCO as drawn. The pump's own figures do not depend on it.
 
 .. list-table::
    :header-rows: 1
@@ -312,12 +315,17 @@ The filter and the comparator work at every crossing, and their rows hold.
 Oscillator
 ----------
 
-These figures are from the drawn VCO (its extracted netlist with the fingers
-joined, capacitance only) with the schematics of the buffers, the divider and
-the bias block, at ecb28bb, where each ring node carries a fixed 50 fF plate
-and the bank is 11 % larger than before (design notes, "Range at the skewed
-corners"). The earlier figures of the block testbench on the old ring no
-longer apply.
+These figures are from a variant of the drawn VCO (its extracted netlist with
+the fingers joined, capacitance only) with the schematics of the buffers, the
+divider and the bias block, at ecb28bb, where each ring node carried a fixed
+50 fF plate and the bank was 11 % larger. That variant was taken out again,
+because the model's temperature ramp at ss then took one band step against
+the two it must (design notes, "Range at the skewed corners"). The VCO as
+drawn has not run the whole vco bench at the crossings. On it the ring bench
+reads the slowest band at VLO at 770.28 MHz at sf, -40 °C and 1.26 V with bcs
+passives, past the 720 MHz that the range must reach, and that skewed corner
+stands in ``signoff/pending`` under ``crossings``. The earlier figures of the
+block testbench on the old ring no longer apply.
 
 The ring bench (``benches/ring_bench.sh``, ``make crossings bench=ring
 crossing=NAME``) gives the two ends of the range: the slowest band at VLO

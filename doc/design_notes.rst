@@ -1089,8 +1089,8 @@ Range at the skewed corners
    1.14 V with wcs passives (ring bench, extracted, 1 GΩ shunts at the skewed
    corners). The whole range had room to move down, but a fixed load alone
    slows the fastest band about 2.5 times as much as the slowest, and a larger
-   bank alone makes the first step too large. Each ring node now carries a
-   fixed 50 fF plate and the bank is 11 % larger, which keeps the bank's LSB
+   bank alone makes the first step too large. Each ring node was given a
+   fixed 50 fF plate and the bank made 11 % larger, which kept the bank's LSB
    near the same share of the node at code 0. On the drawn VCO the slowest band
    at VLO reads 626.36 MHz at ff and -40 °C and the fastest band at VHI
    921.63 MHz at ss and 125 °C (``signoff run signoff/vco.toml`` at ecb28bb),
@@ -1098,6 +1098,17 @@ Range at the skewed corners
    2.361 % in the whole run of ``.ci/run`` at ffcc135. The slowest band at VLO at ss and 125 °C falls from 379.14
    to 333.82 MHz. The drawn box grows from 817 × 426 to 817 × 450 µm, since the
    bank's longer plates set the height of its rows.
+
+   The change was taken out again. In the whole run of ``.ci/run`` at
+   33e6d57 the model's temperature ramp at ss took one band step, against the
+   two that ramp_band_steps needs (eight at tt, 38 at ff). At ss and 125 °C
+   the loop then ran in band 3 or 4 (loop and pfdcp benches of that run), near
+   the top of the lowered range, where a band step is about 2.4 %, so a ramp
+   whose drift the window nearly holds steps once. The ramp's own record was
+   not read further. The VCO is drawn again without the plates and with the earlier
+   bank, so the skewed corner's slowest band stays at 770.28 MHz and stands in
+   pending under ``crossings``. Moving the range down for the skewed corners
+   needs the drift tracking's step count checked at ss with it.
 
 Fingers of the extracted ring
    Magic writes each finger of a transistor as a device of its own, 1,450

@@ -624,21 +624,17 @@ yet, as above.
      - moderate
      - The followers' gates get a bias leg of their own, and the bank is set
        again for at least 15 MHz at the low end.
-     - The low end: each ring node carries a fixed 50 fF plate and the bank
-       is 11 % larger (design notes, "Range at the skewed corners").
-       ``signoff run signoff/vco.toml`` at ecb28bb gave SIGNOFF PASS, with the
-       slowest band at VLO at 626.36 MHz at ff and −40 °C, 93.64 MHz under
-       720 MHz, and the fastest band at VHI at 921.63 MHz at ss and 125 °C.
-       The vco bench met every vco row at ff at −40, 27 and 125 °C and at ss
-       at −40 and 27 °C (``signoff sim signoff/pll.toml vco`` with
-       ``--corner`` and ``--at temp``) and at ss and 125 °C
-       (``benches/crossings.sh vco ss``), with a largest step of 2.414 % at
-       ss and 125 °C. The skewed crossings are in Crossings, section Oscillator: the
-       slowest band at VLO reads 680.35 MHz at sf, −40 °C and 1.26 V with bcs
-       passives (ring bench), and where wcs passives meet transistors other
-       than ss the first band step reads 2.510 to 2.881 % (``crossings`` in
-       ``signoff/pending``). *Open*: ``vco-creep`` and
-       ``vco-reading-history``; the followers' bias leg was not built.
+     - *Open*: a variant with a fixed 50 fF plate on each ring node and the
+       bank 11 % larger (``signoff run signoff/vco.toml`` at ecb28bb, SIGNOFF
+       PASS) read the slowest band at VLO at 626.36 MHz at ff and −40 °C and
+       680.35 MHz at sf, −40 °C and 1.26 V with bcs passives, and met every
+       vco row at ff and ss, but the model's temperature ramp at ss then took
+       one band step against two in the whole run of ``.ci/run`` at 33e6d57,
+       so it was taken out (design notes, "Range at the skewed corners"). The
+       VCO as drawn keeps 6.5 MHz at the low end at ff and −40 °C, and the sf
+       corner stands in ``signoff/pending`` under ``crossings``.
+       ``vco-creep`` and ``vco-reading-history`` stay open; the followers'
+       bias leg was not built.
    * - Q1
      - An overlap set at four mirror time constants (0.94 ns at ss) ends with
        both mirrors below half current, and a delay that follows the pump's

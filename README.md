@@ -64,9 +64,9 @@ The stock OpenROAD flow took pll_ctrl from its SystemVerilog to a routed layout 
 
 The logic watches the reference from the FB domain. REF_LOST (STATUS bit 7) is set when a REF toggle, brought through two flip-flops on FB, has not moved for 4 FB periods in RUN, and LOCK drops at once with LOL set. It clears after 32 REF cycles. LOCK also needs FB to count 32 ±1 over the 32 cycles of its phase test, so a loop at twice REF never locks, NREF is latched at START and refused outside 8 to 127, and the reset is released through two flip-flops on REF. The logic bench covers each of these (REF stopped for 200 ns and 1 µs while locked, FB at twice REF, NREF written in the search and NREF of 0 and 255, the reset released on each side of a REF edge, the 20 MHz reference with the watchdog in, and warm starts without a false REF_LOST), and the model stops REF for 1 µs at every corner: VC stays within the rails because the pump, characterised from 0 V to VDD, runs out of current at each rail.
 
-The drawn VCO is 817.3 × 450.3 µm in its bounding box (`vco.area_um2` = 368,059 µm² in `signoff run signoff/vco.toml` at ecb28bb); its width comes from the 512 µm PMOS devices of the references and the feeds, each drawn in a single row, and most of the box is empty. It passes DRC with no error and LVS against `circuits/vco.sp`, which lost its estimated wire loads once the drawing replaced them. The two delay cells are mirrored about the trunks, each ring node runs on TopMetal1 over its bank row, and the bias, replica and filter sit below, apart from the ring. The ring was first drawn at its old size, extracted, and then sized four times (ring, references and bank, with a 25 µA beta multiplier) on that extraction's loads, which took the jitter estimate from 10.21 to 6.48 ps and the loop's power at tt from 4.41 to 10.91 mW. On the drawn four-times ring two further changes were needed: the whole bank 1.5 % larger, because the slowest band at ff and -40 °C ran at 720.46 MHz, and the feed and tail resistors of the control path at 70 and 24 µm, because at 100 and 20 µm the bands at ff and 125 °C slowed as VC rose through the middle of the window (design notes). A fixed 50 fF plate on each ring node and a bank 11 % larger then brought the slowest band at VLO at sf, -40 °C and 1.26 V from 770.28 to 680.35 MHz (ring bench) and gave 93.64 MHz of margin at ff and -40 °C. K_VCO at the bands that hold 800 MHz spanned 189.7 to 371.0 MHz/V over the nine vco points at d934259, before the fixed plates, and spans 192.3 to 371.8 MHz/V over the ff and ss points at ecb28bb (tt not run), inside the plan's 170 to 380 MHz/V. The slowest band at VLO at ss and 125 °C runs at 333.82 MHz, below the planned 400 MHz (`slowest-band-400`).
+The drawn VCO is 817.3 × 426.1 µm in its bounding box (`vco.area_um2` = 348,215 µm² in the sign-off); its width comes from the 512 µm PMOS devices of the references and the feeds, each drawn in a single row, and most of the box is empty. It passes DRC with no error and LVS against `circuits/vco.sp`, which lost its estimated wire loads once the drawing replaced them. The two delay cells are mirrored about the trunks, each ring node runs on TopMetal1 over its bank row, and the bias, replica and filter sit below, apart from the ring. The ring was first drawn at its old size, extracted, and then sized four times (ring, references and bank, with a 25 µA beta multiplier) on that extraction's loads, which took the jitter estimate from 10.21 to 6.48 ps and the loop's power at tt from 4.41 to 10.91 mW. On the drawn four-times ring two further changes were needed: the whole bank 1.5 % larger, because the slowest band at ff and -40 °C ran at 720.46 MHz, and the feed and tail resistors of the control path at 70 and 24 µm, because at 100 and 20 µm the bands at ff and 125 °C slowed as VC rose through the middle of the window (design notes). K_VCO at the bands that hold 800 MHz spans 189.7 to 371.0 MHz/V over the nine vco points (run at d934259, on the same circuits), inside the plan's 170 to 380 MHz/V. The slowest band at VLO at ss and 125 °C runs at 379.14 MHz, below the planned 400 MHz (`slowest-band-400`).
 
-Magic writes each finger as a device of its own (1,450 fingers for the schematic's 101 transistors), and a 15 ns start of the ring at tt and 27 °C from that netlist took 31.9 s against 4.6 s with the fingers of each transistor written once under the kit's multiplier, which gives the same current and gate charge (`tests/unit/test_merge_fingers.sh`); the two crossed zero within 1 ps, their last periods within 0.02 % (one deck of each, run by hand on the ring before its control resistors changed). Writing them as one device with ng fingers instead would not do: the kit's model gives one device with ng fingers about a third less gate charge than the same fingers drawn apart with `pre_layout=0` (design notes). The ring bench on Magic's netlist and the vco bench on the joined one read the fastest band at VHI at ss and 125 °C at 921.63 and 917.81 MHz at ecb28bb, with the buffers' and the divider's loads that the vco bench adds.
+Magic writes each finger as a device of its own (1,450 fingers for the schematic's 101 transistors), and a 15 ns start of the ring at tt and 27 °C from that netlist took 31.9 s against 4.6 s with the fingers of each transistor written once under the kit's multiplier, which gives the same current and gate charge (`tests/unit/test_merge_fingers.sh`); the two crossed zero within 1 ps, their last periods within 0.02 % (one deck of each, run by hand on the ring before its control resistors changed). Writing them as one device with ng fingers instead would not do: the kit's model gives one device with ng fingers about a third less gate charge than the same fingers drawn apart with `pre_layout=0` (design notes). The ring bench on Magic's netlist and the vco bench on the joined one read the fastest band at VHI at ss and 125 °C at 1031.98 and 1027.60 MHz, with the buffers' and the divider's loads that the vco bench adds.
 
 The vco bench feeds the ring and both buffers from the bias block, as the loop does, and reads every band at VLO, VMID and VHI from ring crossings in two sweep transients, each level after an 8 ns settle. The bank's off switch drains are clamped only at the bottom of their swing, so the ring comes within 0.1 % of its frequency within about 10 ns of a step but drifts for microseconds after it (about 0.013 % per 100 ns 1.4 µs after a start at ss and 125 °C), and a band's reading depends on what ran before it by up to 0.42 %. The bench of design review X5, with settles from its own probe and a 0.01 % settled check, therefore takes 35 minutes to two hours a point and stops at its probe once the probe refuses a settle in the second half of its segment; the two-transient bench stands (`vco-creep`, `vco-reading-history` and `vco-bench-time` in `signoff/pending`). A sink on each off drain ended the drains' creep on the schematic but loaded the ring (the fastest band at VHI at ss and 125 °C 959.77 against 1031.98 MHz on the drawn VCO), slowed every settle of the characterisation, and left the X5 bench stopping at its probe, because the bank's gates share the input diode with the replica's feed; it was taken out (design notes, "A sink on each off drain").
 
