@@ -568,8 +568,10 @@ yet, as above.
        at each corner at 5e0a4d1). The offset still moves by +94 to +97 ps from
        VLO to VHI at ss. The pfdcp log gives each level's offset, both time
        constants, both 98 % times and overlap − max(on_up, on_dn), 485 to
-       545 ps at ss, 340 to 380 ps at tt and 171 to 194 ps at ff. The row
-       stands in ``signoff/pending`` with four recorded attempts.
+       545 ps at ss, 340 to 380 ps at tt and 171 to 194 ps at ff. The whole
+       run of ``.ci/run`` at 4dd23c8 gave the same static_phase_error
+       figures. The row stands in ``signoff/pending`` with four recorded
+       attempts.
    * - Z3
      - The model builds the pump's charge from DC currents times the PFD's
        on-times, which gives it a static phase error of about 80 ps at ss,
@@ -582,8 +584,11 @@ yet, as above.
        event machine.
      - The loop bench prints model_final_ps and transistor_final_ps beside
        agree_pct: 57.6 against 41.3 ps at tt, 81.0 against 23.2 ps at ss and
-       40.4 against 12.7 ps at ff (the runs of Z1). The table's test is
-       open.
+       40.4 against 12.7 ps at ff (the runs of Z1), and on the pump that
+       switches its output cascodes 82.0 against 9.9 ps at tt, 121.7 against
+       34.2 ps at ss and 53.4 against −32.2 ps at ff, with agree_pct 12.57,
+       4.45 and 2.96 % (whole run of ``.ci/run`` at 4dd23c8). The table's
+       test is open.
    * - Z4
      - The circuit fault that moves a row of the model was out of the run.
        A fault reruns its row at every corner, and a model point took 20 to
@@ -647,7 +652,8 @@ yet, as above.
        prints overlap − max(on_up, on_dn) for each sample and fails a sample
        where it is below zero. It stays above zero in every sample at tt, ss
        and ff and at every crossing without mismatch (119 to 616 ps at the
-       crossings, ``benches/crossings.sh`` at f8a4aad). The overlap
+       crossings, ``benches/crossings.sh`` at f8a4aad), and in every sample of
+       the whole run of ``.ci/run`` at 4dd23c8. The overlap
        still comes from the fixed chain, because a reset from a half-size
        replica of the up mirror tried in design decks ended 0.08 ns before
        the pump's 98 % point with fast transistors at 1.14 V and 125 °C.
@@ -679,8 +685,10 @@ yet, as above.
        faults two of the eight cores, so the filter fault's model points ran
        two at a time. With the waits from each chain's probe the model
        point at ff alone took 756 s at 0367c38 on a busy machine, its chain
-       at 125 °C running each staircase once (699 s). *Open*: the whole run
-       took 62.9 minutes (``signoff-time``).
+       at 125 °C running each staircase once (699 s). In the whole run of
+       ``.ci/run`` at 4dd23c8 the faults section took 1065 s (model points
+       747 s at tt and 485 s at ss, then 574 s at ff). *Open*: that run took
+       67.4 minutes (``signoff-time``), its loop points 2058 to 2418 s.
    * - Q4
      - A charge-per-cycle table books nothing for an output held while REF is
        missing, where the transistors take VC to 0 V in about 0.34 µs.

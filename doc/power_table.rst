@@ -1,6 +1,6 @@
-.. written by doc/results_table.py from build/signoff at ffcc135; run it again rather than edit
+.. written by doc/results_table.py from build/signoff at 4dd23c8; run it again rather than edit
 
-Loop bench at tt, from the whole sign-off run at ffcc135 on 2026-12-23 (signoff 1.6c; verdicts vco PASS, pll OPEN).
+Loop bench at tt, from the whole sign-off run at 4dd23c8 on 2026-12-23 (signoff 1.6c; verdicts vco PASS, pll OPEN).
 
 .. list-table::
    :header-rows: 1
@@ -21,10 +21,10 @@ Loop bench at tt, from the whole sign-off run at ffcc135 on 2026-12-23 (signoff 
      - 0.475
      - 0.5
    * - cp
-     - 0.211
+     - 0.216
      - 0.3
    * - pfd
-     - 0.00572
+     - 0.00573
      - 0.2
    * - wcomp
      - 0.0417

@@ -1,6 +1,6 @@
-.. written by doc/results_table.py from build/signoff at ffcc135; run it again rather than edit
+.. written by doc/results_table.py from build/signoff at 4dd23c8; run it again rather than edit
 
-Figures from the whole sign-off run at ffcc135 on 2026-12-23 (signoff 1.6c; verdicts vco PASS, pll OPEN).
+Figures from the whole sign-off run at 4dd23c8 on 2026-12-23 (signoff 1.6c; verdicts vco PASS, pll OPEN).
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ Figures from the whole sign-off run at ffcc135 on 2026-12-23 (signoff 1.6c; verd
      - ring bench, vco sign-off
    * - power
      - at most 14 mW
-     - 10.866 mW
+     - 10.871 mW
      - tt
      - met
      - extracted layout of vco; schematic of pfd, cp, lf, buf, div16, bias, wcomp
@@ -42,8 +42,8 @@ Figures from the whole sign-off run at ffcc135 on 2026-12-23 (signoff 1.6c; verd
      - loop bench, pll sign-off
    * - model_agreement
      - at most 20 %
-     - 6.3728 %
-     - ff
+     - 12.569 %
+     - tt
      - met
      - model against the transistor loop
      - loop bench, pll sign-off
@@ -98,35 +98,35 @@ Figures from the whole sign-off run at ffcc135 on 2026-12-23 (signoff 1.6c; verd
      - vco bench, pll sign-off
    * - loop_bandwidth_low
      - at least 1 MHz
-     - 1.1448 MHz
+     - 1.134 MHz
      - ss
      - met
      - model
      - model bench, pll sign-off
    * - loop_bandwidth_high
      - at most 4 MHz
-     - 3.4167 MHz
+     - 3.3765 MHz
      - ff
      - met
      - model
      - model bench, pll sign-off
    * - phase_margin
      - at least 50 °
-     - 69.523 °
+     - 69.59 °
      - tt
      - met
      - model
      - model bench, pll sign-off
    * - jitter
      - at most 12 ps
-     - 6.4784 ps
+     - 6.6158 ps
      - tt
      - met
      - model, estimate from the VCO's ISF and .noise of VCO and pump
      - model bench, pll sign-off
    * - jitter_stretch
      - at most 9 ps
-     - 6.4784 ps
+     - 6.6158 ps
      - tt
      - met (stretch row, gates nothing)
      - model, estimate from the VCO's ISF and .noise of VCO and pump
@@ -147,7 +147,7 @@ Figures from the whole sign-off run at ffcc135 on 2026-12-23 (signoff 1.6c; verd
      - model bench, pll sign-off
    * - ramp_phase_error
      - at most 5 ns
-     - 1.4096 ns
+     - 1.4707 ns
      - ss
      - met
      - model
@@ -175,22 +175,22 @@ Figures from the whole sign-off run at ffcc135 on 2026-12-23 (signoff 1.6c; verd
      - model bench, pll sign-off
    * - reference_spur
      - at most -32 dBc
-     - -42.35 dBc
-     - ff, sample 6
+     - -50.43 dBc
+     - ff, sample 8
      - met
      - extracted layout of vco; schematic of pfd, cp, lf, bias, wcomp, buf, div16
      - pfdcp bench, pll sign-off
    * - reference_spur_stretch
      - at most -38 dBc
-     - -42.35 dBc
-     - ff, sample 6
+     - -50.43 dBc
+     - ff, sample 8
      - met (stretch row, gates nothing)
      - extracted layout of vco; schematic of pfd, cp, lf, bias, wcomp, buf, div16
      - pfdcp bench, pll sign-off
    * - static_phase_error
      - at most 150 ps
-     - 192.73 ps
-     - ss, sample 9
+     - 199.11 ps
+     - ss, sample 2
      - unmet, listed in signoff/pending
      - extracted layout of vco; schematic of pfd, cp, lf, bias, wcomp, buf, div16
      - pfdcp bench, pll sign-off
@@ -259,21 +259,28 @@ Figures from the whole sign-off run at ffcc135 on 2026-12-23 (signoff 1.6c; verd
      - startup bench, pll sign-off
    * - model_kvco (own row)
      - at most 3 %
-     - 2.277 %
+     - 2.284 %
      - ss
      - met
      - model against the transistor VCO
      - loop bench, pll sign-off
+   * - converged_step (own row)
+     - at least 1
+     - 1
+     - tt
+     - met
+     - extracted layout of vco; schematic of pfd, cp, lf, buf, div16, bias, wcomp
+     - loop bench, pll sign-off
    * - ref_gap_vc_low (own row)
      - at least 0 V
-     - 0.0044736 V
+     - 0.0045558 V
      - ff
      - met
      - model
      - model bench, pll sign-off
    * - ref_gap_vc_high (own row)
      - at most 100 %
-     - 73.702 %
+     - 73.612 %
      - tt
      - met
      - model

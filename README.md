@@ -18,7 +18,7 @@ karst-tick is an integer-N charge-pump PLL for the SG13G2 1.2 V CMOS process (sg
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, registers, operation, bring-up, power and area, with every row of the sign-off in a table that `doc/results_table.py` writes from a whole run.
 
-Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-23 at ffcc135 (`signoff run signoff/vco.toml` and `signoff run signoff/pll.toml` side by side, kit ihp-sg13g2, ngspice 45), unless a row names another run. The VCO is drawn (`layout/vco.py`) and every bench simulates its extracted layout, capacitance only: `signoff/vco.toml` signs off Magic's own extraction, and pll's benches simulate the same extraction with each transistor's fingers written once under the kit's multiplier (`make joined`, `layout/merge_fingers.py`). The other blocks are simulated from their schematics with estimated wire loads; signoff's report calls those rows "on the schematic" because the rest of the loop is. Model figures come from the event-driven loop model fitted in the same bench point to block simulations at that corner, the drawn VCO included. Jitter is an estimate from the ring's impulse sensitivity function and the devices' `.noise`, not from a noisy simulation. Corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, passives wcs) and ff (1.26 V, -40 °C, passives bcs). The vco, ring and start-up benches run each corner at -40, 27 and 125 °C, and the pfdcp bench runs 12 mismatch samples at each corner.
+Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-23 at 4dd23c8 (`signoff run signoff/vco.toml` and `signoff run signoff/pll.toml` side by side, kit ihp-sg13g2, ngspice 45), unless a row names another run. The VCO is drawn (`layout/vco.py`) and every bench simulates its extracted layout, capacitance only: `signoff/vco.toml` signs off Magic's own extraction, and pll's benches simulate the same extraction with each transistor's fingers written once under the kit's multiplier (`make joined`, `layout/merge_fingers.py`). The other blocks are simulated from their schematics with estimated wire loads; signoff's report calls those rows "on the schematic" because the rest of the loop is. Model figures come from the event-driven loop model fitted in the same bench point to block simulations at that corner, the drawn VCO included. Jitter is an estimate from the ring's impulse sensitivity function and the devices' `.noise`, not from a noisy simulation. Corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, passives wcs) and ff (1.26 V, -40 °C, passives bcs). The vco, ring and start-up benches run each corner at -40, 27 and 125 °C, and the pfdcp bench runs 12 mismatch samples at each corner.
 
 | Row of the specification | Limit | Worst figure | Where | Bench | Source |
 |---|---|---|---|---|---|
@@ -30,26 +30,26 @@ Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-2
 | Smallest band step at VMID | at least 0.1 % | 0.127 % | tt, 125 °C | vco | extracted VCO |
 | Bands where the divider miscounts | 0 | 0 | every point | vco | extracted VCO |
 | Duty of CK800 into 100 fF | 40 to 60 % | 49.80 to 49.98 % | ff, -40 °C and ff, 125 °C | vco | extracted VCO |
-| Lowest loop bandwidth | at least 1 MHz | 1.145 MHz | ss (band 12, -25 °C) | model | model of the extracted VCO |
-| Highest loop bandwidth | at most 4 MHz | 3.417 MHz (2.880 MHz at tt, 1.797 MHz at ss) | ff | model | model of the extracted VCO |
-| Phase margin | at least 50° | 69.52° | tt | model | model of the extracted VCO |
-| Integrated jitter, 10 kHz to 25 MHz | at most 12 ps | 6.48 ps (ring 4.98, pump 4.11, filter resistor 0.58; L(1 MHz) -94.1 dBc/Hz) | tt (band 33, -40 °C) | model | estimate on the extracted VCO |
+| Lowest loop bandwidth | at least 1 MHz | 1.134 MHz | ss | model | model of the extracted VCO |
+| Highest loop bandwidth | at most 4 MHz | 3.376 MHz (2.852 MHz at tt, 1.779 MHz at ss) | ff | model | model of the extracted VCO |
+| Phase margin | at least 50° | 69.59° | tt | model | model of the extracted VCO |
+| Integrated jitter, 10 kHz to 25 MHz | at most 12 ps | 6.62 ps (ring devices 4.60, pump 4.10, bias block 1.99, PFD 1.18, filter resistor 0.59, divider 0.22, CK800 buffer 0.13; L(1 MHz) -94.1 dBc/Hz) | tt (band 33, -40 °C) | model | estimate on the extracted VCO |
 | Lock time from reset release | at most 20 µs | 11.725 µs | ss | model | model of the extracted VCO |
 | Loss-of-lock flags in the temperature ramp | 0 | 0 | every corner | model | model of the extracted VCO |
-| Peak phase error in the ramp | at most 5 ns | 1.410 ns | ss | model | model of the extracted VCO |
+| Peak phase error in the ramp | at most 5 ns | 1.471 ns | ss | model | model of the extracted VCO |
 | Band steps in the ramp | at least 2 | 2 (9 at tt, 40 at ff) | ss | model | model of the extracted VCO |
 | Bring-up errors | 0 | 0 (REF at 20 to 60 MHz, REF absent, a 1 µs REF gap in the ramp) | every corner | model | model of the extracted VCO |
 | Error status with a 60 MHz reference | 1 | 1 | every corner | model | model of the extracted VCO |
-| Lowest VC or VINT with REF stopped for 1 µs in lock (the project's own row) | at least 0 V | 4.5 mV | ff | model | model of the extracted VCO |
-| Highest VC or VINT in the same run, share of VDD (the project's own row) | at most 100 % | 73.7 % (0.884 V) | tt | model | model of the extracted VCO |
+| Lowest VC or VINT with REF stopped for 1 µs in lock (the project's own row) | at least 0 V | 4.6 mV | ff | model | model of the extracted VCO |
+| Highest VC or VINT in the same run, share of VDD (the project's own row) | at most 100 % | 73.6 % (0.883 V) | tt | model | model of the extracted VCO |
 | LOL set by the 1 µs stop of REF (the project's own row) | 1 | 1 (LOCK low 91.7 to 94.3 ns into the gap) | every corner | model | model of the extracted VCO |
 | REF's return to LOCK high again (the project's own row) | at most 20 µs | 1.40 µs | tt and ff | model | model of the extracted VCO |
-| Reference spur, 12 samples | at most -32 dBc | -42.35 dBc | ff, sample 6 | pfdcp | schematic of the pump, extracted VCO as its load |
-| Static phase error, 12 samples | at most 150 ps | **192.73 ps, not met** (3 of 12 samples at ss over 150 ps; 130.69 ps at tt, 88.96 ps at ff) | ss, sample 9 | pfdcp | schematic of the pump |
-| Model's K_VCO at the preset band against the transistors' secant (the project's own row) | at most 3 % | 2.277 % (1.590 % at tt, 1.350 % at ff) | ss | loop | model and extracted VCO |
-| Supply power of the locked loop | at most 14 mW | 10.87 mW (7.78 mW at ss; 14.68 mW at ff, where the specification does not judge it) | tt | loop | extracted VCO and schematics |
+| Reference spur, 12 samples | at most -32 dBc | -50.43 dBc | ff, sample 8 | pfdcp | schematic of the pump, extracted VCO as its load |
+| Static phase error, 12 samples | at most 150 ps | **199.11 ps, not met** (3 of 12 samples at ss over 150 ps; 137.56 ps at tt, 126.69 ps at ff) | ss, sample 2 | pfdcp | schematic of the pump |
+| Model's K_VCO at the preset band against the transistors' secant (the project's own row) | at most 3 % | 2.284 % | ss | loop | model and extracted VCO |
+| Supply power of the locked loop | at most 14 mW | 10.87 mW (7.79 mW at ss; 14.68 mW at ff, where the specification does not judge it) | tt | loop | extracted VCO and schematics |
 | Closed loop on transistors locks | 1 | 1 (LOCK high over the last 20 cycles, the first cycle at -0.995 ns) | tt, ss and ff | loop | extracted VCO and schematics |
-| Model against transistors after a 1 ns step | at most 20 % | 6.37 % (3.97 % at tt, 4.50 % at ss; the ring's frequency at the preset read at 10 and 5 ps within 0.0151 to 0.0171 %) | ff | loop | model and extracted VCO |
+| Model against transistors after a 1 ns step | at most 20 % | 12.57 % (4.45 % at ss, 2.96 % at ff; the ring's frequency at the preset read at 10 and 5 ps within 0.0151 to 0.0169 %) | tt | loop | model and extracted VCO |
 | Logic bench failures | 0 | 0 of 36 cases | | logic | Verilator |
 | Logic bench cases | at least 6 | 36 | | logic | Verilator |
 | Outputs unknown after reset | 0 | 0 (cold and warm start) | | logic | Icarus |
@@ -76,19 +76,19 @@ The closed loop runs pll_ctrl beside the transistors (Icarus through d_cosim), s
 
 | Corner | Band | K_VCO at the preset (MHz/V) | f_c (MHz) | Run (µs) | CK800 over the last 20 cycles (MHz) | Largest / mean phase error there (ps) | Drift (ps a cycle) | LOCK / LOL | Power (mW) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 33 | 254.7 | 2.06 | 1.17 | 799.929 | 95 / 76 | -1.8 | high / clear | 10.87 |
-| ss | 9 | 234.3 | 1.76 | 1.31 | 799.921 | 98 / 77 | -2.0 | high / clear | 7.78 |
-| ff | 60 | 284.9 | 2.49 | 1.17 | 799.960 | 40 / 28 | -1.0 | high / clear | 14.68 |
+| tt | 33 | 254.4 | 2.03 | 1.17 | 799.931 | 62 / 44 | -1.7 | high / clear | 10.87 |
+| ss | 9 | 234.3 | 1.74 | 1.33 | 799.922 | 107 / 86 | -1.9 | high / clear | 7.79 |
+| ff | 60 | 285.2 | 2.47 | 1.17 | 799.958 | 23 / 15 | -1.0 | high / clear | 14.68 |
 
 The model against the transistors after the 1 ns step, each run's final value and slow time constant fitted over its tail, and the preset read at the loop's 10 ps step and again at 5 ps:
 
 | Corner | Preset at 10 / 5 ps (MHz) | Apart (%) | First zero crossing, model / transistors (ns) | Undershoot, model / transistors (ps) | Final value, model / transistors (ps) | Tail time constant, model / transistors (ns) | agree_pct |
 |---|---|---|---|---|---|---|---|
-| tt | 800.876 / 800.998 | 0.0153 | 116.6 / 117.1 | 182 / 175 | 57.6 / 41.3 | 380 / 382 | 3.97 |
-| ss | 800.856 / 800.978 | 0.0151 | 132.9 / 134.2 | 191 / 200 | 81.0 / 23.2 | 492 / 540 | 4.50 |
-| ff | 800.497 / 800.633 | 0.0171 | 102.0 / 98.7 | 148 / 158 | 40.4 / 12.7 | 309 / 294 | 6.37 |
+| tt | 800.900 / 801.023 | 0.0154 | 117.1 / 116.2 | 193 / 172 | 82.0 / 9.9 | 392 / 386 | 12.57 |
+| ss | 800.858 / 800.979 | 0.0151 | 135.1 / 129.4 | 198 / 203 | 121.7 / 34.2 | 476 / 526 | 4.45 |
+| ff | 800.507 / 800.642 | 0.0169 | 102.2 / 99.2 | 153 / 155 | 53.4 / -32.2 | 293 / 313 | 2.96 |
 
-The model starts from the preset run's frequency at 10 ps. Its final value, the static phase error, is two to three and a half times the transistors', because the model builds the pump's charge from DC currents times the PFD's on-times (design review Z3); agree_pct takes each run against its own final value.
+The model starts from the preset run's frequency at 10 ps. Its final value, the static phase error, stands 72 to 88 ps above the transistors' at every corner (82.0 against 9.9 ps at tt), because the model builds the pump's charge from DC currents times the PFD's on-times (design review Z3); agree_pct takes each run against its own final value. With the pump's output cascodes switched off between pulses, agree_pct at tt rose from 3.97 to 12.57 %, from the undershoot (193 against 172 ps), and it stays under the 20 % of the row.
 
 The power of each block over the lock window, with each block fed from its own supply pin:
 
@@ -97,15 +97,15 @@ The power of each block over the lock window, with each block fed from its own s
 | vco | 8.740 | 5.953 | 12.145 |
 | buf, both | 1.246 | 1.055 | 1.469 |
 | bias | 0.475 | 0.463 | 0.524 |
-| cp | 0.211 | 0.168 | 0.267 |
+| cp | 0.216 | 0.172 | 0.273 |
 | div16 | 0.147 | 0.107 | 0.214 |
 | wcomp | 0.042 | 0.033 | 0.053 |
 | pfd | 0.006 | 0.005 | 0.007 |
-| Total (`power_mw`) | 10.866 | 7.784 | 14.679 |
+| Total (`power_mw`) | 10.871 | 7.788 | 14.685 |
 
 The filter has no supply pin and draws only the pump's current. The ring takes 8.74 mW against the 5 mW of the plan's budget, because it was sized four times for jitter (X11). The logic is simulated in Icarus and is not in these figures.
 
-Wall time of each bench point, from the last line of its log in the same run, with the points running side by side on 8 cores and the two sign-offs side by side: loop 1658 to 2028 s (closed loop at 10 ps 1027 to 1323 s), vco 825 to 1067 s, model 599 s at ss, 767 s at tt with the jitter estimate (246 s) and 892 s at ff, whose chain at 125 °C took 832 s, pfdcp 43 to 70 s a sample, startup 13 to 15 s, ring 275 to 655 s, flow 178 s on two cores, logic under a minute. pll's spec checks took 2618 s and its faults 1097 s; signoff gives each of the three faults two of the eight cores, so the filter fault's three model points run two at a time. The whole run of `.ci/run` took 62.9 minutes, past the plan's 60 (`signoff-time`). The run before it, at 403c3ec, had the same figures, took 65.7 minutes (spec checks 2692 s, faults 1193 s) and failed only because model_agreement, now met, still stood in `signoff/pending`.
+Wall time of each bench point, from the last line of its log in the same run, with the points running side by side on 8 cores and the two sign-offs side by side: loop 2058 to 2418 s (closed loop at 10 ps 1326 to 1594 s), vco 913 to 1201 s, model 655 s at ss, 891 s at tt with the jitter estimate (295 s) and 839 s at ff, whose chain at 125 °C took 761 s, pfdcp 54 to 90 s a sample, startup 14 to 18 s, ring 303 to 753 s, flow 204 s on two cores, logic under a minute. pll's spec checks took 2904 s and its faults 1065 s; signoff gives each of the three faults two of the eight cores, so the filter fault's three model points run two at a time (tt 747 s and ss 485 s, then ff 574 s). The whole run of `.ci/run` took 67.4 minutes, past the plan's 60 (`signoff-time`). Every point ran longer than in the run before, at ffcc135 (62.9 minutes), where the loop points took 1658 to 2028 s and the vco points 825 to 1067 s on the same VCO; the closed loops, on the pump that now switches its output cascodes, took 1326 to 1594 s against 1027 to 1323 s, while the vco points, which hold no pump, also ran 10 to 13 % longer, so part of the difference is the machine's.
 
 The drawn VCO's run ended SIGNOFF PASS. The pll run ended SIGNOFF OPEN: every row that failed stands in `signoff/pending`.
 
