@@ -1110,6 +1110,15 @@ Range at the skewed corners
    pending under ``crossings``. Moving the range down for the skewed corners
    needs the drift tracking's step count checked at ss with it.
 
+Band timing of the pfdcp bench at fs and 125 °C
+   The pfdcp bench times bands 0, 32 and 63 at VMID over a short transient to
+   pick the band that holds 800 MHz. At fs, 125 °C and 1.14 V with wcs
+   passives band 63 runs near 300 MHz, and the 7 ns run held one rising edge
+   after its 1.5 ns settle, so the bench stopped there. The runs now last
+   10 ns, which holds two cycles down to about 240 MHz. At fs and 125 °C the
+   bench then read band 2 with the same pump figures as before (24d9fae), and
+   at ss with seed 2 it read 199.11 ps as in the sample runs.
+
 Fingers of the extracted ring
    Magic writes each finger of a transistor as a device of its own, 1,450
    devices for the 101 of the schematic, and a transient of the drawn ring ran
