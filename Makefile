@@ -72,6 +72,7 @@ unit: build/bin/test_meas build/bin/meas build/bin/test_model build/bin/pll_mode
 	bash tests/unit/test_merge_fingers.sh
 	bash tests/unit/test_block_area.sh
 	bash tests/unit/test_results_table.sh
+	bash tests/unit/test_bench_pipes.sh
 
 build/bin/meas: build/obj/main.o $(meas_objects) | build/bin
 	$(CXX) $(CXXFLAGS) -o $@ $^

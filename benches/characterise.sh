@@ -40,7 +40,7 @@ simulate() {
     simulation=$!
     if ! wait "$simulation" \
         || grep -Eq '^(Error|ERROR)|simulation\(s\) aborted|Timestep too small|non-existent node|doAnalyses' "$log"; then
-        grep -E 'rror|aborted|too small' "$log" | head -5 >&2
+        grep -E 'rror|aborted|too small' "$log" | awk 'NR <= 5' >&2
         fail "ngspice failed on $deck"
     fi
 }

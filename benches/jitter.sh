@@ -512,8 +512,10 @@ done
 
 echo "operating point: band $band at $temp C, VC $vc V, ring $(awk -v f="$ring_hz" 'BEGIN { printf "%.2f", f / 1e6 }') MHz, K $(awk -v k="$kvco" 'BEGIN { printf "%.0f", k / 1e6 }') MHz/V"
 echo "largest shares of the ring's phase noise at 1 MHz offset"
+# Every stage of the pipe reads its input to the end: under pipefail a reader that leaves
+# early (head) ends the writer with SIGPIPE, and the bench with it.
 awk '{ total += $2; share[$1] = $2 } END { for (d in share) printf "%s %.1f\n", d, 100 * share[d] / total }' vco_devices.txt \
-    | sort -k2 -g -r | head -8 | awk '{ sub(/^onoise_n\./, "", $1); printf "  %-40s %5.1f %%\n", $1, $2 }'
+    | sort -k2 -g -r | awk 'NR <= 8 { sub(/^onoise_n\./, "", $1); printf "  %-40s %5.1f %%\n", $1, $2 }'
 
 echo "edges of the divider, the PFD and the CK800 buffer"
 sed 's/^edge jitter: //; s/^/  /' edges.log

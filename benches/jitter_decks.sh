@@ -4,7 +4,7 @@ simulate() {
     if ! ngspice -b "$deck" > "$log" 2> "$notes" \
         || grep -Eq '^(Error|ERROR)|simulation\(s\) aborted|Timestep too small|non-existent|no such vector|doAnalyses' "$log" "$notes"; then
         echo "jitter: ngspice failed on $deck" >&2
-        grep -hE 'rror|aborted|too small|non-existent|no such' "$log" "$notes" | head -5 >&2
+        grep -hE 'rror|aborted|too small|non-existent|no such' "$log" "$notes" | awk 'NR <= 5' >&2
         exit 1
     fi
 }

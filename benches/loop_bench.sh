@@ -51,7 +51,7 @@ converged() {
         && return 0
     grep -q 'operating point could not be simulated' "$log" && return 1
     echo "loop bench: ngspice failed on $deck" >&2
-    grep -E 'rror|aborted|too small' "$log" | head -5 >&2
+    grep -E 'rror|aborted|too small' "$log" | awk 'NR <= 5' >&2
     exit 1
 }
 
@@ -406,7 +406,7 @@ $cleared" "v(fb) v(ck800)" "$converged_step"
     fb_start=$(awk 'NR == 2 { print $2 }' prerun.txt)
     awk -v v="$fb_start" -v h="$half" 'BEGIN { exit !(v < h) }' \
         || { echo "loop bench: FB starts high ($fb_start V)" >&2; exit 1; }
-    fb1=$("$meas" edges prerun.txt "v(fb)" 0 15n "$vmid" | awk '/^edge / { print $2; exit }')
+    fb1=$("$meas" edges prerun.txt "v(fb)" 0 15n "$vmid" | awk '/^edge / && !found++ { print $2 }')
     [ -n "$fb1" ] || { echo "loop bench: no FB edge in the first 15 ns" >&2; exit 1; }
     echo "first FB edge at $fb1 ns with FBQ starting $fbq_start"
 

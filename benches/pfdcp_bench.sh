@@ -26,7 +26,7 @@ simulate() {
     if ! ngspice -b "$deck" > "$log" 2>&1 \
         || grep -Eq '^(Error|ERROR)|simulation\(s\) aborted|Timestep too small|doAnalyses|non-existent' "$log"; then
         echo "pfdcp bench: ngspice failed on $deck" >&2
-        grep -E 'rror|aborted|too small' "$log" | head -5 >&2
+        grep -E 'rror|aborted|too small' "$log" | awk 'NR <= 5' >&2
         exit 1
     fi
 }
@@ -42,7 +42,7 @@ ring_converged() {
         && return 0
     grep -q 'operating point could not be simulated' "${deck%.sp}.log" && return 1
     echo "pfdcp bench: ngspice failed on $deck" >&2
-    grep -E 'rror|aborted|too small' "${deck%.sp}.log" | head -5 >&2
+    grep -E 'rror|aborted|too small' "${deck%.sp}.log" | awk 'NR <= 5' >&2
     exit 1
 }
 

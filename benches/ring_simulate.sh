@@ -17,6 +17,6 @@ simulate() {
         log=${retry%.sp}.log
     fi
     echo "$bench: ngspice failed on $deck" >&2
-    grep -E 'rror|aborted|too small' "$log" | head -5 >&2
+    grep -E 'rror|aborted|too small' "$log" | awk 'NR <= 5' >&2
     exit 1
 }

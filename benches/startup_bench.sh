@@ -100,7 +100,7 @@ EOF
 if ! ngspice -b startup.sp > startup.log 2>&1 \
     || grep -Eq '^(Error|ERROR)|simulation\(s\) aborted|Timestep too small|doAnalyses|failed!' startup.log; then
     echo "startup bench: ngspice failed" >&2
-    grep -E 'rror|aborted|too small|failed|not settled' startup.log | head -5 >&2
+    grep -E 'rror|aborted|too small|failed|not settled' startup.log | awk 'NR <= 5' >&2
     exit 1
 fi
 grep -E '^[a-z_]+ = ' startup.log

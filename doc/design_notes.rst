@@ -1036,6 +1036,18 @@ Operating point of the ring decks at sf and -40 °C
    at VLO read 713.63 MHz with 1 GΩ shunts against 713.54 MHz with 1 TΩ ones
    (ring bench, extracted).
 
+Jitter script ended by a closed pipe
+   The project's CI at 479b0e8 ended with the model bench at tt failing, so
+   every model row at tt, phase margin among them, had no figure, and the
+   filter fault could catch nothing. The same commit had passed in a whole run
+   here. The jitter script ran under pipefail and listed the ring's largest
+   noise shares through sort and head -8. sort wrote its 6.7 kB in two writes,
+   and where head had read its eight lines and left before the second, sort
+   died of SIGPIPE and took the script with it: 8 of 200 runs of that pipe
+   failed on an idle machine, and every run under strace. The script now ends
+   the pipe with an awk that reads to the end, and the loop bench's first-FB
+   read takes the first edge without leaving early.
+
 Layout
 ------
 
