@@ -96,17 +96,17 @@ current is highest.
 Pump and phase detector
 -----------------------
 
-The pfdcp bench (``benches/pfdcp_bench.sh``) runs once at each crossing with
-the crossing's header and no mismatch, through ``benches/crossings.sh`` at
-f8a4aad. It gives the static phase error as the largest offset over VLO, VMID
-and VHI, and the reference spur from the ripple and the largest oscillator gain
-in the band that holds 800 MHz at VMID. The 98 % times run from the PFD output's
-edge to 98 % of the mirror's full current, and the bench stops a run where the
-overlap ends before the slower mirror's 98 % point. The skewed corners sf and
-fs take bcs passives at -40 °C and wcs passives at 125 °C.
-The ring in these runs, which sets K_VCO and the spur, is the variant with
-fixed plates described under Oscillator, so those two columns do not hold for
-the VCO as drawn. The pump's own figures do not depend on it.
+The pfdcp bench (``benches/pfdcp_bench.sh``, ``make crossings bench=pfdcp
+crossing=NAME``) ran once at each crossing with the crossing's header and no
+mismatch, through ``benches/crossings.sh`` at 36e9e76, with the VCO as drawn.
+It gives the static phase error as the largest offset over VLO, VMID and VHI,
+and the reference spur from the ripple and the largest gain between
+neighbouring levels of the window in the band that holds 800 MHz at VMID. The
+98 % times run from the PFD output's edge to 98 % of the mirror's full
+current, and the bench stops a run where the overlap ends before the slower
+mirror's 98 % point. The idle current is the largest current into VC over the
+window with both outputs off. The skewed corners sf and fs take bcs passives
+at -40 °C and wcs passives at 125 °C. Each run took 64 to 82 s.
 
 .. list-table::
    :header-rows: 1
@@ -118,117 +118,135 @@ the VCO as drawn. The pump's own figures do not depend on it.
      - Time constant, up / dn
      - 98 % on, up / dn
      - Overlap − max(on)
-     - K_VCO
-   * - slow and cold (ss, 1.14 V, -40 °C, wcs)
+     - Idle current
+     - Largest gain in the band
+   * - ss, 1.14 V, -40 °C, wcs (``ss-cold``)
      - 84.7 ps (-13.8, 39.1, 93.7 ps)
-     - -63.7 dBc
+     - -63.6 dBc
      - 1.29 ns
      - 106 / 95 ps
      - 1.15 / 1.12 ns
      - 142 ps
-     - 235.3 MHz/V
-   * - fast and hot at low supply (ff, 1.14 V, 125 °C, bcs)
+     - 0.0 nA
+     - 235.8 MHz/V
+   * - ff, 1.14 V, 125 °C, bcs (``ff-hot-low``)
      - **219.8 ps, misses 150 ps** (108.7, 151.7, 203.3 ps)
-     - -36.4 dBc
+     - -35.0 dBc
      - 1.39 ns
      - 150 / 186 ps
      - 1.20 / 1.21 ns
      - 185 ps
-     - 803.8 MHz/V
-   * - slow transistors, fast passives (ss, 1.14 V, 125 °C, bcs)
+     - 280.9 nA
+     - 940.8 MHz/V
+   * - ss, 1.14 V, 125 °C, bcs (``ss-bcs``)
      - 58.3 ps (-59.6, -16.4, 44.6 ps)
-     - -55.4 dBc
+     - -55.2 dBc
      - 1.80 ns
      - 131 / 131 ps
      - 1.15 / 1.19 ns
      - 616 ps
-     - 207.5 MHz/V
-   * - fast transistors, slow passives (ff, 1.26 V, -40 °C, wcs)
+     - 26.0 nA
+     - 210.6 MHz/V
+   * - ff, 1.26 V, -40 °C, wcs (``ff-wcs``)
      - 69.2 ps (30.7, 50.0, 71.2 ps)
-     - -56.4 dBc
+     - -54.8 dBc
      - 0.84 ns
      - 71 / 63 ps
      - 0.71 / 0.63 ns
      - 131 ps
-     - 493.7 MHz/V
-   * - sf, 1.14 V, -40 °C, bcs
+     - 0.3 nA
+     - 593.9 MHz/V
+   * - sf, 1.14 V, -40 °C, bcs (``sf-cold-low``)
      - 109.3 ps (44.3, 76.1, 113.9 ps)
      - -65.3 dBc
      - 1.12 ns
      - 105 / 41 ps
      - 0.95 / 0.72 ns
      - 172 ps
-     - 214.8 MHz/V
-   * - sf, 1.26 V, -40 °C, bcs
+     - 0.0 nA
+     - 215.2 MHz/V
+   * - sf, 1.26 V, -40 °C, bcs (``sf-cold-high``)
      - 78.6 ps (32.0, 54.3, 80.8 ps)
-     - -64.4 dBc
+     - -63.3 dBc
      - 0.94 ns
      - 72 / 34 ps
      - 0.74 / 0.58 ns
      - 206 ps
-     - 218.6 MHz/V
-   * - sf, 1.14 V, 125 °C, wcs
+     - 0.0 nA
+     - 246.9 MHz/V
+   * - sf, 1.14 V, 125 °C, wcs (``sf-hot-low``)
      - 144.2 ps (60.0, 96.4, 138.6 ps)
-     - -55.3 dBc
+     - -53.3 dBc
      - 1.56 ns
      - 158 / 179 ps
      - 1.28 / 1.28 ns
      - 283 ps
-     - 300.1 MHz/V
-   * - sf, 1.26 V, 125 °C, wcs
+     - 42.3 nA
+     - 380.5 MHz/V
+   * - sf, 1.26 V, 125 °C, wcs (``sf-hot-high``)
      - 145.4 ps (76.2, 106.6, 140.0 ps)
-     - -50.8 dBc
+     - -49.2 dBc
      - 1.37 ns
      - 145 / 163 ps
      - 1.20 / 1.18 ns
      - 170 ps
-     - 515.6 MHz/V
-   * - fs, 1.14 V, -40 °C, bcs
+     - 45.6 nA
+     - 618.0 MHz/V
+   * - fs, 1.14 V, -40 °C, bcs (``fs-cold-low``)
      - 35.0 ps (-23.1, 2.7, 34.0 ps)
-     - -58.5 dBc
+     - -58.2 dBc
      - 1.12 ns
      - 52 / 37 ps
      - 0.78 / 0.68 ns
      - 342 ps
-     - 264.2 MHz/V
-   * - fs, 1.26 V, -40 °C, bcs
+     - 0.1 nA
+     - 272.4 MHz/V
+   * - fs, 1.26 V, -40 °C, bcs (``fs-cold-high``)
      - 39.6 ps (-5.1, 15.3, 39.3 ps)
-     - -58.9 dBc
+     - -58.6 dBc
      - 0.94 ns
      - 51 / 37 ps
      - 0.67 / 0.57 ns
      - 267 ps
-     - 268.4 MHz/V
-   * - fs, 1.14 V, 125 °C, wcs
+     - 0.1 nA
+     - 276.4 MHz/V
+   * - fs, 1.14 V, 125 °C, wcs (``fs-hot-low``)
      - 125.0 ps (26.4, 69.4, 121.6 ps)
-     - -45.0 dBc
+     - -44.9 dBc
      - 1.56 ns
      - 152 / 193 ps
      - 1.22 / 1.34 ns
      - 215 ps
-     - 450.1 MHz/V
-   * - fs, 1.26 V, 125 °C, wcs
+     - 177.1 nA
+     - 458.8 MHz/V
+   * - fs, 1.26 V, 125 °C, wcs (``fs-hot-high``)
      - 131.8 ps (48.9, 86.2, 128.4 ps)
-     - -44.3 dBc
+     - -41.7 dBc
      - 1.35 ns
      - 142 / 182 ps
      - 1.14 / 1.23 ns
      - 119 ps
-     - 476.4 MHz/V
+     - 188.6 nA
+     - 641.9 MHz/V
 
 The overlap covers the slower mirror's 98 % point by 119 to 616 ps at every
 crossing. With fast transistors at 1.14 V and 125 °C the pump misses the static
 phase error without any mismatch, and the reference spur meets -32 dBc but not
 the -38 dBc stretch. There the lv NMOS output cascode leaks with its gate at
-ground, and the idle current into VC is -186 to -281 nA over the window against
+ground, and the idle current into VC is 186 to 281 nA over the window against
 the 20 nA the plan allows, so the up side must make up about 5 fC a cycle. The
-fs crossings at 125 °C leak -119 to -189 nA for the same reason, and every other
-crossing stays within -46 nA. At fs and 125 °C the bench's ring deck first
-stopped, because band 63 ran near 300 MHz and its 7 ns run held one rising edge
-after the first 1.5 ns. The deck now times each band over 10 ns, and the two fs
-rows at 125 °C come from that bench at 24d9fae, with the same pump figures as
-before. The crossing of fast transistors at 1.14 V and 125 °C is kept as a
-listed miss.
+fs crossings at 125 °C leak 119 to 189 nA for the same reason, sf at 125 °C
+up to 46 nA and ss with bcs passives up to 26 nA, and every other crossing
+stays within 0.3 nA. The pump's own figures equal those of the earlier runs
+at f8a4aad, whose ring was a variant with fixed plates (see Oscillator); the
+spur and the gain now come from the VCO as drawn. The largest gain in the band is the steepest
+of the four slopes between the window's five levels, which at the hot crossings
+with fast nmos lies at the bottom of the window (940.8 MHz/V between 655.2 and
+762.4 MHz at ff-hot-low), and is larger than the gain at 800 MHz that the vco
+bench gives. The reference spur misses the -38 dBc stretch at ff-hot-low
+(-35.0 dBc) and stays under -32 dBc at every crossing. The crossing of fast
+transistors at 1.14 V and 125 °C is kept as a listed miss (``pump-leakage``
+and ``crossing-pump-ff-hot-low`` in ``signoff/pending``).
 
 Filter
 ------
@@ -315,85 +333,18 @@ The filter and the comparator work at every crossing, and their rows hold.
 Oscillator
 ----------
 
-These figures are from a variant of the drawn VCO (its extracted netlist with
-the fingers joined, capacitance only) with the schematics of the buffers, the
-divider and the bias block, at ecb28bb, where each ring node carried a fixed
-50 fF plate and the bank was 11 % larger. That variant was taken out again,
-because the model's temperature ramp at ss then took one band step against
-the two it must (design notes, "Range at the skewed corners"). The VCO as
-drawn has not run the whole vco bench at the crossings. On it the ring bench
-reads the slowest band at VLO at 770.28 MHz at sf, -40 °C and 1.26 V with bcs
-passives, past the 720 MHz that the range must reach, and that skewed corner
-stands in ``signoff/pending`` under ``crossings``. The earlier figures of the
-block testbench on the old ring no longer apply.
-
-The ring bench (``benches/ring_bench.sh``, ``make crossings bench=ring
-crossing=NAME``) gives the two ends of the range: the slowest band at VLO
-against 720 MHz and the fastest band at VHI against 880 MHz.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Point
-     - Band 63 at VLO
-     - Band 0 at VHI
-   * - ss-cold
-     - 390.42 MHz
-     - 1006.70 MHz
-   * - ff-hot-low
-     - 430.98 MHz
-     - 1251.17 MHz
-   * - ss-bcs
-     - 452.21 MHz
-     - 1061.76 MHz
-   * - ff-wcs
-     - 432.10 MHz
-     - 1364.47 MHz
-   * - sf-cold-low
-     - 603.85 MHz
-     - 1384.23 MHz
-   * - sf-cold-high
-     - 680.35 MHz
-     - 1631.45 MHz
-   * - sf-hot-low
-     - 377.24 MHz
-     - 1108.32 MHz
-   * - sf-hot-high
-     - 382.81 MHz
-     - 1197.85 MHz
-   * - fs-cold-low
-     - 528.29 MHz
-     - 1263.06 MHz
-   * - fs-cold-high
-     - 583.82 MHz
-     - 1469.94 MHz
-   * - fs-hot-low
-     - 279.08 MHz, read by hand
-     - 911.55 MHz, read by hand
-   * - fs-hot-high
-     - 275.93 MHz, read by hand
-     - 940.37 MHz, read by hand
-   * - sign-off ff, -40 °C
-     - 626.36 MHz
-     - 1684.39 MHz
-   * - sign-off ss, 125 °C
-     - 333.97 MHz
-     - 921.63 MHz
-
-The sign-off rows come from ``signoff run signoff/vco.toml`` at ecb28bb
-(Magic's netlist, SIGNOFF PASS with drc, lvs, pex and drawn_vco_reach). At
-fs and 125 °C the ring bench stopped, since its 30 ns run of band 63 gave only
-7 rising crossings. Both levels there were read from the bench's own
-waveforms with its frequency formula, and each had settled within 0.01 %.
-The slowest band at VLO reaches 720 MHz with 39.6 MHz to spare at sf,
--40 °C and 1.26 V, and with 93.6 MHz at ff and -40 °C. The fastest band at
-VHI clears 880 MHz by 31.6 MHz at fs, 125 °C and 1.14 V, and by 41.6 MHz at
-ss and 125 °C.
-
 The vco bench (``benches/vco_bench.sh``, ``make crossings bench=vco
 crossing=NAME``) runs every band at VLO, VMID and VHI in two transients and
-counts the divider in the fastest and the slowest band. Each crossing ran once
-on one core, and the wall time is the bench's own.
+counts the divider in the fastest and the slowest band. These runs are of the
+VCO as drawn (its extracted netlist with the fingers joined, capacitance only),
+with the schematics of the buffers, the divider and the bias block, through
+``benches/crossings.sh`` at 36e9e76. The twelve crossings ran side by side on
+eight cores, and the wall time is the bench's own. The cover is the slowest
+band at VLO and the fastest band at VHI, which must reach 720 and 880 MHz; the
+band step must stay under 2.5 % and the smallest step above 0.1 %. At sf and
+-40 °C each deck found no operating point with 1 TΩ shunts and ran again with
+1 GΩ ones (design notes, "Operating point of the ring decks at sf and
+-40 °C").
 
 .. list-table::
    :header-rows: 1
@@ -409,209 +360,142 @@ on one core, and the wall time is the bench's own.
      - Wall time
    * - slow and cold (``ss-cold``)
      - ss, 1.14 V, -40 °C, wcs
-     - 390.06 / 1002.56 MHz
-     - 46.49 MHz
-     - 2.271 / 0.454 %
+     - 440.98 / 1114.66 MHz
+     - 52.10 MHz
+     - 2.211 / 0.435 %
      - 0
-     - 49.84 %
-     - 192.3 to 209.8 MHz/V
-     - 771 s
+     - 49.88 %
+     - 189.7 to 207.2 MHz/V
+     - 1101 s
    * - fast and hot at low supply (``ff-hot-low``)
      - ff, 1.14 V, 125 °C, bcs
-     - 430.83 / 1247.59 MHz
-     - 110.76 MHz
-     - 2.214 / 0.275 %
-     - 0
-     - 50.01 %
-     - 395.2 to 446.1 MHz/V
-     - 784 s
-   * - slow transistors, fast passives (``ss-bcs``)
-     - ss, 1.14 V, 125 °C, bcs
-     - 451.96 / 1057.82 MHz
-     - 54.72 MHz
-     - 1.918 / 0.313 %
-     - 0
-     - 49.80 %
-     - 185.3 to 204.2 MHz/V
-     - 683 s
-   * - fast transistors, slow passives (``ff-wcs``)
-     - ff, 1.26 V, -40 °C, wcs
-     - 431.69 / 1357.92 MHz
-     - 74.51 MHz
-     - 2.805 / 0.395 %
-     - 0
-     - 49.86 %
-     - 266.9 to 290.3 MHz/V
-     - 877 s
-   * - sf, cold, low supply (``sf-cold-low``)
-     - sf, 1.14 V, -40 °C, bcs
-     - 603.46 / 1377.92 MHz
-     - 65.87 MHz
-     - 1.867 / 0.369 %
-     - 0
-     - 50.08 %
-     - 184.8 to 194.9 MHz/V
-     - 735 s
-   * - sf, cold, high supply (``sf-cold-high``)
-     - sf, 1.26 V, -40 °C, bcs
-     - 680.14 / 1626.62 MHz
-     - 87.64 MHz
-     - 1.958 / 0.455 %
+     - 490.80 / 1403.53 MHz
+     - 126.93 MHz
+     - 2.151 / 0.219 %
      - 0
      - 50.03 %
-     - 197.4 to 208.4 MHz/V
-     - 842 s
+     - 398.1 to 448.4 MHz/V
+     - 1158 s
+   * - slow transistors, fast passives (``ss-bcs``)
+     - ss, 1.14 V, 125 °C, bcs
+     - 510.62 / 1170.10 MHz
+     - 60.60 MHz
+     - 1.850 / 0.266 %
+     - 0
+     - 49.80 %
+     - 184.1 to 204.2 MHz/V
+     - 1016 s
+   * - fast transistors, slow passives (``ff-wcs``)
+     - ff, 1.26 V, -40 °C, wcs
+     - 494.12 / 1550.83 MHz
+     - 86.17 MHz
+     - **2.798** / 0.428 %
+     - 0
+     - 49.84 %
+     - 268.7 to 292.2 MHz/V
+     - 1248 s
+   * - sf, cold, low supply (``sf-cold-low``)
+     - sf, 1.14 V, -40 °C, bcs
+     - 680.53 / 1520.60 MHz
+     - 73.09 MHz
+     - 1.799 / 0.356 %
+     - 0
+     - 50.06 %
+     - 184.7 to 196.4 MHz/V
+     - 1140 s
+   * - sf, cold, high supply (``sf-cold-high``)
+     - sf, 1.26 V, -40 °C, bcs
+     - **770.12** / 1803.07 MHz
+     - 97.35 MHz
+     - 1.901 / 0.373 %
+     - 0
+     - 49.99 %
+     - 202.4 to 208.3 MHz/V
+     - 1191 s
    * - sf, hot, low supply (``sf-hot-low``)
      - sf, 1.14 V, 125 °C, wcs
-     - 377.07 / 1100.89 MHz
-     - 70.39 MHz
-     - 2.510 / 0.319 %
+     - 429.62 / 1240.70 MHz
+     - 79.28 MHz
+     - 2.472 / 0.326 %
      - 0
-     - 50.17 %
-     - 269.2 to 312.7 MHz/V
-     - 745 s
+     - 50.19 %
+     - 269.2 to 312.0 MHz/V
+     - 1125 s
    * - sf, hot, high supply (``sf-hot-high``)
      - sf, 1.26 V, 125 °C, wcs
-     - 382.58 / 1189.02 MHz
-     - 76.92 MHz
-     - 2.658 / 0.292 %
+     - 436.76 / 1351.46 MHz
+     - 88.66 MHz
+     - **2.631** / 0.255 %
      - 0
-     - 50.20 %
-     - 295.6 to 336.1 MHz/V
-     - 813 s
+     - 50.17 %
+     - 293.7 to 330.2 MHz/V
+     - 1150 s
    * - fs, cold, low supply (``fs-cold-low``)
      - fs, 1.14 V, -40 °C, bcs
-     - 528.03 / 1259.14 MHz
-     - 79.56 MHz
-     - 1.894 / 0.367 %
+     - 595.83 / 1390.53 MHz
+     - 88.54 MHz
+     - 1.834 / 0.318 %
      - 0
-     - 49.75 %
-     - 239.8 to 259.5 MHz/V
-     - 718 s
+     - 49.67 %
+     - 240.1 to 256.2 MHz/V
+     - 1123 s
    * - fs, cold, high supply (``fs-cold-high``)
      - fs, 1.26 V, -40 °C, bcs
-     - 583.74 / 1465.09 MHz
-     - 99.30 MHz
-     - 2.022 / 0.424 %
+     - 661.87 / 1628.34 MHz
+     - 110.28 MHz
+     - 1.959 / 0.389 %
      - 0
-     - 49.71 %
-     - 242.5 to 266.2 MHz/V
-     - 794 s
+     - 49.67 %
+     - 243.0 to 265.8 MHz/V
+     - 1181 s
    * - fs, hot, low supply (``fs-hot-low``)
      - fs, 1.14 V, 125 °C, wcs
-     - 278.94 / 906.62 MHz
-     - 77.73 MHz
-     - 2.675 / 0.322 %
+     - 318.34 / 1028.61 MHz
+     - 88.01 MHz
+     - **2.660** / 0.255 %
      - 0
-     - 49.60 %
-     - 376.3 to 413.8 MHz/V
-     - 782 s
+     - 49.67 %
+     - 378.1 to 455.0 MHz/V
+     - 1144 s
    * - fs, hot, high supply (``fs-hot-high``)
      - fs, 1.26 V, 125 °C, wcs
-     - 275.78 / 934.06 MHz
-     - 67.87 MHz
-     - 2.881 / 0.572 %
+     - 315.37 / 1074.82 MHz
+     - 77.31 MHz
+     - **2.876** / 0.617 %
      - 0
-     - 49.70 %
-     - 352.6 to 409.7 MHz/V
-     - 805 s
+     - 49.64 %
+     - 360.1 to 419.3 MHz/V
+     - 1178 s
 
-The vco bench also ran at the sign-off points that bound the bank, ff through
-``signoff sim signoff/pll.toml vco --corner ff`` at each temperature and ss at
--40 and 27 °C through ``signoff sim signoff/pll.toml vco --corner ss``, both
-with ``--at temp=T``. The ss point at 125 °C ran through ``benches/crossings.sh
-vco ss``, whose header differs from signoff's only in its comment line and
-whose cells hold the same device lines. The ss-cold crossing is the ss corner
-at -40 °C, and its run through ``benches/crossings.sh`` and the one through
-``signoff sim`` agree in every printed figure. The power is not printed by
-this bench.
+The ss-cold crossing is the ss corner at -40 °C, and its figures are those of
+the vco bench's point at ss and -40 °C in the whole run of ``.ci/run`` at
+4dd23c8, the same VCO, in every printed figure. The sign-off points are in the
+README's table, from the whole run.
 
-.. list-table::
-   :header-rows: 1
+Every crossing but one covers 720 to 880 MHz without a break; the smallest
+overlap is 52.10 MHz (ss-cold), every step goes the same way (the smallest is
+0.219 % at ff-hot-low), the divider counts right in the fastest and the slowest
+band, and the duty stays within 49.64 and 50.19 %.
 
-   * - Point
-     - Process, supply, temperature, passives
-     - Cover, low / high
-     - Smallest overlap
-     - Step, largest / smallest
-     - Divider errors
-     - Duty
-     - K_VCO at 800 MHz
-     - Wall time
-   * - sign-off ff, -40 °C
-     - ff, 1.26 V, -40 °C, bcs
-     - 626.27 / 1677.62 MHz
-     - 117.92 MHz
-     - 2.165 / 0.438 %
-     - 0
-     - 49.81 %
-     - 268.5 to 302.5 MHz/V
-     - 1001 s
-   * - sign-off ff, 27 °C
-     - ff, 1.26 V, 27 °C, bcs
-     - 550.19 / 1549.23 MHz
-     - 115.83 MHz
-     - 2.257 / 0.245 %
-     - 0
-     - 49.89 %
-     - 305.7 to 335.7 MHz/V
-     - 958 s
-   * - sign-off ff, 125 °C
-     - ff, 1.26 V, 125 °C, bcs
-     - 431.14 / 1256.03 MHz
-     - 76.26 MHz
-     - 2.353 / 0.514 %
-     - 0
-     - 50.02 %
-     - 274.9 to 371.8 MHz/V
-     - 1064 s
-   * - sign-off ss, -40 °C
-     - ss, 1.14 V, -40 °C, wcs
-     - 390.06 / 1002.56 MHz
-     - 46.49 MHz
-     - 2.271 / 0.454 %
-     - 0
-     - 49.84 %
-     - 192.3 to 209.8 MHz/V
-     - 990 s
-   * - sign-off ss, 27 °C
-     - ss, 1.14 V, 27 °C, wcs
-     - 367.80 / 964.14 MHz
-     - 47.48 MHz
-     - 2.316 / 0.476 %
-     - 0
-     - 49.84 %
-     - 204.5 to 211.2 MHz/V
-     - 962 s
-   * - sign-off ss, 125 °C (``ss``)
-     - ss, 1.14 V, 125 °C, wcs
-     - 333.82 / 917.81 MHz
-     - 52.25 MHz
-     - 2.414 / 0.421 %
-     - 0
-     - 49.82 %
-     - 221.1 to 239.5 MHz/V
-     - 928 s
+Slow nmos with fast pmos at -40 °C and 1.26 V with bcs passives puts the
+slowest band at VLO at 770.12 MHz, 50 MHz above the 720 MHz that the range
+must reach, and at 1.14 V there it reads 680.53 MHz. At ff and -40 °C, the
+sign-off corner that bounds the low end, it reads 713.54 MHz. A variant with a
+fixed 50 fF plate on each ring node and the bank 11 % larger brought the sf
+crossing to 680.35 MHz, but the model's temperature ramp at ss then took one
+band step against the two it must, so it was taken out again (design notes,
+"Range at the skewed corners"). The miss stands in ``signoff/pending`` as
+``crossing-range-sf``.
 
-Every crossing covers 720 to 880 MHz without a break. The smallest overlap is
-46.49 MHz (ss-cold), every step goes the same way (the smallest is 0.275 % at
-ff-hot-low), the divider counts right in the fastest and the slowest band, and
-the duty stays within 49.60 and 50.20 %. The sign-off points meet every vco
-row.
-
-The largest step misses 2.5 % at the five crossings that pair wcs passives
-with transistors other than ss: 2.805 % at ff-wcs, 2.510 and 2.658 % at
-sf-hot-low and sf-hot-high, and 2.675 and 2.881 % at fs-hot-low and
-fs-hot-high. Each time the step from band 0 to band 1 is the largest, with
-the steps from 2 to 3 and from 4 to 5 next. The LSB is a MIM plate, while
-much of a ring node's capacitance at code 0 is the transistors' own, so wcs
-passives with faster transistors than ss make the LSB a larger share of the
-node. An earlier ring, with its replica fed from the whole of IB, read
-2.839 % at ff-wcs in this bench, and by their sizes the fixed plates and the
-larger bank raise the LSB's share by about 2 %. The present bank was not run
-at these crossings without the plates. A larger share of MIM in the node's
-fixed capacitance would make the LSB's share follow the passives' corner
-less, and has not been tried. K_VCO at 800 MHz reaches 446.1 MHz/V at
-ff-hot-low and 413.8 and 409.7 MHz/V at fs-hot-low and fs-hot-high, above
-the plan's 380 MHz/V. Both misses stand under ``crossings`` in
-``signoff/pending``.
+The largest step misses 2.5 % at four of the crossings with wcs passives:
+2.798 % at ff-wcs, 2.631 % at sf-hot-high, and 2.660 and 2.876 % at
+fs-hot-low and fs-hot-high, while sf-hot-low reads 2.472 % and ss-cold
+2.211 %. Each time the step from band 0 to band 1 is the largest. The LSB
+is a MIM plate, while much of a ring node's capacitance at code 0 is the
+transistors' own, so wcs passives with faster transistors than ss make the
+LSB a larger share of the node. A larger share of MIM in the node's fixed
+capacitance would make the LSB's share follow the passives' corner less, and
+has not been tried. K_VCO at 800 MHz reaches 448.4 MHz/V at ff-hot-low and
+455.0 and 419.3 MHz/V at fs-hot-low and fs-hot-high, above the plan's
+380 MHz/V. Both stand in ``signoff/pending`` as ``crossing-band-step`` and
+``crossing-kvco``.

@@ -1118,9 +1118,10 @@ Range at the skewed corners
    the top of the lowered range, where a band step is about 2.4 %, so a ramp
    whose drift the window nearly holds steps once. The ramp's own record was
    not read further. The VCO is drawn again without the plates and with the earlier
-   bank, so the skewed corner's slowest band stays at 770.28 MHz and stands in
-   pending under ``crossings``. Moving the range down for the skewed corners
-   needs the drift tracking's step count checked at ss with it.
+   bank, so the skewed corner's slowest band stays at 770.12 MHz in the vco
+   bench (``benches/crossings.sh`` at 36e9e76) and stands in pending as
+   ``crossing-range-sf``. Moving the range down for the skewed corners needs
+   the drift tracking's step count checked at ss with it.
 
 Band timing of the pfdcp bench at fs and 125 °C
    The pfdcp bench times bands 0, 32 and 63 at VMID over a short transient to

@@ -636,10 +636,16 @@ yet, as above.
        vco row at ff and ss, but the model's temperature ramp at ss then took
        one band step against two in the whole run of ``.ci/run`` at 33e6d57,
        so it was taken out (design notes, "Range at the skewed corners"). The
-       VCO as drawn keeps 6.5 MHz at the low end at ff and −40 °C, and the sf
-       corner stands in ``signoff/pending`` under ``crossings``.
-       ``vco-creep`` and ``vco-reading-history`` stay open; the followers'
-       bias leg was not built.
+       VCO as drawn keeps 6.5 MHz at the low end at ff and −40 °C (713.54 MHz,
+       vco bench in the whole run of ``.ci/run`` at 4dd23c8). Its vco bench at
+       every crossing (``benches/crossings.sh`` at 36e9e76, Crossings) reads
+       770.12 MHz at sf, −40 °C and 1.26 V, a largest step of up to 2.876 %
+       where wcs passives meet transistors faster than ss, and K_VCO at
+       800 MHz up to 455.0 MHz/V at the hot crossings with fast nmos; these
+       stand in ``signoff/pending`` as ``crossing-range-sf``,
+       ``crossing-band-step`` and ``crossing-kvco``. ``vco-creep`` and
+       ``vco-reading-history`` stay open; the followers' bias leg was not
+       built.
    * - Q1
      - An overlap set at four mirror time constants (0.94 ns at ss) ends with
        both mirrors below half current, and a delay that follows the pump's
@@ -652,7 +658,8 @@ yet, as above.
        prints overlap − max(on_up, on_dn) for each sample and fails a sample
        where it is below zero. It stays above zero in every sample at tt, ss
        and ff and at every crossing without mismatch (119 to 616 ps at the
-       crossings, ``benches/crossings.sh`` at f8a4aad), and in every sample of
+       crossings, ``benches/crossings.sh`` at f8a4aad and again on the VCO as
+       drawn at 36e9e76), and in every sample of
        the whole run of ``.ci/run`` at 4dd23c8. The overlap
        still comes from the fixed chain, because a reset from a half-size
        replica of the up mirror tried in design decks ended 0.08 ns before
