@@ -453,8 +453,9 @@ elapsed "$started" "start-up" startup
 # divider's first stage, which is checked against the whole divider at the end of
 # the chain at the corner's own temperature.
 # Each temperature is one chain of staircases in a folder of its own, and the
-# chains run side by side, one ngspice process each. A chain's first guess comes
-# from a short probe of its first code, later ones from its runs before. A run is
+# chains run side by side. A chain of four codes or more runs as two streams, one
+# ngspice process each (tune_temperature). A stream's first guess comes from a
+# short probe of its first code, later ones from the runs before. A run is
 # made again from its own readings when a level has too few cycles, has not
 # settled, or runs faster than its time step allows, and each level that has not
 # settled waits twice as long; each level of the codes after it starts with the
@@ -683,52 +684,137 @@ probe_settles() {
     done
 }
 
-# one temperature's staircases in the current folder, rows in vco_rows.txt
-tune_temperature() {
-    local run_temp=$1 first_code previous_code= code name guesses spread learned_settles
-    first_code=$(awk '{ print $1 }' <<< "$codes")
-    learned_settles=$(for level in $levels; do printf '%d ' "$settle_cycles"; done)
-    vco_runs=0
-    : > vco_rows.txt
-    for code in $codes; do
-        name=vco_t${run_temp}_c$code
+# max of two lists of waits, level by level
+longer_waits() {
+    awk -v a="$1" -v b="$2" 'BEGIN { n = split(a, x, " "); split(b, y, " ")
+        for (j = 1; j <= n; j++) printf "%d ", (y[j] > x[j] ? y[j] : x[j]) }'
+}
 
-        if [ -n "$previous_code" ]; then
-            # period linear in code, its step from the first two codes or 3 % a code before that
-            guesses=$(paste "vco_t${run_temp}_c$first_code.read" "vco_t${run_temp}_c$previous_code.read" | awk \
-                -v a="$first_code" -v p="$previous_code" -v c="$code" '{
-                    step = (p > a) ? (1 / $6 - 1 / $2) / (p - a) : 0.03 / $6
-                    printf "%.6g ", 1 / (1 / $6 + step * (c - p)) }')
-            spread=0.04
-        else
-            run_vco vco_t${run_temp}_probe "$run_temp" "$code" "$(awk '{ print $1, $7, $NF }' <<< "$levels")" "0.6e9 0.6e9 0.6e9" 0 "$settle_cycles $settle_cycles $settle_cycles" standin
-            awk '$2 <= 0 { exit 1 }' "vco_t${run_temp}_probe.read" \
-                || fail "the probe of code $code at $run_temp C gave no ring frequency (vco_t${run_temp}_probe.read)"
-            guesses=$(awk -v levels="$levels" '{ v[NR] = $1; f[NR] = $2 }
-                END { n = split(levels, vc, " ")
-                      for (j = 1; j <= n; j++) { k = vc[j] <= v[2] ? 1 : 2
-                          printf "%.6g ", f[k] + (f[k + 1] - f[k]) * (vc[j] - v[k]) / (v[k + 1] - v[k]) } }' "vco_t${run_temp}_probe.read")
-            spread=0.06
-            learned_settles=$(probe_settles "vco_t${run_temp}_probe")
-        fi
+# a code's staircase from its guesses, its waits then the longest of those and the run's
+# in WAITS_FILE
+tune_code() {
+    local run_temp=$1 code=$2 guesses=$3 spread=$4 waits_file=$5 name learned_settles
+    name=vco_t${run_temp}_c$code
+    learned_settles=$(cat "$waits_file")
+    awk -v s="$learned_settles" -v c="$settle_cycles" 'BEGIN { n = split(s, settle, " ")
+        for (j = 1; j <= n; j++) if (settle[j] != c) exit 1 }' \
+        || echo "characterise: $name starts with waits of $learned_settles cycles"
+    settled_vco "$name" "$run_temp" "$code" "$guesses" "$spread" "$learned_settles" "$staircase_load"
+    longer_waits "$learned_settles" "$(cut -d'|' -f3 "$name.plan")" > "$waits_file"
+}
 
-        awk -v s="$learned_settles" -v c="$settle_cycles" 'BEGIN { n = split(s, settle, " ")
-            for (j = 1; j <= n; j++) if (settle[j] != c) exit 1 }' \
-            || echo "characterise: $name starts with waits of $learned_settles cycles"
-        settled_vco "$name" "$run_temp" "$code" "$guesses" "$spread" "$learned_settles" "$staircase_load"
-        learned_settles=$(awk -v a="$learned_settles" -v b="$(cut -d'|' -f3 "$name.plan")" 'BEGIN {
-            n = split(a, x, " "); split(b, y, " ")
-            for (j = 1; j <= n; j++) printf "%d ", (y[j] > x[j] ? y[j] : x[j]) }')
-        awk -v t="$run_temp" -v c="$code" '{ printf "vco %s %s %s %.6g\n", t, c, $1, $2 }' "$name.read" >> vco_rows.txt
+# a code probed at three levels first, its guesses and waits from the probe
+# The probe's guess is a fixed rough one, since the probe only places the run after it.
+probed_code() {
+    local run_temp=$1 code=$2 probe_hz=$3 waits_file=$4 probe guesses
+    probe=vco_t${run_temp}_probe
+    [ "$code" = "$(awk '{ print $1 }' <<< "$codes")" ] || probe=vco_t${run_temp}_probe_c$code
+    run_vco "$probe" "$run_temp" "$code" "$(awk '{ print $1, $7, $NF }' <<< "$levels")" "$probe_hz $probe_hz $probe_hz" 0 "$settle_cycles $settle_cycles $settle_cycles" standin
+    awk '$2 <= 0 { exit 1 }' "$probe.read" \
+        || fail "the probe of code $code at $run_temp C gave no ring frequency ($probe.read)"
+    guesses=$(awk -v levels="$levels" '{ v[NR] = $1; f[NR] = $2 }
+        END { n = split(levels, vc, " ")
+              for (j = 1; j <= n; j++) { k = vc[j] <= v[2] ? 1 : 2
+                  printf "%.6g ", f[k] + (f[k + 1] - f[k]) * (vc[j] - v[k]) / (v[k + 1] - v[k]) } }' "$probe.read")
+    probe_settles "$probe" > "$waits_file"
+    tune_code "$run_temp" "$code" "$guesses" 0.06 "$waits_file"
+}
+
+# codes one after another, each guessed from the first code's readings and the last
+# code's before it: the period linear in code between them, or 3 % a code when both are
+# the first
+guessed_codes() {
+    local run_temp=$1 first_code=$2 previous_code=$3 waits_file=$4 code guesses
+    shift 4
+    for code in "$@"; do
+        guesses=$(paste "vco_t${run_temp}_c$first_code.read" "vco_t${run_temp}_c$previous_code.read" | awk \
+            -v a="$first_code" -v p="$previous_code" -v c="$code" '{
+                step = (p != a) ? (1 / $6 - 1 / $2) / (p - a) : 0.03 / $6
+                printf "%.6g ", 1 / (1 / $6 + step * (c - p)) }')
+        tune_code "$run_temp" "$code" "$guesses" 0.04 "$waits_file"
         previous_code=$code
+    done
+}
+
+# the runs that a stream made, added to the chain's count
+stream_runs() {
+    echo "$vco_runs" > "$1"
+}
+
+# one temperature's staircases in the current folder, rows in vco_rows.txt
+# With four codes or more the chain runs as two streams side by side, one ngspice
+# process each: the lowest and the highest code first, each from a probe of its own,
+# then the lower half of the codes between upwards from the lowest, guessed as the
+# single stream guesses them, and the upper half downwards from the highest, each
+# guessed between the lowest code and the code run before it. Both streams of the
+# second step start with the longest waits of the first. With fewer codes, as in the
+# loop bench, the codes run in one stream from a probe of the lowest.
+tune_temperature() {
+    local run_temp=$1 list first_code last_code count low high status code runs_before
+    read -r -a list <<< "$codes"
+    count=${#list[@]}
+    first_code=${list[0]}
+    last_code=${list[count - 1]}
+    vco_runs=0
+    if (( count >= 4 )); then
+        # the highest code runs about 2.4 times slower than the lowest, so its probe's
+        # guess is 0.25 GHz against the lowest code's 0.6 GHz
+        ( trap end_stream TERM; probed_code "$run_temp" "$last_code" 0.25e9 waits_high.txt; stream_runs runs_high.txt ) &
+        stream=$!
+        probed_code "$run_temp" "$first_code" 0.6e9 waits_low.txt
+        status=0
+        wait "$stream" || status=$?
+        stream=
+        (( status == 0 )) || fail "the stream from code $last_code at $run_temp C failed (exit $status)"
+        vco_runs=$((vco_runs + $(cat runs_high.txt)))
+        longer_waits "$(cat waits_low.txt)" "$(cat waits_high.txt)" > waits_low.txt.new
+        mv waits_low.txt.new waits_low.txt
+        cp waits_low.txt waits_high.txt
+        low=("${list[@]:1:(count - 2 + 1) / 2}")
+        high=("${list[@]:1 + (count - 2 + 1) / 2:(count - 2) / 2}")
+        high=($(printf '%s\n' "${high[@]}" | sort -n -r))
+        runs_before=$vco_runs
+        vco_runs=0
+        ( trap end_stream TERM; guessed_codes "$run_temp" "$first_code" "$last_code" waits_high.txt "${high[@]}"; stream_runs runs_high.txt ) &
+        stream=$!
+        guessed_codes "$run_temp" "$first_code" "$first_code" waits_low.txt "${low[@]}"
+        status=0
+        wait "$stream" || status=$?
+        stream=
+        (( status == 0 )) || fail "the stream from code $last_code at $run_temp C failed (exit $status)"
+        vco_runs=$((runs_before + vco_runs + $(cat runs_high.txt)))
+    else
+        probed_code "$run_temp" "$first_code" 0.6e9 waits_low.txt
+        guessed_codes "$run_temp" "$first_code" "$first_code" waits_low.txt "${list[@]:1}"
+    fi
+    : > vco_rows.txt
+    for code in "${list[@]}"; do
+        awk -v t="$run_temp" -v c="$code" '{ printf "vco %s %s %s %.6g\n", t, c, $1, $2 }' "vco_t${run_temp}_c$code.read" >> vco_rows.txt
     done
     echo "$vco_runs" > runs.txt
     [ "$run_temp" != "$temp" ] || divider_run
 }
 
-# A chain that is stopped takes its ngspice run down with it. The chains' results
-# are read only once every chain has ended well.
+# A chain that is stopped takes its ngspice run and its second stream down with it,
+# and a chain that fails its second stream. The chains' results are read only once
+# every chain has ended well.
+stream=
+stop_stream() {
+    if [ -n "$stream" ]; then
+        kill -TERM "$stream" 2> /dev/null || true
+        wait "$stream" 2> /dev/null || true
+        stream=
+    fi
+}
+end_stream() {
+    if [ -n "$simulation" ]; then
+        kill "$simulation" 2> /dev/null || true
+        wait "$simulation" 2> /dev/null || true
+    fi
+    exit 143
+}
 stop_chain() {
+    stop_stream
     if [ -n "$simulation" ]; then
         kill "$simulation" 2> /dev/null || true
         wait "$simulation" 2> /dev/null || true
@@ -743,6 +829,7 @@ for run_temp in $chain_order; do
     mkdir -p "$folder"
     (
         trap "stop_chain $run_temp" TERM
+        trap stop_stream EXIT
         cd "$folder"
         tune_temperature "$run_temp"
     ) > "$folder/chain.log" 2>&1 &

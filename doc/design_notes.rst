@@ -500,6 +500,27 @@ Time of the characterisation
    comparator and start-up (the model will not load without the last two,
    which take about 10 s), in 242 to 589 s before its closed loop.
 
+Staircases of a chain one after another
+   In the whole run of ``.ci/run`` at 4dd23c8 the faults section took 1065 s,
+   since signoff runs the filter fault's three model points two at a time and
+   each point is mostly its characterisation (461 to 550 s), whose chains ran
+   their probe, eight staircases and the divider run one after another while
+   two of the eight cores stood idle; the model point at ff, the last of the
+   spec checks, ended 150 s after the others. A chain of four codes or more now
+   runs as two streams: the lowest and the highest code first, each from a
+   probe of its own (the highest at 0.25 GHz, since it runs about 2.4 times
+   slower), then codes 1, 2 and 4 upwards as before and 32, 16 and 8
+   downwards, each guessed between code 0 and the code run before it, both
+   starting with the longest waits of the first step. With ``signoff sim`` of
+   the model bench at a3723a2 and this change, ff and ss side by side, the
+   chains took 259 to 323 s at ff and 231 to 276 s at ss, the points 371 and
+   324 s, and tt 575 s with the jitter estimate (280 s), beside a
+   characterisation of three codes as the loop bench makes it (209 s); every figure
+   moved by at most 0.25 % (bw_max_mhz 3.383 against 3.376 MHz at ff,
+   pm_min_deg 69.86 against 69.87°, jitter_ps 6.616 against 6.616 ps at tt),
+   and ramp_band_steps stayed at 2 at ss and 40 at ff. The loop bench's three
+   codes keep one stream.
+
 Oscillator levels after a VC step
    Stepped from 0 V to VDD in twelve steps, the ring's period closes about half
    of its remaining error each cycle after a 0.1 V step of VC. A level read
