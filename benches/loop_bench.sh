@@ -151,20 +151,26 @@ for bit in 32 16 8 4 2 1; do
 done
 [ -n "$f_code" ] || { echo "loop bench: even band 1 runs below 800 MHz at VMID" >&2; exit 1; }
 
-# The model's blocks are characterised here, before the closed loop, and only as far
-# as the step response needs: the preset band and its neighbours at this corner's
-# temperature. A failure leaves agree_pct unmeasured and the transistor run goes on.
+# The model's blocks are characterised from here, beside the transistor runs that
+# follow, and only as far as the step response needs: the preset band and its
+# neighbours at this corner's temperature. Only the comparison after the closed loop
+# reads them. A failure leaves agree_pct unmeasured and the transistor run goes on.
+# The characterisation runs in a process group of its own, so that a bench that stops
+# early takes it down whole.
 codes=$(for neighbour in $((code - 1)) "$code" $((code + 1)); do
     (( neighbour < 0 || neighbour > 63 )) || echo "$neighbour"
 done | xargs)
-started=$(date +%s)
-characterised=0
-if (cd "$root" && CHARACTERISE_CODES="$codes" CHARACTERISE_TEMPS="$temp" benches/characterise.sh "$work/model"); then
-    characterised=1
-else
-    echo "loop bench: characterisation failed, agree_pct not measured" >&2
-fi
-echo "loop bench: characterisation of bands $codes at $temp C took $(( $(date +%s) - started )) s"
+characterise_started=$(date +%s)
+(cd "$root" && CHARACTERISE_CODES="$codes" CHARACTERISE_TEMPS="$temp" \
+    exec setsid benches/characterise.sh "$work/model") > characterise.log 2>&1 &
+characterise_pid=$!
+stop_characterisation() {
+    if [ -n "${characterise_pid:-}" ]; then
+        kill -TERM -- "-$characterise_pid" 2> /dev/null || true
+        wait "$characterise_pid" 2> /dev/null || true
+    fi
+}
+trap stop_characterisation EXIT
 
 # control voltage for 800 MHz in that band, from VMID and a point 0.1 V below
 vlow=$(awk -v v="$vmid" 'BEGIN { print v - 0.1 }')
@@ -506,6 +512,16 @@ if ! bank_levels | awk -v per="$ref_period_ns" -v s="$bank_slope" -v v0="$bank_p
     echo "loop bench: no bank level in a cycle of the loop run" >&2
     rm -f drift.txt
 fi
+
+# the characterisation begun before the preset, whose log follows here whole
+characterised=0
+if wait "$characterise_pid"; then
+    characterised=1
+fi
+characterise_pid=
+cat characterise.log
+(( characterised )) || echo "loop bench: characterisation failed, agree_pct not measured" >&2
+echo "loop bench: characterisation of bands $codes at $temp C, beside the runs above, took $(( $(stat -c %Y characterise.log) - characterise_started )) s"
 
 # model from the transistors' own preset frequency, against the same record
 # A failure here leaves agree_pct unprinted, so its row fails as not measured,
