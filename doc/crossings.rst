@@ -469,7 +469,7 @@ band step must stay under 2.5 % and the smallest step above 0.1 %. At sf and
 
 The ss-cold crossing is the ss corner at -40 °C, and its figures are those of
 the vco bench's point at ss and -40 °C in the whole run of ``.ci/run`` at
-4dd23c8, the same VCO, in every printed figure. The sign-off points are in the
+b8c804b, the same VCO, in every printed figure. The sign-off points are in the
 README's table, from the whole run.
 
 Every crossing but one covers 720 to 880 MHz without a break; the smallest

@@ -295,7 +295,7 @@ value of 64.
 The specification allows 20 µs from reset release to LOCK at every corner. The
 model's figure at each corner is the lock_time row of the results. The logic
 bench closes the logic's loops around the model with the stored parameters of
-tt, ss and ff in ``tests/cases``. In the whole sign-off run at 4dd23c8 on
+tt, ss and ff in ``tests/cases``. In the whole sign-off run at b8c804b on
 2026-12-23 LOCK rose 11.605 to 11.725 µs after reset release in its lock
 cases.
 
@@ -542,13 +542,13 @@ Plots
 .. figure:: tuning_tt.png
 
    Band tuning curves at tt and 27 °C, every band at VLO, VMID and VHI. vco
-   bench on the extracted VCO, whole sign-off run at 4dd23c8.
+   bench on the extracted VCO, whole sign-off run at b8c804b.
 
 .. figure:: lock_tt.png
 
    Phase error and control voltage after a 1 ns reference phase step at tt.
    Closed loop on transistors with the extracted VCO and the logic beside it,
-   loop bench, whole sign-off run at 4dd23c8.
+   loop bench, whole sign-off run at b8c804b.
 
 .. figure:: phase_noise_tt.png
 
@@ -556,7 +556,7 @@ Plots
    loop bandwidth. Model estimate from the ring's impulse sensitivity function
    and the ``.noise`` of the extracted VCO, its bias block, the pump, the
    divider, the PFD and the CK800 buffer, model bench, whole sign-off run at
-   4dd23c8.
+   b8c804b.
 
 .. figure:: layout_vco.png
 

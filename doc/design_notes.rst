@@ -519,7 +519,12 @@ Staircases of a chain one after another
    moved by at most 0.25 % (bw_max_mhz 3.383 against 3.376 MHz at ff,
    pm_min_deg 69.86 against 69.87°, jitter_ps 6.616 against 6.616 ps at tt),
    and ramp_band_steps stayed at 2 at ss and 40 at ff. The loop bench's three
-   codes keep one stream.
+   codes keep one stream, and the loop bench now characterises them beside its
+   preset and closed loop rather than before them, since only the comparison
+   after the closed loop reads them; its point at tt took 1087 s through
+   ``signoff sim`` with every printed figure as before. In the whole run of
+   ``.ci/run`` at b8c804b the faults section took 650 s, the spec checks
+   2441 s and the run 52.4 minutes.
 
 Oscillator levels after a VC step
    Stepped from 0 V to VDD in twelve steps, the ring's period closes about half

@@ -569,7 +569,7 @@ yet, as above.
        VLO to VHI at ss. The pfdcp log gives each level's offset, both time
        constants, both 98 % times and overlap − max(on_up, on_dn), 485 to
        545 ps at ss, 340 to 380 ps at tt and 171 to 194 ps at ff. The whole
-       run of ``.ci/run`` at 4dd23c8 gave the same static_phase_error
+       run of ``.ci/run`` at b8c804b gave the same static_phase_error
        figures. The row stands in ``signoff/pending`` with four recorded
        attempts.
    * - Z3
@@ -587,7 +587,7 @@ yet, as above.
        40.4 against 12.7 ps at ff (the runs of Z1), and on the pump that
        switches its output cascodes 82.0 against 9.9 ps at tt, 121.7 against
        34.2 ps at ss and 53.4 against −32.2 ps at ff, with agree_pct 12.57,
-       4.45 and 2.96 % (whole run of ``.ci/run`` at 4dd23c8). The table's
+       4.45 and 2.96 % (whole run of ``.ci/run`` at b8c804b). The table's
        test is open.
    * - Z4
      - The circuit fault that moves a row of the model was out of the run.
@@ -612,7 +612,8 @@ yet, as above.
        48.35° at ff (753 s), 43.57° at ss (430 s) and 46.84° at tt (802 s),
        each under the 50° of the row. The faults section of the whole run of
        ``.ci/run`` at ffcc135 caught it at every corner with the same
-       figures.
+       figures. With each chain as two streams the whole run at b8c804b
+       caught it at every corner (46.69° at tt, 43.41° at ss, 48.27° at ff).
    * - Z5
      - The drawn VCO's box is 817 × 426 µm and mostly empty, and its ring
        nodes run hundreds of micrometres, which is the wiring the ring was
@@ -637,7 +638,7 @@ yet, as above.
        one band step against two in the whole run of ``.ci/run`` at 33e6d57,
        so it was taken out (design notes, "Range at the skewed corners"). The
        VCO as drawn keeps 6.5 MHz at the low end at ff and −40 °C (713.54 MHz,
-       vco bench in the whole run of ``.ci/run`` at 4dd23c8). Its vco bench at
+       vco bench in the whole run of ``.ci/run`` at b8c804b). Its vco bench at
        every crossing (``benches/crossings.sh`` at 36e9e76, Crossings) reads
        770.12 MHz at sf, −40 °C and 1.26 V, a largest step of up to 2.876 %
        where wcs passives meet transistors faster than ss, and K_VCO at
@@ -660,7 +661,7 @@ yet, as above.
        and ff and at every crossing without mismatch (119 to 616 ps at the
        crossings, ``benches/crossings.sh`` at f8a4aad and again on the VCO as
        drawn at 36e9e76), and in every sample of
-       the whole run of ``.ci/run`` at 4dd23c8. The overlap
+       the whole run of ``.ci/run`` at b8c804b. The overlap
        still comes from the fixed chain, because a reset from a half-size
        replica of the up mirror tried in design decks ended 0.08 ns before
        the pump's 98 % point with fast transistors at 1.14 V and 125 °C.
@@ -694,8 +695,15 @@ yet, as above.
        point at ff alone took 756 s at 0367c38 on a busy machine, its chain
        at 125 °C running each staircase once (699 s). In the whole run of
        ``.ci/run`` at 4dd23c8 the faults section took 1065 s (model points
-       747 s at tt and 485 s at ss, then 574 s at ff). *Open*: that run took
-       67.4 minutes (``signoff-time``), its loop points 2058 to 2418 s.
+       747 s at tt and 485 s at ss, then 574 s at ff), and the run 67.4
+       minutes. Each chain of four codes or more now runs as two streams, and
+       the loop bench characterises beside its preset and closed loop
+       (design notes, "Staircases of a chain one after another"). In the
+       whole run of ``.ci/run`` at b8c804b the faults section took 650 s
+       (model points 580 s at tt and 326 s at ss, then 319 s at ff, the
+       fault caught at every corner), the spec checks 2441 s (loop points
+       1549 to 1991 s, model points 516 to 773 s), and the whole run 52.4
+       minutes on 8 cores.
    * - Q4
      - A charge-per-cycle table books nothing for an output held while REF is
        missing, where the transistors take VC to 0 V in about 0.34 µs.

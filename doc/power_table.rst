@@ -1,6 +1,6 @@
-.. written by doc/results_table.py from build/signoff at 4dd23c8; run it again rather than edit
+.. written by doc/results_table.py from build/signoff at b8c804b; run it again rather than edit
 
-Loop bench at tt, from the whole sign-off run at 4dd23c8 on 2026-12-23 (signoff 1.6c; verdicts vco PASS, pll OPEN).
+Loop bench at tt, from the whole sign-off run at b8c804b on 2026-12-23 (signoff 1.6c; verdicts vco PASS, pll OPEN).
 
 .. list-table::
    :header-rows: 1

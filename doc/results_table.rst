@@ -1,6 +1,6 @@
-.. written by doc/results_table.py from build/signoff at 4dd23c8; run it again rather than edit
+.. written by doc/results_table.py from build/signoff at b8c804b; run it again rather than edit
 
-Figures from the whole sign-off run at 4dd23c8 on 2026-12-23 (signoff 1.6c; verdicts vco PASS, pll OPEN).
+Figures from the whole sign-off run at b8c804b on 2026-12-23 (signoff 1.6c; verdicts vco PASS, pll OPEN).
 
 .. list-table::
    :header-rows: 1
@@ -98,35 +98,35 @@ Figures from the whole sign-off run at 4dd23c8 on 2026-12-23 (signoff 1.6c; verd
      - vco bench, pll sign-off
    * - loop_bandwidth_low
      - at least 1 MHz
-     - 1.134 MHz
+     - 1.1334 MHz
      - ss
      - met
      - model
      - model bench, pll sign-off
    * - loop_bandwidth_high
      - at most 4 MHz
-     - 3.3765 MHz
+     - 3.3828 MHz
      - ff
      - met
      - model
      - model bench, pll sign-off
    * - phase_margin
      - at least 50 °
-     - 69.59 °
+     - 69.595 °
      - tt
      - met
      - model
      - model bench, pll sign-off
    * - jitter
      - at most 12 ps
-     - 6.6158 ps
+     - 6.6162 ps
      - tt
      - met
      - model, estimate from the VCO's ISF and .noise of VCO and pump
      - model bench, pll sign-off
    * - jitter_stretch
      - at most 9 ps
-     - 6.6158 ps
+     - 6.6162 ps
      - tt
      - met (stretch row, gates nothing)
      - model, estimate from the VCO's ISF and .noise of VCO and pump
@@ -147,7 +147,7 @@ Figures from the whole sign-off run at 4dd23c8 on 2026-12-23 (signoff 1.6c; verd
      - model bench, pll sign-off
    * - ramp_phase_error
      - at most 5 ns
-     - 1.4707 ns
+     - 1.4716 ns
      - ss
      - met
      - model
@@ -273,14 +273,14 @@ Figures from the whole sign-off run at 4dd23c8 on 2026-12-23 (signoff 1.6c; verd
      - loop bench, pll sign-off
    * - ref_gap_vc_low (own row)
      - at least 0 V
-     - 0.0045558 V
+     - 0.0045561 V
      - ff
      - met
      - model
      - model bench, pll sign-off
    * - ref_gap_vc_high (own row)
      - at most 100 %
-     - 73.612 %
+     - 73.613 %
      - tt
      - met
      - model

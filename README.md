@@ -18,7 +18,7 @@ karst-tick is an integer-N charge-pump PLL for the SG13G2 1.2 V CMOS process (sg
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, registers, operation, bring-up, power and area, with every row of the sign-off in a table that `doc/results_table.py` writes from a whole run.
 
-Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-23 at 4dd23c8 (`signoff run signoff/vco.toml` and `signoff run signoff/pll.toml` side by side, kit ihp-sg13g2, ngspice 45), unless a row names another run. The VCO is drawn (`layout/vco.py`) and every bench simulates its extracted layout, capacitance only: `signoff/vco.toml` signs off Magic's own extraction, and pll's benches simulate the same extraction with each transistor's fingers written once under the kit's multiplier (`make joined`, `layout/merge_fingers.py`). The other blocks are simulated from their schematics with estimated wire loads; signoff's report calls those rows "on the schematic" because the rest of the loop is. Model figures come from the event-driven loop model fitted in the same bench point to block simulations at that corner, the drawn VCO included. Jitter is an estimate from the ring's impulse sensitivity function and the devices' `.noise`, not from a noisy simulation. Corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, passives wcs) and ff (1.26 V, -40 °C, passives bcs). The vco, ring and start-up benches run each corner at -40, 27 and 125 °C, and the pfdcp bench runs 12 mismatch samples at each corner.
+Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-23 at b8c804b (`signoff run signoff/vco.toml` and `signoff run signoff/pll.toml` side by side, kit ihp-sg13g2, ngspice 45), unless a row names another run. The VCO is drawn (`layout/vco.py`) and every bench simulates its extracted layout, capacitance only: `signoff/vco.toml` signs off Magic's own extraction, and pll's benches simulate the same extraction with each transistor's fingers written once under the kit's multiplier (`make joined`, `layout/merge_fingers.py`). The other blocks are simulated from their schematics with estimated wire loads; signoff's report calls those rows "on the schematic" because the rest of the loop is. Model figures come from the event-driven loop model fitted in the same bench point to block simulations at that corner, the drawn VCO included. Jitter is an estimate from the ring's impulse sensitivity function and the devices' `.noise`, not from a noisy simulation. Corners are tt (1.2 V, 27 °C), ss (1.14 V, 125 °C, passives wcs) and ff (1.26 V, -40 °C, passives bcs). The vco, ring and start-up benches run each corner at -40, 27 and 125 °C, and the pfdcp bench runs 12 mismatch samples at each corner.
 
 | Row of the specification | Limit | Worst figure | Where | Bench | Source |
 |---|---|---|---|---|---|
@@ -30,13 +30,13 @@ Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-2
 | Smallest band step at VMID | at least 0.1 % | 0.127 % | tt, 125 °C | vco | extracted VCO |
 | Bands where the divider miscounts | 0 | 0 | every point | vco | extracted VCO |
 | Duty of CK800 into 100 fF | 40 to 60 % | 49.80 to 49.98 % | ff, -40 °C and ff, 125 °C | vco | extracted VCO |
-| Lowest loop bandwidth | at least 1 MHz | 1.134 MHz | ss | model | model of the extracted VCO |
-| Highest loop bandwidth | at most 4 MHz | 3.376 MHz (2.852 MHz at tt, 1.779 MHz at ss) | ff | model | model of the extracted VCO |
-| Phase margin | at least 50° | 69.59° | tt | model | model of the extracted VCO |
+| Lowest loop bandwidth | at least 1 MHz | 1.133 MHz | ss | model | model of the extracted VCO |
+| Highest loop bandwidth | at most 4 MHz | 3.383 MHz (2.849 MHz at tt, 1.777 MHz at ss) | ff | model | model of the extracted VCO |
+| Phase margin | at least 50° | 69.60° | tt | model | model of the extracted VCO |
 | Integrated jitter, 10 kHz to 25 MHz | at most 12 ps | 6.62 ps (ring devices 4.60, pump 4.10, bias block 1.99, PFD 1.18, filter resistor 0.59, divider 0.22, CK800 buffer 0.13; L(1 MHz) -94.1 dBc/Hz) | tt (band 33, -40 °C) | model | estimate on the extracted VCO |
 | Lock time from reset release | at most 20 µs | 11.725 µs | ss | model | model of the extracted VCO |
 | Loss-of-lock flags in the temperature ramp | 0 | 0 | every corner | model | model of the extracted VCO |
-| Peak phase error in the ramp | at most 5 ns | 1.471 ns | ss | model | model of the extracted VCO |
+| Peak phase error in the ramp | at most 5 ns | 1.472 ns | ss | model | model of the extracted VCO |
 | Band steps in the ramp | at least 2 | 2 (9 at tt, 40 at ff) | ss | model | model of the extracted VCO |
 | Bring-up errors | 0 | 0 (REF at 20 to 60 MHz, REF absent, a 1 µs REF gap in the ramp) | every corner | model | model of the extracted VCO |
 | Error status with a 60 MHz reference | 1 | 1 | every corner | model | model of the extracted VCO |
@@ -105,7 +105,7 @@ The power of each block over the lock window, with each block fed from its own s
 
 The filter has no supply pin and draws only the pump's current. The ring takes 8.74 mW against the 5 mW of the plan's budget, because it was sized four times for jitter (X11). The logic is simulated in Icarus and is not in these figures.
 
-Wall time of each bench point, from the last line of its log in the same run, with the points running side by side on 8 cores and the two sign-offs side by side: loop 2058 to 2418 s (closed loop at 10 ps 1326 to 1594 s), vco 913 to 1201 s, model 655 s at ss, 891 s at tt with the jitter estimate (295 s) and 839 s at ff, whose chain at 125 °C took 761 s, pfdcp 54 to 90 s a sample, startup 14 to 18 s, ring 303 to 753 s, flow 204 s on two cores, logic under a minute. pll's spec checks took 2904 s and its faults 1065 s; signoff gives each of the three faults two of the eight cores, so the filter fault's three model points run two at a time (tt 747 s and ss 485 s, then ff 574 s). The whole run of `.ci/run` took 67.4 minutes, past the plan's 60 (`signoff-time`). Every point ran longer than in the run before, at ffcc135 (62.9 minutes), where the loop points took 1658 to 2028 s and the vco points 825 to 1067 s on the same VCO; the closed loops, on the pump that now switches its output cascodes, took 1326 to 1594 s against 1027 to 1323 s, while the vco points, which hold no pump, also ran 10 to 13 % longer, so part of the difference is the machine's.
+Wall time of each bench point, from the last line of its log in the same run, with the points running side by side on 8 cores and the two sign-offs side by side: loop 1549 to 1991 s (closed loop at 10 ps 1106 to 1503 s, with the model's characterisation of three bands, 180 to 215 s, beside the preset and the closed loop), vco 983 to 1162 s, model 516 s at ss, 773 s at tt with the jitter estimate (389 s) and 584 s at ff, whose chain at 125 °C took 502 s, pfdcp 40 to 105 s a sample, startup 13 to 14 s, ring 245 to 694 s, flow 154 s on two cores, logic under a minute. pll's spec checks took 2441 s and its faults 650 s; signoff gives each of the three faults two of the eight cores, so the filter fault's three model points run two at a time (tt 580 s and ss 326 s, then ff 319 s). The whole run of `.ci/run` took 52.4 minutes, within the plan's 60. In the run before, at 4dd23c8 (67.4 minutes), the spec checks took 2904 s and the faults 1065 s: each chain of the characterisation then ran its staircases one after another, and the loop bench characterised before its preset; both now run side by side (design notes, "Staircases of a chain one after another").
 
 The drawn VCO's run ended SIGNOFF PASS. The pll run ended SIGNOFF OPEN: every row that failed stands in `signoff/pending`.
 
