@@ -459,6 +459,73 @@ Slow tail from the preset frequency
    about 0.5 µs, so it was still 0.3 ns after 1.5 µs. The bench now takes a
    second secant step before the pre-run.
 
+Step without an undershoot at fs, 1.14 V and 125 °C (open)
+   With fast nmos, slow pmos, 1.14 V, 125 °C and wcs passives the transistor
+   loop locked in band 6 (K_VCO 414.9 MHz/V, crossover 3.19 MHz), but its 1 ns
+   step read -33.3 ps at 121 ns, -94.3 ps at 241 ns and -48.1 ps at 1161 ns.
+   Against its fitted final value of -38.5 ps it crossed at 97.7 ns and
+   undershot by 6.6 ps, where the model crossed at 76.4 ns and undershot its
+   own final value of +85.4 ps by 150.4 ps, so agree_pct read 2172 %
+   (``benches/crossings.sh loop fs-hot-low`` at 5b82d6d, extracted VCO, the
+   other blocks from the schematic). The shape comes from the ring, and the
+   final value from the pump.
+
+   The ring slows by about 0.35 % in its first 200 ns. The preset reads it 10
+   to 24 ns after its operating point, at 800.81 MHz at 0.5529 V. In the loop
+   run it ran 2.42 MHz slower than that preset, at its gain, at the same mean
+   VC at 111 ns and 2.82 to 2.86 MHz slower from 191 ns to the end, so VC
+   locked 5.0 mV above the preset, where the model, started at 800.81 MHz,
+   needs 1.95 mV below it. A design deck of the ring alone in band 6, fed by
+   its bias block with VC held at 0.5529 V, read 802.55 MHz from 5 to 25 ns
+   and 799.39 MHz from 25 to 45 ns, settled at 797.76 MHz by 250 ns and held
+   within 0.01 MHz of it up to 1.46 µs, while IB_VCO, the replica feed, PBIAS
+   and PTAIL stayed within 0.6 mV and the clamped drain SW5P1 rose from 0.509
+   to 0.563 V. In the loop run the four bit-5 drains fell from 0.597 to
+   0.564 V, so their mean level alone does not set the frequency. The same
+   deck in band 63, where no switch is off, held 358.562 MHz within 0.001 MHz
+   from 25 to 265 ns, so the slowing comes from the 57 of the bank's 63 units
+   that are off in band 6, the creep of the clamped bank drains (see Creep of
+   the clamped bank drains). Since it ends by 200 ns, it acts as a step in
+   frequency, not a ramp (after 250 ns the rate is below 0.01 MHz/µs, which
+   would cost well under 1 ps). The loop has to add about 220 fC (6.9 mV) to
+   C_S for the 2.84 MHz, and it does so through its slow pole, with a phase
+   error of about -150 ps at 240 ns that is still about -27 ps at the end of
+   the run (the model with and without that drift). The loop bench gives the
+   model no drift here, because its run with the drains started at 0.15 V came
+   back at 0.517 V, below the preset's 0.586 V, and the bench then takes the
+   bank as held. Given the loop run's own slowing a reference cycle at a time
+   as its drift table, the model crossed its final value at 96.4 ns against
+   the transistors' 97.7 ns and undershot by 18.7 ps against 6.6 ps (agree_pct
+   183 %, ``pll_model agree`` on the same characterisation). Given the ring
+   alone's slowing from its first 20 ns window (4.79 MHz), the model did not
+   cross its final value at all.
+
+   The final value is set by the pump's idle current. With both outputs off
+   the pump sinks 150 nA from VC at VMID (119 nA at VLO, 177 nA at VHI),
+   3.0 fC a reference period, which its gain of 47.9 µA near zero phase
+   cancels at 62.6 ps; the pulses add 6.8 ps, for a balance with REF 69.4 ps
+   ahead (``benches/crossings.sh pfdcp fs-hot-low`` at 5b82d6d). A constant
+   leak moves the final value but hardly the shape: in a linear model of this
+   loop a leak of that size stays within 6 ps of its final value from 100 ns
+   on. The loop run's charge per cycle, taken from VC and from VINT as VC
+   filtered by R·C_S, fell from 2.67 fC at -94.3 ps to 0.52 fC at -49.2 ps
+   with a slope of 47.7 µA and reaches zero at -38.3 ps, where the fit put the
+   final value. The phase meter reads 24 ps of that difference, because the
+   divider's FB edge reaches the PFD later after its VMID crossing than the
+   pfdcp deck's source does: in the loop DN rises 178 ps after FB and UP
+   160 ps after REF, in the pfdcp deck 138 and 144 ps. About 7 ps were not
+   traced.
+
+   The model has no idle current. Its pump acts only while UP or DN is high,
+   and with its charges from DC currents times on-times (design review Z3) it
+   gains 4.4 fC a cycle at zero phase, where the transistors lose 3.2 to
+   3.3 fC. The characterisation's pump deck could add a third DC sweep with UP
+   and DN both low, whose current over VC would become a column of the pump
+   rows that the model adds into VC between pulses. That would bring its final
+   value toward the transistors' but not the shape, which needs the ring's
+   slowing after the preset, either in the loop bench's drift table or,
+   better, gone from the ring when the VCO is drawn again.
+
 Logic and model
 ---------------
 
