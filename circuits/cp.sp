@@ -47,7 +47,7 @@ XMN43 DNB DNA VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 * reference and tails
 XMN50 IB IB VSS VSS sg13_lv_nmos w=16u l=2u ng=2 $ long for matching and flicker
 XMN51 TU IB VSS VSS sg13_lv_nmos w=16u l=2u ng=2 $ up tail, 50 ua
-XMN52 PB IB VSS VSS sg13_lv_nmos w=15.2u l=2u ng=2 $ 5 % narrower centres the ss window at zero phase
+XMN52 PB IB VSS VSS sg13_lv_nmos w=14.6u l=2u ng=2 $ 8.75 % narrower centres the three corners together
 XMP50 PB PB VDD VDD sg13_lv_pmos w=32u l=2u ng=4 $ long for matching and flicker
 XMP51 TD PB VDD VDD sg13_lv_pmos w=32u l=2u ng=4 $ dn tail, 50 ua
 

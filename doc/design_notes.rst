@@ -279,7 +279,7 @@ Pump fault caught by the bench's own guard
 Static phase error with mismatch (open)
    The static phase error is the overlap times the UP to DN charge mismatch,
    and most of the mismatch is the random ratio of each output mirror to its
-   diode while both are at full current. Four attempts have not closed the
+   diode while both are at full current. Four attempts did not close the
    row at ss.
 
    The first fed 2:1 mirrors with 100 µA. The PMOS mirror turned on in
@@ -317,6 +317,101 @@ Static phase error with mismatch (open)
    falls 2.4 % from VLO to VHI. The output cascode moves its source by 36 mV
    over the window (a gain of about 13), and cascodes of 0.5 µm changed that
    by a tenth.
+
+   The fifth attempt flattened the offset over the window and held the
+   output's source nodes (the next two entries). Without the charge that a
+   floating XU or XD gave each edge, the corners' centres moved apart: with
+   XMN52 5 % narrower, which centred ss without mismatch, the pfdcp bench gave
+   186.04 ps at ss, 182.25 ps at tt and 164.07 ps at ff, with the samples'
+   mean offset at VMID 30, 64 and 75 ps positive. A 1.25 % narrower XMN52 moved
+   the ss samples about 70 ps the wrong way (272.34 ps). XMN52 is now 8.75 %
+   narrower, which centres the three corners' samples together, and the pfdcp
+   bench gave 132.76 ps at ss sample 2, 124.79 ps at tt sample 9 and 122.33 ps
+   at ff sample 9. The spread at VMID did not narrow (sd about 73 ps at ss),
+   since the pulse ends and the mirrors' random ratio remain. With this trim the up and
+   dn currents differ by 8.2 to 9.2 % in the ss table without mismatch, and by
+   -1.5 to -2.9 % with XMN52 as wide as XMN51 (design deck).
+
+Offset slope over the window
+   The offset rose about 95 ps from VLO to VHI at ss because the switched
+   output's cascode has a gain of only about 13 and sits near triode at the
+   window's ends at 1.14 V (0.10 V across the up cascode at VHI), so XU and XD
+   moved about 36 mV while the diodes' drains stayed put. The diode-side
+   cascodes (XMP61, XMN71) now take their gates, FLATUP and FLATDN, from a slow
+   loop on each side instead of from VCP and VCN. A quarter-size replica of the
+   diode and of the output runs always on at the pulse's density, with its
+   output cascode on VCP or VCN and its drain on REPLICAVC, a copy of VC. A
+   symmetric OTA sets the gate so that the replica diode's drain matches the
+   replica output's source, and the main diode follows it because its cascode
+   has the replica's density. An NMOS and a PMOS follower drive REPLICAVC
+   together, because neither pair alone covers 0.3 to 0.7 of the supply at
+   1.14 V, and VC sees only their gates.
+
+   Without mismatch at ss and 1.14 V the up current at VHI now loses
+   0.52 % of its VMID value and the dn current at VLO 0.39 %,
+   against 2.10 and 1.68 % before (DC sweep with each output held, design
+   deck). The nominal offset at ss moves 4.4 ps from VLO to VHI (-75.9, -67.5
+   and -71.5 ps), against 94.2 ps before, and each of the 12 ss samples moves
+   -12.3 to 12.7 ps (pfdcp bench). The loops cross over at 0.88 to 1.1 MHz at ss, 1.9 to 2.0 MHz at tt
+   and 3.4 to 3.6 MHz at ff with 91 to 100° of phase margin (AC with the loop
+   opened at the replica cascode's gate, at VLO and VHI, design deck). A step
+   of VC across the whole window settles within 1 mV in 0.41 to 0.43 µs at ss
+   and 0.17 to 0.18 µs at ff. Their DC gain is only 18 to 34, which leaves 1 to
+   7 mV between the replica's two nodes. With an output held on at tt and
+   0.6 V, the pump's current noise rose by 2.2 % (up) and 5.2 % (dn) at 1 MHz
+   and by 1.7 and 4.2 % at 10 kHz (.noise design deck). The pump now takes
+   0.310 mW at tt with both outputs off, against 0.207 mW before (operating
+   point, design deck), and 2,314 µm² of device area against 282 µm², most of
+   it the three cap_cmim.
+
+   Three things went wrong on the way. A capacitor from FLATUP to the supply
+   held the diode's cascode still while the output's cascode took the 17 mV
+   kick that VCP gets as CGU switches, and the pulse current fell by 7 %, so
+   the 1 pF capacitors now tie FLATUP to VCP and FLATDN to VCN. Input gates of
+   8/1 and 16/1 µm on VC took about 3.4 µA of the pulse current as VC ramped,
+   and are now 2/0.5 and 4/0.5 µm. With the hold branches' drains on
+   REPLICAVC, the main outputs' rest current flowed through the copy and
+   pulled it 41 mV low at VHI, where the up cascode is near triode, and the up
+   current at VHI lost 1.01 %. Those drains are now on the opposite rail.
+
+Cascode leak and the held source nodes
+   With XD near ground between pulses the off lv NMOS cascode leaked up to
+   281 nA into VC hot with fast NMOS. A small switch now ties each output's
+   source node to a hold level between pulses (XMN78 to HOLDDN with DNA,
+   XMP68 to HOLDUP with UPA), from a third copy of the output whose cascode
+   runs at higher density. At ss without mismatch XD rests at 0.153 V, 59 mV
+   below its on level, and XU at 1.005 V, 142 mV above it, so each off cascode's
+   gate sits 0.135 to 0.153 V beyond its source. The idle current into VC
+   is now 0.88 to 1.11 nA at ss over the 12 samples (24 to 29 nA before) and,
+   without mismatch, 4.32 nA at ff-hot-low and 3.16 nA at fs-hot-low (280.86
+   and 177.08 nA before, pfdcp bench at each crossing).
+
+   Held exactly at its on level, a source node no longer gave the output the
+   charge that a floating XU or XD had given it at the edge. The cascode drew
+   XU 0.17 V below its on level before the mirror's current arrived, and the
+   98 % points came 50 to 90 ps later at ss. The hold levels are now a little
+   beyond the on level, and the rest diodes carry an eighth of their tails
+   instead of a sixteenth, which the hold keeps out of VC. At ss the 98 %
+   points are 1.15 to 1.19 ns (up) and 1.26 to 1.34 ns (dn) over the 12
+   samples, against 1.20 to 1.23 and 1.28 to 1.33 ns before, and the time
+   constants 111 to 118 ps and 131 to 153 ps, against 135 to 143 and 149 to
+   162 ps (pfdcp bench). Without mismatch the dn mirror reaches 98 % 8 ps
+   later than before (1.30 against 1.29 ns). Hot with fast NMOS the dn
+   mirror is slower than before: 1.30 ns against 1.21 ns at ff-hot-low and
+   1.39 against 1.35 ns at fs-hot-low (pfdcp bench without mismatch), which
+   leaves 61 ps of overlap margin at ff-hot-low (185 ps before). A rest diode
+   at a quarter of the dn tail brought ff-hot-low to 1.22 ns with XMN52 5 %
+   narrower, but moved the offset there by 47 ps, and was not taken.
+
+Mirror source degeneration
+   An rppd of about 1.25 kΩ (50 mV at the pulse current) under each NMOS
+   mirror device fits the headroom at 1.14 V and VLO, where the dn current
+   then loses 0.43 % instead of 0.36 %. It divides the mirror's
+   transconductance by about 1.5, so the dn time constant rose from 136 to
+   204 ps and its 98 % point from 1.26 to 1.60 ns at ss without mismatch
+   (design decks). Holding 0.15 ns would take a smaller gate, which gives back
+   the matching the resistor bought, so no mirror is degenerated. The PMOS
+   mirror has less room still, 0.24 V at VHI.
 
 Mirror gate rest level and idle current
    The weak diode pull-ups lifted each mirror gate after a pulse along a 1/t
@@ -370,8 +465,10 @@ PFD and pump at the fast and hot crossing (open)
    was 207.4 ps without mismatch. With the rest diodes and switched cascodes it
    reaches 98 % at 1.20 ns, 185 ps inside the overlap, but the lv NMOS output
    cascode leaks 186 to 281 nA with its gate at ground, and the static phase
-   error is 219.8 ps (pfdcp bench at that crossing). The leak has to be cut
-   there.
+   error is 219.8 ps (pfdcp bench at that crossing). With the held source
+   nodes the leak is 4.32 nA and the static phase error 36.74 ps there, but the
+   dn mirror reaches 98 % only 61 ps inside the overlap (pfdcp bench at that
+   crossing).
 
 Pump fault after the third attempt
    The planted fault draws the dn output mirror 14 µm wide where its diode is
