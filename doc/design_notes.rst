@@ -361,7 +361,7 @@ Offset slope over the window
    0.6 V, the pump's current noise rose by 2.2 % (up) and 5.2 % (dn) at 1 MHz
    and by 1.7 and 4.2 % at 10 kHz (.noise design deck). The pump now takes
    0.310 mW at tt with both outputs off, against 0.207 mW before (operating
-   point, design deck), and 2,314 µm² of device area against 282 µm², most of
+   point, design deck), and 2,312 µm² of device area against 282 µm², most of
    it the three cap_cmim.
 
    Three things went wrong on the way. A capacitor from FLATUP to the supply
