@@ -122,43 +122,43 @@ XMP97 FLATUPB FLATUPB VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 XMP98 FLATUPM FLATUPA VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 XMP99 FLATUP FLATUPB VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 XMN99 FLATUPM FLATUPM VSS VSS sg13_lv_nmos w=1u l=1u ng=1
-XMN100 FLATUP FLATUPM VSS VSS sg13_lv_nmos w=1u l=1u ng=1
+XMN200 FLATUP FLATUPM VSS VSS sg13_lv_nmos w=1u l=1u ng=1
 XCFLATUP FLATUP VCP cap_cmim w=26u l=26u $ about 1 pf, so the gate also takes vcp's kicks
 
 * flat output, dn side
-XMP110 REPLICAGD PB VDD VDD sg13_lv_pmos w=8u l=2u ng=1 $ a quarter of the dn tail
-XMN110 REPLICAYD REPLICAGD VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ replica diode, pulse density
-XMN111 REPLICAGD FLATDN REPLICAYD VSS sg13_lv_nmos w=2u l=0.3u ng=1 $ same scale as the output cascode
-XMN112 REPLICAXD REPLICAGD VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ replica output
-XMN113 REPLICAVC VCN REPLICAXD VSS sg13_lv_nmos w=2u l=0.3u ng=1
-XMN114 HOLDDN REPLICAGD VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ hold level, a third copy
-XMN115 VDD VCN HOLDDN VSS sg13_lv_nmos w=1u l=0.3u ng=1 $ twice the density, a little below the on level
+XMP210 REPLICAGD PB VDD VDD sg13_lv_pmos w=8u l=2u ng=1 $ a quarter of the dn tail
+XMN210 REPLICAYD REPLICAGD VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ replica diode, pulse density
+XMN211 REPLICAGD FLATDN REPLICAYD VSS sg13_lv_nmos w=2u l=0.3u ng=1 $ same scale as the output cascode
+XMN212 REPLICAXD REPLICAGD VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ replica output
+XMN213 REPLICAVC VCN REPLICAXD VSS sg13_lv_nmos w=2u l=0.3u ng=1
+XMN214 HOLDDN REPLICAGD VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ hold level, a third copy
+XMN215 VDD VCN HOLDDN VSS sg13_lv_nmos w=1u l=0.3u ng=1 $ twice the density, a little below the on level
 
 * dn loop amplifier, pmos pair for inputs near ground
-XMP116 FLATDNTAIL PB VDD VDD sg13_lv_pmos w=2u l=8u ng=1 $ about a sixtieth of the dn tail
-XMP117 FLATDNA REPLICAYD FLATDNTAIL VDD sg13_lv_pmos w=8u l=1u ng=1
-XMP118 FLATDNB REPLICAXD FLATDNTAIL VDD sg13_lv_pmos w=8u l=1u ng=1
-XMN116 FLATDNA FLATDNA VSS VSS sg13_lv_nmos w=1u l=1u ng=1
-XMN117 FLATDNB FLATDNB VSS VSS sg13_lv_nmos w=1u l=1u ng=1
-XMN118 FLATDNM FLATDNA VSS VSS sg13_lv_nmos w=1u l=1u ng=1
-XMN119 FLATDN FLATDNB VSS VSS sg13_lv_nmos w=1u l=1u ng=1
-XMP119 FLATDNM FLATDNM VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XMP120 FLATDN FLATDNM VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XMP216 FLATDNTAIL PB VDD VDD sg13_lv_pmos w=2u l=8u ng=1 $ about a sixtieth of the dn tail
+XMP217 FLATDNA REPLICAYD FLATDNTAIL VDD sg13_lv_pmos w=8u l=1u ng=1
+XMP218 FLATDNB REPLICAXD FLATDNTAIL VDD sg13_lv_pmos w=8u l=1u ng=1
+XMN216 FLATDNA FLATDNA VSS VSS sg13_lv_nmos w=1u l=1u ng=1
+XMN217 FLATDNB FLATDNB VSS VSS sg13_lv_nmos w=1u l=1u ng=1
+XMN218 FLATDNM FLATDNA VSS VSS sg13_lv_nmos w=1u l=1u ng=1
+XMN219 FLATDN FLATDNB VSS VSS sg13_lv_nmos w=1u l=1u ng=1
+XMP219 FLATDNM FLATDNM VDD VDD sg13_lv_pmos w=2u l=1u ng=1
+XMP220 FLATDN FLATDNM VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 XCFLATDN FLATDN VCN cap_cmim w=26u l=26u $ about 1 pf, so the gate also takes vcn's kicks
 
 * copy of VC for the replica drains
 * An nmos and a pmos follower drive the copy together, because neither pair alone
 * covers 0.3 to 0.7 of the supply at 1.14 V. Only the replicas' difference flows.
-XMN121 COPYTAILN IB VSS VSS sg13_lv_nmos w=2u l=2u ng=1 $ an eighth of ib
-XMN122 COPYNA VC COPYTAILN VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ small gates, about 20 fF more on VC
-XMN123 REPLICAVC REPLICAVC COPYTAILN VSS sg13_lv_nmos w=2u l=0.5u ng=1
-XMP121 COPYNA COPYNA VDD VDD sg13_lv_pmos w=8u l=1u ng=1
-XMP122 REPLICAVC COPYNA VDD VDD sg13_lv_pmos w=8u l=1u ng=1
-XMP123 COPYTAILP PB VDD VDD sg13_lv_pmos w=4u l=2u ng=1 $ an eighth of the dn tail
-XMP124 COPYPA VC COPYTAILP VDD sg13_lv_pmos w=4u l=0.5u ng=1
-XMP125 REPLICAVC REPLICAVC COPYTAILP VDD sg13_lv_pmos w=4u l=0.5u ng=1
-XMN124 COPYPA COPYPA VSS VSS sg13_lv_nmos w=4u l=1u ng=1
-XMN125 REPLICAVC COPYPA VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XMN221 COPYTAILN IB VSS VSS sg13_lv_nmos w=2u l=2u ng=1 $ an eighth of ib
+XMN222 COPYNA VC COPYTAILN VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ small gates, about 20 fF more on VC
+XMN223 REPLICAVC REPLICAVC COPYTAILN VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XMP221 COPYNA COPYNA VDD VDD sg13_lv_pmos w=8u l=1u ng=1
+XMP222 REPLICAVC COPYNA VDD VDD sg13_lv_pmos w=8u l=1u ng=1
+XMP223 COPYTAILP PB VDD VDD sg13_lv_pmos w=4u l=2u ng=1 $ an eighth of the dn tail
+XMP224 COPYPA VC COPYTAILP VDD sg13_lv_pmos w=4u l=0.5u ng=1
+XMP225 REPLICAVC REPLICAVC COPYTAILP VDD sg13_lv_pmos w=4u l=0.5u ng=1
+XMN224 COPYPA COPYPA VSS VSS sg13_lv_nmos w=4u l=1u ng=1
+XMN225 REPLICAVC COPYPA VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 XCCOPY REPLICAVC VSS cap_cmim w=18u l=18u $ about 0.5 pf
 
 * wire loads
