@@ -215,7 +215,9 @@ vup up 0 {vdd}
 vdn dn 0 0
 vcpen cpen 0 {vdd}
 vvc vc 0 $vlo
-xcp up dn cpen ib_cp vc vdd 0 cp
+xcp up dn cpen ib_cp vc ru rd vdd 0 cp
+cru ru 0 5f
+crd rd 0 5f
 
 .control
 set num_threads=1
@@ -290,9 +292,9 @@ rfb fb_source fb 200
 cfb fb 0 10f
 
 * pump and filter held at VMID, as in the preset
-xpfd ref fb up dn vdd 0 pfd
+xpfd ref fb ru rd up dn vdd 0 pfd
 vcpen cpen 0 {vdd}
-xcp up dn cpen ib_cp vc vdd 0 cp
+xcp up dn cpen ib_cp vc ru rd vdd 0 cp
 vhold hold 0 {vdd}
 xlf vc vint hold vmid 0 lf
 
@@ -388,7 +390,9 @@ $(bias_loads ib_vco ib_buf)
 vcpen cpen 0 0
 vup up 0 0
 vdn dn 0 0
-xcp up dn cpen ib_cp vc vdd 0 cp
+xcp up dn cpen ib_cp vc ru rd vdd 0 cp
+cru ru 0 5f
+crd rd 0 5f
 xlf vc vint vdd vmid 0 lf
 xcmp vint vlo vhi ib_cmp wlo whi vdd 0 wcomp
 cvco vc 0 $vco_input_c

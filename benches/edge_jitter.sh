@@ -449,8 +449,8 @@ EOF
     for ((k = 0; k <= copies; k++)); do
         echo "rref_$k ref_source ref_$k 200"
         echo "cref_$k ref_$k 0 10f"
-        echo "xpfd_$k ref_$k fb up_$k dn_$k vdd 0 pfd"
-        echo "xcp_$k up_$k dn_$k en ib_cp vc_pump vdd 0 cp"
+        echo "xpfd_$k ref_$k fb ru_$k rd_$k up_$k dn_$k vdd 0 pfd"
+        echo "xcp_$k up_$k dn_$k en ib_cp vc_pump ru_$k rd_$k vdd 0 cp"
     done
     cat "$kicks"
     cat <<EOF
@@ -465,14 +465,14 @@ wrdata $title.txt $vectors
 EOF
 }
 
-flatten pfd xpfd_0 "ref_0 fb up_0 dn_0 vdd 0" > pfd_flat.txt
+flatten pfd xpfd_0 "ref_0 fb ru_0 rd_0 up_0 dn_0 vdd 0" > pfd_flat.txt
 awk '$1 == "net" { print $2 }' pfd_flat.txt > pfd_nets.txt
 awk '$1 == "device" { print $2, $3, $4 }' pfd_flat.txt > pfd_devices.txt
 : > no_kicks.txt
 pfd_deck pfd_edges 0 no_kicks.txt "$(awk '{ printf "v(%s) ", $1 }' pfd_nets.txt)" 5e-12 > pfd_edges.sp
 timed simulate pfd_edges.sp
 transitions pfd_edges.txt pfd_nets.txt "$(awk -v t="$pfd_edge" 'BEGIN { print t - 0.1e-9 }')" \
-    "$(awk -v t="$pfd_edge" -v f="$fb_period" 'BEGIN { print t + 0.4 * f }')" | awk '$1 != "ref_0" && $1 != "fb"' > pfd_events.txt
+    "$(awk -v t="$pfd_edge" -v f="$fb_period" 'BEGIN { print t + 0.4 * f }')" | awk '$1 != "ref_0" && $1 != "fb" && $1 != "ru_0" && $1 != "rd_0"' > pfd_events.txt
 pfd_count=$(wc -l < pfd_events.txt)
 (( pfd_count > 3 )) || fail "too few PFD transitions ($pfd_count)"
 awk '{ print NR, $1, ($2 + $3) / 2 }' pfd_events.txt | while read -r number name at; do
@@ -503,7 +503,7 @@ point_levels buffer_points.txt chain.txt buffer_nets.txt > buffer_levels.txt
 point_levels pfd_points.txt pfd_edges.txt pfd_nets.txt > pfd_levels.txt
 noise_deck divider "xdiv_a ckdiv_a fb_a fbq_a q4_a vdd 0 div16" divider_points.txt divider_levels.txt divider_nets.txt divider_devices.txt "$ring_hz" > divider_noise.sp
 noise_deck buffer "xbufout_a p2_a n2_a ck800_a ib_buf_a vdd 0 buf" buffer_points.txt buffer_levels.txt buffer_nets.txt buffer_devices.txt "$ring_hz" > buffer_noise.sp
-noise_deck pfd "xpfd_0 ref_0 fb up_0 dn_0 vdd 0 pfd" pfd_points.txt pfd_levels.txt pfd_nets.txt pfd_devices.txt "$ring_hz" > pfd_noise.sp
+noise_deck pfd "xpfd_0 ref_0 fb ru_0 rd_0 up_0 dn_0 vdd 0 pfd" pfd_points.txt pfd_levels.txt pfd_nets.txt pfd_devices.txt "$ring_hz" > pfd_noise.sp
 timed simulate divider_noise.sp
 timed simulate buffer_noise.sp
 timed simulate pfd_noise.sp

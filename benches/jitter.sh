@@ -140,7 +140,9 @@ ven en 0 {vdd}
 vup up 0 0
 vdn dn 0 0
 xbias en ib_cp ib_vco ib_buf ib_cmp vlo vmid vhi vdd 0 bias
-xcp up dn en ib_cp vc_pump vdd 0 cp
+xcp up dn en ib_cp vc_pump ru rd vdd 0 cp
+cru ru 0 5f
+crd rd 0 5f
 vhold vc_pump 0 dc $vc ac 1
 hsense pump_current 0 vhold 1
 cib_vco ib_vco 0 10f

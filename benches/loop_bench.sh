@@ -291,9 +291,9 @@ vfb fb_source 0 $(clock_pwl -v shift=0)
 rfb fb_source fb 200
 cfb fb 0 20f
 
-xpfd ref fb up dn vdd 0 pfd
+xpfd ref fb ru rd up dn vdd 0 pfd
 vcpen cpen 0 {vdd}
-xcp up dn cpen ib_cp vc vdd 0 cp
+xcp up dn cpen ib_cp vc ru rd vdd 0 cp
 vvc vc 0 $vc_preset
 
 * filter resistor at the corner, 50 mV across it

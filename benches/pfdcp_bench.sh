@@ -114,18 +114,14 @@ EOF
 }
 
 # the pump at one level of the window
-# The first transient runs two cycles with FB early and one with FB late, and at VMID two
-# long leads for the mirrors' turn-on. The second runs at the offset where the charge per
-# cycle crossed zero and records the control ripple there. Both run in one ngspice
-# process, so the sample's mismatch stays the same.
+# The first transient runs two cycles with FB early, one with FB late, and two long leads
+# for the mirrors' turn-on. The second runs at the offset where the charge per cycle
+# crossed zero and records the control ripple there. Both run in one ngspice process, so
+# the sample's mismatch stays the same.
 pump_deck() {
-    local name=$1 level=$2 long=$3 phases stop1 cycles2 ref_edges
-    phases="-$probe_ps -$probe_ps $probe_ps"
-    stop1=65
-    if [ "$long" = 1 ]; then
-        phases="$phases $((lead_ns * 1000)) -$((lead_ns * 1000))"
-        stop1=87
-    fi
+    local name=$1 level=$2 phases stop1 cycles2 ref_edges
+    phases="-$probe_ps -$probe_ps $probe_ps $((lead_ns * 1000)) -$((lead_ns * 1000))"
+    stop1=87
     ref_edges=$(awk -v t="$first_edge_ns" -v per="$ref_period_ns" 'BEGIN { for (k = 0; k < 7; k++) printf "%.4f ", t + k * per }')
     cycles2=3
     deck_head "pfdcp pump at $name"
@@ -147,8 +143,8 @@ XRREF REFSRC REF 0 rppd w=1u l=3.6u b=0
 VFB FBSRC 0 $(clock_pwl $(feedback_edges $phases))
 XRFB FBSRC FB 0 rppd w=1u l=3.6u b=0
 
-XPFD REF FB UP DN VDD 0 pfd
-XCP UP DN EN IB_PUMP VCP VDD 0 cp
+XPFD REF FB RU RD UP DN VDD 0 pfd
+XCP UP DN EN IB_PUMP VCP RU RD VDD 0 cp
 VPROBE VCP VC 0
 XLF VC VINT HOLD VMID 0 lf
 
@@ -175,13 +171,11 @@ meas tran ipump avg i(VSENSE) from=24n to=44n
 meas tran qlow integ i(VPROBE) from=24n to=44n
 meas tran qhigh integ i(VPROBE) from=44n to=64n
 EOF
-    if [ "$long" = 1 ]; then
-        echo
-        echo "* turn-on of each mirror alone, after the last edge that starts it"
-        turn_on up rise 64n "$((65 + lead_ns - 1)).9n"
-        turn_on dn fall 80n 84.9n
-        echo "print tau_up tau_dn on_up on_dn upfinal dnfinal"
-    fi
+    echo
+    echo "* turn-on of each mirror alone, after the last edge that starts it"
+    turn_on up rise 64n "$((65 + lead_ns - 1)).9n"
+    turn_on dn fall 80n 84.9n
+    echo "print tau_up tau_dn on_up on_dn upfinal dnfinal"
     cat <<EOF
 
 * offset where the charge per cycle crosses zero
@@ -211,9 +205,12 @@ meas tran pbias2 find v(xcp.pb) at=1n
 meas tran qrest integ i(VPROBE) from=24n to=64n
 meas tran upwidth trig v(up) val=$half td=44n rise=1 targ v(up) val=$half td=44n fall=1
 meas tran dnwidth trig v(dn) val=$half td=44n rise=1 targ v(dn) val=$half td=44n fall=1
+meas tran upend when v(up)=$half fall=1 td=44n
+meas tran dnend when v(dn)=$half fall=1 td=44n
 let residual = qrest / 2
 let overlap = (upwidth + dnwidth) / 2
-print residual overlap pbias2
+let ends = upend - dnend
+print residual overlap ends pbias2
 wrdata ripple_$name.txt v(vc)
 .endc
 .end
@@ -231,15 +228,48 @@ level_of() {
     awk -v v="$vdd" -v f="$fraction" 'BEGIN { printf "%.4f", f * v }'
 }
 
+# idle current into VC, with both outputs off and VC held at each level
+{
+    deck_head "pfdcp idle pump"
+    cat <<EOF
+XMVCOIB IB_VCO IB_VCO 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+XMBUFIB1 IB_BUF IB_BUF 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+XMBUFIB2 IB_BUF IB_BUF 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
+XWCOMP VMID VLO VHI IB_CMP WLO WHI VDD 0 wcomp
+XCP 0 0 EN IB_CP VCP RU RD VDD 0 cp
+CRU RU 0 5f
+CRD RD 0 5f
+VLEVEL VCP 0 0
+.option rshunt=1e12
+
+.control
+set num_threads=1
+EOF
+    for name in vlo vmid vhi; do
+        echo "alter VLEVEL dc = $(level_of "$name")"
+        echo "op"
+        echo "let idle_$name = i(VLEVEL)"
+        echo "print idle_$name"
+    done
+    echo ".endc"
+    echo ".end"
+} > idle.sp
+simulate idle.sp
+idle_worst=
+for name in vlo vmid vhi; do
+    idle=$(logged idle.log "idle_$name")
+    idle_worst=$(awk -v a="$idle" -v b="$idle_worst" 'BEGIN { x = a < 0 ? -a : a; print (b == "" || x > b) ? x : b }')
+done
+
 # pump at the three levels
 spe_worst=
 ripple_worst=
 overlap_min=
+margin_min=
+ends_worst=
 for name in vlo vmid vhi; do
     level=$(level_of "$name")
-    long=0
-    [ "$name" = vmid ] && long=1
-    pump_deck "$name" "$level" "$long" > "pump_$name.sp"
+    pump_deck "$name" "$level" > "pump_$name.sp"
     simulate "pump_$name.sp"
     log=pump_$name.log
 
@@ -247,6 +277,10 @@ for name in vlo vmid vhi; do
     offset=$(logged "$log" offset)
     residual=$(logged "$log" residual)
     overlap=$(logged "$log" overlap)
+    ends=$(logged "$log" ends)
+    on_up=$(logged "$log" on_up)
+    on_dn=$(logged "$log" on_dn)
+    idle=$(logged idle.log "idle_$name")
     pbias=$(logged "$log" pbias)
     pbias2=$(logged "$log" pbias2)
     ipump=$(logged "$log" ipump)
@@ -269,10 +303,17 @@ for name in vlo vmid vhi; do
     amplitude=$("$meas" spur "ripple_$name.txt" "v(vc)" 24n 64n "$ref_hz" 1 | awk '$1 == "ripple_v" && $2 == "=" { print $3 }')
     [ -n "$amplitude" ] || { echo "pfdcp bench: no ripple at $name" >&2; exit 1; }
 
+    # the overlap must cover both mirrors' turn-on to 98 %
+    margin=$(awk -v o="$overlap" -v u="$on_up" -v d="$on_dn" 'BEGIN { printf "%.1f", (o - (u > d ? u : d)) * 1e12 }')
+
     printf '%s: vc %s V, gain %.2f uA, offset %.2f ps, residual %.3f fC, spe %s ps, ripple %.4g mV, overlap %.1f ps, ib %.2f uA\n' \
         "$name" "$level" "$(awk -v g="$gain" 'BEGIN { print g * 1e6 }')" "$(awk -v o="$offset" 'BEGIN { print o * 1e12 }')" \
         "$(awk -v r="$residual" 'BEGIN { print r * 1e15 }')" "$spe" "$(awk -v a="$amplitude" 'BEGIN { print a * 1e3 }')" \
         "$(awk -v o="$overlap" 'BEGIN { print o * 1e12 }')" "$(awk -v i="$ipump" 'BEGIN { print -i * 1e6 }')"
+    printf '%s: end difference %.1f ps, on up %.1f ps, on dn %.1f ps, overlap - max(on) %s ps, offset %.2f ps, idle current into VC %.2f nA\n' \
+        "$name" "$(awk -v e="$ends" 'BEGIN { print e * 1e12 }')" "$(awk -v t="$on_up" 'BEGIN { print t * 1e12 }')" \
+        "$(awk -v t="$on_dn" 'BEGIN { print t * 1e12 }')" "$margin" "$(awk -v o="$offset" 'BEGIN { print o * 1e12 }')" \
+        "$(awk -v i="$idle" 'BEGIN { print i * 1e9 }')"
 
     spe_worst=$(awk -v a="$spe" -v b="$spe_worst" 'BEGIN { print (b == "" || a > b) ? a : b }')
     if [ -z "$ripple_worst" ] || awk -v a="$amplitude" -v b="$ripple_worst" 'BEGIN { exit !(a > b) }'; then
@@ -280,51 +321,19 @@ for name in vlo vmid vhi; do
         ripple_level=$name
     fi
     overlap_min=$(awk -v a="$overlap" -v b="$overlap_min" 'BEGIN { print (b == "" || a < b) ? a : b }')
+    margin_min=$(awk -v a="$margin" -v b="$margin_min" 'BEGIN { print (b == "" || a < b) ? a : b }')
+    ends_worst=$(awk -v a="$ends" -v b="$ends_worst" 'BEGIN { x = a < 0 ? -a : a; print (b == "" || x > b) ? x : b }')
     if [ "$name" = vmid ]; then
         tau_up=$(logged "$log" tau_up)
         tau_dn=$(logged "$log" tau_dn)
-        on_up=$(logged "$log" on_up)
-        on_dn=$(logged "$log" on_dn)
+        on_up_mid=$on_up
+        on_dn_mid=$on_dn
     fi
 done
 
-# the overlap must cover both mirrors' turn-on to 98 %
-margin_ps=$(awk -v o="$overlap_min" -v u="$on_up" -v d="$on_dn" 'BEGIN { printf "%.1f", (o - (u > d ? u : d)) * 1e12 }')
-echo "tau up $(awk -v t="$tau_up" 'BEGIN { printf "%.1f", t * 1e12 }') ps, tau dn $(awk -v t="$tau_dn" 'BEGIN { printf "%.1f", t * 1e12 }') ps, on up $(awk -v t="$on_up" 'BEGIN { printf "%.1f", t * 1e12 }') ps, on dn $(awk -v t="$on_dn" 'BEGIN { printf "%.1f", t * 1e12 }') ps, overlap - max(on) $margin_ps ps"
-awk -v m="$margin_ps" 'BEGIN { exit !(m >= 0) }' \
-    || { echo "pfdcp bench: the overlap ends $margin_ps ps before the slower mirror reaches 98 %" >&2; exit 1; }
-
-# idle current into VC, with both outputs off and VC held at each level
-{
-    deck_head "pfdcp idle pump"
-    cat <<EOF
-XMVCOIB IB_VCO IB_VCO 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
-XMBUFIB1 IB_BUF IB_BUF 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
-XMBUFIB2 IB_BUF IB_BUF 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
-XWCOMP VMID VLO VHI IB_CMP WLO WHI VDD 0 wcomp
-XCP 0 0 EN IB_CP VCP VDD 0 cp
-VLEVEL VCP 0 0
-.option rshunt=1e12
-
-.control
-set num_threads=1
-EOF
-    for name in vlo vmid vhi; do
-        echo "alter VLEVEL dc = $(level_of "$name")"
-        echo "op"
-        echo "let idle_$name = i(VLEVEL)"
-        echo "print idle_$name"
-    done
-    echo ".endc"
-    echo ".end"
-} > idle.sp
-simulate idle.sp
-idle_worst=
-for name in vlo vmid vhi; do
-    idle=$(logged idle.log "idle_$name")
-    echo "$name: idle current into VC $(awk -v i="$idle" 'BEGIN { printf "%.2f", i * 1e9 }') nA"
-    idle_worst=$(awk -v a="$idle" -v b="$idle_worst" 'BEGIN { x = a < 0 ? -a : a; print (b == "" || x > b) ? x : b }')
-done
+echo "tau up $(awk -v t="$tau_up" 'BEGIN { printf "%.1f", t * 1e12 }') ps, tau dn $(awk -v t="$tau_dn" 'BEGIN { printf "%.1f", t * 1e12 }') ps at VMID, smallest overlap - max(on) $margin_min ps"
+awk -v m="$margin_min" 'BEGIN { exit !(m >= 0) }' \
+    || { echo "pfdcp bench: the overlap ends $margin_min ps before the slower mirror reaches 98 %" >&2; exit 1; }
 
 # ring gain, from two short runs of the ring fed by the bias block and loaded as in the loop
 # The first run times codes 0, 32 and 63 at VMID, one transient each, and picks the band
@@ -450,10 +459,11 @@ echo "kvco_mhz_per_v = $(awk -v k="$kvco" 'BEGIN { printf "%.1f", k / 1e6 }')"
 echo "ripple_mv = $(awk -v a="$ripple_worst" 'BEGIN { printf "%.4f", a * 1e3 }')"
 echo "tau_up_ps = $(awk -v t="$tau_up" 'BEGIN { printf "%.1f", t * 1e12 }')"
 echo "tau_dn_ps = $(awk -v t="$tau_dn" 'BEGIN { printf "%.1f", t * 1e12 }')"
-echo "on_up_ps = $(awk -v t="$on_up" 'BEGIN { printf "%.1f", t * 1e12 }')"
-echo "on_dn_ps = $(awk -v t="$on_dn" 'BEGIN { printf "%.1f", t * 1e12 }')"
+echo "on_up_ps = $(awk -v t="$on_up_mid" 'BEGIN { printf "%.1f", t * 1e12 }')"
+echo "on_dn_ps = $(awk -v t="$on_dn_mid" 'BEGIN { printf "%.1f", t * 1e12 }')"
 echo "overlap_ps = $(awk -v t="$overlap_min" 'BEGIN { printf "%.1f", t * 1e12 }')"
-echo "overlap_margin_ps = $margin_ps"
+echo "overlap_margin_ps = $margin_min"
+echo "end_difference_ps = $(awk -v e="$ends_worst" 'BEGIN { printf "%.1f", e * 1e12 }')"
 echo "idle_na = $(awk -v i="$idle_worst" 'BEGIN { printf "%.2f", i * 1e9 }')"
 echo "spe_ps = $spe_worst"
 echo "spur_dbc = $spur"

@@ -4,7 +4,7 @@
 * pulses each mirror gate rests on a diode that carries a sixteenth of the tail, and the
 * output cascode's gate is switched to the rail, so the output is cut off.
 
-.subckt cp UP DN EN IB VC VDD VSS
+.subckt cp UP DN EN IB VC RU RD VDD VSS
 
 * enable gating
 XMP10 UPX UP VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum nand
@@ -93,6 +93,75 @@ XMP83 VCP VCP BP VDD sg13_lv_pmos w=1.6u l=0.3u ng=1 $ cascode replica at one fi
 XMCVCP VDD VCP VDD VDD sg13_lv_pmos w=20u l=5u ng=2 $ about 1.3 pf, holds vcp as the cascode gate switches
 XMCVCN VSS VCN VSS VSS sg13_lv_nmos w=20u l=5u ng=2 $ about 1.3 pf, holds vcn as the cascode gate switches
 
+* up replica at a quarter
+* The replica copies the up side's whole switching path with the enable tied on, so the
+* PFD resets whether the pump is enabled or not. Its output charges RQU against a sink of
+* half its full current, and RU rises once RQU passes the inverter's threshold.
+XMP110 RPX UP VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ drive as the up side's
+XMP111 RPX VDD VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMN110 RPX UP RPS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMN111 RPS VDD VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMP130 RPA RPX VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP131 RPA RPB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMN130 RPA RPX RPE VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+XMN131 RPE RPB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+XMP132 RPB UP VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP133 RPB RPA VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMN132 RPB UP RPF VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+XMN133 RPF RPA RPG VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+XMP134 RPB VDD VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMN134 RPG VDD VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
+XMN151 RTU IB VSS VSS sg13_lv_nmos w=4u l=2u ng=1 $ quarter tail, 12.5 ua
+XMN160 RGU RPA RTU VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ quarter of the main pair
+XMN161 VDD RPB RTU VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMP160 RYU RGU VDD VDD sg13_lv_pmos w=2u l=0.35u ng=1 $ quarter mirror, same density
+XMP161 RGU VCP RYU VDD sg13_lv_pmos w=4u l=0.3u ng=1 $ takes the main diode cascode's gate
+XMP162 RXU RGU VDD VDD sg13_lv_pmos w=2u l=0.35u ng=1
+XMP163 RQU RCU RXU VDD sg13_lv_pmos w=4u l=0.3u ng=1
+XMP164 RWU RWU VDD VDD sg13_lv_pmos w=2u l=0.35u ng=1
+XMN164 RWU IB VSS VSS sg13_lv_nmos w=0.25u l=2u ng=1 $ a sixteenth of the replica's tail
+XMP165 RGU RPA RWU VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP166 RCU RPA VDD VDD sg13_lv_pmos w=0.25u l=0.13u ng=1
+XMP167 RCU RPB VCP VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMN167 RCU RPA VCP VSS sg13_lv_nmos w=0.25u l=0.13u ng=1
+XMN168 RQU IB VSS VSS sg13_lv_nmos w=0.2u l=0.5u ng=1 $ sink near half the replica's current, small gate so its swing barely moves ib
+XMP169 RNU RQU VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ weak pull-up, low threshold
+XMN169 RNU RQU VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMP170 RU RNU VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ drives both reset stacks
+XMN170 RU RNU VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* dn replica at a quarter
+XMP120 RMX DN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ drive as the dn side's
+XMP121 RMX VDD VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMN120 RMX DN RMS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMN121 RMS VDD VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMP122 RMN RMX VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMN122 RMN RMX VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMP140 RMA RMN RME VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMP141 RME RMB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMN140 RMA RMN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMN141 RMA RMB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMP142 RMB RMX RMF VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMP143 RMF RMA VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMN142 RMB RMX VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMN143 RMB RMA VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMP151 RTD PB VDD VDD sg13_lv_pmos w=8u l=2u ng=1 $ quarter tail
+XMP180 RGD RMA RTD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ quarter of the main pair
+XMP181 VSS RMB RTD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMN180 RYD RGD VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ quarter mirror, same density
+XMN181 RGD VCN RYD VSS sg13_lv_nmos w=2u l=0.3u ng=1 $ takes the main diode cascode's gate
+XMN182 RXD RGD VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XMN183 RQD RCD RXD VSS sg13_lv_nmos w=2u l=0.3u ng=1
+XMN184 RWD RWD VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XMP184 RWD PB VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 $ a sixteenth of the replica's tail
+XMN185 RGD RMA RWD VSS sg13_lv_nmos w=0.25u l=0.13u ng=1
+XMN186 RCD RMA VSS VSS sg13_lv_nmos w=0.25u l=0.13u ng=1
+XMN187 RCD RMB VCN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMP187 RCD RMA VCN VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP188 RQD PB VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 $ source near half the replica's current, small gate so its swing barely moves pb
+XMP189 RD RQD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ drives both reset stacks, high threshold
+XMN189 RD RQD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
 * wire loads
 Cw_UP UP VSS 3f
 Cw_DN DN VSS 3f
@@ -130,4 +199,18 @@ Cw_CGU CGU VSS 2f
 Cw_CGD CGD VSS 2f
 Cw_BP BP VSS 1f
 Cw_BN BN VSS 1f
+Cw_RPA RPA VSS 2f
+Cw_RPB RPB VSS 2f
+Cw_RGU RGU VSS 1f
+Cw_RXU RXU VSS 1f
+Cw_RQU RQU VSS 2f
+Cw_RCU RCU VSS 1f
+Cw_RMA RMA VSS 2f
+Cw_RMB RMB VSS 2f
+Cw_RGD RGD VSS 1f
+Cw_RXD RXD VSS 1f
+Cw_RQD RQD VSS 2f
+Cw_RCD RCD VSS 1f
+Cw_RU RU VSS 3f
+Cw_RD RD VSS 3f
 .ends cp

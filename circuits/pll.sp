@@ -11,8 +11,8 @@
 * block supplies brought out apart, so each block's current can be read
 .subckt pll REF B5 B4 B3 B2 B1 B0 HOLD CP_EN BIAS_EN CK800 FB FBQ Q4 WLO WHI
 + VDD_PFD VDD_CP VDD_VCO VDD_BUF VDD_DIV16 VDD_BIAS VDD_WCOMP VSS
-xpfd REF FB UP DN VDD_PFD VSS pfd
-xcp UP DN CP_EN IB_CP VC VDD_CP VSS cp
+xpfd REF FB RU RD UP DN VDD_PFD VSS pfd
+xcp UP DN CP_EN IB_CP VC RU RD VDD_CP VSS cp
 xlf VC VINT HOLD VMID VSS lf
 xvco VC B5 B4 B3 B2 B1 B0 IB_VCO P1 N1 P2 N2 VDD_VCO VSS vco
 xbufout P2 N2 CK800 IB_BUF VDD_BUF VSS buf
@@ -24,6 +24,8 @@ xwcomp VINT VLO VHI IB_CMP WLO WHI VDD_WCOMP VSS wcomp
 * routing between blocks
 Cw_UP UP VSS 5f
 Cw_DN DN VSS 5f
+Cw_RU RU VSS 5f
+Cw_RD RD VSS 5f
 Cw_VC VC VSS 10f
 Cw_VINT VINT VSS 10f
 Cw_CKDIV CKDIV VSS 10f

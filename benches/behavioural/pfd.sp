@@ -1,5 +1,5 @@
 * behavioural phase-frequency detector
-.subckt pfd REF FB UP DN VDD VSS
+.subckt pfd REF FB RU RD UP DN VDD VSS
 aref [REF FB] [ref_d fb_d] to_digital
 aup one ref_d NULL reset up_d nup_d flop
 adn one fb_d NULL reset dn_d ndn_d flop
