@@ -95,8 +95,8 @@ XMCVCN VSS VCN VSS VSS sg13_lv_nmos w=20u l=5u ng=2 $ about 1.3 pf, holds vcn as
 
 * up replica at a quarter
 * The replica copies the up side's whole switching path with the enable tied on, so the
-* PFD resets whether the pump is enabled or not. Its output charges RQU against a sink of
-* half its full current, and RU rises once RQU passes the inverter's threshold.
+* PFD resets whether the pump is enabled or not. Its output charges RQU against a small
+* sink, and RU rises once RQU passes the inverter's threshold.
 XMP110 RPX UP VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ drive as the up side's
 XMP111 RPX VDD VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN110 RPX UP RPS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
@@ -124,7 +124,7 @@ XMP165 RGU RPA RWU VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMP166 RCU RPA VDD VDD sg13_lv_pmos w=0.25u l=0.13u ng=1
 XMP167 RCU RPB VCP VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN167 RCU RPA VCP VSS sg13_lv_nmos w=0.25u l=0.13u ng=1
-XMN168 RQU IB VSS VSS sg13_lv_nmos w=0.2u l=0.5u ng=1 $ sink near half the replica's current, small gate so its swing barely moves ib
+XMN168 RQU IB VSS VSS sg13_lv_nmos w=0.2u l=0.5u ng=1 $ sink about a tenth of the replica's tail, small gate so its swing barely moves ib
 XMP169 RNU RQU VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ weak pull-up, low threshold
 XMN169 RNU RQU VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMP170 RU RNU VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ drives both reset stacks
@@ -158,7 +158,7 @@ XMN185 RGD RMA RWD VSS sg13_lv_nmos w=0.25u l=0.13u ng=1
 XMN186 RCD RMA VSS VSS sg13_lv_nmos w=0.25u l=0.13u ng=1
 XMN187 RCD RMB VCN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMP187 RCD RMA VCN VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMP188 RQD PB VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 $ source near half the replica's current, small gate so its swing barely moves pb
+XMP188 RQD PB VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 $ source about a quarter of the replica's tail, small gate so its swing barely moves pb
 XMP189 RD RQD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ drives both reset stacks, high threshold
 XMN189 RD RQD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 

@@ -318,6 +318,63 @@ Static phase error with mismatch (open)
    over the window (a gain of about 13), and cascodes of 0.5 µm changed that
    by a tenth.
 
+Reset from the pump's replicas (fifth attempt, open)
+   The PFD's two reset stacks now take RU and RD from the pump in place of UP
+   and DN, in the same order in both stacks, and the pull-ups are 2/0.13 µm,
+   so both pulses end on the later replica. Each pump side has a quarter-size
+   replica of its switching path with the enable tied on: the drive, the
+   steering pair, the tail, the mirror diode with its cascode on the main
+   diode cascode's gate, the rest diode and its switch, the output, and the
+   output cascode with its gate switched like CGU or CGD. The replica's output
+   charges a node against a small sink (up side) or source (dn side) from IB or
+   PB, and an inverter turns that into RU or RD. The pulse ends now differ by a
+   standard deviation of 4.2 to 4.8 ps at tt, 5.5 to 6.8 ps at ss and 3.1 to
+   3.6 ps at ff over the 12 samples and the three levels, from 34, 51 and
+   23 ps with the weak pull-ups (design review S1), in the pfdcp bench
+   (signoff sim at each corner, schematic, f829ea8).
+
+   The overlap does not yet follow the slower mirror. Overlap less the later
+   98 % point reads 447 to 666 ps at ss, 465 to 687 ps at tt and 372 to 589 ps
+   at ff over the samples and levels, against 150 to 350 ps, and without
+   mismatch 186.5 ps at ff, 1.14 V and 125 °C, 373.0 ps at sf-hot-low,
+   480.7 ps at sf-cold-high, 304.4 ps at fs-hot-low and 496.8 ps at
+   fs-cold-high (benches/crossings.sh pfdcp at each, f829ea8). The replica
+   crosses its small share of the current early in the turn-on, so its timing
+   follows the turn-on's start and the node's charging, while the pump's 98 %
+   point lies 7 to 10 time constants after the edge and stretches at hot,
+   low-supply corners. The gates from the later replica output to the pulse
+   end add 0.12 to 0.23 ns that follow gate speed (design decks at tt, ss, ff
+   and ff, 1.14 V and 125 °C, without mismatch). With the longer overlap
+   the static phase error reads 187.78 ps at ss (sample 10, 2 of 12 over
+   150 ps), 162.02 ps at tt (sample 10) and 155.38 ps at ff (sample 10),
+   against 199.11, 137.56 and 126.69 ps with the fixed chain, and at the
+   crossings 256.83, 180.24, 95.79, 159.81 and 53.60 ps in the order above.
+   The offset's spread with mismatch is the pump's own, sd 57 to 60 ps at tt
+   and ss, since the ends now agree.
+
+   The sink and source first had 2 µm gates on IB and PB. As the replica's
+   node swung from rail to rail they passed between triode and saturation,
+   PB moved by 4.7 mV during the dn turn-on, and the dn mirror's 98 % point
+   at tt moved from 0.80 ns before the replicas to 1.39 ns (pfdcp bench
+   through benches/crossings.sh at tt, without mismatch). They now have
+   gates of 0.2/0.5 µm and 0.5/0.5 µm, which carry about a tenth and a
+   quarter of the replica's tail at tt (operating point, schematic).
+
+   A replica whose node rests between pulses at the level of a self-biased
+   inverter just past the detector's threshold, with the sink or source
+   switched on with the pulse, was tried and dropped. The node then dips by
+   the charge that the turn-on lags and comes back through its rest level
+   within 80 ps of the pump's 98 % point at tt and ff, but 0.10 to 0.28 ns
+   before it at ss and at ff, 1.14 V and 125 °C, and the detector's gates
+   after the crossing took 0.26 to 0.52 ns. The margin read 508, 566, 389
+   and 290 ps at tt, ss, ff and ff, 1.14 V and 125 °C without mismatch, and
+   489 to 739 ps at ss with the 12 samples, where the static phase error was
+   194.35 ps (design decks, and signoff sim at ss on that netlist). A first
+   version, whose rest inverter differed from the detector by three minimum
+   devices against two, drew 30 µA more from the supply at tt and held RU
+   high at rest in 2 of the 12 ss samples, which cut the dn pulses short
+   there.
+
 Mirror gate rest level and idle current
    The weak diode pull-ups lifted each mirror gate after a pulse along a 1/t
    tail, so 17 ns after a pulse the up output still carried 0.18 µA at ss and
