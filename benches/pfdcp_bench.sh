@@ -306,14 +306,12 @@ for name in vlo vmid vhi; do
     # the overlap must cover both mirrors' turn-on to 98 %
     margin=$(awk -v o="$overlap" -v u="$on_up" -v d="$on_dn" 'BEGIN { printf "%.1f", (o - (u > d ? u : d)) * 1e12 }')
 
-    printf '%s: vc %s V, gain %.2f uA, offset %.2f ps, residual %.3f fC, spe %s ps, ripple %.4g mV, overlap %.1f ps, ib %.2f uA\n' \
+    printf '%s: vc %s V, gain %.2f uA, offset %.2f ps, residual %.3f fC, spe %s ps, ripple %.4g mV, overlap %.1f ps, ib %.2f uA, end difference %.1f ps, on up %.1f ps, on dn %.1f ps, overlap - max(on) %s ps, idle current into VC %.2f nA\n' \
         "$name" "$level" "$(awk -v g="$gain" 'BEGIN { print g * 1e6 }')" "$(awk -v o="$offset" 'BEGIN { print o * 1e12 }')" \
         "$(awk -v r="$residual" 'BEGIN { print r * 1e15 }')" "$spe" "$(awk -v a="$amplitude" 'BEGIN { print a * 1e3 }')" \
-        "$(awk -v o="$overlap" 'BEGIN { print o * 1e12 }')" "$(awk -v i="$ipump" 'BEGIN { print -i * 1e6 }')"
-    printf '%s: end difference %.1f ps, on up %.1f ps, on dn %.1f ps, overlap - max(on) %s ps, offset %.2f ps, idle current into VC %.2f nA\n' \
-        "$name" "$(awk -v e="$ends" 'BEGIN { print e * 1e12 }')" "$(awk -v t="$on_up" 'BEGIN { print t * 1e12 }')" \
-        "$(awk -v t="$on_dn" 'BEGIN { print t * 1e12 }')" "$margin" "$(awk -v o="$offset" 'BEGIN { print o * 1e12 }')" \
-        "$(awk -v i="$idle" 'BEGIN { print i * 1e9 }')"
+        "$(awk -v o="$overlap" 'BEGIN { print o * 1e12 }')" "$(awk -v i="$ipump" 'BEGIN { print -i * 1e6 }')" \
+        "$(awk -v e="$ends" 'BEGIN { print e * 1e12 }')" "$(awk -v t="$on_up" 'BEGIN { print t * 1e12 }')" \
+        "$(awk -v t="$on_dn" 'BEGIN { print t * 1e12 }')" "$margin" "$(awk -v i="$idle" 'BEGIN { print i * 1e9 }')"
 
     spe_worst=$(awk -v a="$spe" -v b="$spe_worst" 'BEGIN { print (b == "" || a > b) ? a : b }')
     if [ -z "$ripple_worst" ] || awk -v a="$amplitude" -v b="$ripple_worst" 'BEGIN { exit !(a > b) }'; then
