@@ -93,10 +93,13 @@ XMP83 VCP VCP BP VDD sg13_lv_pmos w=1.6u l=0.3u ng=1 $ cascode replica at one fi
 XMCVCP VDD VCP VDD VDD sg13_lv_pmos w=20u l=5u ng=2 $ about 1.3 pf, holds vcp as the cascode gate switches
 XMCVCN VSS VCN VSS VSS sg13_lv_nmos w=20u l=5u ng=2 $ about 1.3 pf, holds vcn as the cascode gate switches
 
-* up replica at a quarter
+* up replica at half size
 * The replica copies the up side's whole switching path with the enable tied on, so the
 * PFD resets whether the pump is enabled or not. Its output charges RQU against a small
 * sink, and RU rises once RQU passes the inverter's threshold.
+* A minimum-length sink beside it carries about 3 % of the replica's tail at tt and 20 %
+* with fast devices at 1.14 V and 125 C, where the mirrors turn on slowest, so the reset
+* waits longer there.
 XMP110 RPX UP VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ drive as the up side's
 XMP111 RPX VDD VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN110 RPX UP RPS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
@@ -111,26 +114,27 @@ XMN132 RPB UP RPF VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
 XMN133 RPF RPA RPG VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
 XMP134 RPB VDD VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN134 RPG VDD VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
-XMN151 RTU IB VSS VSS sg13_lv_nmos w=4u l=2u ng=1 $ quarter tail, 12.5 ua
-XMN160 RGU RPA RTU VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ quarter of the main pair
-XMN161 VDD RPB RTU VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMP160 RYU RGU VDD VDD sg13_lv_pmos w=2u l=0.35u ng=1 $ quarter mirror, same density
-XMP161 RGU VCP RYU VDD sg13_lv_pmos w=4u l=0.3u ng=1 $ takes the main diode cascode's gate
-XMP162 RXU RGU VDD VDD sg13_lv_pmos w=2u l=0.35u ng=1
-XMP163 RQU RCU RXU VDD sg13_lv_pmos w=4u l=0.3u ng=1
-XMP164 RWU RWU VDD VDD sg13_lv_pmos w=2u l=0.35u ng=1
-XMN164 RWU IB VSS VSS sg13_lv_nmos w=0.25u l=2u ng=1 $ a sixteenth of the replica's tail
-XMP165 RGU RPA RWU VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMP166 RCU RPA VDD VDD sg13_lv_pmos w=0.25u l=0.13u ng=1
-XMP167 RCU RPB VCP VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMN167 RCU RPA VCP VSS sg13_lv_nmos w=0.25u l=0.13u ng=1
-XMN168 RQU IB VSS VSS sg13_lv_nmos w=0.2u l=0.5u ng=1 $ sink about a tenth of the replica's tail, small gate so its swing barely moves ib
+XMN151 RTU IB VSS VSS sg13_lv_nmos w=8u l=2u ng=1 $ half tail, 25 ua, twice the quarter's node slew
+XMN160 RGU RPA RTU VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ half of the main pair
+XMN161 VDD RPB RTU VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMP160 RYU RGU VDD VDD sg13_lv_pmos w=4u l=0.35u ng=1 $ half mirror, same density
+XMP161 RGU VCP RYU VDD sg13_lv_pmos w=8u l=0.3u ng=1 $ takes the main diode cascode's gate
+XMP162 RXU RGU VDD VDD sg13_lv_pmos w=4u l=0.35u ng=1
+XMP163 RQU RCU RXU VDD sg13_lv_pmos w=8u l=0.3u ng=1
+XMP164 RWU RWU VDD VDD sg13_lv_pmos w=4u l=0.35u ng=1
+XMN164 RWU IB VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 $ a sixteenth of the replica's tail
+XMP165 RGU RPA RWU VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMP166 RCU RPA VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP167 RCU RPB VCP VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMN167 RCU RPA VCP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMN168 RQU IB VSS VSS sg13_lv_nmos w=0.4u l=0.5u ng=1 $ sink about a tenth of the replica's tail, small gate so its swing barely moves ib
+XMN171 RQU IB VSS VSS sg13_lv_nmos w=2.2u l=0.13u ng=1 $ minimum length, its share grows with fast devices when hot
 XMP169 RNU RQU VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ weak pull-up, low threshold
 XMN169 RNU RQU VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 XMP170 RU RNU VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ drives both reset stacks
 XMN170 RU RNU VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* dn replica at a quarter
+* dn replica at half size
 XMP120 RMX DN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ drive as the dn side's
 XMP121 RMX VDD VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMN120 RMX DN RMS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
@@ -145,20 +149,20 @@ XMP142 RMB RMX RMF VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMP143 RMF RMA VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMN142 RMB RMX VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XMN143 RMB RMA VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XMP151 RTD PB VDD VDD sg13_lv_pmos w=8u l=2u ng=1 $ quarter tail
-XMP180 RGD RMA RTD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ quarter of the main pair
-XMP181 VSS RMB RTD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XMN180 RYD RGD VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ quarter mirror, same density
-XMN181 RGD VCN RYD VSS sg13_lv_nmos w=2u l=0.3u ng=1 $ takes the main diode cascode's gate
-XMN182 RXD RGD VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
-XMN183 RQD RCD RXD VSS sg13_lv_nmos w=2u l=0.3u ng=1
-XMN184 RWD RWD VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
-XMP184 RWD PB VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 $ a sixteenth of the replica's tail
-XMN185 RGD RMA RWD VSS sg13_lv_nmos w=0.25u l=0.13u ng=1
-XMN186 RCD RMA VSS VSS sg13_lv_nmos w=0.25u l=0.13u ng=1
-XMN187 RCD RMB VCN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMP187 RCD RMA VCN VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
-XMP188 RQD PB VDD VDD sg13_lv_pmos w=0.5u l=0.5u ng=1 $ source about a quarter of the replica's tail, small gate so its swing barely moves pb
+XMP151 RTD PB VDD VDD sg13_lv_pmos w=16u l=2u ng=1 $ half tail
+XMP180 RGD RMA RTD VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ half of the main pair
+XMP181 VSS RMB RTD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMN180 RYD RGD VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 $ half mirror, same density
+XMN181 RGD VCN RYD VSS sg13_lv_nmos w=4u l=0.3u ng=1 $ takes the main diode cascode's gate
+XMN182 RXD RGD VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1
+XMN183 RQD RCD RXD VSS sg13_lv_nmos w=4u l=0.3u ng=1
+XMN184 RWD RWD VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1
+XMP184 RWD PB VDD VDD sg13_lv_pmos w=1u l=2u ng=1 $ a sixteenth of the replica's tail
+XMN185 RGD RMA RWD VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMN186 RCD RMA VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMN187 RCD RMB VCN VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMP187 RCD RMA VCN VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMP188 RQD PB VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 $ source about a quarter of the replica's tail, small gate so its swing barely moves pb
 XMP189 RD RQD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ drives both reset stacks, high threshold
 XMN189 RD RQD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 

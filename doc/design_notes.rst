@@ -375,6 +375,60 @@ Reset from the pump's replicas (fifth attempt, open)
    high at rest in 2 of the 12 ss samples, which cut the dn pulses short
    there.
 
+   The replicas are now half size and the up node has a second, minimum-length
+   sink (2.2/0.13 µm on IB). The quarter replica detected its share of the
+   current early in the turn-on and then took C·V/I to charge its node, which
+   follows neither the mirror's time constant nor the hot corners, where the
+   pump's current climbs from 10 % to 98 % in 0.75 ns against 0.31 ns at tt
+   (design decks at ff, 1.14 V and 125 °C and at tt, without mismatch). The
+   half replica charges its node twice as fast. The minimum-length sink
+   carries about 3 % of the replica's tail at tt, 6 % at ss, 2 % at ff and
+   20 % with fast transistors at 1.14 V and 125 °C (operating point of a
+   design deck with IB at 50 µA, schematic), so it holds the reset back mostly
+   where the mirrors turn on slowest. The reset stacks in the PFD are now
+   2/0.13 µm and the output pull-downs 1.5/0.13 µm, which took about 15 ps off
+   the pulse end and the end difference at tt from 6.9 to 4.7 ps. The pump
+   with its replicas draws 225.3 µA at rest at tt, against 197.7 µA with the
+   quarter replicas (operating point, schematic).
+
+   The variants below were read by the pump part of the pfdcp bench in design
+   decks on the circuits of d3a543a, without mismatch (schematic). Each figure
+   is the smallest overlap less the later 98 % point over the three levels.
+
+   ============================================  =====  =====  =====  ===========
+   variant                                       tt     ss     ff     ff, 1.14 V,
+                                                                      125 °C
+   ============================================  =====  =====  =====  ===========
+   half replica                                  332.1  276.4  252.3  18.1
+   full replica                                  906.3                419.6
+   half, sink and source doubled                 486.9  501.2         209.3
+   half, minimum-length sink 1.5 µm              361.1  306.0  279.3  51.3
+   half, minimum-length sink 3 µm                420.1                287.7
+   half, sink 2.2 µm, faster PFD reset (taken)   370.7  323.0  282.3  115.2
+   half, sink 3 µm, faster PFD reset             402.0                271.0
+   ============================================  =====  =====  =====  ===========
+
+   The full replica kept the quarter's drive gates, which turned its larger
+   pair on slowly, and RD rose 1.67 ns after DN at tt. With the sink and
+   source four times the half's, the replica current never passed them and
+   the pulses ran to 1.6 to 2.8 ns past the 98 % point. A minimum-length
+   source on the dn node as well (1.5/0.13 µm on PB) held RQD high at tt,
+   so RD never rose and both outputs stayed high. Doubling the sink and source
+   added 155 ps at tt and 225 ps at ss against 191 ps with fast transistors
+   at 1.14 V and 125 °C, so it widened the spread and was dropped.
+
+   With the 12 samples, overlap less the later 98 % point reads 294.9 to
+   399.3 ps at ss, 335.3 to 437.6 ps at tt and 256.6 to 340.2 ps at ff, and the overlap 1626.7
+   to 1720.2 ps at ss, 1206.9 to 1292.0 ps at tt and 935.0 to 1006.2 ps at ff. The end difference
+   has a standard deviation of 4.23 ps at ss, 3.21 ps at tt and 2.2 ps at ff. The
+   static phase error reads 187.82 ps at ss (sample 10, 1 of 12 over 150 ps),
+   162.26 ps at tt (sample 10, 1 of 12 over 150 ps) and 149.88 ps at ff
+   (signoff sim at each corner, schematic). At ff sample 7 failed because
+   its idle.log read "dle_vmid" in place of "idle_vmid", so the ff figures
+   are over the other 11. The margin at tt and ss still exceeds 350 ps in
+   part of the samples, and the static phase error at ss and tt is unchanged
+   because its spread is the pump's own charge mismatch.
+
 Mirror gate rest level and idle current
    The weak diode pull-ups lifted each mirror gate after a pulse along a 1/t
    tail, so 17 ns after a pulse the up output still carried 0.18 µA at ss and
