@@ -4,7 +4,7 @@
 * pulses each mirror gate rests on a diode that carries a sixteenth of the tail, and the
 * output cascode's gate is switched to the rail, so the output is cut off.
 
-.subckt cp UP DN EN IB VC VDD VSS
+.subckt cp UP DN EN IB VC RU RD VDD VSS
 
 * enable gating
 XMP10 UPX UP VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum nand
@@ -161,6 +161,81 @@ XMN224 COPYPA COPYPA VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 XMN225 REPLICAVC COPYPA VSS VSS sg13_lv_nmos w=4u l=1u ng=1
 XCCOPY REPLICAVC VSS cap_cmim w=18u l=18u $ about 0.5 pf
 
+* up replica at half size
+* The replica copies the up side's whole switching path with the enable tied on, so the
+* PFD resets whether the pump is enabled or not. Its output charges RQU against a small
+* sink, and RU rises once RQU passes the inverter's threshold.
+* A minimum-length sink beside it carries about 3 % of the replica's tail at tt and 20 %
+* with fast devices at 1.14 V and 125 C, where the mirrors turn on slowest, so the reset
+* waits longer there.
+XMP110 RPX UP VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ drive as the up side's
+XMP111 RPX VDD VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMN110 RPX UP RPS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMN111 RPS VDD VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMP130 RPA RPX VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP131 RPA RPB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMN130 RPA RPX RPE VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+XMN131 RPE RPB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+XMP132 RPB UP VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP133 RPB RPA VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMN132 RPB UP RPF VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+XMN133 RPF RPA RPG VSS sg13_lv_nmos w=0.8u l=0.13u ng=1
+XMP134 RPB VDD VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMN134 RPG VDD VSS VSS sg13_lv_nmos w=1.6u l=0.13u ng=1
+XMN151 RTU IB VSS VSS sg13_lv_nmos w=8u l=2u ng=1 $ half tail, 25 ua, twice the quarter's node slew
+XMN160 RGU RPA RTU VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ half of the main pair
+XMN161 VDD RPB RTU VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMP160 RYU RGU VDD VDD sg13_lv_pmos w=4u l=0.35u ng=1 $ half mirror, same density
+XMP161 RGU FLATUP RYU VDD sg13_lv_pmos w=8u l=0.3u ng=1 $ takes the main diode cascode's gate
+XMP162 RXU RGU VDD VDD sg13_lv_pmos w=4u l=0.35u ng=1
+XMP163 RQU RCU RXU VDD sg13_lv_pmos w=8u l=0.3u ng=1
+XMP164 RWU RWU VDD VDD sg13_lv_pmos w=4u l=0.35u ng=1
+XMN164 RWU IB VSS VSS sg13_lv_nmos w=1u l=2u ng=1 $ an eighth of the replica's tail, as the main rest level
+XMP165 RGU RPA RWU VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMP166 RCU RPA VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMP167 RCU RPB VCP VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMN167 RCU RPA VCP VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMP172 RXU RPA HOLDUP VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ source node held as the main one, half its switch
+XMN168 RQU IB VSS VSS sg13_lv_nmos w=0.4u l=0.5u ng=1 $ sink about a tenth of the replica's tail, small gate so its swing barely moves ib
+XMN171 RQU IB VSS VSS sg13_lv_nmos w=2.2u l=0.13u ng=1 $ minimum length, its share grows with fast devices when hot
+XMP169 RNU RQU VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 $ weak pull-up, low threshold
+XMN169 RNU RQU VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMP170 RU RNU VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ drives both reset stacks
+XMN170 RU RNU VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* dn replica at half size
+XMP120 RMX DN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 $ drive as the dn side's
+XMP121 RMX VDD VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMN120 RMX DN RMS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMN121 RMS VDD VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+XMP122 RMN RMX VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMN122 RMN RMX VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMP140 RMA RMN RME VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMP141 RME RMB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMN140 RMA RMN VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMN141 RMA RMB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMP142 RMB RMX RMF VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMP143 RMF RMA VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMN142 RMB RMX VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMN143 RMB RMA VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMP151 RTD PB VDD VDD sg13_lv_pmos w=16u l=2u ng=1 $ half tail
+XMP180 RGD RMA RTD VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ half of the main pair
+XMP181 VSS RMB RTD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMN180 RYD RGD VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 $ half mirror, same density
+XMN181 RGD FLATDN RYD VSS sg13_lv_nmos w=4u l=0.3u ng=1 $ takes the main diode cascode's gate
+XMN182 RXD RGD VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1
+XMN183 RQD RCD RXD VSS sg13_lv_nmos w=4u l=0.3u ng=1
+XMN184 RWD RWD VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1
+XMP184 RWD PB VDD VDD sg13_lv_pmos w=2u l=2u ng=1 $ an eighth of the replica's tail, as the main rest level
+XMN185 RGD RMA RWD VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMN186 RCD RMA VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMN187 RCD RMB VCN VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XMP187 RCD RMA VCN VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMN172 RXD RMA HOLDDN VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ source node held as the main one, half its switch
+XMP188 RQD PB VDD VDD sg13_lv_pmos w=1u l=0.5u ng=1 $ source about a quarter of the replica's tail, small gate so its swing barely moves pb
+XMP189 RD RQD VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ drives both reset stacks, high threshold
+XMN189 RD RQD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
 * wire loads
 Cw_UP UP VSS 3f
 Cw_DN DN VSS 3f
@@ -209,4 +284,18 @@ Cw_REPLICAGD REPLICAGD VSS 1f
 Cw_REPLICAYD REPLICAYD VSS 1f
 Cw_REPLICAXD REPLICAXD VSS 1f
 Cw_REPLICAVC REPLICAVC VSS 3f
+Cw_RPA RPA VSS 2f
+Cw_RPB RPB VSS 2f
+Cw_RGU RGU VSS 1f
+Cw_RXU RXU VSS 1f
+Cw_RQU RQU VSS 2f
+Cw_RCU RCU VSS 1f
+Cw_RMA RMA VSS 2f
+Cw_RMB RMB VSS 2f
+Cw_RGD RGD VSS 1f
+Cw_RXD RXD VSS 1f
+Cw_RQD RQD VSS 2f
+Cw_RCD RCD VSS 1f
+Cw_RU RU VSS 3f
+Cw_RD RD VSS 3f
 .ends cp
