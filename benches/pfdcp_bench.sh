@@ -21,12 +21,14 @@ first_edge_ns=5
 probe_ps=100
 lead_ns=3
 
+# ngspice's notes go to a second file: a note written to a shared log split a printed line
+# at a buffer boundary ("i" + notes + "dle_vmid = ...") in one ff sample
 simulate() {
-    local deck=$1 log=${1%.sp}.log
-    if ! ngspice -b "$deck" > "$log" 2>&1 \
-        || grep -Eq '^(Error|ERROR)|simulation\(s\) aborted|Timestep too small|doAnalyses|non-existent' "$log"; then
+    local deck=$1 log=${1%.sp}.log notes=${1%.sp}.notes
+    if ! ngspice -b "$deck" > "$log" 2> "$notes" \
+        || grep -Eq '^(Error|ERROR)|simulation\(s\) aborted|Timestep too small|doAnalyses|non-existent' "$log" "$notes"; then
         echo "pfdcp bench: ngspice failed on $deck" >&2
-        grep -E 'rror|aborted|too small' "$log" | awk 'NR <= 5' >&2
+        grep -hE 'rror|aborted|too small' "$log" "$notes" | awk 'NR <= 5' >&2
         exit 1
     fi
 }
