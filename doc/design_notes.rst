@@ -276,11 +276,11 @@ Pump fault caught by the bench's own guard
    the mirror 14 µm wide where its diode is 8 µm. Every sample then gives a
    figure, and the spur misses -32 dBc at 19 of 36 samples (worst -29.9 dBc).
 
-Static phase error with mismatch (open)
+Static phase error with mismatch
    The static phase error is the overlap times the UP to DN charge mismatch,
    and most of the mismatch is the random ratio of each output mirror to its
    diode while both are at full current. Four attempts did not close the
-   row at ss.
+   row at ss, and the fifth did.
 
    The first fed 2:1 mirrors with 100 µA. The PMOS mirror turned on in
    1.12 ns, but the nominal offset sat at -148 to -41 ps over the window. The
@@ -413,7 +413,7 @@ Mirror source degeneration
    the matching the resistor bought, so no mirror is degenerated. The PMOS
    mirror has less room still, 0.24 V at VHI.
 
-Reset from the pump's replicas (fifth attempt, open)
+Reset from the pump's replicas (fifth attempt)
    The PFD's two reset stacks now take RU and RD from the pump in place of UP
    and DN, in the same order in both stacks, and the pull-ups are 2/0.13 µm,
    so both pulses end on the later replica. Each pump side has a quarter-size
@@ -524,6 +524,46 @@ Reset from the pump's replicas (fifth attempt, open)
    part of the samples, and the static phase error at ss and tt is unchanged
    because its spread is the pump's own charge mismatch.
 
+The fifth attempt's parts together
+   The flat output, the held source nodes and the reset from the replicas were
+   designed apart and then joined: the replicas' diode cascodes take FLATUP
+   and FLATDN, their rest diodes carry an eighth of their tail, and their
+   source nodes are held like XU and XD by switches of half the main ones'
+   width. XMN52 keeps the width of the flat output's trim (8.75 % narrower
+   than XMN51), which was set from the 12 samples' mean offsets of that pump
+   alone; without mismatch the joined pump's offsets read 10.9 to 29.3 ps at
+   tt, -30.3 to -22.0 ps at ss and 29.5 to 49.7 ps at ff over the three
+   levels, so the trim was not moved. The pfdcp bench (signoff sim at each
+   corner, schematic, a747e97) then gave a static phase error of at most
+   83.53 ps at ss (sample 2), 113.97 ps at tt (sample 9) and 116.15 ps at ff
+   (sample 9) over 12 samples, a pulse-end difference of 1.2 to 12.9 ps at ss
+   (sd 3.85), 0.5 to 9.6 ps at tt and 0.5 to 7.4 ps at ff, an overlap less the
+   later 98 % point of 319 to 418 ps at ss, 346.8 to 425.1 ps at tt and 245.5
+   to 312.7 ps at ff, and an idle current into VC of 0.80 to 1.07 nA at ss.
+   The reference spur reads -57.1 dBc at ss, -56.2 dBc at tt and -51.3 dBc at
+   ff at worst. Without mismatch (``benches/crossings.sh pfdcp``, a747e97)
+   the static phase error reads 65.26 ps with fast transistors at 1.14 V and
+   125 °C, 14.29 ps at fs, 1.14 V, 125 °C and 61.47 ps at sf, 1.14 V, 125 °C,
+   with idle currents of 5.82, 4.18 and 1.19 nA and margins of 71.8, 145.8
+   and 222.4 ps. The margin misses the plan's 0.15 to 0.35 ns at tt and ss
+   with mismatch and at the two hot low-supply crossings with fast NMOS, and
+   stands in ``signoff/pending`` as ``pfd-overlap-window``. Its window needs
+   a detection that follows the mirrors' slow tail, which the half replica
+   follows only in part.
+
+   Without mismatch at ss and 1.14 V the joined pump's DC currents with each
+   output held lie within 0.52 % of their VMID values at VLO and VHI, and the
+   up and dn currents differ by 8.2 to 9.2 %, which the trim sets against the
+   charge that each side's switching adds to its pulse (design deck of the
+   pump table).
+
+Notes that split a printed line
+   One ff sample of the pfdcp bench stopped because its idle log read
+   "dle_vmid" where "idle_vmid" had been printed. ngspice's notes went to the
+   same file through stderr while the printed lines waited in stdout's
+   buffer, and a note landed inside a line at the buffer's boundary. The
+   bench now writes the notes to a file of their own, as the jitter decks do.
+
 Mirror gate rest level and idle current
    The weak diode pull-ups lifted each mirror gate after a pulse along a 1/t
    tail, so 17 ns after a pulse the up output still carried 0.18 µA at ss and
@@ -570,7 +610,7 @@ Pump enable lost on the up side
    third input, which holds the up switch off while the enable is low and
    leaves its timing with the enable high as it was.
 
-PFD and pump at the fast and hot crossing (open)
+PFD and pump at the fast and hot crossing
    With fast transistors at 125 °C and 1.14 V the PMOS mirror reached 98 %
    1.78 ns after UP rose, past the 1.39 ns overlap, and the static phase error
    was 207.4 ps without mismatch. With the rest diodes and switched cascodes it
@@ -579,7 +619,9 @@ PFD and pump at the fast and hot crossing (open)
    error is 219.8 ps (pfdcp bench at that crossing). With the held source
    nodes the leak is 4.32 nA and the static phase error 36.74 ps there, but the
    dn mirror reaches 98 % only 61 ps inside the overlap (pfdcp bench at that
-   crossing).
+   crossing). With the reset from the replicas as well, the leak is 5.82 nA,
+   the static phase error 65.26 ps, the reference spur -43.3 dBc and the
+   margin 71.8 ps there (``benches/crossings.sh pfdcp ff-hot-low`` at a747e97).
 
 Pump fault after the third attempt
    The planted fault draws the dn output mirror 14 µm wide where its diode is
