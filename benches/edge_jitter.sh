@@ -420,6 +420,8 @@ EOF
 # share one reference current, since only their inputs load the PFD. The first reference
 # period settles the precharged nodes, and each copy is kicked once in the second. The figure
 # is the change of the up pulse's width less the down pulse's against the unkicked copy.
+# With the pump's flat loops the operating point found none unless the precharged
+# nodes start high, as in the other PFD decks.
 # The unkicked record, whose levels the noise is taken at, runs at a 5 ps step; the shifts
 # read the same at 20, 50 and 100 ps, but the levels along the slow reset did not.
 fb_period=$(awk -v p="$ring_period" 'BEGIN { printf "%.9e", 16 * p }')
@@ -451,6 +453,7 @@ EOF
         echo "cref_$k ref_$k 0 10f"
         echo "xpfd_$k ref_$k fb ru_$k rd_$k up_$k dn_$k vdd 0 pfd"
         echo "xcp_$k up_$k dn_$k en ib_cp vc_pump ru_$k rd_$k vdd 0 cp"
+        echo ".ic v(xpfd_$k.u1)={vdd} v(xpfd_$k.d1)={vdd} v(xpfd_$k.u2)={vdd} v(xpfd_$k.d2)={vdd}"
     done
     cat "$kicks"
     cat <<EOF
