@@ -98,15 +98,20 @@ Pump and phase detector
 
 The pfdcp bench (``benches/pfdcp_bench.sh``, ``make crossings bench=pfdcp
 crossing=NAME``) ran once at each crossing with the crossing's header and no
-mismatch, through ``benches/crossings.sh`` at 36e9e76, with the VCO as drawn.
-It gives the static phase error as the largest offset over VLO, VMID and VHI,
-and the reference spur from the ripple and the largest gain between
-neighbouring levels of the window in the band that holds 800 MHz at VMID. The
-98 % times run from the PFD output's edge to 98 % of the mirror's full
-current, and the bench stops a run where the overlap ends before the slower
-mirror's 98 % point. The idle current is the largest current into VC over the
-window with both outputs off. The skewed corners sf and fs take bcs passives
-at -40 °C and wcs passives at 125 °C. Each run took 64 to 82 s.
+mismatch, through ``benches/crossings.sh`` at 9cc2945 (the pump with its flat
+output, held source nodes and reset replicas), with the VCO as drawn. It gives
+the static phase error as the largest offset over VLO, VMID and VHI, and the
+reference spur from the ripple and the largest gain between neighbouring levels
+of the window in the band that holds 800 MHz at VMID. The overlap is the
+shortest over the three levels. The time constants and the 98 % times, from the
+PFD output's edge to 98 % of the mirror's full current, are those at VMID, and
+overlap − max(on) is the smallest over the levels; the bench stops a run where
+the overlap ends before the slower mirror's 98 % point. The end difference is
+the largest difference of the UP and DN pulse ends at the offset of zero
+charge. The idle current is the largest current into VC over the window with
+both outputs off. The skewed corners sf and fs take bcs passives at -40 °C and
+wcs passives at 125 °C. Each run that finished took 82 to 207 s, three at a
+time beside other simulations.
 
 .. list-table::
    :header-rows: 1
@@ -118,135 +123,167 @@ at -40 °C and wcs passives at 125 °C. Each run took 64 to 82 s.
      - Time constant, up / dn
      - 98 % on, up / dn
      - Overlap − max(on)
+     - End difference
      - Idle current
      - Largest gain in the band
    * - ss, 1.14 V, -40 °C, wcs (``ss-cold``)
-     - 84.7 ps (-13.8, 39.1, 93.7 ps)
-     - -63.6 dBc
-     - 1.29 ns
-     - 106 / 95 ps
-     - 1.15 / 1.12 ns
-     - 142 ps
-     - 0.0 nA
-     - 235.8 MHz/V
+     - bench stops: no operating point, VC starts at 4 mV
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
    * - ff, 1.14 V, 125 °C, bcs (``ff-hot-low``)
-     - **219.8 ps, misses 150 ps** (108.7, 151.7, 203.3 ps)
-     - -35.0 dBc
+     - 65.3 ps (55.8, 65.2, 50.8 ps)
+     - -43.3 dBc
      - 1.39 ns
-     - 150 / 186 ps
-     - 1.20 / 1.21 ns
-     - 185 ps
-     - 280.9 nA
+     - 162 / 202 ps
+     - 1.21 / 1.32 ns
+     - 72 ps
+     - 4.8 ps
+     - 5.8 nA
      - 940.8 MHz/V
-   * - ss, 1.14 V, 125 °C, bcs (``ss-bcs``)
-     - 58.3 ps (-59.6, -16.4, 44.6 ps)
-     - -55.2 dBc
-     - 1.80 ns
-     - 131 / 131 ps
-     - 1.15 / 1.19 ns
-     - 616 ps
-     - 26.0 nA
-     - 210.6 MHz/V
    * - ff, 1.26 V, -40 °C, wcs (``ff-wcs``)
-     - 69.2 ps (30.7, 50.0, 71.2 ps)
-     - -54.8 dBc
-     - 0.84 ns
-     - 71 / 63 ps
-     - 0.71 / 0.63 ns
-     - 131 ps
-     - 0.3 nA
-     - 593.9 MHz/V
-   * - sf, 1.14 V, -40 °C, bcs (``sf-cold-low``)
-     - 109.3 ps (44.3, 76.1, 113.9 ps)
-     - -65.3 dBc
-     - 1.12 ns
-     - 105 / 41 ps
-     - 0.95 / 0.72 ns
-     - 172 ps
+     - 63.1 ps (37.4, 49.2, 63.1 ps)
+     - -54.3 dBc
+     - 1.08 ns
+     - 78 / 63 ps
+     - 0.75 / 0.69 ns
+     - 325 ps
+     - 3.6 ps
      - 0.0 nA
-     - 215.2 MHz/V
+     - 593.9 MHz/V
+   * - ss, 1.14 V, 125 °C, bcs (``ss-bcs``)
+     - 46.1 ps (-35.1, -27.9, -46.1 ps)
+     - -58.7 dBc
+     - 1.55 ns
+     - 112 / 121 ps
+     - 1.13 / 1.21 ns
+     - 346 ps
+     - 6.6 ps
+     - 1.0 nA
+     - 210.6 MHz/V
+   * - sf, 1.14 V, -40 °C, bcs (``sf-cold-low``)
+     - bench stops: no operating point, VC starts at 4 mV
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
+     - 
    * - sf, 1.26 V, -40 °C, bcs (``sf-cold-high``)
-     - 78.6 ps (32.0, 54.3, 80.8 ps)
-     - -63.3 dBc
-     - 0.94 ns
-     - 72 / 34 ps
-     - 0.74 / 0.58 ns
-     - 206 ps
+     - 74.2 ps (43.2, 57.2, 74.2 ps)
+     - -63.6 dBc
+     - 1.12 ns
+     - 88 / 33 ps
+     - 0.82 / 0.60 ns
+     - 317 ps
+     - 4.5 ps
      - 0.0 nA
      - 246.9 MHz/V
    * - sf, 1.14 V, 125 °C, wcs (``sf-hot-low``)
-     - 144.2 ps (60.0, 96.4, 138.6 ps)
-     - -53.3 dBc
+     - 61.5 ps (53.9, 61.5, 52.5 ps)
+     - -56.6 dBc
      - 1.56 ns
-     - 158 / 179 ps
-     - 1.28 / 1.28 ns
-     - 283 ps
-     - 42.3 nA
+     - 161 / 184 ps
+     - 1.27 / 1.34 ns
+     - 222 ps
+     - 6.1 ps
+     - 1.2 nA
      - 380.5 MHz/V
    * - sf, 1.26 V, 125 °C, wcs (``sf-hot-high``)
-     - 145.4 ps (76.2, 106.6, 140.0 ps)
-     - -49.2 dBc
-     - 1.37 ns
-     - 145 / 163 ps
-     - 1.20 / 1.18 ns
-     - 170 ps
-     - 45.6 nA
+     - 69.9 ps (63.5, 69.9, 63.4 ps)
+     - -51.8 dBc
+     - 1.43 ns
+     - 154 / 176 ps
+     - 1.18 / 1.25 ns
+     - 182 ps
+     - 5.3 ps
+     - 1.4 nA
      - 618.0 MHz/V
    * - fs, 1.14 V, -40 °C, bcs (``fs-cold-low``)
-     - 35.0 ps (-23.1, 2.7, 34.0 ps)
-     - -58.2 dBc
-     - 1.12 ns
-     - 52 / 37 ps
-     - 0.78 / 0.68 ns
-     - 342 ps
-     - 0.1 nA
+     - 12.5 ps (-12.5, 2.1, 6.0 ps)
+     - -54.8 dBc
+     - 1.26 ns
+     - 63 / 37 ps
+     - 0.85 / 0.71 ns
+     - 416 ps
+     - 4.7 ps
+     - 222.8 nA
      - 272.4 MHz/V
    * - fs, 1.26 V, -40 °C, bcs (``fs-cold-high``)
-     - 39.6 ps (-5.1, 15.3, 39.3 ps)
+     - 41.3 ps (16.9, 28.5, 41.3 ps)
      - -58.6 dBc
-     - 0.94 ns
-     - 51 / 37 ps
-     - 0.67 / 0.57 ns
-     - 267 ps
-     - 0.1 nA
+     - 1.08 ns
+     - 61 / 37 ps
+     - 0.73 / 0.59 ns
+     - 354 ps
+     - 3.9 ps
+     - 0.0 nA
      - 276.4 MHz/V
    * - fs, 1.14 V, 125 °C, wcs (``fs-hot-low``)
-     - 125.0 ps (26.4, 69.4, 121.6 ps)
-     - -44.9 dBc
-     - 1.56 ns
-     - 152 / 193 ps
-     - 1.22 / 1.34 ns
-     - 215 ps
-     - 177.1 nA
+     - 14.3 ps (-14.3, -5.0, -11.0 ps)
+     - -51.1 dBc
+     - 1.54 ns
+     - 151 / 207 ps
+     - 1.22 / 1.40 ns
+     - 146 ps
+     - 5.3 ps
+     - 4.2 nA
      - 458.8 MHz/V
    * - fs, 1.26 V, 125 °C, wcs (``fs-hot-high``)
-     - 131.8 ps (48.9, 86.2, 128.4 ps)
-     - -41.7 dBc
-     - 1.35 ns
-     - 142 / 182 ps
-     - 1.14 / 1.23 ns
-     - 119 ps
-     - 188.6 nA
+     - 9.3 ps (1.1, 9.3, 4.9 ps)
+     - -48.3 dBc
+     - 1.42 ns
+     - 146 / 196 ps
+     - 1.14 / 1.30 ns
+     - 117 ps
+     - 4.7 ps
+     - 3.3 nA
      - 641.9 MHz/V
 
-The overlap covers the slower mirror's 98 % point by 119 to 616 ps at every
-crossing. With fast transistors at 1.14 V and 125 °C the pump misses the static
-phase error without any mismatch, and the reference spur meets -32 dBc but not
-the -38 dBc stretch. There the lv NMOS output cascode leaks with its gate at
-ground, and the idle current into VC is 186 to 281 nA over the window against
-the 20 nA the plan allows, so the up side must make up about 5 fC a cycle. The
-fs crossings at 125 °C leak 119 to 189 nA for the same reason, sf at 125 °C
-up to 46 nA and ss with bcs passives up to 26 nA, and every other crossing
-stays within 0.3 nA. The pump's own figures equal those of the earlier runs
-at f8a4aad, whose ring was a variant with fixed plates (see Oscillator); the
-spur and the gain now come from the VCO as drawn. The largest gain in the band is the steepest
-of the four slopes between the window's five levels, which at the hot crossings
-with fast nmos lies at the bottom of the window (940.8 MHz/V between 655.2 and
-762.4 MHz at ff-hot-low), and is larger than the gain at 800 MHz that the vco
-bench gives. The reference spur misses the -38 dBc stretch at ff-hot-low
-(-35.0 dBc) and stays under -32 dBc at every crossing. The crossing of fast
-transistors at 1.14 V and 125 °C is kept as a listed miss (``pump-leakage``
-and ``crossing-pump-ff-hot-low`` in ``signoff/pending``).
+Every crossing that ran meets the static phase error and the reference spur
+without mismatch. The idle current is at most 5.8 nA at every crossing but
+fs, 1.14 V, -40 °C (the old lv cascode leaked up to 281 nA with fast nmos at
+125 °C). There it reads 10.36 nA at VMID and 222.81 nA at VHI, where ngspice
+found the idle deck's operating point only by its transient operating point
+after gmin and source stepping failed, as in the stopped runs below. The pulse
+ends agree within 7 ps. The overlap covers the slower mirror's 98 % point at
+every crossing that ran, by 72 ps with fast transistors at 1.14 V and 125 °C
+up to 416 ps, which is wider than the plan's 0.15 to 0.35 ns at most of them
+and narrower at the hot crossings with fast nmos (``pfd-overlap-window`` in
+``signoff/pending``).
+
+At ss, 1.14 V, -40 °C and sf, 1.14 V, -40 °C the bench stops. There ngspice
+finds no operating point for the pump deck by gmin or source stepping. At ss
+its transient operating point then starts VC at 4 mV instead of 0.342 V, the dn
+output has no headroom, its current reaches only 12 to 24 µA against 39 µA in
+a DC sweep at the same crossing, and the run stops without a dn pulse at the
+offset of zero charge; at sf the transient operating point fails too. More gmin
+and source steps, or nodesets on the flat loops' nodes, did not help (design
+decks). It stands in ``signoff/pending`` as ``crossing-pump-cold-op``.
+
+Closed loop at fs, 1.14 V, 125 °C
+----------------------------------
+
+``benches/crossings.sh loop fs-hot-low`` at 5b82d6d, with the pump of the
+fourth attempt, locked in band 6 with a crossover of 3.19 MHz, but its 1 ns
+step read -33.3 ps at 121 ns, -94.3 ps at 241 ns and -48.1 ps at 1161 ns, and
+agree_pct read 2172 % (design notes, "Step without an undershoot at fs, 1.14 V
+and 125 °C"). The ring slows by about 2.8 MHz in its first 200 ns from the
+bank's off drains, and the pump's idle current of 150 nA set the final value.
+Run again at 9cc2945 with the present pump, the loop locks (locked 1, 7.87 mW,
+crossover 3.10 MHz, preset 800.81 MHz in band 6), and the step reads 5.7 ps at
+121 ns, -48.6 ps at 241 ns, 1.0 ps at 741 ns and 19.0 ps at 1161 ns. The
+model's comparison stops, because its phase error never crosses its fitted
+final value, so agree_pct is not measured there. The dip at 241 ns is the
+ring's slowing, which is left for the VCO's new drawing
+(``crossing-loop-fs-hot-low`` in ``signoff/pending``).
 
 Filter
 ------

@@ -557,6 +557,22 @@ The fifth attempt's parts together
    charge that each side's switching adds to its pulse (design deck of the
    pump table).
 
+Operating point of the pump at the cold crossings (open)
+   With the flat loops, the held source nodes and the replicas, ngspice finds
+   no operating point for the pfdcp bench's pump deck by gmin or source
+   stepping at ss, 1.14 V, -40 °C and sf, 1.14 V, -40 °C. At ss its transient
+   operating point then starts VC at 4 mV, not at the 0.342 V of the deck's
+   .ic, so the dn output has no headroom: its current reaches 12 to 24 µA
+   against 39 µA in a DC sweep at that crossing, FLATDN sits at 0.50 V against
+   0.65 V, and the run stops without a dn pulse at the offset of zero charge.
+   At sf the transient operating point fails as well, and at fs, 1.14 V,
+   -40 °C the idle deck reads 222.81 nA at VHI from such an operating point
+   (``benches/crossings.sh pfdcp`` at 9cc2945). Two hundred gmin and source
+   steps, or nodesets on REPLICAVC, FLATUP and FLATDN, did not help (design
+   decks at ss, 1.14 V, -40 °C). The PFD copies of the jitter estimate had
+   the same trouble at tt until their precharged nodes were started high.
+   The sign-off corners converge.
+
 Notes that split a printed line
    One ff sample of the pfdcp bench stopped because its idle log read
    "dle_vmid" where "idle_vmid" had been printed. ngspice's notes went to the
