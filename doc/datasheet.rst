@@ -42,12 +42,17 @@ Block diagram
      - Design
    * - pfd
      - Precharged dead-zone-free phase-frequency detector of 16 transistors.
-       Its reset delay sets an overlap pulse at zero phase, sized to cover the
-       pump's turn-on.
+       Its two reset stacks take RU and RD from the pump, so both pulses end
+       together once the slower pump mirror has reached its full current.
    * - cp
      - Current-steering charge pump of 50 µA. A pair steers the reference
        current into the diode of each output mirror or away from it, and a
-       diode-connected weak pull-up turns the mirror off as a pulse ends.
+       diode-connected weak pull-up turns the mirror off as a pulse ends. A
+       half-size replica of each side's switching path drives RU or RD. A
+       slow loop on each side sets the diode's cascode so that the output
+       copies the diode at every VC, and the outputs' source nodes are held
+       at their on level between pulses, which keeps the off cascodes from
+       leaking into VC.
    * - lf
      - Second-order filter from rppd and cap_cmim with γ = 6. R is in series
        with C_S, and C_P is in parallel with both. Switches preset VC and VINT

@@ -9,7 +9,9 @@ the specification added cases C1 to C3, which are kept below in the same form.
 The plan was read again once the first loop had locked on transistors (V1 to
 W5), and again with the logic, the model and the corners before the VCO was
 drawn (X1 to X12, Y1 to Y5). It was read once more after the VCO was drawn, and
-its changes again after that, which gave Z4 and Q3 below among others.
+its changes again after that, which gave Z4 and Q3 below among others. Once every row
+but one was met, the plan was read again (S1 to S6), and its changes once
+more (T1 to T6).
 
 A test is marked *open* where the part that runs it is not built yet. Each open
 test stands in ``signoff/pending`` until it exists.
@@ -721,3 +723,128 @@ yet, as above.
      - Dense offsets within ±2 ns at four or five levels, timed and budgeted
        before the table goes in.
      - *Open*, with Q4.
+   * - S1
+     - static_phase_error misses at ss (199.11 ps, sample 2) after four
+       attempts. The two pulse ends differ by −63 to +106 ps over the 12 ss
+       samples, because each side ends through its own weak pull-up; the
+       pump's own charge mismatch leaves an sd of 58 ps at ss; the overlap is
+       1.79 to 1.88 ns where the slower mirror reaches 98 % at 1.28 to
+       1.33 ns; and the offset rises about 95 ps from VLO to VHI through the
+       output cascodes.
+     - serious
+     - The fifth attempt: the pulses end on one reset from a half-size replica
+       of each side's switching path (T2), the slope is corrected on the
+       reference side (T3), and the output's source nodes are held between
+       pulses. The mirrors keep a time constant near 0.15 ns at ss (111 to
+       154 ps), and their degeneration was tried and dropped (design notes).
+     - static_phase_error at every corner with 12 samples: at most 83.53 ps
+       at ss, 113.97 ps at tt and 116.15 ps at ff (pfdcp bench through
+       ``signoff sim`` at a747e97, schematic), FIVE_RUN_SPE. The pfdcp log
+       prints each sample's pulse-end difference, both on-times, the overlap
+       less the later 98 % point, the offset and the idle current at each
+       level.
+   * - S2
+     - The pump sets the in-band phase noise (−96 dBc/Hz from 300 kHz to
+       1 MHz at tt) and gives 4.10 of the 6.62 ps of jitter, with its mirrors
+       in moderate inversion for a 1.2 ns overlap.
+     - moderate
+     - The shorter, tracked overlap of S1.
+     - jitter row and the model bench's share by source: FIVE_RUN_JITTER.
+   * - S3
+     - The quadrature output, the specification's later work, was neither in
+       the plan's ports and rows nor listed as not built.
+     - moderate
+     - CK800Q from the ring's first stage through a third buffer with its own
+       bias leg, a matching load on the second stage, QEN in CTRL, and rows
+       for skew, duty, the current with QEN low and lock through a QEN
+       toggle.
+     - *Open*: not built; ``quadrature-output`` in ``signoff/pending``.
+   * - S4
+     - K_VCO reaches 455 MHz/V at fs, 1.14 V and 125 °C, which from K_VCO
+       alone would put the crossover near 3.75 MHz, close to the 4 MHz limit.
+     - minor, refuted by a run
+     - None: the model bench at that crossing read 1.89 to 3.18 MHz and at
+       least 66.6° of phase margin in the review's run, since the estimate
+       from K_VCO at 800 MHz alone overstated the crossover. A later gain
+       calibration may only lower the pump current and must resolve the gain
+       to a few percent.
+     - The model's bandwidth rows at each corner; K_VCO at each crossing in
+       the Crossings document. The model bench at that crossing was not run
+       again here.
+   * - S5
+     - The drawn VCO is still the sparse first drawing (348,215 µm²), the ring
+       takes 8.74 of the loop's 10.87 mW at tt, its bank's drains creep, and
+       at the skewed corners the range and the band step miss.
+     - moderate
+     - A compact drawing of at most 40,000 µm², a restoring path on each off
+       drain and a gate leg of its own for the clamps, range and step set for
+       sf and fs, and the ring sized again on that extraction.
+     - *Open*: the VCO is not drawn again yet; ``vco-creep``,
+       ``crossing-range-sf`` and ``crossing-band-step`` stand in
+       ``signoff/pending``.
+   * - S6
+     - The ring's phase noise is led by flicker of the control and bias path
+       up to about 15 MHz (−94.1 dBc/Hz at 1 MHz free-running at tt, a figure
+       of merit of −142.7 dB at 8.74 mW).
+     - moderate
+     - With the new drawing, longer devices in the V-to-I, replica and bias
+       mirrors and the bias noise filtered before the feeds, then the ring
+       sized down.
+     - *Open*, with S5.
+   * - T1
+     - A 10 ps quadrature skew can't be met with today's buffer: its delay
+       from the input crossing spreads with an sd of 12.1 ps over mismatch
+       seeds at tt, from the input offset of its small pair.
+     - serious
+     - Buffers designed for matched delay, with the input offset kept out of
+       the timing, proven by a buffer-pair run with 12 samples at each
+       corner before the quad bench is trusted.
+     - *Open*, with S3.
+   * - T2
+     - One replica can't follow the later of the two mirrors, since the slower
+       side is DN at ss and UP at tt and ff, and the PFD has no shared reset.
+     - serious
+     - A replica of each side's switching path, whose outputs RU and RD drive
+       the series devices of the PFD's reset stacks, and strong pull-ups, so
+       both pulses end on one reset that waits for the later mirror.
+     - pfdcp at 12 samples a corner: the pulse-end difference has an sd of
+       3.85 ps at ss, 2.93 ps at tt and 2.17 ps at ff (at most 12.9 ps).
+       *Open* for the overlap window: overlap less the later 98 % point
+       reads 245.5 to 425.1 ps over the three corners' samples, above
+       0.35 ns at tt and ss, and 71.8 ps at ff, 1.14 V, 125 °C and
+       145.8 ps at fs, 1.14 V, 125 °C without mismatch (``pfd-overlap-window``
+       in ``signoff/pending``). The crossings are in the Crossings document.
+   * - T3
+     - A higher output impedance does not fit the headroom at 1.14 V, and a
+       regulated output cascode can't live with its gate switched to the
+       rail between pulses; neither touches the lv NMOS cascode's leak.
+     - serious
+     - The switched output stack stays. The slope is corrected on the
+       reference side by a slow loop that matches the diode's drain to a
+       replica output branch at a buffered copy of VC, and the output's
+       source nodes are held at their on-level between pulses.
+     - The pump table at ss, 1.14 V without mismatch: up and dn within 0.52 %
+       of their VMID values at VLO and VHI (design deck). The offset's change
+       from VLO to VHI stays within FIVE_RUN_SLOPE. The idle current reads
+       0.80 to 1.07 nA at ss over 12 samples and 5.82 nA at ff, 1.14 V,
+       125 °C without mismatch.
+   * - T4
+     - A gain calibration from two counts resolves the gain to ±18 to ±25 %,
+       and the crossover still moves with temperature after it.
+     - serious if adopted
+     - No calibration is built (S4).
+     - The model's bandwidth rows at each corner.
+   * - T5
+     - A gate leg of its own for the clamps removes only the kick into the
+       replica's feed; the creep comes from the one-sided follower clamp.
+     - moderate
+     - A restoring path on each off drain that does not load the ring, beside
+       the separate leg.
+     - *Open*, with S5: a 1.5 µs drift run at ss and ff and 125 °C and the
+       settled vco bench once the VCO is drawn again.
+   * - T6
+     - The quad bench had no line in the time budget, and its 36 extracted
+       ring samples would take the run to about 60 to 64 minutes.
+     - moderate
+     - The quad bench reads VMID only, budgeted from one timed sample.
+     - *Open*, with S3.
