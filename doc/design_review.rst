@@ -749,7 +749,11 @@ yet, as above.
        in moderate inversion for a 1.2 ns overlap.
      - moderate
      - The shorter, tracked overlap of S1.
-     - jitter row and the model bench's share by source: FIVE_RUN_JITTER.
+     - jitter row and the model bench's share by source: 6.61 ps at tt with the pump's share at 4.14 ps
+       (model bench through ``signoff sim`` at dab6531), against 6.62 and
+       4.10 ps before. The tracked overlap came out about 60 ps longer than
+       the fixed chain's at tt (``pfd-overlap-window``), so the pump's share
+       did not fall.
    * - S3
      - The quadrature output, the specification's later work, was neither in
        the plan's ports and rows nor listed as not built.
