@@ -739,7 +739,7 @@ yet, as above.
        154 ps), and their degeneration was tried and dropped (design notes).
      - static_phase_error at every corner with 12 samples: at most 83.53 ps
        at ss, 113.97 ps at tt and 116.15 ps at ff (pfdcp bench through
-       ``signoff sim`` at a747e97, schematic), FIVE_RUN_SPE. The pfdcp log
+       ``signoff sim`` at a747e97, schematic), and the same in the whole run of ``.ci/run`` at dab6531. The pfdcp log
        prints each sample's pulse-end difference, both on-times, the overlap
        less the later 98 % point, the offset and the idle current at each
        level.
@@ -829,7 +829,9 @@ yet, as above.
        source nodes are held at their on-level between pulses.
      - The pump table at ss, 1.14 V without mismatch: up and dn within 0.52 %
        of their VMID values at VLO and VHI (design deck). The offset's change
-       from VLO to VHI stays within FIVE_RUN_SLOPE. The idle current reads
+       from VLO to VHI stays within -14.6 to 11.8 ps at ss, 10.1 to 22.9 ps at tt and
+       15.0 to 22.3 ps at ff over the 12 samples (whole run of ``.ci/run`` at
+       dab6531), against about +95 ps at ss before. The idle current reads
        0.80 to 1.07 nA at ss over 12 samples and 5.82 nA at ff, 1.14 V,
        125 °C without mismatch.
    * - T4
