@@ -105,6 +105,8 @@ The power of each block over the lock window, with each block fed from its own s
 
 The filter has no supply pin and draws only the pump's current. The ring takes 8.74 mW against the 5 mW of the plan's budget, because it was sized four times for jitter (X11). The logic is simulated in Icarus and is not in these figures.
 
+The whole run of `.ci/run` at dab6531, with the fifth attempt's pump, took 73.1 minutes on a clean clone and ended with SIGNOFF PASS for both configurations; its loop points took 2493 s at ss, 2696 s at tt and 3083 s at ff, past the plan's 60 minutes for the run (`signoff-time` in `signoff/pending`). The paragraph below is the run at b8c804b.
+
 Wall time of each bench point, from the last line of its log in the same run, with the points running side by side on 8 cores and the two sign-offs side by side: loop 1549 to 1991 s (closed loop at 10 ps 1106 to 1503 s, with the model's characterisation of three bands, 180 to 215 s, beside the preset and the closed loop), vco 983 to 1162 s, model 516 s at ss, 773 s at tt with the jitter estimate (389 s) and 584 s at ff, whose chain at 125 °C took 502 s, pfdcp 40 to 105 s a sample, startup 13 to 14 s, ring 245 to 694 s, flow 154 s on two cores, logic under a minute. pll's spec checks took 2441 s and its faults 650 s; signoff gives each of the three faults two of the eight cores, so the filter fault's three model points run two at a time (tt 580 s and ss 326 s, then ff 319 s). The whole run of `.ci/run` took 52.4 minutes, within the plan's 60. In the run before, at 4dd23c8 (67.4 minutes), the spec checks took 2904 s and the faults 1065 s: each chain of the characterisation then ran its staircases one after another, and the loop bench characterised before its preset; both now run side by side (design notes, "Staircases of a chain one after another").
 
 The drawn VCO's run ended SIGNOFF PASS. The pll run ended SIGNOFF OPEN: every row that failed stands in `signoff/pending`.
