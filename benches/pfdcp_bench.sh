@@ -169,6 +169,7 @@ set wr_singlescale
 set wr_vecnames
 tran 10p ${stop1}n 0 100p
 meas tran pbias find v(xcp.pb) at=1n
+meas tran vcstart find v(VC) at=1n
 meas tran ipump avg i(VSENSE) from=24n to=44n
 meas tran qlow integ i(VPROBE) from=24n to=44n
 meas tran qhigh integ i(VPROBE) from=44n to=64n
@@ -183,7 +184,7 @@ EOF
 * offset where the charge per cycle crosses zero
 let gain = (qhigh - qlow) / (2 * ${probe_ps}e-12)
 let offset = ${probe_ps}e-12 * (qhigh + qlow) / (qlow - qhigh)
-print gain offset qlow qhigh pbias ipump
+print gain offset qlow qhigh pbias ipump vcstart
 EOF
     # feedback edges of the second transient, all at the offset
     local k
@@ -285,6 +286,11 @@ for name in vlo vmid vhi; do
     idle=$(logged idle.log "idle_$name")
     pbias=$(logged "$log" pbias)
     pbias2=$(logged "$log" pbias2)
+    vcstart=$(logged "$log" vcstart)
+
+    # A transient operating point can drop the .ic and start VC near a rail.
+    awk -v a="$vcstart" -v b="$level" 'BEGIN { d = a - b; exit !(d < 0.02 && d > -0.02) }' \
+        || { echo "pfdcp bench: VC starts at $vcstart V at $name, not at $level V" >&2; exit 1; }
     ipump=$(logged "$log" ipump)
 
     # a charge slope far from the pump current means the sweep did not see both outputs work

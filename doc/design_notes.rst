@@ -571,7 +571,9 @@ Operating point of the pump at the cold crossings (open)
    steps, or nodesets on REPLICAVC, FLATUP and FLATDN, did not help (design
    decks at ss, 1.14 V, -40 °C). The PFD copies of the jitter estimate had
    the same trouble at tt until their precharged nodes were started high.
-   The sign-off corners converge.
+   The sign-off corners converge. The bench now reads VC 1 ns into each pump
+   deck and stops a run where it is more than 20 mV from its level, so such a
+   start fails at once; at tt the figures did not move.
 
 Notes that split a printed line
    One ff sample of the pfdcp bench stopped because its idle log read
