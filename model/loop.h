@@ -16,6 +16,7 @@ struct ControlOutputs {
     bool hold = true;
     bool pump_enable = false;
     bool bias_enable = false;
+    bool quadrature_enable = false;
     bool lock = false;
 };
 
@@ -63,6 +64,8 @@ struct LoopSettings {
     double kvco_scale = 1;
     double kvco_pivot = 0;
     double frequency_shift = 0;
+    // relative change of the ring's frequency with QEN high, from the CK800Q buffer and its matching load
+    double qen_step = 0;
     // added at a time, for a ring whose frequency at a fixed VC still moves
     std::function<double(double)> frequency_drift;
 
