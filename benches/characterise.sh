@@ -70,11 +70,11 @@ $1
 EOF
 }
 
-# kit diodes take the bias currents a deck has no block for, two for the buffers
+# kit diodes take the bias currents a deck has no block for, two for each buffer leg
 bias_loads() {
     local port
     for port in "$@"; do
-        if [ "$port" = ib_buf ]; then
+        if [ "$port" = ib_buf ] || [ "$port" = ib_bufq ]; then
             echo "xload_$port $port $port 0 0 sg13_lv_nmos w=4u l=0.5u ng=2"
         else
             echo "xload_$port $port $port 0 0 sg13_lv_nmos w=2u l=0.5u ng=1"
@@ -99,8 +99,8 @@ started=$(date +%s)
     cat <<EOF
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-xbias en ib_cp ib_vco ib_buf ib_cmp vlo vmid vhi vdd 0 bias
-$(bias_loads ib_cp ib_vco ib_buf ib_cmp)
+xbias en ib_cp ib_vco ib_buf ib_bufq ib_cmp vlo vmid vhi vdd 0 bias
+$(bias_loads ib_cp ib_vco ib_buf ib_bufq ib_cmp)
 vhold hold 0 0
 iac 0 vc dc 0 ac 1
 xlf vc vint hold vmid 0 lf
@@ -155,8 +155,8 @@ IFS='|' read -r ramp stop_us <<< "$(awk -v v="$vdd" 'BEGIN {
     cat <<EOF
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-xbias en ib_cp ib_vco ib_buf ib_cmp vlo vmid vhi vdd 0 bias
-$(bias_loads ib_cp ib_vco ib_buf)
+xbias en ib_cp ib_vco ib_buf ib_bufq ib_cmp vlo vmid vhi vdd 0 bias
+$(bias_loads ib_cp ib_vco ib_buf ib_bufq)
 vramp vint 0 $ramp
 xcmp vint vlo vhi ib_cmp wlo whi vdd 0 wcomp
 cwlo wlo 0 5f
@@ -209,8 +209,8 @@ vc_high=$(awk -v v="$vdd" 'BEGIN { print v * 40.5 / 40 }')
     cat <<EOF
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-xbias en ib_cp ib_vco ib_buf ib_cmp vlo vmid vhi vdd 0 bias
-$(bias_loads ib_vco ib_buf ib_cmp)
+xbias en ib_cp ib_vco ib_buf ib_bufq ib_cmp vlo vmid vhi vdd 0 bias
+$(bias_loads ib_vco ib_buf ib_bufq ib_cmp)
 vup up 0 {vdd}
 vdn dn 0 0
 vcpen cpen 0 {vdd}
@@ -280,8 +280,8 @@ pfd_stop=$(sed -n 3p <<< "$pfd_waves")
     cat <<EOF
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-xbias en ib_cp ib_vco ib_buf ib_cmp vlo vmid vhi vdd 0 bias
-$(bias_loads ib_vco ib_buf ib_cmp)
+xbias en ib_cp ib_vco ib_buf ib_bufq ib_cmp vlo vmid vhi vdd 0 bias
+$(bias_loads ib_vco ib_buf ib_bufq ib_cmp)
 
 * reference and feedback through a source impedance, with real edges
 vref ref_source 0 $pfd_ref
@@ -354,8 +354,8 @@ started=$(date +%s)
     cat <<EOF
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-xbias en ib_cp ib_vco ib_buf ib_cmp vlo vmid vhi vdd 0 bias
-$(bias_loads ib_cp ib_buf ib_cmp)
+xbias en ib_cp ib_vco ib_buf ib_bufq ib_cmp vlo vmid vhi vdd 0 bias
+$(bias_loads ib_cp ib_buf ib_bufq ib_cmp)
 $(band_sources 0)
 vvc vc 0 dc $vmid ac 1
 xvco vc b5 b4 b3 b2 b1 b0 ib_vco p1 n1 p2 n2 vdd 0 vco
@@ -383,8 +383,8 @@ enable_us=11
     cat <<EOF
 vdd vdd 0 pwl(0 0 10u {vdd})
 ven en 0 pwl(0 0 ${enable_us}u 0 $(awk -v t="$enable_us" 'BEGIN { print t * 1000 + 0.1 }')n {vdd})
-xbias en ib_cp ib_vco ib_buf ib_cmp vlo vmid vhi vdd 0 bias
-$(bias_loads ib_vco ib_buf)
+xbias en ib_cp ib_vco ib_buf ib_bufq ib_cmp vlo vmid vhi vdd 0 bias
+$(bias_loads ib_vco ib_buf ib_bufq)
 
 * HOLD is high from reset, so it follows the supply
 vcpen cpen 0 0
@@ -507,7 +507,7 @@ xfirst ckdiv vdd 0 div16_first_stage"
 vdd vdd 0 {vdd}
 $(band_sources "$code")
 ven en 0 {vdd}
-xbias en ib_cp ib_vco ib_buf ib_cmp vlo vmid vhi vdd 0 bias
+xbias en ib_cp ib_vco ib_buf ib_bufq ib_cmp vlo vmid vhi vdd 0 bias
 $(bias_loads ib_cp ib_cmp)
 
 * control staircase through about 2 kohm, like the pump into the filter
@@ -515,12 +515,15 @@ vstair stair 0 $stair
 xrstair stair vc 0 rppd w=1u l=7.7u b=0
 
 xvco vc b5 b4 b3 b2 b1 b0 ib_vco p1 n1 p2 n2 vdd 0 vco
-xbufout p2 n2 ck800 ib_buf vdd 0 buf
-xbufdiv p1 n1 ckdiv ib_buf vdd 0 buf
+xbufout p2 n2 ck800 ib_buf vdd vdd 0 buf
+xbufdiv p1 n1 ckdiv ib_buf vdd vdd 0 buf
+xbufq n1 p1 ck800q ib_bufq vdd vdd 0 buf
+xbufload p2 n2 ib_bufq vdd vdd 0 buf_load
 $load_lines
 
 * converter clock input
 cconverter ck800 0 100f
+cconverterq ck800q 0 100f
 
 * unbalanced start so the ring never waits on numerical noise
 .ic v(p1)={vdd} v(n1)=0

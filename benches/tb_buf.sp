@@ -27,11 +27,11 @@ Cw_N N VSS 20f
 * converter instance, probed at its inputs
 VMP P PIN 0
 VMN N NIN 0
-xbufout PIN NIN CK800 IB_BUF VDD VSS buf
+xbufout PIN NIN CK800 IB_BUF VDD VDD VSS buf
 Cconverter CK800 VSS 100f
 
 * divider instance
-xbufdiv P N CKDIV IB_BUF VDDR VSS buf
+xbufdiv P N CKDIV IB_BUF VDDR VDDR VSS buf
 xdiv CKDIV FB FBQ Q4 VDDR VSS div16
 Cw_CKDIV CKDIV VSS 10f
 

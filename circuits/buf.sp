@@ -5,10 +5,17 @@ XMN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng=1
 XMP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u ng=1
 .ends buf_inverter
 
-.subckt buf INP INN OUT IB VDD VSS
+.subckt buf INP INN OUT IB EN VDD VSS
+* enable
+XIEN EN ENB VDD VSS buf_inverter wn=0.3u wp=0.6u ; local complement
+XMBS BS EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; diode leg off, no current from ib
+XMTS TS EN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=1 ; tail off
+XMXA XA ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; off state, xa low, so out rests low
+XMXB XB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ; xb high, its complement
+
 * bias
-XMB IB IB VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1 ; 50 ua diode, same in both instances
-XMT TAIL IB VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 ; 100 ua tail
+XMB IB IB BS VSS sg13_lv_nmos w=2u l=0.5u ng=1 ; 50 ua diode, same in every instance
+XMT TAIL IB TS VSS sg13_lv_nmos w=4u l=0.5u ng=1 ; 100 ua tail
 
 * input pair with diode loads
 XM1 ON INP TAIL VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; about 5 ff per input on the ring
@@ -68,4 +75,31 @@ Cw_B3 B3 VSS 2f
 Cw_SPARE SPARE VSS 2f
 Cw_OUT OUT VSS 5f
 Cw_VDD VDD VSS 5f
+Cw_EN EN VSS 1f
 .ends buf
+
+* matching load for the ring's second stage: the buffer's input part alone,
+* switched with the buffer it matches
+.subckt buf_load INP INN IB EN VDD VSS
+XMBS BS EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 ; as in buf
+XMTS TS EN VSS VSS sg13_lv_nmos w=8u l=0.13u ng=1
+XMB IB IB BS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XMT TAIL IB TS VSS sg13_lv_nmos w=4u l=0.5u ng=1
+XM1 ON INP TAIL VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XM2 OP INN TAIL VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XML1 ON ON VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XML2 OP OP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XMGA XA ON VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 ; gate loads on on and op, as in buf
+XMGB XB OP VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1
+XMR1 NR ON VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMR2 NR OP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
+XMRD NR NR VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
+XMSA XA NR VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+XMSB XB NR VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+Cw_INP INP VSS 2f
+Cw_INN INN VSS 2f
+Cw_IB IB VSS 2f
+Cw_TAIL TAIL VSS 1f
+Cw_ON ON VSS 1f
+Cw_OP OP VSS 1f
+.ends buf_load
