@@ -25,14 +25,16 @@ Block diagram
 
                +-----+  UP  +----+  VC   +-----------------+ P2,N2 +-----+ CK800
     REF ------>| pfd |----->| cp |--+--->| vco             |------>| buf |------> converter (100 fF)
-    FB  ------>|     |----->|    |  |    | two stages      | P1,N1 +-----+
-               +-----+  DN  +----+  |    | band bank B5..B0|------>| buf |--> div16 --> FB, FBQ, Q4
-                                    |    +-----------------+       +-----+
+    FB  ------>|     |----->|    |  |    | two stages      | N1,P1 +-----+ CK800Q (QEN)
+               +-----+  DN  +----+  |    | band bank B5..B0|---+-->| buf |------> second converter (100 fF)
+                                    |    +-----------------+   |   +-----+
+                                    |                          +-->| buf |--> div16 --> FB, FBQ, Q4
+                                    |                              +-----+
                                  +--+--+  VINT  +-------+  WLO, WHI
                                  | lf  |------->| wcomp |----------> pll_ctrl
                                  +-----+        +-------+
-    bias: IB_CP, IB_VCO, IB_BUF, IB_CMP, VLO, VMID, VHI
-    pll_ctrl (clocked by REF, search counter and watchdog by FB): B5..B0, HOLD, CP_EN, BIAS_EN, LOCK
+    bias: IB_CP, IB_VCO, IB_BUF, IB_BUFQ, IB_CMP, VLO, VMID, VHI
+    pll_ctrl (clocked by REF, search counter and watchdog by FB): B5..B0, HOLD, CP_EN, BIAS_EN, QEN, LOCK
 
 .. list-table::
    :header-rows: 1
