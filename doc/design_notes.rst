@@ -951,6 +951,26 @@ First STEPS reading of a relock
    the next poll, 400 ns later, and the code's step count matches the band
    steps of the gap's ramp on all three design files.
 
+VC read at the ends of the QEN windows
+   The QEN toggle run first took the loop's response to QEN from VC at the end
+   of each 10 µs window, and read a step of 3.57 mV at tt with no step applied
+   (3.81 mV at ss, 3.17 mV at ff; ``pll_model tests/cases/params_CORNER.txt
+   qentoggle --step 0``). VC carries each reference cycle's pump charge on C_P,
+   and the first window ends at another phase of that cycle than the others,
+   since the bus writes of the switching move the bring-up code's polls. The run
+   now reads VINT, which reads within 2.1 µV of no step at the three corners.
+
+Ring level after QEN rises
+   The characterisation's QEN deck first read the ring 40 cycles after QEN
+   rose, and at tt (code 32, VC at VMID) that level's first and last cycle
+   were 0.0141 % apart against the 0.01 % a level needs, so the deck ran again
+   with 80 cycles (0.0064 %) and took 113 s instead of about 60. The deck was
+   run alone on the bias block, the buffers, the divider and the drawn VCO's
+   joined extraction, schematic otherwise, and gave 815.028 and 815.747 MHz, a
+   step of +0.088 %. It now waits 80 cycles after the switch in its first run.
+   With QEN held low the same two windows read 0.0072 % apart, which is the
+   ring's own drift over the run and is part of the step it prints.
+
 Closed loop with the logic
 --------------------------
 

@@ -100,8 +100,8 @@ double Loop::oscillator_frequency(double vc, double time) const
         double pivot = oscillator_.frequency(outputs_.band, settings_.kvco_pivot, temp);
         f = pivot + settings_.kvco_scale * (f - pivot);
     }
-    if (outputs_.quadrature_enable)
-        f *= 1 + settings_.qen_step;
+    if (!outputs_.quadrature_enable)
+        f /= 1 + settings_.qen_step;
     double drift = settings_.frequency_drift ? settings_.frequency_drift(time) : 0;
     return std::max(f + settings_.frequency_shift + drift, 0.0);
 }

@@ -64,7 +64,8 @@ struct LoopSettings {
     double kvco_scale = 1;
     double kvco_pivot = 0;
     double frequency_shift = 0;
-    // relative change of the ring's frequency with QEN high, from the CK800Q buffer and its matching load
+    // relative change of the ring's frequency from QEN low to high; the ring is
+    // characterised with QEN high, so QEN low divides by one plus the step
     double qen_step = 0;
     // added at a time, for a ring whose frequency at a fixed VC still moves
     std::function<double(double)> frequency_drift;
