@@ -125,6 +125,10 @@ The IP is the analog top ``pll`` (``circuits/pll.sp``) and the logic
    * - CK800
      - out
      - 800 MHz bit clock into the converter's 100 fF clock input
+   * - CK800Q
+     - out
+     - 800 MHz clock a quarter period after CK800, into a second converter's
+       100 fF clock input, while QEN is set; low while it is clear
    * - rst_n
      - in
      - Reset, active low
@@ -175,6 +179,9 @@ The nets between the analog top and the logic are internal to the IP.
    * - BIAS_EN
      - pll_ctrl to bias
      - Bias enable
+   * - QEN
+     - pll_ctrl to buf
+     - Switches the CK800Q buffer and stage 2's matching load on
    * - FB, FBQ, Q4
      - div16 to pll_ctrl
      - Divided clock, its quarter-period copy and the divide-by-4 clock that
@@ -376,7 +383,8 @@ Every register is 16 bits wide, and bits not listed read as zero.
      - CTRL
      - read, write
      - EN (bit 0, reset 1), START (bit 1, write 1 to restart, reads 0),
-       TRACK_EN (bit 2, reset 1), MANUAL (bit 3, reset 0)
+       TRACK_EN (bit 2, reset 1), MANUAL (bit 3, reset 0), QEN (bit 4, reset
+       0, switches the CK800Q buffer on)
    * - 1
      - STATUS
      - read, write 1 to clear
@@ -440,6 +448,9 @@ missing reference ends in an error status instead of a hang.
 #. Read BAND and COUNT for the record. CAL_FAIL ends the procedure in CAL_FAIL,
    and no LOCK by the last poll ends it in NO_LOCK.
 #. Clear LOL and DRIFT_LIMIT by writing 1 to their bits, and report LOCKED.
+#. Where the quadrature clock is wanted, ``bringup_quadrature`` waits, at most
+   200 polls, for LOCK, writes CTRL back with only QEN changed and reads it
+   back. After a new search the code sets QEN again once the loop has locked.
 
 While the loop runs, the code polls STEPS and STATUS every 400 ns. That is
 faster than the quickest relock (32 REF cycles), so STEPS is read before a
