@@ -4,6 +4,7 @@
 .include corner.spice
 .include ../circuits/buf.sp
 .include ../circuits/div16.sp
+.include ../circuits/bias.sp
 
 .param cm=0.8 amp=0.25 freq=800e6
 .option method=trap
@@ -13,8 +14,14 @@
 * divider beside a powered buffer does not converge at ss.
 VDD VDD 0 {vdd}
 VDDR VDDR 0 pwl(0 0 1n {vdd})
+VDDB VDDB 0 {vdd}
 VSS VSS 0 0
-IBUF VDDR IB_BUF 100u
+VEN EN 0 {vdd}
+
+* bias block with the pump's and the comparator's input diodes
+XBIAS EN IB_CP IB_VCO IB_BUF IB_BUFQ IB_CMP VLO VMID VHI VDDB VSS bias
+XLCP IB_CP IB_CP VSS VSS sg13_lv_nmos w=32u l=2u ng=4
+XLCMP IB_CMP IB_CMP VSS VSS sg13_lv_nmos w=2u l=2u ng=2
 
 * ring outputs through about 2 kohm of source resistance
 VP SP VSS dc {cm} ac 1 sin({cm} {amp} {freq} 0 0 90)
@@ -27,11 +34,11 @@ Cw_N N VSS 20f
 * converter instance, probed at its inputs
 VMP P PIN 0
 VMN N NIN 0
-xbufout PIN NIN CK800 IB_BUF VDD VSS buf
+xbufout PIN NIN CK800 IB_BUFQ EN VDD VSS buf
 Cconverter CK800 VSS 100f
 
 * divider instance
-xbufdiv P N CKDIV IB_BUF VDDR VSS buf
+xbufdiv P N CKDIV IB_BUF EN VDDR VSS buf
 xdiv CKDIV FB FBQ Q4 VDDR VSS div16
 Cw_CKDIV CKDIV VSS 10f
 
@@ -43,11 +50,17 @@ set duty_band_min = 100
 set duty_band_max = 0
 set div_toggle = 1
 
-* input capacitance at the crossing
-ac lin 1 800e6 800e6
-let cin_ff = 1e15*imag(i(vmp)/v(pin))/(2*pi*800e6)
-echo "cin_ff = $&cin_ff"
-
+* off current from vdd and the resting output
+op
+let supply_v = v(vdd)
+set supply = "$&supply_v"
+alter ven dc = 0
+op
+let off_ua = -1e6*i(vdd)
+let off_out_v = v(ck800)
+echo "off_ua = $&off_ua"
+echo "off_out_v = $&off_out_v"
+alter ven dc = $supply
 foreach level 0.6 0.8 1.0
   foreach f 400e6 600e6 800e6 1.2e9 2.2e9
     alter @vp[sin] = [ $level 0.25 $f 0 0 90 ]
@@ -124,6 +137,19 @@ foreach level 0.6 0.8 1.0
           if $level = 0.8
             echo "power_mw = $&power_mw"
             echo "delay_ps = $&delay_ps"
+
+            * input capacitance from the fundamentals of the input's voltage and current
+            let omega = 2*pi*$f
+            let vcos = (v(pin)-$level)*cos(omega*time)
+            let vsin = (v(pin)-$level)*sin(omega*time)
+            let icos = i(vmp)*cos(omega*time)
+            let isin = i(vmp)*sin(omega*time)
+            meas tran vre integ vcos from=$&rise1 to=$&rise2
+            meas tran vim integ vsin from=$&rise1 to=$&rise2
+            meas tran ire integ icos from=$&rise1 to=$&rise2
+            meas tran iim integ isin from=$&rise1 to=$&rise2
+            let cin_ff = 1e15*(ire*vim - iim*vre)/(vre^2 + vim^2)/omega
+            echo "cin_ff = $&cin_ff"
           end
         end
         if $f >= 600e6
