@@ -49,6 +49,7 @@ set duty_800_max = 0
 set duty_band_min = 100
 set duty_band_max = 0
 set div_toggle = 1
+set div_first_fail = 1e6
 
 * off current from vdd and the resting output
 op
@@ -62,7 +63,7 @@ echo "off_ua = $&off_ua"
 echo "off_out_v = $&off_out_v"
 alter ven dc = $supply
 foreach level 0.6 0.8 1.0
-  foreach f 400e6 600e6 800e6 1.2e9 2.2e9
+  foreach f 400e6 600e6 800e6 1.2e9 1.4e9 1.8e9 2.2e9
     alter @vp[sin] = [ $level 0.25 $f 0 0 90 ]
     alter @vn[sin] = [ $level 0.25 $f 0 0 270 ]
     let period = 1/$f
@@ -76,13 +77,14 @@ foreach level 0.6 0.8 1.0
     let mv = 1000*$level
 
     * divider clock toggles full swing at every frequency
+    set div_here = 1
     let divrise1 = -1
     let divrise2 = -1
     meas tran divrise1 when v(ckdiv)=$&half rise=20
     meas tran divrise2 when v(ckdiv)=$&half rise=30
     if divrise1 < 0 or divrise2 < 0
       echo "no divider clock at $&mhz MHz, common mode $&mv mV"
-      set div_toggle = 0
+      set div_here = 0
     else
       let divmax = 0
       let divmin = 2
@@ -91,7 +93,15 @@ foreach level 0.6 0.8 1.0
       let divmhz = 10e-6/(divrise2-divrise1)
       echo "f_mhz $&mhz cm_mv $&mv ckdiv_mhz $&divmhz ckdiv_v $&divmin to $&divmax"
       if divmax < 0.9*v(vdd)[0] or divmin > 0.1*v(vdd)[0] or abs(divmhz/mhz-1) > 0.01
-        set div_toggle = 0
+        set div_here = 0
+      end
+    end
+
+    * first frequency at which the divider clock stopped, over every common mode
+    if $div_here = 0
+      set div_toggle = 0
+      if $&mhz < $div_first_fail
+        set div_first_fail = "$&mhz"
       end
     end
 
@@ -170,6 +180,13 @@ echo "duty_800_max = $duty_800_max"
 echo "duty_band_min = $duty_band_min"
 echo "duty_band_max = $duty_band_max"
 echo "div_toggle = $div_toggle"
+let div_max_mhz = 0
+foreach f 400 600 800 1200 1400 1800 2200
+  if $f < $div_first_fail
+    let div_max_mhz = $f
+  end
+end
+echo "div_max_mhz = $&div_max_mhz"
 if $failed = 1
   echo "buf bench failed"
   quit 1

@@ -21,11 +21,11 @@ XCN INN GN cap_cmim w=3.3u l=3.3u
 * The supply switches stay in deep triode. A header mirrored from a bias current
 * moved both inverters of one buffer together and doubled the pair's skew.
 XMSP HP ENB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=1 ; switch
-XMIPP XB GP HP VDD sg13_lv_pmos w=3u l=0.26u ng=1 ; area for the trip point's offset
-XMINP XB GP VSS VSS sg13_lv_nmos w=1.5u l=0.26u ng=1
+XMIPP XB GP HP VDD sg13_lv_pmos w=3u l=0.2u ng=1 ; area against offset, short enough for 1.4 ghz at ss
+XMINP XB GP VSS VSS sg13_lv_nmos w=1.5u l=0.2u ng=1
 XMSN HN ENB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=1
-XMIPN XA GN HN VDD sg13_lv_pmos w=3u l=0.26u ng=1
-XMINN XA GN VSS VSS sg13_lv_nmos w=1.5u l=0.26u ng=1
+XMIPN XA GN HN VDD sg13_lv_pmos w=3u l=0.2u ng=1
+XMINN XA GN VSS VSS sg13_lv_nmos w=1.5u l=0.2u ng=1
 
 * feedback gates, about 100 kohm, 2 ns with the plate
 XMFPN GP EN XB VSS sg13_lv_nmos w=0.3u l=2u ng=1 ; long against mismatch
