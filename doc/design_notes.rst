@@ -163,6 +163,66 @@ Input pair in triode
    pair's drains to 0.2 to 0.4 V. The loads, their replicas and the gain-stage
    PMOS were widened by two, which lifts the drains by about 0.1 V.
 
+Input offset in the timing
+   The NMOS pair's offset moved the delay from the input crossing by an sd of
+   12.1 ps over 8 seeds at tt, so two buffers could not hold a 10 ps
+   quadrature skew. Each input now reaches a self-biased inverter through a
+   16 fF MIM plate, and a transmission gate from the inverter's output holds
+   its gate at its own trip point, which takes the inverter's offset out of
+   the crossing. After the buffer is enabled the gates' mean level settles
+   within 1 mV in 2.5 ns at tt and ff and in 5 ns at ss (design deck, one
+   run without mismatch at each corner). The two inverter chains and their cross-couplers follow as
+   before. Figures in this section marked "design deck" come from a deck of
+   two buffers on sine inputs of 0.25 V at 0.8 V and 800 MHz through 2 kΩ and
+   20 fF, with seeds 1 to 12 of the kit's mismatch libraries at tt (schematic,
+   not committed). There the first cut, with 10 fF plates and 1 µm inverters
+   at 0.13 µm, read a skew sd of 7.11 ps.
+
+Supply header mirrored from the bias current
+   With a PMOS header mirrored from IB over each input inverter, a mirror
+   error moved both inverters of one buffer the same way, so its edges moved
+   together instead of cancelling between the two chains. The design deck
+   read a skew sd of 6.50 ps with the header and 3.97 ps with the header
+   replaced by a switch. The inverters now take their supply through a switch
+   in deep triode, so the buffer draws no bias current, and IB_BUF and
+   IB_BUFQ only hold their ports.
+
+Input capacitance with the buffer off
+   With the input gates held at ground by short pull-downs, a disabled buffer
+   put the whole plate on the ring: 16.4 fF against 10.0 fF enabled (the
+   fundamental of the input current at 800 MHz and 0.8 V, tt, design deck).
+   The pull-downs are now 1 µm long, so the gate still floats at the ring's
+   frequency, and the disabled buffer reads 9.5 fF.
+
+Divider clock above 1.2 GHz at ss
+   With the input inverters at 0.26 µm the divider's clock stopped above
+   1.2 GHz at ss and 125 °C, under the 1.24 GHz that 1.2 times the fastest
+   band there (1031.98 MHz) needs. At 0.2 µm it toggles up to 1.4 GHz at ss,
+   1.8 GHz at tt and 2.2 GHz at ff (``benches/tb_buf.sp``, ``div_max_mhz``,
+   at 98f8778). 2.2 GHz at tt and ss is not reached.
+
+Buffer pair skew on the drawn ring (not met)
+   ``make buffer-pair corner=C`` runs ``benches/buffer_pair_bench.sh``
+   through ``signoff sim signoff/pll.toml bufpair --corner C --samples 12``:
+   two buffers on the first stage of the extracted VCO, fed by the bias
+   block, with the converter's buffer and the matching load on the second
+   stage and 100 fF on each output, at the band that the bench places nearest
+   800 MHz at VMID, read over eight cycles from 30 ns at 6.25 ps steps. At
+   98f8778 the skew's sd over 12 samples reads 5.30 ps at tt (−7.65 to
+   9.36 ps), 4.97 ps at ss (−8.17 to 7.83 ps) and 5.48 ps at ff (−6.31 to
+   10.90 ps), against 3.5 ps. Split by device group on the design deck with
+   the input inverters at 0.26 µm (mismatch on one group at a time, sd over
+   12 seeds), the first chain
+   inverters give 3.3 ps, the input inverters 2.2 ps, the feedback gates
+   2.0 ps, the second and third inverters 2.2 ps, the output inverters 1.5 ps
+   and the cross-couplers 0.7 ps. The skew falls with larger plates and input
+   inverters, at the cost of ring load: on the design deck with 0.26 µm
+   input inverters, 15 fF of input capacitance read 3.3 ps and 10 fF read
+   4.0 ps over 24 seeds. On the drawn ring at tt, 30 fF plates and input
+   inverters of 2 and 4 µm (14.1 fF enabled, 11.7 fF disabled) read 4.54 ps
+   over 12 samples (the pair bench on a copy of 98f8778 with those sizes), so
+   the plates stay at 16 fF.
+
 Divider
 -------
 
