@@ -192,7 +192,9 @@ Input capacitance with the buffer off
    put the whole plate on the ring: 16.4 fF against 10.0 fF enabled (the
    fundamental of the input current at 800 MHz and 0.8 V, tt, design deck).
    The pull-downs are now 1 µm long, so the gate still floats at the ring's
-   frequency, and the disabled buffer reads 9.5 fF.
+   frequency. At 2002b34 a buffer reads 9.9 fF enabled and 8.9 fF disabled at
+   tt, 8.1 and 8.2 fF at ss and 14.2 and 9.7 fF at ff, where the former
+   buffer read 6.0 fF (design deck, inputs driven directly).
 
 Divider clock above 1.2 GHz at ss
    With the input inverters at 0.26 µm the divider's clock stopped above
