@@ -194,7 +194,9 @@ Input capacitance with the buffer off
    The pull-downs are now 1 µm long, so the gate still floats at the ring's
    frequency. At 2002b34 a buffer reads 9.9 fF enabled and 8.9 fF disabled at
    tt, 8.1 and 8.2 fF at ss and 14.2 and 9.7 fF at ff, where the former
-   buffer read 6.0 fF (design deck, inputs driven directly).
+   buffer read 6.0 fF (design deck, inputs driven directly). The matching
+   load, the input stage and the first inverters alone, reads within 0.1 fF
+   of the buffer in both states at each corner.
 
 Divider clock above 1.2 GHz at ss
    With the input inverters at 0.26 µm the divider's clock stopped above
