@@ -3,16 +3,8 @@
 set -euo pipefail
 shopt -s inherit_errexit
 
-root=$(pwd)
-header=$(realpath "${SIGNOFF_HEADER:?}")
-netlist=$(realpath "${SIGNOFF_NETLIST:?}")
-work=${SIGNOFF_DIR:?}
-vdd=${SIGNOFF_VDD:?}
-meas=$root/build/bin/meas
-
-[ -x "$meas" ] || { echo "pfdcp bench: $meas is missing, run make meas" >&2; exit 1; }
-mkdir -p "$work"
-cd "$work"
+bench="pfdcp bench"
+source benches/bench_start.sh
 
 half=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", 0.5 * v }')
 ref_hz=50e6
@@ -108,6 +100,7 @@ deck_head() {
 $1
 .include $header
 .include $netlist
+.include buf_load.sp
 
 VDD VDD 0 {vdd}
 VEN EN 0 {vdd}
