@@ -11,15 +11,15 @@ vmid=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", 0.5 * v }')
 half=$vmid
 target_mhz=800
 
-# The ring, bias block, buffers, load and divider are the pll subcircuit's own lines, so the
-# bench holds the wiring that ships. The quadrature buffer and the load each get a supply
+# The ring, bias block, buffers and load are the pll subcircuit's own lines, so the bench
+# holds the wiring that ships. The quadrature buffer and the load each get a supply
 # of their own, and their bias leg a meter, for the current with QEN low.
 awk '
     tolower($1) == ".subckt" && tolower($2) == "pll" { inside = 1; next }
     tolower($1) == ".ends" { inside = 0 }
     !inside || /^\+/ { next }
     { name = tolower($1) }
-    name ~ /^x(vco|bufout|bufdiv|bufq|bufload|bias|div)$/ {
+    name ~ /^x(vco|bufout|bufdiv|bufq|bufload|bias)$/ {
         for (i = 2; i < NF; i++) {
             if ($i == "VDD_BUF" && name == "xbufq") $i = "VDD_BUFQ"
             if ($i == "VDD_BUF" && name == "xbufload") $i = "VDD_LOAD"
@@ -31,7 +31,7 @@ awk '
     }
     name ~ /^cw_/ { wire[++m] = $0; wire_node[m] = $2 }
     END {
-        if (n != 7) { print "quad bench: found " n " of the 7 instances in the pll subcircuit" > "/dev/stderr"; exit 1 }
+        if (n != 6) { print "quad bench: found " n " of the 6 instances in the pll subcircuit" > "/dev/stderr"; exit 1 }
         for (i = 1; i <= n; i++) print line[i]
         print ""
         print "* routing between blocks"
@@ -70,12 +70,13 @@ XRSTAIR STAIR VC 0 rppd w=1u l=7.7u b=0
 
 .include instances.sp
 
-* converter clock inputs, pfd and logic inputs
+* the divider's first stage as its buffer's load, as in the tuning decks of the model
+.include $root/benches/div16_first_stage.sp
+xfirst CKDIV VDD_DIV16 0 div16_first_stage
+
+* converter clock inputs
 Cconverter CK800 0 100f
 CconverterQ CK800Q 0 100f
-CFB FB 0 10f
-CFBQ FBQ 0 5f
-CQ4 Q4 0 5f
 
 * unbalanced start so the ring never waits on numerical noise
 .ic v(P1)=$vdd v(N1)=0
@@ -161,8 +162,9 @@ band_period() {
 }
 
 # Bands 0 and 63 at VMID, each from its own operating point and read over three cycles after
-# 2 ns. The probe only places the check, so it runs at about 35 steps a cycle (0.3 % slow).
-# Band 63 runs at 2.2 to 2.5 times band 0's period and takes twice the step.
+# 2 ns. The probe only places the check, so it runs at 30 to 50 steps a cycle of band 0
+# (under 0.4 % slow). Band 63 runs at 2.2 to 2.5 times band 0's period and takes twice
+# the step.
 ring_run probe 0 5.5 20 63 11 40
 period_0=$(band_period probe_0 5.5)
 period_63=$(band_period probe_63 11)
@@ -268,23 +270,29 @@ crossings_of() {
     edges "$1" "$2" "$3n" "$4n" "$5"
 }
 
+# Each level is read only once its first and last cycle agree. A QEN-high run whose skew or
+# duty has not settled runs again with twice the settle, and a step or current that has
+# not settled runs both again from twice as late.
 step_ps=$(awk -v p="$period" 'BEGIN { printf "%.3f", p * 1e3 / 200 }')
+early=2.5
+settle=6
+rerun="high low"
 for attempt in 1 2 3; do
-    scale=$((1 << (attempt - 1)))
-    early=$(awk -v k="$scale" 'BEGIN { print 2.5 * k }')
-    settle=$(awk -v k="$scale" 'BEGIN { print 6 * k }')
     early_end=$(awk -v e="$early" -v p="$period" 'BEGIN { printf "%.4f", e + 3.5 * p }')
-    settle_end=$(awk -v s="$settle" -v p="$period" 'BEGIN { printf "%.4f", s + 4 * p }')
-    run_state high "$vdd" "$settle_end" "$step_ps" 1e12
-    simulate_state high "$vdd" "$settle_end" "$step_ps"
-    run_state low 0 "$early_end" "$step_ps" 1e12
-    simulate_state low 0 "$early_end" "$step_ps"
-
-    crossings_of high.txt ring 0 "$settle_end" 0 > high_ring.txt
-    crossings_of low.txt ring 0 "$early_end" 0 > low_ring.txt
-    for signal in clock nclock quadrature nquadrature; do
-        crossings_of high.txt "$signal" 0 "$settle_end" "$half" > "high_$signal.txt"
-    done
+    settle_end=$(awk -v s="$settle" -v e="$early_end" -v p="$period" 'BEGIN { t = s + 4 * p; printf "%.4f", (t > e) ? t : e }')
+    if [[ $rerun == *high* ]]; then
+        run_state high "$vdd" "$settle_end" "$step_ps" 1e12
+        simulate_state high "$vdd" "$settle_end" "$step_ps"
+        crossings_of high.txt ring 0 "$settle_end" 0 > high_ring.txt
+        for signal in clock nclock quadrature nquadrature; do
+            crossings_of high.txt "$signal" 0 "$settle_end" "$half" > "high_$signal.txt"
+        done
+    fi
+    if [[ $rerun == *low* ]]; then
+        run_state low 0 "$early_end" "$step_ps" 1e12
+        simulate_state low 0 "$early_end" "$step_ps"
+        crossings_of low.txt ring 0 "$early_end" 0 > low_ring.txt
+    fi
 
     # step and current per cycle over the early window, cycle by cycle in both runs
     paste <(awk -v t0="$early" '$1 >= t0' high_ring.txt) <(awk -v t0="$early" '$1 >= t0' low_ring.txt) > pair_edges.txt
@@ -307,19 +315,25 @@ for attempt in 1 2 3; do
 
     quad_timing "$settle" "$settle_end" high_ring.txt high_clock.txt high_nclock.txt high_quadrature.txt high_nquadrature.txt > skew_edges.txt
 
-    # each level read only once its first and last cycle agree: skew and duty as in
-    # quad_settled, step within 0.005 % and current within 5 % or 10 nA
-    settled=$(quad_settled skew_edges.txt 1)
-    [ "$settled" = 1 ] && settled=$(awk 'NR == 1 { step = $4; current = $5 } { n++; d = $4 - step; e = $5 - current }
+    # skew and duty as in quad_settled, step within 0.005 % and current within 5 % or 10 nA
+    skew_settled=$(quad_settled skew_edges.txt 1)
+    pair_settled=$(awk 'NR == 1 { step = $4; current = $5 } { n++; d = $4 - step; e = $5 - current }
         END {
             limit = 0.05 * (current < 0 ? -current : current); if (limit < 0.01) limit = 0.01
             print (n >= 3 && d <= 0.005 && d >= -0.005 && e <= limit && e >= -limit) ? 1 : 0
         }' pair_cycles.txt)
+    settled=$((skew_settled && pair_settled))
     [ "$settled" = 1 ] && break
-    echo "attempt $attempt: a level's first and last cycle differ (settles ${early} and ${settle} ns)"
+    echo "attempt $attempt: a level's first and last cycle differ (step and current from $early ns, skew and duty from $settle ns)"
     awk 'NR <= 40' skew_edges.txt pair_cycles.txt
+    rerun=high
+    [ "$skew_settled" = 1 ] || settle=$((2 * settle))
+    if [ "$pair_settled" != 1 ]; then
+        early=$(awk -v e="$early" 'BEGIN { print 2 * e }')
+        rerun="high low"
+    fi
 done
-[ "$settled" = 1 ] || { echo "quad bench: levels still unsettled after settles of ${early} and ${settle} ns" >&2; exit 1; }
+[ "$settled" = 1 ] || { echo "quad bench: levels still unsettled with step and current from $early ns, skew and duty from $settle ns" >&2; exit 1; }
 
 echo "skew and duty over the window, ns and ps or %:"
 cat skew_edges.txt
