@@ -163,6 +163,45 @@ Input pair in triode
    pair's drains to 0.2 to 0.4 V. The loads, their replicas and the gain-stage
    PMOS were widened by two, which lifts the drains by about 0.1 V.
 
+Matching load missing from signoff's netlist
+   With the matching load on the second stage in place (c4dd4a6), the vco bench
+   stopped at once with "unknown subckt ... buf_load" (``signoff sim`` vco at
+   tt and 27 °C), because signoff's netlist holds each listed cell and the
+   subcircuits that cell instantiates, and no cell instantiates buf_load. The
+   vco, quad and pfdcp benches now copy buf_load from circuits/buf.sp into their
+   run folder (benches/bench_start.sh).
+
+QEN switched inside one run
+   A run that raised QEN 40 ns after the start at band 33 (tt, one mismatch
+   sample, extracted VCO, 50 steps a cycle) saw the ring's period rise by
+   0.11 % and then fall for more than 40 ns, to below its level with QEN low.
+   The quadrature buffer's bias leg, an 80 µm PMOS, hangs on the mirror gate VP
+   beside the ring's feed leg, so switching it disturbs the ring's current,
+   which returns slowly as after a band change (vco-creep). Two runs from their
+   own operating points, one with QEN high and one with QEN low, each drift by
+   about 0.1 % over their first 20 ns, but their period difference holds at
+   0.0772 % within 0.001 % from the second cycle on (200 steps a cycle). The
+   quad bench therefore reads the QEN step from two such runs at the same step
+   and the same times.
+
+Shunts and the current with QEN low
+   With 1 Gohm shunts on every node the quadrature buffer and its load drew
+   0.173 and 0.128 µA with QEN low, against 0.0117 and 0.0087 µA with 1 Tohm
+   shunts (tt without mismatch, band 33, 2.5 to 8 ns, extracted VCO). The quad
+   bench keeps 1 Tohm shunts for both runs, although about one run in six then
+   finds no operating point (tt, seeds 1 to 6, with itl1 raised to 500). Such a
+   run starts again from the node voltages of a 1 Gohm run's first point, given
+   as .nodeset, which converged in the three cases met.
+
+Quadrature skew with the landed buffer
+   The quad bench with today's buffer reads quad_skew from 6.8 to 10.04 ps over
+   two mismatch samples at each corner, and sample 1 misses the 10 ps at ff
+   (rising edges −10.04 ps, ``signoff sim`` quad, eb906ba, extracted VCO). At ss
+   the falling-edge skew of sample 1 still moved by 0.93 ps across its window
+   6 ns after the start and by 0.2 ps from 12 ns (ef50658), so a QEN-high run
+   whose skew has not settled runs again with twice the settle. The buffer designed for
+   matched delay (design review T1) replaces this one.
+
 Divider
 -------
 
