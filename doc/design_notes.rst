@@ -194,13 +194,15 @@ Shunts and the current with QEN low
    as .nodeset, which converged in the three cases met.
 
 Quadrature skew with the landed buffer
-   The quad bench with today's buffer reads quad_skew from 6.8 to 10.04 ps over
-   two mismatch samples at each corner, and sample 1 misses the 10 ps at ff
-   (rising edges −10.04 ps, ``signoff sim`` quad, eb906ba, extracted VCO). At ss
-   the falling-edge skew of sample 1 still moved by 0.93 ps across its window
-   6 ns after the start and by 0.2 ps from 12 ns (ef50658), so a QEN-high run
-   whose skew has not settled runs again with twice the settle. The buffer designed for
-   matched delay (design review T1) replaces this one.
+   With today's buffer quad_skew reads up to 21.95 ps at tt (sample 5), 22.85 ps
+   at ss (sample 12) and 20.46 ps at ff (sample 5), with 4, 3 and 5 of the 12
+   samples over the 10 ps, while the duty stays within 47.6 to 51.8 % (``signoff
+   sim`` quad at each corner, 62b70a3, extracted VCO). The input offset of the
+   buffer's pair moves each buffer's delay, as design review T1 found, and the
+   buffer designed for matched delay replaces this one. At ss the falling-edge
+   skew of sample 1 still moved by 0.93 ps across its window 6 ns after the
+   start and by 0.2 ps from 12 ns (ef50658), so a QEN-high run whose skew has
+   not settled runs again with twice the settle, which every ss sample needed.
 
 Divider
 -------
