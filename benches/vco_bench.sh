@@ -285,9 +285,10 @@ duty=$("$meas" duty "sweep_$((duty_code / 32)).txt" "v(ck800)" "${duty_t0}n" "${
 
 # quadrature skew without mismatch at VLO, VMID and VHI in the band nearest 800 MHz at VMID
 # One transient at 200 steps a cycle of the band at VHI steps the control through the
-# three levels. Each level is read over four cycles after 6 ns from the operating point or
+# three levels. Each level is read over four cycles after 12 ns from the operating point or
 # 8 ns after a control step, and the settles double, up to twice, until every level's
-# first and last cycle agree.
+# first and last cycle agree. The ring's start at ss and 125 C moves the skew by up to
+# 1.4 ps over the four cycles after 6 ns.
 line=$(awk '{ d = $3 - 800; if (d < 0) d = -d; if (best == "" || d < best) { best = d; code = $1; fhi = $4 } }
     END { if (code == "") exit 1; printf "%d %.3f\n", code, 1e6 / fhi / 200 }' bands.txt)
 read -r skew_band skew_step_ps <<< "$line"
@@ -297,7 +298,7 @@ for attempt in 1 2 3; do
         t = 0
         for (level = 0; level < 3; level++) {
             edge = t
-            t += (level > 0) ? 0.1 + 8 * scale : 6 * scale
+            t += (level > 0) ? 0.1 + 8 * scale : 12 * scale
             end = t + 4.5 * 1e3 / $(2 + level)
             printf "%d %.4f %.4f %.4f\n", level, edge, t, end
             t = end
@@ -338,8 +339,9 @@ EOF
     done < skew_levels.txt
     [ "$settled" = 1 ] && break
     echo "quadrature skew, attempt $attempt: a level's first and last cycle differ"
+    awk '$1 != "duty" { print FILENAME, $0 }' skew_level_0.txt skew_level_1.txt skew_level_2.txt
 done
-[ "$settled" = 1 ] || { echo "vco bench: quadrature skew still unsettled after settles of $((6 * scale)) and $((8 * scale)) ns" >&2; exit 1; }
+[ "$settled" = 1 ] || { echo "vco bench: quadrature skew still unsettled after settles of $((12 * scale)) and $((8 * scale)) ns" >&2; exit 1; }
 echo "quadrature skew in band $skew_band at $skew_step_ps ps, ps by level (VLO, VMID, VHI): worst, rising, falling"
 for level in 0 1 2; do quad_worst "skew_level_$level.txt"; done | tee skew_levels_ps.txt
 quad_skew_window=$(awk '$1 > worst { worst = $1 } END { printf "%.3f", worst }' skew_levels_ps.txt)
