@@ -296,20 +296,23 @@ for attempt in 1 2 3; do
 
     # step and current per cycle over the early window, cycle by cycle in both runs
     paste <(awk -v t0="$early" '$1 >= t0' high_ring.txt) <(awk -v t0="$early" '$1 >= t0' low_ring.txt) > pair_edges.txt
-    awk 'NR == FNR { if (FNR > 1) { t[++m] = $1 * 1e9; value[m] = $7 + $8 + $9 }; next }
+    awk 'NR == FNR { if (FNR > 1) { t[++m] = $1 * 1e9; for (c = 7; c <= 9; c++) value[m, c] = $c }; next }
         NF == 2 { high[++n] = $1; low[n] = $2 }
         END {
             if (n < 4) { print "quad bench: fewer than three cycles in the early window" > "/dev/stderr"; exit 1 }
             for (k = 1; k < n; k++) {
-                charge = 0
+                for (c = 7; c <= 9; c++) charge[c] = 0
                 for (j = 1; j < m; j++) {
                     lo = (t[j] > low[k]) ? t[j] : low[k]; hi = (t[j + 1] < low[k + 1]) ? t[j + 1] : low[k + 1]
                     if (hi <= lo) continue
-                    slope = (value[j + 1] - value[j]) / (t[j + 1] - t[j])
-                    charge += (hi - lo) * (value[j] + slope * ((lo + hi) / 2 - t[j]))
+                    for (c = 7; c <= 9; c++) {
+                        slope = (value[j + 1, c] - value[j, c]) / (t[j + 1] - t[j])
+                        charge[c] += (hi - lo) * (value[j, c] + slope * ((lo + hi) / 2 - t[j]))
+                    }
                 }
                 ph = high[k + 1] - high[k]; pl = low[k + 1] - low[k]
-                printf "%.6f %.6f %.6f %.6f %.6g\n", low[k], ph, pl, 100 * (ph / pl - 1), 1e6 * charge / pl
+                printf "%.6f %.6f %.6f %.6f %.6g %.6g %.6g %.6g\n", low[k], ph, pl, 100 * (ph / pl - 1),
+                    1e6 * (charge[7] + charge[8] + charge[9]) / pl, 1e6 * charge[7] / pl, 1e6 * charge[8] / pl, 1e6 * charge[9] / pl
             }
         }' low.txt pair_edges.txt > pair_cycles.txt
 
@@ -337,7 +340,7 @@ done
 
 echo "skew and duty over the window, ns and ps or %:"
 cat skew_edges.txt
-echo "cycle, QEN-high and QEN-low periods in ns, step %, QEN-low current uA:"
+echo "cycle, QEN-high and QEN-low periods in ns, step %, QEN-low current uA (sum, buffer, load, bias leg):"
 cat pair_cycles.txt
 line=$(quad_worst skew_edges.txt)
 read -r worst rise fall <<< "$line"
@@ -346,7 +349,7 @@ awk -v band="$band" -v step="$step_ps" -v worst="$worst" -v rise="$rise" -v fall
         if ($1 == "duty") { duty += $3; nd++ }
         next
     }
-    { high += $2; low += $3; current += $5; nc++ }
+    { high += $2; low += $3; current += $5; buffer += $6; load += $7; leg += $8; nc++ }
     END {
         f = 1e3 / period
         if (f < 776 || f > 824) { printf "quad bench: band %d runs at %.2f MHz, not within 3 %% of 800 MHz\n", band, f > "/dev/stderr"; exit 1 }
@@ -358,6 +361,9 @@ awk -v band="$band" -v step="$step_ps" -v worst="$worst" -v rise="$rise" -v fall
         printf "quad_skew_ps = %.3f\n", worst
         printf "quad_duty_pct = %.3f\n", duty / nd
         printf "qen_off_ua = %.4f\n", current / nc
+        printf "qen_off_buffer_ua = %.4f\n", buffer / nc
+        printf "qen_off_load_ua = %.4f\n", load / nc
+        printf "qen_off_leg_ua = %.4f\n", leg / nc
         step = 100 * (high / low - 1)
         printf "qen_step_pct = %.4f\n", (step < 0 ? -step : step)
     }' skew_edges.txt pair_cycles.txt
