@@ -188,10 +188,12 @@ Shunts and the current with QEN low
    With 1 Gohm shunts on every node the quadrature buffer and its load drew
    0.173 and 0.128 µA with QEN low, against 0.0117 and 0.0087 µA with 1 Tohm
    shunts (tt without mismatch, band 33, 2.5 to 8 ns, extracted VCO). The quad
-   bench keeps 1 Tohm shunts for both runs, although about one run in six then
-   finds no operating point (tt, seeds 1 to 6, with itl1 raised to 500). Such a
-   run starts again from the node voltages of a 1 Gohm run's first point, given
-   as .nodeset, which converged in the three cases met.
+   bench keeps 1 Tohm shunts for both runs. With itl1 raised to 500, one of
+   twelve such runs found no operating point with the whole divider behind its
+   buffer (tt, seeds 1 to 6) and one of 72 with its first stage (the twelve
+   samples at each corner). Such a run starts again from the node voltages of a
+   1 Gohm run's first point, given as .nodeset, which converged in every case
+   met.
 
 Quadrature skew with the landed buffer
    With today's buffer quad_skew reads up to 21.95 ps at tt (sample 5), 22.85 ps
