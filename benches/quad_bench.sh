@@ -115,15 +115,14 @@ edges() {
     "$meas" edges "$@" | awk '$1 == "edge" { print $2 } $1 == "edges" { found = 1 } END { exit !found }'
 }
 
-# mean period in ns over rising edges between two times, then its first and last cycle
+# mean period in ns over rising edges between two times
 periods() {
     awk -v t0="$2" -v t1="$3" '$1 >= t0 && $1 <= t1 { edge[++n] = $1 }
         END {
             if (n < 4) { printf "quad bench: %d edges between %s and %s ns\n", n, t0, t1 > "/dev/stderr"; exit 1 }
-            printf "%.6f %.6f %.6f\n", (edge[n] - edge[1]) / (n - 1), edge[2] - edge[1], edge[n] - edge[n - 1]
+            printf "%.6f\n", (edge[n] - edge[1]) / (n - 1)
         }' "$1"
 }
-
 
 # ring alone for the band search, with 1 Gohm shunts, one transient from the operating point
 # for each band, length and step listed
@@ -158,7 +157,7 @@ ring_run() {
 band_period() {
     strictly_rising "$1.txt"
     edges "$1.txt" ring 0 "$2n" 0 > "$1_edges.txt"
-    periods "$1_edges.txt" 2 "$2" | awk '{ print $1 }'
+    periods "$1_edges.txt" 2 "$2"
 }
 
 # Bands 0 and 63 at VMID, each from its own operating point and read over three cycles after
