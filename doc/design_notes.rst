@@ -227,6 +227,54 @@ Buffer pair skew on the drawn ring (not met)
    over 12 samples (the pair bench on a copy of 98f8778 with those sizes), so
    the plates stay at 16 fF.
 
+Matching load missing from signoff's netlist
+   With the matching load on the second stage in place (c4dd4a6), the vco bench
+   stopped at once with "unknown subckt ... buf_load" (``signoff sim`` vco at
+   tt and 27 °C), because signoff's netlist holds each listed cell and the
+   subcircuits that cell instantiates, and no cell instantiates buf_load. The
+   model bench stopped the same way at its first staircase. buf_load is now a
+   cell of its own in signoff/pll.toml, taken from circuits/buf.sp, and every
+   bench that runs the ring lists it.
+
+QEN switched inside one run
+   A run that raised QEN 40 ns after the start at band 33 (tt, one mismatch
+   sample, extracted VCO, 50 steps a cycle) saw the ring's period rise by
+   0.11 % and then fall for more than 40 ns, to below its level with QEN low.
+   The quadrature buffer's bias leg, an 80 µm PMOS, hangs on the mirror gate VP
+   beside the ring's feed leg, so switching it disturbs the ring's current,
+   which returns slowly as after a band change (vco-creep). Two runs from their
+   own operating points, one with QEN high and one with QEN low, each drift by
+   about 0.1 % over their first 20 ns, but their period difference holds at
+   0.0772 % within 0.001 % from the second cycle on (200 steps a cycle). The
+   quad bench therefore reads the QEN step from two such runs at the same step
+   and the same times. This was the first buffer with a provisional enable; the
+   buffer of matched delay draws no bias current, and its legs in the bias block
+   are 1 µm devices that carry none, so QEN no longer switches a leg on VP. The
+   model's characterisation still reads the step inside one run, from windows
+   whose first and last cycles agree within 0.01 %.
+
+Shunts and the current with QEN low
+   With 1 Gohm shunts on every node the quadrature buffer and its load drew
+   0.173 and 0.128 µA with QEN low, against 0.0117 and 0.0087 µA with 1 Tohm
+   shunts (tt without mismatch, band 33, 2.5 to 8 ns, extracted VCO). The quad
+   bench keeps 1 Tohm shunts for both runs. With itl1 raised to 500, one of
+   twelve such runs found no operating point with the whole divider behind its
+   buffer (tt, seeds 1 to 6) and one of 72 with its first stage (the twelve
+   samples at each corner). Such a run starts again from the node voltages of a
+   1 Gohm run's first point, given as .nodeset, which converged in every case
+   met.
+
+Quadrature skew with the landed buffer
+   With today's buffer quad_skew reads up to 21.95 ps at tt (sample 5), 22.85 ps
+   at ss (sample 12) and 20.46 ps at ff (sample 5), with 4, 3 and 5 of the 12
+   samples over the 10 ps, while the duty stays within 47.6 to 51.8 % (``signoff
+   sim`` quad at each corner, 62b70a3, extracted VCO). The input offset of the
+   buffer's pair moves each buffer's delay, as design review T1 found, and the
+   buffer designed for matched delay replaces this one. At ss the falling-edge
+   skew of sample 1 still moved by 0.93 ps across its window 6 ns after the
+   start and by 0.2 ps from 12 ns (ef50658), so a QEN-high run whose skew has
+   not settled runs again with twice the settle, which every ss sample needed.
+
 Divider
 -------
 
