@@ -99,8 +99,17 @@ failed_run() {
     exit 1
 }
 
+# Where gmin and source stepping fail, ngspice falls back on a transient from the
+# initial conditions, 10 us long by default, which on a running ring takes longer than
+# the bench may (ff, sample 7). The decks bound it to 1 ns, and a run whose operating
+# point came from it counts as one without an operating point.
+by_transient() {
+    grep -q 'Transient op started' "${1%.sp}.log"
+}
+
 simulate_once() {
     ran "$1" || failed_run "$1"
+    ! by_transient "$1" || { echo "quad bench: no operating point for $1, only a transient start" >&2; exit 1; }
 }
 
 # ngspice writes the last time point twice
@@ -133,6 +142,7 @@ ring_run() {
         circuit "$(band_sources "$1")" "$vdd" 1e9
         echo ".control"
         echo "set num_threads=1"
+        echo "optran 1 1 1 20p 1n 0"
         echo "set wr_singlescale"
         echo "set wr_vecnames"
         echo "save p2 n2"
@@ -207,6 +217,7 @@ run_state() {
             cat <<EOF
 .control
 set num_threads=1
+optran 1 1 1 20p 1n 0
 tran 1p 1p 0 1p
 set filetype=ascii
 write ${state}.raw all
@@ -217,6 +228,7 @@ EOF
             cat <<EOF
 .control
 set num_threads=1
+optran 1 1 1 20p 1n 0
 set wr_singlescale
 set wr_vecnames
 save p2 n2 ck800 ck800q vdd_bufq#branch vdd_load#branch vleg#branch
@@ -239,11 +251,12 @@ EOF
 
 # The current with QEN low is tens of nA, and 1 Gohm shunts add about 0.3 uA to it (tt
 # without mismatch), so these runs keep 1 Tohm shunts. Where their operating point fails,
-# the start of a 1 Gohm run gives each node's voltage as a .nodeset for the 1 Tohm run.
+# the 1 Tohm run starts from the operating point of a 1 Gohm run, each node's voltage
+# given as an initial condition, since as a .nodeset it still found none (ff, sample 7).
 simulate_state() {
     local state=$1 deck=$1.sp
-    if ! ran "$deck"; then
-        grep -q 'operating point could not be simulated' "${deck%.sp}.log" || failed_run "$deck"
+    if ! ran "$deck" || by_transient "$deck"; then
+        by_transient "$deck" || grep -q 'operating point could not be simulated' "${deck%.sp}.log" || failed_run "$deck"
         echo "$deck: no operating point with 1 Tohm shunts, run again from the nodes of a 1 Gohm start"
         run_state "${state}_start" "$2" 0 1 1e9
         simulate_once "${state}_start.sp"
@@ -254,7 +267,7 @@ simulate_state() {
             values && k >= 0 && NF == 1 { value[++k] = $1; if (k == n - 1) exit }
             END {
                 if (k < n - 1) { print "quad bench: short start snapshot" > "/dev/stderr"; exit 1 }
-                for (i = 1; i < n; i++) if (kind[i] == "voltage" && name[i] !~ /#/) printf ".nodeset %s=%s\n", name[i], value[i]
+                for (i = 1; i < n; i++) if (kind[i] == "voltage" && name[i] !~ /#/) printf ".ic %s=%s\n", name[i], value[i]
             }' "${state}_start.raw" > "${state}_nodes.sp"
         run_state "$state" "$2" "$3" "$4" 1e12 "${state}_nodes.sp"
         mv "${state}_started.sp" "$deck"
