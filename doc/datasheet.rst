@@ -64,9 +64,16 @@ Block diagram
        conductance and a diode PMOS load tuned by its bias current. A binary
        6-bit switched cap_cmim bank loads all four outputs.
    * - buf
-     - CML-to-CMOS converter, two instances. One drives CK800 into the
-       converter and one drives the divider, so both ring stages carry the
-       same load.
+     - CML-to-CMOS converter, three identical instances: CK800 from stage 2,
+       CK800Q from stage 1 inverted and the divider's from stage 1. Each input
+       reaches a self-biased inverter through a 16 fF plate, so the
+       inverter's offset stays out of the timing, and two inverter chains
+       with weak cross-couplers set the duty. EN low turns the buffer off
+       with its output low. A matching load, the buffer's input stage and
+       first inverters, sits on stage 2 and is switched with the CK800Q
+       buffer, so both stages carry the same load with QEN high and low. The
+       buffers draw no bias current; IB_BUF and IB_BUFQ only hold their
+       ports.
    * - div16
      - Synchronous divide-by-4 of ratioed TSPC flip-flops with the NAND merged
        into a logic flip-flop, then an asynchronous divide-by-4 made as a

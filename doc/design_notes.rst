@@ -262,7 +262,21 @@ Shunts and the current with QEN low
    buffer (tt, seeds 1 to 6) and one of 72 with its first stage (the twelve
    samples at each corner). Such a run starts again from the node voltages of a
    1 Gohm run's first point, given as .nodeset, which converged in every case
-   met.
+   met with the first buffer.
+
+Transient operating point in the quad bench
+   With the buffer of matched delay, sample 7 at ff found no operating point
+   with 1 Tohm shunts, and ngspice then fell back on a transient from the
+   initial conditions, 10 µs long by default, which on the running ring had
+   not ended when the bench's 10 minutes ran out (``signoff sim`` quad at ff,
+   f770b75). Bounded to 1 ns, that start was taken again for the run given the
+   1 Gohm run's nodes as .nodeset. The quad bench now bounds the transient
+   start to 1 ns and counts a run that used it as one without an operating
+   point, and the 1 Tohm run then starts from the 1 Gohm run's operating point
+   given as initial conditions, so its operating point is solved with every
+   node held there. Its readings come after the same settles and checks as any
+   other run's. All 12 samples at ff then ran, two of them through that start
+   (ba94949).
 
 Quadrature skew with the landed buffer
    With today's buffer quad_skew reads up to 21.95 ps at tt (sample 5), 22.85 ps
@@ -274,6 +288,24 @@ Quadrature skew with the landed buffer
    skew of sample 1 still moved by 0.93 ps across its window 6 ns after the
    start and by 0.2 ps from 12 ns (ef50658), so a QEN-high run whose skew has
    not settled runs again with twice the settle, which every ss sample needed.
+
+Quadrature skew with the buffer of matched delay (open)
+   With the buffer of matched delay quad_skew reads 1.07 to 18.03 ps at tt,
+   2.85 to 17.19 ps at ss and 2.10 to 18.73 ps at ff, with 2, 3 and 4 of the
+   12 samples over the 10 ps (``signoff sim`` quad at each corner, f770b75 at
+   tt and ss and ba94949 at ff, extracted VCO, schematic buffers). The rising
+   edges' skew has an sd of 7.1, 6.8 and 7.1 ps and the falling edges' 6.7,
+   7.0 and 6.5 ps, and in most samples both have the same sign, so the two
+   clocks' delays differ rather than their duty. The buffer pair alone reads
+   an sd of 5.0 to 5.5 ps (Buffer pair skew on the drawn ring), so the buffers'
+   own mismatch gives most of the skew, and if the rest is independent, about
+   4 ps of sd comes from the unequal delays of the ring's two stages and the
+   crossings of their outputs. This is the first attempt at the row: the
+   next are the whole chain and its first stage larger together, which the
+   ring's load limits, a measure of the ring's own share with both clocks
+   taken from ideal buffers, and a trim of the CK800Q buffer's delay. Duty
+   (50.4 to 52.1 %), the QEN-low current (at most 0.35 µA) and the QEN step
+   (at most 0.14 %) hold at every corner.
 
 Divider
 -------
