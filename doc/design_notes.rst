@@ -289,6 +289,19 @@ Quadrature skew with the landed buffer
    start and by 0.2 ps from 12 ns (ef50658), so a QEN-high run whose skew has
    not settled runs again with twice the settle, which every ss sample needed.
 
+Band steps of the ramp at ss (open)
+   With the quadrature output's third buffer and matching load on the ring,
+   the model's temperature ramp at ss steps the band once, where the row
+   asks for two and the run at dab6531 gave two (``signoff sim`` model at ss,
+   ba94949). The ring's drift over the ramp is unchanged (code 8 at VMID falls
+   9.15 % from -40 to 125 °C, against 9.22 % before), but the ring is about
+   0.86 % slower (902.46 against 910.31 MHz at -40 °C), and the search at
+   -40 °C then leaves VC at another point of its band. With a drift of about
+   9.2 % against a window of about 13 % and band steps of 2.3 %, the count at
+   ss is one or two by where VC starts, so the row stood on an edge at ss
+   before. Nothing was tried yet; the count needs a margin that does not hang
+   on the start, for example from the window's width against the drift.
+
 Quadrature skew with the buffer of matched delay (open)
    With the buffer of matched delay quad_skew reads 1.07 to 18.03 ps at tt,
    2.85 to 17.19 ps at ss and 2.10 to 18.73 ps at ff, with 2, 3 and 4 of the
