@@ -299,7 +299,11 @@ Band steps of the ramp at ss (open)
    -40 °C then leaves VC at another point of its band. With a drift of about
    9.2 % against a window of about 13 % and band steps of 2.3 %, the count at
    ss is one or two by where VC starts, so the row stood on an edge at ss
-   before. Nothing was tried yet; the count needs a margin that does not hang
+   before. The model ramp on copies of that point's params.txt with every
+   ring frequency scaled by 0.995, 0.998, 1.002, 1.004, 1.006, 1.01 and 1.015
+   counts 2, 1, 2, 2, 2, 2 and 2 steps (``pll_model ... ramp``, model only):
+   the count falls to one in a narrow range of the ring's speed, and the
+   present ring sits in it. Nothing was tried on the design yet; the count needs a margin that does not hang
    on the start, for example from the window's width against the drift.
 
 Quadrature skew with the buffer of matched delay (open)
