@@ -549,7 +549,8 @@ The blocks that are not drawn have only their device areas, summed from
 the table below. A MOS transistor counts its gate area w·l·m, where the kit's w
 is the total width of all ng fingers. An rppd resistor counts its body w·l
 without its contact heads, and a cap_cmim capacitor its plate w·l. Each
-instance of a subcircuit counts, and the two buffers count twice in the loop.
+instance of a subcircuit counts, so the buffer counts three times and the
+matching load once.
 The estimated wire loads are not devices and are left out. Diffusion, contacts,
 wells, wiring and spacing are not counted either, so a drawn block is larger
 than its sum. The VCO's row is given for comparison with its drawn area.

@@ -870,6 +870,19 @@ Operating point of the vco bench at ss
 Closed loop
 -----------
 
+Loop points past their time-out
+   In the whole run of ``.ci/run`` at 9f06968 the loop points at tt and ff
+   passed the bench's 60 minutes and were stopped, and the ss point took
+   3486 s. The ss closed loop ran at the speed of the run at dab6531 (1394 ns
+   in 42.7 minutes, 1.84 s a nanosecond, against 1.83 at ff then); those at
+   tt and ff (1194 and 1174 ns) started 17 minutes in, after the band search
+   and the preset runs, and had not ended 43 minutes later, on a machine
+   with more ngspice processes than cores at the time: the vco points
+   took 1880 to 2252 s against 948 to 1452 s, with the third buffer and the
+   matching load in every ring deck. The loop bench may now take 90 minutes
+   a point and pfdcp 10 (its points took up to 291 s of their 5); the run's
+   length is in signoff/pending (signoff-time).
+
 PFD state before the first reference edge
    The behavioural loop first pumped VC down by 0.6 V before the reference
    started, because an early FB edge had left the PFD's DN output set. On
