@@ -4,7 +4,7 @@ CXXFLAGS = -O2 -std=c++17 -Wall -Wextra
 meas_headers = meas/waveform.h meas/measure.h meas/spectrum.h
 meas_objects = build/obj/waveform.o build/obj/measure.o build/obj/spectrum.o
 
-.PHONY: loop check meas model logic-tb unit signoff layout joined crossings buffer-pair flow plots phase-noise-plot layout-plot block-area datasheet-tables clean
+.PHONY: loop check meas model logic-tb unit signoff layout joined crossings flow plots phase-noise-plot layout-plot block-area datasheet-tables clean
 
 loop: meas model
 	signoff sim signoff/pll.toml loop --corner tt
@@ -114,10 +114,6 @@ build/layout/vco_joined.spice: build/layout/vco.gds circuits/vco.sp layout/merge
 # one command bench at one crossing outside CI, as bench=vco crossing=ss-cold, seed=N for a mismatch sample
 crossings: meas joined
 	benches/crossings.sh $(bench) $(crossing) $(seed)
-
-# skew of two clock buffers on one ring stage over 12 mismatch samples, as corner=ss
-buffer-pair: joined
-	signoff sim signoff/pll.toml bufpair --corner $(or $(corner),tt) --samples 12
 
 # pll_ctrl through the stock OpenROAD flow, afresh each time
 flow:

@@ -70,11 +70,11 @@ $1
 EOF
 }
 
-# kit diodes take the bias currents a deck has no block for, two for each buffer leg
+# kit diodes take the bias currents a deck has no block for, two for the buffers
 bias_loads() {
     local port
     for port in "$@"; do
-        if [ "$port" = ib_buf ] || [ "$port" = ib_bufq ]; then
+        if [ "$port" = ib_buf ]; then
             echo "xload_$port $port $port 0 0 sg13_lv_nmos w=4u l=0.5u ng=2"
         else
             echo "xload_$port $port $port 0 0 sg13_lv_nmos w=2u l=0.5u ng=1"
@@ -89,50 +89,6 @@ band_sources() {
     done
 }
 
-# supply, band and the bias block for a ring deck at a code, with the legs the deck does not use loaded
-ring_bias() {
-    cat <<EOF
-vdd vdd 0 {vdd}
-$(band_sources "$1")
-ven en 0 {vdd}
-xbias en ib_cp ib_vco ib_buf ib_bufq ib_cmp vlo vmid vhi vdd 0 bias
-$(bias_loads ib_cp ib_cmp)
-EOF
-}
-
-# the ring with its three buffers, the matching load and the converter's clock
-# inputs, the CK800Q pair enabled from the node given
-ring_with_buffers() {
-    cat <<EOF
-xvco vc b5 b4 b3 b2 b1 b0 ib_vco p1 n1 p2 n2 vdd 0 vco
-xbufout p2 n2 ck800 ib_buf vdd vdd 0 buf
-xbufdiv p1 n1 ckdiv ib_buf vdd vdd 0 buf
-xbufq n1 p1 ck800q ib_bufq $1 vdd 0 buf
-xbufload p2 n2 ib_bufq $1 vdd 0 buf_load
-cconverter ck800 0 100f
-cconverterq ck800q 0 100f
-
-* unbalanced start so the ring never waits on numerical noise
-.ic v(p1)={vdd} v(n1)=0
-EOF
-}
-
-# transient at a temperature to a stop time at a step, the ring written with the outputs given
-ring_transient() {
-    cat <<EOF
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option temp=$1
-tran 10p $2 0 $3
-let ring = v(p2) - v(n2)
-wrdata $4 ring $5
-.endc
-.end
-EOF
-}
-
 # filter from its impedance
 # C_S + C_P comes from the admittance at 100 Hz. At 30 MHz the real part of the
 # admittance is the series branch's alone, which gives R whatever C_P is, and the
@@ -143,8 +99,8 @@ started=$(date +%s)
     cat <<EOF
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-xbias en ib_cp ib_vco ib_buf ib_bufq ib_cmp vlo vmid vhi vdd 0 bias
-$(bias_loads ib_cp ib_vco ib_buf ib_bufq ib_cmp)
+xbias en ib_cp ib_vco ib_buf ib_cmp vlo vmid vhi vdd 0 bias
+$(bias_loads ib_cp ib_vco ib_buf ib_cmp)
 vhold hold 0 0
 iac 0 vc dc 0 ac 1
 xlf vc vint hold vmid 0 lf
@@ -199,8 +155,8 @@ IFS='|' read -r ramp stop_us <<< "$(awk -v v="$vdd" 'BEGIN {
     cat <<EOF
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-xbias en ib_cp ib_vco ib_buf ib_bufq ib_cmp vlo vmid vhi vdd 0 bias
-$(bias_loads ib_cp ib_vco ib_buf ib_bufq)
+xbias en ib_cp ib_vco ib_buf ib_cmp vlo vmid vhi vdd 0 bias
+$(bias_loads ib_cp ib_vco ib_buf)
 vramp vint 0 $ramp
 xcmp vint vlo vhi ib_cmp wlo whi vdd 0 wcomp
 cwlo wlo 0 5f
@@ -253,8 +209,8 @@ vc_high=$(awk -v v="$vdd" 'BEGIN { print v * 40.5 / 40 }')
     cat <<EOF
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-xbias en ib_cp ib_vco ib_buf ib_bufq ib_cmp vlo vmid vhi vdd 0 bias
-$(bias_loads ib_vco ib_buf ib_bufq ib_cmp)
+xbias en ib_cp ib_vco ib_buf ib_cmp vlo vmid vhi vdd 0 bias
+$(bias_loads ib_vco ib_buf ib_cmp)
 vup up 0 {vdd}
 vdn dn 0 0
 vcpen cpen 0 {vdd}
@@ -324,8 +280,8 @@ pfd_stop=$(sed -n 3p <<< "$pfd_waves")
     cat <<EOF
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-xbias en ib_cp ib_vco ib_buf ib_bufq ib_cmp vlo vmid vhi vdd 0 bias
-$(bias_loads ib_vco ib_buf ib_bufq ib_cmp)
+xbias en ib_cp ib_vco ib_buf ib_cmp vlo vmid vhi vdd 0 bias
+$(bias_loads ib_vco ib_buf ib_cmp)
 
 * reference and feedback through a source impedance, with real edges
 vref ref_source 0 $pfd_ref
@@ -398,8 +354,8 @@ started=$(date +%s)
     cat <<EOF
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-xbias en ib_cp ib_vco ib_buf ib_bufq ib_cmp vlo vmid vhi vdd 0 bias
-$(bias_loads ib_cp ib_buf ib_bufq ib_cmp)
+xbias en ib_cp ib_vco ib_buf ib_cmp vlo vmid vhi vdd 0 bias
+$(bias_loads ib_cp ib_buf ib_cmp)
 $(band_sources 0)
 vvc vc 0 dc $vmid ac 1
 xvco vc b5 b4 b3 b2 b1 b0 ib_vco p1 n1 p2 n2 vdd 0 vco
@@ -427,8 +383,8 @@ enable_us=11
     cat <<EOF
 vdd vdd 0 pwl(0 0 10u {vdd})
 ven en 0 pwl(0 0 ${enable_us}u 0 $(awk -v t="$enable_us" 'BEGIN { print t * 1000 + 0.1 }')n {vdd})
-xbias en ib_cp ib_vco ib_buf ib_bufq ib_cmp vlo vmid vhi vdd 0 bias
-$(bias_loads ib_vco ib_buf ib_bufq)
+xbias en ib_cp ib_vco ib_buf ib_cmp vlo vmid vhi vdd 0 bias
+$(bias_loads ib_vco ib_buf)
 
 * HOLD is high from reset, so it follows the supply
 vcpen cpen 0 0
@@ -548,16 +504,37 @@ xfirst ckdiv vdd 0 div16_first_stage"
     {
         deck "vco tuning at $run_temp C, code $code"
         cat <<EOF
-$(ring_bias "$code")
+vdd vdd 0 {vdd}
+$(band_sources "$code")
+ven en 0 {vdd}
+xbias en ib_cp ib_vco ib_buf ib_cmp vlo vmid vhi vdd 0 bias
+$(bias_loads ib_cp ib_cmp)
 
 * control staircase through about 2 kohm, like the pump into the filter
 vstair stair 0 $stair
 xrstair stair vc 0 rppd w=1u l=7.7u b=0
 
-$(ring_with_buffers vdd)
+xvco vc b5 b4 b3 b2 b1 b0 ib_vco p1 n1 p2 n2 vdd 0 vco
+xbufout p2 n2 ck800 ib_buf vdd 0 buf
+xbufdiv p1 n1 ckdiv ib_buf vdd 0 buf
 $load_lines
 
-$(ring_transient "$run_temp" "$stop" "$step" "$name.txt" "$outputs")
+* converter clock input
+cconverter ck800 0 100f
+
+* unbalanced start so the ring never waits on numerical noise
+.ic v(p1)={vdd} v(n1)=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option temp=$run_temp
+tran 10p $stop 0 $step
+let ring = v(p2) - v(n2)
+wrdata $name.txt ring $outputs
+.endc
+.end
 EOF
     } > "$name.sp"
 }
@@ -675,7 +652,6 @@ divider_run() {
         echo "x_wall_divider_run_s $(( $(date +%s) - started ))" >> divider_partial.txt
     fi
     echo "$name" > divider_name.txt
-    echo "$nearest" > divider_code.txt
 }
 
 # waits from the probe's middle level, which VC reaches in one step of six staircase
@@ -899,89 +875,6 @@ cat vco_rows.txt >> "$partial"
 echo "characterise: $vco_runs staircase runs"
 echo "x_vco_runs $vco_runs" >> "$partial"
 elapsed "$started" "vco tuning" vco
-
-# ring step when QEN turns on, at the divider run's code with VC at VMID
-# QEN switches the CK800Q buffer on stage 1 and the matching load on stage 2
-# together, and their input pairs load the ring differently once their tails
-# conduct. One transient reads the ring before and after QEN rises, each level
-# over the last cycles before its end and only when its first and last cycle
-# agree within 0.01 %. The level after the switch waits 80 cycles, since at tt
-# 40 left it 0.014 % apart. A level that has not settled waits twice as long in
-# the next run, three runs at most. Note that the ring still drifts between the
-# two windows (0.007 % at tt with QEN held low), which the step includes.
-started=$(date +%s)
-qen_code=$(cat "chain_t$temp/divider_code.txt")
-qen_guess=$(awk -v t="$temp" -v c="$qen_code" -v v="$vmid" '$2 == t && $3 == c {
-        d = $4 - v; if (d < 0) d = -d; if (best == "" || d < best) { best = d; f = $5 } }
-    END { if (f == "") exit 1; print f }' vco_rows.txt) || fail "no vco row at code $qen_code and $temp C"
-qen_agreement=1e-4
-qen_settles="40 80"
-for attempt in 1 2 3; do
-    # either level may run faster than the guess, so the step allows for 3 % above it
-    IFS='|' read -r switch stop step fstep before after <<< "$(awk -v f="$qen_guess" -v s="$qen_settles" \
-        -v reading="$(( read_cycles + 8 ))" -v steps="$steps_per_cycle" 'BEGIN {
-            split(s, settle, " "); fast = 1.03 * f
-            switch_time = (settle[1] + reading) / f; stop = switch_time + (settle[2] + reading) / f
-            printf "%.6g|%.6g|%.4g|%.6g|%.6g %.6g|%.6g %.6g\n", switch_time * 1e9, stop * 1e9, 1 / (steps * fast), fast,
-                switch_time - reading / f, switch_time - 0.2 / f, stop - reading / f, stop }')"
-    {
-        deck "ring step with QEN at $temp C, code $qen_code"
-        cat <<EOF
-$(ring_bias "$qen_code")
-
-* VC held at VMID through about 2 kohm, like the pump into the filter
-vvc vc_source 0 $vmid
-xrvc vc_source vc 0 rppd w=1u l=7.7u b=0
-
-* QEN from the logic through 200 ohm with a 100 ps edge
-vqen qen_source 0 pwl(0 0 ${switch}n 0 $(awk -v t="$switch" 'BEGIN { print t + 0.1 }')n {vdd})
-rqen qen_source qen 200
-
-$(ring_with_buffers qen)
-
-* the divider and its loads, as in the vco bench
-xdiv ckdiv fb fbq q4 vdd 0 div16
-cfb fb 0 10f
-cfbq fbq 0 10f
-cq4 q4 0 10f
-
-$(ring_transient "$temp" "${stop}n" "$step" qen_step.txt "")
-EOF
-    } > qen_step.sp
-    simulate qen_step.sp
-
-    # each level as "FREQ CYCLES SPREAD"
-    : > qen_step.read
-    for window in "$before" "$after"; do
-        read -r t0 t1 <<< "$window"
-        "$meas" edges qen_step.txt ring "$t0" "$t1" 0 > qen_step.edges 2> qen_step.meas \
-            || fail "meas could not read the ring in qen_step.txt: $(head -1 qen_step.meas)"
-        awk '$1 == "edge" { edge[++n] = $2 * 1e-9 }
-            END {
-                if (n < 3) { print 0, 0, 1; exit }
-                first = edge[2] - edge[1]; last = edge[n] - edge[n - 1]
-                print (n - 1) / (edge[n] - edge[1]), n - 1, (last - first) / first
-            }' qen_step.edges >> qen_step.read
-    done
-    refused=$(awk -v fstep="$fstep" -v reading="$read_cycles" -v agreement="$qen_agreement" '
-        $1 <= 0 || $2 < reading || $3 > agreement || -$3 > agreement || $1 > fstep {
-            printf "%s (%s Hz, %s cycles, %s) ", (NR == 1 ? "QEN low" : "QEN high"), $1, $2, $3 }' qen_step.read)
-    [ -n "$refused" ] || break
-    [ "$attempt" -lt 3 ] || fail "the ring with QEN switched stays unsettled or too fast after three runs: $refused"
-    qen_settles=$(awk -v s="$qen_settles" -v agreement="$qen_agreement" 'BEGIN { split(s, settle, " ") }
-        { printf "%d ", settle[NR] * ($3 > agreement || -$3 > agreement ? 2 : 1) }' qen_step.read)
-    echo "characterise: the QEN run again with waits of $qen_settles cycles, for $refused"
-done
-read -r qen_low qen_high <<< "$(awk '{ printf "%s ", $1 }' qen_step.read)"
-qen_step=$(awk -v low="$qen_low" -v high="$qen_high" 'BEGIN { printf "%.6g", high / low - 1 }')
-echo "characterise: at code $qen_code, $temp C and VMID the ring runs at $qen_low Hz with QEN low and $qen_high Hz with QEN high, a step of $qen_step"
-{
-    echo "x_qen_code $qen_code"
-    echo "x_qen_low_hz $qen_low"
-    echo "x_qen_high_hz $qen_high"
-    echo "x_qen_step $qen_step"
-} >> "$partial"
-elapsed "$started" "QEN step" qen_step
 
 # divider delays from the corner's own chain
 # Each output edge is timed from the last rising buffer edge before it.

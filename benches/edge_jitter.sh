@@ -29,7 +29,7 @@ period=$(awk -v f="$ring_hz" 'BEGIN { printf "%.6e", 1 / f }')
 step=$(awk -v p="$period" 'BEGIN { printf "%.4e", p / 100 }')
 
 flatten div16 xdiv_a "ckdiv_a fb_a fbq_a q4_a vdd 0" > divider_flat.txt
-flatten buf xbufout_a "p2_a n2_a ck800_a ib_buf_a vdd vdd 0" > buffer_flat.txt
+flatten buf xbufout_a "p2_a n2_a ck800_a ib_buf_a vdd 0" > buffer_flat.txt
 
 # transitions of the nets whose mid-level crossing falls in a window: net, the times at 5,
 # 50 and 95 % of the transition, and its swing
@@ -356,7 +356,7 @@ ib_level=$(awk -v at="$buffer_start" 'NR == 1 { for (i = 2; i <= NF; i++) if ($i
     echo "vib ib 0 $ib_level"
     echo "vib_step ib_step 0 $(awk -v v="$ib_level" 'BEGIN { printf "%.6f", v + 1e-3 }')"
     for ((k = 0; k <= buffer_count + 1; k++)); do
-        if (( k <= buffer_count )); then echo "xbufout_a_$k inp inn ck800_a_$k ib vdd vdd 0 buf"; else echo "xbufout_a_$k inp inn ck800_a_$k ib_step vdd vdd 0 buf"; fi
+        if (( k <= buffer_count )); then echo "xbufout_a_$k inp inn ck800_a_$k ib vdd 0 buf"; else echo "xbufout_a_$k inp inn ck800_a_$k ib_step vdd 0 buf"; fi
         echo "cconverter_$k ck800_a_$k 0 100f"
         while read -r name level; do
             case $name in p2_a | n2_a | ib_buf_a) ;; *) echo ".ic v($(copy_net "$name" xbufout_a "$k"))=$level" ;; esac
@@ -396,14 +396,14 @@ $models
 vdd vdd 0 {vdd}
 vnoise noise_in 0 dc 0 ac 1
 rnoise noise_in 0 1k
-xbias vdd ib_cp ib_vco ib_buf ib_bufq ib_cmp vlo vmid vhi vdd 0 bias
+xbias vdd ib_cp ib_vco ib_buf ib_cmp vlo vmid vhi vdd 0 bias
 cib_cp ib_cp 0 10f
 cib_cmp ib_cmp 0 10f
 xload_ib_vco ib_vco ib_vco 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 vhigh high 0 0.8
 vlow low 0 0.4
-xbufout high low ck800 ib_buf vdd vdd 0 buf
-xbufdiv high low ckdiv ib_buf vdd vdd 0 buf
+xbufout high low ck800 ib_buf vdd 0 buf
+xbufdiv high low ckdiv ib_buf vdd 0 buf
 .option rshunt=1e12
 
 .control
@@ -440,7 +440,7 @@ $models
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-xbias en ib_cp ib_vco ib_buf ib_bufq ib_cmp vlo vmid vhi vdd 0 bias
+xbias en ib_cp ib_vco ib_buf ib_cmp vlo vmid vhi vdd 0 bias
 cib_vco ib_vco 0 10f
 cib_buf ib_buf 0 10f
 cib_cmp ib_cmp 0 10f
@@ -505,7 +505,7 @@ point_levels divider_points.txt chain.txt divider_nets.txt > divider_levels.txt
 point_levels buffer_points.txt chain.txt buffer_nets.txt > buffer_levels.txt
 point_levels pfd_points.txt pfd_edges.txt pfd_nets.txt > pfd_levels.txt
 noise_deck divider "xdiv_a ckdiv_a fb_a fbq_a q4_a vdd 0 div16" divider_points.txt divider_levels.txt divider_nets.txt divider_devices.txt "$ring_hz" > divider_noise.sp
-noise_deck buffer "xbufout_a p2_a n2_a ck800_a ib_buf_a vdd vdd 0 buf" buffer_points.txt buffer_levels.txt buffer_nets.txt buffer_devices.txt "$ring_hz" > buffer_noise.sp
+noise_deck buffer "xbufout_a p2_a n2_a ck800_a ib_buf_a vdd 0 buf" buffer_points.txt buffer_levels.txt buffer_nets.txt buffer_devices.txt "$ring_hz" > buffer_noise.sp
 noise_deck pfd "xpfd_0 ref_0 fb ru_0 rd_0 up_0 dn_0 vdd 0 pfd" pfd_points.txt pfd_levels.txt pfd_nets.txt pfd_devices.txt "$ring_hz" > pfd_noise.sp
 timed simulate divider_noise.sp
 timed simulate buffer_noise.sp

@@ -139,7 +139,7 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vup up 0 0
 vdn dn 0 0
-xbias en ib_cp ib_vco ib_buf ib_bufq ib_cmp vlo vmid vhi vdd 0 bias
+xbias en ib_cp ib_vco ib_buf ib_cmp vlo vmid vhi vdd 0 bias
 xcp up dn en ib_cp vc_pump ru rd vdd 0 cp
 cru ru 0 5f
 crd rd 0 5f
@@ -182,7 +182,7 @@ EOF
 pump_pid=$!
 
 # the copy a record of the divider's and the CK800 buffer's nets gives their edges
-chain_vectors=$( { flatten div16 xdiv_a "ckdiv_a fb_a fbq_a q4_a vdd 0"; flatten buf xbufout_a "p2_a n2_a ck800_a ib_buf_a vdd vdd 0"; } \
+chain_vectors=$( { flatten div16 xdiv_a "ckdiv_a fb_a fbq_a q4_a vdd 0"; flatten buf xbufout_a "p2_a n2_a ck800_a ib_buf_a vdd 0"; } \
     | awk '$1 == "net" { print $2 }' | sort -u | awk '{ printf "v(%s) ", $1 }')
 
 cat > isf.sp <<EOF
@@ -325,7 +325,7 @@ $models
 vdd vdd 0 {vdd}
 $(band_sources)
 vvc vcs 0 dc $vc ac 1
-xbias vdd ib_cp ib_vco ib_buf ib_bufq ib_cmp vlo vmid vhi vdd 0 bias
+xbias vdd ib_cp ib_vco ib_buf ib_cmp vlo vmid vhi vdd 0 bias
 xrvc vcs vc 0 rppd w=1u l=7.7u b=0
 xvco vc b5 b4 b3 b2 b1 b0 ib_vco p1 n1 p2 n2 vdd 0 vco
 EOF

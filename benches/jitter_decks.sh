@@ -37,16 +37,13 @@ output_settings() {
 ring() {
     local s=$1
     cat <<EOF
-xbias_$s vdd ib_cp_$s ib_vco_$s ib_buf_$s ib_bufq_$s ib_cmp_$s vlo_$s vmid_$s vhi_$s vdd 0 bias
+xbias_$s vdd ib_cp_$s ib_vco_$s ib_buf_$s ib_cmp_$s vlo_$s vmid_$s vhi_$s vdd 0 bias
 xrvc_$s vcs vc_$s 0 rppd w=1u l=7.7u b=0
 xvco_$s vc_$s b5 b4 b3 b2 b1 b0 ib_vco_$s p1_$s n1_$s p2_$s n2_$s vdd 0 vco
-xbufout_$s p2_$s n2_$s ck800_$s ib_buf_$s vdd vdd 0 buf
-xbufdiv_$s p1_$s n1_$s ckdiv_$s ib_buf_$s vdd vdd 0 buf
-xbufq_$s n1_$s p1_$s ck800q_$s ib_bufq_$s vdd vdd 0 buf
-xbufload_$s p2_$s n2_$s ib_bufq_$s vdd vdd 0 buf_load
+xbufout_$s p2_$s n2_$s ck800_$s ib_buf_$s vdd 0 buf
+xbufdiv_$s p1_$s n1_$s ckdiv_$s ib_buf_$s vdd 0 buf
 xdiv_$s ckdiv_$s fb_$s fbq_$s q4_$s vdd 0 div16
 cconverter_$s ck800_$s 0 100f
-cconverterq_$s ck800q_$s 0 100f
 cfb_$s fb_$s 0 10f
 cfbq_$s fbq_$s 0 5f
 cq4_$s q4_$s 0 5f

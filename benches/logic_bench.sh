@@ -45,15 +45,8 @@ vvp -n "$work/reset_test.vvp" > "$work/reset_run.log" 2>&1 || {
     tail -20 "$work/reset_run.log" >&2
     exit 1
 }
-for figure in reset_unknown reset_qen_set; do
-    grep -Eq "^$figure = [0-9]+$" "$work/reset_run.log" || {
-        echo "logic bench: the reset test printed no $figure" >&2
-        exit 1
-    }
-done
-# QEN's reset value is only tested once a write has set it
-grep -Eq '^reset_qen_written = 1$' "$work/reset_run.log" || {
-    echo "logic bench: the reset test could not set QEN before its second reset" >&2
+grep -Eq '^reset_unknown = [0-9]+$' "$work/reset_run.log" || {
+    echo "logic bench: the reset test printed no reset_unknown" >&2
     exit 1
 }
-grep -E '^reset_(unknown|qen_set)' "$work/reset_run.log"
+grep -E '^reset_unknown' "$work/reset_run.log"

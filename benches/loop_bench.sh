@@ -99,12 +99,9 @@ vref ref_source 0 $ref
 rref ref_source ref 200
 cref ref 0 20f
 
-* the quadrature output on, its heavier load on the ring and its power counted
-vqen qen 0 {vdd}
-xpll ref b5 b4 b3 b2 b1 b0 hold cpen biasen qen ck800 ck800q fb fbq q4 wlo whi$supplies 0 pll
-* converter clock inputs
+xpll ref b5 b4 b3 b2 b1 b0 hold cpen biasen ck800 fb fbq q4 wlo whi$supplies 0 pll
+* converter clock input
 cload ck800 0 100f
-cloadq ck800q 0 100f
 cq4 q4 0 5f
 cfbq fbq 0 5f
 cwlo wlo 0 5f
@@ -281,11 +278,10 @@ cat > pump.sp <<EOF
 
 vdd vdd 0 {vdd}
 vbiasen biasen 0 {vdd}
-xbias biasen ib_cp ib_vco ib_buf ib_bufq ib_cmp vlo vmid vhi vdd 0 bias
+xbias biasen ib_cp ib_vco ib_buf ib_cmp vlo vmid vhi vdd 0 bias
 * the bias currents the pump does not use end at mid-supply
 vib_vco ib_vco 0 $half
 vib_buf ib_buf 0 $half
-vib_bufq ib_bufq 0 $half
 vib_cmp ib_cmp 0 $half
 
 vref ref_source 0 $(clock_pwl -v shift=5)

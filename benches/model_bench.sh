@@ -25,23 +25,17 @@ benches/characterise.sh "$work" || fail "characterisation failed"
 [ -s "$params" ] || fail "characterisation wrote no $params"
 echo "model bench: characterisation took $(( $(date +%s) - started )) s"
 
-# each command's output is printed whole; the figures named must be in it, and
-# what follows -- goes to the command as its options
+# each command's output is printed whole; the figures named must be in it
 run_model() {
-    local command=$1 name names=()
+    local command=$1 name
     shift
-    while [ $# -gt 0 ] && [ "$1" != -- ]; do
-        names+=("$1")
-        shift
-    done
-    [ $# -eq 0 ] || shift
     started=$(date +%s)
-    "$model" "$params" "$command" "$@" > "$work/model_$command.txt" 2> "$work/model_$command.err" || {
+    "$model" "$params" "$command" > "$work/model_$command.txt" 2> "$work/model_$command.err" || {
         cat "$work/model_$command.err" >&2
         fail "pll_model $command failed"
     }
     cat "$work/model_$command.txt"
-    for name in "${names[@]}"; do
+    for name in "$@"; do
         grep -Eq "^$name = [-+0-9.eE]+$" "$work/model_$command.txt" || fail "pll_model $command printed no $name"
     done
     echo "model bench: pll_model $command took $(( $(date +%s) - started )) s"
@@ -56,12 +50,6 @@ run_model lock lock_us
 run_model ramp ramp_lol_flags ramp_peak_ns ramp_band_steps
 run_model bringup bringup_errors oor_error_status status_no_ref ramp_gap_lol_flags ramp_gap_relocks
 run_model refgap ref_gap_vc_min_v ref_gap_vc_max_pct ref_gap_lol ref_gap_relock_us
-
-# QEN switched on and off in lock, the ring stepped by its change in this run's QEN deck
-qen_step=$(awk '$1 == "x_qen_step" && $2 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ { step = $2; found++ }
-    END { if (found != 1) exit 1; print step }' "$params") || fail "params.txt has no single x_qen_step"
-awk -v s="$qen_step" 'BEGIN { printf "qen_step_pct = %.4g\n", 100 * s }'
-run_model qentoggle qen_toggle_lol qen_toggle_peak_ns -- --step "$qen_step"
 
 # the preset's settling from the start-up run, VC and VINT within 10 mV of VMID
 awk '$1 == "x_preset_settle_s" { printf "preset_settle_us = %.4g\n", $2 * 1e6; found = 1 } END { exit !found }' "$params" \

@@ -3,8 +3,16 @@
 set -euo pipefail
 shopt -s inherit_errexit
 
-bench="pfdcp bench"
-source benches/bench_start.sh
+root=$(pwd)
+header=$(realpath "${SIGNOFF_HEADER:?}")
+netlist=$(realpath "${SIGNOFF_NETLIST:?}")
+work=${SIGNOFF_DIR:?}
+vdd=${SIGNOFF_VDD:?}
+meas=$root/build/bin/meas
+
+[ -x "$meas" ] || { echo "pfdcp bench: $meas is missing, run make meas" >&2; exit 1; }
+mkdir -p "$work"
+cd "$work"
 
 half=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", 0.5 * v }')
 ref_hz=50e6
@@ -103,7 +111,7 @@ $1
 
 VDD VDD 0 {vdd}
 VEN EN 0 {vdd}
-XBIAS EN IB_CP IB_VCO IB_BUF IB_BUFQ IB_CMP VLO VMID VHI VDD 0 bias
+XBIAS EN IB_CP IB_VCO IB_BUF IB_CMP VLO VMID VHI VDD 0 bias
 EOF
 }
 
@@ -127,8 +135,6 @@ VSENSE IB_CP IB_PUMP 0
 XMVCOIB IB_VCO IB_VCO 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 XMBUFIB1 IB_BUF IB_BUF 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 XMBUFIB2 IB_BUF IB_BUF 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
-XMBUFQIB1 IB_BUFQ IB_BUFQ 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
-XMBUFQIB2 IB_BUFQ IB_BUFQ 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 XWCOMP VINT VLO VHI IB_CMP WLO WHI VDD 0 wcomp
 CWLO WLO 0 5f
 CWHI WHI 0 5f
@@ -232,8 +238,6 @@ level_of() {
 XMVCOIB IB_VCO IB_VCO 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 XMBUFIB1 IB_BUF IB_BUF 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 XMBUFIB2 IB_BUF IB_BUF 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
-XMBUFQIB1 IB_BUFQ IB_BUFQ 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
-XMBUFQIB2 IB_BUFQ IB_BUFQ 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 XWCOMP VMID VLO VHI IB_CMP WLO WHI VDD 0 wcomp
 XCP 0 0 EN IB_CP VCP RU RD VDD 0 cp
 CRU RU 0 5f
@@ -360,13 +364,10 @@ VSTAIR STAIR 0 $stair
 XRSTAIR STAIR VC 0 rppd w=1u l=7.7u b=0
 
 XVCO VC B5 B4 B3 B2 B1 B0 IB_VCO P1 N1 P2 N2 VDD 0 vco
-XBUFOUT P2 N2 CK800 IB_BUF VDD VDD 0 buf
-XBUFDIV P1 N1 CKDIV IB_BUF VDD VDD 0 buf
-XBUFQ N1 P1 CK800Q IB_BUFQ VDD VDD 0 buf
-XBUFLOAD P2 N2 IB_BUFQ VDD VDD 0 buf_load
+XBUFOUT P2 N2 CK800 IB_BUF VDD 0 buf
+XBUFDIV P1 N1 CKDIV IB_BUF VDD 0 buf
 XDIV CKDIV FB FBQ Q4 VDD 0 div16
 CCONVERTER CK800 0 100f
-CCONVERTERQ CK800Q 0 100f
 CFB FB 0 10f
 CFBQ FBQ 0 10f
 CQ4 Q4 0 10f

@@ -28,7 +28,7 @@ ring, band $code with the control at $level
 
 VDD VDD 0 {vdd}
 VEN EN 0 {vdd}
-XBIAS EN IB_CP IB_VCO IB_BUF IB_BUFQ IB_CMP VLO VMID VHI VDD 0 bias
+XBIAS EN IB_CP IB_VCO IB_BUF IB_CMP VLO VMID VHI VDD 0 bias
 
 * the pump's and the comparator's input diodes, and the ladder's wire
 XLCP IB_CP IB_CP 0 0 sg13_lv_nmos w=32u l=2u ng=4
@@ -47,15 +47,12 @@ done | sed "s/ 1\$/ {vdd}/")
 XRVC $level VC 0 rppd w=1u l=7.7u b=0
 
 XVCO VC B5 B4 B3 B2 B1 B0 IB_VCO P1 N1 P2 N2 VDD 0 vco
-XBUFOUT P2 N2 CK800 IB_BUF VDD VDD 0 buf
-XBUFDIV P1 N1 CKDIV IB_BUF VDD VDD 0 buf
-XBUFQ N1 P1 CK800Q IB_BUFQ VDD VDD 0 buf
-XBUFLOAD P2 N2 IB_BUFQ VDD VDD 0 buf_load
+XBUFOUT P2 N2 CK800 IB_BUF VDD 0 buf
+XBUFDIV P1 N1 CKDIV IB_BUF VDD 0 buf
 XDIV CKDIV FB FBQ Q4 VDD 0 div16
 
 * converter clock input and the divider's loads
 Cconverter CK800 0 100f
-CconverterQ CK800Q 0 100f
 CFB FB 0 10f
 CFBQ FBQ 0 10f
 CQ4 Q4 0 10f

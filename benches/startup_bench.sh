@@ -35,7 +35,7 @@ XUPN UP VDD 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 XDNP DN VDD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XDNN DN VDD 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-XBIAS EN IB_CP IB_VCO IB_BUF IB_BUFQ IB_CMP VLO VMID VHI VDDBIAS 0 bias
+XBIAS EN IB_CP IB_VCO IB_BUF IB_CMP VLO VMID VHI VDDBIAS 0 bias
 XCP UP DN CPEN IB_CP VC RU RD VDD 0 cp
 CRU RU 0 5f
 CRD RD 0 5f
@@ -46,8 +46,6 @@ XWCOMP VINT VLO VHI IB_CMP WLO WHI VDD 0 wcomp
 XLVCO IB_VCO IB_VCO 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 XLBUF1 IB_BUF IB_BUF 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 XLBUF2 IB_BUF IB_BUF 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
-XLBUFQ1 IB_BUFQ IB_BUFQ 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
-XLBUFQ2 IB_BUFQ IB_BUFQ 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 XLVC 0 VC 0 0 sg13_lv_nmos w=40u l=0.5u ng=4
 
 * routing between blocks and the synchronisers on the comparator outputs

@@ -12,7 +12,7 @@ VENIN ENIN 0 pwl(0 0 30u 0 30.0001u {vdd} 40u {vdd} 40.0001u 0)
 XENP EN ENIN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XENN EN ENIN 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-XBIAS EN IB_CP IB_VCO IB_BUF IB_BUFQ IB_CMP VLO VMID VHI VDD 0 bias
+XBIAS EN IB_CP IB_VCO IB_BUF IB_CMP VLO VMID VHI VDD 0 bias
 
 * receiving diodes
 VSENSECP IB_CP DCP 0

@@ -18,7 +18,7 @@ divide-by-16 behind the divider buffer
 VDD VDD 0 {vdd}
 VDIV VDIV 0 pwl(0 0 1n {vdd})
 VEN EN 0 {vdd}
-XBIAS EN IB_CP IB_VCO IB_BUF IB_BUFQ IB_CMP VLO VMID VHI VDD 0 bias
+XBIAS EN IB_CP IB_VCO IB_BUF IB_CMP VLO VMID VHI VDD 0 bias
 .ic v(xdiv.toggle)={toggle*vdd} v(xdiv.early)={early*vdd} v(xdiv.lateb)={lateb*vdd}
 
 * ring outputs through about 2 kohm of source resistance
@@ -30,8 +30,8 @@ Cw_P P 0 20f
 Cw_N N 0 20f
 
 * both buffers share the bias line as in the loop
-XBUFOUT P N CK800 IB_BUF VDD VDD 0 buf
-XBUFDIV P N CKDIV IB_BUF VDD VDD 0 buf
+XBUFOUT P N CK800 IB_BUF VDD 0 buf
+XBUFDIV P N CKDIV IB_BUF VDD 0 buf
 Cconverter CK800 0 100f
 Cw_CKDIV CKDIV 0 10f
 XDIV CKDIV FB FBQ Q4 VDIV 0 div16

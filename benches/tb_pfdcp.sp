@@ -24,7 +24,7 @@ XRfb fbsrc fb 0 rppd w=1u l=3.6u b=0
 
 * bias block, each output into the stage it feeds
 ven en 0 {vdd}
-XBIAS en ib ibvco ibbuf ibbufq ibcmp vlo vmid vhi vddb 0 bias
+XBIAS en ib ibvco ibbuf ibcmp vlo vmid vhi vddb 0 bias
 XMVCOIB ibvco ibvco 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 XMBUFIB1 ibbuf ibbuf 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 XMBUFIB2 ibbuf ibbuf 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
@@ -45,7 +45,7 @@ XCP vc 0 cap_cmim w=23.5u l=23.5u
 vupdc updc 0 0
 vdndc dndc 0 0
 vcdc vcdc 0 {0.5*vdd}
-XBIAS2 en ib2 ibvco2 ibbuf2 ibbufq2 ibcmp2 vlo2 vmid2 vhi2 vddb 0 bias
+XBIAS2 en ib2 ibvco2 ibbuf2 ibcmp2 vlo2 vmid2 vhi2 vddb 0 bias
 XMVCOIB2 ibvco2 ibvco2 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 XMBUFIB3 ibbuf2 ibbuf2 0 0 sg13_lv_nmos w=2u l=0.5u ng=1
 XMBUFIB4 ibbuf2 ibbuf2 0 0 sg13_lv_nmos w=2u l=0.5u ng=1

@@ -26,7 +26,7 @@ VB0 B0 0 {vdd*b0}
 * the vco alone on VDD for its power, its currents from the bias block on VDDB
 VDD VDD 0 {vdd}
 VDDB VDDB 0 {vdd}
-XBIAS VDDB IB_CP IB_VCO IB_BUF IB_BUFQ IB_CMP VLO VMID VHI VDDB 0 bias
+XBIAS VDDB IB_CP IB_VCO IB_BUF IB_CMP VLO VMID VHI VDDB 0 bias
 XLCP IB_CP IB_CP 0 0 sg13_lv_nmos w=32u l=2u ng=4
 XLCMP IB_CMP IB_CMP 0 0 sg13_lv_nmos w=2u l=2u ng=2
 
@@ -39,12 +39,9 @@ XRSTAIR STAIR VC 0 rppd w=1u l=7.7u b=0
 XVCO VC B5 B4 B3 B2 B1 B0 IB_VCO P1 N1 P2 N2 VDD 0 vco
 
 * both buffers load the ring as in the loop
-XBUFOUT P2 N2 CK800 IB_BUF VDDB VDDB 0 buf
-XBUFDIV P1 N1 CKDIV IB_BUF VDDB VDDB 0 buf
-XBUFQ N1 P1 CK800Q IB_BUFQ VDDB VDDB 0 buf
-XBUFLOAD P2 N2 IB_BUFQ VDDB VDDB 0 buf_load
+XBUFOUT P2 N2 CK800 IB_BUF VDDB 0 buf
+XBUFDIV P1 N1 CKDIV IB_BUF VDDB 0 buf
 Cconverter CK800 0 100f
-CconverterQ CK800Q 0 100f
 Cdivider CKDIV 0 5f
 
 .ic v(P1)={vdd} v(N1)=0

@@ -44,7 +44,7 @@ RB0 SB0 B0 200
 * bias block, with the pump's and the comparator's input diodes
 VDD VDD 0 {vdd}
 VEN EN 0 {vdd}
-XBIAS EN IB_CP IB_VCO IB_BUF IB_BUFQ IB_CMP VLO VMID VHI VDD 0 bias
+XBIAS EN IB_CP IB_VCO IB_BUF IB_CMP VLO VMID VHI VDD 0 bias
 XLCP IB_CP IB_CP 0 0 sg13_lv_nmos w=32u l=2u ng=4
 XLCMP IB_CMP IB_CMP 0 0 sg13_lv_nmos w=2u l=2u ng=2
 
@@ -53,13 +53,10 @@ VCONTROL HOLD 0 {vcontrol}
 XRHOLD HOLD VC 0 rppd w=1u l=7.7u b=0
 
 XVCO VC B5 B4 B3 B2 B1 B0 IB_VCO P1 N1 P2 N2 VDD 0 vco
-XBUFOUT P2 N2 CK800 IB_BUF VDD VDD 0 buf
-XBUFDIV P1 N1 CKDIV IB_BUF VDD VDD 0 buf
-XBUFQ N1 P1 CK800Q IB_BUFQ VDD VDD 0 buf
-XBUFLOAD P2 N2 IB_BUFQ VDD VDD 0 buf_load
+XBUFOUT P2 N2 CK800 IB_BUF VDD 0 buf
+XBUFDIV P1 N1 CKDIV IB_BUF VDD 0 buf
 XDIV CKDIV FB FBQ Q4 VDD 0 div16
 Cconverter CK800 0 100f
-CconverterQ CK800Q 0 100f
 CFB FB 0 10f
 CFBQ FBQ 0 10f
 CQ4 Q4 0 10f

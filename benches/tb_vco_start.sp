@@ -34,14 +34,14 @@ XENN EN ENIN 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 XHOLDP HOLD 0 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XHOLDN HOLD 0 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-XBIAS EN IB_CP IB_VCO IB_BUF IB_BUFQ IB_CMP VLO VMID VHI VDD 0 bias
+XBIAS EN IB_CP IB_VCO IB_BUF IB_CMP VLO VMID VHI VDD 0 bias
 XLCP IB_CP IB_CP 0 0 sg13_lv_nmos w=32u l=2u ng=4
 XLCMP IB_CMP IB_CMP 0 0 sg13_lv_nmos w=2u l=2u ng=2
 XLF VC VINT HOLD VMID 0 lf
 
 XVCO VC B5 B4 B3 B2 B1 B0 IB_VCO P1 N1 P2 N2 VDD 0 vco
-XBUFOUT P2 N2 CK800 IB_BUF VDD VDD 0 buf
-XBUFDIV P1 N1 CKDIV IB_BUF VDD VDD 0 buf
+XBUFOUT P2 N2 CK800 IB_BUF VDD 0 buf
+XBUFDIV P1 N1 CKDIV IB_BUF VDD 0 buf
 Cconverter CK800 0 100f
 XDIV CKDIV FB FBQ Q4 VDD 0 div16
 Cfb FB 0 10f

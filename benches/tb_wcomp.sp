@@ -13,7 +13,7 @@ VDDCMP VDDCMP 0 {vdd}
 VENIN ENIN 0 0
 XENP EN ENIN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XENN EN ENIN 0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1
-XBIAS EN IB_CP IB_VCO IB_BUF IB_BUFQ IB_CMP VLO VMID VHI VDD 0 bias
+XBIAS EN IB_CP IB_VCO IB_BUF IB_CMP VLO VMID VHI VDD 0 bias
 XLCP IB_CP IB_CP 0 0 sg13_lv_nmos w=2u l=1u ng=1
 XLVCO IB_VCO IB_VCO 0 0 sg13_lv_nmos w=2u l=1u ng=1
 XLBUF1 IB_BUF IB_BUF 0 0 sg13_lv_nmos w=2u l=1u ng=1

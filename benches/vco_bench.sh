@@ -3,8 +3,16 @@
 set -euo pipefail
 shopt -s inherit_errexit
 
-bench="vco bench"
-source benches/bench_start.sh
+root=$(pwd)
+header=$(realpath "${SIGNOFF_HEADER:?}")
+netlist=$(realpath "${SIGNOFF_NETLIST:?}")
+work=${SIGNOFF_DIR:?}
+vdd=${SIGNOFF_VDD:?}
+meas=$root/build/bin/meas
+
+[ -x "$meas" ] || { echo "vco bench: $meas is missing, run make meas" >&2; exit 1; }
+mkdir -p "$work"
+cd "$work"
 
 vlo=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", 0.3 * v }')
 vmid=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", 0.5 * v }')
@@ -19,7 +27,7 @@ circuit() {
 
 VDD VDD 0 {vdd}
 VEN EN 0 {vdd}
-XBIAS EN IB_CP IB_VCO IB_BUF IB_BUFQ IB_CMP VLO VMID VHI VDD 0 bias
+XBIAS EN IB_CP IB_VCO IB_BUF IB_CMP VLO VMID VHI VDD 0 bias
 
 * the pump's and the comparator's input diodes, and the ladder's wire
 XLCP IB_CP IB_CP 0 0 sg13_lv_nmos w=32u l=2u ng=4
@@ -35,15 +43,12 @@ $(for bit in 5 4 3 2 1 0; do echo "RB$bit SB$bit B$bit 200"; done)
 XRSTAIR STAIR VC 0 rppd w=1u l=7.7u b=0
 
 XVCO VC B5 B4 B3 B2 B1 B0 IB_VCO P1 N1 P2 N2 VDD 0 vco
-XBUFOUT P2 N2 CK800 IB_BUF VDD VDD 0 buf
-XBUFDIV P1 N1 CKDIV IB_BUF VDD VDD 0 buf
-XBUFQ N1 P1 CK800Q IB_BUFQ VDD VDD 0 buf
-XBUFLOAD P2 N2 IB_BUFQ VDD VDD 0 buf_load
+XBUFOUT P2 N2 CK800 IB_BUF VDD 0 buf
+XBUFDIV P1 N1 CKDIV IB_BUF VDD 0 buf
 XDIV CKDIV FB FBQ Q4 VDD 0 div16
 
 * converter clock input and the divider's loads
 Cconverter CK800 0 100f
-CconverterQ CK800Q 0 100f
 CFB FB 0 10f
 CFBQ FBQ 0 10f
 CQ4 Q4 0 10f
@@ -57,8 +62,8 @@ CQ4 Q4 0 10f
 EOF
 }
 
+bench="vco bench"
 source "$root/benches/ring_simulate.sh"
-source "$root/benches/quad_skew.sh"
 
 # ngspice writes the last time point twice
 strictly_rising() {
@@ -282,69 +287,6 @@ read -r duty_code duty_t0 duty_t1 <<< "$(awk '{
 duty=$("$meas" duty "sweep_$((duty_code / 32)).txt" "v(ck800)" "${duty_t0}n" "${duty_t1}n" "$half" | awk '$1 == "duty_pct" { print $3 }')
 [ -n "$duty" ] || { echo "vco bench: no duty figure" >&2; exit 1; }
 
-# quadrature skew without mismatch at VLO, VMID and VHI in the band nearest 800 MHz at VMID
-# One transient at 200 steps a cycle of the band at VHI steps the control through the
-# three levels. Each level is read over four cycles after 12 ns from the operating point or
-# 8 ns after a control step, and the settles double, up to twice, until every level's
-# first and last cycle agree. The ring's start at ss and 125 C moves the skew by up to
-# 1.4 ps over the four cycles after 6 ns.
-line=$(awk '{ d = $3 - 800; if (d < 0) d = -d; if (best == "" || d < best) { best = d; code = $1; fhi = $4 } }
-    END { if (code == "") exit 1; printf "%d %.3f\n", code, 1e6 / fhi / 200 }' bands.txt)
-read -r skew_band skew_step_ps <<< "$line"
-for attempt in 1 2 3; do
-    scale=$((1 << (attempt - 1)))
-    awk -v band="$skew_band" -v scale="$scale" '$1 == band {
-        t = 0
-        for (level = 0; level < 3; level++) {
-            edge = t
-            t += (level > 0) ? 0.1 + 8 * scale : 12 * scale
-            end = t + 4.5 * 1e3 / $(2 + level)
-            printf "%d %.4f %.4f %.4f\n", level, edge, t, end
-            t = end
-        }
-    }' bands.txt > skew_levels.txt
-    skew_ns=$(awk 'END { printf "%.4f", $4 }' skew_levels.txt)
-    {
-        echo "vco bench, quadrature skew in band $skew_band"
-        circuit
-        for bit in 5 4 3 2 1 0; do echo "VB$bit SB$bit 0 $(awk -v c="$skew_band" -v b="$bit" -v v="$vdd" 'BEGIN { print int(c / 2 ^ b) % 2 * v }')"; done
-        awk -v vlo="$vlo" -v vmid="$vmid" -v vhi="$vhi" '{ edge[NR] = $2 }
-            END { printf "VSTAIR STAIR 0 PWL(0 %s %.4fn %s %.4fn %s %.4fn %s %.4fn %s)\n", vlo, edge[2], vlo, edge[2] + 0.1, vmid, edge[3], vmid, edge[3] + 0.1, vhi }' skew_levels.txt
-        cat <<EOF
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save p2 n2 ck800 ck800q
-tran 10p ${skew_ns}n 0 ${skew_step_ps}p
-let ring = v(p2) - v(n2)
-let nclock = $vdd - v(ck800)
-let nquadrature = $vdd - v(ck800q)
-wrdata skew.txt ring v(ck800) nclock v(ck800q) nquadrature
-.endc
-.end
-EOF
-    } > skew.sp
-    simulate skew.sp
-    strictly_rising skew.txt
-    edges skew.txt ring 0 "${skew_ns}n" 0 > skew_ring.txt
-    for signal in "v(ck800)" nclock "v(ck800q)" nquadrature; do
-        edges skew.txt "$signal" 0 "${skew_ns}n" "$half" > "skew_$(tr -d '()' <<< "$signal").txt"
-    done
-    settled=1
-    while read -r level _ t0 t1; do
-        quad_timing "$t0" "$t1" skew_ring.txt skew_vck800.txt skew_nclock.txt skew_vck800q.txt skew_nquadrature.txt > "skew_level_$level.txt"
-        [ "$(quad_settled "skew_level_$level.txt" 0)" = 1 ] || settled=0
-    done < skew_levels.txt
-    [ "$settled" = 1 ] && break
-    echo "quadrature skew, attempt $attempt: a level's first and last cycle differ"
-    awk '$1 != "duty" { print FILENAME, $0 }' skew_level_0.txt skew_level_1.txt skew_level_2.txt
-done
-[ "$settled" = 1 ] || { echo "vco bench: quadrature skew still unsettled after settles of $((12 * scale)) and $((8 * scale)) ns" >&2; exit 1; }
-echo "quadrature skew in band $skew_band at $skew_step_ps ps, ps by level (VLO, VMID, VHI): worst, rising, falling"
-for level in 0 1 2; do quad_worst "skew_level_$level.txt"; done | tee skew_levels_ps.txt
-quad_skew_window=$(awk '$1 > worst { worst = $1 } END { printf "%.3f", worst }' skew_levels_ps.txt)
-
 echo "band  f_vlo_mhz  f_vmid_mhz  f_vhi_mhz"
 awk '{ printf "%4d  %9.1f  %10.1f  %9.1f\n", $1, $2, $3, $4 }' bands.txt
 
@@ -353,7 +295,7 @@ awk '{ printf "%4d  %9.1f  %10.1f  %9.1f\n", $1, $2, $3, $4 }' bands.txt
 # VMID as a share of the slower band of each pair, and are positive when a higher
 # code runs slower, so a step the wrong way shows as negative. The gain at 800 MHz
 # is the slope of the half window that holds it.
-awk -v duty="$duty" -v errors="$div_errors" -v skew="$quad_skew_window" -v window="$(awk -v a="$vlo" -v b="$vmid" 'BEGIN { print b - a }')" '
+awk -v duty="$duty" -v errors="$div_errors" -v window="$(awk -v a="$vlo" -v b="$vmid" 'BEGIN { print b - a }')" '
 {
     n = $1; flo[n] = $2; fmid[n] = $3; fhi[n] = $4
     lo[n] = ($2 < $4 ? $2 : $4); hi[n] = ($2 < $4 ? $4 : $2); last = n
@@ -408,6 +350,5 @@ END {
         printf "kvco_max_mhz_per_v = %.1f\n", kmax
     }
     printf "fast_vhi_mhz = %.2f\n", fhi[0]
-    printf "quad_skew_window_ps = %s\n", skew
 }' bands.txt
 echo "wall time of this point: $SECONDS s"

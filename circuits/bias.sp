@@ -1,5 +1,5 @@
 * bias generator
-.subckt bias EN IB_CP IB_VCO IB_BUF IB_BUFQ IB_CMP VLO VMID VHI VDD VSS
+.subckt bias EN IB_CP IB_VCO IB_BUF IB_CMP VLO VMID VHI VDD VSS
 
 * enable inverter
 XMENP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
@@ -47,13 +47,9 @@ XMST VP SU VN VSS sg13_lv_nmos w=1u l=0.5u ng=1
 XMOFFP VP EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMOFFN VN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
-* ring current, 4u/1u fingers at 5 ua
+* ring and buffer currents, 4u/1u fingers at 5 ua
 XMVCO IB_VCO VP VDD VDD sg13_lv_pmos w=40u l=1u ng=10
-
-* buffer ports
-* The clock buffers draw no bias current, so these only hold their ports at VDD.
-XMBUF IB_BUF VP VDD VDD sg13_lv_pmos w=1u l=1u ng=1
-XMBUFQ IB_BUFQ VP VDD VDD sg13_lv_pmos w=1u l=1u ng=1
+XMBUF IB_BUF VP VDD VDD sg13_lv_pmos w=80u l=1u ng=20
 
 * pump reference, quarter supply across an rppd of the filter width
 XMTAIL TAIL VP VDD VDD sg13_lv_pmos w=1.6u l=1u ng=1 ; 2 ua tail
@@ -96,6 +92,5 @@ Cw_VR VR VSS 3f
 Cw_IB_CP IB_CP VSS 3f
 Cw_IB_VCO IB_VCO VSS 3f
 Cw_IB_BUF IB_BUF VSS 3f
-Cw_IB_BUFQ IB_BUFQ VSS 3f
 Cw_IB_CMP IB_CMP VSS 3f
 .ends bias

@@ -9,19 +9,16 @@
 .include wcomp.sp
 
 * block supplies brought out apart, so each block's current can be read
-.subckt pll REF B5 B4 B3 B2 B1 B0 HOLD CP_EN BIAS_EN QEN CK800 CK800Q FB FBQ Q4 WLO WHI
+.subckt pll REF B5 B4 B3 B2 B1 B0 HOLD CP_EN BIAS_EN CK800 FB FBQ Q4 WLO WHI
 + VDD_PFD VDD_CP VDD_VCO VDD_BUF VDD_DIV16 VDD_BIAS VDD_WCOMP VSS
 xpfd REF FB RU RD UP DN VDD_PFD VSS pfd
 xcp UP DN CP_EN IB_CP VC RU RD VDD_CP VSS cp
 xlf VC VINT HOLD VMID VSS lf
 xvco VC B5 B4 B3 B2 B1 B0 IB_VCO P1 N1 P2 N2 VDD_VCO VSS vco
-xbufout P2 N2 CK800 IB_BUF VDD_BUF VDD_BUF VSS buf
-xbufdiv P1 N1 CKDIV IB_BUF VDD_BUF VDD_BUF VSS buf
-* stage 1 inverted lags stage 2 by a quarter period
-xbufq N1 P1 CK800Q IB_BUFQ QEN VDD_BUF VSS buf
-xbufload P2 N2 IB_BUFQ QEN VDD_BUF VSS buf_load
+xbufout P2 N2 CK800 IB_BUF VDD_BUF VSS buf
+xbufdiv P1 N1 CKDIV IB_BUF VDD_BUF VSS buf
 xdiv CKDIV FB FBQ Q4 VDD_DIV16 VSS div16
-xbias BIAS_EN IB_CP IB_VCO IB_BUF IB_BUFQ IB_CMP VLO VMID VHI VDD_BIAS VSS bias
+xbias BIAS_EN IB_CP IB_VCO IB_BUF IB_CMP VLO VMID VHI VDD_BIAS VSS bias
 xwcomp VINT VLO VHI IB_CMP WLO WHI VDD_WCOMP VSS wcomp
 
 * routing between blocks
@@ -38,7 +35,6 @@ Cw_Q4 Q4 VSS 5f
 Cw_IB_CP IB_CP VSS 10f
 Cw_IB_VCO IB_VCO VSS 10f
 Cw_IB_BUF IB_BUF VSS 15f
-Cw_IB_BUFQ IB_BUFQ VSS 15f
 Cw_IB_CMP IB_CMP VSS 10f
 Cw_VLO VLO VSS 10f
 Cw_VMID VMID VSS 15f
@@ -46,6 +42,4 @@ Cw_VHI VHI VSS 10f
 Cw_WLO WLO VSS 5f
 Cw_WHI WHI VSS 5f
 Cw_CK800 CK800 VSS 10f
-Cw_CK800Q CK800Q VSS 10f
-Cw_QEN QEN VSS 5f
 .ends pll

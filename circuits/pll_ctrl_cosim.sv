@@ -12,9 +12,7 @@ module pll_ctrl_cosim (
     logic        bias_en;
     logic        lock;
 
-    // The bus reads STATUS throughout, so LOL comes from the register itself. It
-    // never writes CTRL, so QEN is left out, and a deck that runs the CK800Q
-    // buffer drives its enable itself.
+    // the bus reads STATUS throughout, so LOL comes from the register itself
     pll_ctrl logic_core (
         .clk      (in[13]),
         .rst_n    (in[12]),
@@ -34,7 +32,6 @@ module pll_ctrl_cosim (
         .hold     (hold),
         .cp_en    (cp_en),
         .bias_en  (bias_en),
-        .qen      (),
         .lock     (lock)
     );
 

@@ -25,16 +25,14 @@ Block diagram
 
                +-----+  UP  +----+  VC   +-----------------+ P2,N2 +-----+ CK800
     REF ------>| pfd |----->| cp |--+--->| vco             |------>| buf |------> converter (100 fF)
-    FB  ------>|     |----->|    |  |    | two stages      | N1,P1 +-----+ CK800Q (QEN)
-               +-----+  DN  +----+  |    | band bank B5..B0|---+-->| buf |------> second converter (100 fF)
-                                    |    +-----------------+   |   +-----+
-                                    |                          +-->| buf |--> div16 --> FB, FBQ, Q4
-                                    |                              +-----+
+    FB  ------>|     |----->|    |  |    | two stages      | P1,N1 +-----+
+               +-----+  DN  +----+  |    | band bank B5..B0|------>| buf |--> div16 --> FB, FBQ, Q4
+                                    |    +-----------------+       +-----+
                                  +--+--+  VINT  +-------+  WLO, WHI
                                  | lf  |------->| wcomp |----------> pll_ctrl
                                  +-----+        +-------+
-    bias: IB_CP, IB_VCO, IB_BUF, IB_BUFQ, IB_CMP, VLO, VMID, VHI
-    pll_ctrl (clocked by REF, search counter and watchdog by FB): B5..B0, HOLD, CP_EN, BIAS_EN, QEN, LOCK
+    bias: IB_CP, IB_VCO, IB_BUF, IB_CMP, VLO, VMID, VHI
+    pll_ctrl (clocked by REF, search counter and watchdog by FB): B5..B0, HOLD, CP_EN, BIAS_EN, LOCK
 
 .. list-table::
    :header-rows: 1
@@ -64,16 +62,9 @@ Block diagram
        conductance and a diode PMOS load tuned by its bias current. A binary
        6-bit switched cap_cmim bank loads all four outputs.
    * - buf
-     - CML-to-CMOS converter, three identical instances: CK800 from stage 2,
-       CK800Q from stage 1 inverted and the divider's from stage 1. Each input
-       reaches a self-biased inverter through a 16 fF plate, so the
-       inverter's offset stays out of the timing, and two inverter chains
-       with weak cross-couplers set the duty. EN low turns the buffer off
-       with its output low. A matching load, the buffer's input stage and
-       first inverters, sits on stage 2 and is switched with the CK800Q
-       buffer, so both stages carry the same load with QEN high and low. The
-       buffers draw no bias current; IB_BUF and IB_BUFQ only hold their
-       ports.
+     - CML-to-CMOS converter, two instances. One drives CK800 into the
+       converter and one drives the divider, so both ring stages carry the
+       same load.
    * - div16
      - Synchronous divide-by-4 of ratioed TSPC flip-flops with the NAND merged
        into a logic flip-flop, then an asynchronous divide-by-4 made as a
@@ -132,10 +123,6 @@ The IP is the analog top ``pll`` (``circuits/pll.sp``) and the logic
    * - CK800
      - out
      - 800 MHz bit clock into the converter's 100 fF clock input
-   * - CK800Q
-     - out
-     - 800 MHz clock a quarter period after CK800, into a second converter's
-       100 fF clock input, while QEN is set; low while it is clear
    * - rst_n
      - in
      - Reset, active low
@@ -186,9 +173,6 @@ The nets between the analog top and the logic are internal to the IP.
    * - BIAS_EN
      - pll_ctrl to bias
      - Bias enable
-   * - QEN
-     - pll_ctrl to buf
-     - Switches the CK800Q buffer and stage 2's matching load on
    * - FB, FBQ, Q4
      - div16 to pll_ctrl
      - Divided clock, its quarter-period copy and the divide-by-4 clock that
@@ -390,8 +374,7 @@ Every register is 16 bits wide, and bits not listed read as zero.
      - CTRL
      - read, write
      - EN (bit 0, reset 1), START (bit 1, write 1 to restart, reads 0),
-       TRACK_EN (bit 2, reset 1), MANUAL (bit 3, reset 0), QEN (bit 4, reset
-       0, switches the CK800Q buffer on)
+       TRACK_EN (bit 2, reset 1), MANUAL (bit 3, reset 0)
    * - 1
      - STATUS
      - read, write 1 to clear
@@ -455,9 +438,6 @@ missing reference ends in an error status instead of a hang.
 #. Read BAND and COUNT for the record. CAL_FAIL ends the procedure in CAL_FAIL,
    and no LOCK by the last poll ends it in NO_LOCK.
 #. Clear LOL and DRIFT_LIMIT by writing 1 to their bits, and report LOCKED.
-#. Where the quadrature clock is wanted, ``bringup_quadrature`` waits, at most
-   200 polls, for LOCK, writes CTRL back with only QEN changed and reads it
-   back. After a new search the code sets QEN again once the loop has locked.
 
 While the loop runs, the code polls STEPS and STATUS every 400 ns. That is
 faster than the quickest relock (32 REF cycles), so STEPS is read before a
@@ -549,8 +529,7 @@ The blocks that are not drawn have only their device areas, summed from
 the table below. A MOS transistor counts its gate area w·l·m, where the kit's w
 is the total width of all ng fingers. An rppd resistor counts its body w·l
 without its contact heads, and a cap_cmim capacitor its plate w·l. Each
-instance of a subcircuit counts, so the buffer counts three times and the
-matching load once.
+instance of a subcircuit counts, and the two buffers count twice in the loop.
 The estimated wire loads are not devices and are left out. Diffusion, contacts,
 wells, wiring and spacing are not counted either, so a drawn block is larger
 than its sum. The VCO's row is given for comparison with its drawn area.

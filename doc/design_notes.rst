@@ -163,167 +163,6 @@ Input pair in triode
    pair's drains to 0.2 to 0.4 V. The loads, their replicas and the gain-stage
    PMOS were widened by two, which lifts the drains by about 0.1 V.
 
-Input offset in the timing
-   The NMOS pair's offset moved the delay from the input crossing by an sd of
-   12.1 ps over 8 seeds at tt, so two buffers could not hold a 10 ps
-   quadrature skew. Each input now reaches a self-biased inverter through a
-   16 fF MIM plate, and a transmission gate from the inverter's output holds
-   its gate at its own trip point, which takes the inverter's offset out of
-   the crossing. After the buffer is enabled the gates' mean level settles
-   within 1 mV in 2.5 ns at tt and ff and in 5 ns at ss (design deck, one
-   run without mismatch at each corner). The two inverter chains and their cross-couplers follow as
-   before. Figures in this section marked "design deck" come from a deck of
-   two buffers on sine inputs of 0.25 V at 0.8 V and 800 MHz through 2 kΩ and
-   20 fF, with seeds 1 to 12 of the kit's mismatch libraries at tt (schematic,
-   not committed). There the first cut, with 10 fF plates and 1 µm inverters
-   at 0.13 µm, read a skew sd of 7.11 ps.
-
-Supply header mirrored from the bias current
-   With a PMOS header mirrored from IB over each input inverter, a mirror
-   error moved both inverters of one buffer the same way, so its edges moved
-   together instead of cancelling between the two chains. The design deck
-   read a skew sd of 6.50 ps with the header and 3.97 ps with the header
-   replaced by a switch. The inverters now take their supply through a switch
-   in deep triode, so the buffer draws no bias current, and IB_BUF and
-   IB_BUFQ only hold their ports.
-
-Input capacitance with the buffer off
-   With the input gates held at ground by short pull-downs, a disabled buffer
-   put the whole plate on the ring: 16.4 fF against 10.0 fF enabled (the
-   fundamental of the input current at 800 MHz and 0.8 V, tt, design deck).
-   The pull-downs are now 1 µm long, so the gate still floats at the ring's
-   frequency. At 2002b34 a buffer reads 9.9 fF enabled and 8.9 fF disabled at
-   tt, 8.1 and 8.2 fF at ss and 14.2 and 9.7 fF at ff, where the former
-   buffer read 6.0 fF (design deck, inputs driven directly). The matching
-   load, the input stage and the first inverters alone, reads within 0.1 fF
-   of the buffer in both states at each corner.
-
-Divider clock above 1.2 GHz at ss
-   With the input inverters at 0.26 µm the divider's clock stopped above
-   1.2 GHz at ss and 125 °C, under the 1.24 GHz that 1.2 times the fastest
-   band there (1031.98 MHz) needs. At 0.2 µm it toggles up to 1.4 GHz at ss,
-   1.8 GHz at tt and 2.2 GHz at ff (``benches/tb_buf.sp``, ``div_max_mhz``,
-   at 98f8778). 2.2 GHz at tt and ss is not reached.
-
-Buffer pair skew on the drawn ring (not met)
-   ``make buffer-pair corner=C`` runs ``benches/buffer_pair_bench.sh``
-   through ``signoff sim signoff/pll.toml bufpair --corner C --samples 12``:
-   two buffers on the first stage of the extracted VCO, fed by the bias
-   block, with the converter's buffer and the matching load on the second
-   stage and 100 fF on each output, at the band that the bench places nearest
-   800 MHz at VMID, read over eight cycles from 30 ns at 6.25 ps steps. At
-   98f8778 the skew's sd over 12 samples reads 5.30 ps at tt (−7.65 to
-   9.36 ps), 4.97 ps at ss (−8.17 to 7.83 ps) and 5.48 ps at ff (−6.31 to
-   10.90 ps), against 3.5 ps. Split by device group on the design deck with
-   the input inverters at 0.26 µm (mismatch on one group at a time, sd over
-   12 seeds), the first chain
-   inverters give 3.3 ps, the input inverters 2.2 ps, the feedback gates
-   2.0 ps, the second and third inverters 2.2 ps, the output inverters 1.5 ps
-   and the cross-couplers 0.7 ps. The skew falls with larger plates and input
-   inverters, at the cost of ring load: on the design deck with 0.26 µm
-   input inverters, 15 fF of input capacitance read 3.3 ps and 10 fF read
-   4.0 ps over 24 seeds. On the drawn ring at tt, 30 fF plates and input
-   inverters of 2 and 4 µm (14.1 fF enabled, 11.7 fF disabled) read 4.54 ps
-   over 12 samples (the pair bench on a copy of 98f8778 with those sizes), so
-   the plates stay at 16 fF.
-
-Matching load missing from signoff's netlist
-   With the matching load on the second stage in place (c4dd4a6), the vco bench
-   stopped at once with "unknown subckt ... buf_load" (``signoff sim`` vco at
-   tt and 27 °C), because signoff's netlist holds each listed cell and the
-   subcircuits that cell instantiates, and no cell instantiates buf_load. The
-   model bench stopped the same way at its first staircase. buf_load is now a
-   cell of its own in signoff/pll.toml, taken from circuits/buf.sp, and every
-   bench that runs the ring lists it.
-
-QEN switched inside one run
-   A run that raised QEN 40 ns after the start at band 33 (tt, one mismatch
-   sample, extracted VCO, 50 steps a cycle) saw the ring's period rise by
-   0.11 % and then fall for more than 40 ns, to below its level with QEN low.
-   The quadrature buffer's bias leg, an 80 µm PMOS, hangs on the mirror gate VP
-   beside the ring's feed leg, so switching it disturbs the ring's current,
-   which returns slowly as after a band change (vco-creep). Two runs from their
-   own operating points, one with QEN high and one with QEN low, each drift by
-   about 0.1 % over their first 20 ns, but their period difference holds at
-   0.0772 % within 0.001 % from the second cycle on (200 steps a cycle). The
-   quad bench therefore reads the QEN step from two such runs at the same step
-   and the same times. This was the first buffer with a provisional enable; the
-   buffer of matched delay draws no bias current, and its legs in the bias block
-   are 1 µm devices that carry none, so QEN no longer switches a leg on VP. The
-   model's characterisation still reads the step inside one run, from windows
-   whose first and last cycles agree within 0.01 %.
-
-Shunts and the current with QEN low
-   With 1 Gohm shunts on every node the quadrature buffer and its load drew
-   0.173 and 0.128 µA with QEN low, against 0.0117 and 0.0087 µA with 1 Tohm
-   shunts (tt without mismatch, band 33, 2.5 to 8 ns, extracted VCO). The quad
-   bench keeps 1 Tohm shunts for both runs. With itl1 raised to 500, one of
-   twelve such runs found no operating point with the whole divider behind its
-   buffer (tt, seeds 1 to 6) and one of 72 with its first stage (the twelve
-   samples at each corner). Such a run starts again from the node voltages of a
-   1 Gohm run's first point, given as .nodeset, which converged in every case
-   met with the first buffer.
-
-Transient operating point in the quad bench
-   With the buffer of matched delay, sample 7 at ff found no operating point
-   with 1 Tohm shunts, and ngspice then fell back on a transient from the
-   initial conditions, 10 µs long by default, which on the running ring had
-   not ended when the bench's 10 minutes ran out (``signoff sim`` quad at ff,
-   f770b75). Bounded to 1 ns, that start was taken again for the run given the
-   1 Gohm run's nodes as .nodeset. The quad bench now bounds the transient
-   start to 1 ns and counts a run that used it as one without an operating
-   point, and the 1 Tohm run then starts from the 1 Gohm run's operating point
-   given as initial conditions, so its operating point is solved with every
-   node held there. Its readings come after the same settles and checks as any
-   other run's. All 12 samples at ff then ran, two of them through that start
-   (ba94949).
-
-Quadrature skew with the landed buffer
-   With today's buffer quad_skew reads up to 21.95 ps at tt (sample 5), 22.85 ps
-   at ss (sample 12) and 20.46 ps at ff (sample 5), with 4, 3 and 5 of the 12
-   samples over the 10 ps, while the duty stays within 47.6 to 51.8 % (``signoff
-   sim`` quad at each corner, 62b70a3, extracted VCO). The input offset of the
-   buffer's pair moves each buffer's delay, as design review T1 found, and the
-   buffer designed for matched delay replaces this one. At ss the falling-edge
-   skew of sample 1 still moved by 0.93 ps across its window 6 ns after the
-   start and by 0.2 ps from 12 ns (ef50658), so a QEN-high run whose skew has
-   not settled runs again with twice the settle, which every ss sample needed.
-
-Band steps of the ramp at ss (open)
-   With the quadrature output's third buffer and matching load on the ring,
-   the model's temperature ramp at ss steps the band once, where the row
-   asks for two and the run at dab6531 gave two (``signoff sim`` model at ss,
-   ba94949). The ring's drift over the ramp is unchanged (code 8 at VMID falls
-   9.15 % from -40 to 125 °C, against 9.22 % before), but the ring is about
-   0.86 % slower (902.46 against 910.31 MHz at -40 °C), and the search at
-   -40 °C then leaves VC at another point of its band. With a drift of about
-   9.2 % against a window of about 13 % and band steps of 2.3 %, the count at
-   ss is one or two by where VC starts, so the row stood on an edge at ss
-   before. The model ramp on copies of that point's params.txt with every
-   ring frequency scaled by 0.995, 0.998, 1.002, 1.004, 1.006, 1.01 and 1.015
-   counts 2, 1, 2, 2, 2, 2 and 2 steps (``pll_model ... ramp``, model only):
-   the count falls to one in a narrow range of the ring's speed, and the
-   present ring sits in it. Nothing was tried on the design yet; the count needs a margin that does not hang
-   on the start, for example from the window's width against the drift.
-
-Quadrature skew with the buffer of matched delay (open)
-   With the buffer of matched delay quad_skew reads 1.07 to 18.03 ps at tt,
-   2.85 to 17.19 ps at ss and 2.10 to 18.73 ps at ff, with 2, 3 and 4 of the
-   12 samples over the 10 ps (``signoff sim`` quad at each corner, f770b75 at
-   tt and ss and ba94949 at ff, extracted VCO, schematic buffers). The rising
-   edges' skew has an sd of 7.1, 6.8 and 7.1 ps and the falling edges' 6.7,
-   7.0 and 6.5 ps, and in most samples both have the same sign, so the two
-   clocks' delays differ rather than their duty. The buffer pair alone reads
-   an sd of 5.0 to 5.5 ps (Buffer pair skew on the drawn ring), so the buffers'
-   own mismatch gives most of the skew, and if the rest is independent, about
-   4 ps of sd comes from the unequal delays of the ring's two stages and the
-   crossings of their outputs. This is the first attempt at the row: the
-   next are the whole chain and its first stage larger together, which the
-   ring's load limits, a measure of the ring's own share with both clocks
-   taken from ideal buffers, and a trim of the CK800Q buffer's delay. Duty
-   (50.4 to 52.1 %), the QEN-low current (at most 0.35 µA) and the QEN step
-   (at most 0.14 %) hold at every corner.
-
 Divider
 -------
 
@@ -870,19 +709,6 @@ Operating point of the vco bench at ss
 Closed loop
 -----------
 
-Loop points past their time-out
-   In the whole run of ``.ci/run`` at 9f06968 the loop points at tt and ff
-   passed the bench's 60 minutes and were stopped, and the ss point took
-   3486 s. The ss closed loop ran at the speed of the run at dab6531 (1394 ns
-   in 42.7 minutes, 1.84 s a nanosecond, against 1.83 at ff then); those at
-   tt and ff (1194 and 1174 ns) started 17 minutes in, after the band search
-   and the preset runs, and had not ended 43 minutes later, on a machine
-   with more ngspice processes than cores at the time: the vco points
-   took 1880 to 2252 s against 948 to 1452 s, with the third buffer and the
-   matching load in every ring deck. The loop bench may now take 90 minutes
-   a point and pfdcp 10 (its points took up to 291 s of their 5); the run's
-   length is in signoff/pending (signoff-time).
-
 PFD state before the first reference edge
    The behavioural loop first pumped VC down by 0.6 V before the reference
    started, because an early FB edge had left the PFD's DN output set. On
@@ -1124,26 +950,6 @@ First STEPS reading of a relock
    bringup``, one unseen clear). The first reading of a new lock is now left to
    the next poll, 400 ns later, and the code's step count matches the band
    steps of the gap's ramp on all three design files.
-
-VC read at the ends of the QEN windows
-   The QEN toggle run first took the loop's response to QEN from VC at the end
-   of each 10 µs window, and read a step of 3.57 mV at tt with no step applied
-   (3.81 mV at ss, 3.17 mV at ff; ``pll_model tests/cases/params_CORNER.txt
-   qentoggle --step 0``). VC carries each reference cycle's pump charge on C_P,
-   and the first window ends at another phase of that cycle than the others,
-   since the bus writes of the switching move the bring-up code's polls. The run
-   now reads VINT, which reads within 2.1 µV of no step at the three corners.
-
-Ring level after QEN rises
-   The characterisation's QEN deck first read the ring 40 cycles after QEN
-   rose, and at tt (code 32, VC at VMID) that level's first and last cycle
-   were 0.0141 % apart against the 0.01 % a level needs, so the deck ran again
-   with 80 cycles (0.0064 %) and took 113 s instead of about 60. The deck was
-   run alone on the bias block, the buffers, the divider and the drawn VCO's
-   joined extraction, schematic otherwise, and gave 815.028 and 815.747 MHz, a
-   step of +0.088 %. It now waits 80 cycles after the switch in its first run.
-   With QEN held low the same two windows read 0.0072 % apart, which is the
-   ring's own drift over the run and is part of the step it prints.
 
 Closed loop with the logic
 --------------------------

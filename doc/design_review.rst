@@ -762,15 +762,7 @@ yet, as above.
        bias leg, a matching load on the second stage, QEN in CTRL, and rows
        for skew, duty, the current with QEN low and lock through a QEN
        toggle.
-     - Built: CK800Q from (N1, P1) through a third buffer, a matching load
-       (``buf_load``) on stage 2 switched with it, QEN as bit 4 of CTRL with
-       logic bench cases, the bring-up's ``bringup_quadrature``, and the quad
-       bench at every corner with 12 samples (quad_skew, quad_duty, qen_off,
-       qen_step), the vco bench's nominal ``quad_skew_window`` at each
-       temperature, the model's QEN toggle at every corner (``qen_toggle_lol``)
-       and the fault ``quad_inputs_swapped``. Duty, the QEN-low current and
-       the QEN step hold; *open* for quad_skew (``pll:spec:quad_skew`` in
-       ``signoff/pending``, with T1).
+     - *Open*: not built; ``quadrature-output`` in ``signoff/pending``.
    * - S4
      - K_VCO reaches 455 MHz/V at fs, 1.14 V and 125 °C, which from K_VCO
        alone would put the crossover near 3.75 MHz, close to the 4 MHz limit.
@@ -811,13 +803,7 @@ yet, as above.
      - Buffers designed for matched delay, with the input offset kept out of
        the timing, proven by a buffer-pair run with 12 samples at each
        corner before the quad bench is trusted.
-     - The buffer now takes each input through a 16 fF plate into a
-       self-biased inverter. The pair run (``make buffer-pair``) reads a skew
-       sd of 5.30, 4.97 and 5.48 ps at tt, ss and ff against 3.5 ps, and
-       quad_skew reads up to 18.03, 17.19 and 18.73 ps with 2 to 4 of 12
-       samples over 10 ps (``signoff sim`` quad). *Open* after the first
-       attempt (design notes, Quadrature skew with the buffer of matched
-       delay).
+     - *Open*, with S3.
    * - T2
      - One replica can't follow the later of the two mirrors, since the slower
        side is DN at ss and UP at tt and ff, and the PFD has no shared reset.
@@ -867,6 +853,4 @@ yet, as above.
        ring samples would take the run to about 60 to 64 minutes.
      - moderate
      - The quad bench reads VMID only, budgeted from one timed sample.
-     - One sample takes about 31 to 44 s on one core, and 12 samples a corner
-       took 56 s to 2.3 minutes on 8 cores (``signoff sim`` quad); the 36
-       samples are about 20 to 25 core-minutes, as planned.
+     - *Open*, with S3.

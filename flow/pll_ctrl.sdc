@@ -23,7 +23,7 @@ set_input_delay -max 6.0 -clock ref [get_ports {warm band_init[*]}]
 set_input_delay -min 0.5 -clock ref [get_ports {warm band_init[*]}]
 
 # the analog blocks act on these levels within the cycle, so a fifth of it goes to the wire
-set analog_outputs [get_ports {band[*] hold cp_en bias_en qen lock}]
+set analog_outputs [get_ports {band[*] hold cp_en bias_en lock}]
 set_output_delay -max 4.0 -clock ref $analog_outputs
 set_output_delay -min 0.0 -clock ref $analog_outputs
 

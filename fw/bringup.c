@@ -122,20 +122,6 @@ static void start_counting(struct bringup_report *report)
     report->steps_register = 0;
 }
 
-/* 1 once QEN reads as asked */
-static int write_quadrature(int enable)
-{
-    uint16_t control;
-    uint16_t written;
-
-    if (reg_read(PLL_CTRL, &control) != HAL_DONE)
-        return 0;
-    control = enable ? (uint16_t)(control | PLL_CTRL_QEN) : (uint16_t)(control & ~PLL_CTRL_QEN);
-    if (reg_write(PLL_CTRL, control) != HAL_DONE || reg_read(PLL_CTRL, &written) != HAL_DONE)
-        return 0;
-    return written == control;
-}
-
 /* REF back, LOL cleared, then the loop's own relock, and a new search when it
    does not come; 1 once LOCK is up again */
 static int relock(struct bringup_report *report)
@@ -179,12 +165,6 @@ static int relock(struct bringup_report *report)
     }
     ++report->relocks;
     start_counting(report);
-
-    /* the restart's CTRL write cleared QEN, which is only set again in lock */
-    if (report->quadrature && !write_quadrature(1)) {
-        report->status = BRINGUP_NO_REF;
-        return 0;
-    }
     return 1;
 }
 
@@ -216,33 +196,6 @@ void bringup_start(struct bringup_report *report)
     }
     report->status = BRINGUP_LOCKED;
     start_counting(report);
-}
-
-void bringup_quadrature(struct bringup_report *report, int enable)
-{
-    unsigned poll;
-    uint16_t status = 0;
-
-    if (report->status != BRINGUP_LOCKED)
-        return;
-    for (poll = 0; poll < LOCK_POLLS; ++poll) {
-        if (!read_status(&status)) {
-            report->status = BRINGUP_NO_REF;
-            return;
-        }
-        if (status & PLL_STATUS_LOCK)
-            break;
-        wait_us(LOCK_POLL_US);
-    }
-    if (!(status & PLL_STATUS_LOCK)) {
-        report->status = BRINGUP_NO_LOCK;
-        return;
-    }
-    if (!write_quadrature(enable)) {
-        report->status = BRINGUP_NO_REF;
-        return;
-    }
-    report->quadrature = enable != 0;
 }
 
 void bringup_hold(struct bringup_report *report, unsigned microseconds)

@@ -33,16 +33,10 @@ struct bringup_report {
     int steps_counting;
     unsigned steps_saturated;
     unsigned steps_unseen;
-
-    /* QEN as last asked for, set again after a restart's lock */
-    int quadrature;
 };
 
 /* reference check, start-up and band search, then lock */
 void bringup_start(struct bringup_report *report);
-
-/* QEN on or off while the loop holds lock, the other CTRL fields written back as they read */
-void bringup_quadrature(struct bringup_report *report, int enable);
 
 /* polls the status for a time while the loop runs, counting each event and relocking after a loss */
 void bringup_hold(struct bringup_report *report, unsigned microseconds);

@@ -51,7 +51,6 @@ ControlOutputs Logic::outputs() const
     outputs.hold = top_->hold;
     outputs.pump_enable = top_->cp_en;
     outputs.bias_enable = top_->bias_en;
-    outputs.quadrature_enable = top_->qen;
     outputs.lock = top_->lock;
     return outputs;
 }

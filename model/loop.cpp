@@ -100,8 +100,6 @@ double Loop::oscillator_frequency(double vc, double time) const
         double pivot = oscillator_.frequency(outputs_.band, settings_.kvco_pivot, temp);
         f = pivot + settings_.kvco_scale * (f - pivot);
     }
-    if (!outputs_.quadrature_enable)
-        f /= 1 + settings_.qen_step;
     double drift = settings_.frequency_drift ? settings_.frequency_drift(time) : 0;
     return std::max(f + settings_.frequency_shift + drift, 0.0);
 }
@@ -390,7 +388,7 @@ void Loop::apply_outputs(double time)
 
     bool changed = next.band != outputs_.band || next.hold != outputs_.hold
         || next.pump_enable != outputs_.pump_enable || next.bias_enable != outputs_.bias_enable
-        || next.quadrature_enable != outputs_.quadrature_enable || next.lock != outputs_.lock;
+        || next.lock != outputs_.lock;
     outputs_ = next;
 
     // HOLD or the bias turning over moves the preset nodes at once

@@ -16,7 +16,6 @@ struct ControlOutputs {
     bool hold = true;
     bool pump_enable = false;
     bool bias_enable = false;
-    bool quadrature_enable = false;
     bool lock = false;
 };
 
@@ -64,9 +63,6 @@ struct LoopSettings {
     double kvco_scale = 1;
     double kvco_pivot = 0;
     double frequency_shift = 0;
-    // relative change of the ring's frequency from QEN low to high; the ring is
-    // characterised with QEN high, so QEN low divides by one plus the step
-    double qen_step = 0;
     // added at a time, for a ring whose frequency at a fixed VC still moves
     std::function<double(double)> frequency_drift;
 

@@ -20,7 +20,6 @@ namespace {
 
 const char* usage =
     "usage: pll_model PARAMS bw|lock|ramp|bringup|refgap\n"
-    "       pll_model PARAMS qentoggle --step S\n"
     "       pll_model PARAMS kvco --band B --vc-low V --vc-high V\n"
     "       pll_model PARAMS step --band B --vc V --phase-ns P --ns T [--kvco-scale K] [--start-hz F]\n"
     "                             [--drift FILE] [--out FILE]\n"
@@ -334,27 +333,6 @@ void bringup(const Params& params, const Oscillator& oscillator)
     print("oor_error_status", oor);
 }
 
-// QEN on and off while locked, the ring stepped by the measured relative change
-void qen_toggle(const Params& params, const Oscillator& oscillator, const Options& options)
-{
-    double step = options.number("--step");
-    if (!(std::fabs(step) < 0.1))
-        throw UsageError("--step takes the ring's relative change with QEN high, under 0.1 in magnitude");
-    QenToggleRun run = run_qen_toggle(params, oscillator, step);
-
-    print("qen_toggle_lol", run.on.lost + run.off.lost);
-    print("qen_toggle_peak_ns", std::max(std::fabs(run.on.peak_error), std::fabs(run.off.peak_error)) * 1e9);
-    print("qen_on_peak_ns", std::fabs(run.on.peak_error) * 1e9);
-    print("qen_off_peak_ns", std::fabs(run.off.peak_error) * 1e9);
-    print("qen_settled_before_ps", run.before.settled_error * 1e12);
-    print("qen_on_settled_ps", run.on.settled_error * 1e12);
-    print("qen_off_settled_ps", run.off.settled_error * 1e12);
-    print("qen_on_vint_step_mv", (run.on.vint - run.before.vint) * 1e3);
-    print("qen_off_vint_step_mv", (run.off.vint - run.on.vint) * 1e3);
-    print("qen_toggle_band_steps", run.band_steps);
-    print("qen_toggle_end_status", run.report.status);
-}
-
 void reference_gap(const Params& params, const Oscillator& oscillator)
 {
     GapRun run = run_reference_gap(params, oscillator, 1e-6);
@@ -382,17 +360,14 @@ void run(const std::vector<std::string>& arguments)
     const std::vector<std::string> agree_options = {"--transistor", "--band", "--vc", "--phase-ns", "--ns",
                                                     "--kvco-scale", "--start-hz", "--drift"};
     const std::vector<std::string> kvco_options = {"--band", "--vc-low", "--vc-high"};
-    const std::vector<std::string> qen_options = {"--step"};
     bool known = command == "bw" || command == "step" || command == "agree" || command == "kvco"
-        || command == "lock" || command == "ramp" || command == "bringup" || command == "refgap"
-        || command == "qentoggle";
+        || command == "lock" || command == "ramp" || command == "bringup" || command == "refgap";
     if (!known)
         throw UsageError("unknown command '" + command + "'");
-    Options options(rest, command == "step"        ? step_options
-                          : command == "agree"     ? agree_options
-                          : command == "kvco"      ? kvco_options
-                          : command == "qentoggle" ? qen_options
-                                                   : std::vector<std::string>{});
+    Options options(rest, command == "step"    ? step_options
+                          : command == "agree" ? agree_options
+                          : command == "kvco"  ? kvco_options
+                                               : std::vector<std::string>{});
 
     bool step_response = command == "step" || command == "agree" || command == "kvco";
     Params params = read_params(arguments[0], step_response ? Use::step_response : Use::whole_loop);
@@ -412,8 +387,6 @@ void run(const std::vector<std::string>& arguments)
         ramp(params, oscillator);
     else if (command == "refgap")
         reference_gap(params, oscillator);
-    else if (command == "qentoggle")
-        qen_toggle(params, oscillator, options);
     else
         bringup(params, oscillator);
 }

@@ -53,14 +53,6 @@ namespace {
 // longer than any bounded wait of the bring-up code
 const double bringup_bound = 2e-3;
 
-// the HAL acts on the board for as long as this lives
-struct Attached {
-    explicit Attached(Board& board) { attach(&board); }
-    ~Attached() { attach(nullptr); }
-    Attached(const Attached&) = delete;
-    Attached& operator=(const Attached&) = delete;
-};
-
 LoopSettings settings_at(double ref_hz, std::function<double(double)> temperature)
 {
     LoopSettings settings;
@@ -207,88 +199,6 @@ BringupRun run_without_reference(const Params& params, const Oscillator& oscilla
     if (result.report.status == BRINGUP_LOCKED)
         bringup_hold(&result.report, 20);
     attach(nullptr);
-    return result;
-}
-
-QenToggleRun run_qen_toggle(const Params& params, const Oscillator& oscillator, double qen_step)
-{
-    // each window is over 15 slow closed-loop time constants at the lowest crossover
-    const unsigned window_us = 10;
-    const int tail_cycles = 20;
-    double period = 1 / params.ref_hz;
-
-    LoopSettings settings = settings_at(params.ref_hz, {});
-    settings.qen_step = qen_step;
-    Rig rig(params, oscillator, settings);
-    std::vector<double> lock_falls;
-    std::vector<double> switchings;
-    bool was_locked = false;
-    bool quadrature = false;
-    auto watch = rig.loop.on_outputs;
-    rig.loop.on_outputs = [&](const ControlOutputs& outputs, double time) {
-        watch(outputs, time);
-        if (was_locked && !outputs.lock)
-            lock_falls.push_back(time);
-        was_locked = outputs.lock;
-        if (outputs.quadrature_enable != quadrature)
-            switchings.push_back(time);
-        quadrature = outputs.quadrature_enable;
-    };
-    Attached attached(rig.board);
-    rig.release_reset();
-    rig.board.set_deadline(rig.loop.time() + bringup_bound);
-
-    QenToggleRun result{};
-    bringup_start(&result.report);
-    if (result.report.status != BRINGUP_LOCKED) {
-        throw std::runtime_error("qentoggle: the loop did not lock, bring-up status "
-                                 + std::to_string(result.report.status));
-    }
-
-    auto window = [&](double start) {
-        unsigned lol_before = result.report.lol_events;
-        bringup_hold(&result.report, window_us);
-        double stop = rig.loop.time();
-        std::vector<meas::PhaseCycle> cycles =
-            meas::phase_errors(rig.loop.reference_edges(), rig.loop.feedback_edges(), start, stop - period);
-        if (cycles.size() < static_cast<size_t>(tail_cycles))
-            throw std::runtime_error("qentoggle: too few reference cycles in a window");
-
-        QenWindow figures{};
-        std::vector<double> errors;
-        for (const meas::PhaseCycle& cycle : cycles)
-            errors.push_back(cycle.phase_error);
-        figures.peak_error = meas::largest_magnitude(errors);
-        for (size_t i = cycles.size() - tail_cycles; i < cycles.size(); ++i)
-            figures.settled_error += cycles[i].phase_error / tail_cycles;
-        figures.vint = rig.loop.filter().vint;
-        figures.lost = static_cast<int>(result.report.lol_events - lol_before);
-        for (double fall : lock_falls)
-            figures.lost += fall >= start && fall <= stop;
-        if (rig.board.read(PLL_STATUS) & PLL_STATUS_LOL)
-            ++figures.lost;
-        return figures;
-    };
-
-    // the switchings are timed from QEN's own edge, where the bus write lands
-    auto switched = [&](int enable) {
-        size_t count = switchings.size();
-        bringup_quadrature(&result.report, enable);
-        if (result.report.status != BRINGUP_LOCKED || switchings.size() != count + 1
-            || rig.loop.outputs().quadrature_enable != (enable != 0)) {
-            throw std::runtime_error("qentoggle: QEN did not switch, bring-up status "
-                                     + std::to_string(result.report.status));
-        }
-        return window(switchings.back());
-    };
-
-    double start = rig.loop.time();
-    result.before = window(start);
-    double first = rig.loop.time();
-    result.on = switched(1);
-    result.off = switched(0);
-    for (double change : rig.loop.band_changes())
-        result.band_steps += change >= first;
     return result;
 }
 

@@ -97,27 +97,6 @@ struct GapRun {
 // lock from reset, then REF held low for the length, 5 us after LOCK rose
 GapRun run_reference_gap(const Params& params, const Oscillator& oscillator, double length);
 
-struct QenWindow {
-    // LOCK falls and LOL flags from the switching to the window's end
-    int lost;
-    double peak_error;
-    // mean phase error over the window's last 20 reference cycles, and VINT at its end
-    double settled_error;
-    double vint;
-};
-
-struct QenToggleRun {
-    bringup_report report;
-    QenWindow before;
-    QenWindow on;
-    QenWindow off;
-    int band_steps;
-};
-
-// lock from reset at the corner's temperature, then QEN switched on by the
-// bring-up code and, once the loop has settled, off again
-QenToggleRun run_qen_toggle(const Params& params, const Oscillator& oscillator, double qen_step);
-
 // warm start of the logic with REF leading FB by the phase error
 StepRun run_step(const Params& params, const Oscillator& oscillator, const StepRequest& request);
 

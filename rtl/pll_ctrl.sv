@@ -19,7 +19,6 @@ module pll_ctrl (
     output logic        hold,
     output logic        cp_en,
     output logic        bias_en,
-    output logic        qen,
     output logic        lock
 );
 
@@ -215,7 +214,6 @@ module pll_ctrl (
         .restart      (restart),
         .track_enable (track_enable),
         .manual       (manual),
-        .qen          (qen),
         .manual_band  (manual_band),
         .nref         (nref)
     );

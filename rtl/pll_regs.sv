@@ -22,7 +22,6 @@ module pll_regs (
     output logic        restart,
     output logic        track_enable,
     output logic        manual,
-    output logic        qen,
     output logic [5:0]  manual_band,
     output logic [7:0]  nref
 );
@@ -45,7 +44,6 @@ module pll_regs (
             restart      <= 1'b0;
             track_enable <= 1'b1;
             manual       <= 1'b0;
-            qen          <= 1'b0;
             manual_band  <= 6'd32;
             nref         <= 8'd64;
         end else begin
@@ -55,7 +53,6 @@ module pll_regs (
                 restart      <= wdata[1];
                 track_enable <= wdata[2];
                 manual       <= wdata[3];
-                qen          <= wdata[4];
             end
             if (we && addr == BAND) begin
                 manual_band <= wdata[5:0];
@@ -99,7 +96,7 @@ module pll_regs (
         rdata = '0;
         if (re) begin
             case (addr)
-                CTRL:    rdata = {11'd0, qen, manual, track_enable, 1'b0, enable};
+                CTRL:    rdata = {12'd0, manual, track_enable, 1'b0, enable};
                 STATUS:  rdata = {8'd0, ref_lost, drift_limit, cal_fail, lol || ref_lost, lock, state};
                 BAND:    rdata = {10'd0, band};
                 COUNT:   rdata = {8'd0, count};

@@ -98,36 +98,6 @@ bool has(std::uint16_t value, unsigned mask)
     return (value & mask) != 0;
 }
 
-// named checks of one case, reported as one line
-struct Checks {
-    int good = 0;
-    int total = 0;
-    std::string misses;
-
-    void expect(const char* what, bool condition)
-    {
-        ++total;
-        good += condition;
-        if (!condition)
-            misses += std::string(" ") + what;
-    }
-
-    void report_as(const std::string& name) const
-    {
-        report(name, good == total, format("%g of %g checks", good, total) + misses);
-    }
-};
-
-// locked at band 20 from a warm start, on an ideal oscillator whose ratio the band picks
-std::unique_ptr<Rig> locked_at_band_20(std::function<double(int)> ratio)
-{
-    const Params& params = corner("tt").params;
-    auto rig = std::make_unique<Rig>(params, *corner("tt").oscillator, ideal_settings(params, std::move(ratio)));
-    warm_start(*rig, 20, params.vmid, 0);
-    rig->loop.run_until(rig->loop.time() + 60 * 20 * ns);
-    return rig;
-}
-
 // lock from reset at each corner
 void lock_cases()
 {
@@ -357,10 +327,21 @@ void warm_case()
 // each register written and read back through the bus
 void register_case()
 {
-    std::unique_ptr<Rig> locked = locked_at_band_20([](int band) { return band == 20 ? 1.0 : 1.1; });
-    Rig& rig = *locked;
-    Checks checks;
-    auto expect = [&](const char* what, bool condition) { checks.expect(what, condition); };
+    const Params& params = corner("tt").params;
+    const Oscillator& osc = *corner("tt").oscillator;
+    Rig rig(params, osc, ideal_settings(params, [](int band) { return band == 20 ? 1.0 : 1.1; }));
+    warm_start(rig, 20, params.vmid, 0);
+    rig.loop.run_until(rig.loop.time() + 60 * 20 * ns);
+
+    int good = 0;
+    int checks = 0;
+    std::string misses;
+    auto expect = [&](const char* what, bool condition) {
+        ++checks;
+        good += condition;
+        if (!condition)
+            misses += std::string(" ") + what;
+    };
 
     // REFCNT counts REF cycles between two reads
     std::uint16_t first = rig.board.read(PLL_REFCNT);
@@ -395,67 +376,7 @@ void register_case()
     expect("steps_read_only", (rig.board.write(PLL_STEPS, 0x55), rig.board.read(PLL_STEPS) == 0));
     expect("unused_address", rig.board.read(9) == 0);
 
-    checks.report_as("registers");
-}
-
-bool same_analog_controls(const ControlOutputs& a, const ControlOutputs& b)
-{
-    return a.band == b.band && a.hold == b.hold && a.pump_enable == b.pump_enable && a.bias_enable == b.bias_enable
-        && a.lock == b.lock;
-}
-
-// QEN from reset, written and read back, and kept apart from every other field
-void quadrature_enable_case()
-{
-    std::unique_ptr<Rig> locked = locked_at_band_20([](int) { return 1.0; });
-    Rig& rig = *locked;
-    Checks checks;
-    auto expect = [&](const char* what, bool condition) { checks.expect(what, condition); };
-    auto control = [&] { return rig.board.read(PLL_CTRL); };
-    auto qen = [&] { return rig.loop.outputs().quadrature_enable; };
-    const unsigned running = PLL_CTRL_EN | PLL_CTRL_TRACK_EN;
-
-    expect("reset_port_low", !qen());
-    expect("reset_ctrl", control() == running);
-
-    // QEN on and off changes no other field and no other control
-    ControlOutputs before = rig.loop.outputs();
-    rig.board.write(PLL_CTRL, running | PLL_CTRL_QEN);
-    expect("on_read", control() == (running | PLL_CTRL_QEN));
-    expect("on_port", qen());
-    expect("on_others", same_analog_controls(rig.loop.outputs(), before));
-    rig.loop.run_until(rig.loop.time() + 40 * 20 * ns);
-    expect("on_locked", has(status(rig), PLL_STATUS_LOCK) && !has(status(rig), PLL_STATUS_LOL));
-    rig.board.write(PLL_CTRL, running);
-    expect("off_read", control() == running);
-    expect("off_port", !qen());
-    expect("off_others", same_analog_controls(rig.loop.outputs(), before));
-
-    // every other field written with QEN held high, and with QEN held low
-    for (unsigned held : {PLL_CTRL_QEN, 0u}) {
-        for (unsigned others : {running, running | PLL_CTRL_MANUAL, PLL_CTRL_EN | PLL_CTRL_MANUAL, running}) {
-            rig.board.write(PLL_CTRL, others | held);
-            expect(held ? "fields_qen_high_read" : "fields_qen_low_read", control() == (others | held));
-            expect(held ? "fields_qen_high_port" : "fields_qen_low_port", qen() == (held != 0));
-        }
-    }
-
-    // writes to the other registers leave it alone
-    rig.board.write(PLL_CTRL, running | PLL_CTRL_QEN);
-    for (unsigned address : {PLL_STATUS, PLL_BAND, PLL_COUNT, PLL_NREF, PLL_STEPS, PLL_REFCNT, 9u}) {
-        std::uint16_t value = address == PLL_NREF ? 64 : address == PLL_BAND ? 20 : 0xffef;
-        rig.board.write(address, value);
-    }
-    expect("other_registers_read", control() == (running | PLL_CTRL_QEN));
-    expect("other_registers_port", qen());
-
-    // a restart keeps QEN as written, and the search runs beside it
-    rig.board.write(PLL_CTRL, running | PLL_CTRL_START | PLL_CTRL_QEN);
-    expect("start_read", control() == (running | PLL_CTRL_QEN));
-    expect("start_port", qen());
-    rig.board.write(PLL_CTRL, running);
-
-    checks.report_as("quadrature_enable");
+    report("registers", good == checks, format("%g of %g checks", good, checks) + misses);
 }
 
 // the pump enabled at the end of the search at every FB phase against REF
@@ -760,7 +681,6 @@ int main(int argc, char** argv)
     run("reset_mid_lock", reset_case);
     run("warm_start", warm_case);
     run("registers", register_case);
-    run("quadrature_enable", quadrature_enable_case);
     run("pump_enable_every_phase", pump_phase_case);
     run("ref_gap", reference_gap_cases);
     run("fb_2x_ref", harmonic_case);

@@ -20,7 +20,6 @@ module reset_test;
     logic        hold;
     logic        cp_en;
     logic        bias_en;
-    logic        qen;
     logic        lock;
 
     pll_ctrl dut (.*);
@@ -44,7 +43,7 @@ module reset_test;
     task automatic count_unknown(output int total);
         total = unknown_bits({10'd0, band}, 6) + unknown_bits({15'd0, hold}, 1)
               + unknown_bits({15'd0, cp_en}, 1) + unknown_bits({15'd0, bias_en}, 1)
-              + unknown_bits({15'd0, qen}, 1) + unknown_bits({15'd0, lock}, 1);
+              + unknown_bits({15'd0, lock}, 1);
         re = 1'b1;
         for (int a = 0; a < 16; a++) begin
             addr = a[3:0];
@@ -57,29 +56,10 @@ module reset_test;
         total += unknown_bits(rdata, 16);
     endtask
 
-    // QEN, on its port and in CTRL, where reset must have cleared it
-    task automatic count_qen(inout int total);
-        re = 1'b1;
-        addr = 4'd0;
-        #0.1;
-        total += (qen !== 1'b0) + (rdata[4] !== 1'b0);
-        re = 1'b0;
-    endtask
-
-    task automatic write_control(input logic [15:0] value);
-        @(negedge clk);
-        addr = 4'd0;
-        wdata = value;
-        we = 1'b1;
-        @(posedge clk);
-        #1 we = 1'b0;
-        wdata = '0;
-    endtask
-
     // reset with the clocks running, synchronous release, then read every
     // output at once, after the reset synchronisers, and once the lock
     // detector has run its first 32 cycles on the FB count
-    task automatic run_reset(input logic warm_start, output int total, output int qen_total);
+    task automatic run_reset(input logic warm_start, output int total);
         int first;
         int later;
         int settled;
@@ -88,34 +68,22 @@ module reset_test;
         repeat (4) @(posedge clk);
         #1 rst_n = 1'b1;
         count_unknown(first);
-        qen_total = 0;
-        count_qen(qen_total);
         repeat (3) @(posedge clk);
         #1 count_unknown(later);
-        count_qen(qen_total);
         repeat (40) @(posedge clk);
         #1 count_unknown(settled);
-        count_qen(qen_total);
         total = first + later + settled;
     endtask
 
     int cold;
     int hot;
-    int qen_cold;
-    int qen_hot;
-    int qen_written;
 
-    // QEN is set before the second reset, so that reset has to clear it
     initial begin
-        run_reset(1'b0, cold, qen_cold);
-        write_control(16'h0015);
-        #0.1 qen_written = (qen === 1'b1);
-        run_reset(1'b1, hot, qen_hot);
+        run_reset(1'b0, cold);
+        run_reset(1'b1, hot);
         $display("reset_unknown_cold = %0d", cold);
         $display("reset_unknown_warm = %0d", hot);
         $display("reset_unknown = %0d", cold + hot);
-        $display("reset_qen_written = %0d", qen_written);
-        $display("reset_qen_set = %0d", qen_cold + qen_hot);
         $finish;
     end
 

@@ -1,5 +1,5 @@
 * behavioural bias
-.subckt bias EN IB_CP IB_VCO IB_BUF IB_BUFQ IB_CMP VLO VMID VHI VDD VSS
+.subckt bias EN IB_CP IB_VCO IB_BUF IB_CMP VLO VMID VHI VDD VSS
 elo VLO VSS VDD VSS 0.3
 emid VMID VSS VDD VSS 0.5
 ehi VHI VSS VDD VSS 0.7
@@ -8,6 +8,5 @@ ehi VHI VSS VDD VSS 0.7
 rcp IB_CP VSS 12k
 rvco IB_VCO VSS 12k
 rbuf IB_BUF VSS 6k
-rbufq IB_BUFQ VSS 6k
 rcmp IB_CMP VSS 60k
 .ends bias

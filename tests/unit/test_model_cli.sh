@@ -95,29 +95,6 @@ run "$design" ramp
 [ $status -eq 0 ] && [ "$(value ramp_lol_flags)" = 0 ] && within "$(value ramp_band_steps)" 4 60 && pass \
     || fail "ramp: status $status, $(value ramp_lol_flags) LOL flags, $(value ramp_band_steps) band steps"
 
-# QEN switched while locked: no step moves nothing, and VINT follows the step's size and sign
-run "$design" qentoggle --step 0
-[ $status -eq 0 ] && [ "$(value qen_toggle_lol)" = 0 ] && within "$(value qen_on_vint_step_mv)" -0.1 0.1 \
-    && awk -v p="$(value qen_toggle_peak_ns)" -v s="$(value qen_settled_before_ps)" \
-        'BEGIN { d = p * 1000 - (s < 0 ? -s : s); exit !(p != "" && d >= 0 && d < 5) }' && pass \
-    || fail "qentoggle without a step: status $status, $(value qen_toggle_lol) losses, peak $(value qen_toggle_peak_ns) ns, VINT $(value qen_on_vint_step_mv) mV"
-run "$design" qentoggle --step -0.005
-half=$(value qen_on_vint_step_mv)
-back=$(value qen_off_vint_step_mv)
-half_peak=$(value qen_toggle_peak_ns)
-run "$design" qentoggle --step -0.01
-whole=$(value qen_on_vint_step_mv)
-whole_peak=$(value qen_toggle_peak_ns)
-run "$design" qentoggle --step 0.005
-faster=$(value qen_on_vint_step_mv)
-awk -v h="$half" -v b="$back" -v w="$whole" -v f="$faster" -v hp="$half_peak" -v wp="$whole_peak" 'BEGIN {
-        exit !(h > 5 && w / h > 1.8 && w / h < 2.2 && b / h > -1.02 && b / h < -0.98 && f / h > -1.2 && f / h < -0.8 \
-            && hp > 0.05 && wp / hp > 1.8 && wp / hp < 2.2)
-    }' && [ "$(value qen_toggle_lol)" = 0 ] && pass \
-    || fail "qentoggle: VINT $half mV on and $back mV off at -0.5 %, $whole mV at -1 %, $faster mV at +0.5 %; peaks $half_peak and $whole_peak ns"
-expect_error "qentoggle without a step" "$design" qentoggle
-expect_error "qentoggle with a step in percent" "$design" qentoggle --step 0.5
-
 # a start frequency given from elsewhere replaces the fit's own at the preset
 run "$design" step --band 30 --vc 0.6 --phase-ns 1 --ns 1500 --start-hz 800e6 --out "$scratch/moved.txt"
 moved=$(value undershoot_ps)

@@ -5,15 +5,13 @@ karst-tick is an integer-N charge-pump PLL for the SG13G2 1.2 V CMOS process (sg
 ```
             +-----+  UP  +----+  VC   +-----------------+ P2,N2 +-----+ CK800
  REF ------>| pfd |----->| cp |--+--->| vco             |------>| buf |------> converter (100 fF)
- FB  ------>|     |----->|    |  |    | two stages      | N1,P1 +-----+ CK800Q (QEN)
-            +-----+  DN  +----+  |    | band bank B5..B0|---+-->| buf |------> second converter (100 fF)
-                                 |    +-----------------+   |   +-----+
-                                 |                          +-->| buf |--> div16 --> FB, FBQ, Q4
-                                 |                              +-----+
+ FB  ------>|     |----->|    |  |    | two stages      | P1,N1 +-----+
+            +-----+  DN  +----+  |    | band bank B5..B0|------>| buf |--> div16 --> FB, FBQ, Q4
+                                 |    +-----------------+       +-----+
                               +--+--+  VINT  +-------+  WLO, WHI
                               | lf  |------->| wcomp |----------> logic
                               +-----+        +-------+
- bias: IB_CP, IB_VCO, IB_BUF, IB_BUFQ, IB_CMP, VLO, VMID, VHI
+ bias: IB_CP, IB_VCO, IB_BUF, IB_CMP, VLO, VMID, VHI
 ```
 
 ## Results
