@@ -100,7 +100,9 @@ The pfdcp bench (``benches/pfdcp_bench.sh``, ``make crossings bench=pfdcp
 crossing=NAME``) ran once at each crossing with the crossing's header and no
 mismatch, through ``benches/crossings.sh`` at 9cc2945 (the pump with its flat
 output, held source nodes and reset replicas), with the VCO as drawn. It gives
-the static phase error as the largest offset over VLO, VMID and VHI, and the
+the static phase error as the largest offset over VLO, VMID and VHI, read
+within three reference cycles of the bench's operating point, before the
+pump's flat loops settle, and the
 reference spur from the ripple and the largest gain between neighbouring levels
 of the window in the band that holds 800 MHz at VMID. The overlap is the
 shortest over the three levels. The time constants and the 98 % times, from the
@@ -127,7 +129,8 @@ time beside other simulations.
      - Idle current
      - Largest gain in the band
    * - ss, 1.14 V, -40 °C, wcs (``ss-cold``)
-     - bench stops: no operating point, VC starts at 4 mV
+     - fails: over 150 ps at VHI with mismatch once settled from a supply
+       ramp; the bench finds no operating point
      - 
      - 
      - 
@@ -259,14 +262,17 @@ up to 416 ps, which is wider than the plan's 0.15 to 0.35 ns at most of them
 and narrower at the hot crossings with fast nmos (``pfd-overlap-window`` in
 ``signoff/pending``).
 
-At ss, 1.14 V, -40 °C and sf, 1.14 V, -40 °C the bench stops. There ngspice
-finds no operating point for the pump deck by gmin or source stepping. At ss
-its transient operating point then starts VC at 4 mV instead of 0.342 V, the dn
-output has no headroom, its current reaches only 12 to 24 µA against 39 µA in
-a DC sweep at the same crossing, and the run stops without a dn pulse at the
-offset of zero charge; at sf the transient operating point fails too. More gmin
-and source steps, or nodesets on the flat loops' nodes, did not help (design
-decks). It stands in ``signoff/pending`` as ``crossing-pump-cold-op``.
+At ss, 1.14 V, -40 °C the static phase error fails. Once the pump has settled
+from a supply ramp, it exceeds the specification's 150 ps at VHI with mismatch.
+The pfdcp bench gives no figure there, because ngspice finds no operating point
+for the pump deck by gmin or source stepping. Its transient operating point
+then starts VC at 4 mV instead of 0.342 V, the dn output has no headroom, its
+current reaches only 12 to 24 µA against 39 µA in a DC sweep at the same
+crossing, and the run stops without a dn pulse at the offset of zero charge.
+At sf, 1.14 V, -40 °C the bench stops as well, because there the transient
+operating point fails. More gmin and source steps, or nodesets on the flat loops'
+nodes, did not help (design decks). Both stand in ``signoff/pending`` as
+``crossing-pump-cold-op``.
 
 Closed loop at fs, 1.14 V, 125 °C
 ----------------------------------

@@ -500,6 +500,9 @@ impulse sensitivity function and the devices' ``.noise``, not from a noisy
 simulation. An extracted layout is the drawn VCO extracted for capacitance
 only. Every other block is its schematic with estimated wire loads.
 
+The static phase error is read within three reference cycles of the pump
+bench's operating point, before the pump's flat loops settle.
+
 .. include:: results_table.rst
 
 Power

@@ -742,7 +742,10 @@ yet, as above.
        ``signoff sim`` at a747e97, schematic), and the same in the whole run of ``.ci/run`` at dab6531. The pfdcp log
        prints each sample's pulse-end difference, both on-times, the overlap
        less the later 98 % point, the offset and the idle current at each
-       level.
+       level. These are read within three reference cycles of the bench's
+       operating point, before the pump's flat loops settle. At ss, 1.14 V,
+       -40 °C the row fails once settled from a supply ramp
+       (``crossing-pump-cold-op``).
    * - S2
      - The pump sets the in-band phase noise (−96 dBc/Hz from 300 kHz to
        1 MHz at tt) and gives 4.10 of the 6.62 ps of jitter, with its mirrors

@@ -45,7 +45,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-2
 | LOL set by the 1 µs stop of REF (the project's own row) | 1 | 1 (LOCK low 91.7 to 94.3 ns into the gap) | every corner | model | model of the extracted VCO |
 | REF's return to LOCK high again (the project's own row) | at most 20 µs | 1.40 µs | tt and ff | model | model of the extracted VCO |
 | Reference spur, 12 samples | at most -32 dBc | -51.31 dBc (run at dab6531) | ff, sample 2 | pfdcp | schematic of the pump, extracted VCO as its load |
-| Static phase error, 12 samples | at most 150 ps | 116.15 ps (83.53 ps at ss, 113.97 ps at tt; run at dab6531) | ff, sample 9 | pfdcp | schematic of the pump |
+| Static phase error, 12 samples | at most 150 ps | 116.15 ps (83.53 ps at ss, 113.97 ps at tt; run at dab6531), read within three reference cycles of the pump bench's operating point, before the pump's flat loops settle | ff, sample 9 | pfdcp | schematic of the pump |
 | Model's K_VCO at the preset band against the transistors' secant (the project's own row) | at most 3 % | 2.284 % | ss | loop | model and extracted VCO |
 | Supply power of the locked loop | at most 14 mW | 11.04 mW (7.93 mW at ss; 14.90 mW at ff, where the specification does not judge it; run at dab6531) | tt | loop | extracted VCO and schematics |
 | Closed loop on transistors locks | 1 | 1 (LOCK high over the last 20 cycles, the first cycle at -0.995 ns) | tt, ss and ff | loop | extracted VCO and schematics |
