@@ -101,19 +101,18 @@ crossing=NAME``) ran once at each crossing with the crossing's header and no
 mismatch, through ``benches/crossings.sh`` at 9cc2945 (the pump with its flat
 output, held source nodes and reset replicas), with the VCO as drawn. It gives
 the static phase error as the largest offset over VLO, VMID and VHI, read
-within three reference cycles of the bench's operating point, before the
-pump's flat loops settle, and the
-reference spur from the ripple and the largest gain between neighbouring levels
-of the window in the band that holds 800 MHz at VMID. The overlap is the
-shortest over the three levels. The time constants and the 98 % times, from the
-PFD output's edge to 98 % of the mirror's full current, are those at VMID, and
-overlap − max(on) is the smallest over the levels; the bench stops a run where
-the overlap ends before the slower mirror's 98 % point. The end difference is
-the largest difference of the UP and DN pulse ends at the offset of zero
-charge. The idle current is the largest current into VC over the window with
-both outputs off. The skewed corners sf and fs take bcs passives at -40 °C and
-wcs passives at 125 °C. Each run that finished took 82 to 207 s, three at a
-time beside other simulations.
+within three reference cycles of the bench's operating point, before the pump's
+flat loops settle, and the reference spur from the ripple and the largest gain
+between neighbouring levels of the window in the band that holds 800 MHz at
+VMID. The overlap is the shortest over the three levels. The time constants and
+the 98 % times, from the PFD output's edge to 98 % of the mirror's full
+current, are those at VMID, and overlap − max(on) is the smallest over the
+levels; the bench stops a run where the overlap ends before the slower mirror's
+98 % point. The end difference is the largest difference of the UP and DN pulse
+ends at the offset of zero charge. The idle current is the largest current into
+VC over the window with both outputs off. The skewed corners sf and fs take bcs
+passives at -40 °C and wcs passives at 125 °C. Each run that finished took 82
+to 207 s, three at a time beside other simulations.
 
 .. list-table::
    :header-rows: 1
@@ -264,15 +263,16 @@ and narrower at the hot crossings with fast nmos (``pfd-overlap-window`` in
 
 At ss, 1.14 V, -40 °C the static phase error fails. Once the pump has settled
 from a supply ramp, it exceeds the specification's 150 ps at VHI with mismatch.
-The pfdcp bench gives no figure there, because ngspice finds no operating point
-for the pump deck by gmin or source stepping. Its transient operating point
-then starts VC at 4 mV instead of 0.342 V, the dn output has no headroom, its
-current reaches only 12 to 24 µA against 39 µA in a DC sweep at the same
-crossing, and the run stops without a dn pulse at the offset of zero charge.
-At sf, 1.14 V, -40 °C the bench stops as well, because there the transient
-operating point fails. More gmin and source steps, or nodesets on the flat loops'
-nodes, did not help (design decks). Both stand in ``signoff/pending`` as
-``crossing-pump-cold-op``.
+No bench of the project starts the pump from a supply ramp, so that run's
+figures are not given here. The pfdcp bench gives no figure there, because
+ngspice finds no operating point for the pump deck by gmin or source stepping.
+Its transient operating point then starts VC at 4 mV instead of 0.342 V, the dn
+output has no headroom, its current reaches only 12 to 24 µA against 39 µA in a
+DC sweep at the same crossing, and the run stops without a dn pulse at the
+offset of zero charge. At sf, 1.14 V, -40 °C the bench stops as well, because
+there the transient operating point fails. More gmin and source steps, or
+nodesets on the flat loops' nodes, did not help (design decks). Both stand in
+``signoff/pending`` as ``crossing-pump-cold-op``.
 
 Closed loop at fs, 1.14 V, 125 °C
 ----------------------------------

@@ -575,6 +575,15 @@ Operating point of the pump at the cold crossings (open)
    deck and stops a run where it is more than 20 mV from its level, so such a
    start fails at once; at tt the figures did not move.
 
+   Started from a supply ramp instead of an operating point, the pump at ss,
+   1.14 V, -40 °C settles to the bias levels of the operating point that
+   ngspice finds with VC low, and there its static phase error exceeds 150 ps
+   at VHI with mismatch. The offset without mismatch also grows while the flat
+   loops settle, over tens of reference cycles, so a reading within three
+   cycles of the start, as the pfdcp bench takes it, comes out low there. That
+   run was made outside the project's benches. No fix is found yet
+   (``crossing-pump-cold-op``).
+
 Notes that split a printed line
    One ff sample of the pfdcp bench stopped because its idle log read
    "dle_vmid" where "idle_vmid" had been printed. ngspice's notes went to the
